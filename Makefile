@@ -7,15 +7,16 @@ BUILD   := build
 CORNER  ?= tt
 
 include rtl/cosim.mk
+include rtl/logic.mk
 
-.PHONY: all build model cosim test pytest rtl-test signoff loop plots swaps clean
+.PHONY: all build model cosim test pytest rtl-test reset-test signoff loop plots swaps clean
 
 all: build
 
 # ----------------------------------------------------------------------------
 # Build from source
 # ----------------------------------------------------------------------------
-build: model cosim
+build: model cosim logic-build
 
 model: $(BUILD)/model/qosc.osdi
 
@@ -43,7 +44,13 @@ swaps: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-rtl-test: tb-integ
+rtl-test: tb-integ reset-test
+
+# Icarus reset test of the whole control logic
+reset-test:
+	mkdir -p $(BUILD)/reset
+	iverilog -g2012 -Wall -o $(BUILD)/reset/pll_ctrl_reset_tb.vvp $(LOGIC_RTL) tb/pll_ctrl_reset_tb.sv
+	vvp -n $(BUILD)/reset/pll_ctrl_reset_tb.vvp
 
 signoff: build
 	signoff run signoff/flotik.toml

@@ -125,8 +125,12 @@ simulated, gave the cases below. Each is entered with what was done about it.
      - The freeze and the loss-of-lock mask must also end after a fixed count
        of cycles without a sign change, and acquisition then goes on in the
        normal gears. Held words 60 and 500 ppm off, both signs, are to be run.
-     - Not built yet: ctrl_seq and lock_detect carry the rule in
-       signoff/pending.
+     - Built in ctrl_seq: the freeze and the mask end at the first sign
+       change after an 8-cycle blank or after freeze_limit cycles (4,095 by
+       default), and a freeze that runs out continues in the single gear.
+       Logic bench case 4 (held word 60 and 500 ppm off, both signs) holds
+       every restart to that rule and regains lock in 1.3 to 19.0 us. The
+       model's relock rows have not run.
    * - C3
      - Calibrated at -40 C in a low band, the ring drifts as the die warms to
        125 C and the supply moves, and no range is reserved for it, so the
@@ -143,7 +147,11 @@ simulated, gave the cases below. Each is entered with what was done about it.
      - Standby must hold the mean of the integral word over the last 4,096
        locked cycles, and the relock run must include the remaining error
        from the noise budget with both signs.
-     - Not built yet: standby_hold in signoff/pending.
+     - Built in integ_path: standby holds the mean of the last whole block
+       of 4,096 locked cycles. Logic bench case 3 checks that the held word
+       equals that mean and the DAC mean over the same cycles. The relock
+       run with the noise budget's error is part of the model bench, which
+       has not run.
    * - C5
      - The core clock output is not gated during band search, calibration
        and ring restart, so cores set for 3 GHz can receive the first trial
@@ -152,4 +160,195 @@ simulated, gave the cases below. Each is entered with what was done about it.
      - The clkout buffer gets its own glitch-free enable, closed before any
        search, calibration or ring stop and opened after lock, and the logic
        bench checks that it stays closed.
-     - Not built yet: clkout_gate in signoff/pending.
+     - Built: the transistor gate ``spice/clkgate.sp`` on the clkout
+       buffer and ``clkout_en`` from ctrl_seq, high only in LOCK and low
+       four reference cycles before run falls. The gate bench (rows
+       gate_pulse and gate_edges) and logic bench cases 1, 2, 3 and 6
+       cover it.
+
+3. Review of the first closed loop
+==================================
+
+The first transistor loop was read as a design review (netlists, loop bench,
+plots and a clean-clone CI log), with the ring's range measured at each
+corner. Each fault below is entered with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - At ss band 15 at code 1023 reached only 4.66 to 4.81 GHz and barely
+       tuned, and at ff band 0 at code 0 ran at 2.45 GHz at gain code 3.
+     - serious
+     - The ring was resized: 160-fin pair, 60-fin cross pair, tail unit
+       halved to 25 uA, loads of 36 fF. Band 15 at code 1023 runs at
+       5.82 GHz at ss and band 0 at code 0 at 1.75 GHz at ff.
+     - The osc bench at tt, ss and ff meets osc_fmin, osc_fmax, osc_overlap
+       and osc_monotonic. osc_linearity is missed (pending). The loop bench
+       locks at ss (band 11, gain code 3, K_rel 301.5 ppm per code).
+   * - L2
+     - Every ring and loop run started the ring from its operating point
+       with a charge kick, and the loop bench stopped at ff in its first
+       ring run.
+     - serious
+     - Every ring and loop run raises run through a pin driver with 20 ps
+       edges and no kick, with en high from the operating point. Measuring
+       windows start after a settle time that each bench measures.
+     - Loop and osc benches. At ff the loop bench's first ring run still
+       stops with a time step too small at the 4 ps step limit (pending).
+   * - L3
+     - Every loop deck needed rshunt, because vtoi at vctl = 0 and the
+       standby ring had nodes with no DC level.
+     - moderate
+     - DC levels in the circuits: vtoi ties every node while en is low, the
+       ring rests its gain lines and clears common, outbuf parks outb and
+       vg, bbpd parks its NAND3 stack and its tail, cp parks sum and tail.
+       rshunt left every deck.
+     - Every deck of the loop bench converges at tt and ss without rshunt,
+       and its first ring run at ff, where the bench stops (L2). The osc,
+       gate and vtoi benches converge at tt, ss and ff.
+   * - L4
+     - The loop locked 20 to 22 ps behind the reference but was aligned at
+       0 ps, so it slewed 36 ps and spent some 45 cycles on the offset.
+     - moderate
+     - The loop bench measures the detector's decision offset with two
+       short runs of bbpd.sp at its corner (20.2 ps at tt, 31.0 ps at ss)
+       and aligns the reference there.
+     - The timing error before the step stays within 1.6 ps of the offset
+       at tt and ss, and the loop runs 70 cycles.
+   * - L5
+     - CI took 33 minutes with only two loops running, against a 30-minute
+       aim.
+     - moderate
+     - A 70-cycle transistor run from a locked start, and every bench's
+       CPU time printed.
+     - The CI time and each bench's CPU time are in the README. The loop
+       and osc benches are still over their CPU budgets (pending).
+   * - L6
+     - vtoi's output device never turned off, so vr floored at 42 to 46 mV
+       at ss and ff, and its slope was 0.24 over the lowest 100 codes.
+     - serious
+     - A two-stage amplifier whose second stage pulls drive to vdd, and a
+       cascoded output with matched standing-current sinks, so the current
+       into R_V and into the ring follows vctl from code 0.
+     - vtoi_sweep at tt, ss and ff: vr within 0.90 codes of vctl and the
+       local slope within 4.1% from code 0 to 1023 (rows vtoi_track and
+       vtoi_slope).
+   * - L7
+     - At ss vtoi ran out of current at the top, 19% short at full scale.
+     - serious
+     - Nforce is 96 fins of the lowest-leakage device at l = 40 nm, and the
+       amplifier keeps its headroom to vctl = 0.30 V.
+     - vtoi_sweep at ss: the slope stays within 0.959 of 1 up to 0.30 V.
+   * - L8
+     - A clean-clone CI run on another machine timed out on the tt loop
+       bench (transistor run over 37 CPU minutes).
+     - serious
+     - The transistor run starts locked and covers 70 cycles. The run limit
+       is 70 minutes, twice the bench's nominal CPU time.
+     - The loop bench took 33 CPU minutes at tt and at ss with the machine
+       loaded (transistor run 24 minutes), over the 20-minute budget of the
+       architecture (pending cpu_budget).
+
+4. Review of the architecture changes
+=====================================
+
+Three blocks changed in structure while the first loop was repaired: vtoi
+got a second stage and a cascoded output, the clkout buffer got a gate
+(``spice/clkgate.sp``), and the ring cell got rest devices on its gain lines
+and a clear on its reference node. Each change was reviewed from the
+specification and the architecture alone while it was designed, with hand
+runs on the kit's models (real bias, DAC, loop filter and neighbouring
+blocks, pins driven through 100 ohm, mismatch as a seeded threshold offset
+of 30 mV / sqrt(nfin l / 20 nm), seeds 1 to 30). The table gives each fault
+that a run showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Under mismatch the vtoi amplifier's input offset is 13 to 18 mV rms
+       (some 55 to 76 codes). Every seed with a negative offset loses the
+       bottom of the range, because the current into R_V cannot go below
+       zero: 15 of 30 seeds had a dead zone of at least 16 codes, the worst
+       250 codes. An earlier netlist also railed its first stage in 3 of 30
+       seeds.
+     - serious
+     - Partly taken: the fold sinks and the mirror were lengthened, so no
+       seed rails. The dead zone remains (worst 98 codes over seeds 1 to 10
+       at tt and ss with the present netlist). It needs an offset below one
+       code (a trim) or a deliberate, ratio-locked zero shift.
+     - Open, listed in ``signoff/pending`` (vtoi_offset). The hand runs are
+       recorded in ``doc/notes/vtoi.rst``.
+   * - V2
+     - At ss the current into the ring follows a proportional step slowly
+       at low codes (50% after 5.2 ns at code 16, 1.4 ns at code 512),
+       which adds one to two reference cycles of latency when the loop locks
+       near the bottom of the range.
+     - moderate
+     - The standing current of the present output stage speeds up the
+       low codes at tt and ff only (settling at code 8 in 5.5 ns at tt,
+       16 ns at ss).
+     - Open with V1. The model's bandwidth rows with the lock code forced
+       to 128 have not run.
+   * - V3
+     - At ss, code 0, vr sat 0.43 mV above vctl (1.8 codes), so vr was not
+       within one code of vctl.
+     - minor
+     - Cascoded output with matched standing-current sinks at the cascode
+       sources: 0.90 codes at ss.
+     - Row vtoi_track at tt, ss and ff.
+   * - G1
+     - If run and clkout_en fall together, the last clkout pulse is cut to
+       37 ps of 101 ps, and a gate left open through a restart passes the
+       ring's start-up cycles.
+     - serious
+     - ctrl_seq raises clkout_en only in LOCK and holds run high for four
+       reference cycles (CLOSE) after clkout_en falls. An asynchronous
+       reset while locked still drops both at once, so the cores' clock
+       domain must be held in reset with the PLL.
+     - Logic bench cases 1, 2, 3 and 6 check that clkout_en is low outside
+       lock. The reset case is stated in ``doc/logic.rst``.
+   * - G2
+     - The gate bench's operating point failed at ff with default options,
+       because outbuf's outb and vg nodes were set only by leakage in
+       standby.
+     - moderate
+     - Two 1-fin pull-ups park them at vdd while en is low.
+     - The gate bench converges at tt, ss and ff (rows gate_pulse and
+       gate_edges).
+   * - G3
+     - The gate adds 56 devices to every transistor loop deck (about 12%),
+       some two to three CPU minutes a corner.
+     - moderate
+     - Accepted. The loop bench's CPU time is printed at each corner and
+       held under half of its run limit.
+     - The loop bench's printed CPU time.
+   * - K1
+     - The ring's common node cleared through a slvt PMOS rests one
+       threshold above vss in standby, so the reference leaks and the
+       standby ring current at ss rises from 19 to 28 uA.
+     - minor
+     - Accepted. Parking common at vdd instead left sum with no DC level at
+       ss -40 C and kicked vbc on wake. No row bounds standby current.
+     - The note on the standby state in ``doc/notes/ring.rst``.
+   * - K2
+     - One intermediate pair of ring and vtoi netlists failed the standby
+       operating point at ff (band 0, code 0), with vbc set only by
+       leakage.
+     - moderate
+     - Gone with the final ring netlist. vbc at code 0 still rests on the
+       diode's leakage, and the zero shift of V1 would give it a level.
+     - The osc and loop benches converge at tt, ss and ff without rshunt.

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "flotik.limits.toml"
 LEAF_CELLS = ("bias", "bbpd", "cp", "dac", "lpf", "vtoi", "ring_cell", "ring_replica",
-              "outbuf", "div2", "divcnt")
+              "outbuf", "clkgate", "div2", "divcnt")
 
 
 @dataclass

@@ -1,12 +1,13 @@
 # ============================================================================
 # loopdeck.py  ngspice decks of the Flotik loop benches
 # ============================================================================
-"""Decks for the loop bench: short ring runs and the closed transistor loop.
+"""Decks for the loop bench: ring runs, detector runs and the closed loop.
 
 Every deck includes the corner's header and netlist as signoff wrote them,
 then the parents ring.sp, divider.sp and pll.sp from spice/.
 """
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +18,17 @@ COSIM_LIBRARY = ROOT / "build" / "cosim" / "integ_path_cosim.so"
 # One step limit for every run, so the ring runs and the loop share their
 # numerical frequency error.
 MAX_STEP = 4e-12
+
+RUN_AT = 0.2e-9                # run source edge, ring leaves standby
+CLKOUT_EN_AT = 0.4e-9          # clkout gate source edge
+
+PLL_PORTS = ["vdd", "vss", "en", "run", "rstb", "ref",
+             "b3", "b2", "b1", "b0", "g1", "g0",
+             "kp5", "kp4", "kp3", "kp2", "kp1", "kp0",
+             "m3", "m2", "m1", "m0",
+             "d9", "d8", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0",
+             "up", "upb", "div", "clkout", "vctl"]
+OPTIONAL_PORTS = ["clkout_en"]
 
 
 @dataclass
@@ -33,6 +45,28 @@ def bits(value, width):
     if not 0 <= value < (1 << width):
         raise ValueError(f"{value} does not fit in {width} bits")
     return [(value >> (width - 1 - index)) & 1 for index in range(width)]
+
+
+# ----------------------------------------------------------------------------
+# Port list of pll.sp
+# ----------------------------------------------------------------------------
+
+def pll_file(parts=None):
+    found = [Path(part) for part in (parts or []) if Path(part).name == "pll.sp"]
+    return found[-1] if found else ROOT / "spice" / "pll.sp"
+
+
+def pll_ports(path=None):
+    """Ports of .subckt pll, read from the file each time a deck is written."""
+    text = Path(path or pll_file()).read_text()
+    match = re.search(r"(?mi)^\.subckt\s+pll\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise ValueError(f"{path}: no .subckt pll")
+    ports = " ".join(line.lstrip("+") for line in match.group(1).split("\n")).split()
+    extra = ports[len(PLL_PORTS):]
+    if ports[:len(PLL_PORTS)] != PLL_PORTS or extra != OPTIONAL_PORTS[:len(extra)]:
+        raise ValueError(f"{path}: unexpected pll ports {' '.join(ports)}")
+    return ports
 
 
 # ----------------------------------------------------------------------------
@@ -55,6 +89,10 @@ def _head(corner, title, parts):
         "Nbp y a vdd vdd pmos_lvt l=20n nfin=4",
         "Nbn y a vss vss nmos_lvt l=20n nfin=4",
         ".ends bench_inv",
+        ".subckt divider_inv a y vdd vss",
+        "Ndp y a vdd vdd pmos_lvt l=20n nfin=2",
+        "Ndn y a vss vss nmos_lvt l=20n nfin=2",
+        ".ends divider_inv",
         ".subckt clock_root a vdd vss",
         "Ncp y a vdd vdd pmos_lvt l=20n nfin=12",
         "Ncn y a vss vss nmos_lvt l=20n nfin=12",
@@ -68,18 +106,57 @@ def _head(corner, title, parts):
     ])
 
 
-def _kick(parts):
-    """A charge kick that starts a transistor ring biased from its operating point."""
-    if parts and not any(Path(part).name == "ring.sp" for part in parts):
-        return []
-    return ["ikick 0 xpll.xring.s1p pulse(0 100u 10p 10p 10p 50p 1)"]
+def _options(stop, max_step, method="trap"):
+    # Reference edges and logic events can fall closer than the default
+    # break spacing, which stops the run with a time step too small.
+    return [f".options method={method} minbreak=1e-14", f".tran 1p {stop:.9e} 0 {max_step:.3e}"]
 
 
-def _static_codes(names, values):
+# ----------------------------------------------------------------------------
+# Pin drivers
+# ----------------------------------------------------------------------------
+
+def _pwl(name, points):
+    body = []
+    for index in range(0, len(points), 6):
+        body.append((f"v{name}_src {name}_src 0 pwl(" if index == 0 else "+ ") + " ".join(points[index:index + 6]))
+    body[-1] += ")"
+    return body
+
+
+def _through_inverters(name):
+    """100 ohms of source impedance and two inverters, as the sequencer drives a pin."""
+    return [
+        f"r{name}_src {name}_src {name}_in {plan.REF_SOURCE_OHMS}",
+        f"x{name}_inv1 {name}_in {name}_mid vddb 0 bench_inv",
+        f"x{name}_inv2 {name}_mid {name} vddb 0 bench_inv",
+    ]
+
+
+def _control(name, rise=None, high=False):
+    """A control pin held behind 100 ohm, or rising with a 20 ps edge at `rise` through the driver."""
+    if rise is None:
+        return [f"v{name}_src {name}_src 0 {'{vdd}' if high else '0'}",
+                f"r{name}_src {name}_src {name} {plan.REF_SOURCE_OHMS}"]
+    return _pwl(name, ["0 0", f"{rise:.9e} 0", f"{rise + plan.REF_EDGE:.9e} {{vdd}}"]) + _through_inverters(name)
+
+
+def _clock(name, edges, period, invert=False):
+    """Square wave with 20 ps edges behind the pin driver, rising at each edge."""
+    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+    points = [f"0 {low}"]
+    for edge in edges:
+        points += [f"{edge:.9e} {low}", f"{edge + plan.REF_EDGE:.9e} {high}",
+                   f"{edge + period / 2:.9e} {high}", f"{edge + period / 2 + plan.REF_EDGE:.9e} {low}"]
+    return _pwl(name, points) + _through_inverters(name)
+
+
+def _static_codes(prefix, value, width):
+    """Code pins held behind 100 ohm."""
     lines = []
-    for name, value in zip(names, values):
-        level = "{vdd}" if value else "0"
-        lines.append(f"v{name} {name} 0 {level}")
+    for name, bit in zip(_code_names(prefix, width), bits(value, width)):
+        lines += [f"v{name} {name}_src 0 {'{vdd}' if bit else '0'}",
+                  f"r{name} {name}_src {name} {plan.REF_SOURCE_OHMS}"]
     return lines
 
 
@@ -87,69 +164,64 @@ def _code_names(prefix, width):
     return [f"{prefix}{width - 1 - index}" for index in range(width)]
 
 
-def _pll_instance():
-    ports = ["vdd", "0", "en", "run", "rstb", "ref",
-             *_code_names("b", 4), *_code_names("g", 2), *_code_names("kp", 6),
-             *_code_names("m", 4), *_code_names("d", 10), "up", "upb", "div", "clkout", "vctl"]
-    return [
-        "xpll " + " ".join(ports[:6]),
-        "+ " + " ".join(ports[6:12]),
-        "+ " + " ".join(ports[12:22]),
-        "+ " + " ".join(ports[22:32]),
-        "+ " + " ".join(ports[32:]) + " pll",
+def _pll_instance(ports):
+    nodes = ["0" if port == "vss" else port for port in ports]
+    lines = ["xpll " + " ".join(nodes[:6])]
+    for start in range(6, len(nodes), 10):
+        lines.append("+ " + " ".join(nodes[start:start + 10]))
+    lines[-1] += " pll"
+    return lines + [
         "cclkwire clkout 0 {5f*cscale*wire}",
         "xroot clkout vddb 0 clock_root",
     ]
 
 
-def _reference_path():
-    """100 ohms of source impedance and two inverters to the detector's ref."""
-    return [
-        f"rrefsrc refsrc refr {plan.REF_SOURCE_OHMS}",
-        "xrefinv1 refr refb vddb 0 bench_inv",
-        "xrefinv2 refb ref vddb 0 bench_inv",
-    ]
-
-
-def _reference(edges, period):
-    """PWL reference with 20 ps edges behind the reference path."""
-    points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge:.6e} 0", f"{edge + plan.REF_EDGE:.6e} {{vdd}}",
-                   f"{edge + period / 2:.6e} {{vdd}}", f"{edge + period / 2 + plan.REF_EDGE:.6e} 0"]
-    body = []
-    for index in range(0, len(points), 6):
-        body.append(("vrefsrc refsrc 0 pwl(" if index == 0 else "+ ") + " ".join(points[index:index + 6]))
-    body[-1] += ")"
-    return body + _reference_path()
+def _start(ports, release):
+    """en high from standby, run rising at RUN_AT, then the clkout gate."""
+    lines = [*_control("en", high=True), *_control("run", rise=RUN_AT)]
+    lines += _control("rstb") if release is None else _control("rstb", rise=release)
+    if "clkout_en" in ports:
+        lines += _control("clkout_en", rise=CLKOUT_EN_AT)
+    return lines
 
 
 # ----------------------------------------------------------------------------
-# Short ring runs
+# Ring runs
 # ----------------------------------------------------------------------------
 
 def ring_deck(corner, codes, stop, parts=None, extra=(), max_step=MAX_STEP):
     """The whole analog loop with the divider held in reset, the pump at kp = 0 and a fixed DAC code."""
+    ports = pll_ports(pll_file(parts))
     lines = [_head(corner, f"ring run band {codes.band} gain {codes.gain} code {codes.dac}", parts), *extra]
-    lines += _static_codes(["en", "run", "rstb", "refsrc"], [1, 1, 0, 0])
-    # The ring is biased from the operating point and started by a charge kick,
-    # so the replica and vtoi need not settle from standby (about 5 ns).
-    lines += [*_kick(parts), *_reference_path()]
-    lines += _static_codes(_code_names("b", 4), bits(codes.band, 4))
-    lines += _static_codes(_code_names("g", 2), bits(codes.gain, 2))
-    lines += _static_codes(_code_names("kp", 6), bits(0, 6))
-    lines += _static_codes(_code_names("m", 4), bits(codes.modulus, 4))
-    lines += _static_codes(_code_names("d", 10), bits(codes.dac, 10))
-    lines += _pll_instance()
-    lines += [
-        "",
-        "* 10 Gohm from every node to ground lets the operating point of the",
-        "* standby ring and the idle vtoi converge; it draws 70 pA at most.",
-        ".options method=trap rshunt=1e10 minbreak=1e-14",
-        f".tran 1p {stop:.6e} 0 {max_step:.3e}",
-        ".save v(clkout) v(vctl) i(vdda)",
-        ".end",
-    ]
+    lines += _start(ports, None)
+    lines += _control("ref")
+    lines += _static_codes("b", codes.band, 4)
+    lines += _static_codes("g", codes.gain, 2)
+    lines += _static_codes("kp", 0, 6)
+    lines += _static_codes("m", codes.modulus, 4)
+    lines += _static_codes("d", codes.dac, 10)
+    lines += _pll_instance(ports)
+    lines += ["", *_options(stop, max_step), ".save v(clkout) v(xpll.ringp) v(xpll.ringn) v(vctl) i(vdda)", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Detector runs
+# ----------------------------------------------------------------------------
+
+def detector_deck(corner, ref_edges, div_edges, period, stop, parts=None, extra=(), max_step=MAX_STEP,
+                  method="trap"):
+    """The detector alone, ref and div each through a pin driver, loaded as in pll.sp."""
+    lines = [_head(corner, "detector decision offset", parts), *extra]
+    lines += _control("run", rise=RUN_AT)
+    lines += _clock("ref", ref_edges, period)
+    # The div driver copies the divider's output stage, 2-fin inverters with
+    # divb between them, so div trails divb by one inverter delay.
+    lines += [line.replace("div_mid", "divb").replace("bench_inv", "divider_inv")
+              for line in _clock("div", div_edges, period)]
+    lines += ["xbbpd vdd 0 run ref div divb up upb bbpd"]
+    lines += [f"c{node} {node} 0 {{1f*cscale*wire}}" for node in ("run", "ref", "div", "divb", "up", "upb")]
+    lines += ["", *_options(stop, max_step, method), ".save v(ref) v(div) v(up) v(upb)", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -188,7 +260,7 @@ def _logic(codes, preset, timing, gear=0):
         ".model to_logic adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p)",
         ".model to_analog dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f"
         " t_rise=20p t_fall=20p)",
-        f"vcosim_load cosim_load 0 pwl(0 {{vdd}} {timing.load_until:.6e} {{vdd}} {timing.load_until + 20e-12:.6e} 0)",
+        f"vcosim_load cosim_load 0 pwl(0 {{vdd}} {timing.load_until:.9e} {{vdd}} {timing.load_until + 20e-12:.9e} 0)",
         "vlogic_one logic_one 0 {vdd}",
         "vlogic_zero logic_zero 0 0",
         f"abridge_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] to_logic",
@@ -197,31 +269,19 @@ def _logic(codes, preset, timing, gear=0):
     ]
 
 
-def loop_deck(corner, codes, preset, timing, vctl_preset, saves=None, parts=None, extra=(), max_step=MAX_STEP):
+def loop_deck(corner, codes, preset, timing, saves=None, parts=None, extra=(), max_step=MAX_STEP):
     """The closed loop on transistors with the integral path in d_cosim."""
+    ports = pll_ports(pll_file(parts))
     lines = [_head(corner, f"closed loop band {codes.band} gain {codes.gain} kp {codes.kp} M {codes.modulus}", parts),
              *extra]
-    lines += ["ven en 0 {vdd}", "vrun run 0 {vdd}", *_kick(parts)]
-    if timing.release is None:
-        lines.append("vrstb rstb 0 0")
-    else:
-        lines.append(f"vrstb rstb 0 pwl(0 0 {timing.release:.6e} 0 {timing.release + 20e-12:.6e} {{vdd}})")
-    lines += _static_codes(_code_names("b", 4), bits(codes.band, 4))
-    lines += _static_codes(_code_names("g", 2), bits(codes.gain, 2))
-    lines += _static_codes(_code_names("kp", 6), bits(codes.kp, 6))
-    lines += _static_codes(_code_names("m", 4), bits(codes.modulus, 4))
-    lines += _reference(timing.ref_edges, plan.T_REF)
+    lines += _start(ports, timing.release)
+    lines += _static_codes("b", codes.band, 4)
+    lines += _static_codes("g", codes.gain, 2)
+    lines += _static_codes("kp", codes.kp, 6)
+    lines += _static_codes("m", codes.modulus, 4)
+    lines += _clock("ref", timing.ref_edges, plan.T_REF)
     lines += _logic(codes, preset, timing)
-    lines += _pll_instance()
+    lines += _pll_instance(ports)
     saves = saves or ["v(ref)", "v(div)", "v(clkout)", "v(vctl)", "v(up)", "i(vdda)"]
-    lines += [
-        "",
-        f".ic v(vctl)={vctl_preset:.6f}",
-        "* Reference edges and logic events can fall closer than the default",
-        "* break spacing, which stops the run with a time step too small.",
-        ".options method=trap rshunt=1e10 minbreak=1e-14",
-        f".tran 1p {timing.stop:.6e} 0 {max_step:.3e}",
-        ".save " + " ".join(saves),
-        ".end",
-    ]
+    lines += ["", *_options(timing.stop, max_step), ".save " + " ".join(saves), ".end"]
     return "\n".join(lines) + "\n"

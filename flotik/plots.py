@@ -8,6 +8,7 @@ ring_points.txt that the loop bench left in FOLDER.
 """
 
 import argparse
+import re
 from pathlib import Path
 
 import matplotlib
@@ -17,14 +18,27 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
+def detector_offset(path):
+    """The detector offset in s that the loop bench wrote into the header, or None."""
+    header = Path(path).read_text().split("\n", 1)[0]
+    match = re.search(r"detector offset (\S+) s", header)
+    return float(match.group(1)) if match else None
+
+
 def lock_transient(folder, output, corner):
-    data = np.loadtxt(Path(folder) / "timing_error.txt", ndmin=2)
+    path = Path(folder) / "timing_error.txt"
+    data = np.loadtxt(path, ndmin=2)
     if data.shape[0] < 2:
         raise ValueError(f"{folder}/timing_error.txt holds no cycles")
     cycles = np.arange(data.shape[0])
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(cycles, data[:, 1] * 1e12, marker=".", linewidth=1)
     axes.axhline(0, color="grey", linewidth=0.5)
+    offset = detector_offset(path)
+    if offset is not None:
+        axes.axhline(offset * 1e12, color="grey", linewidth=0.5, linestyle="--",
+                     label=f"detector offset {offset * 1e12:.1f} ps")
+        axes.legend(fontsize=7)
     axes.set_xlabel("reference cycle after the divider leaves reset")
     axes.set_ylabel("divider minus reference (ps)")
     axes.set_title(f"Lock transient, 20 ps reference step, N = 20, {corner}\n"

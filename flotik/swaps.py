@@ -45,6 +45,9 @@ def compose(stage, folder):
         else:
             lines += [behavioural[part] for part in BEHAVIOURAL_PARTS.get(block, [block])]
     lines.append((ROOT / "spice" / "lpf.sp").read_text())
+    # the clock gate has no stand-in and stays transistors in every stage
+    if "clkgate" not in behavioural and (ROOT / "spice" / "clkgate.sp").exists():
+        lines.append((ROOT / "spice" / "clkgate.sp").read_text())
     netlist = Path(folder) / "stage_netlist.sp"
     netlist.write_text("\n".join(lines) + "\n")
     parts = [netlist] + [ROOT / "spice" / PARENTS[block] for block in ("ring", "divider") if block in transistors]

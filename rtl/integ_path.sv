@@ -14,15 +14,18 @@ module integ_path (
     input  logic [15:0] preset,
     input  logic [5:0]  kp,
     input  logic [1:0]  gear,
-    output logic [9:0]  dac
+    input  logic        average = 1'b0,
+    output logic [9:0]  dac,
+    output logic        decision,
+    output logic [15:0] word,
+    output logic [15:0] mean,
+    output logic        mean_strobe
 );
 
     // ------------------------------------------------------------------------
     // Signals
     // ------------------------------------------------------------------------
 
-    logic               decision;
-    logic [15:0]        word;
     logic [15:0]        word_next;
     logic [5:0]         kp_last;
     logic [5:0]         phase;
@@ -32,6 +35,9 @@ module integ_path (
     logic signed [17:0] integral;
     logic signed [17:0] compensation;
     logic signed [17:0] sum;
+    logic [11:0]        block_count;
+    logic [27:0]        block_sum;
+    logic [15:0]        block_mean;
 
     // ------------------------------------------------------------------------
     // Decision register
@@ -104,6 +110,35 @@ module integ_path (
         end else begin
             phase <= phase_sum[5:0];
             dac   <= dac_next;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Mean over 4,096 cycles
+    // ------------------------------------------------------------------------
+
+    assign block_mean = 16'((block_sum + {12'd0, word} + 28'd2048) >> 12);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            block_count <= '0;
+            block_sum   <= '0;
+            mean        <= '0;
+            mean_strobe <= 1'b0;
+        end else begin
+            mean_strobe <= 1'b0;
+            if (!average) begin
+                block_count <= '0;
+                block_sum   <= '0;
+            end else if (&block_count) begin
+                block_count <= '0;
+                block_sum   <= '0;
+                mean        <= block_mean;
+                mean_strobe <= 1'b1;
+            end else begin
+                block_count <= block_count + 12'd1;
+                block_sum   <= block_sum + {12'd0, word};
+            end
         end
     end
 

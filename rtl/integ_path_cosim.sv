@@ -12,16 +12,24 @@ module integ_path_cosim (
     output logic [9:0]  out
 );
 
+    // The mean and the hooks for the sequencer are not used in the loop bench.
+    /* verilator lint_off PINCONNECTEMPTY */
     integ_path core (
-        .clk    (in[0]),
-        .rst_n  (in[1]),
-        .up     (in[2]),
-        .freeze (in[3]),
-        .load   (in[4]),
-        .kp     (in[10:5]),
-        .gear   (in[12:11]),
-        .preset (in[28:13]),
-        .dac    (out)
+        .clk         (in[0]),
+        .rst_n       (in[1]),
+        .up          (in[2]),
+        .freeze      (in[3]),
+        .load        (in[4]),
+        .kp          (in[10:5]),
+        .gear        (in[12:11]),
+        .preset      (in[28:13]),
+        .average     (1'b0),
+        .dac         (out),
+        .decision    (),
+        .word        (),
+        .mean        (),
+        .mean_strobe ()
     );
+    /* verilator lint_on PINCONNECTEMPTY */
 
 endmodule

@@ -9,6 +9,7 @@
 * ----------------------------------------------------------------------------
 Ntail  tail  ref   gated vss nmos_lvt l=20n nfin=8 ; fast tail, sets the regeneration current
 Nen    gated en    vss   vss nmos_lvt l=20n nfin=8 ; stops evaluation while en is low
+Nptail tail  en    vdd   vdd pmos_lvt l=20n nfin=1 ; parks the tail at vdd while en is low, so it has a DC level
 Ninp   nodep div   tail  vss nmos_lvt l=20n nfin=4 ; input pair, div side
 Ninn   noden divb  tail  vss nmos_lvt l=20n nfin=4 ; input pair, divb side
 Nlatp  outp  outn  nodep vss nmos_lvt l=20n nfin=4 ; cross-coupled NMOS
@@ -37,6 +38,8 @@ Npdnc  upb  en   vdd  vdd pmos_lvt l=20n nfin=2 ; NAND3 pull-up, en
 Ndna  upb  outp dnm1 vss nmos_lvt l=20n nfin=4 ; NAND3 stack, reset input
 Ndnb  dnm1 up   dnm2 vss nmos_lvt l=20n nfin=4 ; NAND3 stack, feedback
 Ndnc  dnm2 en   vss  vss nmos_lvt l=20n nfin=4 ; NAND3 stack, en
+Npdm2  dnm2 en   vdd  vdd pmos_lvt l=20n nfin=1 ; parks the stack node at vdd while en is low, so it has a DC level
+Npum2  upm2 vdd  vdd  vdd pmos_lvt l=20n nfin=1 ; held off, matches the load of Npdm2 on the up side
 
 Ctail  tail  vss {0.15f*cscale*wire}
 Cgated gated vss {0.15f*cscale*wire}

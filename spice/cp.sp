@@ -24,6 +24,8 @@ Nsel2 sum kp2n s2 vdd pmos_lvt l=20n nfin=1 ; minimum, 0.1 uA
 Nsel1 sum kp1n s1 vdd pmos_lvt l=20n nfin=1 ; minimum, 50 nA
 Nsel0 sum kp0n s0 vdd pmos_lvt l=20n nfin=1 ; minimum, 25 nA
 Nena  tail enb sum vdd pmos_lvt l=20n nfin=2 ; opens the whole source while en is low
+Nsum_off sum enb vss vss nmos_lvt l=20n nfin=1 ; parks sum at vss while en is low, so it has a DC level with kp = 0
+Ntail_off tail enb vss vss nmos_lvt l=20n nfin=1 ; parks the tail at vss while en is low, when both steering switches are off
 
 * Unused bits are dumped to vss, so their sources stay saturated, take no
 * charge from the tail when kp changes, and cannot leak into I_P when hot.

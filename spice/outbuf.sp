@@ -34,9 +34,13 @@ Nlbn  outb outa vg  vss nmos_lvt l=20n nfin=3  ; half of Nbn
 * While en is low the footer cuts the input stage current and Nhold parks
 * outa high, so out is low. Rfa then charges ina to vdd, and the bias takes
 * a few cycles to settle after en rises. The count of the divider behind it
-* starts from those first edges.
+* starts from those first edges. Nholdb and Nvgh park outb and vg at vdd as
+* well, because leakage alone set them in standby and the operating point
+* at ff failed.
 Nfoot vg   en   vss vss nmos_lvt l=20n nfin=16 ; wide, so the footer slows the falling edges little
 Nhold outa en   vdd vdd pmos_lvt l=20n nfin=1  ; static hold, fights nothing while en is low
+Nholdb outb en  vdd vdd pmos_lvt l=20n nfin=1  ; twin of Nhold, keeps the pair loads equal
+Nvgh  vg   en   vdd vdd pmos_lvt l=20n nfin=1  ; one fin, only sets vg while the footer is off
 
 * ----------------------------------------------------------------------------
 * Driver

@@ -10,7 +10,7 @@
 + kp5 kp4 kp3 kp2 kp1 kp0
 + m3 m2 m1 m0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ up upb div clkout vctl
++ up upb div clkout vctl clkout_en
 
 * ----------------------------------------------------------------------------
 * Bias and control path
@@ -26,7 +26,8 @@ xvtoi  vdd vss en vbn vctl vbc                              vtoi
 * Oscillator, buffers and divider
 * ----------------------------------------------------------------------------
 xring   vdd vss run vbn vbc b3 b2 b1 b0 g1 g0 ringp ringn   ring
-xclkbuf vdd vss run ringp ringn clkout                       outbuf
+xclkbuf vdd vss run ringp ringn clkraw                       outbuf
+xgate   vdd vss run clkout_en clkraw clkout                  clkgate
 xdivbuf vdd vss run ringp ringn divclk                       outbuf
 xdiv    vdd vss divclk rstb m3 m2 m1 m0 div divb            divider
 
@@ -48,6 +49,7 @@ cupb    upb    vss {1f*cscale*wire}
 cdump   dump   vss {1f*cscale*wire}
 cringp  ringp  vss {1f*cscale*wire}
 cringn  ringn  vss {1f*cscale*wire}
+cclkraw clkraw vss {1f*cscale*wire}
 cdiv    div    vss {1f*cscale*wire}
 cdivb   divb   vss {1f*cscale*wire}
 cd9     d9     vss {1f*cscale*wire}
@@ -65,6 +67,7 @@ cd0     d0     vss {1f*cscale*wire}
 cen     en     vss {1f*cscale*wire}
 crun    run    vss {1f*cscale*wire}
 crstb   rstb   vss {1f*cscale*wire}
+cclkout_en clkout_en vss {1f*cscale*wire}
 cb3     b3     vss {1f*cscale*wire}
 cb2     b2     vss {1f*cscale*wire}
 cb1     b1     vss {1f*cscale*wire}

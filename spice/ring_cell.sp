@@ -7,22 +7,22 @@
 * ---------------------------------------------------------------------------
 * Switching pair and loads
 * ---------------------------------------------------------------------------
-Npair_p  outn inp   tail vss nmos_lvt l=20n nfin=80  ; 80 fins, weak inversion at the band 0 tail for gain
-Npair_n  outp inn   tail vss nmos_lvt l=20n nfin=80  ; matches Npair_p
-Ncross_p outp outn  tail vss nmos_lvt l=20n nfin=40  ; half the pair, lifts the gain at the crossing above 1.4
-Ncross_n outn outp  tail vss nmos_lvt l=20n nfin=40  ; matches Ncross_p
+Npair_p  outn inp   tail vss nmos_lvt l=20n nfin=160 ; 160 fins, low Vgs keeps the tail out of triode at the ss top
+Npair_n  outp inn   tail vss nmos_lvt l=20n nfin=160 ; matches Npair_p
+Ncross_p outp outn  tail vss nmos_lvt l=20n nfin=60  ; 60 fins, gain at the crossing above 1.4 with the wider pair
+Ncross_n outn outp  tail vss nmos_lvt l=20n nfin=60  ; matches Ncross_p
 Nload_p  outp vload vdd  vdd pmos_lvt l=20n nfin=120  ; 120 fins, lowers the vload that band 15 needs at ss
 Nload_n  outn vload vdd  vdd pmos_lvt l=20n nfin=120  ; matches Nload_p
 
-* The load capacitors set the stage delay, so the wire and device
-* capacitance move the frequency only a little.
-Cout_p   outp vss {60f*cscale}
-Cout_n   outn vss {60f*cscale}
+* The load capacitors set most of the stage delay, so the wire load moves
+* the frequency only a little.
+Cout_p   outp vss {36f*cscale}  ; 36 fF, band 15 at code 1023 near 5.5 GHz at ss
+Cout_n   outn vss {36f*cscale}
 
 * ---------------------------------------------------------------------------
 * Tail legs
 * ---------------------------------------------------------------------------
-Ntail_base tail gate_base vss vss nmos_lvt l=40n nfin=60  ; 6 units of 10 fins, 50 uA a unit at tt
+Ntail_base tail gate_base vss vss nmos_lvt l=40n nfin=60  ; 6 units of 10 fins, 25 uA a unit at tt
 Ntail_b0   tail gate_b0   vss vss nmos_lvt l=40n nfin=10  ; 1 unit
 Ntail_b1   tail gate_b1   vss vss nmos_lvt l=40n nfin=20  ; 2 units
 Ntail_b2   tail gate_b2   vss vss nmos_lvt l=40n nfin=40  ; 4 units
@@ -47,17 +47,27 @@ Nclear_b3 vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1  ; as Nclear_b0
 * ---------------------------------------------------------------------------
 * The fixed and controlled parts are summed here and mirrored to every leg
 * through gate_base, so every leg carries the same controlled share.
+* A deselected gain device sits between two off switches at code 0, and
+* at ff its drain then has no DC level, so Nrest_g0 and Nrest_g1 tie it
+* to common.
 Nref_fix    sum  vbn common vss nmos_lvt l=40n nfin=4  ; 2 bias units, 10 uA fixed part
 Nref_ctl    sum  vbc common vss nmos_lvt l=40n nfin=8  ; 8 fins, lowest gain code share
 Nref_g0     ctl0 vbc common vss nmos_lvt l=40n nfin=3  ; 3 fins, adds 3/8 of Nref_ctl
 Nsel_g0     sum  g0  ctl0   vss nmos_lvt l=20n nfin=2  ; 2 fins, series switch outside the tail path
+Ninv_g0p    g0b  g0  vdd    vdd pmos_lvt l=20n nfin=1  ; minimum inverter, g0 is static
+Ninv_g0n    g0b  g0  vss    vss nmos_lvt l=20n nfin=1  ; minimum inverter, g0 is static
+Nrest_g0    ctl0 g0b common vss nmos_lvt l=20n nfin=1  ; 1 fin, rests ctl0 on common while g0 is low
 Nref_g1     ctl1 vbc common vss nmos_lvt l=40n nfin=5  ; 5 fins, adds 5/8 of Nref_ctl
 Nsel_g1     sum  g1  ctl1   vss nmos_lvt l=20n nfin=2  ; as Nsel_g0
+Ninv_g1p    g1b  g1  vdd    vdd pmos_lvt l=20n nfin=1  ; as Ninv_g0p
+Ninv_g1n    g1b  g1  vss    vss nmos_lvt l=20n nfin=1  ; as Ninv_g0n
+Nrest_g1    ctl1 g1b common vss nmos_lvt l=20n nfin=1  ; as Nrest_g0
 Nsel_en     common en vss   vss nmos_lvt l=20n nfin=4  ; 4 fins, under 10 mV drop at 25 uA
 Nfold_diode sum  sum vdd    vdd pmos_lvt l=40n nfin=8  ; 8 fins, folds the reference up
 Nfold_copy  gate_base sum vdd vdd pmos_lvt l=40n nfin=8      ; 1:1 copy of Nfold_diode
-Nref_diode  gate_base gate_base vss vss nmos_lvt l=40n nfin=2 ; 2 fins, one tail unit is 5 references
+Nref_diode  gate_base gate_base vss vss nmos_lvt l=40n nfin=4 ; 4 fins, one tail unit is 2.5 references
 Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2       ; 2 fins, clears every leg while en is low
+Nclear_common vss en common vdd pmos_slvt l=20n nfin=1     ; 1 fin, gives common a DC level while en is low
 
 * ---------------------------------------------------------------------------
 * Standby state
@@ -79,6 +89,8 @@ Cgate_b3   gate_b3   vss {0.15f*cscale*wire}
 Csum       sum       vss {0.15f*cscale*wire}
 Cctl0      ctl0      vss {0.15f*cscale*wire}
 Cctl1      ctl1      vss {0.15f*cscale*wire}
+Cg0b       g0b       vss {0.15f*cscale*wire}
+Cg1b       g1b       vss {0.15f*cscale*wire}
 Ccommon    common    vss {0.15f*cscale*wire}
 
 .ends ring_cell

@@ -9,10 +9,10 @@
 * ---------------------------------------------------------------------------
 * The half cell is a fifth of ring_cell, so its low level matches the ring's
 * at a fifth of the current.
-Npair      half vdd   tail vss nmos_lvt l=20n nfin=16  ; a fifth of Npair_p, held fully on
+Npair      half vdd   tail vss nmos_lvt l=20n nfin=32  ; a fifth of Npair_p, held fully on
 Nload      half vload vdd  vdd pmos_lvt l=20n nfin=24 ; a fifth of Nload_p
 
-Ntail_base tail gate_base vss vss nmos_lvt l=40n nfin=12 ; 6 units of 2 fins, 10 uA a unit at tt
+Ntail_base tail gate_base vss vss nmos_lvt l=40n nfin=12 ; 6 units of 2 fins, 5 uA a unit at tt
 Ntail_b0   tail gate_b0   vss vss nmos_lvt l=40n nfin=2   ; 1 unit
 Ntail_b1   tail gate_b1   vss vss nmos_lvt l=40n nfin=4   ; 2 units
 Ntail_b2   tail gate_b2   vss vss nmos_lvt l=40n nfin=8   ; 4 units
@@ -37,13 +37,20 @@ Nref_fix   sum  vbn  common vss nmos_lvt l=40n nfin=4  ; same reference as ring_
 Nref_ctl   sum  vbc  common vss nmos_lvt l=40n nfin=8   ; same reference as ring_cell
 Nref_g0    ctl0 vbc  common vss nmos_lvt l=40n nfin=3   ; same reference as ring_cell
 Nsel_g0    sum  g0   ctl0   vss nmos_lvt l=20n nfin=2   ; same reference as ring_cell
+Ninv_g0p   g0b  g0   vdd    vdd pmos_lvt l=20n nfin=1   ; same reference as ring_cell
+Ninv_g0n   g0b  g0   vss    vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
+Nrest_g0   ctl0 g0b  common vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
 Nref_g1    ctl1 vbc  common vss nmos_lvt l=40n nfin=5   ; same reference as ring_cell
 Nsel_g1    sum  g1   ctl1   vss nmos_lvt l=20n nfin=2   ; same reference as ring_cell
+Ninv_g1p   g1b  g1   vdd    vdd pmos_lvt l=20n nfin=1   ; same reference as ring_cell
+Ninv_g1n   g1b  g1   vss    vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
+Nrest_g1   ctl1 g1b  common vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
 Nsel_en    common en vss    vss nmos_lvt l=20n nfin=4   ; same reference as ring_cell
 Nfold_diode sum  sum  vdd    vdd pmos_lvt l=40n nfin=8   ; same reference as ring_cell
 Nfold_copy  gate_base sum vdd vdd pmos_lvt l=40n nfin=8  ; same reference as ring_cell
-Nref_diode gate_base gate_base vss vss nmos_lvt l=40n nfin=2  ; same reference as ring_cell
+Nref_diode gate_base gate_base vss vss nmos_lvt l=40n nfin=4  ; same reference as ring_cell
 Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 ; same reference as ring_cell
+Nclear_common vss en common vdd pmos_slvt l=20n nfin=1 ; same reference as ring_cell
 
 * ---------------------------------------------------------------------------
 * Swing reference
@@ -79,6 +86,8 @@ Cgate_b3   gate_b3   vss {0.15f*cscale*wire}
 Csum       sum       vss {0.15f*cscale*wire}
 Cctl0      ctl0      vss {0.15f*cscale*wire}
 Cctl1      ctl1      vss {0.15f*cscale*wire}
+Cg0b       g0b       vss {0.15f*cscale*wire}
+Cg1b       g1b       vss {0.15f*cscale*wire}
 Ccommon    common    vss {0.15f*cscale*wire}
 Cgate_ota  gate_ota  vss {0.15f*cscale*wire}
 Cvref      vref      vss {0.15f*cscale*wire}

@@ -5,42 +5,117 @@
 .subckt vtoi vdd vss en vbn vctl vbc
 
 * ---------------------------------------------------------------------------
-* Amplifier bias
+* Enable and bias lines
 * ---------------------------------------------------------------------------
-Nbias      pbias_in vbn  vss  vss nmos_lvt l=40n nfin=2  ; one bias unit, 5 uA
-Nbias_en   pbias en pbias_in   vss nmos_lvt l=20n nfin=2  ; 2 fins, stops the bias while en is low
-Nbias_load      pbias pbias vdd  vdd pmos_lvt l=40n nfin=2     ; 2 fins, PMOS gate line for the tail
-Nbias_off  pbias en    vdd  vdd pmos_lvt l=20n nfin=1     ; 1 fin, parks pbias at vdd while en is low
+Nen_p      enb    en     vdd    vdd pmos_lvt  l=20n  nfin=1  ; minimum inverter
+Nen_n      enb    en     vss    vss nmos_lvt  l=20n  nfin=1  ; minimum inverter
+Nbias_pass nbias  en     vbn    vss nmos_lvt  l=20n  nfin=1  ; passes vbn, gates draw no current
+Nbias_clr  nbias  enb    vss    vss nmos_lvt  l=20n  nfin=1  ; clears every NMOS source while en is low
+
+Nbias      pbias  nbias  vss    vss nmos_lvt  l=40n  nfin=2  ; one bias unit, 5 uA
+Nbias_load pbias  pbias  vdd    vdd pmos_lvt  l=40n  nfin=8  ; PMOS gate line, 0.6 uA a fin
+Nbias_off  pbias  en     vdd    vdd pmos_lvt  l=20n  nfin=1  ; parks pbias at vdd while en is low
+
+* The cascode gates sit one resistor drop away from a replica of the cascode
+* device. The bias current is a threshold over a resistor, so each drop
+* holds near 0.12 V over process and resistor spread.
+Ncasn_src  vcasn  pbias  vdd    vdd pmos_lvt  l=40n  nfin=4  ; 2.5 uA
+Ncasn_rep  vcasn  vcasn  casn_r vss nmos_lvt  l=40n  nfin=4  ; replica of Ncas_a
+Rcasn      casn_r vss    {48k*rscale}
+Ncasp_snk  vcasp  nbias  vss    vss nmos_lvt  l=40n  nfin=1  ; half a bias unit, 2.5 uA
+Ncasp_rep  vcasp  vcasp  casp_r vdd pmos_lvt  l=40n  nfin=4  ; replica of Npcas_a
+Rcasp      vdd    casp_r {50k*rscale}
+
+* The fold sinks have their own long-channel gate line, so their mismatch
+* stays well inside the 2.5 uA that the input pair can steer.
+Nsink_src  nsink  pbias  vdd    vdd pmos_lvt  l=40n  nfin=8  ; 5 uA
+Nsink_dio  nsink  nsink  vss    vss nmos_lvt  l=160n nfin=8  ; gate line of the fold sinks
 
 * ---------------------------------------------------------------------------
-* Amplifier
+* First stage, folded cascode
 * ---------------------------------------------------------------------------
-* PMOS inputs so that vctl = 0 is inside the common-mode range. The
-* feedback input is on the diode side, so drive falls when vctl rises.
-Ntail      amp_tail pbias vdd      vdd pmos_lvt  l=40n nfin=4  ; two bias units, 10 uA
-Nin_fb     mirror   vr    amp_tail vdd pmos_rvt  l=40n nfin=4  ; 4 fins rvt, keeps the inputs in saturation at vctl = 0
-Nin_ctl    drive    vctl  amp_tail vdd pmos_rvt  l=40n nfin=4  ; matches Nin_fb
-Nmir_diode mirror   mirror vss     vss nmos_slvt l=40n nfin=2  ; slvt, low drain level leaves room for the inputs
-Nmir_copy  drive    mirror vss     vss nmos_slvt l=40n nfin=2  ; matches Nmir_diode
-Ndrive_off drive    en     vdd     vdd pmos_lvt  l=20n nfin=1  ; 1 fin, turns the output devices off while en is low
+* vctl drives the diode side and vr the output side, so the loop through the
+* common source and Nforce is negative.
+Ntail      tail   pbias  vdd    vdd pmos_lvt  l=40n  nfin=8  ; 5 uA, low density keeps it saturated at vctl = 0.30 V, ss
+Nin_ctl    fold_a vctl   tail   vdd pmos_rvt  l=40n  nfin=8  ; rvt for drain room at vctl = 0, weak inversion
+Nin_fb     fold_b vr     tail   vdd pmos_rvt  l=40n  nfin=8  ; matches Nin_ctl
+Nsink_a    fold_a nsink  vss    vss nmos_lvt  l=160n nfin=8  ; 5 uA, 3.8 mV sigma
+Nsink_b    fold_b nsink  vss    vss nmos_lvt  l=160n nfin=8  ; matches Nsink_a
+Ncas_a     pgate  vcasn  fold_a vss nmos_lvt  l=40n  nfin=4  ; holds fold_a near 0.13 V
+Ncas_b     x      vcasn  fold_b vss nmos_lvt  l=40n  nfin=4  ; matches Ncas_a
+Nmir_a     mid_a  pgate  vdd    vdd pmos_lvt  l=80n  nfin=4  ; 7.5 mV sigma, dense enough to leave the cascode room
+Nmir_b     mid_b  pgate  vdd    vdd pmos_lvt  l=80n  nfin=4  ; matches Nmir_a
+Npcas_a    pgate  vcasp  mid_a  vdd pmos_lvt  l=40n  nfin=4  ; low-voltage cascode
+Npcas_b    x      vcasp  mid_b  vdd pmos_lvt  l=40n  nfin=4  ; matches Npcas_a
+
+* ---------------------------------------------------------------------------
+* Second stage
+* ---------------------------------------------------------------------------
+* Ncs_fine sets the systematic offset so that the error at ss stays within
+* 0.9 codes. A fifth fin on Ncs would move it by about 0.8 codes.
+Ncs        drive  x      vdd    vdd pmos_lvt  l=40n  nfin=4  ; same density as the mirror, so x sits near pgate
+Ncs_fine   drive  x      vdd    vdd pmos_lvt  l=160n nfin=1  ; about a fifth of one Ncs fin
+Nsink2     drive  nbias  vss    vss nmos_lvt  l=40n  nfin=2  ; one bias unit, 5 uA
+Rzero      x      comp   {13.5k*rscale}                   ; lower favours ff, higher the ff hot crossing
+Ccomp      comp   drive  {60f*cscale}                     ; 55 deg or more at code 1023 at every corner
+Ndrive_off drive  en     vdd    vdd pmos_lvt  l=20n  nfin=1  ; turns the output devices off while en is low
+
+* ---------------------------------------------------------------------------
+* Standby levels
+* ---------------------------------------------------------------------------
+* With en low every amplifier node is tied to a rail and no branch conducts.
+* The switches on x and pgate are sram, because at ss, 125 C the leakage of
+* an lvt switch unbalances the first stage by about 0.2 codes.
+Ntail_off  tail   en     vdd    vdd pmos_lvt  l=20n  nfin=1  ; lifts tail, the inputs then hold both folds at vdd
+Nx_off     x      en     vdd    vdd pmos_sram l=40n  nfin=1  ; holds Ncs off
+Ncasp_off  vcasp  en     vdd    vdd pmos_lvt  l=20n  nfin=1  ; turns both PMOS cascodes off
+Npgate_clr pgate  enb    vss    vss nmos_sram l=40n  nfin=1  ; turns the mirror on, so mid_a and mid_b sit at vdd
+Ncasn_clr  vcasn  enb    vss    vss nmos_lvt  l=20n  nfin=1  ; turns both NMOS cascodes off
+Nsink_clr  nsink  enb    vss    vss nmos_lvt  l=20n  nfin=1  ; turns the fold sinks off
 
 * ---------------------------------------------------------------------------
 * Output
 * ---------------------------------------------------------------------------
-* vr follows vctl, so the current in Rv is vctl/Rv from zero upward.
-Nforce     vr  drive vdd vdd pmos_lvt l=40n nfin=16  ; 16 fins, 205 uA at DAC code 1023
-Ncopy      vbc drive vdd vdd pmos_lvt l=40n nfin=2   ; 1:8 copy of Nforce
-Ndiode     vbc vbc   vss vss nmos_lvt l=40n nfin=34  ; 34 fins, 0.75 uA a fin at DAC code 1023
-Rv         vr  vss {1.2k*rscale}
+* Nforce and Ncopy carry a standing current that the sinks on their drains
+* take back out, so the amplifier keeps control at code 0 while R_V and
+* Ndiode carry almost nothing. The cascodes have their gates at vss and
+* are off at code 0. force and copy then sit at 6 mV to 113 mV, where each
+* is set by a 1:8 pair, so the sinks work in triode at equal drain voltage
+* and still match. A sink on vr or vbc would have no drain voltage there.
+* With en low the sinks and Nforce are off, and force and copy fall to vss
+* through the cascodes. The output pair stays sram, which has the lowest
+* leakage for its on current at ss, 125 C.
+Nforce     force  drive  vdd    vdd pmos_sram l=40n  nfin=96 ; 0.31 mA at 0.30 V at ss with 0.25 V across it
+Nforce_cas vr     vss    force  vdd pmos_lvt  l=20n  nfin=64 ; gate at vss, lowest Vsg at 0.30 V
+Nstand     force  nbias  vss    vss nmos_lvt  l=320n nfin=32 ; 1 to 15 uA at code 0, long for matching
+Ncopy      copy   drive  vdd    vdd pmos_sram l=40n  nfin=12 ; 1:8 copy of Nforce
+Ncopy_cas  vbc    vss    copy   vdd pmos_lvt  l=20n  nfin=8  ; 1:8 copy of Nforce_cas
+Nstand_copy copy  nbias  vss    vss nmos_lvt  l=320n nfin=4  ; 1:8 copy of Nstand
+Ndiode     vbc    vbc    vss    vss nmos_lvt  l=40n  nfin=34 ; 0.75 uA a fin at DAC code 1023
+Rv         vr     vss    {1.2k*rscale}
 
 * ---------------------------------------------------------------------------
 * Local wire loads
 * ---------------------------------------------------------------------------
-Cpbias_in  pbias_in vss {0.15f*cscale*wire}
-Cpbias     pbias    vss {0.15f*cscale*wire}
-Camp_tail  amp_tail vss {0.15f*cscale*wire}
-Cmirror    mirror   vss {0.15f*cscale*wire}
-Cdrive     drive    vss {0.15f*cscale*wire}
-Cvr        vr       vss {0.15f*cscale*wire}
+Cenb       enb    vss    {0.15f*cscale*wire}
+Cnbias     nbias  vss    {0.15f*cscale*wire}
+Cnsink     nsink  vss    {0.15f*cscale*wire}
+Cpbias     pbias  vss    {0.15f*cscale*wire}
+Cvcasn     vcasn  vss    {0.15f*cscale*wire}
+Ccasn_r    casn_r vss    {0.15f*cscale*wire}
+Cvcasp     vcasp  vss    {0.15f*cscale*wire}
+Ccasp_r    casp_r vss    {0.15f*cscale*wire}
+Ctail      tail   vss    {0.15f*cscale*wire}
+Cfold_a    fold_a vss    {0.15f*cscale*wire}
+Cfold_b    fold_b vss    {0.15f*cscale*wire}
+Cpgate     pgate  vss    {0.15f*cscale*wire}
+Cx         x      vss    {0.15f*cscale*wire}
+Cmid_a     mid_a  vss    {0.15f*cscale*wire}
+Cmid_b     mid_b  vss    {0.15f*cscale*wire}
+Ccomp_w    comp   vss    {0.15f*cscale*wire}
+Cdrive     drive  vss    {0.15f*cscale*wire}
+Cvr        vr     vss    {0.15f*cscale*wire}
+Cforce     force  vss    {0.15f*cscale*wire}
+Ccopy      copy   vss    {0.15f*cscale*wire}
 
 .ends vtoi

@@ -56,19 +56,63 @@ def test_corner_from_limits_writes_header(tmp_path):
     assert "7nm_SS.pm" in text and ".temp 125" in text
 
 
+def test_pll_ports_read_from_the_file():
+    ports = loopdeck.pll_ports()
+    assert ports[:len(loopdeck.PLL_PORTS)] == loopdeck.PLL_PORTS
+    assert len(ports) in (37, 38)
+
+
+def test_pll_ports_with_and_without_the_clock_enable(tmp_path):
+    base = " ".join(loopdeck.PLL_PORTS)
+    path = tmp_path / "pll.sp"
+    path.write_text(f"* pll\n.subckt pll {base}\n.ends pll\n")
+    assert loopdeck.pll_ports(path) == loopdeck.PLL_PORTS
+    head, tail = " ".join(loopdeck.PLL_PORTS[:12]), " ".join(loopdeck.PLL_PORTS[12:])
+    path.write_text(f"* pll\n.subckt pll {head}\n+ {tail} clkout_en\n.ends pll\n")
+    assert loopdeck.pll_ports(path) == loopdeck.PLL_PORTS + ["clkout_en"]
+
+
+def test_pll_ports_refuse_a_changed_list(tmp_path):
+    path = tmp_path / "pll.sp"
+    swapped = list(loopdeck.PLL_PORTS)
+    swapped[-1], swapped[-2] = swapped[-2], swapped[-1]
+    path.write_text(f".subckt pll {' '.join(swapped)}\n.ends pll\n")
+    with pytest.raises(ValueError):
+        loopdeck.pll_ports(path)
+    path.write_text(f".subckt pll {' '.join(loopdeck.PLL_PORTS)} nokit\n.ends pll\n")
+    with pytest.raises(ValueError):
+        loopdeck.pll_ports(path)
+    path.write_text("* no subcircuit\n")
+    with pytest.raises(ValueError):
+        loopdeck.pll_ports(path)
+
+
 def test_pll_instance_matches_the_subcircuit():
-    text = (corner.ROOT / "spice" / "pll.sp").read_text()
-    header = text[text.index(".subckt pll"):].split("\n")
-    ports = []
-    for index, line in enumerate(header):
-        if index and not line.startswith("+"):
-            break
-        ports += line.lstrip("+").split()
-    ports = ports[2:]
-    instance = " ".join(loopdeck._pll_instance()[:5]).replace("+", " ").split()
+    ports = loopdeck.pll_ports()
+    instance = " ".join(loopdeck._pll_instance(ports)[:-2]).replace("+", " ").split()
     assert instance[0] == "xpll" and instance[-1] == "pll"
     nodes = instance[1:-1]
-    assert len(nodes) == len(ports) == 37
+    assert len(nodes) == len(ports)
     # bench nodes carry the port names, apart from the ground
     assert [node for node, port in zip(nodes, ports) if node != port] == ["0"]
     assert nodes.index("d9") < nodes.index("d0")
+
+
+def test_control_pin_rises_through_two_inverters():
+    lines = loopdeck._control("run", rise=1e-9)
+    assert lines[0].startswith("vrun_src run_src 0 pwl(")
+    assert "1.000000000e-09 0" in lines[0] and "1.020000000e-09 {vdd}" in lines[0]
+    assert lines[1] == "rrun_src run_src run_in 100"
+    assert lines[2].split()[1:3] == ["run_in", "run_mid"]
+    assert lines[3].split()[1:3] == ["run_mid", "run"]
+    assert loopdeck._control("en", high=True) == ["ven_src en_src 0 {vdd}", "ren_src en_src en 100"]
+    assert loopdeck._control("rstb") == ["vrstb_src rstb_src 0 0", "rrstb_src rstb_src rstb 100"]
+
+
+def test_static_codes_most_significant_first():
+    lines = loopdeck._static_codes("kp", 10, 6)
+    assert lines[0] == "vkp5 kp5_src 0 0"
+    assert lines[1] == "rkp5 kp5_src kp5 100"
+    assert "vkp3 kp3_src 0 {vdd}" in lines and "vkp1 kp1_src 0 {vdd}" in lines
+    assert "vkp0 kp0_src 0 0" in lines
+    assert len(lines) == 12

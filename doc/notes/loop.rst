@@ -73,6 +73,50 @@ while the loop is still settling from the step.
      - README
      - the loop bench itself
 
+Every run of the loop bench starts the IP from standby. en is high from the
+operating point, and run rises at 0.2 ns through the bench's pin driver
+(100 ohm and two inverters from a source with 20 ps edges), as the
+sequencer drives it. clkout_en follows at 0.4 ns, and rstb rises at the
+divider's release in the alignment and loop runs. Static pins are held
+behind 100 ohm. No deck injects charge into the IP or uses rshunt. The
+runs of one corner are listed below in the order the bench makes them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - deck
+     - result
+   * - settle
+     - ring deck at band 8, gain code 1, DAC code 256, 12 ns
+     - time after run from which every 2 ns window of the ring frequency
+       stays within 0.2% of the frequency over the last 2 ns
+   * - ring
+     - ring deck at each band, gain and DAC code, for the settle time and
+       a 1.5 ns window
+     - frequency over the window, whose halves must agree within 0.4%
+   * - detector_coarse, detector_fine
+     - bbpd alone, ref through the reference path, div through a copy of the
+       divider's output stage with divb between its inverters, 2 ns cycles
+     - delays at which the decision flips from down to up and from up to
+       down, and the offset halfway between
+   * - count1, count2
+     - loop deck with the divider in reset, the pump off and the integral
+       frozen, 14 ns
+     - frequency after the count's own settle test (0.1% over 2 ns windows
+       against the last 4 ns), first at the chord's code and then at the code
+       it points to, and the preset from the local slope between the two
+   * - align
+     - loop deck up to 1.5 cycles after the divider's release
+     - divider edges after release and the delay of the reference path
+   * - loop
+     - loop deck, 70 reference cycles from the first aligned edge, 20 ps
+       reference step at cycle 4
+     - the figures
+
+The ring and count runs time the ring's differential crossing
+(ringp - ringn). The loop run's figures come from clkout.
+
 2. Failures and fixes
 =====================
 
@@ -112,7 +156,8 @@ default break spacing. The decks set minbreak = 10 fs.
 With the transistor ring in standby and vtoi idle, the operating point
 failed (node voltages NaN) even through the transient fallback. The decks
 place 10 Gohm from every node to ground (rshunt), which draws at most 70 pA
-and lets the operating point converge.
+and lets the operating point converge. The decks no longer use rshunt
+(note 2.12).
 
 2.5 Ring runs measured the ring while it was still starting
 -----------------------------------------------------------
@@ -123,7 +168,7 @@ replica's amplifier and the local tail references take 3 to 5 ns to settle
 after run rises. The ring runs and the loop now start with run high at the
 operating point and a 5 fC charge kick into the first stage, and the ring
 runs time the ring from 2 to 4 ns, by which time it is within 200 ppm of its
-final frequency.
+final frequency. The kick has since been removed (note 2.11).
 
 2.6 Detector decision point lies about 10 ps after the reference edge
 ---------------------------------------------------------------------
@@ -132,7 +177,7 @@ With the transistor detector, the loop locked with the divider edge about
 10 to 13 ps behind the reference edge: the latch's decision point lies after
 the reference threshold crossing by the delay of its clock path. This is a
 static phase offset, which sets where the loop locks and not how well it
-holds, so it was kept.
+holds, so it was kept. The bench now measures it (note 2.13).
 
 2.7 Transistor vtoi ahead of the behavioural ring
 -------------------------------------------------
@@ -172,4 +217,167 @@ buffers the two agreed within 50 ppm. The buffers' inputs are AC coupled and
 bias themselves through 100 kOhm, which may take longer to settle than the
 4 ns ring runs. No run has checked this cause yet. The ring runs still
 choose the gain code and the band and give K_rel, and an open-loop count of
-16 ns on the loop's own deck fixes the preset.
+16 ns on the loop's own deck fixes the preset. The count now follows its own
+settle test (note 2.14).
+
+2.11 Ring runs start from standby
+---------------------------------
+
+The charge kick of note 2.5 and the start with run high at the operating
+point were removed, since no run then started the ring from its own standby
+state. Every run now raises run through the pin driver, and the first ring
+run of a corner (12 ns) measures when the ring has settled. At tt the 2 ns
+windows stayed within 0.2% of the final frequency from 3.3 to 4.3 ns after
+run, depending on the circuit state of the run, and at ss from 2.7 to 3.8 ns.
+Every later ring run measures its frequency in a 1.5 ns window from that
+time, and a run whose window halves differ by more than 0.4% stops the
+bench. A tolerance tighter than 0.2% is not usable on 2 ns windows (note
+2.15).
+
+2.12 Operating point without rshunt
+-----------------------------------
+
+Without rshunt the operating point of the standby IP failed wherever a node
+was left between off devices. Each node was found by comparing the
+operating points with rshunt at 10 and 100 Gohm and then giving groups of
+the nodes that moved a 10 Gohm path to ground, one group at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and deck
+     - node with no DC path while run is low
+     - fix
+   * - tt, ring run (kp = 0)
+     - cp sum, every source switch off
+     - Nsum_off in cp.sp parks sum while en is low
+   * - ff, ring run at gain code 1
+     - ring_cell and ring_replica ctl1 behind the open gain switch, and
+       common behind Nsel_en
+     - Nrest_g0, Nrest_g1 and Nclear_common in ring_cell.sp and
+       ring_replica.sp
+   * - ff, ring run at gain code 1
+     - bbpd dnm1 and dnm2, the NAND3 stack below the off feedback device
+     - Npdm2 in bbpd.sp parks dnm2 while en is low
+   * - ff, ring run at gain code 1, with common parked at vdd instead
+     - ring sum (the folded PMOS diode carries no current), bbpd tail and
+       cp tail, all three together
+     - the ring returned to Nclear_common, Nptail in bbpd.sp and Ntail_off
+       in cp.sp park the two tails
+
+With these the operating point of every deck converges at tt, ss and ff.
+
+2.13 Detector decision offset
+-----------------------------
+
+The bench measures the detector's offset at its corner with two short runs
+of bbpd.sp alone. The SR latch keeps its state when the StrongARM barely
+resolves, so the flip from down to up lies 1 to 3.5 ps later than the flip
+from up to down, and the offset is taken halfway between. With an ideal
+complementary divb the offset came out at 8.8 ps at tt, but the loop run
+from that start settled 12 ps later, at 21 ps. At the divider's output div
+trails divb by one inverter delay, and the detector compares the two. The
+div driver of the detector runs now copies that stage (two 2-fin inverters
+with divb between them), which gives 20.2 ps at tt and 31.0 ps at ss.
+
+Both integration methods stopped a detector run with a time step too small
+near the first reference edge or a close decision (trap at tt, gear at ff),
+each where the other method ran through. A detector run that stops this way
+is repeated once with gear.
+
+2.14 Count run started before the DAC had settled
+-------------------------------------------------
+
+The d pins come from the logic's bridges, which hold an undefined level at
+the operating point, so the DAC and vctl take 4 to 6 ns after run to settle,
+against 3 to 4 ns for the ring itself. The first count, timed from the ring's
+settle time, read 2361 ppm fast at tt where the settled ring ran 2900 ppm
+fast, and the loop run from that preset ran 600 ppm fast, so the timing error
+drifted by 140 ps in 70 cycles. The counts now make their own settle test,
+and a second count at the corrected code gives the local slope, because the
+first correction is 10 to 40 codes and the chord's slope can be off by 5%.
+
+2.15 Numerical edge error at clkout
+-----------------------------------
+
+The outbuf's edges at clkout carry about 1 ps of timing error that repeats
+every four or five ring cycles, a beat between the ring period and the 4 ps
+step limit. Single periods at clkout then vary by up to 0.5% and 2 ns windows
+by up to 0.07%, while the ring's own differential crossing varies by under
+0.01%. The ring and count runs therefore time ringp - ringn.
+
+2.16 Time step too small at ff
+------------------------------
+
+With the operating point found, the first ring run at ff stopped with a time
+step too small 5.8 ns after run, while the run was taking 4 ps steps and the
+ring was running. Gear stopped at 1.3 ns, and a 1 ohm en source and a tighter
+reltol did not help. The same run at a 2 ps step limit ran through, but at
+that limit the whole bench would need about twice its CPU time, past its run
+limit, and a hand run of it at ff was ended before its loop run. The bench
+therefore keeps the 4 ps limit and reports the stop as its failure at ff. The
+osc bench met the same stop at the outbuf input latch, which is where the
+cause is looked for.
+
+3. Results
+==========
+
+The table gives the loop bench at tt and ss. The later bbpd and cp changes
+park standby nodes only, and a detector run at tt on them gave 20.37 ps
+against 20.24 ps. CPU times were taken with four to seven other simulations
+on the machine. At ff a hand run passed its operating points and, at the
+2 ps step limit of note 2.16, its first ring runs (settle 3.45 ns after run).
+It was ended before its loop run, and no ff figure is in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+   * - band, gain code, kp
+     - 9, 2, 9/8
+     - 11, 3, 10/8
+   * - K_rel at the band (ppm per code)
+     - 309.9
+     - 301.5
+   * - ring settle after run (ns)
+     - 3.00
+     - 2.67
+   * - detector offset (ps)
+     - 20.24
+     - 31.01
+   * - count2 from the target (ppm)
+     - -173
+     - -66
+   * - preset code
+     - 485.688
+     - 514.453
+   * - timing error before the step, from the offset (ps)
+     - -0.8 to -0.2
+     - -1.6 to 1.5
+   * - hold, last 32 cycles (ps)
+     - 3.93
+     - 6.37
+   * - frequency error, last 16 cycles (ppm)
+     - 3.1
+     - 19.1
+   * - reference spur (dBc)
+     - -80.8
+     - -82.0
+   * - power (mW)
+     - 1.73
+     - 1.86
+   * - CPU, transistor loop run (s)
+     - 1428
+     - 1400
+   * - CPU, whole bench (s)
+     - 1969
+     - 1971
+
+Both corners start locked at the offset, meet exactly the 20 ps step and
+settle by cycle 35. At ss the error overshoots by 6 ps and is still drifting
+by about 0.5 ps a cycle in the hold window. The transistor run takes 23 to 24
+CPU minutes and the whole bench 33 minutes on this loaded machine, against
+15 and 20 minutes in the budget. An earlier tt run of the same loop with
+fewer simulations beside it took 17 CPU minutes.

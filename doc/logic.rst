@@ -1,0 +1,659 @@
+.. ===========================================================================
+.. logic.rst  Control logic datasheet
+.. ===========================================================================
+
+=========================
+Flotik control logic
+=========================
+
+1. Design
+=========
+
+The control logic (``rtl/pll_ctrl.sv``) runs on the 250 MHz reference clock.
+Only the divider-clock half of the frequency counter runs on ``div``. It
+starts the bias and the ring, finds the band by counting, calibrates the gain
+code and k_P, presets the integral word, restarts the ring and both dividers
+on one reference edge and then acquires in gears. It detects lock and loss
+of lock, holds the codes through standby and keeps a stored code set for
+every N. Reset is asynchronous and active low, and every output is defined
+while ``rst_n`` is low.
+
+The modules are listed in the table below.
+
+=============  ==============================================================
+module         function
+=============  ==============================================================
+pll_ctrl       top, output registers and forced codes
+ctrl_seq       sequencer: cold start, standby, aligned restart, N changes
+freq_count     divider edges over W reference cycles, synchronised gate
+band_search    four-step binary search of the band code
+gain_cal       gain code, K_rel, k_P and integral preset, failure causes
+integ_path     integral word, gears, modulator, mean of 4,096 locked cycles
+lock_detect    lock from the decision sequence, loss of lock
+ctrl_regs      APB3 registers and the stored code sets
+=============  ==============================================================
+
+2. Ports
+========
+
+The ports of ``pll_ctrl`` are given in the table below.
+
+=========  =====  =====  ====================================================
+port       dir    width  function
+=========  =====  =====  ====================================================
+clk        in     1      reference clock, 250 MHz
+rst_n      in     1      asynchronous reset, active low
+up         in     1      detector decision, taken on the falling edge of clk
+div        in     1      divider output, f_out / N
+psel       in     1      APB3 select
+penable    in     1      APB3 enable
+pwrite     in     1      APB3 write
+paddr      in     8      APB3 byte address, word aligned
+pwdata     in     32     APB3 write data
+prdata     out    32     APB3 read data, zero while psel is low
+pready     out    1      APB3 ready, always high (no wait states)
+pslverr    out    1      APB3 error
+en         out    1      bias, DAC and vtoi on
+run        out    1      ring, buffers, detector and pump on
+rstb       out    1      divider reset, active low
+band       out    4      band code
+gain       out    2      gain code
+kp         out    6      proportional step in eighths of a DAC unit
+m          out    4      counter modulus N / 2
+dac        out    10     integral DAC code
+clkout_en  out    1      clkout gate enable
+locked     out    1      lock status
+cal_fail   out    1      calibration failed
+=========  =====  =====  ====================================================
+
+3. Registers
+============
+
+Every register is 32 bits wide at a word-aligned byte address. Transfers
+complete in the access phase with no wait state. ``pslverr`` is asserted for
+an unmapped address, for a write to a read-only register and for a write of
+an N that is not even or lies outside 10 to 20, and such a write changes
+nothing. Reserved bits read as zero. The register map is given in the table
+below (RW read and write, RO read only, W1 write one to act, W1C write one
+to clear).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 13 14 8 10 8 40
+
+   * - address
+     - register
+     - field
+     - bits
+     - reset
+     - access
+     - function
+   * - 0x00
+     - CTRL
+     - start
+     - 0
+     - 0
+     - RW
+     - 1 starts the PLL, 0 stops it and turns the bias off
+   * -
+     -
+     - standby
+     - 1
+     - 0
+     - RW
+     - 1 requests standby, 0 requests the exit
+   * -
+     -
+     - recal
+     - 2
+     - 0
+     - W1
+     - recalibrates the present N from band search
+   * -
+     -
+     - clear_sets
+     - 3
+     - 0
+     - W1
+     - clears the valid bit of every stored set
+   * - 0x04
+     - NDIV
+     - n
+     - 4:0
+     - 20
+     - RW
+     - division ratio N, even, 10 to 20
+   * - 0x08
+     - TARGET_LOW
+     - step_10, step_12, step_14
+     - 9:0, 19:10, 29:20
+     - 180 each
+     - RW
+     - target proportional step a for N = 10, 12 and 14, in ppm
+   * - 0x0c
+     - TARGET_HIGH
+     - step_16, step_18, step_20
+     - 9:0, 19:10, 29:20
+     - 180 each
+     - RW
+     - target proportional step a for N = 16, 18 and 20, in ppm
+   * - 0x10
+     - GEAR
+     - x4_cycles
+     - 9:0
+     - 256
+     - RW
+     - reference cycles in the fourfold gear
+   * -
+     -
+     - x2_cycles
+     - 19:10
+     - 256
+     - RW
+     - reference cycles in the twofold gear
+   * -
+     -
+     - top_gear
+     - 21:20
+     - 2
+     - RW
+     - first gear after a cold start (0 single, 1 twofold, 2 or 3 fourfold)
+   * -
+     -
+     - acquire_limit
+     - 31:24
+     - 32
+     - RW
+     - acquisition time-out in units of 256 reference cycles
+   * - 0x14
+     - LOCK
+     - length
+     - 6:0
+     - 64
+     - RW
+     - lock window L in reference cycles
+   * -
+     -
+     - changes
+     - 12:8
+     - 4
+     - RW
+     - sign changes K needed in each window
+   * -
+     -
+     - windows
+     - 19:16
+     - 2
+     - RW
+     - consecutive windows needed for lock
+   * - 0x18
+     - SEQUENCE
+     - settle
+     - 7:0
+     - 16
+     - RW
+     - settle cycles before each calibration count
+   * -
+     -
+     - freeze_limit
+     - 19:8
+     - 4095
+     - RW
+     - longest integral freeze and loss-of-lock mask after a restart, in
+       reference cycles
+   * - 0x1c
+     - SEARCH
+     - search_code
+     - 9:0
+     - 128
+     - RW
+     - DAC code held during band search
+   * -
+     -
+     - first_gain
+     - 13:12
+     - 1
+     - RW
+     - gain code during band search and the first calibration trial
+   * - 0x20
+     - KREL_RANGE
+     - krel_min
+     - 9:0
+     - 200
+     - RW
+     - lowest accepted K_rel, in ppm per DAC code
+   * -
+     -
+     - krel_max
+     - 25:16
+     - 450
+     - RW
+     - highest accepted K_rel, in ppm per DAC code
+   * - 0x24
+     - STATUS
+     - locked
+     - 0
+     - 0
+     - RO
+     - copy of the locked output
+   * -
+     -
+     - cal_fail
+     - 1
+     - 0
+     - RO
+     - copy of the cal_fail output
+   * -
+     -
+     - standby
+     - 2
+     - 0
+     - RO
+     - the sequencer is in standby
+   * -
+     -
+     - mean_valid
+     - 3
+     - 0
+     - RO
+     - a mean over 4,096 locked cycles is held for the present N
+   * -
+     -
+     - calibrating
+     - 4
+     - 0
+     - RO
+     - band search or gain calibration is running
+   * -
+     -
+     - cause
+     - 11:8
+     - 0
+     - RO
+     - failure cause (section 6)
+   * -
+     -
+     - state
+     - 16:12
+     - 0
+     - RO
+     - sequencer state (section 4)
+   * -
+     -
+     - loss_seen
+     - 31
+     - 0
+     - W1C
+     - loss of lock was flagged since the last clear
+   * - 0x28
+     - CODES
+     - band, gain, kp, dac, m
+     - 3:0, 5:4, 11:6, 21:12, 25:22
+     - 0
+     - RO
+     - codes at the output pins
+   * - 0x2c
+     - CALIBRATION
+     - krel
+     - 9:0
+     - 0
+     - RO
+     - measured K_rel of the chosen gain code, in ppm per DAC code
+   * -
+     -
+     - preset_code
+     - 25:16
+     - 0
+     - RO
+     - DAC code of the integral preset
+   * - 0x30
+     - COUNTS
+     - count_low, count_high
+     - 11:0, 27:16
+     - 0
+     - RO
+     - 256-cycle counts of the chosen gain code at DAC codes 256 and 768
+   * - 0x34
+     - LAST_COUNTS
+     - count_last, count_final
+     - 11:0, 27:16
+     - 0
+     - RO
+     - result of the latest count of any length, and the final 512-cycle
+       calibration count
+   * - 0x38
+     - WORD
+     - word, mean
+     - 15:0, 31:16
+     - 0
+     - RO
+     - integral word (10 DAC bits over 6 fraction bits) and its latest
+       4,096-cycle mean
+   * - 0x3c
+     - HELD
+     - held
+     - 15:0
+     - 0
+     - RW
+     - word held through standby, loaded into the integral word at once when
+       written in standby
+   * - 0x40
+     - FORCE
+     - enable
+     - 3:0
+     - 0
+     - RW
+     - force band (bit 0), gain (bit 1), kp (bit 2) and dac (bit 3)
+   * -
+     -
+     - band, gain, kp, dac
+     - 7:4, 9:8, 15:10, 25:16
+     - 0
+     - RW
+     - forced codes
+   * - 0x44 to 0x58
+     - SET10 to SET20
+     - word
+     - 15:0
+     - 0
+     - RW
+     - integral word of N = 10 + (address - 0x44) / 2, taken at k_P = 0
+   * -
+     -
+     - kp, gain, band
+     - 21:16, 23:22, 27:24
+     - 0
+     - RW
+     - calibrated codes of that N
+   * -
+     -
+     - valid
+     - 31
+     - 0
+     - RW
+     - the set holds a calibration
+
+4. Sequencer states
+===================
+
+The sequencer (``ctrl_seq``) has the states below. Its outputs are decoded
+from the state and registered once more at the pins, so every pin changes on
+a rising edge of ``clk`` and ``run`` and ``rstb`` always change on the same
+edge. The state code is readable in STATUS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 12 36 36
+
+   * - code
+     - state
+     - en run rstb
+     - action
+     - left when
+   * - 0
+     - OFF
+     - 0 0 0
+     - Every code is parked and the integral word is held at zero.
+     - start is set. N is taken from NDIV.
+   * - 1
+     - BIAS
+     - 1 0 0
+     - The bias cell starts for 50 cycles.
+     - The time has passed, or start is cleared (to OFF).
+   * - 2
+     - RING
+     - 1 1 1
+     - The ring and both dividers start for 25 cycles with the DAC at the
+       search code.
+     - The time has passed. A valid stored set for N leads to PARK and
+       otherwise band search follows.
+   * - 3
+     - SEARCH
+     - 1 1 1
+     - ``band_search`` sets the band, one bit in each of four steps.
+     - The fourth count is done.
+   * - 4
+     - CAL
+     - 1 1 1
+     - ``gain_cal`` measures the gain code, computes k_P and the preset and
+       stores the set for N.
+     - Calibration ends (to PARK) or fails (to FAIL).
+   * - 5
+     - CLOSE
+     - 1 1 1
+     - clkout_en is low for 4 cycles, which closes the gate before the
+       ring stops or a code moves.
+     - The time has passed. The next state was chosen on entry.
+   * - 6
+     - PARK
+     - 1 0 0
+     - The ring is stopped and the dividers are held in reset for 8 cycles
+       while k_P is zero and the preset is loaded. A new N is applied in
+       the second cycle and its stored set is read in the seventh.
+     - The time has passed. ``run`` and ``rstb`` rise together on the edge
+       that leaves PARK.
+   * - 7
+     - ACQUIRE
+     - 1 1 1
+     - The loop runs in gears. The fourfold and twofold gears last
+       x4_cycles and x2_cycles each, then k_P and K_I return to single.
+     - The lock rule holds in the single gear (to LOCK). The DAC code
+       reaches an end or acquire_limit runs out (to a new band search, and
+       to FAIL the second time).
+   * - 8
+     - LOCK
+     - 1 1 1
+     - locked and clkout_en are high, and the counter checks the frequency
+       continuously. Every 4,096 cycles the mean word is stored in the set
+       of N.
+     - Loss of lock (to band search), a standby request once a mean is
+       held, a change of N, recal or a stop. Each passes through CLOSE.
+   * - 9
+     - STANDBY
+     - 1 0 0
+     - The ring and dividers are stopped. Band, gain and k_P keep their
+       values and the modulator dithers the held word.
+     - standby is cleared (to RELOCK, or to PARK if N was changed), recal
+       (to RING) or start is cleared (to OFF).
+   * - 10
+     - RELOCK
+     - 1 1 1
+     - k_P is 3/8 and the integral word is frozen apart from the k_P
+       compensation. Loss of lock is masked.
+     - The decision changes sign after the first 8 cycles, or freeze_limit
+       runs out (either way to ACQUIRE in the single gear).
+   * - 11
+     - FAIL
+     - 1 0 0
+     - cal_fail is high and the cause is held in STATUS.
+     - A change of N or recal (to PARK, then a stored set or band search),
+       or start is cleared (to OFF).
+
+Every state in which the ring runs also leaves through CLOSE when start is
+cleared, N is changed or recal is written. A cold start therefore runs
+OFF, BIAS, RING, SEARCH, CAL, PARK, ACQUIRE and LOCK.
+
+5. Sequence timing
+==================
+
+The durations of the cold start are given below in reference cycles for one
+gain trial and the default registers. A count takes its window plus about
+8 cycles to return the gate through the divider clock domain, and each
+division takes 13 cycles. The lock windows are counted through the gears,
+so lock is normally declared as the single gear begins.
+
+=============================================  =========  ==========
+step                                           cycles     time (us)
+=============================================  =========  ==========
+bias start                                     51         0.20
+ring start                                     26         0.10
+band search, 4 x (settle 16, count 256)        1,130      4.52
+gain trial, 2 x (settle 16, count 256)         590        2.36
+k_P and interpolated code                      30         0.12
+final count, settle 16 and count 512           545        2.18
+park and aligned restart                       9          0.04
+gears, 256 fourfold and 256 twofold            512        2.05
+total                                          2,893      11.6
+=============================================  =========  ==========
+
+Each further gain trial adds 590 cycles (2.4 us). The other sequences are
+listed below.
+
+====================================  ==============================================
+sequence                              cycles
+====================================  ==============================================
+standby entry                         5 (CLOSE) after the request is taken in LOCK
+standby exit to the first decision    1, since run and rstb rise on the next edge
+freeze after standby exit             up to freeze_limit (4,095)
+step to N with a stored set           5 (CLOSE), 9 (PARK), then as standby exit
+step to N without a stored set        5 (CLOSE), 9 (PARK), then a cold start from RING
+loss of lock detected                 at the end of the first 512-cycle count off
+====================================  ==============================================
+
+6. Calibration
+==============
+
+Band search holds the DAC at search_code and the gain code at first_gain,
+and starts at band 8. Each step sets one bit, waits ``settle`` cycles and
+counts divider edges over 256 reference cycles. The bit is kept when the
+count is at most 256, so the search ends on the highest band that does not
+exceed N times the reference at the search code. Note that the count target
+is the window length for every N, because the divider output is at the
+reference frequency in lock.
+
+The gain calibration counts 256 cycles at DAC codes 256 and 768, which gives
+count_low and count_high. The relative tuning gain is
+
+   K_rel = (count_high - count_low) / (512 x count_mid) = 15625 (count_high - count_low) / (4 (count_high + count_low)) ppm per code.
+
+A K_rel below krel_min steps the gain code up and one above krel_max steps it
+down. The search never reverses, so at most four trials are made. With the
+gain code accepted, k_P = round(16 a / K_rel) in eighths, clamped to 1 to 63,
+with a from the TARGET register of N. The integral code is interpolated to
+where the 256-cycle count would be 256, then a 512-cycle count at that code
+corrects it by 256 (512 - count_final) / (count_high - count_low) codes. The
+preset word is that code over six zero fraction bits. Divisions are
+sequential, one quotient bit a cycle, and round to nearest.
+
+The gears keep the ratio of a to beta, so a >= 8 beta holds in every gear
+when it holds in the single gear, which needs k_P >= 4 (a >= K_rel / 4).
+With krel_max at 450 ppm the default a of 180 ppm gives k_P >= 6. A gear is
+skipped when its k_P would exceed 63.
+
+Calibration fails with one of the causes below. cal_fail stays high and the
+ring stays stopped until N is changed, recal is written or start is cleared.
+
+=====  =====================================================================
+cause  meaning
+=====  =====================================================================
+0      no failure
+1      target above the chosen band (the code would exceed 1007), which at
+       band 15 means no band reaches it
+2      target below the chosen band (the code would fall under 16), which
+       at band 0 means no band is slow enough
+3      no gain code brings K_rel within krel_min to krel_max, or the count
+       does not rise with the code
+4      no lock within acquire_limit after a fresh band search
+5      fewer than 16 divider edges in both calibration counts
+=====  =====================================================================
+
+7. Lock and loss of lock
+========================
+
+Lock is taken from the registered decision. The decision sequence is cut
+into consecutive windows of L = 64 cycles (LOCK.length). Lock is declared in
+ACQUIRE, in the single gear, once each of the last 2 windows (LOCK.windows)
+held at least K = 4 sign changes (LOCK.changes). The window counts restart
+on every entry to ACQUIRE. Since the windows are also counted in the
+fourfold and twofold gears, lock can be declared on the first cycle of the
+single gear. A loop that slews at a frequency error above the
+proportional step changes sign at most once in a window, and the pull-in of
+a 20 ps phase error at a = 180 ppm takes about 28 cycles of one sign.
+
+In LOCK, loss of lock is flagged when either of these holds:
+
+- a 512-cycle divider count more than 2 counts from 512 (about 3,900 ppm)
+- an integral code (word bits 15:6) below 16 or above 1007
+
+The counts run back to back while locked. A loss of lock sets
+STATUS.loss_seen, drops locked and clkout_en, and starts a new band search,
+because the frequency error is beyond what the bang-bang loop can pull in.
+In RELOCK both conditions are masked, and in ACQUIRE an integral code at an
+end starts a new band search.
+
+8. Standby and changes of N
+===========================
+
+The integral path adds up the word over blocks of 4,096 cycles while the
+sequencer is in LOCK and keeps the rounded mean of the last whole block. A
+standby request is taken in LOCK once such a mean is held for the present N,
+so the first standby after a calibration can wait up to 16.4 us after lock.
+On entry the clkout gate closes, the mean is written to HELD and loaded into
+the word, and 5 cycles later the ring stops and the dividers enter reset.
+k_P keeps its calibrated value.
+
+On exit the ring and both dividers restart on one reference edge, and k_P
+drops to 3/8. The integral path adds 4 fraction LSBs to the word for every
+eighth of k_P lost, on the same edge, and the DAC and the pump step together
+because the kp pin is registered once more than the path input. The word
+stays frozen until the decision changes sign, with the first 8 cycles
+blanked while the detector restarts, or until freeze_limit cycles have
+passed. Either way the loop then continues in the single gear at the
+calibrated k_P. The lowered step pulls the phase in by about 0.23 ps a
+cycle at K_rel = 300 ppm while the 16-cycle error stays near 56 ppm, so the
+default count of 4,095 covers a restart error of some 900 ps (two output
+periods at N = 10 and the ring's start-up delay). The time-out ends a freeze
+whose held word is off by more than the lowered step can hold (case C2), and
+a geared step at that point would push the 16-cycle error far past 100 ppm.
+
+Every calibration stores band, gain code, k_P and the preset (taken at
+k_P = 0) in the set of its N, and every new 4,096-cycle mean in LOCK
+replaces the stored word by the mean plus 4 k_P. A write to NDIV while the
+ring runs closes clkout and parks the ring. The new N is applied while the
+dividers are in reset. A valid set of that N is loaded and the loop restarts
+as after standby, and otherwise a cold start follows from RING.
+
+9. Requests out of turn and reset
+=================================
+
+The cases below end in defined states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - case
+     - result
+   * - reset during standby
+     - Every register returns to its reset value and the sequencer to OFF.
+       Every output to the analog blocks is low except m, which is 10. The stored sets are cleared, so
+       the next start is a cold start with band search.
+   * - standby requested during calibration or acquisition
+     - Calibration and acquisition run to LOCK. Standby is entered once a
+       4,096-cycle mean is held, and clkout is open in between.
+   * - N changed during calibration
+     - Calibration stops through CLOSE and PARK, and the new N starts from
+       its stored set or from band search.
+   * - start cleared in any state
+     - clkout closes, the ring stops and the bias turns off (OFF).
+   * - HELD written in standby
+     - The word is loaded at once and held until the exit.
+
+10. Verification
+================
+
+The logic was run through the tools below.
+
+=====================================================  =====================================
+run                                                    result
+=====================================================  =====================================
+``verilator --lint-only -Wall``, top pll_ctrl          no warning
+``yosys read_slang``, ``synth -top pll_ctrl``          6,892 cells (984 flops), no latch
+``tb/pll_ctrl_reset_tb.sv`` in Icarus 13               reset_unknown = 0
+``make tb-integ``                                      33 passed, 0 failed
+=====================================================  =====================================
+
+The reset test holds rst_n low for 10 cycles with the reference, the divider
+output and the decision running, releases it a third of a cycle after an
+edge and reports every output bit still unknown 5 cycles later. It ends with
+``reset_unknown = N`` and a non-zero exit when N is not zero.

@@ -1,0 +1,339 @@
+.. ===========================================================================
+.. logicbench.rst  Control logic closed around the loop model
+.. ===========================================================================
+
+=========================
+Logic bench design notes
+=========================
+
+1. Bench
+========
+
+The logic bench (``python3 -m flotik.logicbench``, signoff bench ``logic``)
+runs the whole of ``pll_ctrl`` in d_cosim, built by Verilator, inside an
+ngspice deck of the loop. The wrapper ``tb/pll_ctrl_cosim.sv`` holds the
+logic, an APB3 driver that plays a program of register writes, reads and
+waits, and a trace. Every run writes its program to ``logic_program.hex`` in
+its own folder, and the trace lines (one per reference cycle, plus every
+APB transfer) come back in the ngspice log. The deck stops when the program
+ends, so a run takes only as long as the logic needs.
+
+The model around the logic contains the elements in the table below. Each
+is plain ngspice, with every bridge delay set.
+
+===========  ================================================================
+element      model
+===========  ================================================================
+reference    250 MHz pulse with 20 ps edges behind 100 ohm and 2 fF
+detector     d_dff that samples the divider at the reference mid level plus
+             the ring case's decision offset
+pump         k_P / 8 DAC units into vctl while up is high and run is high
+DAC          I_u times the code, with I_u = 200 nA
+filter       R_F = 1.2 kohm and C_F = 400 fF from vctl to ground
+ring         f_out = f_band(gain, band) (1 + K_rel(gain) code_eff), with
+             code_eff = V(vctl) / (I_u R_F), from the ring case's table
+divider      phase in cycles in ``model/ring_model.va``, output at f_out / N
+bias         ring held until 200 ns after en rises
+===========  ================================================================
+
+The ring stops while run is low, or while en has not been high for 200 ns,
+and the divider is held while rstb is low. When both are released, the ring
+starts after the case's start-up delay from the restart angle of the
+present stage, and the first divider edge comes one divider period later.
+The program can move a stage number, which selects a frequency offset and a
+restart angle from a table in the deck, so offsets and restart phases are
+applied in standby or while locked without timing the deck by hand.
+
+2. Ring cases
+=============
+
+Each ring case in ``tests/cases/logic_*.toml`` holds the band frequency at
+DAC code 0 for every gain and band code, K_rel for every gain code, the
+start-up delay and the decision offset. The four rings are listed below
+(frequencies at band 15 and code 1023, and at band 0 and code 0, over the
+gain codes).
+
+=========  ==============  ===============  ====================  =======  ======
+ring       top (GHz)       bottom (GHz)     K_rel (ppm/code)      delay    offset
+=========  ==============  ===============  ====================  =======  ======
+typical    6.13 to 6.29    1.21 to 1.45     230, 300, 370, 440    0.3 ns   20 ps
+slow       4.96 to 5.23    1.08 to 1.31     140, 180, 240, 300    0.5 ns   25 ps
+fast       11.7 to 12.0    2.03 to 2.45     360, 470, 560, 650    0.2 ns   15 ps
+short      4.58 to 4.70    0.90 to 1.09     230, 300, 370, 440    0.3 ns   20 ps
+=========  ==============  ===============  ====================  =======  ======
+
+At the gain code that calibration keeps, the slow ring reaches 5.0 GHz only
+at band 15 near code 970. The fast ring reaches 2.5 GHz at band 0 from code
+57 at gain code 0 and from code 174 at gain code 1, which calibration keeps.
+The short ring cannot reach 5.0 GHz in any band.
+
+3. Cases
+========
+
+The eight cases and what each checks are given in the table below. A failed
+check prints its case, the reference cycle and the values. Lock is judged
+from the locked output and then from the model, where the timing error must
+stay within 10 ps peak-to-peak and the 16-cycle frequency error within
+100 ppm over the last 256 cycles that a lock is observed. The relock time runs
+from the wake request until the 16-cycle error stays within 100 ppm up to
+1,500 cycles after the freeze ends, and it is held to the specification's
+1 us.
+
+After every restart from a held word or a stored set the freeze at
+k_P = 3/8 is held to the sequencer's rule, read from the kp pins and the
+traced decision. It must end two cycles after the first change of the
+decision from the seventh cycle after the restart on, or freeze_limit + 1
+cycles after the restart (4,096 at the reset value), whichever comes first.
+
+====  ===============================  ========================================
+case  run                              checks
+====  ===============================  ========================================
+1     cold lock, typical N = 20, fast  locked within 20 us of start, clkout_en
+      N = 10, slow N = 20              low until lock, m, lock window
+2     short ring at N = 20, then       cal_fail with cause 1 (too slow), no
+      start = 0 and N = 10             lock and no clkout_en, off after
+                                       start = 0, then a lock at N = 10
+3     typical N = 20, 4,096 locked     held word equal to the 4,096-cycle
+      cycles, three standby exits      mean and to the DAC mean, the DAC
+      with the restart phase at -1, 0  dithers the held word in standby, run,
+      and +1 output periods            rstb, clkout_en and locked low in
+                                       standby, freeze rule, relock within
+                                       1 us
+4     typical N = 20, the ring moved   freeze rule, lock regained within
+      +60, -60, +500 and -500 ppm      20 us
+      from its first frequency in
+      standby
+5     typical N = 20 with a set for    locked low within 8 cycles of each
+      N = 18, step to 18, clear the    step, freeze rule and relock within
+      sets, step to 20                 1 us at N = 18, lock at N = 20 within
+                                       20 us, m
+6     slow N = 20, step to N = 16      clkout_en low from the step to the new
+      with no set                      lock, three or more bands visited, m
+7     typical N = 20, ring moved       locked low within 1,088 cycles,
+      +20,000 ppm while locked         loss_seen set, lock regained
+8     typical N = 20, reset in         outputs and registers at reset values,
+      standby, then a cold start with  warm start after reset, standby
+      standby requested during the     entered after the lock, relock after
+      band search                      the wake, clkout_en only while locked
+====  ===============================  ========================================
+
+Cases 3 to 8 start from a code set written to the SET registers and
+computed from the ring table (band search's band at the first gain code,
+the first gain code whose K_rel, counted as calibration counts it, is in
+range, k_P for a = 180 ppm, the exact word at k_P = 0), so they begin like a
+relock instead of a cold start. The sequencer takes a standby request only
+once it holds a 4,096-cycle mean, so each program polls STATUS.standby
+instead of timing the request.
+
+Every wait of a program has a limit in cycles. A wait that runs out ends the
+run, counts as a failed check and keeps its case out of ``cases``, because
+the steps after it assume that the wait was met. The wait for a lock from a
+stored set allows 6,400 cycles, since the freeze alone can last 4,096.
+
+The bench prints ``failures``, ``cases`` (cases whose runs all reached the
+end of their programs) and ``reset_unknown`` from the Icarus reset test
+``tb/pll_ctrl_reset_tb.sv``, together with the CPU time per simulated
+microsecond. A missing library, a run that stops before its program ends, a
+trace that cannot be read or an APB error stops the case and makes the bench
+exit with status 1.
+
+4. Results
+==========
+
+The figures below come from a whole run of ``signoff sim
+signoff/dev_logicbench2.toml logic`` with freeze_limit at its reset value of
+4,095. The outcome of each case is given in the table below. Lock times run
+from the start write, relock and wake times from the wake request or the
+step.
+
+====  ===========================================  ==========================
+case  figures                                      outcome
+====  ===========================================  ==========================
+1     cold lock 11.60 us (typical, N = 20), 11.58  met
+      us (fast, N = 10) and 13.92 us (slow,
+      N = 20), then 2.0 to 2.9 ps peak-to-peak
+      about the decision offset, within 47 ppm
+2     cal_fail 7.31 us after start, cause 1, then  met
+      lock at N = 10 in 11.59 us
+3     held word 8845 equal to the mean, first      met
+      edges 522, 321 and 121 ps late, freezes of
+      2,301, 1,382 and 463 cycles ended by the
+      sign change, relock 0.108 us (16-cycle
+      error up to 63.4 ppm), locked 9.74, 6.06
+      and 2.38 us after the wake
+4     freezes of 662 cycles (+60 ppm), 4,096       met
+      (-60 ppm, freeze_limit), 139 (+500 ppm)
+      and 956 (-500 ppm), lock regained in 3.18,
+      18.96, 1.34 and 15.36 us
+5     relock at N = 18 0.164 us after the step     met
+      (16-cycle error up to 60.6 ppm) after a
+      freeze of 1,491 cycles, locked 6.55 us
+      after the step, lock at N = 20 with no set
+      11.44 us after the step
+6     band code 0 in the park, then 8, 12, 13,     met
+      14 and 15 searched with clkout_en low, lock
+      at N = 16 after 13.76 us
+7     loss of lock 523 cycles after a 20,000 ppm   met
+      jump, loss_seen set, relock in 11.29 us
+8     outputs and registers at reset values, warm  met
+      start after reset in 6.40 us, standby
+      entered 16.41 us after the lock that
+      followed the request, relock 6.07 us
+====  ===========================================  ==========================
+
+The bench printed ``failures = 0``, ``cases = 8`` and ``reset_unknown = 0``
+after 295 s of CPU for 389 us of loop (0.76 s per simulated microsecond).
+
+Relock meets 1 us in every wake. The 16-cycle error is within 100 ppm from
+the first window that the bench measures (0.108 us after the wake request)
+and stays there. On the wake the first divider edge lags the reference by
+the ring's start-up delay (0.3 ns) plus or minus the restart phase, and the
+frozen loop at k_P = 3/8 keeps the 16-cycle error between -34 and +63 ppm
+while it pulls that error in at 0.22 ps a cycle. The freeze ends when the
+decision first changes sign, 20 ps past the reference edge at the decision
+offset, and the single gear at the calibrated k_P starts from there without
+a frequency step.
+
+The phase pull-in sets when locked and clkout_en return. They rise 2.4 to
+9.7 us after the wake in case 3, almost all of it the pull-in of the 0.3 ns
+start-up delay. Two held-word cases of case 4 come near the 20 us limit. At
+-60 ppm the lowered step cannot hold the offset, the freeze runs to its limit
+with 413 ps left and lock follows at 18.96 us. At -500 ppm the decision first
+changes when the divider slips half a reference period (-1,979 ps), which
+ends the freeze far from alignment, and lock follows at 15.36 us.
+
+5. Planted fault
+================
+
+With the integral accumulator's sign inverted in ``rtl/integ_path.sv`` (the
+two branches of the integral step swapped) in a copy of the project, no case
+reaches lock. After the gears of the typical cold start the DAC code runs
+away from the preset of 145 to 158 to 164, the 16-cycle error stays at 5,700
+to 7,300 ppm and the divider slips cycles, its timing error spanning the
+whole reference period. A warm start freezes for 1,382 cycles exactly as the
+correct logic does, because the integral is frozen, and then the word walks
+the DAC from 139 down to 120 (16-cycle error down to -5,300 ppm). Every case
+stops at its first wait for lock, and the bench prints ``failures = 10`` and
+``cases = 0`` after 190 s of CPU.
+
+6. Failures and fixes
+=====================
+
+The notes below are kept in the order they were met.
+
+6.1 Trace file crashed ngspice
+------------------------------
+
+The first wrapper wrote its trace with ``$fopen``, and ngspice ended with a
+double free before the first cycle. The Verilator shim of d_cosim frees the
+context that holds the file table at the end of ``Cosim_setup``. The trace
+now goes through ``$display`` to the ngspice log, and ``$readmemh``, which
+opens its file directly, still reads the program.
+
+6.2 Output vectors over 31 bits
+-------------------------------
+
+The shim tests output bits with ``1 << i`` on an int, which fails above bit
+31. The 37 output bits are split into ``codes[28:0]`` and ``bench[4:0]``, and
+the bench reads the order of the two ports back from the generated
+``outputs.h``, because vlnggen orders them as Verilator's header does.
+
+6.3 Registers never reset
+-------------------------
+
+Calibration failed with cause 3 on the typical ring, with gain code 0 and DAC
+code 0 during band search. The power-on reset was low from time zero, and
+Verilator runs an asynchronous reset branch only on the falling edge, so
+every register started at zero instead of its reset value. The power-on
+reset now starts high and falls at 1 ns.
+
+6.4 Transient run twice, raw file lost
+--------------------------------------
+
+With a ``.tran`` card and a control section, batch mode ran the transient
+twice, and with ``-r`` the raw file written by the control section was
+replaced by an empty one. The transient is started from the control
+section, which writes the raw file and quits.
+
+6.5 Ring phase moved with the time step
+---------------------------------------
+
+With the quadrature state at f_out / N, the locked timing error jumped by
+7 ps at the same time in every run. The trapezoidal rule slows a rotation by
+(omega h)^2 / 12, which is 2,000 ppm at the 100 ps step between edges, and
+the error moves whenever the step pattern does. The state now turns at
+f_out / (8 N) and the divider output is taken from the eighth harmonic of its
+angle, which cuts the error by 64 at the same step.
+
+6.6 Bridges sampled the reference late
+--------------------------------------
+
+A bridge sees its input only at time points. Inside the 20 ps reference
+edge the points fell at 2 to 11 ps, so the detector sampled up to 10 ps late
+and its decision point moved with the step pattern. A tick source now puts a
+breakpoint 0.5 ps after the reference mid level and one at the decision
+point, so the flop samples the divider there. The locked timing error
+dropped from 11 ps to under 3 ps peak-to-peak.
+
+6.7 Pump charged vctl in standby
+--------------------------------
+
+The detector reads the held divider as late in standby, so the pump pushed
+k_P / 8 units into vctl until the wake. The pump is off while run is low, as
+the circuit is.
+
+6.8 Trace records split by ngspice messages
+-------------------------------------------
+
+Under signoff one trace record came out as ``@ s1 : condition met``, and the
+bench stopped on an unreadable line in every case. ngspice writes its
+messages past the C library's buffer, so they land wherever that buffer was
+last flushed. The wrapper flushes after every record, and the reader finds a
+record anywhere in a line (a progress message without a line end can stand
+before it) and fails on any missing cycle.
+
+6.9 Divider edges placed by the time step
+-----------------------------------------
+
+Away from the reference edges the step grows to 200 ps, while the divider
+output switches in about 6 ps, so a crossing of v(div) could be a whole step
+off and the divider seemed to stand still and then jump by 200 ps. The
+bench now moves every crossing to where the interpolated phase of the ring
+state passes its multiple of 2 pi. The detector itself was not affected,
+because the tick source puts a time point at every decision.
+
+6.10 Arming made an extra divider edge
+--------------------------------------
+
+The divider was first armed anywhere in the left half plane of its phase,
+so after a restart near phase zero the output rose a quarter period later,
+when arming met a high output. It is now armed only in the third quadrant,
+where the output is low, and the first edge comes a full period after the
+restart.
+
+6.11 Ring model ran 114 ppm slow
+--------------------------------
+
+With the longer freeze, no warm start locked within its wait. The stored
+set put the DAC at the exact code, yet the divider ran 60 ppm slow at
+k_P = 3/8 with the decision late, where the model should have run 56 ppm
+fast, so the phase error grew. The quadrature state still lost
+(omega h)^2 / 12 to the trapezoidal rule, 114 ppm at the 200 ps step between
+edges, and a 256-cycle freeze had hidden it because the gears took over. The
+model now integrates the divider phase in cycles, which the rule does exactly
+for a frequency that changes linearly, and pulls it to the restart angle
+through a sine, so the nearest whole cycle is kept. The divider ran within
+0.001 ppm of its commanded frequency after the change.
+
+6.12 Held offsets were not the ones set
+---------------------------------------
+
+Case 4 moved the ring by each offset from its previous frequency, returning
+to zero every second step, on the assumption that every standby held the
+latest mean. The sequencer takes a standby request with the mean it already
+holds, and no lock between the standbys lasted a whole 4,096-cycle block, so
+every standby held the first mean and the second and fourth wakes restarted
+on a held word with no offset. The ring now moves by each offset from its
+first frequency, and the case stops with an error when the HELD reads
+differ.
+

@@ -1,0 +1,536 @@
+// ============================================================================
+// ctrl_seq.sv
+// Start-up, standby and restart sequencer
+// ============================================================================
+
+`timescale 1ps/1ps
+
+module ctrl_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        start,
+    input  logic        standby,
+    input  logic        recal,
+    input  logic [4:0]  n_request,
+    input  logic [9:0]  gear_x4_cycles,
+    input  logic [9:0]  gear_x2_cycles,
+    input  logic [1:0]  top_gear,
+    input  logic [7:0]  acquire_limit,
+    input  logic [11:0] freeze_limit,
+    input  logic [9:0]  search_code,
+    input  logic [1:0]  first_gain,
+    input  logic        held_write,
+    input  logic [15:0] held_data,
+
+    input  logic [28:0] set_read,
+    output logic        set_store,
+    output logic [28:0] set_data,
+
+    output logic        search_enable,
+    input  logic        search_done,
+    input  logic [3:0]  search_band,
+
+    output logic        cal_enable,
+    input  logic        cal_done,
+    input  logic        cal_fail_in,
+    input  logic [3:0]  cal_cause,
+    input  logic [1:0]  cal_gain,
+    input  logic [5:0]  cal_kp,
+    input  logic [9:0]  cal_code,
+    input  logic [9:0]  cal_preset_code,
+
+    output logic        lock_enable,
+    output logic        monitor,
+    output logic        mask,
+    input  logic        sign_change,
+    input  logic        lock_rule,
+    input  logic        loss,
+    input  logic        code_end,
+
+    input  logic [15:0] mean,
+    input  logic        mean_strobe,
+    output logic        freeze,
+    output logic        load,
+    output logic [15:0] preset,
+    output logic [1:0]  gear,
+    output logic        average,
+
+    output logic        en,
+    output logic        run,
+    output logic        rstb,
+    output logic        clkout_en,
+    output logic        locked,
+    output logic        cal_fail,
+    output logic [3:0]  band,
+    output logic [1:0]  gain,
+    output logic [5:0]  kp,
+    output logic [3:0]  m,
+    output logic [4:0]  n_active,
+    output logic [3:0]  cause,
+    output logic [4:0]  state_code,
+    output logic        standby_active,
+    output logic        calibrating,
+    output logic        mean_valid,
+    output logic        loss_event,
+    output logic [15:0] held
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam logic [15:0] BIAS_CYCLES  = 16'd50;
+    localparam logic [15:0] RING_CYCLES  = 16'd25;
+    localparam logic [15:0] CLOSE_CYCLES = 16'd4;
+    localparam logic [15:0] PARK_CYCLES  = 16'd8;
+    localparam logic [3:0]  WAKE_BLANK   = 4'd8;
+    localparam logic [5:0]  KP_RELOCK    = 6'd3;
+    localparam logic [3:0]  CAUSE_LOCK   = 4'd4;
+
+    typedef enum logic [3:0] {
+        OFF     = 4'd0,
+        BIAS    = 4'd1,
+        RING    = 4'd2,
+        SEARCH  = 4'd3,
+        CAL     = 4'd4,
+        CLOSE   = 4'd5,
+        PARK    = 4'd6,
+        ACQUIRE = 4'd7,
+        LOCK    = 4'd8,
+        STANDBY = 4'd9,
+        RELOCK  = 4'd10,
+        FAIL    = 4'd11
+    } state_t;
+
+    typedef enum logic [1:0] {
+        TO_OFF,
+        TO_STEP,
+        TO_SEARCH,
+        TO_STANDBY
+    } next_t;
+
+    // ------------------------------------------------------------------------
+    // Signals
+    // ------------------------------------------------------------------------
+
+    state_t      state;
+    next_t       after_close;
+    logic [15:0] timer;
+    logic [9:0]  gear_timer;
+    logic [3:0]  blank;
+    logic        from_set;
+    logic        apply_n;
+    logic        force_search;
+    logic        retried;
+    logic        fresh;
+    logic        load_held;
+    logic [3:0]  band_code;
+    logic [1:0]  gain_code;
+    logic [5:0]  kp_cal;
+    logic [15:0] preset_word;
+    logic [1:0]  start_gear;
+    logic        leave;
+    next_t       leave_to;
+
+    logic        set_valid;
+    logic [3:0]  set_band;
+    logic [1:0]  set_gain;
+    logic [5:0]  set_kp;
+    logic [15:0] set_word;
+    logic [16:0] word_at_zero;
+    logic [15:0] store_word;
+
+    // ------------------------------------------------------------------------
+    // Stored set fields
+    // ------------------------------------------------------------------------
+
+    assign set_valid = set_read[28];
+    assign set_band  = set_read[27:24];
+    assign set_gain  = set_read[23:22];
+    assign set_kp    = set_read[21:16];
+    assign set_word  = set_read[15:0];
+
+    // Sets keep the word at k_P = 0, which is the locked mean plus the
+    // 4 fraction LSBs that each eighth of k_P takes out of it.
+    assign word_at_zero = {1'b0, mean} + {9'd0, kp_cal, 2'd0};
+    assign store_word   = word_at_zero[16] ? 16'hffff : word_at_zero[15:0];
+
+    // highest gear whose k_P still fits in six bits
+    assign start_gear = ((top_gear != 2'd0) && (kp_cal <= 6'd15)) ? 2'd2 :
+                        ((top_gear != 2'd0) && (kp_cal <= 6'd31)) ? 2'd1 : 2'd0;
+
+    // ------------------------------------------------------------------------
+    // Requests that leave a running state
+    // ------------------------------------------------------------------------
+
+    always_comb begin
+        leave    = 1'b1;
+        leave_to = TO_OFF;
+        if (!start)                         leave_to = TO_OFF;
+        else if (n_request != n_active)     leave_to = TO_STEP;
+        else if (recal)                     leave_to = TO_SEARCH;
+        else                                leave    = 1'b0;
+    end
+
+    // ------------------------------------------------------------------------
+    // State register
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= OFF;
+            after_close  <= TO_OFF;
+            timer        <= '0;
+            gear_timer   <= '0;
+            gear         <= '0;
+            blank        <= '0;
+            from_set     <= 1'b0;
+            apply_n      <= 1'b0;
+            force_search <= 1'b0;
+            retried      <= 1'b0;
+            fresh        <= 1'b0;
+            load_held    <= 1'b0;
+            band_code    <= '0;
+            gain_code    <= '0;
+            kp_cal       <= '0;
+            preset_word  <= '0;
+            n_active     <= 5'd20;
+            cause        <= '0;
+            mean_valid   <= 1'b0;
+            held         <= '0;
+            set_store    <= 1'b0;
+            set_data     <= '0;
+            loss_event   <= 1'b0;
+        end else begin
+            set_store  <= 1'b0;
+            loss_event <= 1'b0;
+            fresh      <= 1'b0;
+            load_held  <= 1'b0;
+            if (timer != '0) timer <= timer - 16'd1;
+            if (recal) force_search <= 1'b1;
+            if (held_write) begin
+                held      <= held_data;
+                load_held <= 1'b1;
+            end
+
+            case (state)
+                // bias off, every code parked
+                OFF: begin
+                    if (start) begin
+                        n_active     <= n_request;
+                        cause        <= '0;
+                        retried      <= 1'b0;
+                        mean_valid   <= 1'b0;
+                        force_search <= 1'b0;
+                        timer        <= BIAS_CYCLES;
+                        state        <= BIAS;
+                    end
+                end
+
+                BIAS: begin
+                    if (!start)              state <= OFF;
+                    else if (timer == '0) begin
+                        timer <= RING_CYCLES;
+                        state <= RING;
+                    end
+                end
+
+                // ring and dividers running before a search or a restore
+                RING: begin
+                    if (leave) begin
+                        after_close <= leave_to;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if (timer == '0) begin
+                        if (set_valid && !force_search) begin
+                            from_set <= 1'b1;
+                            timer    <= PARK_CYCLES;
+                            state    <= PARK;
+                        end else begin
+                            force_search <= 1'b0;
+                            cause        <= '0;
+                            state        <= SEARCH;
+                        end
+                    end
+                end
+
+                SEARCH: begin
+                    if (leave) begin
+                        after_close <= leave_to;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if (search_done) begin
+                        band_code <= search_band;
+                        state     <= CAL;
+                    end
+                end
+
+                CAL: begin
+                    if (leave) begin
+                        after_close <= leave_to;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if (cal_done) begin
+                        if (cal_fail_in) begin
+                            cause <= cal_cause;
+                            state <= FAIL;
+                        end else begin
+                            gain_code   <= cal_gain;
+                            kp_cal      <= cal_kp;
+                            preset_word <= {cal_preset_code, 6'd0};
+                            set_store   <= 1'b1;
+                            set_data    <= {1'b1, band_code, cal_gain, cal_kp, cal_preset_code, 6'd0};
+                            mean_valid  <= 1'b0;
+                            from_set    <= 1'b0;
+                            timer       <= PARK_CYCLES;
+                            state       <= PARK;
+                        end
+                    end
+                end
+
+                // clkout gate closes before the ring stops or the codes move
+                CLOSE: begin
+                    if (timer == '0) begin
+                        case (after_close)
+                            TO_OFF:  state <= OFF;
+                            TO_STEP: begin
+                                apply_n  <= 1'b1;
+                                from_set <= 1'b1;
+                                timer    <= PARK_CYCLES;
+                                state    <= PARK;
+                            end
+                            TO_STANDBY: begin
+                                held      <= mean;
+                                load_held <= 1'b1;
+                                state     <= STANDBY;
+                            end
+                            default: begin
+                                force_search <= 1'b0;
+                                cause        <= '0;
+                                mean_valid   <= 1'b0;
+                                state        <= SEARCH;
+                            end
+                        endcase
+                    end
+                end
+
+                // Ring stopped and dividers in reset. N moves early in the
+                // park and the stored set is read once N has settled.
+                PARK: begin
+                    if (apply_n && (timer == PARK_CYCLES - 16'd2)) begin
+                        n_active   <= n_request;
+                        mean_valid <= 1'b0;
+                        apply_n    <= 1'b0;
+                    end
+                    if (from_set && (timer == 16'd1)) begin
+                        band_code   <= set_band;
+                        gain_code   <= set_gain;
+                        kp_cal      <= set_kp;
+                        preset_word <= set_word;
+                    end
+                    if (timer == '0) begin
+                        if (from_set && (!set_valid || force_search)) begin
+                            timer <= RING_CYCLES;
+                            state <= RING;
+                        end else if (from_set) begin
+                            timer <= {4'd0, freeze_limit};
+                            blank <= WAKE_BLANK;
+                            state <= RELOCK;
+                        end else begin
+                            gear       <= start_gear;
+                            gear_timer <= (start_gear == 2'd2) ? gear_x4_cycles :
+                                          (start_gear == 2'd1) ? gear_x2_cycles : '0;
+                            timer      <= {acquire_limit, 8'd0};
+                            fresh      <= 1'b1;
+                            state      <= ACQUIRE;
+                        end
+                    end
+                end
+
+                // Integral frozen at k_P = 3/8 until the first sign change. A
+                // freeze that runs out leaves the tracking gear to finish, since
+                // a geared step would push the 16-cycle error past 100 ppm.
+                RELOCK: begin
+                    if (blank != '0) blank <= blank - 4'd1;
+                    if (leave) begin
+                        after_close <= leave_to;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if (sign_change && (blank == '0)) begin
+                        gear       <= 2'd0;
+                        gear_timer <= '0;
+                        timer      <= {acquire_limit, 8'd0};
+                        fresh      <= 1'b1;
+                        state      <= ACQUIRE;
+                    end else if (timer == '0) begin
+                        gear       <= 2'd0;
+                        gear_timer <= '0;
+                        timer      <= {acquire_limit, 8'd0};
+                        fresh      <= 1'b1;
+                        state      <= ACQUIRE;
+                    end
+                end
+
+                // geared acquisition
+                ACQUIRE: begin
+                    if (gear_timer != '0) begin
+                        gear_timer <= gear_timer - 10'd1;
+                    end else if (gear != 2'd0) begin
+                        gear       <= gear - 2'd1;
+                        gear_timer <= (gear == 2'd2) ? gear_x2_cycles : '0;
+                    end
+
+                    if (leave) begin
+                        after_close <= leave_to;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if ((gear == 2'd0) && lock_rule) begin
+                        retried <= 1'b0;
+                        state   <= LOCK;
+                    end else if (code_end || (timer == '0)) begin
+                        if (retried) begin
+                            cause <= CAUSE_LOCK;
+                            state <= FAIL;
+                        end else begin
+                            retried     <= 1'b1;
+                            after_close <= TO_SEARCH;
+                            timer       <= CLOSE_CYCLES;
+                            state       <= CLOSE;
+                        end
+                    end
+                end
+
+                LOCK: begin
+                    if (mean_strobe) begin
+                        mean_valid <= 1'b1;
+                        set_store  <= 1'b1;
+                        set_data   <= {1'b1, band_code, gain_code, kp_cal, store_word};
+                    end
+
+                    if (leave) begin
+                        after_close <= leave_to;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if (loss) begin
+                        loss_event  <= 1'b1;
+                        after_close <= TO_SEARCH;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if (standby && mean_valid) begin
+                        after_close <= TO_STANDBY;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end
+                end
+
+                // ring stopped, held word dithered, codes kept
+                STANDBY: begin
+                    if (!start) begin
+                        state <= OFF;
+                    end else if (recal) begin
+                        timer <= RING_CYCLES;
+                        state <= RING;
+                    end else if (!standby) begin
+                        if (n_request != n_active) begin
+                            apply_n  <= 1'b1;
+                            from_set <= 1'b1;
+                            timer    <= PARK_CYCLES;
+                            state    <= PARK;
+                        end else begin
+                            timer <= {4'd0, freeze_limit};
+                            blank <= WAKE_BLANK;
+                            state <= RELOCK;
+                        end
+                    end
+                end
+
+                FAIL: begin
+                    if (!start) begin
+                        state <= OFF;
+                    end else if ((n_request != n_active) || recal) begin
+                        apply_n  <= 1'b1;
+                        from_set <= 1'b1;
+                        retried  <= 1'b0;
+                        timer    <= PARK_CYCLES;
+                        state    <= PARK;
+                    end
+                end
+
+                default: state <= OFF;
+            endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Outputs by state
+    // ------------------------------------------------------------------------
+
+    assign en        = (state != OFF);
+    assign run       = (state == RING) || (state == SEARCH) || (state == CAL) || (state == CLOSE) ||
+                       (state == ACQUIRE) || (state == LOCK) || (state == RELOCK);
+    assign rstb      = run;
+    assign clkout_en = (state == LOCK);
+    assign locked    = (state == LOCK);
+    assign cal_fail  = (state == FAIL);
+
+    assign average     = (state == LOCK);
+    assign monitor     = (state == LOCK);
+    assign mask        = (state == RELOCK);
+    assign lock_enable = ((state == ACQUIRE) || (state == LOCK)) && !fresh;
+
+    assign search_enable  = (state == SEARCH);
+    assign cal_enable     = (state == CAL);
+    assign calibrating    = search_enable || cal_enable;
+    assign standby_active = (state == STANDBY);
+    assign state_code     = {1'b0, state};
+    assign m              = n_active[4:1];
+
+    always_comb begin
+        freeze = 1'b1;
+        load   = 1'b0;
+        preset = '0;
+        band   = band_code;
+        gain   = gain_code;
+        kp     = '0;
+        case (state)
+            OFF, FAIL: load = 1'b1;
+            BIAS, RING: begin
+                load   = 1'b1;
+                preset = {search_code, 6'd0};
+            end
+            SEARCH: begin
+                load   = 1'b1;
+                preset = {search_code, 6'd0};
+                band   = search_band;
+                gain   = first_gain;
+            end
+            CAL: begin
+                load   = 1'b1;
+                preset = {cal_code, 6'd0};
+                gain   = cal_gain;
+            end
+            PARK: begin
+                load   = 1'b1;
+                preset = preset_word;
+            end
+            CLOSE:   kp = kp_cal;
+            ACQUIRE: begin
+                freeze = 1'b0;
+                kp     = kp_cal << gear;
+            end
+            LOCK: begin
+                freeze = 1'b0;
+                kp     = kp_cal;
+            end
+            STANDBY: begin
+                load   = load_held;
+                preset = held;
+                kp     = kp_cal;
+            end
+            RELOCK:  kp = KP_RELOCK;
+            default: ;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,384 @@
+# ============================================================================
+# test_logicbench.py
+# Parsing and measurements of the logic bench
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from flotik import logicbench as bench
+from flotik import measure, plan
+
+CASES = bench.CASE_FOLDER
+
+
+# ----------------------------------------------------------------------------
+# Ring cases
+# ----------------------------------------------------------------------------
+
+def test_ring_cases_load():
+    for name in bench.RINGS:
+        ring = bench.load_ring(CASES / f"logic_{name}.toml")
+        assert ring.name == name
+        assert len(ring.band_ghz) == 4 and all(len(row) == 16 for row in ring.band_ghz)
+
+
+def test_ring_case_ranges():
+    rings = {name: bench.load_ring(CASES / f"logic_{name}.toml") for name in bench.RINGS}
+    top = {name: max(ring.frequency(gain, 15, 1023) for gain in range(4)) for name, ring in rings.items()}
+    assert 5.0e9 < top["slow"] < 5.3e9
+    assert top["short"] < 5.0e9
+    bottom = min(rings["fast"].frequency(gain, 0, 0) for gain in range(4))
+    assert bottom < 2.5e9 < rings["fast"].frequency(0, 0, 0) / 0.98
+
+
+def test_ring_frequency_law():
+    ring = bench.load_ring(CASES / "logic_typical.toml")
+    assert ring.frequency(1, 15, 0) == pytest.approx(4.8e9, rel=1e-4)
+    assert ring.frequency(1, 15, 1000) == pytest.approx(4.8e9 * 1.3, rel=1e-4)
+    assert ring.start_delay == pytest.approx(0.3e-9)
+    assert ring.offset == pytest.approx(20e-12)
+
+
+def _write(tmp_path, text):
+    path = tmp_path / "logic_bad.toml"
+    path.write_text(text)
+    return path
+
+
+def test_ring_case_garbled(tmp_path):
+    good = (CASES / "logic_typical.toml").read_text()
+    with pytest.raises(ValueError):
+        bench.load_ring(_write(tmp_path, good.replace("krel_ppm", "gain_ppm")))
+    with pytest.raises(ValueError):
+        bench.load_ring(_write(tmp_path, good.replace("[230, 300, 370, 440]", "[230, 300, 370]")))
+    with pytest.raises(ValueError):
+        bench.load_ring(_write(tmp_path, good.replace("start_delay_ns = 0.3", "start_delay_ns = -0.3")))
+    with pytest.raises(Exception):
+        bench.load_ring(_write(tmp_path, good[:200]))
+
+
+# ----------------------------------------------------------------------------
+# Program words
+# ----------------------------------------------------------------------------
+
+def test_program_words():
+    assert bench.encode("write", 0x04, data=20) == 0x2040000000000014
+    assert bench.encode("until", bench.STATUS_BITS["locked"], 5500, 1) == 0x41E0157C00000001
+    program = bench.Program()
+    program.wait(10)
+    program.write(bench.CTRL, bench.START)
+    lines = program.text().split()
+    assert lines == ["1000000a00000000", "2000000000000001", "0000000000000000"]
+    assert program.cycles == 14
+
+
+def test_program_words_out_of_range():
+    with pytest.raises(ValueError):
+        bench.encode("wait", count=1 << 20)
+    with pytest.raises(ValueError):
+        bench.encode("write", 256)
+    with pytest.raises(ValueError):
+        bench.encode("jump")
+
+
+# ----------------------------------------------------------------------------
+# Trace
+# ----------------------------------------------------------------------------
+
+def test_trace_sample():
+    trace = bench.read_trace(CASES / "logic_trace.log")
+    assert list(trace.cycle) == [8, 9, 10, 11]
+    assert list(trace.field("dac")) == [0, 517, 518, 517]
+    assert list(trace.field("band")) == [0, 9, 9, 9]
+    assert list(trace.field("kp")) == [0, 11, 11, 11]
+    assert list(trace.field("m")) == [10, 10, 10, 10]
+    assert list(trace.field("locked")) == [0, 0, 1, 1]
+    assert list(trace.field("stage")) == [0, 0, 0, 2]
+    assert list(trace.up) == [1, 0, 1, 0]
+    assert trace.first("locked", 1) == 10
+    assert trace.first("locked", 1, 0, 10) is None
+    assert trace.at("dac", 12) == 517
+    assert trace.writes == [(7, 0x04, 20, 0), (10, 0x00, 1, 0)]
+    assert trace.reads == [(12, 0x24, 0xB302, 0)]
+    assert trace.marks == {3: 11}
+    assert trace.timeouts == [(13, 4)]
+    assert trace.end == 14
+
+
+def test_trace_garbled(tmp_path):
+    text = (CASES / "logic_trace.log").read_text()
+    path = tmp_path / "bad.log"
+    path.write_text(text.replace("@ s 9 0102d16cf 0 0", "@ s 9 0102d16cf"))
+    with pytest.raises(ValueError):
+        bench.read_trace(path)
+    path.write_text(text.replace("@ s 9 0102d16cf 0 0", "@ s1 : condition met: stop when v(done) > 0.35"))
+    with pytest.raises(ValueError):
+        bench.read_trace(path)
+    path.write_text(text.replace("@ s 10 ", "@ s 11 "))
+    with pytest.raises(ValueError):
+        bench.read_trace(path)
+    path.write_text(text.replace("@ m 11 3", "@ q 11 3"))
+    with pytest.raises(ValueError):
+        bench.read_trace(path)
+    path.write_text("Circuit: no trace\n")
+    with pytest.raises(ValueError):
+        bench.read_trace(path)
+    with pytest.raises(ValueError):
+        bench.read_trace(tmp_path / "missing.log")
+
+
+def test_status_fields():
+    fields = bench.status_fields(0x8000B30A)
+    assert fields["cal_fail"] == 1 and fields["locked"] == 0 and fields["mean_valid"] == 1
+    assert fields["cause"] == 3 and fields["state"] == 11 and fields["loss_seen"] == 1
+
+
+# ----------------------------------------------------------------------------
+# Library ports
+# ----------------------------------------------------------------------------
+
+def test_output_nodes(tmp_path):
+    library = tmp_path / "logic.so"
+    (tmp_path / "logic_obj_dir").mkdir()
+    header = tmp_path / "logic_obj_dir" / "outputs.h"
+    header.write_text((CASES / "logic_outputs.h").read_text())
+    nodes = bench.output_nodes(library)
+    assert nodes[:5] == ["done", "stage3", "stage2", "stage1", "stage0"]
+    assert nodes[5:8] == ["d9", "d8", "d7"]
+    assert nodes[-3:] == ["rstb", "run", "en"]
+    header.write_text("VL_DATA(,codes,28,0)\nVL_DATA(8,bench,4,0)\n")
+    assert bench.output_nodes(library)[:3] == ["d9", "d8", "d7"]
+    header.write_text("VL_DATA(,codes,27,0)\nVL_DATA(8,bench,4,0)\n")
+    with pytest.raises(ValueError):
+        bench.output_nodes(library)
+    header.write_text("VL_DATA(8,bench,4,0)\n")
+    with pytest.raises(ValueError):
+        bench.output_nodes(library)
+    header.unlink()
+    with pytest.raises(FileNotFoundError):
+        bench.output_nodes(library)
+
+
+# ----------------------------------------------------------------------------
+# Stored sets
+# ----------------------------------------------------------------------------
+
+def test_stored_set_hits_the_target():
+    ring = bench.load_ring(CASES / "logic_typical.toml")
+    value = bench.stored_set(ring, 20)
+    assert value >> 31 == 1
+    band, gain, kp, word = (value >> 24) & 15, (value >> 22) & 3, (value >> 16) & 63, value & 0xFFFF
+    assert (band, gain) == (15, 1)
+    # calibration counts K_rel against the frequency at code 512
+    assert kp == plan.kp_code(300e-6 / (1 + 512 * 300e-6)) == 11
+    assert ring.frequency(gain, band, word / 64) == pytest.approx(5.0e9, abs=5.0e9 * 5e-6)
+    assert ring.frequency(gain, band, bench.SEARCH_CODE) <= 5.0e9
+
+
+def test_measured_krel():
+    ring = bench.load_ring(CASES / "logic_typical.toml")
+    low, high = ring.frequency(1, 7, 256), ring.frequency(1, 7, 768)
+    assert bench.measured_krel(ring, 1) == pytest.approx((high - low) / 512 / ((high + low) / 2), rel=1e-9)
+
+
+def test_stored_set_gain_moves_into_range():
+    slow = bench.load_ring(CASES / "logic_slow.toml")
+    fast = bench.load_ring(CASES / "logic_fast.toml")
+    assert (bench.stored_set(slow, 20) >> 22) & 3 == 2
+    assert (bench.stored_set(fast, 10) >> 22) & 3 == 1
+    with pytest.raises(ValueError):
+        bench.stored_set(bench.load_ring(CASES / "logic_short.toml"), 20)
+
+
+# ----------------------------------------------------------------------------
+# Edge measurements
+# ----------------------------------------------------------------------------
+
+def _result(delays, cycles=400, stopped=(100, 104)):
+    """A locked record whose divider edge of cycle k lands delays(k) after the reference edge.
+
+    run is low over the stopped cycles, as in a wake.
+    """
+    cycle = np.arange(1, cycles + 1)
+    edges = np.array([bench.edge_time(k) + delays(k) for k in cycle])
+    running = ~((cycle >= stopped[0]) & (cycle < stopped[1]))
+    status = running.astype(np.int64) << bench.FIELDS["run"][0]
+    trace = bench.Trace(cycle, status, np.zeros(cycles), np.zeros(cycles))
+    trace.end = cycles
+    return bench.Result("sample", trace, edges, edges[-1], 0.0)
+
+
+def test_edge_cycle_inverts_edge_time():
+    for cycle in (1, 2, 77, 5000):
+        assert bench.edge_cycle(bench.edge_time(cycle)) == cycle
+        assert bench.edge_cycle(bench.edge_time(cycle) + 0.4 * plan.T_REF) == cycle
+        assert bench.edge_cycle(bench.edge_time(cycle) - 0.4 * plan.T_REF) == cycle
+
+
+def test_timing_error_sign_and_size():
+    late = _result(lambda k: 20e-12)
+    assert late.timing_error(100, 200) == pytest.approx(np.full(100, 20e-12), abs=1e-16)
+    early = _result(lambda k: -7e-12)
+    assert early.timing_error(100, 200) == pytest.approx(np.full(100, -7e-12), abs=1e-16)
+
+
+def test_frequency_error_sign_and_size():
+    # a divider 200 ppm fast gains 0.8 ps a cycle on the reference
+    fast = _result(lambda k: -k * 200e-6 * plan.T_REF)
+    ends, errors = fast.frequency_error(100, 200)
+    assert errors == pytest.approx(np.full(errors.size, 200.0), rel=1e-3)
+    assert ends[0] == 100 and ends[-1] == 199
+    slow = _result(lambda k: k * 50e-6 * plan.T_REF)
+    assert slow.frequency_error(100, 200)[1] == pytest.approx(np.full(100, -50.0), rel=1e-3)
+
+
+def test_relock_time():
+    # 400 ppm slow for 60 cycles after the wake at cycle 100, exact afterwards.
+    # A window of 15 divider periods exceeds 100 ppm while it holds 4 slow
+    # periods, so the last such window ends at cycle 156 + 16.
+    def delays(k):
+        return 400e-6 * plan.T_REF * (min(max(k - 100, 0), 60))
+    result = _result(delays)
+    checks = bench.Bench("unused")
+    seconds = checks.relock_time(result, "sample", 100, 390)
+    assert seconds == pytest.approx((156 + bench.FREQUENCY_CYCLES + 1 - 100) * plan.T_REF, abs=1.5 * plan.T_REF)
+    assert not checks.failures
+
+
+def test_relock_time_without_restart():
+    result = _result(lambda k: 0.0, stopped=(100, 401))
+    checks = bench.Bench("unused")
+    assert checks.relock_time(result, "sample", 90, 390) is None
+    assert len(checks.failures) == 1
+
+
+def test_relock_time_not_settled():
+    result = _result(lambda k: 400e-6 * plan.T_REF * max(k - 100, 0))
+    checks = bench.Bench("unused")
+    assert checks.relock_time(result, "sample", 100, 390) is None
+    assert len(checks.failures) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_takes_the_worst_sign(order):
+    # a 1 ps step up and a 2 ps step down, in both orders
+    def delays(k):
+        first, second = (1e-12, -2e-12) if order == 1 else (-2e-12, 1e-12)
+        return 20e-12 + (first if 250 <= k < 300 else 0) + (second if 320 <= k < 370 else 0)
+    result = _result(delays)
+    checks = bench.Bench("unused")
+    spread, worst = checks.settled(result, "sample", 200, 390)
+    assert spread == pytest.approx(3.0, abs=1e-3)
+    # a window spans the 15 divider periods between its reference edges
+    assert worst == pytest.approx(2e-12 / (15 * plan.T_REF) * 1e6, rel=1e-3)
+    assert not checks.failures
+
+
+def test_settled_flags_a_wide_window():
+    result = _result(lambda k: 20e-12 + (12e-12 if k % 50 == 0 else 0))
+    checks = bench.Bench("unused")
+    checks.settled(result, "sample", 200, 390)
+    assert len(checks.failures) == 2
+
+
+def test_measurement_without_edges_fails():
+    result = _result(lambda k: 0.0, cycles=50)
+    with pytest.raises(measure.MeasurementError):
+        result.timing_error(200, 300)
+
+
+# ----------------------------------------------------------------------------
+# Divider edges from the ring state
+# ----------------------------------------------------------------------------
+
+def _ring_record(frequency, step, stop=40e-9):
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * frequency * time + 0.3
+    ring_i = np.cos(phase / bench.HARMONIC)
+    ring_q = np.sin(phase / bench.HARMONIC)
+    div = 0.5 * (1 + np.tanh(np.sin(phase) / 0.01))
+    exact = (np.arange(1, 12) * 2 * np.pi - 0.3) / (2 * np.pi * frequency)
+    return time, div, ring_i, ring_q, exact[exact < stop - step]
+
+
+@pytest.mark.parametrize("frequency", [250e6 * (1 + 500e-6), 250e6 * (1 - 3e-3)])
+def test_divider_edges_on_a_coarse_grid(frequency):
+    time, div, ring_i, ring_q, exact = _ring_record(frequency, 200e-12)
+    coarse = measure.crossings(time, div, 0.5, "rise")
+    assert np.max(np.abs(coarse - exact)) > 20e-12
+    edges = bench.divider_edges(time, div, ring_i, ring_q)
+    assert edges == pytest.approx(exact, abs=1e-15)
+
+
+def test_divider_edges_without_phase():
+    time, div, ring_i, ring_q, exact = _ring_record(250e6, 200e-12)
+    with pytest.raises(measure.MeasurementError):
+        bench.divider_edges(time, div, np.ones_like(ring_i), np.zeros_like(ring_q))
+
+
+# ----------------------------------------------------------------------------
+# Freeze after a restart
+# ----------------------------------------------------------------------------
+
+def _freeze_trace(end, changes, cycles=5000, stopped=(100, 110), kp_restart=bench.KP_RELOCK):
+    """Ring stopped over the stopped cycles, k_P at kp_restart from the restart to end, then 11.
+
+    The traced decision flips at each cycle in changes.
+    """
+    cycle = np.arange(1, cycles + 1)
+    running = ~((cycle >= stopped[0]) & (cycle < stopped[1]))
+    kp = np.where((cycle >= stopped[1]) & (cycle < end), kp_restart, 11)
+    status = (running.astype(np.int64) << bench.FIELDS["run"][0]) | (kp.astype(np.int64) << bench.FIELDS["kp"][0])
+    up = np.zeros(cycles, dtype=int)
+    for change in changes:
+        up[cycle >= change] ^= 1
+    trace = bench.Trace(cycle, status, up, np.zeros(cycles))
+    trace.end = cycles
+    return bench.Result("sample", trace, np.array([]), 0.0, 0.0)
+
+
+def test_freeze_ends_at_the_sign_change():
+    # restart at 110, so the first change the sequencer sees is at 117 or later
+    checks = bench.Bench("unused")
+    assert checks.freeze_end(_freeze_trace(302, [300]), "sample", 95) == 302
+    assert checks.freeze_end(_freeze_trace(302, [112, 300]), "sample", 95) == 302
+    assert checks.freeze_end(_freeze_trace(302, [112, 113, 300]), "sample", 95) == 302
+    assert checks.freeze_end(_freeze_trace(119, [117]), "sample", 95) == 119
+    assert not checks.failures
+
+
+def test_freeze_ended_inside_the_blank_fails():
+    checks = bench.Bench("unused")
+    assert checks.freeze_end(_freeze_trace(114, [112, 300]), "sample", 95) is None
+    assert checks.freeze_end(_freeze_trace(118, [116, 300]), "sample", 95) is None
+    assert len(checks.failures) == 2
+
+
+def test_freeze_ends_at_the_limit():
+    checks = bench.Bench("unused")
+    limit = 110 + bench.FREEZE_LIMIT + 1
+    assert checks.freeze_end(_freeze_trace(limit, []), "sample", 95) == limit
+    assert checks.freeze_end(_freeze_trace(limit, [limit + 5]), "sample", 95) == limit
+    assert not checks.failures
+
+
+@pytest.mark.parametrize("end", [301, 303, 110 + bench.FREEZE_LIMIT + 1])
+def test_freeze_off_its_rule_fails(end):
+    checks = bench.Bench("unused")
+    assert checks.freeze_end(_freeze_trace(end, [300]), "sample", 95) is None
+    assert len(checks.failures) == 1
+
+
+@pytest.mark.parametrize("end", [bench.FREEZE_LIMIT // 2, 110 + bench.FREEZE_LIMIT + 2])
+def test_freeze_without_sign_change_off_the_limit_fails(end):
+    checks = bench.Bench("unused")
+    assert checks.freeze_end(_freeze_trace(end, []), "sample", 95) is None
+    assert len(checks.failures) == 1
+
+
+def test_freeze_needs_relock_step_and_restart():
+    checks = bench.Bench("unused")
+    assert checks.freeze_end(_freeze_trace(302, [300], kp_restart=11), "sample", 95) is None
+    assert checks.freeze_end(_freeze_trace(302, [300], stopped=(100, 5001)), "sample", 95) is None
+    assert len(checks.failures) == 2

@@ -8,15 +8,18 @@ k_P/8 DAC units, mirrored from the DAC's own bias, is steered into the loop
 resistor, so the calibration that measures the DAC step sets the bang-bang
 step. The ring's control is multiplicative: each cell sums a fixed and a
 controlled current in its own tail reference and mirrors the sum into every
-band leg, so the control moves every band by the same fraction.
+band leg, so the control moves every band by the same fraction. A control
+logic block (pll_ctrl) runs cold start, band search, gain calibration, lock
+detection and standby with held codes, and opens the clock output through a
+glitch-free gate only once the loop is locked.
 
 ```
- ref 250 MHz ──┬──────────────────────────────► logic (integ_path: 16-bit word, gears, modulator)
-               │                                  ▲ up         │ dac[9:0]
-               ▼                                  │            ▼
-          ┌────────┐ up/upb ┌──────┐ I_P  ┌───────┐ vctl ┌──────┐ vbc ┌────────────────┐ p/n  ┌────────┐ clkout
- div/divb►│  bbpd  ├───────►│  cp  ├─────►│  lpf  ├─────►│ vtoi ├────►│ ring + replica ├──┬──►│ outbuf ├──────►
-          └────────┘        └──────┘  ┌──►│R_F C_F│      └──────┘     └────────────────┘  │   └────────┘
+ ref 250 MHz ──┬──────────────────────────────► pll_ctrl (APB3, sequencer, band search, gain calibration, integral path, lock)
+               │                                  ▲ up  ▲ div   │ en run rstb band gain kp m dac[9:0] clkout_en
+               ▼                                  │     │       ▼
+          ┌────────┐ up/upb ┌──────┐ I_P  ┌───────┐ vctl ┌──────┐ vbc ┌────────────────┐ p/n  ┌────────┐ ┌─────────┐ clkout
+ div/divb►│  bbpd  ├───────►│  cp  ├─────►│  lpf  ├─────►│ vtoi ├────►│ ring + replica ├──┬──►│ outbuf ├►│ clkgate ├──────►
+          └────────┘        └──────┘  ┌──►│R_F C_F│      └──────┘     └────────────────┘  │   └────────┘ └─────────┘
                ▲               I_DAC  │   └───────┘                                       │   ┌────────┐  ┌──────┐  ┌────────┐
                │              ┌───────┴┐                                                  └──►│ outbuf ├─►│ div2 ├─►│ divcnt ├─► div/divb
                │              │  dac   │◄── dac[9:0]                                          └────────┘  └──────┘  └────────┘
@@ -26,60 +29,92 @@ band leg, so the control moves every band by the same fraction.
 
 ## 1. Results
 
-The first closed loop runs every analog block as transistors at the typical
-corner, with the integral path in SystemVerilog through d_cosim, at N = 20
-(5.0 GHz). The table gives the rows of the specification that this run
-judges. Every figure comes from the schematic (no layout exists), from the
-transistor loop run `loop.sp` that `make loop CORNER=tt` writes under
-`build/loop/tt/`, and that `signoff run` repeats at each corner.
+Every figure below comes from the schematic (no layout exists) or from the
+logic against the behavioural model, and names the run that made it. The
+rows are those of the specification and of the project's own configuration
+(`signoff/flotik.toml`). Random jitter and phase noise have not been
+estimated yet, and no figure here is one.
 
-| row | figure | limit | tt |
+The closed transistor loop at N = 20 is run by the loop bench
+(`flotik/loopbench.py`). It measures the ring at its corner, sets k_P for a
+symmetric step of 180 ppm, counts the open loop for the integral preset,
+measures the detector's decision offset with two short runs of the detector
+alone, starts locked at that offset and applies a 20 ps reference phase step,
+then runs 70 reference cycles on transistors. The figures below are from the
+bench runs `build/dev_loop/tt5` and `build/dev_loop/ss5` on the netlists of
+this release. At ff the bench's first ring run stops with a time step too
+small at the 4 ps step limit, so ff is open.
+
+| row | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| lock_tt, lock | peak-to-peak timing error, last 32 cycles | 10 ps | 3.93 ps | 6.37 ps | open |
+| lock_tt_freq, lock_freq | 16-cycle mean frequency error | 100 ppm | 3.1 ppm | 19.1 ppm | open |
+| spur | reference spur at 5.0 GHz from edge times | -35 dBc | -80.8 dBc | -82.0 dBc | open |
+| power | supply power of the analog blocks, locked | 14 mW | 1.73 mW | | |
+
+The loop chose band 9, gain code 2 and k_P 9/8 at tt (K_rel 309.9 ppm per
+code, detector offset 20.2 ps) and band 11, gain code 3 and k_P 10/8 at ss
+(K_rel 301.5 ppm per code, offset 31.0 ps). The settling at tt is shown in
+`doc/plots/lock_tt.png`, which `make plots` draws from that run.
+
+The oscillator bench (`flotik/oscbench.py`) runs the transistor bias, DAC,
+loop filter, vtoi, ring and buffers, one transient a gain code, stepping the
+band and DAC codes through pin drivers.
+
+| row | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| osc_fmin | band 0 at code 0, highest over gain codes | max 2.5 GHz | 2.061 GHz | 2.073 GHz | 1.746 GHz |
+| osc_fmax | band 15 at code 1023, lowest over gain codes | min 5.0 GHz | 6.674 GHz | 5.822 GHz | 7.387 GHz |
+| osc_overlap | worst band-pair overlap | min 15% | 53.5% | 48.9% | 55.4% |
+| osc_monotonic | smallest rise of a band's lowest frequency | min 1% | 3.56% | 3.33% | 4.10% |
+| osc_linearity | spread of the local tuning gain | max 30% | 50.5% (missed) | 59.8% (missed) | 51.3% (missed) |
+
+The figures are from the bench runs `build/osc/o2_tt`, `o2_ss` and `o2_ff`
+(`signoff sim` of the osc bench) on the netlists of this release. The local
+tuning gain falls towards the top code because the cell's swing grows with
+its current, so osc_linearity is missed at every corner (pending).
+The tuning curves are in `doc/plots/tuning.png`.
+
+The block benches of the project's own rows ran through `signoff sim` at
+each corner.
+
+| row | bench and figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| vtoi_track | vtoi_sweep: largest distance of vr from vctl, codes 0 to 1023 | 1 code | 0.06 | 0.90 | 0.02 |
+| vtoi_slope | vtoi_sweep: local slope's distance from 1 | 10% | 0.2% | 4.1% | 0.02% |
+| gate_pulse | gate: shortest clkout pulse while the enable toggles | min 45% | 49.38% | 49.56% | 49.36% |
+| gate_edges | gate: extra or missing clkout edges | 0 | 0 | 0 | 0 |
+
+The logic bench (`flotik/logicbench.py`) closes a behavioural loop in
+ngspice (a Verilog-A ring at f_out/N from a ring table, behavioural
+detector, pump, DAC and vtoi) around the whole pll_ctrl through d_cosim, and
+runs eight self-checking cases on four ring tables (typical, slow-like,
+fast-like and one whose top band cannot reach 5.0 GHz). Its last run gave
+failures = 0 and cases = 8, with cold lock in 11.6 to 13.9 us, relock within
+100 ppm 0.11 us after a standby exit, and calibration failure reported with
+its cause. The Icarus reset test of pll_ctrl leaves no output bit unknown.
+
+| row | figure | limit | value |
 |---|---|---|---|
-| lock_tt | peak-to-peak divider-to-reference error, last 32 cycles | 10 ps | 2.87 ps |
-| lock_tt_freq | 16-cycle mean frequency error, last 16 cycles | 100 ppm | 4.5 ppm |
-| spur | reference spur at 5.0 GHz from the output's edge times | -35 dBc | -70.6 dBc |
-| power | mean supply power of the analog blocks, locked | 14 mW | 2.84 mW |
+| logic_bench | failed checks | 0 | 0 |
+| logic_cases | cases run to the end | min 8 | 8 |
+| logic_reset | output bits unknown after reset | 0 | 0 |
 
-The loop bench first measures what N = 20 needs at the corner with short
-ring runs (gain code, band, K_rel), sets k_P for a symmetric step of 180 ppm,
-counts the frequency of the open loop at the chosen code to fix the integral
-preset, aligns the reference to the divider and applies a 20 ps reference
-phase step. The transistor run covers 150 reference cycles at a 4 ps step
-limit and took 25.9 minutes of CPU on one thread (4.1 minutes more for
-the ring, count and alignment runs), with three other simulations sharing
-the machine, against a run limit of 45 minutes. Its settling is shown in
-`doc/plots/lock_tt.png`, and the ring points it used in
-`doc/plots/tuning_tt.png`. Both plots come from that schematic run and were
-made by `make plots` (`flotik/plots.py`).
+The CPU time of each bench, on one thread with the machine shared by other
+simulations, is given below against its run limit.
 
-| quantity at tt | value | run |
+| bench | CPU a corner | run limit |
 |---|---|---|
-| band, gain code, k_P | band 8, gain code 3, k_P 10/8 | loop bench ring runs |
-| K_rel at the lock code | 274.5 ppm per code | loop bench ring runs |
-| divider edge behind the reference in lock | 20 to 22 ps | transistor loop run |
+| loop | 33 min (transistor run 24 min) at tt and ss | 70 min |
+| osc | 27.8 min at tt, 26.4 at ss, 42.0 at ff | 90 min |
+| logic | 5 min (no corners) | 16 min |
+| gate | 2 min | default |
+| vtoi_sweep | under 0.5 min | default |
 
-The quick block benches below ran at tt with `signoff sim signoff/flotik.toml
-BENCH --corner tt`, on the schematic and with nominal devices. No row judges
-them, and they are not the row benches, which are still to be built.
-
-| bench | figures at tt |
-|---|---|
-| bias_quick | start-up 73.3 ns, I_u 200.4 nA, vbn unit 4.97 uA, 47.8 uA from the supply |
-| bbpd_quick | right decision at +-20 ps, outputs apart 11 ps after the reference edge |
-| cp_quick | I_P against the DAC step within 4.2% for kp 8, 10 and 63 from 0 to 0.23 V |
-| dac_quick | static DNL 0.12 LSB, LSB 192.3 nA, full scale 196.7 uA |
-| div_quick | 20 input periods a divider period at 6 GHz, counts to at least 18 GHz, 7.6 uW |
-| outbuf_quick | duty 50.08%, delay 38 ps, 99 uW for both instances and the clock load at 5 GHz |
-| osc_quick | gain code 2: band 0 code 0 2.26 GHz, band 15 code 1023 6.82 GHz, start 786 ps |
-
-The same bench runs at ss and ff in sign-off, and neither corner is closed
-yet. At ss it chose band 15 at gain code 3, where the ring is at the top of
-its range and K_rel falls to 78 ppm per code, and after 150 cycles the loop
-was still 649 ppm off (82.9 ps peak-to-peak). At ff its first ring run stops
-with a time step too small at the ring's first stage. Both are listed in
-`signoff/pending`. One CI run took 33 minutes on 8 cores, with the tt and ss
-transistor loops at 28 and 26 minutes of CPU. Random jitter and phase noise have not been estimated yet, and
-no figure here is one.
+A whole `signoff run` needs some 185 CPU minutes (180 budgeted), and the loop
+and osc benches are over their own budgets of 20 and 10 minutes a corner. The
+planted band-leg fault is written but not entered, because it would rerun the
+osc bench at three corners, another 96 CPU minutes.
 
 ## 2. Commands
 
@@ -91,7 +126,7 @@ make loop CORNER=tt
 ```
 
 The tests build everything from source, run pytest and the logic
-testbench, then run sign-off whole:
+testbenches, then run sign-off whole:
 
 ```
 make test
@@ -108,21 +143,19 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which holds every row not met yet and every cell,
 bench and fault not built yet, each with its reason.
 
-What is open now, in short: the closed loop at ss and ff, the model and its
-agreement with the transistors, the noise budget, the oscillator, buffer,
-divider, DAC, pump and bias benches of their rows (quick benches exist and
-are listed in `signoff/flotik.toml`; `signoff sim signoff/flotik.toml
-dac_quick --corner tt` runs one), the control logic beyond the integral path,
-the flow, the planted faults and the cases of the second review. The design
-review table is `doc/design_review.rst`, and the failures met while closing
-the loop are in `doc/notes/`.
+What is open now, in short: the loop at ff, osc_linearity, the model and
+every row it judges, the noise budget, the buffer, divider, DAC, pump, bias,
+wake and drift benches, the flow, two planted faults, vtoi's offset under
+mismatch and the CPU budget. The design review table is
+`doc/design_review.rst`, the logic's registers and sequences are in
+`doc/logic.rst`, and the failures met in design are in `doc/notes/`.
 
 ## 4. Tools
 
 The machine provides ngspice 45 (with OSDI and d_cosim), OpenVAF, Verilator,
 Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`. `.ci/run`
 installs the Python packages from PyPI (numpy, pytest) and the Debian
-packages it calls.
+packages it calls. The plots use matplotlib, the optional `plot` extra.
 
 ## 5. Layout of the repository
 
@@ -130,9 +163,9 @@ packages it calls.
 |---|---|
 | spice/ | one block a file, and the parents ring.sp, divider.sp and pll.sp |
 | benches/ | ngspice decks of the blocks |
-| rtl/, tb/ | SystemVerilog logic, its co-simulation build and testbench |
-| model/ | Verilog-A oscillator and behavioural blocks |
-| flotik/ | Python package: measurements, decks, loop bench |
+| rtl/, tb/ | SystemVerilog logic, its co-simulation builds, testbenches and the reset test |
+| model/ | Verilog-A oscillators and behavioural blocks |
+| flotik/ | Python package: measurements, decks, loop, osc, gate and logic benches |
 | signoff/ | flotik.toml, the locked limits copy, pending |
-| tests/ | pytest cases, cases/ written here, fixtures/ from elsewhere |
-| doc/ | design review table, design notes |
+| tests/ | pytest cases, cases/ written here, fixtures/ from elsewhere, faults/ planted patches |
+| doc/ | design review table, logic datasheet section, design notes, plots |
