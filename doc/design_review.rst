@@ -221,7 +221,7 @@ corner. Each fault below is entered with what was done about it.
        short runs of bbpd.sp at its corner (20.2 ps at tt, 31.0 ps at ss)
        and aligns the reference there.
      - The timing error before the step stays within 1.6 ps of the offset
-       at tt and ss, and the loop runs 70 cycles.
+       at tt and ss in runs tt5 and ss5. The loop runs 90 cycles.
    * - L5
      - CI took 33 minutes with only two loops running, against a 30-minute
        aim.
@@ -250,11 +250,11 @@ corner. Each fault below is entered with what was done about it.
      - A clean-clone CI run on another machine timed out on the tt loop
        bench (transistor run over 37 CPU minutes).
      - serious
-     - The transistor run starts locked and covers 70 cycles. The run limit
-       is 70 minutes, twice the bench's nominal CPU time.
-     - The loop bench took 33 CPU minutes at tt and at ss with the machine
-       loaded (transistor run 24 minutes), over the 20-minute budget of the
-       architecture (pending cpu_budget).
+     - The transistor run starts locked and covers 90 cycles. The run limit
+       is 90 minutes, over twice the bench's nominal CPU time.
+     - The loop bench took 32 CPU minutes at tt and at ss with 70 cycles
+       and the machine loaded (transistor run 23 minutes), over the
+       20-minute budget of the architecture (pending cpu_budget).
 
 4. Review of the architecture changes
 =====================================

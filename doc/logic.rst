@@ -16,7 +16,9 @@ code and k_P, presets the integral word, restarts the ring and both dividers
 on one reference edge and then acquires in gears. It detects lock and loss
 of lock, holds the codes through standby and keeps a stored code set for
 every N. Reset is asynchronous and active low, and every output is defined
-while ``rst_n`` is low.
+while ``rst_n`` is low. Note that a reset while locked drops clkout_en and
+run on the same instant, so the clkout gate can pass one cut pulse. The
+cores' clock domain must therefore be held in reset together with the PLL.
 
 The modules are listed in the table below.
 

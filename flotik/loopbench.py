@@ -44,7 +44,7 @@ COUNT_STOP = 14e-9
 COUNT_TOLERANCE = 1e-3         # settle test of the count runs
 COUNT_TAIL = 4e-9
 STEADY_CYCLES = 4              # locked cycles before the phase step
-LOOP_CYCLES = 70               # reference cycles from the first aligned edge
+LOOP_CYCLES = 90               # reference cycles from the first aligned edge
 HOLD_WINDOW = 32
 FREQUENCY_WINDOW = 16
 
@@ -387,10 +387,13 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
                         f"(within {COUNT_TOLERANCE * 1e6:.0f} ppm {settle * 1e9:.3f} ns after run)")
         return counted, settle
 
+    # The counts run at whole codes. A fraction would set the modulator
+    # dithering the DAC, and a count over a few reference cycles then reads
+    # up to a third of a code (about 100 ppm) off.
     scale = 2 ** plan.FRACTION_BITS
-    first_word = int(round(code * scale))
+    first_word = int(round(code)) * scale
     first_count, first_settle = count_run(first_word, "count1")
-    second_word = int(round((first_word / scale + (target - slope * kp / 16 - first_count) / slope) * scale))
+    second_word = int(round(first_word / scale + (target - slope * kp / 16 - first_count) / slope)) * scale
     if not 16 * scale <= second_word <= 1007 * scale:
         raise ngspice.SimulationError(f"the counted lock code {second_word / scale:.1f} is outside the DAC range")
     second_count, second_settle = count_run(second_word, "count2")

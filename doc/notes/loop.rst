@@ -319,6 +319,20 @@ therefore keeps the 4 ps limit and reports the stop as its failure at ff. The
 osc bench met the same stop at the outbuf input latch, which is where the
 cause is looked for.
 
+2.17 Preset off by 200 ppm in a sign-off run
+--------------------------------------------
+
+A sign-off run at tt, on netlists that differed from run tt5 only by two
+standby park devices, measured a hold of 15.2 ps against 3.9 ps. Its second
+count, at code 485.562, read 294 ppm slow, and the loop from the preset it
+gave ran about 200 ppm fast, so the integral took some 40 cycles to take the
+error out and the step had not settled when the hold window began. Each
+count covers about ten nanoseconds, and at a code with a fraction the
+modulator dithers the DAC between two codes at the reference rate, so a
+count can read up to a third of a code off. The counts now run at whole
+codes, and the transistor run is 90 cycles, so the hold window starts 54
+cycles after the step.
+
 3. Results
 ==========
 

@@ -40,9 +40,12 @@ The closed transistor loop at N = 20 is run by the loop bench
 symmetric step of 180 ppm, counts the open loop for the integral preset,
 measures the detector's decision offset with two short runs of the detector
 alone, starts locked at that offset and applies a 20 ps reference phase step,
-then runs 70 reference cycles on transistors. The figures below are from the
-bench runs `build/dev_loop/tt5` and `build/dev_loop/ss5` on the netlists of
-this release. At ff the bench's first ring run stops with a time step too
+then runs 90 reference cycles on transistors. The figures below are from the
+hand runs `build/dev_loop/tt5` and `build/dev_loop/ss5` of the bench with a
+70-cycle transistor run. A sign-off run of that version at tt measured
+15.2 ps, because its preset came out about 200 ppm off, and the bench now
+runs its counts at whole DAC codes and 90 cycles (note 2.17 of
+`doc/notes/loop.rst`). At ff the bench's first ring run stops with a time step too
 small at the 4 ps step limit, so ff is open.
 
 | row | figure | limit | tt | ss | ff |
@@ -105,13 +108,13 @@ simulations, is given below against its run limit.
 
 | bench | CPU a corner | run limit |
 |---|---|---|
-| loop | 33 min (transistor run 24 min) at tt and ss | 70 min |
+| loop | 32 min at tt and ss with 70 cycles (transistor run 23 min), about 39 min with 90 | 90 min |
 | osc | 27.8 min at tt, 26.4 at ss, 42.0 at ff | 90 min |
 | logic | 5 min (no corners) | 16 min |
 | gate | 2 min | default |
 | vtoi_sweep | under 0.5 min | default |
 
-A whole `signoff run` needs some 185 CPU minutes (180 budgeted), and the loop
+A whole `signoff run` needs some 200 CPU minutes (180 budgeted), and the loop
 and osc benches are over their own budgets of 20 and 10 minutes a corner. The
 planted band-leg fault is written but not entered, because it would rerun the
 osc bench at three corners, another 96 CPU minutes.
