@@ -41,24 +41,24 @@ symmetric step of 180 ppm, counts the open loop for the integral preset,
 measures the detector's decision offset with two short runs of the detector
 alone, starts locked at that offset and applies a 20 ps reference phase step,
 then runs 90 reference cycles on transistors. The figures below are from the
-hand runs `build/dev_loop/tt5` and `build/dev_loop/ss5` of the bench with a
-70-cycle transistor run. A sign-off run of that version at tt measured
-15.2 ps, because its preset came out about 200 ppm off, and the bench now
-runs its counts at whole DAC codes and 90 cycles (note 2.17 of
-`doc/notes/loop.rst`). At ff the bench's first ring run stops with a time step too
-small at the 4 ps step limit, so ff is open.
+clean-clone CI run of this release (`signoff run`, bench loop). At ff the
+bench's first ring run stops with a time step too small at the 4 ps step
+limit, so ff is open.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_tt, lock | peak-to-peak timing error, last 32 cycles | 10 ps | 3.93 ps | 6.37 ps | open |
-| lock_tt_freq, lock_freq | 16-cycle mean frequency error | 100 ppm | 3.1 ppm | 19.1 ppm | open |
-| spur | reference spur at 5.0 GHz from edge times | -35 dBc | -80.8 dBc | -82.0 dBc | open |
+| lock_tt, lock | peak-to-peak timing error, last 32 cycles | 10 ps | 5.19 ps | 3.92 ps | open |
+| lock_tt_freq, lock_freq | 16-cycle mean frequency error | 100 ppm | 32.7 ppm | 7.6 ppm | open |
+| spur | reference spur at 5.0 GHz from edge times | -35 dBc | -72.8 dBc | -79.2 dBc | open |
 | power | supply power of the analog blocks, locked | 14 mW | 1.73 mW | | |
 
 The loop chose band 9, gain code 2 and k_P 9/8 at tt (K_rel 309.9 ppm per
-code, detector offset 20.2 ps) and band 11, gain code 3 and k_P 10/8 at ss
-(K_rel 301.5 ppm per code, offset 31.0 ps). The settling at tt is shown in
-`doc/plots/lock_tt.png`, which `make plots` draws from that run.
+code, detector offset 20.4 ps) and band 11, gain code 3 and k_P 10/8 at ss
+(K_rel 301.4 ppm per code, offset 31.0 ps). An earlier version of the bench
+with a 70-cycle run and counts at dithered codes measured 15.2 ps at tt in
+sign-off from a preset about 200 ppm off (note 2.17 of `doc/notes/loop.rst`).
+The settling at tt in `doc/plots/lock_tt.png` is from the 70-cycle hand run
+`build/dev_loop/tt5`, which `make plots` draws.
 
 The oscillator bench (`flotik/oscbench.py`) runs the transistor bias, DAC,
 loop filter, vtoi, ring and buffers, one transient a gain code, stepping the
@@ -108,7 +108,7 @@ simulations, is given below against its run limit.
 
 | bench | CPU a corner | run limit |
 |---|---|---|
-| loop | 32 min at tt and ss with 70 cycles (transistor run 23 min), about 39 min with 90 | 90 min |
+| loop | 38.6 min at tt, 38.4 at ss (transistor run 29.6 and 28.7), under 1 at ff where it stops | 90 min |
 | osc | 27.8 min at tt, 26.4 at ss, 42.0 at ff | 90 min |
 | logic | 5 min (no corners) | 16 min |
 | gate | 2 min | default |
@@ -117,7 +117,9 @@ simulations, is given below against its run limit.
 A whole `signoff run` needs some 200 CPU minutes (180 budgeted), and the loop
 and osc benches are over their own budgets of 20 and 10 minutes a corner. The
 planted band-leg fault is written but not entered, because it would rerun the
-osc bench at three corners, another 96 CPU minutes.
+osc bench at three corners, another 96 CPU minutes. One clean-clone run of `.ci/run`
+on this machine's 8 cores took 49 minutes and ended SIGNOFF OPEN, with the
+planted accumulator fault caught.
 
 ## 2. Commands
 
