@@ -187,11 +187,16 @@ corner. Each fault below is entered with what was done about it.
        tuned, and at ff band 0 at code 0 ran at 2.45 GHz at gain code 3.
      - serious
      - The ring was resized: 160-fin pair, 60-fin cross pair, tail unit
-       halved to 25 uA, loads of 36 fF. Band 15 at code 1023 runs at
-       5.82 GHz at ss and band 0 at code 0 at 1.75 GHz at ff.
-     - The osc bench at tt, ss and ff meets osc_fmin, osc_fmax, osc_overlap
-       and osc_monotonic. osc_linearity is missed (pending). The loop bench
-       locks at ss (band 11, gain code 3, K_rel 301.5 ppm per code).
+       halved to 25 uA, loads of 36 fF. A second sizing of the local tail
+       reference (wide enable switch, long reference devices, fold pair
+       in weak inversion) took the compression out of the tail current.
+     - The osc bench at tt, ss and ff (runs f2_tt, f2_ss, f2_ff) meets
+       every osc row, osc_linearity included (29.3% at ss). At ss -40 C
+       the rows were met on the third attempt's ring, which differs only
+       in one gain device. At ff 125 C 0.665 V the ring barely oscillates
+       at the lowest bands, and case C3 fails (pending crossings_run and
+       drift_bench). The loop does not settle at gain codes 2 and 3
+       (pending loop_gain_codes).
    * - L2
      - Every ring and loop run started the ring from its operating point
        with a charge kick, and the loop bench stopped at ff in its first
@@ -200,8 +205,11 @@ corner. Each fault below is entered with what was done about it.
      - Every ring and loop run raises run through a pin driver with 20 ps
        edges and no kick, with en high from the operating point. Measuring
        windows start after a settle time that each bench measures.
-     - Loop and osc benches. At ff the loop bench's first ring run still
-       stops with a time step too small at the 4 ps step limit (pending).
+     - Loop and osc benches at tt, ss and ff. The ff stops were traced
+       to nodes with almost no capacitance (note 2.18 of the loop notes):
+       the outbuf pair no longer latches, stack nodes carry their
+       diffusion capacitance, and every deck sets trtol=1. The loop bench
+       runs through at ff (runs ff.s6 and ff.f2).
    * - L3
      - Every loop deck needed rshunt, because vtoi at vctl = 0 and the
        standby ring had nodes with no DC level.
@@ -210,26 +218,30 @@ corner. Each fault below is entered with what was done about it.
        ring rests its gain lines and clears common, outbuf parks outb and
        vg, bbpd parks its NAND3 stack and its tail, cp parks sum and tail.
        rshunt left every deck.
-     - Every deck of the loop bench converges at tt and ss without rshunt,
-       and its first ring run at ff, where the bench stops (L2). The osc,
-       gate and vtoi benches converge at tt, ss and ff.
+     - Every deck of the loop, osc, gate and vtoi benches converges at tt,
+       ss and ff without rshunt. One ff ring deck found its operating point
+       only with Sparse 1.3, not KLU, and such a run is repeated once with
+       Sparse 1.3.
    * - L4
      - The loop locked 20 to 22 ps behind the reference but was aligned at
        0 ps, so it slewed 36 ps and spent some 45 cycles on the offset.
      - moderate
      - The loop bench measures the detector's decision offset with two
-       short runs of bbpd.sp at its corner (20.2 ps at tt, 31.0 ps at ss)
-       and aligns the reference there.
-     - The timing error before the step stays within 1.6 ps of the offset
-       at tt and ss in runs tt5 and ss5. The loop runs 90 cycles.
+       short runs of bbpd.sp at its corner (23.9 ps at tt, 36.7 ps at ss,
+       16.1 ps at ff with the stack capacitance of L2) and aligns the
+       reference there.
+     - From the second cycle the timing error before the step stays within
+       3.1 ps of the offset at tt, ss and ff (runs tt.f2, ss.s7, ff.f2).
    * - L5
      - CI took 33 minutes with only two loops running, against a 30-minute
        aim.
      - moderate
-     - A 70-cycle transistor run from a locked start, and every bench's
-       CPU time printed.
+     - A 72-cycle transistor run from a locked start, KLU, the divider's
+       alignment taken from the second count run, and every bench's CPU
+       time printed.
      - The CI time and each bench's CPU time are in the README. The loop
-       and osc benches are still over their CPU budgets (pending).
+       and osc benches are still over their CPU budgets (pending
+       cpu_budget, with the analysis in note 2.19 of the loop notes).
    * - L6
      - vtoi's output device never turned off, so vr floored at 42 to 46 mV
        at ss and ff, and its slope was 0.24 over the lowest 100 codes.
@@ -250,11 +262,11 @@ corner. Each fault below is entered with what was done about it.
      - A clean-clone CI run on another machine timed out on the tt loop
        bench (transistor run over 37 CPU minutes).
      - serious
-     - The transistor run starts locked and covers 90 cycles. The run limit
-       is 90 minutes, over twice the bench's nominal CPU time.
-     - The loop bench took 32 CPU minutes at tt and at ss with 70 cycles
-       and the machine loaded (transistor run 23 minutes), over the
-       20-minute budget of the architecture (pending cpu_budget).
+     - The transistor run starts locked and covers 72 cycles. The run limit
+       is 75 minutes, twice the bench's CPU time at ff on a loaded machine.
+     - The loop bench took 26.6 to 36.6 CPU minutes a corner in the hand
+       runs of this release (transistor run 19.8 to 28.1), over the 20 and
+       15 minutes of the architecture's budget (pending cpu_budget).
 
 4. Review of the architecture changes
 =====================================

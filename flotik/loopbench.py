@@ -44,7 +44,7 @@ COUNT_STOP = 14e-9
 COUNT_TOLERANCE = 1e-3         # settle test of the count runs
 COUNT_TAIL = 4e-9
 STEADY_CYCLES = 4              # locked cycles before the phase step
-LOOP_CYCLES = 90               # reference cycles from the first aligned edge
+LOOP_CYCLES = 72               # 4 steady, about 36 to take the step, 32 held
 HOLD_WINDOW = 32
 FREQUENCY_WINDOW = 16
 
@@ -148,6 +148,20 @@ def release_time(earliest, first=FIRST_REF, period=plan.T_REF, phase=RELEASE_PHA
     """The first release at `phase` of a reference period, after one edge at least, not before earliest."""
     cycles = max(1, int(np.ceil((earliest - first) / period - phase)))
     return first + (cycles + phase) * period
+
+
+def edges_at_target(edges, release, counted, target):
+    """Divider edges after a release, moved to where they fall with the ring at target, not at counted.
+
+    A ring faster than the target by a fraction e brought each edge in by e
+    times its time from the release, which is undone here.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if counted <= 0 or target <= 0:
+        raise measure.MeasurementError("the counted and target frequencies must be positive")
+    if len(edges) == 0 or np.any(edges <= release):
+        raise measure.MeasurementError("every divider edge must follow the release")
+    return release + (edges - release) * counted / target
 
 
 def ring_edges(run):
@@ -369,13 +383,14 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     # frequency counts: the loop held open, pump off and integral frozen, first
     # at the chord's code and then at the code it points to, so the preset
     # rests on this deck and on the local slope between the two counts
-    def count_run(word, name):
-        timing = loopdeck.LoopTiming(reference_edges(FIRST_REF, int(COUNT_STOP / plan.T_REF) + 1), None,
-                                     COUNT_STOP, COUNT_STOP, freeze=True)
+    def count_run(word, name, release=None):
+        stop = COUNT_STOP if release is None else max(COUNT_STOP, release + 1.5 * plan.T_REF)
+        timing = loopdeck.LoopTiming(reference_edges(FIRST_REF, int(stop / plan.T_REF) + 1), release,
+                                     stop, stop, freeze=True)
+        saves = ["v(xpll.ringp)", "v(xpll.ringn)", "v(vctl)"] + ([] if release is None else ["v(ref)", "v(div)"])
         deck = loopdeck.loop_deck(corner, loopdeck.Codes(band, gain, 0, N_RATIO // 2), word, timing,
-                                  saves=["v(xpll.ringp)", "v(xpll.ringn)", "v(vctl)"], parts=parts, extra=extra,
-                                  max_step=max_step)
-        run = ngspice.run(deck, folder, name, COUNT_STOP)
+                                  saves=saves, parts=parts, extra=extra, max_step=max_step)
+        run = ngspice.run(deck, folder, name, stop)
         edges = ring_edges(run)
         # The DAC leaves an undefined code at the operating point and settles
         # more slowly than the ring, so each count waits for its own settle test.
@@ -385,18 +400,21 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
         ledger.add(run, f"count run {name}: {counted / 1e9:.5f} GHz at code {word / 64:.3f} with the pump off, "
                         f"{(counted / target - 1) * 1e6:.0f} ppm from the target, from {start * 1e9:.2f} ns "
                         f"(within {COUNT_TOLERANCE * 1e6:.0f} ppm {settle * 1e9:.3f} ns after run)")
-        return counted, settle
+        return counted, settle, run
 
     # The counts run at whole codes. A fraction would set the modulator
     # dithering the DAC, and a count over a few reference cycles then reads
     # up to a third of a code (about 100 ppm) off.
     scale = 2 ** plan.FRACTION_BITS
     first_word = int(round(code)) * scale
-    first_count, first_settle = count_run(first_word, "count1")
+    first_count, first_settle, _ = count_run(first_word, "count1")
     second_word = int(round(first_word / scale + (target - slope * kp / 16 - first_count) / slope)) * scale
     if not 16 * scale <= second_word <= 1007 * scale:
         raise ngspice.SimulationError(f"the counted lock code {second_word / scale:.1f} is outside the DAC range")
-    second_count, second_settle = count_run(second_word, "count2")
+    # The second count also releases the divider, which shows where its
+    # edges fall after reset. The ring must have settled by then.
+    release = release_time(loopdeck.RUN_AT + max(first_settle, ring.settle))
+    second_count, second_settle, align = count_run(second_word, "count2", release)
     if abs(second_word - first_word) >= scale:
         local = (second_count - first_count) / ((second_word - first_word) / scale)
         if not 0.5 < local / slope < 2:
@@ -407,25 +425,22 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     preset = int(round((second_word / scale + (target - local * kp / 16 - second_count) / local) * scale))
     if not 16 * scale <= preset <= 1007 * scale:
         raise ngspice.SimulationError(f"the counted lock code {preset / scale:.1f} is outside the DAC range")
-    settled = loopdeck.RUN_AT + max(first_settle, second_settle, ring.settle)
     say(f"preset code {preset / scale:.3f} from the counts, local slope {local / 1e6:.4f} MHz per code "
         f"({(local / slope - 1) * 100:+.1f}% from the ring runs' chord)")
     codes = loopdeck.Codes(band, gain, kp, N_RATIO // 2)
+    if loopdeck.RUN_AT + second_settle > release:
+        raise measure.MeasurementError(f"count2: the ring settled {second_settle * 1e9:.3f} ns after run, later "
+                                       f"than the divider release at {release * 1e9:.3f} ns")
 
-    # alignment run: where the divider's edges fall after reset
-    release = release_time(settled)
+    # where the divider's edges fall after reset, from the second count
     head = reference_edges(FIRST_REF, int(round((release - FIRST_REF) / plan.T_REF - RELEASE_PHASE)) + 1)
-    align_stop = release + 1.5 * plan.T_REF
-    timing = loopdeck.LoopTiming(head + reference_edges(head[-1] + plan.T_REF, 2), release, release, align_stop)
-    align = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, parts=parts, extra=extra,
-                                           max_step=max_step),
-                        folder, "align", align_stop)
     div_edges = measure.crossings(align.time, align["v(div)"], corner.vdd / 2, "rise")
     div_edges = div_edges[div_edges > release]
     if len(div_edges) < 2:
-        raise ngspice.SimulationError(f"align: the divider made {len(div_edges)} edges after reset")
-    ledger.add(align, f"alignment run: release at {release * 1e9:.3f} ns, first divider edges at "
-                      f"{', '.join(f'{t * 1e9:.4f}' for t in div_edges[:2])} ns")
+        raise ngspice.SimulationError(f"count2: the divider made {len(div_edges)} edges after reset")
+    div_edges = edges_at_target(div_edges, release, second_count, target)
+    say(f"divider released at {release * 1e9:.3f} ns, first edges at the target frequency "
+        f"{', '.join(f'{t * 1e9:.4f}' for t in div_edges[:2])} ns")
 
     # delay from the reference source to the detector's ref input
     ref_cross = measure.crossings(align.time, align["v(ref)"], corner.vdd / 2, "rise")
@@ -469,8 +484,11 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     np.savetxt(folder / "timing_error.txt", np.column_stack([paired, error]),
                header=f"reference edge (s), divider minus reference (s); detector offset {offset:.4e} s")
     say("timing error per cycle (ps): " + " ".join(f"{value * 1e12:.1f}" for value in error))
-    before = error[paired < edges[len(head) + STEADY_CYCLES]] - offset
-    say(f"timing error before the step, from the offset: {before.min() * 1e12:.2f} to {before.max() * 1e12:.2f} ps")
+    # The divider's first period after reset is partial, so the first
+    # decision is left out of the start's alignment.
+    before = error[paired < edges[len(head) + STEADY_CYCLES]][1:] - offset
+    say(f"timing error before the step from the second cycle, from the offset: {before.min() * 1e12:.2f} to "
+        f"{before.max() * 1e12:.2f} ps")
     say(f"CPU time: loop run {loop.cpu_seconds:.0f} s, bench {ledger.total:.0f} s over {len(ledger.runs)} runs")
     say(f"figures from the {label} loop run {loop.deck.name} at {corner.name}")
     return {"hold_ps": hold * 1e12, "freq_ppm": abs(frequency), "spur_dbc": spur, "power_mw": power * 1e3,

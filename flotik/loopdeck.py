@@ -27,8 +27,7 @@ PLL_PORTS = ["vdd", "vss", "en", "run", "rstb", "ref",
              "kp5", "kp4", "kp3", "kp2", "kp1", "kp0",
              "m3", "m2", "m1", "m0",
              "d9", "d8", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0",
-             "up", "upb", "div", "clkout", "vctl"]
-OPTIONAL_PORTS = ["clkout_en"]
+             "up", "upb", "div", "clkout", "vctl", "clkout_en"]
 
 
 @dataclass
@@ -63,8 +62,7 @@ def pll_ports(path=None):
     if not match:
         raise ValueError(f"{path}: no .subckt pll")
     ports = " ".join(line.lstrip("+") for line in match.group(1).split("\n")).split()
-    extra = ports[len(PLL_PORTS):]
-    if ports[:len(PLL_PORTS)] != PLL_PORTS or extra != OPTIONAL_PORTS[:len(extra)]:
+    if ports != PLL_PORTS:
         raise ValueError(f"{path}: unexpected pll ports {' '.join(ports)}")
     return ports
 
@@ -108,8 +106,11 @@ def _head(corner, title, parts):
 
 def _options(stop, max_step, method="trap"):
     # Reference edges and logic events can fall closer than the default
-    # break spacing, which stops the run with a time step too small.
-    return [f".options method={method} minbreak=1e-14", f".tran 1p {stop:.9e} 0 {max_step:.3e}"]
+    # break spacing, which stops the run with a time step too small. trtol=1
+    # is what XSPICE sets in the loop decks, and without it the ff ring runs
+    # stopped at the first fast edges. KLU factors these matrices faster than
+    # Sparse 1.3 at the same results.
+    return [f".options method={method} minbreak=1e-14 trtol=1 klu", f".tran 1p {stop:.9e} 0 {max_step:.3e}"]
 
 
 # ----------------------------------------------------------------------------
@@ -176,13 +177,11 @@ def _pll_instance(ports):
     ]
 
 
-def _start(ports, release):
+def _start(release):
     """en high from standby, run rising at RUN_AT, then the clkout gate."""
     lines = [*_control("en", high=True), *_control("run", rise=RUN_AT)]
     lines += _control("rstb") if release is None else _control("rstb", rise=release)
-    if "clkout_en" in ports:
-        lines += _control("clkout_en", rise=CLKOUT_EN_AT)
-    return lines
+    return lines + _control("clkout_en", rise=CLKOUT_EN_AT)
 
 
 # ----------------------------------------------------------------------------
@@ -193,7 +192,7 @@ def ring_deck(corner, codes, stop, parts=None, extra=(), max_step=MAX_STEP):
     """The whole analog loop with the divider held in reset, the pump at kp = 0 and a fixed DAC code."""
     ports = pll_ports(pll_file(parts))
     lines = [_head(corner, f"ring run band {codes.band} gain {codes.gain} code {codes.dac}", parts), *extra]
-    lines += _start(ports, None)
+    lines += _start(None)
     lines += _control("ref")
     lines += _static_codes("b", codes.band, 4)
     lines += _static_codes("g", codes.gain, 2)
@@ -274,7 +273,7 @@ def loop_deck(corner, codes, preset, timing, saves=None, parts=None, extra=(), m
     ports = pll_ports(pll_file(parts))
     lines = [_head(corner, f"closed loop band {codes.band} gain {codes.gain} kp {codes.kp} M {codes.modulus}", parts),
              *extra]
-    lines += _start(ports, timing.release)
+    lines += _start(timing.release)
     lines += _static_codes("b", codes.band, 4)
     lines += _static_codes("g", codes.gain, 2)
     lines += _static_codes("kp", codes.kp, 6)

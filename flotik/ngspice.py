@@ -26,8 +26,22 @@ FATAL = re.compile(
 )
 
 
+# An operating point that KLU could not find, which Sparse 1.3 can
+OPERATING_POINT = re.compile(r"op failed|operating point could not", re.IGNORECASE)
+KLU_OPTION = re.compile(r"(?mi)^(\.options\b.*?)\s+klu\b")
+
+
+def without_klu(deck_text):
+    """The deck with the klu option taken out of its .options lines, or None if it has none."""
+    changed, count = KLU_OPTION.subn(r"\1", deck_text)
+    return changed if count else None
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that did not finish or whose log reports an error."""
+
+    log_text = ""
+    cpu_seconds = 0.0
 
 
 @dataclass
@@ -54,7 +68,24 @@ def run(deck_text, folder, name, stop_time, minutes=45):
     The deck must write its own raw file as name.raw (for example with a
     .control block holding `write name.raw ...`) or leave that to ngspice's
     -r option, which this function passes.
+
+    At ff some decks reach their operating point with Sparse 1.3 but not
+    with KLU. Such a run is repeated once without the klu option, and the
+    CPU time of both attempts is counted.
     """
+    try:
+        return _run_once(deck_text, folder, name, stop_time, minutes)
+    except SimulationError as error:
+        sparse = without_klu(deck_text)
+        if sparse is None or not OPERATING_POINT.search(error.log_text):
+            raise
+        print(f"{name}: no operating point with KLU; repeated with Sparse 1.3", flush=True)
+        repeated = _run_once(sparse, folder, name, stop_time, minutes)
+        repeated.cpu_seconds += error.cpu_seconds
+        return repeated
+
+
+def _run_once(deck_text, folder, name, stop_time, minutes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -83,7 +114,9 @@ def run(deck_text, folder, name, stop_time, minutes=45):
     text = log.read_text(errors="replace")
     fatal = FATAL.search(text)
     if fatal:
-        raise SimulationError(f"{name}: ngspice reported '{fatal.group(0).strip()}'; see {log}")
+        error = SimulationError(f"{name}: ngspice reported '{fatal.group(0).strip()}'; see {log}")
+        error.log_text, error.cpu_seconds = text, cpu
+        raise error
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with code {done.returncode}; see {log}")
     if not raw.exists():

@@ -13,7 +13,6 @@ tuning curves from the tables that runs left in their folders, and
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -37,32 +36,53 @@ SWEEP_BANDS = (0, 7, 15)
 EDGE = 20e-12
 SOURCE_OHMS = 100
 RUN_RISE = 0.1e-9
-MAX_STEP = 4e-12               # 50 steps a cycle at 5 GHz
-# The outbuf latch can flip within one 4 ps step, after which ngspice stops
-# with a time step too small. Such a run is repeated once at this limit, and
-# ff, whose top band runs near 9 GHz, uses it from the start.
-RETRY_STEP = 2.5e-12
+# 50 steps a cycle at 5 GHz. At ff, 5 ps and 6 ps stopped with a time step
+# too small in the first nanosecond, so every corner runs at 4 ps. KLU
+# also stopped once at ff at 4 ps, after a singular matrix in the replica
+# amplifier, so the ff process runs on ngspice's default solver.
+MAX_STEP = 4e-12
 
 # Point lengths: a settling allowance for the kind of step, then room for
-# MIN_CYCLES + 1 periods at the slowest expected frequency of the point.
-FIRST_SETTLE = 6e-9            # from standby
+# the point's cycles plus one at the slowest expected frequency. The DAC
+# allowances leave band 0 at ss and gain code 3, the slowest case, within
+# 0.03% of its settled frequency over the last cycles of the point.
+FIRST_SETTLE = 7e-9            # from standby
 NEAR_SETTLE = 0.6e-9           # band code moved by one, at most two bits
-FAR_SETTLE = 1.2e-9            # any other band step
-DAC_SETTLE = 2.4e-9            # a 128-code step through R_F C_F and the tail mirror
-# Below code 256 vtoi's output device runs in weak inversion and vbc takes
-# several ns to follow at ss, so steps into the two lowest codes wait longer.
-LOW_SETTLE = 7e-9
-# Fitted to the slowest of the tt, ss and ff tables at every band and code,
-# then lowered by 11% to keep the last period inside its segment.
+FAR_SETTLE = 1.0e-9            # any other band step
+# vtoi's output device is off at code 0 and its drive node slews for
+# several ns before vbc moves, so the step out of code 0 waits longest.
+WAKE_SETTLE = 9e-9
+# A 128-code step moves the frequency by 2 to 4%. vtoi's diode alone sets
+# vbc, and its current falls with the code, so the lower codes settle
+# more slowly (0.7 ns time constant at code 896, 2 ns at code 128, ss).
+DAC_SETTLE = ((640, 2.8e-9), (384, 4.5e-9), (256, 6.3e-9), (0, 9.5e-9))  # (lowest code, allowance)
+# Fitted to the slowest of the first sizing's tt, ss and ff tables at every
+# band and code, then lowered by 11% to keep the last period inside its
+# segment. Band 0 at code 0 now runs only 2% above it at ff.
 SLOW_BAND0 = 1.55e9            # band 0 at code 0
 BAND_EXPONENT = 0.80           # frequency against tail units (6 + band)
 CODE_SPAN = 0.23               # rise from code 0 to the top code
 
-# Settling: every later cycle within these of the mean of the cycles after it
-PERIOD_TOLERANCE = 2e-3
-VLOAD_TOLERANCE = 2e-3         # volts, cycle mean of the replica's vload
-VBC_TOLERANCE = 1e-3           # volts, cycle mean of vbc
-MIN_CYCLES = 3
+
+@dataclass(frozen=True)
+class Precision:
+    """Settling test of one class of points: every later value within these of the later mean."""
+    period: float              # relative
+    vload: float               # volts, cycle mean of the replica's vload
+    vbc: float                 # volts, cycle mean of vbc
+    cycles: int                # settled cycles required
+
+
+# The sweep points set the local slopes, whose 128-code steps are 2 to 4%
+# of the frequency, so they are held to 0.2%. The other bands only enter
+# the overlap and the band step, where 0.5% moves no figure by more than
+# a tenth of its margin.
+SWEEP = Precision(period=2e-3, vload=2e-3, vbc=1e-3, cycles=3)
+EDGE_POINT = Precision(period=5e-3, vload=5e-3, vbc=2e-3, cycles=2)
+MIN_CYCLES = SWEEP.cycles
+PERIOD_TOLERANCE = SWEEP.period
+VLOAD_TOLERANCE = SWEEP.vload
+VBC_TOLERANCE = SWEEP.vbc
 
 FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_pct", "band_step_pct", "krel_spread_pct")
 
@@ -81,20 +101,23 @@ class Segment:
     code: int
     start: float
     stop: float
+    kind: str = "near"
+    precision: Precision = SWEEP
 
 
 def point_order(sweep_bands=SWEEP_BANDS):
     """(band, code) pairs in run order: every band at both ends, a few bands in between.
 
-    The run starts at the top code and steps the DAC code down between
-    groups, because vtoi takes more than 10 ns at ss to leave its off state
-    at code 0. Every group runs upward from its lowest band, so each band
-    of the sweep is measured at the same time after its DAC step at every
-    code, which keeps the DAC's slow recovery out of the slopes.
+    The run starts at code 0, where vbc holds its operating point, then
+    wakes vtoi with a step to the top code and steps the DAC code down
+    between groups. A step down to code 0 would leave vbc to the diode's
+    falling current for tens of ns at ss. Every group runs upward from its
+    lowest band, so each band of the sweep is measured at the same time
+    after its DAC step.
     """
     sweep_bands = sorted(set(sweep_bands))
     order = []
-    for code in reversed(SWEEP_CODES):
+    for code in [0, TOP_CODE] + [code for code in reversed(SWEEP_CODES) if code not in (0, TOP_CODE)]:
         bands = list(range(BANDS)) if code in (0, TOP_CODE) else sweep_bands
         order += [(band, code) for band in bands]
     return order
@@ -106,21 +129,33 @@ def slow_period(band, code):
     return 1 / frequency
 
 
-def schedule(order):
+def step_kind(previous, band, code):
+    if previous is None:
+        return "first"
+    if code != previous[1]:
+        return "wake" if previous[1] == 0 else "dac"
+    if abs(band - previous[0]) == 1 and bin(band ^ previous[0]).count("1") < 3:
+        return "near"
+    return "far"
+
+
+def allowance(kind, code):
+    """Settling allowance of a point reached by a step of this kind."""
+    if kind == "dac":
+        return next(settle for lowest, settle in DAC_SETTLE if code >= lowest)
+    return {"first": FIRST_SETTLE, "near": NEAR_SETTLE, "far": FAR_SETTLE, "wake": WAKE_SETTLE}[kind]
+
+
+def schedule(order, loose_bands=()):
+    """Contiguous segments for the points in order; loose_bands are held to EDGE_POINT."""
     segments = []
     start = RUN_RISE
     previous = None
     for band, code in order:
-        if previous is None:
-            settle = FIRST_SETTLE
-        elif code != previous[1]:
-            settle = LOW_SETTLE if code <= 128 else DAC_SETTLE
-        elif abs(band - previous[0]) == 1 and bin(band ^ previous[0]).count("1") < 3:
-            settle = NEAR_SETTLE
-        else:
-            settle = FAR_SETTLE
-        length = settle + (MIN_CYCLES + 1) * slow_period(band, code)
-        segments.append(Segment(band, code, start, start + length))
+        kind = step_kind(previous, band, code)
+        precision = EDGE_POINT if band in loose_bands else SWEEP
+        length = allowance(kind, code) + (precision.cycles + 1) * slow_period(band, code)
+        segments.append(Segment(band, code, start, start + length, kind, precision))
         start += length
         previous = (band, code)
     return segments
@@ -224,7 +259,7 @@ def deck(corner, gain, segments, stop, max_step=MAX_STEP, saves=SAVES):
           ("en", "run", "b3", "b2", "b1", "b0", "g1", "g0",
            "d9", "d8", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0")],
         "",
-        ".options method=trap minbreak=1e-14 abstol=1e-13",
+        ".options method=trap minbreak=1e-14 abstol=1e-13" + ("" if corner.process == "ff" else " klu"),
         f".tran 1p {stop:.6e} 0 {max_step:.3e}",
         ".save " + " ".join(saves),
         ".end",
@@ -275,29 +310,32 @@ class Point:
     ring_ma: float
 
 
-def measure_segment(time, differential, vload, ring_current, segment, vbc=None,
-                    period_tolerance=PERIOD_TOLERANCE, vload_tolerance=VLOAD_TOLERANCE, minimum=MIN_CYCLES):
-    """Frequency over the settled cycles of one segment, and where they begin.
+def measure_segment(time, differential, vload, ring_current, segment, vbc=None, precision=None):
+    """Frequency of one segment, where it settled, its settled cycles and the time left after them.
 
-    The window opens at the first rising crossing of the differential
-    output after which every period stays within period_tolerance of the
-    mean of the later periods, and every cycle mean of vload (and of vbc,
-    when given) within its tolerance of the later ones. Fewer than
-    `minimum` such cycles raise, because the segment is then too short.
+    The point has settled at the first rising crossing of the differential
+    output after which every period stays within the precision's period
+    tolerance of the mean of the later periods, and every cycle mean of
+    vload (and of vbc, when given) within its tolerance of the later ones.
+    Fewer settled cycles than the precision asks for raise, because the
+    segment is then too short. The frequency and the ring current are
+    taken over the last of those cycles, as many as the precision asks for.
     """
+    precision = precision or segment.precision
+    minimum = precision.cycles
     edges = crossings(time, differential, 0.0, "rise")
     edges = edges[(edges > segment.start) & (edges < segment.stop)]
     if edges.size < minimum + 1:
         raise MeasurementError(f"band {segment.band} code {segment.code}: {edges.size} edges "
                                f"between {segment.start:.4g} s and {segment.stop:.4g} s")
     periods = np.diff(edges)
-    first_period = settled_index(periods, period_tolerance, True, minimum)
-    first_vload = settled_index(cycle_means(time, vload, edges), vload_tolerance, False, minimum)
+    first_period = settled_index(periods, precision.period, True, minimum)
+    first_vload = settled_index(cycle_means(time, vload, edges), precision.vload, False, minimum)
     # At code 0 vbc sits below the reference threshold wherever it rests, and
     # the wake of the ring kicks it down, so it is not waited for there.
     first_vbc = 0
     if vbc is not None and segment.code > 0:
-        first_vbc = settled_index(cycle_means(time, vbc, edges), VBC_TOLERANCE, False, minimum)
+        first_vbc = settled_index(cycle_means(time, vbc, edges), precision.vbc, False, minimum)
     if first_period is None or first_vload is None or first_vbc is None:
         raise MeasurementError(f"band {segment.band} code {segment.code}: the period, vload or vbc did not "
                                f"settle before {segment.stop:.4g} s")
@@ -305,10 +343,23 @@ def measure_segment(time, differential, vload, ring_current, segment, vbc=None,
     if periods.size - first < minimum:
         raise MeasurementError(f"band {segment.band} code {segment.code}: only {periods.size - first} "
                                f"settled cycles before {segment.stop:.4g} s")
-    window = edges[first:]
-    frequency = (window.size - 1) / (window[-1] - window[0])
+    # The test above cannot see a slow exponential tail, which the early
+    # settled cycles still carry, so the frequency comes from the last ones.
+    window = edges[-(minimum + 1):]
+    frequency = minimum / (window[-1] - window[0])
     current = cycle_means(time, ring_current, window[[0, -1]])[0]
-    return frequency, window[0] - segment.start, window.size - 1, -current * 1e3
+    # time the segment could lose and still hold its cycles
+    spare = segment.stop - edges[first + minimum]
+    return frequency, edges[first] - segment.start, periods.size - first, -current * 1e3, spare
+
+
+def settle_summary(measured):
+    """Longest settle and least spare time for each kind of step, from (segment, settle, spare) rows."""
+    rows = {}
+    for segment, settle, spare in measured:
+        count, longest, least = rows.get(segment.kind, (0, 0.0, math.inf))
+        rows[segment.kind] = (count + 1, max(longest, settle), min(least, spare))
+    return rows
 
 
 # ----------------------------------------------------------------------------
@@ -435,39 +486,28 @@ def override(corner, temp=None, vdd=None):
     return corner
 
 
-def run_gain(corner, gain, order, folder, max_step=MAX_STEP, minutes=25, name=None):
-    """One transient over every point of one gain code; the points and any that could not be measured."""
-    segments = schedule(order)
+def run_gain(corner, gain, order, folder, max_step=MAX_STEP, minutes=25, name=None, loose_bands=()):
+    """One transient over every point of one gain code.
+
+    Returns the points, the points that could not be measured, the run,
+    its CPU seconds and a (segment, settle, spare) row for every point.
+    """
+    segments = schedule(order, loose_bands)
     stop = segments[-1].stop
     name = name or f"osc_g{gain}"
-    try:
-        run = ngspice.run(deck(corner, gain, segments, stop, max_step), folder, name, stop, minutes)
-        cpu = run.cpu_seconds
-    except ngspice.SimulationError as error:
-        if "too small" not in str(error) or max_step <= RETRY_STEP:
-            raise
-        say(f"{name} stopped with a time step too small at a {max_step * 1e12:g} ps limit; "
-            f"repeated at {RETRY_STEP * 1e12:g} ps")
-        cpu = _log_cpu(folder / f"{name}.log")
-        run = ngspice.run(deck(corner, gain, segments, stop, RETRY_STEP), folder, name, stop, minutes)
-        cpu += run.cpu_seconds
+    run = ngspice.run(deck(corner, gain, segments, stop, max_step), folder, name, stop, minutes)
     differential = run["v(ringp)"] - run["v(ringn)"]
-    points, failures = [], []
+    points, failures, settles = [], [], []
     for segment in segments:
         try:
-            frequency, settle, cycles, current = measure_segment(run.time, differential, run["v(xring.vload)"],
-                                                                 run["i(vring)"], segment, run["v(vbc)"])
+            frequency, settle, cycles, current, spare = measure_segment(
+                run.time, differential, run["v(xring.vload)"], run["i(vring)"], segment, run["v(vbc)"])
         except MeasurementError as error:
             failures.append(f"gain {gain}: {error}")
             continue
         points.append(Point(gain, segment.band, segment.code, frequency, settle, cycles, current))
-    return points, failures, run, cpu
-
-
-def _log_cpu(log):
-    """CPU seconds of a run that stopped, from its log."""
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log.read_text(errors="replace"))
-    return float(found[-1]) if found else 0.0
+        settles.append((segment, settle, spare))
+    return points, failures, run, run.cpu_seconds, settles
 
 
 def main(argv=None):
@@ -491,16 +531,18 @@ def main(argv=None):
     if args.sweep_bands:
         sweep |= {int(text) for text in args.sweep_bands.split(",")}
     order = point_order(sweep)
+    loose = set(range(BANDS)) - sweep
     say(f"osc bench at {corner.name}: {corner.process} {corner.vdd} V {corner.temp} C, "
-        f"gain codes {gains}, {len(order)} points a gain code, {schedule(order)[-1].stop * 1e9:.1f} ns a run")
+        f"gain codes {gains}, {len(order)} points a gain code, "
+        f"{schedule(order, loose)[-1].stop * 1e9:.1f} ns a run")
 
-    step = RETRY_STEP if corner.process == "ff" else MAX_STEP
-    points, failures, cpu = [], [], 0.0
+    points, failures, settles, cpu = [], [], [], 0.0
     for gain in gains:
-        found, failed, run, run_cpu = run_gain(corner, gain, order, corner.folder, step)
+        found, failed, run, run_cpu, settled = run_gain(corner, gain, order, corner.folder, loose_bands=loose)
         cpu += run_cpu
         points += found
         failures += failed
+        settles += settled
         say(f"run {run.deck.name}: {run_cpu:.0f} s CPU, {len(run.time)} time points, "
             f"{len(found)} points measured, {len(failed)} not")
         write_table(points, corner.folder / "osc_points.txt")
@@ -509,6 +551,9 @@ def main(argv=None):
         say(f"point gain {point.gain} band {point.band:2d} code {point.code:4d}: "
             f"{point.frequency / 1e9:.4f} GHz, {point.ring_ma:.3f} mA, settled {point.settle * 1e9:.2f} ns, "
             f"{point.cycles} cycles")
+    for kind, (count, longest, least) in settle_summary(settles).items():
+        say(f"settle after {kind} steps: {count} points, longest {longest * 1e9:.2f} ns, "
+            f"least spare {least * 1e9:.2f} ns")
     say(f"cpu_min = {cpu / 60:.3f}")
     if failures:
         raise MeasurementError("; ".join(failures))
@@ -529,7 +574,7 @@ SEARCH_CODE = 512
 CAL_TEMP, CAL_VDD = -40, 0.70
 HELD = ((125, 0.665), (125, 0.735))
 EDGE_CODES = 16                # lock detection flags a code this close to either end
-DRIFT_CODES = (0, 256, 512, 768, 1023)
+DRIFT_CODES = (1023, 768, 512, 256, 0)   # downward, as the bench steps
 
 
 def target_code(points, band, target):
@@ -562,7 +607,7 @@ def choose_band(points, target):
 
 
 def _measured(result):
-    found, failed, run, cpu = result
+    found, failed, run, cpu, _ = result
     if failed:
         raise MeasurementError("; ".join(failed))
     return found, cpu
@@ -609,7 +654,7 @@ def drift_main(argv):
             cpu += run_cpu
             code = target_code(found, band, DRIFT_TARGETS[ratio])
             inside = code is not None and EDGE_CODES <= code <= TOP_CODE - EDGE_CODES
-            low, high = found[0].frequency, found[-1].frequency
+            low, high = min(p.frequency for p in found), max(p.frequency for p in found)
             rows.append(inside)
             say(f"drift N = {ratio} at {temp} C {vdd} V: gain {gain} band {band}, {low / 1e9:.4f} to "
                 f"{high / 1e9:.4f} GHz, target code {'none' if code is None else f'{code:.0f}'}, "

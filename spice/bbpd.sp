@@ -41,10 +41,14 @@ Ndnc  dnm2 en   vss  vss nmos_lvt l=20n nfin=4 ; NAND3 stack, en
 Npdm2  dnm2 en   vdd  vdd pmos_lvt l=20n nfin=1 ; parks the stack node at vdd while en is low, so it has a DC level
 Npum2  upm2 vdd  vdd  vdd pmos_lvt l=20n nfin=1 ; held off, matches the load of Npdm2 on the up side
 
-Ctail  tail  vss {0.15f*cscale*wire}
-Cgated gated vss {0.15f*cscale*wire}
-Cnodep nodep vss {0.15f*cscale*wire}
-Cnoden noden vss {0.15f*cscale*wire}
+* The kit's models carry no source or drain diffusion capacitance (no
+* junction area, cfs = 0), so the stack nodes add 0.04 fF for each fin on
+* them. With the wire load alone, div kicked tail above vdd and its fall
+* when ref rose stopped the transient at ff.
+Ctail  tail  vss {(0.68f + 0.15f*wire)*cscale} ; 17 fins
+Cgated gated vss {(0.64f + 0.15f*wire)*cscale} ; 16 fins
+Cnodep nodep vss {(0.36f + 0.15f*wire)*cscale} ; 9 fins
+Cnoden noden vss {(0.36f + 0.15f*wire)*cscale} ; 9 fins
 Coutp  outp  vss {0.15f*cscale*wire}
 Coutn  outn  vss {0.15f*cscale*wire}
 Cupm1  upm1  vss {0.15f*cscale*wire}

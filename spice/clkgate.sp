@@ -113,5 +113,5 @@ Cl1    l1    vss {0.15f*cscale*wire}
 Cl2    l2    vss {0.15f*cscale*wire}
 Cg     g     vss {0.15f*cscale*wire}
 Cnd    nd    vss {0.15f*cscale*wire}
-Cns    ns    vss {0.15f*cscale*wire}
+Cns    ns    vss {(0.92f + 0.15f*wire)*cscale} ; 23 fins of diffusion at 0.04 fF, which the kit's models leave out
 .ends clkgate

@@ -25,10 +25,13 @@ Nrset qb    rstb  vdd vdd pmos_lvt l=20n nfin=1 ; holds qb high in reset, one fi
 Noutp q     qb    vdd vdd pmos_lvt l=20n nfin=2 ; drives the divcnt clock inverter and 1 fF
 Noutn q     qb    vss vss nmos_lvt l=20n nfin=2 ; same as Noutp
 
-Cmid  mid   vss {0.15f*cscale*wire}
+* Stack nodes add 0.04 fF of diffusion a fin, which the kit's models leave
+* out. Without it mid rose 95 mV above vdd at ff and its fall stopped the
+* transient.
+Cmid  mid   vss {(0.16f + 0.15f*wire)*cscale} ; 4 fins
 Cx    x     vss {0.15f*cscale*wire}
 Cy    y     vss {0.15f*cscale*wire}
-Cev   ev    vss {0.15f*cscale*wire}
-Csa   sa    vss {0.15f*cscale*wire}
-Csb   sb    vss {0.15f*cscale*wire}
+Cev   ev    vss {(0.16f + 0.15f*wire)*cscale} ; 4 fins
+Csa   sa    vss {(0.16f + 0.15f*wire)*cscale} ; 4 fins
+Csb   sb    vss {(0.16f + 0.15f*wire)*cscale} ; 4 fins
 .ends div2

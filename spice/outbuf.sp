@@ -20,13 +20,15 @@ Nan   outa ina  vg  vss nmos_lvt l=20n nfin=6  ; same as Nap
 Nbp   outb inb  vdd vdd pmos_lvt l=20n nfin=6  ; twin of Nap, keeps the pair symmetric
 Nbn   outb inb  vg  vss nmos_lvt l=20n nfin=6  ; same as Nbp
 
-* Cross-coupled pair, half the input inverters so the bias point stays stable.
-* It averages the inp and inn crossings, which cancels duty error from an
-* asymmetric ring waveform.
-Nlap  outa outb vdd vdd pmos_lvt l=20n nfin=3  ; half of Nap
-Nlan  outa outb vg  vss nmos_lvt l=20n nfin=3  ; half of Nan
-Nlbp  outb outa vdd vdd pmos_lvt l=20n nfin=3  ; half of Nbp
-Nlbn  outb outa vg  vss nmos_lvt l=20n nfin=3  ; half of Nbn
+* Cross-coupled pair, a sixth of the input inverters, so its loop gain stays
+* below one and it does not latch. It couples outa and outb, which averages
+* the inp and inn crossings against an asymmetric ring waveform. A half-size
+* pair latched, and its flips stopped the transient at ff with a time step
+* too small (doc/notes/outbuf.rst).
+Nlap  outa outb vdd vdd pmos_lvt l=20n nfin=1  ; a sixth of Nap, loop gain under one
+Nlan  outa outb vg  vss nmos_lvt l=20n nfin=1  ; a sixth of Nan
+Nlbp  outb outa vdd vdd pmos_lvt l=20n nfin=1  ; a sixth of Nbp
+Nlbn  outb outa vg  vss nmos_lvt l=20n nfin=1  ; a sixth of Nbn
 
 * ----------------------------------------------------------------------------
 * Enable

@@ -50,21 +50,24 @@ Nclear_b3 vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1  ; as Nclear_b0
 * A deselected gain device sits between two off switches at code 0, and
 * at ff its drain then has no DC level, so Nrest_g0 and Nrest_g1 tie it
 * to common.
-Nref_fix    sum  vbn common vss nmos_lvt l=40n nfin=4  ; 2 bias units, 10 uA fixed part
-Nref_ctl    sum  vbc common vss nmos_lvt l=40n nfin=8  ; 8 fins, lowest gain code share
-Nref_g0     ctl0 vbc common vss nmos_lvt l=40n nfin=3  ; 3 fins, adds 3/8 of Nref_ctl
+* The reference devices run in weak inversion, where 8 mV at common or the
+* DIBL of a 40 nm device as sum falls bends the current by a fifth over the
+* DAC range, so Nsel_en is wide and the reference devices are long.
+Nref_fix    sum  vbn common vss nmos_lvt l=160n nfin=10  ; 10 fins, 8 uA fixed part at tt, long so sum's fall leaves it flat
+Nref_ctl    sum  vbc common vss nmos_lvt l=80n nfin=8  ; 8 fins, lowest gain code share, 80 nm against DIBL
+Nref_g0     ctl0 vbc common vss nmos_lvt l=80n nfin=2  ; 2 fins, adds a quarter of Nref_ctl
 Nsel_g0     sum  g0  ctl0   vss nmos_lvt l=20n nfin=2  ; 2 fins, series switch outside the tail path
 Ninv_g0p    g0b  g0  vdd    vdd pmos_lvt l=20n nfin=1  ; minimum inverter, g0 is static
 Ninv_g0n    g0b  g0  vss    vss nmos_lvt l=20n nfin=1  ; minimum inverter, g0 is static
 Nrest_g0    ctl0 g0b common vss nmos_lvt l=20n nfin=1  ; 1 fin, rests ctl0 on common while g0 is low
-Nref_g1     ctl1 vbc common vss nmos_lvt l=40n nfin=5  ; 5 fins, adds 5/8 of Nref_ctl
+Nref_g1     ctl1 vbc common vss nmos_lvt l=80n nfin=3  ; 3 fins, adds three eighths of Nref_ctl
 Nsel_g1     sum  g1  ctl1   vss nmos_lvt l=20n nfin=2  ; as Nsel_g0
 Ninv_g1p    g1b  g1  vdd    vdd pmos_lvt l=20n nfin=1  ; as Ninv_g0p
 Ninv_g1n    g1b  g1  vss    vss nmos_lvt l=20n nfin=1  ; as Ninv_g0n
 Nrest_g1    ctl1 g1b common vss nmos_lvt l=20n nfin=1  ; as Nrest_g0
-Nsel_en     common en vss   vss nmos_lvt l=20n nfin=4  ; 4 fins, under 10 mV drop at 25 uA
-Nfold_diode sum  sum vdd    vdd pmos_lvt l=40n nfin=8  ; 8 fins, folds the reference up
-Nfold_copy  gate_base sum vdd vdd pmos_lvt l=40n nfin=8      ; 1:1 copy of Nfold_diode
+Nsel_en     common en vss   vss nmos_lvt l=20n nfin=128  ; 128 fins, under 2 mV drop, no source degeneration of the reference
+Nfold_diode sum  sum vdd    vdd pmos_lvt l=80n nfin=64  ; 64 fins, weak inversion keeps the fall of sum small
+Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64  ; 1:1 copy of Nfold_diode
 Nref_diode  gate_base gate_base vss vss nmos_lvt l=40n nfin=4 ; 4 fins, one tail unit is 2.5 references
 Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2       ; 2 fins, clears every leg while en is low
 Nclear_common vss en common vdd pmos_slvt l=20n nfin=1     ; 1 fin, gives common a DC level while en is low

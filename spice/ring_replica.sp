@@ -1,5 +1,5 @@
 * ============================================================================
-* ring_replica.sp  Quarter-scale half-cell replica and load control
+* ring_replica.sp  Fifth-scale half-cell replica and load control
 * ============================================================================
 
 .subckt ring_replica vdd vss en vbn vbc b3 b2 b1 b0 g1 g0 vload
@@ -33,21 +33,21 @@ Nclear_b3  vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1  ; as in ring_cell
 * ---------------------------------------------------------------------------
 * Local tail reference
 * ---------------------------------------------------------------------------
-Nref_fix   sum  vbn  common vss nmos_lvt l=40n nfin=4  ; same reference as ring_cell
-Nref_ctl   sum  vbc  common vss nmos_lvt l=40n nfin=8   ; same reference as ring_cell
-Nref_g0    ctl0 vbc  common vss nmos_lvt l=40n nfin=3   ; same reference as ring_cell
+Nref_fix   sum  vbn  common vss nmos_lvt l=160n nfin=10  ; same reference as ring_cell
+Nref_ctl   sum  vbc  common vss nmos_lvt l=80n nfin=8  ; same reference as ring_cell
+Nref_g0    ctl0 vbc  common vss nmos_lvt l=80n nfin=2  ; same reference as ring_cell
 Nsel_g0    sum  g0   ctl0   vss nmos_lvt l=20n nfin=2   ; same reference as ring_cell
 Ninv_g0p   g0b  g0   vdd    vdd pmos_lvt l=20n nfin=1   ; same reference as ring_cell
 Ninv_g0n   g0b  g0   vss    vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
 Nrest_g0   ctl0 g0b  common vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
-Nref_g1    ctl1 vbc  common vss nmos_lvt l=40n nfin=5   ; same reference as ring_cell
+Nref_g1    ctl1 vbc  common vss nmos_lvt l=80n nfin=3  ; same reference as ring_cell
 Nsel_g1    sum  g1   ctl1   vss nmos_lvt l=20n nfin=2   ; same reference as ring_cell
 Ninv_g1p   g1b  g1   vdd    vdd pmos_lvt l=20n nfin=1   ; same reference as ring_cell
 Ninv_g1n   g1b  g1   vss    vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
 Nrest_g1   ctl1 g1b  common vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
-Nsel_en    common en vss    vss nmos_lvt l=20n nfin=4   ; same reference as ring_cell
-Nfold_diode sum  sum  vdd    vdd pmos_lvt l=40n nfin=8   ; same reference as ring_cell
-Nfold_copy  gate_base sum vdd vdd pmos_lvt l=40n nfin=8  ; same reference as ring_cell
+Nsel_en    common en vss    vss nmos_lvt l=20n nfin=128  ; same reference as ring_cell
+Nfold_diode sum  sum  vdd    vdd pmos_lvt l=80n nfin=64  ; same reference as ring_cell
+Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64  ; same reference as ring_cell
 Nref_diode gate_base gate_base vss vss nmos_lvt l=40n nfin=4  ; same reference as ring_cell
 Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 ; same reference as ring_cell
 Nclear_common vss en common vdd pmos_slvt l=20n nfin=1 ; same reference as ring_cell

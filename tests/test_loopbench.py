@@ -132,3 +132,23 @@ def test_release_time_follows_a_reference_edge():
     assert loopbench.release_time(5.2e-9) == pytest.approx(6.6e-9)
     assert loopbench.release_time(6.7e-9) == pytest.approx(10.6e-9)
     assert loopbench.release_time(0.0) == pytest.approx(6.6e-9)
+
+
+def test_edges_at_target_known_answer():
+    # counted 1000 ppm fast, so at the target an edge 4 ns after release falls 4 ps later
+    moved = loopbench.edges_at_target([5e-9, 9e-9], 1e-9, 1.001 * 5e9, 5e9)
+    assert moved == pytest.approx([1e-9 + 4.004e-9, 1e-9 + 8.008e-9], abs=1e-16)
+
+
+def test_edges_at_target_slow_count_moves_edges_in():
+    moved = loopbench.edges_at_target([3e-9], 1e-9, 0.999 * 5e9, 5e9)
+    assert moved[0] == pytest.approx(3e-9 - 2e-12, abs=1e-16)
+
+
+def test_edges_at_target_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        loopbench.edges_at_target([0.5e-9, 3e-9], 1e-9, 5e9, 5e9)
+    with pytest.raises(MeasurementError):
+        loopbench.edges_at_target([], 1e-9, 5e9, 5e9)
+    with pytest.raises(MeasurementError):
+        loopbench.edges_at_target([3e-9], 1e-9, 0.0, 5e9)

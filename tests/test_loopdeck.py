@@ -58,18 +58,18 @@ def test_corner_from_limits_writes_header(tmp_path):
 
 def test_pll_ports_read_from_the_file():
     ports = loopdeck.pll_ports()
-    assert ports[:len(loopdeck.PLL_PORTS)] == loopdeck.PLL_PORTS
-    assert len(ports) in (37, 38)
+    assert ports == loopdeck.PLL_PORTS
+    assert len(ports) == 38
 
 
-def test_pll_ports_with_and_without_the_clock_enable(tmp_path):
-    base = " ".join(loopdeck.PLL_PORTS)
+def test_pll_ports_across_continuation_lines(tmp_path):
     path = tmp_path / "pll.sp"
-    path.write_text(f"* pll\n.subckt pll {base}\n.ends pll\n")
-    assert loopdeck.pll_ports(path) == loopdeck.PLL_PORTS
     head, tail = " ".join(loopdeck.PLL_PORTS[:12]), " ".join(loopdeck.PLL_PORTS[12:])
-    path.write_text(f"* pll\n.subckt pll {head}\n+ {tail} clkout_en\n.ends pll\n")
-    assert loopdeck.pll_ports(path) == loopdeck.PLL_PORTS + ["clkout_en"]
+    path.write_text(f"* pll\n.subckt pll {head}\n+ {tail}\n.ends pll\n")
+    assert loopdeck.pll_ports(path) == loopdeck.PLL_PORTS
+    path.write_text(f"* pll\n.subckt pll {head}\n+ {' '.join(loopdeck.PLL_PORTS[12:-1])}\n.ends pll\n")
+    with pytest.raises(ValueError):
+        loopdeck.pll_ports(path)
 
 
 def test_pll_ports_refuse_a_changed_list(tmp_path):

@@ -26,25 +26,82 @@ def test_point_order_covers_every_figure():
             assert (band, code) in order
 
 
-def test_point_order_steps_the_dac_once_a_group():
+def test_point_order_starts_at_code_0_and_steps_the_dac_down_once_a_group():
     order = oscbench.point_order()
-    assert order[0] == (0, TOP_CODE)
+    assert order[0] == (0, 0)
     dac_steps = [index for index in range(1, len(order)) if order[index][1] != order[index - 1][1]]
     assert len(dac_steps) == len(SWEEP_CODES) - 1
     # every group runs upward from band 0
     for index in dac_steps:
         assert order[index][0] == 0
     codes = [code for _, code in order]
-    assert codes == sorted(codes, reverse=True)
+    assert codes[:BANDS] == [0] * BANDS
+    assert codes[BANDS:] == sorted(codes[BANDS:], reverse=True)
+    assert codes[BANDS] == TOP_CODE
 
 
 def test_schedule_is_contiguous_and_longer_after_a_dac_step():
-    segments = oscbench.schedule([(0, 128), (1, 128), (1, 0), (7, 0)])
+    segments = oscbench.schedule([(0, 256), (1, 256), (1, 128), (7, 128)])
     for before, after in zip(segments, segments[1:]):
         assert after.start == pytest.approx(before.stop)
     lengths = [segment.stop - segment.start for segment in segments]
-    assert lengths[2] - lengths[1] > oscbench.DAC_SETTLE - oscbench.NEAR_SETTLE - 0.2e-9
+    assert lengths[2] - lengths[1] > oscbench.allowance("dac", 128) - oscbench.NEAR_SETTLE - 0.2e-9
     assert segments[0].start == pytest.approx(oscbench.RUN_RISE)
+
+
+def test_step_out_of_code_0_waits_for_the_wake():
+    segments = oscbench.schedule([(15, 0), (0, TOP_CODE), (0, 896)])
+    assert [s.kind for s in segments] == ["first", "wake", "dac"]
+    assert segments[1].stop - segments[1].start == pytest.approx(
+        oscbench.WAKE_SETTLE + 4 * oscbench.slow_period(0, TOP_CODE))
+    assert segments[2].stop - segments[2].start == pytest.approx(
+        oscbench.allowance("dac", 896) + 4 * oscbench.slow_period(0, 896))
+
+
+def test_dac_allowance_grows_towards_the_low_codes():
+    settles = [oscbench.allowance("dac", code) for code in (896, 640, 512, 384, 256, 128, 0)]
+    assert settles == sorted(settles)
+    assert oscbench.allowance("dac", 896) == pytest.approx(2.8e-9)
+    assert oscbench.allowance("dac", 256) == pytest.approx(6.3e-9)
+    assert oscbench.allowance("dac", 128) == pytest.approx(9.5e-9)
+    with pytest.raises(KeyError):
+        oscbench.allowance("sideways", 512)
+
+
+def test_step_kinds():
+    assert oscbench.step_kind(None, 0, 0) == "first"
+    assert oscbench.step_kind((0, 0), 1, 0) == "near"
+    assert oscbench.step_kind((1, 0), 2, 0) == "near"          # two bits
+    assert oscbench.step_kind((3, 0), 4, 0) == "far"           # three bits
+    assert oscbench.step_kind((2, 0), 0, 0) == "far"
+    assert oscbench.step_kind((15, 0), 0, TOP_CODE) == "wake"
+    assert oscbench.step_kind((15, 384), 0, 256) == "dac"
+    assert oscbench.step_kind((15, 256), 0, 128) == "dac"
+
+
+def test_loose_bands_get_one_period_less_and_the_edge_precision():
+    order = [(0, TOP_CODE), (1, TOP_CODE), (2, TOP_CODE), (7, TOP_CODE)]
+    segments = oscbench.schedule(order, loose_bands={1, 2})
+    lengths = [segment.stop - segment.start for segment in segments]
+    assert lengths[0] == pytest.approx(oscbench.FIRST_SETTLE + 4 * oscbench.slow_period(0, TOP_CODE))
+    assert lengths[1] == pytest.approx(oscbench.NEAR_SETTLE + 3 * oscbench.slow_period(1, TOP_CODE))
+    assert lengths[2] == pytest.approx(oscbench.NEAR_SETTLE + 3 * oscbench.slow_period(2, TOP_CODE))
+    assert lengths[3] == pytest.approx(oscbench.FAR_SETTLE + 4 * oscbench.slow_period(7, TOP_CODE))
+    assert [s.precision for s in segments] == [oscbench.SWEEP, oscbench.EDGE_POINT, oscbench.EDGE_POINT,
+                                               oscbench.SWEEP]
+    assert [s.kind for s in segments] == ["first", "near", "near", "far"]
+    # without loose bands every point is a sweep point
+    assert all(s.precision == oscbench.SWEEP for s in oscbench.schedule(order))
+
+
+def test_bench_run_covers_the_rows_in_less_time():
+    sweep = set(SWEEP_BANDS)
+    order = oscbench.point_order(sweep)
+    loose = set(range(BANDS)) - sweep
+    segments = oscbench.schedule(order, loose)
+    assert {(s.band, s.code) for s in segments if s.precision == oscbench.SWEEP} == \
+        {(band, code) for band in SWEEP_BANDS for code in SWEEP_CODES}
+    assert segments[-1].stop < oscbench.schedule(order)[-1].stop
 
 
 def test_slow_period_at_the_corners_of_the_plan():
@@ -66,6 +123,10 @@ def test_deck_gives_every_stepped_pin_an_edge_and_no_shunt():
     segments = oscbench.schedule([(0, 0), (5, 0), (5, 1023)])
     text = oscbench.deck(corner, 2, segments, segments[-1].stop)
     assert "rshunt" not in text
+    assert " klu" in text
+    ff = oscbench.corners.Corner("ff", "ff", 0.735, -40, {}, "header.spice", "cells.spice")
+    assert " klu" not in oscbench.deck(ff, 2, segments, segments[-1].stop)
+    assert text.splitlines()[-3].split()[-1] == f"{oscbench.MAX_STEP:.3e}"
     assert ".include header.spice" in text and ".include cells.spice" in text and "ring.sp" in text
     # b2 and b0 rise at the band step, every DAC bit at the DAC step
     for pin in ("b2", "b0", *(f"d{bit}" for bit in range(10))):
@@ -109,18 +170,31 @@ def test_measure_segment_gives_the_settled_frequency():
     vload = np.full_like(time, 0.3)
     current = np.full_like(time, -2e-3)
     segment = Segment(5, 0, 2e-9, 6e-9)
-    frequency, settle, cycles, ring_ma = oscbench.measure_segment(time, wave, vload, current, segment)
+    frequency, settle, cycles, ring_ma, spare = oscbench.measure_segment(time, wave, vload, current, segment)
     assert frequency == pytest.approx(3.3e9, rel=2e-4)
     assert 0.1e-9 < settle < 1.0e-9
     assert cycles >= oscbench.MIN_CYCLES
     assert ring_ma == pytest.approx(2.0)
+    # the window's third settled edge lies settle + 3 periods after the start
+    assert spare == pytest.approx(segment.stop - segment.start - settle - 3 / 3.3e9, abs=2e-12)
+
+
+def test_measure_segment_takes_the_last_cycles_of_a_slow_tail():
+    # a 1 ns tail passes the settling test while the frequency is still
+    # 0.3% low; the last three cycles lie within 0.01% of the end
+    time, wave = ring_wave(3.0e9, 3.3e9, 2e-9, 10e-9, settle=5e-9, points=80000)
+    zeros = np.zeros_like(time)
+    frequency, settle, cycles, _, _ = oscbench.measure_segment(time, wave, zeros, zeros, Segment(5, 0, 2e-9, 10e-9))
+    assert frequency == pytest.approx(3.3e9, rel=1e-4)
+    assert cycles > oscbench.MIN_CYCLES
+    assert settle < 6e-9
 
 
 def test_measure_segment_waits_for_vload():
     time, wave = ring_wave(3.0e9, 3.0e9, 2e-9, 6e-9)
     vload = np.where(time < 4e-9, 0.32, 0.30)
     segment = Segment(5, 0, 2e-9, 6e-9)
-    _, settle, _, _ = oscbench.measure_segment(time, wave, vload, np.zeros_like(time), segment)
+    _, settle, _, _, _ = oscbench.measure_segment(time, wave, vload, np.zeros_like(time), segment)
     assert settle > 2e-9 - 1 / 3e9
 
 
@@ -128,14 +202,64 @@ def test_measure_segment_waits_for_vbc():
     time, wave = ring_wave(3.0e9, 3.0e9, 2e-9, 6e-9)
     vbc = np.where(time < 4.5e-9, 0.20, 0.22)
     segment = Segment(5, 512, 2e-9, 6e-9)
-    _, early, _, _ = oscbench.measure_segment(time, wave, np.zeros_like(time), np.zeros_like(time), segment)
-    _, settle, _, _ = oscbench.measure_segment(time, wave, np.zeros_like(time), np.zeros_like(time), segment, vbc)
+    _, early, _, _, _ = oscbench.measure_segment(time, wave, np.zeros_like(time), np.zeros_like(time), segment)
+    _, settle, _, _, _ = oscbench.measure_segment(time, wave, np.zeros_like(time), np.zeros_like(time), segment, vbc)
     assert early < 0.5e-9
     assert settle > 2.5e-9 - 1 / 3e9
     # at code 0 vbc is below the reference threshold and is not waited for
-    _, at_zero, _, _ = oscbench.measure_segment(time, wave, np.zeros_like(time), np.zeros_like(time),
+    _, at_zero, _, _, _ = oscbench.measure_segment(time, wave, np.zeros_like(time), np.zeros_like(time),
                                                 Segment(5, 0, 2e-9, 6e-9), vbc)
     assert at_zero < 0.5e-9
+
+
+def drifting_wave(period, drift, stop, points=60000):
+    """Differential output whose period grows by drift (relative) every cycle."""
+    time = np.linspace(0, stop, points)
+    edges = [0.0]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + period * (1 + drift) ** len(edges))
+    edges = np.array(edges)
+    index = np.searchsorted(edges, time, side="right") - 1
+    phase = index + (time - edges[index]) / (edges[index + 1] - edges[index])
+    return time, 0.2 * np.sin(2 * np.pi * phase)
+
+
+def test_edge_precision_accepts_a_drift_that_the_sweep_precision_refuses():
+    # 0.3% a cycle: the last two periods lie within 0.5% of their mean, and no
+    # three periods lie within 0.2% of theirs
+    time, wave = drifting_wave(1 / 3e9, 3e-3, 4e-9)
+    zeros = np.zeros_like(time)
+    loose = Segment(3, 0, 0.1e-9, 4e-9, "near", oscbench.EDGE_POINT)
+    frequency, _, cycles, _, _ = oscbench.measure_segment(time, wave, zeros, zeros, loose)
+    assert cycles >= 2
+    assert frequency == pytest.approx(3e9 / 1.003 ** 10, rel=0.01)
+    with pytest.raises(MeasurementError):
+        oscbench.measure_segment(time, wave, zeros, zeros, Segment(3, 0, 0.1e-9, 4e-9, "near", oscbench.SWEEP))
+
+
+def test_edge_precision_needs_two_cycles_and_the_sweep_precision_three():
+    time, wave = ring_wave(3.0e9, 3.0e9, 0.0, 2.0e-9)
+    zeros = np.zeros_like(time)
+    # three rising edges after the start, so two cycles
+    segment = Segment(3, 0, 0.05e-9, 0.05e-9 + 3.2 / 3e9)
+    with pytest.raises(MeasurementError):
+        oscbench.measure_segment(time, wave, zeros, zeros, segment)
+    _, _, cycles, _, _ = oscbench.measure_segment(time, wave, zeros, zeros, segment, precision=oscbench.EDGE_POINT)
+    assert cycles == 2
+
+
+def test_settle_summary_picks_the_longest_settle_and_least_spare_in_either_order():
+    near = [Segment(1, 0, 0, 1e-9, "near"), Segment(2, 0, 1e-9, 2e-9, "near")]
+    dac = Segment(0, 512, 2e-9, 5e-9, "dac")
+    rows = [(near[0], 0.4e-9, 0.30e-9), (near[1], 0.7e-9, 0.10e-9), (dac, 2.0e-9, 0.5e-9)]
+    for measured in (rows, rows[::-1]):
+        summary = oscbench.settle_summary(measured)
+        assert summary["near"] == (2, pytest.approx(0.7e-9), pytest.approx(0.10e-9))
+        assert summary["dac"] == (1, pytest.approx(2.0e-9), pytest.approx(0.5e-9))
+    # longest settle and least spare from different points
+    mixed = [(near[0], 0.9e-9, 0.05e-9), (near[1], 0.2e-9, 0.4e-9)]
+    assert oscbench.settle_summary(mixed)["near"] == (2, pytest.approx(0.9e-9), pytest.approx(0.05e-9))
+    assert oscbench.settle_summary([]) == {}
 
 
 def test_measure_segment_refuses_a_short_segment():

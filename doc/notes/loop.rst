@@ -333,6 +333,76 @@ count can read up to a third of a code off. The counts now run at whole
 codes, and the transistor run is 90 cycles, so the hold window starts 54
 cycles after the step.
 
+2.18 Time step too small at ff, found
+-------------------------------------
+
+The stops of note 2.16 were traced by saving every node and reading the
+last steps before each stop. Each time a node with almost no capacitance
+was moving by 0.4 to 0.6 V within one 4 ps step: the outbuf's cross-coupled
+pair as it latched, the clkgate NAND stack node, the detector's tail, the
+div2 master node and the bench's clock root. Several of these had first been
+kicked 45 to 95 mV above vdd by their neighbours. The kit's models carry no
+source or drain diffusion capacitance, so such nodes hold only their 0.15 fF
+wire load. The fixes, in order:
+
+1. The outbuf pair went from 3 to 1 fin, so it no longer latches.
+2. The stack nodes of clkgate, bbpd and div2 carry 0.04 fF of diffusion for
+   each fin on them besides their wire load.
+3. Every deck sets trtol=1, which XSPICE already sets in the decks with
+   d_cosim. At ff the settle run that had stopped at the clock root at
+   2.28 ns then ran through with 2% more time points. chgtol=1e-16 also
+   ran through, with 20% more points. Gear, xmu, a looser reltol and a
+   larger itl4 had not helped.
+
+KLU found no operating point for one ff ring deck that Sparse 1.3 solved,
+so a run whose operating point fails under KLU is repeated once with
+Sparse 1.3 and both CPU times are counted.
+
+2.19 CPU time of the bench
+--------------------------
+
+The bench now runs 72 reference cycles on transistors (4 before the step,
+about 36 to take it and the 32 of the hold window), solves with KLU (25 to
+35% less CPU than Sparse 1.3 on the same deck), and reads the divider's first edges after reset from the second count run,
+which releases the divider at the time the loop run will, so the separate
+alignment run is gone. The divider's edges are scaled from the second
+count's frequency to the target, because at the preset the ring runs at the
+target. At tt (run tt.s1, seven simulations on the machine) the transistor
+run took 1,053 CPU seconds and the whole bench 1,354, against 1,775 and
+2,317 in the last sign-off run.
+
+Below 15 CPU minutes the transistor run is out of reach for now. Of its CPU
+94% is device evaluation. It takes one 4 ps step at a time (50 steps a 5 GHz
+cycle, the kit's rule for frequency) with 4.2 Newton iterations a step on
+some 600 devices, and 72 cycles are the least that take the 20 ps step and
+still leave the 32-cycle hold window. An 8 ps step limit stopped with a
+time step too small, and a looser reltol or vntol left the iterations a
+step unchanged (12,616 to 12,897 for the same 12 ns).
+
+2.20 Hold lost on the ring of attempt 3
+---------------------------------------
+
+The ring's third linearity attempt (gain codes of 8, 9, 11 and 12 fins in
+place of 8, 10, 11 and 13) met osc_linearity, but the loop bench on it did
+not hold. At tt (run tt.f1, gain code 2, kp 9/8) the timing error left the
+step at 2.1 ps a cycle, three times the proportional step, went 21 ps past
+the offset and came back only by cycle 60, a hold of 17.8 ps. At ss (run
+ss.f1, gain code 3) it rose through the offset and kept rising to 86 ps,
+a hold of 14.3 ps. The same bench on attempt 2 held at every corner (runs
+tt.s6, ss.s7 and ff.s6), and the two rings differ only in Nref_g0, so
+attempt 2 was restored. The cause was not found in the time of these runs.
+Gain code 2 is the same devices in both rings (Nref_ctl and Nref_g1), and
+on attempt 2 the bench chose gain code 1 at tt and gain code 2 at ss,
+where the error also went 5 ps past the offset and the 16-cycle frequency
+error was 78 ppm. The fault therefore most likely lies with the upper gain
+codes, through Nsel_g1, in both rings. A hand run of the bench on
+attempt 2 with the gain code forced to 2 at tt (run tt.g2, kp 9/8) then
+gave a hold of 14.4 ps against 6.0 ps at gain code 1 (run tt.f2), which
+confirms it. The bench's own choice keeps the rows met at tt, ss and ff,
+but a loop at gain code 2 or 3 does not settle within the run, so the
+upper gain codes are open (pending loop_gain_codes). Tracing vbc and the
+tail current through a step at gain code 2 is the next step.
+
 3. Results
 ==========
 

@@ -183,3 +183,30 @@ shortest pulse of 49.51% and 50.46% duty.
    The outbuf parks clk low in standby, so the pll never meets this state,
    but the slave storage nodes and the latch now have their own pull-ups,
    and the reset holds whatever the clock phase.
+
+3. Cross-coupled pair and the time step
+
+   With the cross-coupled pair at half the input inverters (3 fins), its
+   loop gain was above one and the pair latched. Where it flipped within
+   one step, ngspice stopped with a time step too small: the loop deck's
+   ff settle run 5.9 ns after run at the 4 ps step limit, and the osc
+   deck at ff and at tt with a 5 ps limit (note 6.10 of the ring notes).
+   A 1-fin pair no longer latches, and the ff settle run (12 ns, KLU,
+   4 ps limit) then ran through, as did a 2-fin pair. The 1-fin pair was
+   kept, because it stays below a loop gain of one at every corner with
+   margin. It still couples outa and outb, and the gate bench at ss
+   (``signoff sim signoff/dev_gate.toml gate --corner ss``) gave 50.37%
+   duty with the gate open against 50.41% with the 3-fin pair. At tt the
+   ring deck's clkout duty moved from 50.38% to 51.50%, which the buffer
+   bench under mismatch will judge.
+
+4. NAND stack node and the time step
+
+   With the outbuf pair mended, the loop deck's ring runs at ff still
+   stopped with a time step too small, 1.24 ns into a run, where the gate
+   first opens. Nsp holds the NAND stack node ns at vdd while the gate is
+   closed, and when g rose, Nagn pulled ns from 45 mV above vdd to 0.17 V
+   within one 4 ps step, with only the 0.15 fF wire load on the node. ns
+   now carries 1 fF, the diffusion of its 23 fins and their wire, so it
+   falls over several picoseconds. The same ff run then went through. ns
+   only moves while clk is low, so the load does not reach a clkout edge.

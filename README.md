@@ -40,25 +40,28 @@ The closed transistor loop at N = 20 is run by the loop bench
 symmetric step of 180 ppm, counts the open loop for the integral preset,
 measures the detector's decision offset with two short runs of the detector
 alone, starts locked at that offset and applies a 20 ps reference phase step,
-then runs 90 reference cycles on transistors. The figures below are from the
-clean-clone CI run of this release (`signoff run`, bench loop). At ff the
-bench's first ring run stops with a time step too small at the 4 ps step
-limit, so ff is open.
+then runs 72 reference cycles on transistors. The figures below are from the
+hand runs `build/dev_loop/tt.f2`, `ss.s7` and `ff.f2`
+(`python3 -m flotik.loopbench --corner C --folder build/dev_loop/RUN`) on the
+netlists and code of this release.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_tt, lock | peak-to-peak timing error, last 32 cycles | 10 ps | 5.19 ps | 3.92 ps | open |
-| lock_tt_freq, lock_freq | 16-cycle mean frequency error | 100 ppm | 32.7 ppm | 7.6 ppm | open |
-| spur | reference spur at 5.0 GHz from edge times | -35 dBc | -72.8 dBc | -79.2 dBc | open |
-| power | supply power of the analog blocks, locked | 14 mW | 1.73 mW | | |
+| lock_tt, lock | peak-to-peak timing error, last 32 cycles | 10 ps | 6.03 ps | 5.26 ps | 5.08 ps |
+| lock_tt_freq, lock_freq | 16-cycle mean frequency error | 100 ppm | 3.3 ppm | 78.4 ppm | 15.0 ppm |
+| spur | reference spur at 5.0 GHz from edge times | -35 dBc | -66.1 dBc | -78.7 dBc | -63.3 dBc |
+| power | supply power of the analog blocks, locked | 14 mW | 1.72 mW | 1.85 mW | 1.69 mW |
 
-The loop chose band 9, gain code 2 and k_P 9/8 at tt (K_rel 309.9 ppm per
-code, detector offset 20.4 ps) and band 11, gain code 3 and k_P 10/8 at ss
-(K_rel 301.4 ppm per code, offset 31.0 ps). An earlier version of the bench
-with a 70-cycle run and counts at dithered codes measured 15.2 ps at tt in
-sign-off from a preset about 200 ppm off (note 2.17 of `doc/notes/loop.rst`).
-The settling at tt in `doc/plots/lock_tt.png` is from the 70-cycle hand run
-`build/dev_loop/tt5`, which `make plots` draws.
+The loop chose band 10, gain code 1 and k_P 10/8 at tt, band 12, gain code 2
+and k_P 10/8 at ss, and band 10, gain code 0 and k_P 10/8 at ff, with
+detector offsets of 23.9, 36.7 and 16.1 ps. At ss the error went 5 ps past
+the offset after the step and was still drifting in the frequency window.
+With the gain code forced to 2 at tt the loop did not settle within the
+run (hold 14.4 ps, run `tt.g2`), as on the ring's third linearity attempt
+at tt and ss, so the upper gain codes are open (pending loop_gain_codes,
+note 2.20 of `doc/notes/loop.rst`). The settling at tt in
+`doc/plots/lock_tt.png` is from run `tt.f2`, drawn by
+`python3 -m flotik.plots build/dev_loop/tt.f2 doc/plots tt`.
 
 The oscillator bench (`flotik/oscbench.py`) runs the transistor bias, DAC,
 loop filter, vtoi, ring and buffers, one transient a gain code, stepping the
@@ -66,26 +69,30 @@ band and DAC codes through pin drivers.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| osc_fmin | band 0 at code 0, highest over gain codes | max 2.5 GHz | 2.061 GHz | 2.073 GHz | 1.746 GHz |
-| osc_fmax | band 15 at code 1023, lowest over gain codes | min 5.0 GHz | 6.674 GHz | 5.822 GHz | 7.387 GHz |
-| osc_overlap | worst band-pair overlap | min 15% | 53.5% | 48.9% | 55.4% |
-| osc_monotonic | smallest rise of a band's lowest frequency | min 1% | 3.56% | 3.33% | 4.10% |
-| osc_linearity | spread of the local tuning gain | max 30% | 50.5% (missed) | 59.8% (missed) | 51.3% (missed) |
+| osc_fmin | band 0 at code 0, highest over gain codes | max 2.5 GHz | 1.913 GHz | 1.957 GHz | 1.577 GHz |
+| osc_fmax | band 15 at code 1023, lowest over gain codes | min 5.0 GHz | 6.567 GHz | 5.953 GHz | 7.045 GHz |
+| osc_overlap | worst band-pair overlap | min 15% | 56.5% | 54.2% | 57.4% |
+| osc_monotonic | smallest rise of a band's lowest frequency | min 1% | 3.58% | 3.40% | 4.11% |
+| osc_linearity | spread of the local tuning gain | max 30% | 22.1% | 29.3% | 21.7% |
 
-The figures are from the bench runs `build/osc/o2_tt`, `o2_ss` and `o2_ff`
-(`signoff sim` of the osc bench) on the netlists of this release. The local
-tuning gain falls towards the top code because the cell's swing grows with
-its current, so osc_linearity is missed at every corner (pending).
-The tuning curves are in `doc/plots/tuning.png`.
+The figures are from the bench runs `build/osc/f2_tt`, `f2_ss` and `f2_ff`
+(`python3 -m flotik.oscbench --corner C --folder build/osc/RUN`) on the
+netlists of this release, the ring's second linearity attempt. A wide enable
+switch, long reference devices and a fold pair in weak inversion took the
+compression out of the ring's tail current (`doc/notes/ring.rst`). At ss
+-40 C and 0.665 V the rows were met on the third attempt's ring, which
+differs only in one gain device, but at ff 125 C 0.665 V the ring barely
+oscillates at the lowest bands, and the drift case C3 fails at ss and ff
+(pending). The tuning curves are in `doc/plots/tuning.png`.
 
-The block benches of the project's own rows ran through `signoff sim` at
-each corner.
+The block benches of the project's own rows ran through `signoff sim` on
+the netlists of this release at each corner.
 
 | row | bench and figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | vtoi_track | vtoi_sweep: largest distance of vr from vctl, codes 0 to 1023 | 1 code | 0.06 | 0.90 | 0.02 |
 | vtoi_slope | vtoi_sweep: local slope's distance from 1 | 10% | 0.2% | 4.1% | 0.02% |
-| gate_pulse | gate: shortest clkout pulse while the enable toggles | min 45% | 49.38% | 49.56% | 49.36% |
+| gate_pulse | gate: shortest clkout pulse while the enable toggles | min 45% | 49.27% | 49.61% | 49.19% |
 | gate_edges | gate: extra or missing clkout edges | 0 | 0 | 0 | 0 |
 
 The logic bench (`flotik/logicbench.py`) closes a behavioural loop in
@@ -103,23 +110,24 @@ its cause. The Icarus reset test of pll_ctrl leaves no output bit unknown.
 | logic_cases | cases run to the end | min 8 | 8 |
 | logic_reset | output bits unknown after reset | 0 | 0 |
 
-The CPU time of each bench, on one thread with the machine shared by other
-simulations, is given below against its run limit.
+The CPU time of each bench, on one thread with the machine shared by six
+to eight other simulations, is given below against its run limit.
 
 | bench | CPU a corner | run limit |
 |---|---|---|
-| loop | 38.6 min at tt, 38.4 at ss (transistor run 29.6 and 28.7), under 1 at ff where it stops | 90 min |
-| osc | 27.8 min at tt, 26.4 at ss, 42.0 at ff | 90 min |
+| loop | 29.7 min at tt, 26.6 at ss, 36.6 at ff (transistor run 23.3, 19.8 and 28.1) | 75 min |
+| osc | 26.9 min at tt, 26.2 at ss, 29.5 at ff | 60 min |
 | logic | 5 min (no corners) | 16 min |
-| gate | 2 min | default |
+| gate | 1.4 min | default |
 | vtoi_sweep | under 0.5 min | default |
 
-A whole `signoff run` needs some 200 CPU minutes (180 budgeted), and the loop
-and osc benches are over their own budgets of 20 and 10 minutes a corner. The
-planted band-leg fault is written but not entered, because it would rerun the
-osc bench at three corners, another 96 CPU minutes. One clean-clone run of `.ci/run`
-on this machine's 8 cores took 49 minutes and ended SIGNOFF OPEN, with the
-planted accumulator fault caught.
+A whole `signoff run` needs about 195 CPU minutes (180 budgeted), and the
+loop and osc benches are over their own budgets of 20 and 10 minutes a
+corner (pending cpu_budget). The planted band-leg fault is written but not
+entered, because it would rerun the osc bench at three corners, another
+75 CPU minutes. The clean-clone CI run of the previous release took 49 minutes on this
+machine's 8 cores, and this release adds the loop at ff, some 37 CPU
+minutes.
 
 ## 2. Commands
 
