@@ -125,9 +125,12 @@ A whole `signoff run` needs about 195 CPU minutes (180 budgeted), and the
 loop and osc benches are over their own budgets of 20 and 10 minutes a
 corner (pending cpu_budget). The planted band-leg fault is written but not
 entered, because it would rerun the osc bench at three corners, another
-75 CPU minutes. The clean-clone CI run of the previous release took 49 minutes on this
-machine's 8 cores, and this release adds the loop at ff, some 37 CPU
-minutes.
+75 CPU minutes. A clean-clone run of `.ci/run` on this machine's 8 cores,
+of the commit that carries these netlists and benches, took 40 minutes
+and ended SIGNOFF OPEN with the planted accumulator fault caught. Its
+figures equal those of the hand runs above, and its loop bench took 30.9,
+29.7 and 35.4 CPU minutes at tt, ss and ff, its osc bench 25.8, 26.1 and
+29.9.
 
 ## 2. Commands
 
