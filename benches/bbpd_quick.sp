@@ -46,9 +46,10 @@ Cdivb divb 0 {1f*cscale*wire}
 * Detector, loaded by the charge pump's steering gates and wire
 * ----------------------------------------------------------------------------
 Xbbpd vdd 0 vdd ref div divb up upb bbpd
-Nldup  0 upb ld vdd pmos_lvt l=800n nfin=1
-Nlddn  0 up  ld vdd pmos_lvt l=800n nfin=1
-Cld    ld 0 {1f*cscale*wire}
+* Gate loads only: with their channel between two otherwise unconnected
+* terminals, the far node had no DC path at ff and the operating point failed.
+Nldup  0 upb 0 vdd pmos_lvt l=800n nfin=1
+Nlddn  0 up  0 vdd pmos_lvt l=800n nfin=1
 Cup    up  0 {1f*cscale*wire}
 Cupb   upb 0 {1f*cscale*wire}
 

@@ -138,7 +138,12 @@ simulated, gave the cases below. Each is entered with what was done about it.
      - serious
      - The ring's drift with band and gain codes held must be budgeted, by
        span or bias compensation.
-     - Not built yet: drift_bench in signoff/pending.
+     - The bias current now holds within 2% over temperature (note 6.18
+       of the ring notes), which meets the case at ff. At ss the cell
+       itself runs 17% slower at 125 C and 0.665 V than at -40 C at the
+       same current, against some 13% of DAC range above a mid-range
+       calibration code, so the case still fails there (run c25_drift_ss,
+       pending drift_bench).
    * - C4
      - Standby freezes the latest integral word, which carries the ring's
        noise (about 63 ppm rms), so about one entry in four holds a word more
@@ -187,16 +192,16 @@ corner. Each fault below is entered with what was done about it.
        tuned, and at ff band 0 at code 0 ran at 2.45 GHz at gain code 3.
      - serious
      - The ring was resized: 160-fin pair, 60-fin cross pair, tail unit
-       halved to 25 uA, loads of 36 fF. A second sizing of the local tail
-       reference (wide enable switch, long reference devices, fold pair
-       in weak inversion) took the compression out of the tail current.
-     - The osc bench at tt, ss and ff (runs f2_tt, f2_ss, f2_ff) meets
-       every osc row, osc_linearity included (29.3% at ss). At ss -40 C
-       the rows were met on the third attempt's ring, which differs only
-       in one gain device. At ff 125 C 0.665 V the ring barely oscillates
-       at the lowest bands, and case C3 fails (pending crossings_run and
-       drift_bench). The loop does not settle at gain codes 2 and 3
-       (pending loop_gain_codes).
+       halved to 25 uA. A second sizing of the local tail reference (wide
+       enable switch, long reference devices, fold pair in weak inversion)
+       took the compression out of the tail current, and a 20 nm vtoi
+       output diode the rest of the curvature. With every junction in the
+       netlists (doc/junctions.rst) the loads are 25 fF.
+     - The osc bench at tt, ss and ff (runs c25_tt, c25_ss, c25_ff) meets
+       every osc row, osc_linearity with 15.7% at ss, and at ss -40 C
+       0.665 V (run c25_xss). At ff 125 C 0.665 V 8 to 11 points a gain
+       code do not settle (pending crossings_run), and case C3 still fails
+       at ss (pending drift_bench).
    * - L2
      - Every ring and loop run started the ring from its operating point
        with a charge kick, and the loop bench stopped at ff in its first
@@ -207,9 +212,9 @@ corner. Each fault below is entered with what was done about it.
        windows start after a settle time that each bench measures.
      - Loop and osc benches at tt, ss and ff. The ff stops were traced
        to nodes with almost no capacitance (note 2.18 of the loop notes):
-       the outbuf pair no longer latches, stack nodes carry their
-       diffusion capacitance, and every deck sets trtol=1. The loop bench
-       runs through at ff (runs ff.s6 and ff.f2).
+       the outbuf pair no longer latches, every device now carries its
+       source and drain junctions (doc/junctions.rst), and every deck sets
+       trtol=1. The loop bench runs through at ff.
    * - L3
      - Every loop deck needed rshunt, because vtoi at vctl = 0 and the
        standby ring had nodes with no DC level.
@@ -227,11 +232,11 @@ corner. Each fault below is entered with what was done about it.
        0 ps, so it slewed 36 ps and spent some 45 cycles on the offset.
      - moderate
      - The loop bench measures the detector's decision offset with two
-       short runs of bbpd.sp at its corner (23.9 ps at tt, 36.7 ps at ss,
-       16.1 ps at ff with the stack capacitance of L2) and aligns the
-       reference there.
+       short runs of bbpd.sp at its corner (26.5 ps at tt, 39.7 ps at ss,
+       18.1 ps at ff with the junctions of L2) and aligns the reference
+       there.
      - From the second cycle the timing error before the step stays within
-       3.1 ps of the offset at tt, ss and ff (runs tt.f2, ss.s7, ff.f2).
+       2.5 ps of the offset at tt, ss and ff (runs tt.j2, ss.j2, ff.j2).
    * - L5
      - CI took 33 minutes with only two loops running, against a 30-minute
        aim.
@@ -264,8 +269,8 @@ corner. Each fault below is entered with what was done about it.
      - serious
      - The transistor run starts locked and covers 72 cycles. The run limit
        is 75 minutes, twice the bench's CPU time at ff on a loaded machine.
-     - The loop bench took 26.6 to 36.6 CPU minutes a corner in the hand
-       runs of this release (transistor run 19.8 to 28.1), over the 20 and
+     - The loop bench took 30.9 to 35.0 CPU minutes a corner in the hand
+       runs of this release (transistor run 24.5 to 26.3), over the 20 and
        15 minutes of the architecture's budget (pending cpu_budget).
 
 4. Review of the architecture changes

@@ -13,6 +13,7 @@ tuning curves from the tables that runs left in their folders, and
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,17 +42,18 @@ RUN_RISE = 0.1e-9
 # also stopped once at ff at 4 ps, after a singular matrix in the replica
 # amplifier, so the ff process runs on ngspice's default solver.
 MAX_STEP = 4e-12
+SPARSE_PROCESSES = ("ff",)
 
 # Point lengths: a settling allowance for the kind of step, then room for
 # the point's cycles plus one at the slowest expected frequency. The DAC
 # allowances leave band 0 at ss and gain code 3, the slowest case, within
 # 0.03% of its settled frequency over the last cycles of the point.
-FIRST_SETTLE = 7e-9            # from standby
+FIRST_SETTLE = 5e-9            # from standby
 NEAR_SETTLE = 0.6e-9           # band code moved by one, at most two bits
 FAR_SETTLE = 1.0e-9            # any other band step
 # vtoi's output device is off at code 0 and its drive node slews for
 # several ns before vbc moves, so the step out of code 0 waits longest.
-WAKE_SETTLE = 9e-9
+WAKE_SETTLE = 7e-9
 # A 128-code step moves the frequency by 2 to 4%. vtoi's diode alone sets
 # vbc, and its current falls with the code, so the lower codes settle
 # more slowly (0.7 ns time constant at code 896, 2 ns at code 128, ss).
@@ -170,14 +172,14 @@ def _bits(value, width):
 
 
 def _pin_source(name, levels, times):
-    """PWL source for one pin: levels[k] holds from times[k], with 20 ps edges."""
+    """PWL source for one static pin: levels[k] holds from times[k], 20 ps edges, 100 ohm."""
     points = [(0.0, levels[0])]
     for level, time in zip(levels[1:], times[1:]):
         if level != points[-1][1]:
             points += [(time, points[-1][1]), (time + EDGE, level)]
     text = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points)
     return [f"v{name}_src {name}_src 0 pwl({text})",
-            f"xdrive_{name} {name}_src {name} vddb 0 bench_drive"]
+            f"r{name}_src {name}_src {name} {SOURCE_OHMS}"]
 
 
 SAVES = ("v(ringp)", "v(ringn)", "v(xring.vload)", "v(vbc)", "i(vring)")
@@ -201,12 +203,6 @@ def deck(corner, gain, segments, stop, max_step=MAX_STEP, saves=SAVES):
         "Ncn y a vss vss nmos_lvt l=20n nfin=12",
         "Cy y vss 1f",
         ".ends clock_root",
-        ".subckt bench_drive in out vdd vss",
-        f"rsource in in_r {SOURCE_OHMS}",
-        "xfirst in_r mid vdd vss bench_inv",
-        "xsecond mid out vdd vss bench_inv",
-        "cmid mid vss {0.15f*cscale*wire}",
-        ".ends bench_drive",
         "",
         "* supplies: vring feeds the ring alone",
         "vdda vdd 0 {vdd}",
@@ -259,7 +255,7 @@ def deck(corner, gain, segments, stop, max_step=MAX_STEP, saves=SAVES):
           ("en", "run", "b3", "b2", "b1", "b0", "g1", "g0",
            "d9", "d8", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0")],
         "",
-        ".options method=trap minbreak=1e-14 abstol=1e-13" + ("" if corner.process == "ff" else " klu"),
+        ".options method=trap minbreak=1e-14 abstol=1e-13" + ("" if corner.process in SPARSE_PROCESSES else " klu"),
         f".tran 1p {stop:.6e} 0 {max_step:.3e}",
         ".save " + " ".join(saves),
         ".end",
@@ -299,6 +295,19 @@ def cycle_means(time, value, edges):
     return np.diff(area) / np.diff(edges)
 
 
+class Unsettled(MeasurementError):
+    """A point whose period, vload or vbc had not settled by the end of its segment.
+
+    It carries the frequency and ring current of the segment's last cycles,
+    so the bench can still print every figure and count the point.
+    """
+
+    def __init__(self, message, frequency, ring_ma):
+        super().__init__(message)
+        self.frequency = frequency
+        self.ring_ma = ring_ma
+
+
 @dataclass
 class Point:
     gain: int
@@ -317,9 +326,10 @@ def measure_segment(time, differential, vload, ring_current, segment, vbc=None, 
     output after which every period stays within the precision's period
     tolerance of the mean of the later periods, and every cycle mean of
     vload (and of vbc, when given) within its tolerance of the later ones.
-    Fewer settled cycles than the precision asks for raise, because the
-    segment is then too short. The frequency and the ring current are
-    taken over the last of those cycles, as many as the precision asks for.
+    Fewer settled cycles than the precision asks for raise Unsettled,
+    because the segment is then too short. The frequency and the ring
+    current are taken over the last of those cycles, as many as the
+    precision asks for, and over the segment's last cycles for Unsettled.
     """
     precision = precision or segment.precision
     minimum = precision.cycles
@@ -336,18 +346,18 @@ def measure_segment(time, differential, vload, ring_current, segment, vbc=None, 
     first_vbc = 0
     if vbc is not None and segment.code > 0:
         first_vbc = settled_index(cycle_means(time, vbc, edges), precision.vbc, False, minimum)
-    if first_period is None or first_vload is None or first_vbc is None:
-        raise MeasurementError(f"band {segment.band} code {segment.code}: the period, vload or vbc did not "
-                               f"settle before {segment.stop:.4g} s")
-    first = max(first_period, first_vload, first_vbc)
-    if periods.size - first < minimum:
-        raise MeasurementError(f"band {segment.band} code {segment.code}: only {periods.size - first} "
-                               f"settled cycles before {segment.stop:.4g} s")
-    # The test above cannot see a slow exponential tail, which the early
+    # The test below cannot see a slow exponential tail, which the early
     # settled cycles still carry, so the frequency comes from the last ones.
     window = edges[-(minimum + 1):]
     frequency = minimum / (window[-1] - window[0])
     current = cycle_means(time, ring_current, window[[0, -1]])[0]
+    if first_period is None or first_vload is None or first_vbc is None:
+        raise Unsettled(f"band {segment.band} code {segment.code}: the period, vload or vbc did not "
+                        f"settle before {segment.stop:.4g} s", frequency, -current * 1e3)
+    first = max(first_period, first_vload, first_vbc)
+    if periods.size - first < minimum:
+        raise Unsettled(f"band {segment.band} code {segment.code}: only {periods.size - first} "
+                        f"settled cycles before {segment.stop:.4g} s", frequency, -current * 1e3)
     # time the segment could lose and still hold its cycles
     spare = segment.stop - edges[first + minimum]
     return frequency, edges[first] - segment.start, periods.size - first, -current * 1e3, spare
@@ -486,28 +496,69 @@ def override(corner, temp=None, vdd=None):
     return corner
 
 
+def with_klu(text):
+    """The deck with klu added to its .options line."""
+    changed, count = re.subn(r"(?m)^(\.options\b.*)$", r"\1 klu", text, count=1)
+    if not count:
+        raise MeasurementError("the deck has no .options line")
+    return changed
+
+
+def simulate(text, folder, name, stop, minutes):
+    """One ngspice run of a deck, repeated once on the other solver after a known stop.
+
+    At ss and -40 C a held-code deck stopped with a time step too small at
+    a DAC step on KLU, and at ff the operating point of gain code 0 failed
+    on Sparse 1.3 and converged on KLU. A KLU run that stops with a time
+    step too small is repeated on Sparse 1.3, and a Sparse 1.3 run whose
+    operating point fails is repeated on KLU. The CPU time of both
+    attempts is counted.
+    """
+    try:
+        return ngspice.run(text, folder, name, stop, minutes)
+    except ngspice.SimulationError as error:
+        sparse = ngspice.without_klu(text)
+        if sparse is not None and "timestep too small" in str(error).lower():
+            again, solver = sparse, "Sparse 1.3"
+        elif sparse is None and ngspice.OPERATING_POINT.search(error.log_text):
+            again, solver = with_klu(text), "KLU"
+        else:
+            raise
+        say(f"{error}; repeated with {solver}")
+        run = ngspice.run(again, folder, name, stop, minutes)
+        run.cpu_seconds += error.cpu_seconds
+        return run
+
+
 def run_gain(corner, gain, order, folder, max_step=MAX_STEP, minutes=25, name=None, loose_bands=()):
     """One transient over every point of one gain code.
 
     Returns the points, the points that could not be measured, the run,
-    its CPU seconds and a (segment, settle, spare) row for every point.
+    its CPU seconds, a (segment, settle, spare) row for every settled point
+    and the points that did not settle. An unsettled point is among the
+    points too, with no settled cycles and the frequency of its last cycles.
     """
     segments = schedule(order, loose_bands)
     stop = segments[-1].stop
     name = name or f"osc_g{gain}"
-    run = ngspice.run(deck(corner, gain, segments, stop, max_step), folder, name, stop, minutes)
+    run = simulate(deck(corner, gain, segments, stop, max_step), folder, name, stop, minutes)
     differential = run["v(ringp)"] - run["v(ringn)"]
-    points, failures, settles = [], [], []
+    points, failures, settles, unsettled = [], [], [], []
     for segment in segments:
         try:
             frequency, settle, cycles, current, spare = measure_segment(
                 run.time, differential, run["v(xring.vload)"], run["i(vring)"], segment, run["v(vbc)"])
+        except Unsettled as error:
+            unsettled.append(f"gain {gain}: {error}")
+            points.append(Point(gain, segment.band, segment.code, error.frequency,
+                                segment.stop - segment.start, 0, error.ring_ma))
+            continue
         except MeasurementError as error:
             failures.append(f"gain {gain}: {error}")
             continue
         points.append(Point(gain, segment.band, segment.code, frequency, settle, cycles, current))
         settles.append((segment, settle, spare))
-    return points, failures, run, run.cpu_seconds, settles
+    return points, failures, run, run.cpu_seconds, settles, unsettled
 
 
 def main(argv=None):
@@ -536,15 +587,17 @@ def main(argv=None):
         f"gain codes {gains}, {len(order)} points a gain code, "
         f"{schedule(order, loose)[-1].stop * 1e9:.1f} ns a run")
 
-    points, failures, settles, cpu = [], [], [], 0.0
+    points, failures, settles, unsettled, cpu = [], [], [], [], 0.0
     for gain in gains:
-        found, failed, run, run_cpu, settled = run_gain(corner, gain, order, corner.folder, loose_bands=loose)
+        found, failed, run, run_cpu, settled, late = run_gain(corner, gain, order, corner.folder,
+                                                              loose_bands=loose)
         cpu += run_cpu
         points += found
         failures += failed
         settles += settled
+        unsettled += late
         say(f"run {run.deck.name}: {run_cpu:.0f} s CPU, {len(run.time)} time points, "
-            f"{len(found)} points measured, {len(failed)} not")
+            f"{len(found) - len(late)} points measured, {len(late)} unsettled, {len(failed)} not measured")
         write_table(points, corner.folder / "osc_points.txt")
 
     for point in points:
@@ -554,12 +607,17 @@ def main(argv=None):
     for kind, (count, longest, least) in settle_summary(settles).items():
         say(f"settle after {kind} steps: {count} points, longest {longest * 1e9:.2f} ns, "
             f"least spare {least * 1e9:.2f} ns")
+    for text in unsettled:
+        say(f"unsettled: {text}")
     say(f"cpu_min = {cpu / 60:.3f}")
     if failures:
         raise MeasurementError("; ".join(failures))
+    # An unsettled point enters the figures with its last cycles, and the
+    # count of such points is a figure of its own, which a row holds to zero.
     result = figures(points, gains)
     for name in FIGURES:
         say(f"{name} = {result[name]:.4f}")
+    say(f"unsettled_points = {len(unsettled)}")
     return 0
 
 
@@ -607,9 +665,9 @@ def choose_band(points, target):
 
 
 def _measured(result):
-    found, failed, run, cpu, _ = result
-    if failed:
-        raise MeasurementError("; ".join(failed))
+    found, failed, run, cpu, _, unsettled = result
+    if failed or unsettled:
+        raise MeasurementError("; ".join(failed + unsettled))
     return found, cpu
 
 
@@ -684,7 +742,7 @@ def tuning_plot(folders, output, gain):
         except ValueError:
             where = str(folder)
         tables.append((f"{Path(folder).name}\n{where}", points))
-    figure, axes = plt.subplots(1, len(tables), figsize=(3.2 * len(tables), 3.4), dpi=100, sharey=True)
+    figure, axes = plt.subplots(1, len(tables), figsize=(max(3.2 * len(tables), 6.4), 3.4), dpi=100, sharey=True)
     axes = np.atleast_1d(axes)
     colours = plt.get_cmap("viridis")
     for axis, (name, points) in zip(axes, tables):

@@ -3,44 +3,46 @@
 * ============================================================================
 
 .subckt ring_cell vdd vss en inp inn outp outn vbn vbc vload b3 b2 b1 b0 g1 g0
+.param ja=0.92e-15 jp=95n ; one fin's source or drain junction: area and edge away from the gate (doc/junctions.rst)
 
 * ---------------------------------------------------------------------------
 * Switching pair and loads
 * ---------------------------------------------------------------------------
-Npair_p  outn inp   tail vss nmos_lvt l=20n nfin=160 ; 160 fins, low Vgs keeps the tail out of triode at the ss top
-Npair_n  outp inn   tail vss nmos_lvt l=20n nfin=160 ; matches Npair_p
-Ncross_p outp outn  tail vss nmos_lvt l=20n nfin=60  ; 60 fins, gain at the crossing above 1.4 with the wider pair
-Ncross_n outn outp  tail vss nmos_lvt l=20n nfin=60  ; matches Ncross_p
-Nload_p  outp vload vdd  vdd pmos_lvt l=20n nfin=120  ; 120 fins, lowers the vload that band 15 needs at ss
-Nload_n  outn vload vdd  vdd pmos_lvt l=20n nfin=120  ; matches Nload_p
+Npair_p  outn inp   tail vss nmos_lvt l=20n nfin=160 asej={160*ja} adej={160*ja} psej={160*jp} pdej={160*jp} ; 160 fins, low Vgs keeps the tail out of triode at the ss top
+Npair_n  outp inn   tail vss nmos_lvt l=20n nfin=160 asej={160*ja} adej={160*ja} psej={160*jp} pdej={160*jp} ; matches Npair_p
+Ncross_p outp outn  tail vss nmos_lvt l=20n nfin=60 asej={60*ja} adej={60*ja} psej={60*jp} pdej={60*jp}  ; 60 fins, gain at the crossing above 1.4 with the wider pair
+Ncross_n outn outp  tail vss nmos_lvt l=20n nfin=60 asej={60*ja} adej={60*ja} psej={60*jp} pdej={60*jp}  ; matches Ncross_p
+Nload_p  outp vload vdd  vdd pmos_lvt l=20n nfin=120 asej={120*ja} adej={120*ja} psej={120*jp} pdej={120*jp}  ; 120 fins, lowers the vload that band 15 needs at ss
+Nload_n  outn vload vdd  vdd pmos_lvt l=20n nfin=120 asej={120*ja} adej={120*ja} psej={120*jp} pdej={120*jp}  ; matches Nload_p
 
 * The load capacitors set most of the stage delay, so the wire load moves
-* the frequency only a little.
-Cout_p   outp vss {36f*cscale}  ; 36 fF, band 15 at code 1023 near 5.5 GHz at ss
-Cout_n   outn vss {36f*cscale}
+* the frequency only a little. The 341 fins on each output add their
+* junctions to these.
+Cout_p   outp vss {25f*cscale}  ; 25 fF, band 0 at code 0 under 2.5 GHz at ss -40 C with 7% to spare
+Cout_n   outn vss {25f*cscale}
 
 * ---------------------------------------------------------------------------
 * Tail legs
 * ---------------------------------------------------------------------------
-Ntail_base tail gate_base vss vss nmos_lvt l=40n nfin=60  ; 6 units of 10 fins, 25 uA a unit at tt
-Ntail_b0   tail gate_b0   vss vss nmos_lvt l=40n nfin=10  ; 1 unit
-Ntail_b1   tail gate_b1   vss vss nmos_lvt l=40n nfin=20  ; 2 units
-Ntail_b2   tail gate_b2   vss vss nmos_lvt l=40n nfin=40  ; 4 units
-Ntail_b3   tail gate_b3   vss vss nmos_lvt l=40n nfin=80  ; 8 units
+Ntail_base tail gate_base vss vss nmos_lvt l=40n nfin=60 asej={60*ja} adej={60*ja} psej={60*jp} pdej={60*jp}  ; 6 units of 10 fins, 25 uA a unit at tt
+Ntail_b0   tail gate_b0   vss vss nmos_lvt l=40n nfin=10 asej={10*ja} adej={10*ja} psej={10*jp} pdej={10*jp}  ; 1 unit
+Ntail_b1   tail gate_b1   vss vss nmos_lvt l=40n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp} pdej={20*jp}  ; 2 units
+Ntail_b2   tail gate_b2   vss vss nmos_lvt l=40n nfin=40 asej={40*ja} adej={40*ja} psej={40*jp} pdej={40*jp}  ; 4 units
+Ntail_b3   tail gate_b3   vss vss nmos_lvt l=40n nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  ; 8 units
 
 * ---------------------------------------------------------------------------
 * Band leg gate lines
 * ---------------------------------------------------------------------------
 * A cleared line rests near one slvt threshold above vss, where the leg
 * leaks under 0.1% of its on current. This saves an inverter for every bit.
-Npass_b0  gate_b0 b0 gate_base vss nmos_lvt  l=20n nfin=1  ; 1 fin, the line draws no static current
-Nclear_b0 vss     b0 gate_b0   vdd pmos_slvt l=20n nfin=1  ; 1 fin, discharges the line while b0 is low
-Npass_b1  gate_b1 b1 gate_base vss nmos_lvt  l=20n nfin=1  ; as Npass_b0
-Nclear_b1 vss     b1 gate_b1   vdd pmos_slvt l=20n nfin=1  ; as Nclear_b0
-Npass_b2  gate_b2 b2 gate_base vss nmos_lvt  l=20n nfin=1  ; as Npass_b0
-Nclear_b2 vss     b2 gate_b2   vdd pmos_slvt l=20n nfin=1  ; as Nclear_b0
-Npass_b3  gate_b3 b3 gate_base vss nmos_lvt  l=20n nfin=1  ; as Npass_b0
-Nclear_b3 vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1  ; as Nclear_b0
+Npass_b0  gate_b0 b0 gate_base vss nmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, the line draws no static current
+Nclear_b0 vss     b0 gate_b0   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, discharges the line while b0 is low
+Npass_b1  gate_b1 b1 gate_base vss nmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Npass_b0
+Nclear_b1 vss     b1 gate_b1   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Nclear_b0
+Npass_b2  gate_b2 b2 gate_base vss nmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Npass_b0
+Nclear_b2 vss     b2 gate_b2   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Nclear_b0
+Npass_b3  gate_b3 b3 gate_base vss nmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Npass_b0
+Nclear_b3 vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Nclear_b0
 
 * ---------------------------------------------------------------------------
 * Local tail reference
@@ -53,32 +55,32 @@ Nclear_b3 vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1  ; as Nclear_b0
 * The reference devices run in weak inversion, where 8 mV at common or the
 * DIBL of a 40 nm device as sum falls bends the current by a fifth over the
 * DAC range, so Nsel_en is wide and the reference devices are long.
-Nref_fix    sum  vbn common vss nmos_lvt l=160n nfin=10  ; 10 fins, 8 uA fixed part at tt, long so sum's fall leaves it flat
-Nref_ctl    sum  vbc common vss nmos_lvt l=80n nfin=8  ; 8 fins, lowest gain code share, 80 nm against DIBL
-Nref_g0     ctl0 vbc common vss nmos_lvt l=80n nfin=2  ; 2 fins, adds a quarter of Nref_ctl
-Nsel_g0     sum  g0  ctl0   vss nmos_lvt l=20n nfin=2  ; 2 fins, series switch outside the tail path
-Ninv_g0p    g0b  g0  vdd    vdd pmos_lvt l=20n nfin=1  ; minimum inverter, g0 is static
-Ninv_g0n    g0b  g0  vss    vss nmos_lvt l=20n nfin=1  ; minimum inverter, g0 is static
-Nrest_g0    ctl0 g0b common vss nmos_lvt l=20n nfin=1  ; 1 fin, rests ctl0 on common while g0 is low
-Nref_g1     ctl1 vbc common vss nmos_lvt l=80n nfin=3  ; 3 fins, adds three eighths of Nref_ctl
-Nsel_g1     sum  g1  ctl1   vss nmos_lvt l=20n nfin=2  ; as Nsel_g0
-Ninv_g1p    g1b  g1  vdd    vdd pmos_lvt l=20n nfin=1  ; as Ninv_g0p
-Ninv_g1n    g1b  g1  vss    vss nmos_lvt l=20n nfin=1  ; as Ninv_g0n
-Nrest_g1    ctl1 g1b common vss nmos_lvt l=20n nfin=1  ; as Nrest_g0
-Nsel_en     common en vss   vss nmos_lvt l=20n nfin=128  ; 128 fins, under 2 mV drop, no source degeneration of the reference
-Nfold_diode sum  sum vdd    vdd pmos_lvt l=80n nfin=64  ; 64 fins, weak inversion keeps the fall of sum small
-Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64  ; 1:1 copy of Nfold_diode
-Nref_diode  gate_base gate_base vss vss nmos_lvt l=40n nfin=4 ; 4 fins, one tail unit is 2.5 references
-Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2       ; 2 fins, clears every leg while en is low
-Nclear_common vss en common vdd pmos_slvt l=20n nfin=1     ; 1 fin, gives common a DC level while en is low
+Nref_fix    sum  vbn common vss nmos_lvt l=160n nfin=10 asej={10*ja} adej={10*ja} psej={10*jp} pdej={10*jp}  ; 10 fins, 8 uA fixed part at tt, long so sum's fall leaves it flat
+Nref_ctl    sum  vbc common vss nmos_lvt l=80n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; 8 fins, lowest gain code share, 80 nm against DIBL
+Nref_g0     ctl0 vbc common vss nmos_lvt l=80n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, adds a quarter of Nref_ctl
+Nsel_g0     sum  g0  ctl0   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, series switch outside the tail path
+Ninv_g0p    g0b  g0  vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; minimum inverter, g0 is static
+Ninv_g0n    g0b  g0  vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; minimum inverter, g0 is static
+Nrest_g0    ctl0 g0b common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, rests ctl0 on common while g0 is low
+Nref_g1     ctl1 vbc common vss nmos_lvt l=80n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  ; 3 fins, adds three eighths of Nref_ctl
+Nsel_g1     sum  g1  ctl1   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; as Nsel_g0
+Ninv_g1p    g1b  g1  vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Ninv_g0p
+Ninv_g1n    g1b  g1  vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Ninv_g0n
+Nrest_g1    ctl1 g1b common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Nrest_g0
+Nsel_en     common en vss   vss nmos_lvt l=20n nfin=128 asej={128*ja} adej={128*ja} psej={128*jp} pdej={128*jp}  ; 128 fins, under 2 mV drop, no source degeneration of the reference
+Nfold_diode sum  sum vdd    vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 64 fins, weak inversion keeps the fall of sum small
+Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 1:1 copy of Nfold_diode
+Nref_diode  gate_base gate_base vss vss nmos_lvt l=40n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} ; 4 fins, one tail unit is 2.5 references
+Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}       ; 2 fins, clears every leg while en is low
+Nclear_common vss en common vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}     ; 1 fin, gives common a DC level while en is low
 
 * ---------------------------------------------------------------------------
 * Standby state
 * ---------------------------------------------------------------------------
 * With en low the loads and tails are off, outp is held high and outn low,
 * so a ring of these cells has one pending edge and starts at a known phase.
-Nset_p outp en vdd  vdd pmos_lvt  l=20n nfin=1  ; 1 fin, holds outp at vdd
-Nset_n vss  en outn vdd pmos_slvt l=20n nfin=1  ; 1 fin, holds outn low
+Nset_p outp en vdd  vdd pmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, holds outp at vdd
+Nset_n vss  en outn vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, holds outn low
 
 * ---------------------------------------------------------------------------
 * Local wire loads

@@ -3,75 +3,76 @@
 * ============================================================================
 
 .subckt ring_replica vdd vss en vbn vbc b3 b2 b1 b0 g1 g0 vload
+.param ja=0.92e-15 jp=95n ; one fin's source or drain junction: area and edge away from the gate (doc/junctions.rst)
 
 * ---------------------------------------------------------------------------
 * Replica half cell
 * ---------------------------------------------------------------------------
 * The half cell is a fifth of ring_cell, so its low level matches the ring's
 * at a fifth of the current.
-Npair      half vdd   tail vss nmos_lvt l=20n nfin=32  ; a fifth of Npair_p, held fully on
-Nload      half vload vdd  vdd pmos_lvt l=20n nfin=24 ; a fifth of Nload_p
+Npair      half vdd   tail vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp}  ; a fifth of Npair_p, held fully on
+Nload      half vload vdd  vdd pmos_lvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp} ; a fifth of Nload_p
 
-Ntail_base tail gate_base vss vss nmos_lvt l=40n nfin=12 ; 6 units of 2 fins, 5 uA a unit at tt
-Ntail_b0   tail gate_b0   vss vss nmos_lvt l=40n nfin=2   ; 1 unit
-Ntail_b1   tail gate_b1   vss vss nmos_lvt l=40n nfin=4   ; 2 units
-Ntail_b2   tail gate_b2   vss vss nmos_lvt l=40n nfin=8   ; 4 units
-Ntail_b3   tail gate_b3   vss vss nmos_lvt l=40n nfin=16 ; 8 units
+Ntail_base tail gate_base vss vss nmos_lvt l=40n nfin=12 asej={12*ja} adej={12*ja} psej={12*jp} pdej={12*jp} ; 6 units of 2 fins, 5 uA a unit at tt
+Ntail_b0   tail gate_b0   vss vss nmos_lvt l=40n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; 1 unit
+Ntail_b1   tail gate_b1   vss vss nmos_lvt l=40n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}   ; 2 units
+Ntail_b2   tail gate_b2   vss vss nmos_lvt l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}   ; 4 units
+Ntail_b3   tail gate_b3   vss vss nmos_lvt l=40n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} ; 8 units
 
 * ---------------------------------------------------------------------------
 * Band leg gate lines
 * ---------------------------------------------------------------------------
-Npass_b0   gate_b0 b0 gate_base vss nmos_lvt  l=20n nfin=1  ; as in ring_cell
-Nclear_b0  vss     b0 gate_b0   vdd pmos_slvt l=20n nfin=1  ; as in ring_cell
-Npass_b1   gate_b1 b1 gate_base vss nmos_lvt  l=20n nfin=1  ; as in ring_cell
-Nclear_b1  vss     b1 gate_b1   vdd pmos_slvt l=20n nfin=1  ; as in ring_cell
-Npass_b2   gate_b2 b2 gate_base vss nmos_lvt  l=20n nfin=1  ; as in ring_cell
-Nclear_b2  vss     b2 gate_b2   vdd pmos_slvt l=20n nfin=1  ; as in ring_cell
-Npass_b3   gate_b3 b3 gate_base vss nmos_lvt  l=20n nfin=1  ; as in ring_cell
-Nclear_b3  vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1  ; as in ring_cell
+Npass_b0   gate_b0 b0 gate_base vss nmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as in ring_cell
+Nclear_b0  vss     b0 gate_b0   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as in ring_cell
+Npass_b1   gate_b1 b1 gate_base vss nmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as in ring_cell
+Nclear_b1  vss     b1 gate_b1   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as in ring_cell
+Npass_b2   gate_b2 b2 gate_base vss nmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as in ring_cell
+Nclear_b2  vss     b2 gate_b2   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as in ring_cell
+Npass_b3   gate_b3 b3 gate_base vss nmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as in ring_cell
+Nclear_b3  vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as in ring_cell
 
 * ---------------------------------------------------------------------------
 * Local tail reference
 * ---------------------------------------------------------------------------
-Nref_fix   sum  vbn  common vss nmos_lvt l=160n nfin=10  ; same reference as ring_cell
-Nref_ctl   sum  vbc  common vss nmos_lvt l=80n nfin=8  ; same reference as ring_cell
-Nref_g0    ctl0 vbc  common vss nmos_lvt l=80n nfin=2  ; same reference as ring_cell
-Nsel_g0    sum  g0   ctl0   vss nmos_lvt l=20n nfin=2   ; same reference as ring_cell
-Ninv_g0p   g0b  g0   vdd    vdd pmos_lvt l=20n nfin=1   ; same reference as ring_cell
-Ninv_g0n   g0b  g0   vss    vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
-Nrest_g0   ctl0 g0b  common vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
-Nref_g1    ctl1 vbc  common vss nmos_lvt l=80n nfin=3  ; same reference as ring_cell
-Nsel_g1    sum  g1   ctl1   vss nmos_lvt l=20n nfin=2   ; same reference as ring_cell
-Ninv_g1p   g1b  g1   vdd    vdd pmos_lvt l=20n nfin=1   ; same reference as ring_cell
-Ninv_g1n   g1b  g1   vss    vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
-Nrest_g1   ctl1 g1b  common vss nmos_lvt l=20n nfin=1   ; same reference as ring_cell
-Nsel_en    common en vss    vss nmos_lvt l=20n nfin=128  ; same reference as ring_cell
-Nfold_diode sum  sum  vdd    vdd pmos_lvt l=80n nfin=64  ; same reference as ring_cell
-Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64  ; same reference as ring_cell
-Nref_diode gate_base gate_base vss vss nmos_lvt l=40n nfin=4  ; same reference as ring_cell
-Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 ; same reference as ring_cell
-Nclear_common vss en common vdd pmos_slvt l=20n nfin=1 ; same reference as ring_cell
+Nref_fix   sum  vbn  common vss nmos_lvt l=160n nfin=10 asej={10*ja} adej={10*ja} psej={10*jp} pdej={10*jp}  ; same reference as ring_cell
+Nref_ctl   sum  vbc  common vss nmos_lvt l=80n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; same reference as ring_cell
+Nref_g0    ctl0 vbc  common vss nmos_lvt l=80n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; same reference as ring_cell
+Nsel_g0    sum  g0   ctl0   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; same reference as ring_cell
+Ninv_g0p   g0b  g0   vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Ninv_g0n   g0b  g0   vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Nrest_g0   ctl0 g0b  common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Nref_g1    ctl1 vbc  common vss nmos_lvt l=80n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  ; same reference as ring_cell
+Nsel_g1    sum  g1   ctl1   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; same reference as ring_cell
+Ninv_g1p   g1b  g1   vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Ninv_g1n   g1b  g1   vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Nrest_g1   ctl1 g1b  common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Nsel_en    common en vss    vss nmos_lvt l=20n nfin=128 asej={128*ja} adej={128*ja} psej={128*jp} pdej={128*jp}  ; same reference as ring_cell
+Nfold_diode sum  sum  vdd    vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; same reference as ring_cell
+Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; same reference as ring_cell
+Nref_diode gate_base gate_base vss vss nmos_lvt l=40n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  ; same reference as ring_cell
+Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; same reference as ring_cell
+Nclear_common vss en common vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; same reference as ring_cell
 
 * ---------------------------------------------------------------------------
 * Swing reference
 * ---------------------------------------------------------------------------
 * The drop is one bias unit across 60k, and the bias current scales as 1/R,
 * so vref sits 0.3 V below vdd over the resistor spread.
-Npass_bias gate_ota en vbn      vss nmos_lvt  l=20n nfin=1  ; 1 fin, passes vbn to the amplifier bias
-Nclear_bias vss     en gate_ota vdd pmos_slvt l=20n nfin=1  ; 1 fin, stops the amplifier while en is low
-Nvref      vref gate_ota vss vss nmos_lvt l=40n nfin=2      ; one bias unit, 5 uA
+Npass_bias gate_ota en vbn      vss nmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, passes vbn to the amplifier bias
+Nclear_bias vss     en gate_ota vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, stops the amplifier while en is low
+Nvref      vref gate_ota vss vss nmos_lvt l=40n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}      ; one bias unit, 5 uA
 Rvref      vdd  vref {60k*rscale}
 
 * ---------------------------------------------------------------------------
 * Load amplifier
 * ---------------------------------------------------------------------------
 * vload falls when the replica low level falls below vref.
-Nota_half  mirror half     ota_tail vss nmos_slvt l=40n nfin=8  ; slvt, inputs near 0.37 V at ss
-Nota_ref   vload  vref     ota_tail vss nmos_slvt l=40n nfin=8  ; matches Nota_half
-Nota_load  mirror mirror   vdd      vdd pmos_lvt  l=40n nfin=8  ; 8 fins, mirror load
-Nota_copy  vload  mirror   vdd      vdd pmos_lvt  l=40n nfin=8  ; matches Nota_load
-Nota_tail  ota_tail gate_ota vss    vss nmos_lvt  l=40n nfin=8  ; 4 bias units, 20 uA, slews vload in about 0.3 ns
-Nstandby   vload  en       vdd      vdd pmos_lvt  l=20n nfin=2  ; 2 fins, turns the ring loads off while en is low
+Nota_half  mirror half     ota_tail vss nmos_slvt l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; slvt, inputs near 0.37 V at ss
+Nota_ref   vload  vref     ota_tail vss nmos_slvt l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; matches Nota_half
+Nota_load  mirror mirror   vdd      vdd pmos_lvt  l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; 8 fins, mirror load
+Nota_copy  vload  mirror   vdd      vdd pmos_lvt  l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; matches Nota_load
+Nota_tail  ota_tail gate_ota vss    vss nmos_lvt  l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; 4 bias units, 20 uA, slews vload in about 0.3 ns
+Nstandby   vload  en       vdd      vdd pmos_lvt  l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, turns the ring loads off while en is low
 
 * ---------------------------------------------------------------------------
 * Local wire loads

@@ -118,7 +118,7 @@ def test_slow_period_covers_every_measured_point(name):
         assert 1 / point.frequency < oscbench.slow_period(point.band, point.code), point
 
 
-def test_deck_gives_every_stepped_pin_an_edge_and_no_shunt():
+def test_deck_drives_every_static_pin_through_100_ohm_and_has_no_shunt():
     corner = oscbench.corners.Corner("tt", "tt", 0.7, 25, {}, "header.spice", "cells.spice")
     segments = oscbench.schedule([(0, 0), (5, 0), (5, 1023)])
     text = oscbench.deck(corner, 2, segments, segments[-1].stop)
@@ -132,7 +132,10 @@ def test_deck_gives_every_stepped_pin_an_edge_and_no_shunt():
     for pin in ("b2", "b0", *(f"d{bit}" for bit in range(10))):
         source = next(line for line in text.splitlines() if line.startswith(f"v{pin}_src "))
         assert source.count("{vdd}") == 1, source
-        assert f"xdrive_{pin} {pin}_src {pin} vddb 0 bench_drive" in text
+        assert f"r{pin}_src {pin}_src {pin} 100" in text
+    # the only bench devices are the clock root and the div2 input inverter
+    assert "bench_drive" not in text
+    assert sum(line.startswith("N") for line in text.splitlines()) == 4
     # gain code 2 holds g1 high and g0 low; run rises once
     assert "vg1_src g1_src 0 pwl(0.000000e+00 {vdd})" in text
     assert "vg0_src g0_src 0 pwl(0.000000e+00 0)" in text
@@ -272,8 +275,34 @@ def test_measure_segment_refuses_a_short_segment():
 def test_measure_segment_refuses_a_stopped_ring():
     time = np.linspace(0, 6e-9, 1000)
     wave = np.full_like(time, 0.05)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as refused:
         oscbench.measure_segment(time, wave, wave, wave, Segment(0, 0, 1e-9, 6e-9))
+    assert not isinstance(refused.value, oscbench.Unsettled)
+
+
+def test_an_unsettled_point_carries_the_frequency_of_its_last_cycles():
+    # 0.3% a cycle never settles to 0.2%; the last three cycles of the
+    # segment give the frequency, and the ring current comes with them
+    time, wave = drifting_wave(1 / 3e9, 3e-3, 4e-9)
+    current = np.full_like(time, -1.5e-3)
+    segment = Segment(3, 0, 0.1e-9, 4e-9, "near", oscbench.SWEEP)
+    with pytest.raises(oscbench.Unsettled) as late:
+        oscbench.measure_segment(time, wave, np.zeros_like(time), current, segment)
+    edges = oscbench.crossings(time, wave, 0.0, "rise")
+    edges = edges[(edges > segment.start) & (edges < segment.stop)]
+    assert late.value.frequency == pytest.approx(3 / (edges[-1] - edges[-4]), rel=1e-9)
+    # the drift lowers the frequency, so the last cycles lie below the first
+    assert late.value.frequency < 1 / (edges[1] - edges[0])
+    assert late.value.ring_ma == pytest.approx(1.5)
+
+
+def test_a_segment_that_ends_while_the_ring_slews_is_an_unsettled_point():
+    # 3 GHz to 2 GHz with a 0.4 ns time constant, cut 1.8 ns after the step:
+    # the last three cycles still run above the final frequency
+    time, wave = ring_wave(3.0e9, 2.0e9, 2e-9, 6e-9, settle=2e-9)
+    with pytest.raises(oscbench.Unsettled) as late:
+        oscbench.measure_segment(time, wave, np.zeros_like(time), np.zeros_like(time), Segment(5, 0, 2e-9, 3.8e-9))
+    assert 2.1e9 < late.value.frequency < 2.5e9
 
 
 # ----------------------------------------------------------------------------
@@ -430,3 +459,72 @@ def test_choose_band_takes_the_nearest():
     points = [Point(0, band, oscbench.SEARCH_CODE, 2.0e9 + 0.25e9 * band, 1e-9, 4, 1.0) for band in range(BANDS)]
     assert oscbench.choose_band(points, 5.0e9) == 12
     assert oscbench.choose_band(points, 2.6e9) == 2
+
+
+# ----------------------------------------------------------------------------
+# Solver fallback
+# ----------------------------------------------------------------------------
+
+class _FakeRun:
+    cpu_seconds = 5.0
+
+
+def _stopping_run(calls, message, log_text=""):
+    def run(text, folder, name, stop, minutes):
+        calls.append(text)
+        if len(calls) == 1:
+            error = oscbench.ngspice.SimulationError(f"{name}: ngspice reported '{message}'; see log")
+            error.cpu_seconds, error.log_text = 7.0, log_text
+            raise error
+        return _FakeRun()
+    return run
+
+
+DECK = ".options method=trap klu\n.tran 1p 1n 0 4p\n.end\n"
+
+
+def test_klu_run_stopped_on_its_time_step_is_repeated_on_sparse(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(oscbench.ngspice, "run", _stopping_run(calls, "Timestep too small"))
+    run = oscbench.simulate(DECK, tmp_path, "osc_g0", 1e-9, 5)
+    assert len(calls) == 2
+    assert " klu" in calls[0] and " klu" not in calls[1]
+    assert run.cpu_seconds == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("message, deck_text", [
+    ("simulation(s) aborted", DECK),
+    ("Timestep too small", DECK.replace(" klu", "")),
+])
+def test_other_stops_and_sparse_runs_are_not_repeated(monkeypatch, tmp_path, message, deck_text):
+    calls = []
+    monkeypatch.setattr(oscbench.ngspice, "run", _stopping_run(calls, message))
+    with pytest.raises(oscbench.ngspice.SimulationError):
+        oscbench.simulate(deck_text, tmp_path, "osc_g0", 1e-9, 5)
+    assert len(calls) == 1
+
+
+def test_sparse_run_whose_operating_point_fails_is_repeated_on_klu(monkeypatch, tmp_path):
+    calls = []
+    log = "Error: The operating point could not be simulated successfully."
+    monkeypatch.setattr(oscbench.ngspice, "run", _stopping_run(calls, "Error", log))
+    sparse = DECK.replace(" klu", "")
+    run = oscbench.simulate(sparse, tmp_path, "osc_g0", 1e-9, 5)
+    assert len(calls) == 2
+    assert " klu" not in calls[0]
+    assert calls[1].splitlines()[0] == ".options method=trap klu"
+    assert run.cpu_seconds == pytest.approx(12.0)
+
+
+def test_klu_run_whose_operating_point_fails_is_not_repeated_here(monkeypatch, tmp_path):
+    calls = []
+    log = "Error: The operating point could not be simulated successfully."
+    monkeypatch.setattr(oscbench.ngspice, "run", _stopping_run(calls, "Error", log))
+    with pytest.raises(oscbench.ngspice.SimulationError):
+        oscbench.simulate(DECK, tmp_path, "osc_g0", 1e-9, 5)
+    assert len(calls) == 1
+
+
+def test_deck_without_options_line_fails():
+    with pytest.raises(MeasurementError):
+        oscbench.with_klu(".tran 1p 1n\n.end\n")

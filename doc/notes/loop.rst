@@ -400,13 +400,261 @@ attempt 2 with the gain code forced to 2 at tt (run tt.g2, kp 9/8) then
 gave a hold of 14.4 ps against 6.0 ps at gain code 1 (run tt.f2), which
 confirms it. The bench's own choice keeps the rows met at tt, ss and ff,
 but a loop at gain code 2 or 3 does not settle within the run, so the
-upper gain codes are open (pending loop_gain_codes). Tracing vbc and the
+upper gain codes were left open then. Tracing vbc and the
 tail current through a step at gain code 2 is the next step.
+
+2.21 Overshoot at gain code 2 traced to the DAC's binary dumps
+--------------------------------------------------------------
+
+The gain code was not the cause at tt. The two tt loops that lost their hold
+(runs tt.f1 and tt.g2) had locked at 479.8, just below the carry at 480
+where six binary bits change, while gain code 2 at tt with presets of 485.7
+to 505.4 (runs tt3, tt5 and tt.s1) held within 3.9 to 4.9 ps.
+
+In run tt.g2 the loop's vctl fell about 2 mV below its new level at each
+change of the DAC code between 479 and 480, in either direction, and took
+about 1 ns to return. The mean of vctl over a cycle with such a change was
+110.38 to 110.43 mV when the code fell to 479 and 110.74 to 110.77 mV when
+it rose to 480, against 110.82 mV at 479 and 111.05 mV at 480 without a
+change, a loss of 1.2 to 1.8 codes for one cycle. The timing error gained
+4.1 to 4.7 ps in the first kind of cycle, 1.9 to 2.0 ps in the second and
+0.4 to 0.7 ps in cycles that stayed at 480. Fitted over these cycles, the
+timing error per cycle moved by 5.6 ps per mV of mean vctl, or 320 ppm per
+code, against the 311.6 ppm per code of the ring runs, so the ring and vtoi
+followed vctl as planned and the extra slew came from vctl itself.
+
+The cause is in dac.sp. The binary dumps share Rbdump (16 kOhm), which holds
+a dumped source drain at the on level only when all 127 binary units are
+dumped. At code 480 only 31 units are dumped, so those drains sit near 0.10
+V against 0.42 V when on. Every bit that turns on must first recharge its
+drain and junctions from its own current, and that charge is missing from
+vctl. A change between 479 and 480 turns on about 32 units whichever way it
+goes. The first-order modulator changes the code 2 min(f, 1 - f) times a
+cycle at a word fraction f, so with a charge of q code-cycles lost at each
+change the mean output is the word minus 2 q min(f, 1 - f). Above q = 0.5
+the mean falls as the word rises for f below one half, and for f above one
+half the integral path has 1 + 2 q times its planned gain. The loop of tt.g2
+slewed from 479.8 into that band, gathered several times the planned
+integral and went 20 ps past the offset.
+
+Short runs of the loop deck on the netlists with junctions measured q. Each
+held the integral word (pump off, divider in reset) while the modulator ran
+at the reference rate, at band 10 and tt, for 44 ns, and the means were
+taken from 12 ns to the end. The results are listed below, where "fixed" is
+the DAC change described below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - DAC
+     - gain code
+     - word
+     - mean vctl (mV)
+     - ring frequency (GHz)
+   * - g2_c479
+     - as built
+     - 2
+     - 479
+     - 110.879
+     - 5.169898
+   * - g2_c480
+     - as built
+     - 2
+     - 480
+     - 111.110
+     - 5.171494
+   * - g2_c479h
+     - as built
+     - 2
+     - 479.5
+     - 110.173
+     - 5.164916
+   * - g1_c479h
+     - as built
+     - 1
+     - 479.5
+     - 110.174
+     - 5.095401
+   * - f1_c479
+     - fixed
+     - 2
+     - 479
+     - 110.715
+     - 5.168641
+   * - f1_c480
+     - fixed
+     - 2
+     - 480
+     - 110.946
+     - 5.170249
+   * - f1_c479.5
+     - fixed
+     - 2
+     - 479.5
+     - 110.849
+     - 5.169571
+
+At 479.5 the code changes once a cycle. As built, vctl lay 0.82 mV (3.6
+codes) below the middle of its two whole-code values and the ring 1,140 ppm
+below the middle of its two frequencies, so q is 3.6 code-cycles with the
+junctions, against 1.2 to 1.8 in run tt.g2 without them. vctl at gain code 1
+was the same within 1 uV, which places the loss ahead of vtoi and the ring.
+The drains of the dumped bits swung between 0.10 and 0.42 V at each change,
+vr followed vctl within 0.03 mV, and sum, common and ctl1 held their levels
+within 0.05 mV. With the fix the drains moved by under 15 mV, vctl lay 0.02
+mV above the middle (q = +0.08) and the ring 24 ppm above it. One code moved
+the ring by 1.596 MHz as built and 1.608 MHz fixed, 309 and 311 ppm, against
+a chord of 311.6 ppm per code between codes 256 and 768 in run tt.g2. Within
+one cycle the ring took about 85% of a one-code change.
+
+The swinging drains also couple into the DAC's gate net through Cgd (note 5
+of the pump notes). At a whole code the built DAC's vctl fell by 0.19 mV
+between 6 and 42 ns while the gate net rose by 0.12 mV, and the ring fell by
+250 ppm between 8 and 44 ns. With the fix vctl rose by 0.04 mV over the same
+time and the ring held within 30 ppm after 8 ns. The loop runs below drifted
+by 1.1 to 1.5 ps a cycle before the step with either DAC, against the 0.7 ps
+of the proportional step alone, so the preset error of note 2.17 has a
+further cause that these runs did not find.
+
+The fix makes each binary dump a copy of its output switch (pmos_lvt of the
+same fins and length as Nout0 to Nout6), with its gate on the true bit and
+its drain on vss, and removes Rbdump. A source drain then sits at the same
+level whichever way its bit steers, as the unary dump and the pump's
+steering pair already do. The loop bench was run on a copy of the project
+with the gain code forced to 2 at tt, and once at ss with its own choice.
+Runs tt.g2fix480 and tt.g2orig480 set the reference to 258.54 and 258.60 MHz
+so that the preset at band 10 fell just below the 480 carry as in tt.g2. The
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - DAC
+     - band, preset code
+     - largest error past the offset (ps)
+     - hold (ps)
+     - frequency error (ppm)
+     - CPU, loop run (s)
+   * - tt.g2 (no junctions)
+     - as built
+     - 10, 479.797
+     - 20.3
+     - 14.44
+     - 31.9
+     - 1416
+   * - tt.g2base
+     - as built
+     - 9, 520.406
+     - 19.0
+     - 16.28
+     - 181.4
+     - 1523
+   * - tt.g2fix
+     - fixed
+     - 9, 521.094
+     - 5.3
+     - 3.52
+     - 11.2
+     - 1600
+   * - tt.g2orig480
+     - as built
+     - 10, 479.141
+     - 106.0
+     - 39.51
+     - 91.3
+     - 1382
+   * - tt.g2fix480
+     - fixed
+     - 10, 479.703
+     - 4.7
+     - 2.88
+     - 4.6
+     - 1354
+   * - ss.fix (ss, gain code 3)
+     - fixed
+     - 10, 527.500
+     - 109.3
+     - 47.30
+     - 307.7
+     - 1466
+
+With the fix the loop took the step at both lock codes, went 4.7 and 5.3 ps
+past the offset, against 6.5 ps at gain code 1 in run tt.f2, and held within
+2.9 and 3.5 ps. As built, the loop of tt.g2orig480 locked at 479.1 and ran
+106 ps past the offset. While its decisions were up and the word crossed
+from 479 to 480, each change of code lost 2.5 to 4.1 codes for a cycle, and
+over 16 cycles the mean vctl lay 0.6 mV (2.6 codes) below its level at 479,
+so the ring stayed slow while the integral rose.
+
+Run ss.fix, the bench's own choice at ss (band 10, gain code 3, preset
+527.500) with the fix, did not hold. Its timing error rose by about 2 ps a
+cycle for 65 cycles, to 109 ps past the offset, while the mean vctl of every
+cycle stayed within 0.65 mV of its values before the step. Run ss.f1 of note
+2.20, also at gain code 3, behaved the same way, with its error rising by
+1.5 to 2 ps a cycle for 60 cycles while the mean vctl stayed between 90.04
+and 90.62 mV. Two 120 ns runs of the same short deck at ss, band 10 and code
+527 with the fix (ss_g3_c527 and ss_g1_c527) show why. At a fixed code vctl
+fell by 0.47 mV (2 codes) and the ring by 940 ppm from the window at 8 ns to
+the window at 104 ns, at 80 ppm a cycle at first and still 11 ppm a cycle
+after 88 ns, and the two gain codes agreed within 6 ppm at every window. The
+integral moves the ring by at most 9 ppm a cycle, so the loop falls behind
+this drift in its first cycles and the timing error runs away. The loss of
+hold at ss is therefore a slow settling after run rises, in the DAC's output
+and after it (vbc, sum and gate_base moved as well), and not a fault of the
+gain code. Its source was not traced in these runs and it is open.
+
+The fix does not cover the carries of d7 to d9, where the unary tree
+reroutes whole elements. With the fix, a word of 511.5 (run f1_c511.5,
+against f1_c511 and f1_c512 at the whole codes) put the mean vctl 0.60 mV
+(2.6 codes) below the middle of its two whole-code values. In each change
+vctl swung by up to 14 mV for about 2 ns, the gate net moved by 2 mV, and m0
+moved by 85 mV between its levels at the two codes, so a loop that locks
+near 512, and likely near the other multiples of 128, is still exposed
+(open). spice/dac.sp now has the change (doc/notes/pump.rst note 10).
+
+2.22 Loss of hold at ss after the start of the DAC
+-------------------------------------------------
+
+With every junction in the netlists (doc/junctions.rst) and the DAC as it
+was, the bench at tt (run tt.j1, band 9, gain code 1) drifted 1.3 ps a
+cycle before the step and held only 21.8 ps, with the ring about 400 ppm
+below the frequency of its own count run. With the DAC's dumps mended
+(note 2.21), the bias of note 6.18 of the ring notes and 25 fF ring loads,
+the bench held at tt on gain code 2 (run tt.j2, 3.22 ps, 3.5 ppm) and at
+ff (run ff.j2, 5.69 ps, 12.6 ppm), but at ss (run ss.j2, gain code 3, kp
+9/8) it held the offset for the four cycles before the step and then ran
+away at up to 5.8 ps a cycle, a hold of 160.6 ps and 1,229 ppm.
+
+An 80 ns run of the same deck with the count run's codes (run ssdbg, band
+11, gain code 3, code 562, pump off) saved the bias lines. In the
+operating point the integral path's outputs sit at their reset value, so
+the DAC starts at code 0 and steps to the preset on the first reference
+edges. That step pulled vbp and the DAC gate net down by 1.0 mV within
+3 ns, and they came back with a time constant of some 45 ns. vctl fell by
+0.9% from 6 ns to 80 ns and the ring by 1,800 ppm. In the loop the
+integral path at its tracking gear (K_I = 2, about 9 ppm a cycle) moved no
+faster than this drift, so the proportional step could not hold the phase
+after the 20 ps step. The same deck with the DAC pins carried at the
+preset while it is loaded (run ssdbg2) gave the same start, because the
+co-simulated logic's outputs take their first values after the operating
+point, so that change was dropped.
+
+The recovery of the bias lines is a property of the bias cell (about 9 pF
+on vbp and the DAC gate net against one 20 uA diode), and the same step
+occurs wherever the DAC code moves far at once, for example at the end of
+a band search or after standby. It is open (pending lock and lock_freq at
+ss): the bias needs a faster vbp, or the DAC's gate net a local hold that a
+code step cannot move, and the bench's start should have the DAC at its
+preset before the loop closes.
 
 3. Results
 ==========
 
-The table gives the loop bench at tt and ss. The later bbpd and cp changes
+The runs of the netlists with junctions are tt.j2, ss.j2 and ff.j2 (note
+2.22), whose figures are in the README. The table below gives the earlier
+loop bench at tt and ss, before the junctions. The later bbpd and cp changes
 park standby nodes only, and a detector run at tt on them gave 20.37 ps
 against 20.24 ps. CPU times were taken with four to seven other simulations
 on the machine. At ff a hand run passed its operating points and, at the

@@ -92,3 +92,34 @@ was 0.46 to 1.10 LSB, over 0.5 LSB in nine seeds, and seed 6 stepped by
 -0.10 LSB at 767 to 768. The hand estimate of 0.44 LSB at tt counted only the
 unit sources, and which other devices add the rest has not been found yet.
 This stays open until the DAC bench runs the mismatch seeds.
+
+9. Quick detector deck at ff
+============================
+
+The operating point of benches/bbpd_quick.sp failed at ff (-40 C, 0.735 V)
+with a singular matrix at node ld. The deck loaded up and upb with the gates
+of two long PMOS devices whose sources met at ld, a node with no other
+connection, so at ff their leakage was too small to define it. Both devices
+now have source and drain on vss and load the detector by their gates
+alone. The deck then ran at tt, ss and ff (signoff/dev_quick.toml).
+
+10. Charge lost at DAC code changes
+===================================
+
+The binary dumps shared one resistor (Rbdump, 16 kOhm) sized so that all
+127 binary units sat at the on level. At code 480 only 31 units were
+dumped, so their source drains sat near 0.10 V against 0.42 V when on.
+Every bit that turned on first recharged its drain and its junctions from
+its own current, and that charge was missing from vctl. A change between
+479 and 480 turned on about 32 units either way, and with the junctions a
+held word of 479.5 ran 3.6 codes low (runs g2_c479h and g1_c479h, loop
+deck at tt, pump off, modulator running). The integral path then had
+several times its planned gain near such a code, and the loop went 19 to
+106 ps past its offset after the 20 ps step (doc/notes/loop.rst 2.21).
+
+Each binary dump is now a copy of its output switch on the true bit, so a
+source drain holds its on level whichever way the bit steers. The same held
+word then ran 0.08 codes low (runs f1_c479, f1_c480, f1_c479.5). The
+unary elements at the carries of d7 to d9 still lose charge (2.6 codes at
+512 in runs f1_c511, f1_c511.5 and f1_c512), which the DAC bench must
+show and the segmentation must mend.

@@ -25,6 +25,13 @@ under 2 mV, the reference devices are long against DIBL, and the fold
 pair works in weak inversion, where sum falls by little as the current
 rises (note 6.12).
 
+The ring's frequency rises with its current by less than the first power
+(note 6.9), so a tail current that is linear in the DAC code still gives
+a df/dcode that falls towards code 1023. vtoi's diode on vbc is therefore
+20 nm long against the 80 nm reference devices. The controlled current
+then rises a little faster than vctl, which offsets most of that
+curvature (note 6.16).
+
 With run low the loads and tails are off, outp is held high, outn is held
 low and every node has a DC level, so the ring starts with one pending edge
 when run rises.
@@ -51,8 +58,8 @@ device in the netlists.
      - 120 fins
      - larger loads lower the cell gain and stall the ring at band 15
    * - Cout_p, Cout_n
-     - 36 fF
-     - band 15 at code 1023 near 5.5 GHz at ss
+     - 22 fF
+     - about 36 fF with the junctions of the 341 fins on each output, band 15 at code 1023 near 5.5 GHz at ss
    * - tail unit
      - 10 fins, l = 40 nm
      - 25 uA at tt and code 0 (Nref_diode 4 fins)
@@ -71,6 +78,9 @@ device in the netlists.
    * - replica
      - one fifth of the cell
      - same current density as the cell
+   * - Ndiode (vtoi)
+     - 20 fins, l = 20 nm
+     - controlled current slightly faster than vctl, K_rel of the top gain code near 300 ppm per code at ss
 
 3. Tuning bench
 ===============
@@ -78,9 +88,9 @@ device in the netlists.
 ``flotik/oscbench.py`` is the command bench osc. It runs bias, dac, lpf,
 vtoi, the ring and both outbuf instances as pll.sp wires them, with the clock
 root and a 4-fin inverter for the div2 clock input as loads. en, run and every
-code pin are driven from 100 ohm sources with 20 ps edges through two
-inverters. en is high from the operating point, because the bias needs more
-than 100 ns to settle and the sequencer raises en long before run. run rises
+code pin are static between steps, so each is driven by a PWL source with
+20 ps edges through a 100 ohm source resistor. en is high from the
+operating point, because the bias needs more than 100 ns to settle and the sequencer raises en long before run. run rises
 at 0.1 ns, so the ring starts from its standby state.
 
 One transient is run for each gain code. Every band is measured at DAC codes
@@ -144,13 +154,13 @@ spare time of any point, which show how much each allowance holds in hand.
    * - step
      - allowance (ns)
    * - first point, band 0 at code 0 from standby
-     - 7.0
+     - 5.0
    * - band code by one, at most two bits
      - 0.6
    * - any other band step
      - 1.0
    * - code 0 to code 1023, vtoi leaves its off state
-     - 9.0
+     - 7.0
    * - 128 codes down to code 640 and above
      - 2.8
    * - 128 codes down to codes 512 and 384
@@ -160,8 +170,15 @@ spare time of any point, which show how much each allowance holds in hand.
    * - 128 codes down to code 128
      - 9.5
 
-The deck uses the KLU solver and a 4 ps step limit (50 steps a cycle at
-5 GHz) at every corner. A run that stops fails the bench.
+The deck uses a 4 ps step limit (50 steps a cycle at 5 GHz) at every
+corner, and the KLU solver at tt and ss (note 6.10). Two stops are
+repeated once on the other solver, and any other stop fails the bench. A
+KLU run that stops with a time step too small is repeated on Sparse 1.3,
+because a held-code run of the drift case at ss, -40 C and 0.70 V stopped
+so at a DAC step (run r4_drift_ss). A Sparse 1.3 run whose operating point
+fails is repeated on KLU, because the operating point of gain code 0 at ff
+failed on Sparse 1.3 with the bias of note 6.18 and converged on KLU
+(run r4_ff_g0). The CPU time of both attempts is counted.
 
 The figures are defined as follows.
 
@@ -185,16 +202,19 @@ For one N the loop locks at one frequency, so K_rel at the lock code is the
 local slope over that frequency, and its spread over the lock codes is the
 spread of df/dcode.
 
-``python3 -m flotik.oscbench plot doc/plots/tuning.png build/osc/f2_tt build/osc/f2_ss build/osc/f2_ff --gain 0``
+``python3 -m flotik.oscbench plot doc/plots/tuning.png build/osc4/r4_tt_g0 build/osc4/r4_ss_g0 build/osc4/r4_ff_g0 --gain 0``
 draws the tuning curves from the point tables that three runs left in their
-folders.
+folders. doc/plots/tuning_tt.png is drawn the same way from r4_tt_g2 with
+``--gain 2``, the gain code nearest 300 ppm per code at tt.
 
 4. Results
 ==========
 
-The ring of attempt 2 (section 8.2), which spice/ holds, gave the figures
-below on the bench of section 3 (runs f2_tt, f2_ss and f2_ff, one bench
-run a corner, ff on ngspice's default solver).
+The ring in spice/ is attempt 4 (section 8.4) with the bias of note 6.18
+and load capacitors of 25 fF (note 6.19). The runs c25_tt, c25_ss and
+c25_ff (build/osc/c25_<corner>, the whole bench, four gain codes in one
+run each) gave the figures below on the bench of section 3. The runs r4_tt,
+r4_ss and r4_ff are the same ring with 22 fF loads.
 
 .. list-table::
    :header-rows: 1
@@ -206,95 +226,81 @@ run a corner, ff on ngspice's default solver).
      - band_step_pct
      - krel_spread_pct
      - CPU (min)
-   * - f2_tt
-     - 1.913
-     - 6.567
-     - 56.5
-     - 3.58
-     - 22.1
-     - 26.9
-   * - f2_ss
-     - 1.957
-     - 5.953
-     - 54.2
+   * - c25_tt
+     - 1.910
+     - 6.286
+     - 55.2
+     - 3.47
+     - 6.3
+     - 26.5
+   * - c25_ss
+     - 1.970
+     - 5.924
+     - 53.4
      - 3.40
-     - 29.3
-     - 26.2
-   * - f2_ff
-     - 1.577
-     - 7.045
-     - 57.4
-     - 4.11
-     - 21.7
-     - 29.5
+     - 15.7
+     - 26.0
+   * - c25_ff
+     - 1.637
+     - 6.601
+     - 54.7
+     - 3.93
+     - 12.1
+     - 28.0
+   * - r4_tt
+     - 2.031
+     - 6.652
+     - 55.3
+     - 3.48
+     - 5.5
+     - 24.2
+   * - r4_ss
+     - 2.101
+     - 6.286
+     - 53.9
+     - 3.32
+     - 16.2
+     - 23.7
+   * - r4_ff
+     - 1.738
+     - 6.959
+     - 54.9
+     - 3.98
+     - 12.6
+     - 25.8
 
-Every osc row is met at tt, ss and ff, osc_linearity at ss by 0.7 points.
-The spread of each gain code, worst of bands 0, 7 and 15, is listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - gain 0 (%)
-     - gain 1 (%)
-     - gain 2 (%)
-     - gain 3 (%)
-   * - f2_tt
-     - 15.1
-     - 17.5
-     - 18.8
-     - 22.1
-   * - f2_ss
-     - 22.0
-     - 25.3
-     - 25.3
-     - 29.3
-   * - f2_ff
-     - 14.4
-     - 16.9
-     - 19.0
-     - 21.7
-
-At tt the ring draws 1.84 mA at 4.97 GHz (band 14, code 0, gain code 0),
-1.29 mW against the 5.0 mW budget of ring and replica (run a3_tt, whose
-gain code 0 is the same devices).
-
-The loop needs a gain code whose K_rel lies near 300 ppm per code. K_rel
-of band 7 between codes 256 and 768, in ppm per code, is listed below for
-each gain code.
+Every osc row is met at tt, ss and ff, osc_linearity at ss by 14.3 points.
+The spread of each gain code, worst of bands 0, 7 and 15, and K_rel of
+band 7 between codes 256 and 768 (ppm per code) are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - gain 0
-     - gain 1
-     - gain 2
-     - gain 3
-   * - f2_tt
-     - 248
-     - 295
-     - 317
-     - 358
-   * - f2_ss
-     - 221
-     - 264
-     - 284
-     - 322
-   * - f2_ff
-     - 299
-     - 355
-     - 381
-     - 428
+     - spread, gain 0 to 3 (%)
+     - K_rel, gain 0 to 3
+   * - c25_tt
+     - 5.5, 3.1, 3.7, 6.3
+     - 237, 283, 304, 345
+   * - c25_ss
+     - 14.7, 14.0, 15.7, 13.7
+     - 218, 261, 281, 318
+   * - c25_ff
+     - 12.1, 9.5, 8.2, 6.1
+     - 271, 324, 348, 394
+
+The gain code nearest 300 ppm per code is gain code 2 at tt (304), gain
+code 3 at ss (318) and gain code 1 at ff (324), where gain code 0 gives
+271. The loads move K_rel by less than 1%.
 
 5. Crossings and drift
 ======================
 
-The crossings and the drift case were run on the ring of attempt 3, with
-``--temp`` and ``--vdd`` on the ss and ff corners, each gain code as its
-own run. That ring differs from the kept one only in Nref_g0, so gain code
-0 is the same devices, and gain code 3 is one fin lower. Their figures are
-listed below.
+The crossings were run with ``--temp`` and ``--vdd`` on the ss and ff
+corners: the ss crossing on the final ring (c25_xss, build/osc) and on
+the same ring with 22 fF loads, and the ff crossing on the latter, each
+gain code as its own run (build/osc4). The figures are listed below, with
+those of the ring of attempt 3 before the junctions for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -306,14 +312,35 @@ listed below.
      - band_step_pct
      - krel_spread_pct
      - CPU (min)
-   * - ss, -40 C, 0.665 V, gain codes 0 and 3 (f_cross_ss_g0, f_cross_ss_g3)
+   * - ss, -40 C, 0.665 V, 25 fF (c25_xss)
+     - 2.317
+     - 6.760
+     - 55.9
+     - 3.09
+     - 12.5
+     - 26.5
+   * - ss, -40 C, 0.665 V, 22 fF (r4_xss_g0 to r4_xss_g3)
+     - 2.472
+     - 7.178
+     - 56.0
+     - 3.19
+     - 12.7
+     - 24.5
+   * - ff, 125 C, 0.665 V (r4_xff_g0 to r4_xff_g3)
+     - not measured
+     - 5.943 (band 15 at code 1023, gain code 0)
+     - not measured
+     - not measured
+     - not measured
+     - 23.8
+   * - ss, -40 C, 0.665 V, attempt 3, gain codes 0 and 3
      - 2.273
      - 7.108
      - 55.4
      - 3.22
      - 21.1
      - 13.9
-   * - ff, 125 C, 0.665 V, gain codes 0 and 3 (f_cross_ff_g0, f_cross_ff_g3)
+   * - ff, 125 C, 0.665 V, attempt 3, gain codes 0 and 3
      - not measured
      - not measured
      - not measured
@@ -321,18 +348,28 @@ listed below.
      - not measured
      - 13.7
 
-At the ss crossing every row is met. Gain codes 1 and 2 were not run there,
-because fmin is the same at every gain code, fmax and the overlap are worst
-at gain code 0 and the spread at gain code 3. At the ff crossing 33 of the
-53 points of gain code 0 and 29 of gain code 3 did not settle, because the
-ring barely oscillates at the lower bands (note 6.14), so the bench failed.
+At the ss crossing every row is met, fmin by 7.3% on the final ring (band
+0 at code 0 at 2.317 GHz) and by only 1.1% with 22 fF loads (2.472 GHz).
+The spread per gain code is 12.5%, 8.8%, 7.1% and 6.0%.
+
+At the ff crossing 11, 8, 10 and 9 of the 53 points of gain codes 0 to 3
+did not settle (33 at gain code 0 on the ring of attempt 3), so the bench
+failed there. Bands 1, 2, 4, 6, 8 and 15 at code 0 and band 7 at some
+sweep codes fail at every gain code. After a band step the period first
+falls and then rises back over about 1.5 ns (band 7 at code 256 from 219 ps
+to 281 ps, with 99 mV of differential swing), so the points run out of
+segment before three cycles have settled. Band 0 at code 0 runs at 1.875
+GHz and band 15 at code 1023 at 5.943 GHz or more, so the range itself
+holds. The cause and the attempts are in note 6.17.
 
 The drift case C3 (``python3 -m flotik.oscbench drift --process ss`` and
 ``ff``) chooses the gain code by K_rel of band 8 and the band by band
 search at code 512, for N = 20 (5.0 GHz) and N = 10 (2.5 GHz) at -40 C and
 0.70 V. It then holds both and finds the DAC code that reaches the target
 at the calibration point and at 125 C with 0.665 V and 0.735 V. The code
-must lie between 16 and 1007. The results are listed below.
+must lie between 16 and 1007. The results on the ring with 22 fF loads
+(runs r4_drift_ss2 and r4_drift_ff) and at ss on the final ring (run
+c25_drift_ss) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -346,31 +383,59 @@ must lie between 16 and 1007. The results are listed below.
    * - ss
      - 20
      - 2, 7
-     - 550
-     - none, band 7 tops out at 4.556 GHz
-     - none, band 7 tops out at 4.737 GHz
+     - 430
+     - none, band 7 tops out at 4.821 GHz
+     - 954
    * - ss
      - 10
      - 0, 0
-     - 284
-     - none, band 0 tops out at 2.467 GHz
-     - 918
+     - none, band 0 starts at 2.520 GHz
+     - 757
+     - 568
+   * - ss, 25 fF
+     - 20
+     - 2, 8
+     - 482
+     - none, band 8 tops out at 4.768 GHz
+     - 1001
+   * - ss, 25 fF
+     - 10
+     - 0, 0
+     - 222
+     - none, band 0 tops out at 2.470 GHz
+     - 855
    * - ff
      - 20
      - 1, 10
-     - 527
-     - 1007, at the limit
-     - not run
+     - 473
+     - 919
+     - 790
    * - ff
      - 10
-     - 0, 2
-     - 403
-     - not measured, band 2 did not settle
-     - not run
+     - 0, 1
+     - 672
+     - 701
+     - 602
 
-C3 fails at both processes (note 6.15). The ss run took 17.8 CPU minutes.
-The ff run stopped at the point that did not settle (note 6.14), so its
-0.735 V cases were not run.
+C3 is met at ff, where the N = 20 code at 125 C and 0.665 V moved from
+1007 (the limit, ring of attempt 3) to 919 with the bias of note 6.18. At
+ss two cases fail. For N = 20 band 7 runs 17% to 18% slower at fixed codes
+at 125 C and 0.665 V than at -40 C and 0.70 V (3.642 to 4.821 GHz against
+4.386 to 5.857 GHz), against about 20% on the ring of attempt 3. A DC run
+of one static cell (band 8, gain code 2) shows that the tail current at
+fixed codes now holds within 2% over the same change, where it fell by 18%
+with the first bias, so the rest is the cell's own frequency at a fixed
+current. For N = 10 band 0 at code 0 runs at 2.520 GHz at -40 C and 0.70 V,
+so 2.5 GHz is out of reach at the calibration point. With 25 fF loads
+(note 6.19, run c25_drift_ss, 17.9 CPU minutes) the N = 10 code at the
+calibration point is 222, but both N then fail at 125 C and 0.665 V: band
+8 tops out at 4.768 GHz and band 0 at 2.470 GHz. The ring runs 17% slower
+there at fixed codes, and a calibration code near mid-range leaves about
+13% above it. Both remaining cases need a ring current that rises with
+temperature by about the cell's own loss, or a band search at a quarter
+of full scale, which leaves about 22% of range above the calibration
+code. The ss run took 16.2 CPU minutes (r4_drift_ss2, after r4_drift_ss
+stopped on KLU, section 3) and the ff run 14.7.
 
 6. Design notes
 ===============
@@ -560,6 +625,7 @@ The first sizing fails there in the same way. In a short run of bands 0 and
 did not settle. No fix was made in the time of these runs. The cell gain at the crossing
 must be raised at this corner, by a larger cross pair or a larger swing
 reference, and both lower the frequency at ss, which Cout can restore.
+Note 6.17 gives the cause found later and the attempts on the final ring.
 
 6.15 Drift case C3
 ------------------
@@ -575,6 +641,146 @@ loss (a bias with a positive temperature coefficient for the ring's fixed
 and controlled parts, in the bias cell), or the calibration must place the
 code low in the range, band search at a quarter of full scale instead of
 half, which leaves about 22% of range above it. Neither was built.
+Note 6.18 gives the bias change that followed, and section 5 the drift on
+the final ring.
+
+6.16 Curvature after the junctions
+----------------------------------
+
+With the junctions on every device and Cout at 22 fF (runs j1_tt, j1_ss
+and j1_ff, gain codes 0 to 3 each) the spread was 21.7% at tt, 30.6% at ss
+and 22.6% at ff, worst at gain code 3 and band 15, so osc_linearity failed
+at ss. In j1_ss at gain code 3 and band 15 the ring current rose 1.59 times
+from code 0 to code 1023 and the frequency rose as its 0.70th power.
+
+A DC run of one static cell and the replica on bias, dac, lpf and vtoi (ss,
+band 15, gain code 3) split the rest. Between the first and the last
+128-code step the slope of the tail current fell by 10%, that of the
+reference current by 4% and that of vctl by 3%. Over the DAC range
+gate_base rises by 37 mV while sum falls by 25 mV, and the tail node falls
+by 29 mV while gate_base rises, so the fold mirror and the tail mirror
+each lose a few per cent through their drain voltages. Sizes on those
+mirrors moved little. The table below lists the spread of the tail-current
+slope in the same DC run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - tail-current spread (%)
+   * - none
+     - 10.0
+   * - tails and Nref_diode at 80 nm, fins doubled
+     - 9.4
+   * - Nfold_diode and Nfold_copy at 160 nm
+     - 10.5
+   * - vtoi's Ndiode at 80 nm, 68 fins
+     - 12.4
+   * - vtoi's Ndiode at 20 nm, 34 fins
+     - 4.1 (slope rises by 3% over the range)
+   * - vtoi's Ndiode at 20 nm, 17 fins
+     - 4.3 (slope rises by 3% over the range)
+
+A diode shorter than the references makes the mirror onto vbc expansive,
+because its threshold falls by DIBL as its own Vgs rises, so the
+controlled current grows a little faster than vctl. With 20 fins the
+current span at gain code 3 is that of the 40 nm diode (1.58 against 1.59
+times at ss). The expansion is larger where the devices are faster (the
+slope rises by 7% over the range at ss, 13% at tt and 16% at ff in DC, band
+15, gain code 0), and the ring's own curvature is largest at ss, so the
+spread after the change is largest at ss (attempt 4, section 8.4).
+
+6.17 Cell gain at the ff crossing
+---------------------------------
+
+The bias current is the Vgs of a weak-inversion device over Rset, and it
+falls with temperature. At ff, 125 C and 0.665 V it was 40% below its value
+at tt, 25 C, so vref sat only 0.22 V below vdd. The replica then holds
+vload near 0.48 V at band 0, and the load devices run with Vsg near
+0.18 V, in weak inversion. A load in weak inversion carries half the tail
+current at a drop of a few thermal voltages, so at the crossing the
+outputs sit within 0.04 V of vdd and the load resistance is low. A DC run
+of one static cell with both inputs at a common level and 2 mV apart, at
+the level where the outputs return it, gave a differential gain of 1.46
+at band 0 and 1.52 at band 2 (code 0), against the 1.41 that four stages
+need.
+
+The attempts are listed below. The DC gain is that of band 0 at code 0,
+and the run is gain code 0 at ff, 125 C, 0.665 V, each with vtoi's 20 nm
+diode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - DC gain
+     - points not settled (of 53)
+     - effect elsewhere
+   * - none (f_cross_ff_g0, before the junctions)
+     - 1.46
+     - 33
+     -
+   * - bias Nref at 8 fins (note 6.18), run e1_xff_g0
+     - 1.64
+     - 11
+     - ss, gain code 3, 14.7% spread (e1_ss_g3)
+   * - the same and loads of 80 fins (replica 16), run e2_xff_g0
+     - 1.81
+     - 2 (band 2 and band 15 at code 0)
+     - ss, gain code 3, 28.3% spread at band 15 (e2_ss_g3)
+   * - the same bias, cross pair of 90 fins, run ex90_xff_g0
+     - 1.82
+     - 16
+     - ss, gain code 3, 1 point not settled (ex90_ss_g3)
+   * - the same bias, cross pair of 120 fins, run ex120_xff_g0
+     - 2.05
+     - 33
+     - ss, gain code 3, 8 points not settled (ex120_ss_g3)
+
+Smaller loads raise the gain because the loads then need a larger Vsg and
+work in triode. At the ss top they also need a lower vload, which the
+replica amplifier cannot reach (vload fell to 0.08 V with 40-fin loads),
+and the tail node fell from 0.31 V to 0.27 V (60-fin loads), so band 15
+compresses at ss. A larger cross pair raises the DC gain but the cell then
+regenerates, and the periods wander at both corners. The bias change
+alone is kept (section 5). The crossing stays open. A load whose current
+does not fall into weak inversion at ff, 125 C, for example a load
+biased from a swing reference that does not fall with temperature, is
+the next step.
+
+6.18 Temperature of the bias current
+------------------------------------
+
+A DC run of the bias cell alone gave the following drop of its current
+from -40 C to 125 C: 29% at tt, 19% at ss and 34% at ff. In a DC run of one
+static cell at the ss process (band 8, gain code 0, 0.70 V) the tail
+current at code 0 fell from 373 uA at -40 C to 319 uA at 125 C, and vctl
+at code 1023 from 0.268 V to 0.209 V, so both the fixed and the
+controlled part follow the bias. The ring's own frequency at a fixed
+current falls with temperature as well, which makes up the rest of the
+20% of note 6.15.
+
+Nref in bias.sp went from 64 fins to 8, Nfollow from 16 fins to 64 and
+Rset from 12k to 16.5k. Nref then runs near moderate inversion, where its
+Vgs falls with temperature by a smaller share of itself, and the bias
+current from -40 C to 125 C moves by -12% at tt, +5% at ss and -16% at ff.
+At tt, 25 C it is 2.7% lower than before (19.0 uA against 19.5 uA). The
+wider Nfollow holds bnode low enough that Npmirror keeps some drain
+voltage at ss, -40 C, 0.665 V, where the current is still 2% below its
+value at 0 C. vtoi_sweep stays met at tt, ss and ff (section 5).
+
+6.19 Load capacitors after the junctions
+----------------------------------------
+
+With the junctions of doc/junctions.rst the loads were first cut from 36 fF
+to 22 fF, which made up for the 341 fins on each output at the estimate of
+0.046 fF a fin. The junctions sit at reverse bias and carry less than that
+estimate, so the ring ran 3% to 7% faster than before. Band 0 at code 0
+then reached 2.472 GHz at the ss crossing (1.1% of margin) and 2.520 GHz
+at ss, -40 C and 0.70 V, where the drift case needs 2.5 GHz. The loads are
+now 25 fF. The ss crossing then has 7.3% of margin on fmin, band 15 at code
+1023 at ss is 5.924 GHz, and the spread and K_rel moved by under 1 point
+(runs c25_tt, c25_ss, c25_ff, c25_xss).
 
 7. Run time
 ===========
@@ -768,6 +974,49 @@ the gain code at every point, would need the DAC steps and the start from
 standby once a corner instead of four times, about a fifth less simulated
 time. A run limit of 45 minutes leaves twice the nominal time.
 
+7.6 Static pins on PWL sources
+------------------------------
+
+The 18 code and enable pins were each driven through two bench inverters,
+72 of the deck's 433 devices. They are now PWL sources with 20 ps edges
+behind 100 ohm, and the deck holds 361 devices. The first allowance was
+cut from 7.0 ns to 5.0 ns and the wake allowance from 9.0 ns to 7.0 ns,
+because the least spare time over the twelve runs j1_tt, j1_ss and j1_ff
+was 2.53 ns after the first point (ff, gain code 0) and 3.22 ns after the
+wake (ss, gain code 2). A run is now 145.3 ns and about 36660 time points.
+
+Shorter DAC allowances were tried as well (3.5 ns to codes 512 and 384,
+4.5 ns to code 256 and 7.0 ns to code 128, a 139.0 ns run). On the
+netlists of j1_ss (runs b1_ss_g0 and b1_ss_g3) band 0 at code 256 moved
+by 0.11% and band 0 at code 128 by 0.07% against j1_ss, and the spread of
+gain code 0 rose from 22.3% to 24.2%, so the DAC allowances were kept. The
+other points moved by under 0.06% at the sweep precision.
+
+The CPU time of a corner, the sum of its four runs, is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - deck
+     - CPU (min)
+     - ms a time point
+   * - j1_tt, j1_ss, j1_ff
+     - inverter drive, 149.3 ns
+     - 32.8 / 25.9 / 28.8
+     - 13.1 / 10.3 / 11.5
+   * - r4_tt, r4_ss, r4_ff
+     - PWL drive, 145.3 ns
+     - 24.2 / 23.7 / 25.8
+     - 9.9 / 9.7 / 10.6
+
+The cost of a time point moves with the load of the machine by more than
+the saving, and a corner still takes 20 to 30 CPU minutes against a budget
+of about 10. The bench is step-limited, and the point plan leaves at most
+about 15 ns of room a run (section 7.3). The osc [[bench]] keeps its limit
+of 60 minutes for one corner, twice the nominal time, and each ngspice run
+keeps its own limit of 25 minutes.
+
 8. Linearity attempts
 =====================
 
@@ -939,3 +1188,93 @@ at ss than attempt 2 on the same bench, and every other row with the
 margins of attempt 2, but it was not kept. The loop bench on it lost its
 hold at tt and ss (note 2.20 of the loop notes), while the same bench on
 attempt 2 held at all three corners, so the ring in spice/ is attempt 2.
+
+8.4 Attempt 4
+-------------
+
+The junctions of section 6.16 left the ring at 30.6% at ss. The DC runs of
+note 6.16 showed that the tail current compresses by 10% at band 15 and
+that the cell's frequency rises as the 0.70th power of its current, and
+that sizes on the fold and tail mirrors move the first by under a point.
+Attempt 4 leaves the ring alone and shortens vtoi's diode on vbc from
+40 nm (34 fins) to 20 nm (20 fins), which makes the controlled current
+rise a little faster than vctl and holds K_rel. Runs d_tt_g0 to d_ff_g3
+(build/osc4) used the bench of section 3 on the ring with the first bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - fmin_ghz
+     - fmax_ghz
+     - overlap_pct
+     - band_step_pct
+     - krel_spread_pct
+     - CPU (min)
+   * - j1_tt (before)
+     - 2.028
+     - 6.761
+     - 57.7
+     - 3.49
+     - 21.7
+     - 32.8
+   * - j1_ss (before)
+     - 2.087
+     - 6.203
+     - 54.8
+     - 3.22
+     - 30.6
+     - 25.9
+   * - j1_ff (before)
+     - 1.635
+     - 7.139
+     - 58.2
+     - 4.14
+     - 22.6
+     - 28.8
+   * - d_tt
+     - 2.027
+     - 6.691
+     - 55.4
+     - 3.42
+     - 6.0
+     - 26.2
+   * - d_ss
+     - 2.086
+     - 6.174
+     - 54.0
+     - 3.15
+     - 18.1
+     - 23.6
+   * - d_ff
+     - 1.634
+     - 7.019
+     - 55.0
+     - 4.05
+     - 14.7
+     - 26.4
+
+The spread of each gain code and K_rel of band 7 (ppm per code) are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - spread, gain 0 to 3 (%)
+     - K_rel, gain 0 to 3
+   * - d_tt
+     - 6.0, 2.9, 3.4, 5.4
+     - 237, 283, 305, 345
+   * - d_ss
+     - 17.4, 18.1, 13.9, 15.1
+     - 217, 259, 279, 316
+   * - d_ff
+     - 14.7, 12.3, 11.5, 9.6
+     - 284, 338, 363, 410
+
+osc_linearity is met at every corner with 12 points of margin at ss, and
+the other rows keep their margins. At ff the slopes now rise towards code
+1023 at band 0, where the ring is nearly linear in its current, and fall
+at band 15. No further attempt was needed for the linearity. The ring in
+spice/ is attempt 4 with the bias of note 6.18 (section 4).

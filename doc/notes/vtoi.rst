@@ -695,3 +695,32 @@ code 1023                   273.9  315.9  241.2
 At tt the block draws 25 uW at code 0 and 192 uW at code 1023. Each
 ``signoff sim`` run of the bench took 12 s to 16 s of CPU, and a hand run of
 the DC sweep alone 2 s to 5 s.
+
+6.8 Shorter Ndiode and the new bias
+-----------------------------------
+
+Ndiode went from 34 fins at 40 nm to 20 fins at 20 nm. The ring's
+reference devices on vbc are 80 nm long, and the shorter diode makes the
+ring's controlled current rise slightly faster than vctl, which offsets
+the curvature of the ring's frequency against its current (ring notes
+6.16 and 8.4). The current span of the ring is unchanged. The bias cell's
+Nref went from 64 fins to 8, with Rset from 12k to 16.5k (ring note 6.18),
+which changes vbn and vbp at ss and ff. Only the copy side sees Ndiode,
+so vr is unchanged by it. The vtoi_sweep figures with both changes
+(``signoff sim signoff/dev_ring4.toml vtoi_sweep``, runs r4_vtoi_tt, _ss
+and _ff in build/osc4) are listed below against the same bench on the
+netlists before both changes (runs j_vtoi_tt, _ss and _ff).
+
+==============================  ======  ======  ======
+Figure                          tt      ss      ff
+==============================  ======  ======  ======
+err_codes, before               0.062   0.904   0.016
+err_codes, now                  0.062   0.944   0.016
+slope_err_pct, before           0.20    4.06    0.016
+slope_err_pct, now              0.20    4.35    0.016
+supply at code 1023 (uA), now   272.7   319.7   237.2
+==============================  ======  ======  ======
+
+Both rows stay met at every corner, err_codes at ss by 0.06 codes. The
+vbc load of the deck still models the first reference sizing, so its
+ictl figures do not describe the present ring.

@@ -41,58 +41,64 @@ symmetric step of 180 ppm, counts the open loop for the integral preset,
 measures the detector's decision offset with two short runs of the detector
 alone, starts locked at that offset and applies a 20 ps reference phase step,
 then runs 72 reference cycles on transistors. The figures below are from the
-hand runs `build/dev_loop/tt.f2`, `ss.s7` and `ff.f2`
+hand runs `build/dev_loop/tt.j2`, `ss.j2` and `ff.j2`
 (`python3 -m flotik.loopbench --corner C --folder build/dev_loop/RUN`) on the
-netlists and code of this release.
+netlists and code of this release, every device with its junctions.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_tt, lock | peak-to-peak timing error, last 32 cycles | 10 ps | 6.03 ps | 5.26 ps | 5.08 ps |
-| lock_tt_freq, lock_freq | 16-cycle mean frequency error | 100 ppm | 3.3 ppm | 78.4 ppm | 15.0 ppm |
-| spur | reference spur at 5.0 GHz from edge times | -35 dBc | -66.1 dBc | -78.7 dBc | -63.3 dBc |
-| power | supply power of the analog blocks, locked | 14 mW | 1.72 mW | 1.85 mW | 1.69 mW |
+| lock_tt, lock | peak-to-peak timing error, last 32 cycles | 10 ps | 3.22 ps | 160.6 ps (not met) | 5.69 ps |
+| lock_tt_freq, lock_freq | 16-cycle mean frequency error | 100 ppm | 3.5 ppm | 1229 ppm (not met) | 12.6 ppm |
+| spur | reference spur at 5.0 GHz from edge times | -35 dBc | -80.9 dBc | -75.0 dBc | -61.8 dBc |
+| power | supply power of the analog blocks, locked | 14 mW | 1.74 mW | 2.01 mW | 1.60 mW |
 
-The loop chose band 10, gain code 1 and k_P 10/8 at tt, band 12, gain code 2
-and k_P 10/8 at ss, and band 10, gain code 0 and k_P 10/8 at ff, with
-detector offsets of 23.9, 36.7 and 16.1 ps. At ss the error went 5 ps past
-the offset after the step and was still drifting in the frequency window.
-With the gain code forced to 2 at tt the loop did not settle within the
-run (hold 14.4 ps, run `tt.g2`), as on the ring's third linearity attempt
-at tt and ss, so the upper gain codes are open (pending loop_gain_codes,
-note 2.20 of `doc/notes/loop.rst`). The settling at tt in
-`doc/plots/lock_tt.png` is from run `tt.f2`, drawn by
-`python3 -m flotik.plots build/dev_loop/tt.f2 doc/plots tt`.
+The loop chose band 11 at every corner, gain code 2 and k_P 10/8 at tt,
+gain code 3 and k_P 9/8 at ss, and gain code 1 and k_P 9/8 at ff, with
+detector offsets of 26.5, 39.7 and 18.1 ps. The upper gain codes now
+settle: the overshoot seen before at gain code 2 came from charge lost in
+the DAC's binary dumps at code changes, now mended (note 2.21 of
+`doc/notes/loop.rst`). At ss the loop held the offset before the step and
+then ran away: the DAC's step from code 0 to the preset at the start of the
+run pulls the bias lines down by 1 mV, they recover with a time constant
+of some 45 ns, and the tracking gear of the integral path cannot follow
+that drift (note 2.22, run `ssdbg`). The ss figures met before were taken
+on netlists without junctions; lock and lock_freq are open at ss. The
+settling at tt in `doc/plots/lock_tt.png` is from run `tt.j2`, drawn by
+`python3 -m flotik.plots build/dev_loop/tt.j2 doc/plots tt`.
 
 The oscillator bench (`flotik/oscbench.py`) runs the transistor bias, DAC,
 loop filter, vtoi, ring and buffers, one transient a gain code, stepping the
-band and DAC codes through pin drivers.
+band and DAC codes through their pins.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| osc_fmin | band 0 at code 0, highest over gain codes | max 2.5 GHz | 1.913 GHz | 1.957 GHz | 1.577 GHz |
-| osc_fmax | band 15 at code 1023, lowest over gain codes | min 5.0 GHz | 6.567 GHz | 5.953 GHz | 7.045 GHz |
-| osc_overlap | worst band-pair overlap | min 15% | 56.5% | 54.2% | 57.4% |
-| osc_monotonic | smallest rise of a band's lowest frequency | min 1% | 3.58% | 3.40% | 4.11% |
-| osc_linearity | spread of the local tuning gain | max 30% | 22.1% | 29.3% | 21.7% |
+| osc_fmin | band 0 at code 0, highest over gain codes | max 2.5 GHz | 1.910 GHz | 1.970 GHz | 1.637 GHz |
+| osc_fmax | band 15 at code 1023, lowest over gain codes | min 5.0 GHz | 6.286 GHz | 5.924 GHz | 6.601 GHz |
+| osc_overlap | worst band-pair overlap | min 15% | 55.2% | 53.4% | 54.7% |
+| osc_monotonic | smallest rise of a band's lowest frequency | min 1% | 3.47% | 3.40% | 3.93% |
+| osc_linearity | spread of the local tuning gain | max 30% | 6.3% | 15.7% | 12.1% |
+| osc_settled | points not settled within their segments | 0 | 0 | 0 | 0 |
 
-The figures are from the bench runs `build/osc/f2_tt`, `f2_ss` and `f2_ff`
-(`python3 -m flotik.oscbench --corner C --folder build/osc/RUN`) on the
-netlists of this release, the ring's second linearity attempt. A wide enable
-switch, long reference devices and a fold pair in weak inversion took the
-compression out of the ring's tail current (`doc/notes/ring.rst`). At ss
--40 C and 0.665 V the rows were met on the third attempt's ring, which
-differs only in one gain device, but at ff 125 C 0.665 V the ring barely
-oscillates at the lowest bands, and the drift case C3 fails at ss and ff
-(pending). The tuning curves are in `doc/plots/tuning.png`.
+The figures are from the bench runs `build/osc/c25_tt`, `c25_ss` and
+`c25_ff` (`python3 -m flotik.oscbench --corner C --folder build/osc/RUN`)
+on the netlists of this release. Every device carries its source and
+drain junctions (`doc/junctions.rst`), the ring's loads are 25 fF, a
+20 nm vtoi output diode straightens the tuning curve, and the bias current
+holds within 2% over temperature (`doc/notes/ring.rst`). At ss -40 C and
+0.665 V every osc row is met (run `c25_xss`, fmin 2.317 GHz). At ff 125 C
+0.665 V 8 to 11 points a gain code do not settle within their segments,
+and the drift case C3 fails at ss (pending). The tuning curves are in
+`doc/plots/tuning.png` (gain code 0 at tt, ss and ff) and
+`doc/plots/tuning_tt.png` (gain code 2 at tt), drawn from the same runs.
 
 The block benches of the project's own rows ran through `signoff sim` on
 the netlists of this release at each corner.
 
 | row | bench and figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| vtoi_track | vtoi_sweep: largest distance of vr from vctl, codes 0 to 1023 | 1 code | 0.06 | 0.90 | 0.02 |
-| vtoi_slope | vtoi_sweep: local slope's distance from 1 | 10% | 0.2% | 4.1% | 0.02% |
-| gate_pulse | gate: shortest clkout pulse while the enable toggles | min 45% | 49.27% | 49.61% | 49.19% |
+| vtoi_track | vtoi_sweep: largest distance of vr from vctl, codes 0 to 1023 | 1 code | 0.06 | 0.94 | 0.02 |
+| vtoi_slope | vtoi_sweep: local slope's distance from 1 | 10% | 0.2% | 4.4% | 0.02% |
+| gate_pulse | gate: shortest clkout pulse while the enable toggles | min 45% | 49.00% | 49.23% | 49.03% |
 | gate_edges | gate: extra or missing clkout edges | 0 | 0 | 0 | 0 |
 
 The logic bench (`flotik/logicbench.py`) closes a behavioural loop in
@@ -115,22 +121,18 @@ to eight other simulations, is given below against its run limit.
 
 | bench | CPU a corner | run limit |
 |---|---|---|
-| loop | 29.7 min at tt, 26.6 at ss, 36.6 at ff (transistor run 23.3, 19.8 and 28.1) | 75 min |
-| osc | 26.9 min at tt, 26.2 at ss, 29.5 at ff | 60 min |
+| loop | 32.1 min at tt, 30.9 at ss, 35.0 at ff (transistor run 25.5, 24.5 and 26.3) | 75 min |
+| osc | 26.5 min at tt, 26.0 at ss, 28.0 at ff | 60 min |
 | logic | 5 min (no corners) | 16 min |
-| gate | 1.4 min | default |
+| gate | 1.7 min | default |
 | vtoi_sweep | under 0.5 min | default |
 
-A whole `signoff run` needs about 195 CPU minutes (180 budgeted), and the
+A whole `signoff run` needs some 200 CPU minutes (180 budgeted), and the
 loop and osc benches are over their own budgets of 20 and 10 minutes a
-corner (pending cpu_budget). The planted band-leg fault is written but not
-entered, because it would rerun the osc bench at three corners, another
-75 CPU minutes. A clean-clone run of `.ci/run` on this machine's 8 cores,
-of the commit that carries these netlists and benches, took 40 minutes
-and ended SIGNOFF OPEN with the planted accumulator fault caught. Its
-figures equal those of the hand runs above, and its loop bench took 30.9,
-29.7 and 35.4 CPU minutes at tt, ss and ff, its osc bench 25.8, 26.1 and
-29.9.
+corner (pending cpu_budget). The planted band-leg fault is entered to run
+at a release only, because it reruns the osc bench at three corners, some
+80 CPU minutes more. Planted by hand at tt on gain code 0 it gave a band
+step of -22.9% against the 1% of osc_monotonic.
 
 ## 2. Commands
 
@@ -159,10 +161,11 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which holds every row not met yet and every cell,
 bench and fault not built yet, each with its reason.
 
-What is open now, in short: the loop at ff, osc_linearity, the model and
-every row it judges, the noise budget, the buffer, divider, DAC, pump, bias,
-wake and drift benches, the flow, two planted faults, vtoi's offset under
-mismatch and the CPU budget. The design review table is
+What is open now, in short: the loop's hold at ss, the ring's ff-hot
+crossing and the drift case C3 at ss, the model and every row it judges,
+the noise budget, the buffer, divider, DAC, pump, bias, wake and drift
+benches, the flow, two planted faults, vtoi's offset under mismatch and the
+CPU budget. The design review table is
 `doc/design_review.rst`, the logic's registers and sequences are in
 `doc/logic.rst`, and the failures met in design are in `doc/notes/`.
 
