@@ -270,6 +270,9 @@ r4_ss and r4_ff are the same ring with 22 fF loads.
      - 25.8
 
 Every osc row is met at tt, ss and ff, osc_linearity at ss by 14.3 points.
+These runs were made before the DAC's dumps were mended (doc/notes/pump.rst
+note 10). The sign-off run of the osc bench on the mended DAC gave the same
+range figures within 0.01 GHz and spreads of 6.9%, 17.1% and 12.5%.
 The spread of each gain code, worst of bands 0, 7 and 15, and K_rel of
 band 7 between codes 256 and 768 (ppm per code) are listed below.
 

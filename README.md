@@ -43,7 +43,8 @@ alone, starts locked at that offset and applies a 20 ps reference phase step,
 then runs 72 reference cycles on transistors. The figures below are from the
 hand runs `build/dev_loop/tt.j2`, `ss.j2` and `ff.j2`
 (`python3 -m flotik.loopbench --corner C --folder build/dev_loop/RUN`) on the
-netlists and code of this release, every device with its junctions.
+netlists and code of this release, every device with its junctions. The
+clean-clone sign-off run below gave the same figures.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -73,15 +74,17 @@ band and DAC codes through their pins.
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | osc_fmin | band 0 at code 0, highest over gain codes | max 2.5 GHz | 1.910 GHz | 1.970 GHz | 1.637 GHz |
-| osc_fmax | band 15 at code 1023, lowest over gain codes | min 5.0 GHz | 6.286 GHz | 5.924 GHz | 6.601 GHz |
-| osc_overlap | worst band-pair overlap | min 15% | 55.2% | 53.4% | 54.7% |
-| osc_monotonic | smallest rise of a band's lowest frequency | min 1% | 3.47% | 3.40% | 3.93% |
-| osc_linearity | spread of the local tuning gain | max 30% | 6.3% | 15.7% | 12.1% |
+| osc_fmax | band 15 at code 1023, lowest over gain codes | min 5.0 GHz | 6.286 GHz | 5.921 GHz | 6.601 GHz |
+| osc_overlap | worst band-pair overlap | min 15% | 55.2% | 53.3% | 54.7% |
+| osc_monotonic | smallest rise of a band's lowest frequency | min 1% | 3.47% | 3.40% | 3.94% |
+| osc_linearity | spread of the local tuning gain | max 30% | 6.9% | 17.1% | 12.5% |
 | osc_settled | points not settled within their segments | 0 | 0 | 0 | 0 |
 
-The figures are from the bench runs `build/osc/c25_tt`, `c25_ss` and
-`c25_ff` (`python3 -m flotik.oscbench --corner C --folder build/osc/RUN`)
-on the netlists of this release. Every device carries its source and
+The figures are from the osc bench of the clean-clone sign-off run of
+this release (below). The hand runs `build/osc/c25_tt`, `c25_ss` and
+`c25_ff` (`python3 -m flotik.oscbench --corner C --folder build/osc/RUN`),
+made before the DAC's dumps were mended, gave the same figures within
+0.01 GHz and 1.4 points of spread. Every device carries its source and
 drain junctions (`doc/junctions.rst`), the ring's loads are 25 fF, a
 20 nm vtoi output diode straightens the tuning curve, and the bias current
 holds within 2% over temperature (`doc/notes/ring.rst`). At ss -40 C and
@@ -89,7 +92,7 @@ holds within 2% over temperature (`doc/notes/ring.rst`). At ss -40 C and
 0.665 V 8 to 11 points a gain code do not settle within their segments,
 and the drift case C3 fails at ss (pending). The tuning curves are in
 `doc/plots/tuning.png` (gain code 0 at tt, ss and ff) and
-`doc/plots/tuning_tt.png` (gain code 2 at tt), drawn from the same runs.
+`doc/plots/tuning_tt.png` (gain code 2 at tt), drawn from the hand runs.
 
 The block benches of the project's own rows ran through `signoff sim` on
 the netlists of this release at each corner.
@@ -123,8 +126,8 @@ to eight other simulations, is given below against its run limit.
 |---|---|---|
 | loop | 32.1 min at tt, 30.9 at ss, 35.0 at ff (transistor run 25.5, 24.5 and 26.3) | 75 min |
 | osc | 26.5 min at tt, 26.0 at ss, 28.0 at ff | 60 min |
-| logic | 5 min (no corners) | 16 min |
-| gate | 1.7 min | default |
+| logic | 6 min (no corners) | 16 min |
+| gate | 1.2 to 2.1 min | default |
 | vtoi_sweep | under 0.5 min | default |
 
 A whole `signoff run` needs some 200 CPU minutes (180 budgeted), and the
@@ -133,6 +136,14 @@ corner (pending cpu_budget). The planted band-leg fault is entered to run
 at a release only, because it reruns the osc bench at three corners, some
 80 CPU minutes more. Planted by hand at tt on gain code 0 it gave a band
 step of -22.9% against the 1% of osc_monotonic.
+
+A clean-clone run of `.ci/run` (`HOME= CI=true bash .ci/run`) on this
+machine's 8 cores, of the commit that carries these netlists and benches,
+took 39 minutes: pytest 279 passed, the integral-path testbench 33 passed,
+the reset test left no bit unknown, and sign-off ended SIGNOFF OPEN (17 of
+34 spec items passed, every failure pending) with the planted accumulator
+fault caught. Its loop bench took 29.6, 28.0 and 34.5 CPU minutes at tt,
+ss and ff and its osc bench 25.8, 23.1 and 28.1.
 
 ## 2. Commands
 
