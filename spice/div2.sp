@@ -6,9 +6,16 @@
 .param ja=0.92e-15 jp=95n ; one fin's source or drain junction: area and edge away from the gate (doc/junctions.rst)
 
 * master, transparent while clk is low
+* Reset holds x high as well as qb, so y is discharged whenever clk is high.
+* A release while clk is high then leaves qb alone, and the first toggle is
+* the first rising edge after a low phase. With qb alone held, y stayed
+* precharged and the slave pulled qb low at the release itself, which cost
+* the first divider period one input period (doc/notes/divider.rst).
 Nm1p  mid   qb    vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; two in series, 2 fins keep the x rise short
 Nm2p  x     clk   mid vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; same as Nm1p
-Nm1n  x     qb    vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; one fin pulls x down alone and loads qb less
+Nm1n  x     qb    xr  vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; one fin loads qb less
+Nrxn  xr    rstb  vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; cuts x's pull-down in reset, 2 fins keep the stack near Nm1n alone
+Nrxp  x     rstb  vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; holds x high in reset, minimum
 
 * precharged evaluate stage
 Npre  y     clk   vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; precharges y within the low half of the clock
@@ -30,6 +37,7 @@ Noutn q     qb    vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*
 * its fall stopped the transient.
 Cmid  mid   vss {0.15f*cscale*wire}
 Cx    x     vss {0.15f*cscale*wire}
+Cxr   xr    vss {0.15f*cscale*wire}
 Cy    y     vss {0.15f*cscale*wire}
 Cev   ev    vss {0.15f*cscale*wire}
 Csa   sa    vss {0.15f*cscale*wire}
