@@ -22,7 +22,12 @@ MODULI = (5, 6, 7, 8, 9, 10)   # M = N/2
 F_START = 6.0e9
 F_STEP = 0.75e9
 F_FLOOR = 2.5e9                # lowest step tried below F_START when F_START miscounts
-PERIODS = 3                    # output periods checked after each release
+# The first output period after the release and one in steady counting.
+# A third period repeated the second at every step and corner, and cost
+# ff 231 s of CPU in place of some 150.
+PERIODS = 2
+# A lost or extra input edge moves an output period by a whole input period,
+# and a late first edge after a release by a fraction of one.
 PHASE_TOLERANCE = 0.4          # input periods, of an output period against N
 
 # ----------------------------------------------------------------------------
@@ -34,10 +39,10 @@ EDGE = 20e-12
 START = 0.3e-9                 # first segment
 RESET_HOLD = 0.2e-9            # rstb source low, the modulus pins change in it
 LEAD_CYCLES = 2                # release to the first output edge, and again after the last
-# 20 steps a cycle hold the output edges within 0.1 input period of a run
-# at 40 and take a third less CPU. 10 stopped with a time step too small.
-# At ff, 5 ps and 8 ps stopped with a time step too small in the first
-# nanoseconds, so that process runs at 4 ps.
+# 20 steps a cycle gave the output periods of 40 within 0.005 input periods
+# at a third less CPU, and 10 stopped with a time step too small. At ff the
+# 8 ps step of 6 GHz stopped within 2 ns, and 5 ps rejected so many steps
+# that it cost more than 4 ps, so ff runs at 4 ps.
 STEPS_A_CYCLE = 20
 FF_MAX_STEP = 4e-12
 

@@ -14,7 +14,7 @@
 Nm1p  mid   qb    vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; two in series, 2 fins keep the x rise short
 Nm2p  x     clk   mid vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; same as Nm1p
 Nm1n  x     qb    xr  vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; one fin loads qb less
-Nrxn  xr    rstb  vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; cuts x's pull-down in reset, 2 fins keep the stack near Nm1n alone
+Nrxn  xr    rstb  vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; cuts the x pull-down in reset, 2 fins keep most of the drive of Nm1n
 Nrxp  x     rstb  vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; holds x high in reset, minimum
 
 * precharged evaluate stage
