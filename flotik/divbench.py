@@ -39,12 +39,13 @@ EDGE = 20e-12
 START = 0.3e-9                 # first segment
 RESET_HOLD = 0.2e-9            # rstb source low, the modulus pins change in it
 LEAD_CYCLES = 2                # release to the first output edge, and again after the last
-# 20 steps a cycle gave the output periods of 40 within 0.005 input periods
+# 20 steps a cycle gave the output periods of 40 within 0.01 input periods
 # at a third less CPU, and 10 stopped with a time step too small. At ff the
-# 8 ps step of 6 GHz stopped within 2 ns, and 5 ps rejected so many steps
-# that it cost more than 4 ps, so ff runs at 4 ps.
+# 8 ps step of 6 GHz stopped within 2 ns and 5 ps took no less CPU than
+# 4 ps, so ff runs at 4 ps.
 STEPS_A_CYCLE = 20
 FF_MAX_STEP = 4e-12
+JUNCTIONS_4 = "asej=3.68e-15 adej=3.68e-15 psej=3.8e-07 pdej=3.8e-07"  # four fins, as the cells give them
 
 # ----------------------------------------------------------------------------
 # Ring top run
@@ -184,8 +185,8 @@ def deck(corner, frequency, segments):
         "* detector inputs: 4-fin input pair gates and 1 fF each",
         "cdiv div 0 {1f*cscale*wire}",
         "cdivb divb 0 {1f*cscale*wire}",
-        "Nldiv tail_p div tail 0 nmos_lvt l=20n nfin=4",
-        "Nldivb tail_n divb tail 0 nmos_lvt l=20n nfin=4",
+        f"Nldiv tail_p div tail 0 nmos_lvt l=20n nfin=4 {JUNCTIONS_4}",
+        f"Nldivb tail_n divb tail 0 nmos_lvt l=20n nfin=4 {JUNCTIONS_4}",
         "rlp vddb tail_p 10k",
         "rln vddb tail_n 10k",
         "rltail tail 0 2k",

@@ -89,6 +89,14 @@ sweep miscounted     0       0       0
 CPU (s)              113.3   82.2    179.5
 ===================  ======  ======  ======
 
+Hand runs with the ceiling raised (``python3 -m flotik.divbench --corner C
+--reach R``, folders build/div/reach_tt, reach_ss and reach_ff) show how far
+the chain counts. At ss it first missed at 9.00 GHz, where the first period
+at N = 14 held 13.34 input periods because its first edge came late, so the
+chain counts to 8.25 GHz, 26.4% over the ring top. At tt (reach 1.6) and ff
+(reach 1.5) it counted every step to 11.25 GHz, 60.7% and 51.8% over the
+ring top.
+
 The same bench checking three output periods in place of two gave the same
 figures and took 157.0, 101.5 and 231.3 s of CPU. In its tt run every
 third period equalled the second.
