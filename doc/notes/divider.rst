@@ -86,7 +86,7 @@ fmax (GHz)           7.50    6.75    7.50
 top margin (%)       7.10    3.38    1.23
 steps run            3       2       3
 sweep miscounted     0       0       0
-CPU (s)              113.3   82.2    179.5
+CPU (s)              116.0   80.8    173.5
 ===================  ======  ======  ======
 
 Hand runs with the ceiling raised (``python3 -m flotik.divbench --corner C
