@@ -122,3 +122,8 @@ phase that follows the release. The same step then counted every N exactly
 (build/div/fix1_tt), as did every step of section 3. A release with divclk
 parked low, which is the standby exit's order, behaves as before: x falls
 after the release and the first rising edge of divclk is the first toggle.
+A hand deck of the divider alone at N = 20 (clock through two inverters,
+rstb released 1 ns before a 5 GHz clock starts, folders build/div/park)
+gave the first div edge on the first rising clock edge and two periods of
+exactly 20 edges at tt, ss and ff, with the clock parked low and with it
+parked high.
