@@ -41,7 +41,7 @@ The ring top comes from one run of the osc bench's deck (transistor bias,
 DAC, loop filter, vtoi, ring and both outbuf instances) with band 15, DAC
 code 1023 and gain code 3 held from the start and run rising at 0.1 ns.
 The run lasts 4.2 ns, and the frequency is taken over the last three cycles
-once the period, vload and vbc have settled to the osc bench's 0.2%.
+once the period (0.2%), vload and vbc have settled by the osc bench's test.
 
 The divider runs drive the divider feed as pll.sp wires it: the outbuf,
 div2 and divcnt, with 2 fF on divclk and 1 fF on half. The ring is a
@@ -108,8 +108,8 @@ The first bench run at tt (``python3 -m flotik.divbench --corner tt``,
 folder build/div/tt, steps of 0.5 GHz, three periods) counted 17.06 input
 periods in the first output period at N = 18 and 6.5 GHz. rstb had been
 released 58 ps after a rising edge of divclk, while the clock was still
-high. At other N the first period held 9.78 to 15.89 input periods, with
-its first edge late.
+high. At four other N and steps the first period fell 0.11 to 0.37 input
+periods short, with its first edge late.
 
 div2 held only qb high in reset. The master output x was then low, so y
 stayed precharged through the high phase, and a release while divclk was
