@@ -380,8 +380,12 @@ to clear).
 
 The sequencer (``ctrl_seq``) has the states below. Its outputs are decoded
 from the state and registered once more at the pins, so every pin changes on
-a rising edge of ``clk`` and ``run`` and ``rstb`` always change on the same
-edge. The state code is readable in STATUS.
+a rising edge of ``clk``. ``rstb`` rises one edge ahead of ``run``, in the
+last cycle of the state that hands over to a running one (BIAS, PARK, or
+STANDBY at its exit), and both fall on the same edge. The dividers thus
+leave reset while the ring is stopped and their clock is parked low, and
+their first clock edge is the ring's first edge. The state code is readable
+in STATUS.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +403,7 @@ edge. The state code is readable in STATUS.
      - start is set. N is taken from NDIV.
    * - 1
      - BIAS
-     - 1 0 0
+     - 1 0 0, rstb 1 in the last cycle
      - The bias cell starts for 50 cycles.
      - The time has passed, or start is cleared (to OFF).
    * - 2
@@ -428,12 +432,12 @@ edge. The state code is readable in STATUS.
      - The time has passed. The next state was chosen on entry.
    * - 6
      - PARK
-     - 1 0 0
+     - 1 0 0, rstb 1 in the last cycle
      - The ring is stopped and the dividers are held in reset for 8 cycles
        while k_P is zero and the preset is loaded. A new N is applied in
        the second cycle and its stored set is read in the seventh.
-     - The time has passed. ``run`` and ``rstb`` rise together on the edge
-       that leaves PARK.
+     - The time has passed. ``rstb`` rises in the last cycle and ``run`` on
+       the edge that leaves PARK.
    * - 7
      - ACQUIRE
      - 1 1 1
@@ -452,7 +456,7 @@ edge. The state code is readable in STATUS.
        held, a change of N, recal or a stop. Each passes through CLOSE.
    * - 9
      - STANDBY
-     - 1 0 0
+     - 1 0 0, rstb 1 in the last cycle
      - The ring and dividers are stopped. Band, gain and k_P keep their
        values and the modulator dithers the held word.
      - standby is cleared (to RELOCK, or to PARK if N was changed), recal
@@ -505,7 +509,7 @@ listed below.
 sequence                              cycles
 ====================================  ==============================================
 standby entry                         5 (CLOSE) after the request is taken in LOCK
-standby exit to the first decision    1, since run and rstb rise on the next edge
+standby exit to the first decision    1, since rstb rises on the next edge and run one later
 freeze after standby exit             up to freeze_limit (4,095)
 step to N with a stored set           5 (CLOSE), 9 (PARK), then as standby exit
 step to N without a stored set        5 (CLOSE), 9 (PARK), then a cold start from RING
@@ -594,8 +598,8 @@ On entry the clkout gate closes, the mean is written to HELD and loaded into
 the word, and 5 cycles later the ring stops and the dividers enter reset.
 k_P keeps its calibrated value.
 
-On exit the ring and both dividers restart on one reference edge, and k_P
-drops to 3/8. The integral path adds 4 fraction LSBs to the word for every
+On exit both dividers leave reset on one reference edge and the ring starts
+on the next, and k_P drops to 3/8. The integral path adds 4 fraction LSBs to the word for every
 eighth of k_P lost, on the same edge, and the DAC and the pump step together
 because the kp pin is registered once more than the path input. The word
 stays frozen until the decision changes sign, with the first 8 cycles

@@ -132,6 +132,7 @@ module ctrl_seq (
     logic [1:0]  start_gear;
     logic        leave;
     next_t       leave_to;
+    logic        wake_next;
 
     logic        set_valid;
     logic [3:0]  set_band;
@@ -469,7 +470,15 @@ module ctrl_seq (
     assign en        = (state != OFF);
     assign run       = (state == RING) || (state == SEARCH) || (state == CAL) || (state == CLOSE) ||
                        (state == ACQUIRE) || (state == LOCK) || (state == RELOCK);
-    assign rstb      = run;
+
+    // The dividers leave reset one reference cycle ahead of the ring, while
+    // their clock is still parked, so their first clock edge is the ring's
+    // first edge. wake_next is high in the last cycle of every state that
+    // hands over to a running one. Both fall together when the ring stops.
+    assign wake_next = ((state == BIAS) && start && (timer == '0)) ||
+                       ((state == PARK) && (timer == '0)) ||
+                       ((state == STANDBY) && start && (recal || (!standby && (n_request == n_active))));
+    assign rstb      = run || wake_next;
     assign clkout_en = (state == LOCK);
     assign locked    = (state == LOCK);
     assign cal_fail  = (state == FAIL);
