@@ -35,14 +35,16 @@ Nlbn  outb outa vg  vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp
 * Enable
 * ----------------------------------------------------------------------------
 * While en is low the footer cuts the input stage current and Nhold parks
-* outa high, so out is low. Rfa then charges ina to vdd, and the bias takes
-* a few cycles to settle after en rises. The count of the divider behind it
-* starts from those first edges. Nholdb and Nvgh park outb and vg at vdd as
-* well, because leakage alone set them in standby and the operating point
-* at ff failed.
+* outa high, so out is low. Npark pulls ina to about one slvt threshold,
+* below the trip point by about half the coupled ring swing, because the
+* ring rests at the low level of inp and its first edge rises. The first
+* rising edge of out is then the ring's first edge, with no edge when en
+* rises. Nholdb and Nvgh park outb and vg at vdd as well, because leakage
+* alone set them in standby and the operating point at ff failed.
 Nfoot vg   en   vss vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} ; wide, so the footer slows the falling edges little
 Nhold outa en   vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; static hold, fights nothing while en is low
 Nholdb outb en  vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; twin of Nhold, keeps the pair loads equal
+Npark vss  en   ina vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; one fin against the 7 uA that Rfa passes from outa
 Nvgh  vg   en   vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; one fin, only sets vg while the footer is off
 
 * ----------------------------------------------------------------------------

@@ -2,8 +2,10 @@
 * pll.sp  Flotik analog loop: every analog block and its wiring
 * ============================================================================
 * Needs the leaf cells, ring.sp and divider.sp ahead of it. en powers the bias,
-* DAC and vtoi, which stay on in standby, and run starts the ring, buffers,
-* detector and pump.
+* DAC, vtoi and the ring's replica and tail references, which stay on in
+* standby, and run starts the ring stages, buffers, detector and pump. rstb
+* rises one reference cycle before run, while the divider clock is parked
+* low, so the divider's first clock edge is the ring's first edge.
 
 .subckt pll vdd vss en run rstb ref
 + b3 b2 b1 b0 g1 g0
@@ -25,7 +27,7 @@ xvtoi  vdd vss en vbn vctl vbc                              vtoi
 * ----------------------------------------------------------------------------
 * Oscillator, buffers and divider
 * ----------------------------------------------------------------------------
-xring   vdd vss run vbn vbc b3 b2 b1 b0 g1 g0 ringp ringn   ring
+xring   vdd vss en run vbn vbc b3 b2 b1 b0 g1 g0 ringp ringn ring
 xclkbuf vdd vss run ringp ringn clkraw                       outbuf
 xgate   vdd vss run clkout_en clkraw clkout                  clkgate
 xdivbuf vdd vss run ringp ringn divclk                       outbuf

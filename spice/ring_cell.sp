@@ -2,18 +2,18 @@
 * ring_cell.sp  Differential ring delay cell with banded tail
 * ============================================================================
 
-.subckt ring_cell vdd vss en inp inn outp outn vbn vbc vload b3 b2 b1 b0 g1 g0
+.subckt ring_cell vdd vss en run inp inn outp outn vbn vbc vload vlow b3 b2 b1 b0 g1 g0
 .param ja=0.92e-15 jp=95n ; one fin's source or drain junction: area and edge away from the gate (doc/junctions.rst)
 
 * ---------------------------------------------------------------------------
 * Switching pair and loads
 * ---------------------------------------------------------------------------
-Npair_p  outn inp   tail vss nmos_lvt l=20n nfin=160 asej={160*ja} adej={160*ja} psej={160*jp} pdej={160*jp} ; 160 fins, low Vgs keeps the tail out of triode at the ss top
-Npair_n  outp inn   tail vss nmos_lvt l=20n nfin=160 asej={160*ja} adej={160*ja} psej={160*jp} pdej={160*jp} ; matches Npair_p
-Ncross_p outp outn  tail vss nmos_lvt l=20n nfin=60 asej={60*ja} adej={60*ja} psej={60*jp} pdej={60*jp}  ; 60 fins, gain at the crossing above 1.4 with the wider pair
-Ncross_n outn outp  tail vss nmos_lvt l=20n nfin=60 asej={60*ja} adej={60*ja} psej={60*jp} pdej={60*jp}  ; matches Ncross_p
-Nload_p  outp vload vdd  vdd pmos_lvt l=20n nfin=120 asej={120*ja} adej={120*ja} psej={120*jp} pdej={120*jp}  ; 120 fins, lowers the vload that band 15 needs at ss
-Nload_n  outn vload vdd  vdd pmos_lvt l=20n nfin=120 asej={120*ja} adej={120*ja} psej={120*jp} pdej={120*jp}  ; matches Nload_p
+Npair_p  outn inp   src  vss nmos_lvt l=20n nfin=160 asej={160*ja} adej={160*ja} psej={160*jp} pdej={160*jp} ; 160 fins, low Vgs keeps the tail out of triode at the ss top
+Npair_n  outp inn   src  vss nmos_lvt l=20n nfin=160 asej={160*ja} adej={160*ja} psej={160*jp} pdej={160*jp} ; matches Npair_p
+Ncross_p outp outn  src  vss nmos_lvt l=20n nfin=60 asej={60*ja} adej={60*ja} psej={60*jp} pdej={60*jp}  ; 60 fins, gain at the crossing above 1.4 with the wider pair
+Ncross_n outn outp  src  vss nmos_lvt l=20n nfin=60 asej={60*ja} adej={60*ja} psej={60*jp} pdej={60*jp}  ; matches Ncross_p
+Nload_p  outp vload vdd   vdd pmos_lvt l=20n nfin=120 asej={120*ja} adej={120*ja} psej={120*jp} pdej={120*jp}  ; 120 fins, lowers the vload that band 15 needs at ss
+Nload_n  outn vload vdd   vdd pmos_lvt l=20n nfin=120 asej={120*ja} adej={120*ja} psej={120*jp} pdej={120*jp}  ; matches Nload_p
 
 * The load capacitors set most of the stage delay, so the wire load moves
 * the frequency only a little. The 341 fins on each output add their
@@ -71,21 +71,42 @@ Nsel_en     common en vss   vss nmos_lvt l=20n nfin=128 asej={128*ja} adej={128*
 Nfold_diode sum  sum vdd    vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 64 fins, weak inversion keeps the fall of sum small
 Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 1:1 copy of Nfold_diode
 Nref_diode  gate_base gate_base vss vss nmos_lvt l=40n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} ; 4 fins, one tail unit is 2.5 references
-Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}       ; 2 fins, clears every leg while en is low
+Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}       ; 2 fins, clears every leg while the bias is off
 Nclear_common vss en common vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}     ; 1 fin, gives common a DC level while en is low
+
+* ---------------------------------------------------------------------------
+* Run switches
+* ---------------------------------------------------------------------------
+* The tail references stay biased on en, so gate_base, vbn and vbc hold
+* their operating levels in standby, and run only cuts the pair from the
+* tail legs. The replica parks vload at vdd while run is low, so the loads
+* are off and nothing fights the standby holds.
+* Npre_src holds src at vdd in standby. When the switch closes it shares
+* that charge with the tail legs' drains, which the legs have pulled to
+* vss, so src lands near its operating level instead of near vss.
+Nrun1p runb run  vdd vdd pmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}    ; 4 fins, drives Nrun2 and Npre_src
+Nrun1n runb run  vss vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}    ; same as Nrun1p
+Nrun2p runs runb vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}    ; 8 fins, drives the 120 fins of the tail switch
+Nrun2n runs runb vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}    ; same as Nrun2p
+Nsw_tail src runs tail vss nmos_slvt l=20n nfin=120 asej={120*ja} adej={120*ja} psej={120*jp} pdej={120*jp}  ; slvt at about 0.3 V of Vgs, 160 fins sped the ring 1.2% at tt and 80 fins slowed it 1.9% at ss
+Npre_src src runs vdd  vdd pmos_lvt  l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}      ; 4 fins, only charges src in standby
 
 * ---------------------------------------------------------------------------
 * Standby state
 * ---------------------------------------------------------------------------
-* With en low the loads and tails are off, outp is held high and outn low,
-* so a ring of these cells has one pending edge and starts at a known phase.
-Nset_p outp en vdd  vdd pmos_lvt  l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, holds outp at vdd
-Nset_n vss  en outn vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, holds outn low
+* With run low outp rests at the ring's low level (vlow from the replica)
+* and outn at vdd. ring.sp places the stages so that the ring has one
+* pending edge, at its output, and the buffers behind it rely on that.
+Nset_p outp run vlow vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, holds outp against the leakage of the off loads
+Nset_n outn run vdd  vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, holds outn at vdd
 
 * ---------------------------------------------------------------------------
 * Local wire loads
 * ---------------------------------------------------------------------------
 Ctail      tail      vss {0.15f*cscale*wire}
+Csrc       src       vss {0.15f*cscale*wire}
+Crunb      runb      vss {0.15f*cscale*wire}
+Cruns      runs      vss {0.15f*cscale*wire}
 Cgate_base gate_base vss {0.15f*cscale*wire}
 Cgate_b0   gate_b0   vss {0.15f*cscale*wire}
 Cgate_b1   gate_b1   vss {0.15f*cscale*wire}

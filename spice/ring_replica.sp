@@ -2,16 +2,18 @@
 * ring_replica.sp  Fifth-scale half-cell replica and load control
 * ============================================================================
 
-.subckt ring_replica vdd vss en vbn vbc b3 b2 b1 b0 g1 g0 vload
+.subckt ring_replica vdd vss en run vbn vbc b3 b2 b1 b0 g1 g0 vload vlow
 .param ja=0.92e-15 jp=95n ; one fin's source or drain junction: area and edge away from the gate (doc/junctions.rst)
 
 * ---------------------------------------------------------------------------
 * Replica half cell
 * ---------------------------------------------------------------------------
 * The half cell is a fifth of ring_cell, so its low level matches the ring's
-* at a fifth of the current.
-Npair      half vdd   tail vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp}  ; a fifth of Npair_p, held fully on
-Nload      half vload vdd  vdd pmos_lvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp} ; a fifth of Nload_p
+* at a fifth of the current. It carries the cell's tail switch, held on,
+* so its tail legs see the same drain voltage as the cell's.
+Npair      half vdd   src  vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp}  ; a fifth of Npair_p, held fully on
+Nload      half vrep  vdd  vdd pmos_lvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp} ; a fifth of Nload_p
+Nsw_tail   src  en    tail vss nmos_slvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp} ; a fifth of Nsw_tail, held on
 
 Ntail_base tail gate_base vss vss nmos_lvt l=40n nfin=12 asej={12*ja} adej={12*ja} psej={12*jp} pdej={12*jp} ; 6 units of 2 fins, 5 uA a unit at tt
 Ntail_b0   tail gate_b0   vss vss nmos_lvt l=40n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; 1 unit
@@ -63,22 +65,43 @@ Nclear_bias vss     en gate_ota vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*j
 Nvref      vref gate_ota vss vss nmos_lvt l=40n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}      ; one bias unit, 5 uA
 Rvref      vdd  vref {60k*rscale}
 
+* A copy of vref, at ten times the current, for the standby holds of the
+* ring outputs. The leakage of the off loads pulled a copy at one unit up
+* by 0.19 V, and the amplifier's own reference would move with it.
+Nvlow      vlow gate_ota vss vss nmos_lvt l=40n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp} pdej={20*jp}  ; ten bias units, 50 uA
+Rvlow      vdd  vlow {6k*rscale}
+
 * ---------------------------------------------------------------------------
 * Load amplifier
 * ---------------------------------------------------------------------------
-* vload falls when the replica low level falls below vref.
-Nota_half  mirror half     ota_tail vss nmos_slvt l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; slvt, inputs near 0.37 V at ss
-Nota_ref   vload  vref     ota_tail vss nmos_slvt l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; matches Nota_half
-Nota_load  mirror mirror   vdd      vdd pmos_lvt  l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; 8 fins, mirror load
-Nota_copy  vload  mirror   vdd      vdd pmos_lvt  l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; matches Nota_load
-Nota_tail  ota_tail gate_ota vss    vss nmos_lvt  l=40n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; 4 bias units, 20 uA, slews vload in about 0.3 ns
-Nstandby   vload  en       vdd      vdd pmos_lvt  l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, turns the ring loads off while en is low
+* vrep falls when the replica low level falls below vref. The amplifier and
+* Cres hold vrep at its operating level in standby. The ring's load gates
+* (vload) sit at vdd while run is low and take their charge from Cres when
+* it rises, which moves vrep by about 17 mV. The amplifier, at eight times
+* its first current, restores it within about 0.4 ns.
+Nota_half  mirror half     ota_tail vss nmos_slvt l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; slvt, inputs near 0.37 V at ss
+Nota_ref   vrep   vref     ota_tail vss nmos_slvt l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; matches Nota_half
+Nota_load  mirror mirror   vdd      vdd pmos_lvt  l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 64 fins, mirror load
+Nota_copy  vrep   mirror   vdd      vdd pmos_lvt  l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; matches Nota_load
+Nota_tail  ota_tail gate_ota vss    vss nmos_lvt  l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 32 bias units, 160 uA
+Nstandby   vrep   en       vdd      vdd pmos_lvt  l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, parks vrep while the bias is off
+Cres       vrep   vss      {1p*cscale}                                                                             ; 20 times the ring's load gates
+
+* ---------------------------------------------------------------------------
+* Ring load gates
+* ---------------------------------------------------------------------------
+Nrunbp     runb   run      vdd      vdd pmos_lvt  l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}      ; drives the 48-fin pass gate
+Nrunbn     runb   run      vss      vss nmos_lvt  l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}      ; same as Nrunbp
+Npassp     vload  runb     vrep     vdd pmos_lvt  l=20n nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  ; 48 fins, the loads turn on with the tails
+Npassn     vload  run      vrep     vss nmos_lvt  l=20n nfin=48 asej={48*ja} adej={48*ja} psej={48*jp} pdej={48*jp}  ; same as Npassp
+Npark      vload  run      vdd      vdd pmos_lvt  l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}      ; 4 fins, turns the ring loads off while run is low
 
 * ---------------------------------------------------------------------------
 * Local wire loads
 * ---------------------------------------------------------------------------
 Chalf      half      vss {0.15f*cscale*wire}
 Ctail      tail      vss {0.15f*cscale*wire}
+Csrc       src       vss {0.15f*cscale*wire}
 Cgate_base gate_base vss {0.15f*cscale*wire}
 Cgate_b0   gate_b0   vss {0.15f*cscale*wire}
 Cgate_b1   gate_b1   vss {0.15f*cscale*wire}
@@ -92,7 +115,10 @@ Cg1b       g1b       vss {0.15f*cscale*wire}
 Ccommon    common    vss {0.15f*cscale*wire}
 Cgate_ota  gate_ota  vss {0.15f*cscale*wire}
 Cvref      vref      vss {0.15f*cscale*wire}
+Cvlow      vlow      vss {0.15f*cscale*wire}
 Cmirror    mirror    vss {0.15f*cscale*wire}
 Cota_tail  ota_tail  vss {0.15f*cscale*wire}
+Cvrep      vrep      vss {0.15f*cscale*wire}
+Crunb      runb      vss {0.15f*cscale*wire}
 
 .ends ring_replica

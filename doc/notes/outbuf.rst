@@ -210,3 +210,31 @@ shortest pulse of 49.51% and 50.46% duty.
    now carries 1 fF, the diffusion of its 23 fins and their wire, so it
    falls over several picoseconds. The same ff run then went through. ns
    only moves while clk is low, so the load does not reach a clkout edge.
+
+5. Divider clock at the wake
+
+   In standby the outbuf parked outa high and Rfa charged ina to vdd, so
+   when run rose the input stage pulled outa down and divclk rose at once,
+   68 to 127 ps after rstb crossed mid-rail. The divider counted that edge,
+   21 clock edges for 20 ring edges in its first period, and with a ring
+   that starts within 0.1 ns it also missed a ring edge while ina settled
+   (run e1_tt, build/wake). Npark now pulls ina to about one slvt threshold
+   while en is low, below the trip point by about half the coupled swing.
+   The ring rests with ringp at its low level, so when en rises outa stays
+   high, and the first ring edge, rising, lifts ina through the trip point.
+   The first rising edge of divclk is then the ring's first edge, and rstb
+   rises one reference cycle before run while divclk is low. The wake bench
+   counted exactly N ring edges in the first divider period at tt, ss and
+   ff for N = 20 and 10 (doc/notes/ring.rst note 6.20). While en is low
+   Rfa passes some 4 uA from outa into Npark, an estimate from the levels.
+   The gate bench gave the figures below on the changed outbuf, run by
+   ``signoff sim`` at each corner.
+
+   ===================  ======  ======  ======
+   Figure               tt      ss      ff
+   ===================  ======  ======  ======
+   shortest pulse (%)   49.00   49.23   49.03
+   edge errors          0       0       0
+   duty (%)             50.95   50.75   50.92
+   CPU (s)              186.7   171.6   183.3
+   ===================  ======  ======  ======

@@ -32,9 +32,13 @@ a df/dcode that falls towards code 1023. vtoi's diode on vbc is therefore
 then rises a little faster than vctl, which offsets most of that
 curvature (note 6.16).
 
-With run low the loads and tails are off, outp is held high, outn is held
-low and every node has a DC level, so the ring starts with one pending edge
-when run rises.
+The replica, its amplifier and every cell's tail reference run on en, so
+vbn, vbc, gate_base and the amplifier's output (vrep) hold their operating
+levels in standby. run switches only the cells' tails, through a series
+switch between the pair and the tail legs, and the load gates, which the
+replica parks at vdd and connects to vrep. At rest the ring's output sits
+at its low level on ringp and at vdd on ringn, with one pending edge in the
+last stage, so ringp rises one stage delay after run (note 6.20).
 
 2. Sizes
 ========
@@ -784,6 +788,102 @@ at ss, -40 C and 0.70 V, where the drift case needs 2.5 GHz. The loads are
 now 25 fF. The ss crossing then has 7.3% of margin on fmin, band 15 at code
 1023 at ss is 5.924 GHz, and the spread and K_rel moved by under 1 point
 (runs c25_tt, c25_ss, c25_ff, c25_xss).
+
+6.20 Wake from standby
+---------------------
+
+A wake from standby with held codes started the ring 0.87 ns after run at
+tt (first rising edge) with first periods of 257, 232 and 209 ps against
+200 ps. vload was parked at vdd and the replica amplifier, cleared in
+standby, needed about 0.9 ns to pull it down, and run also kicked vbn and
+vbc as the references' common node fell. The divider feed made a rising
+edge when run rose, so the divider counted 21 clock edges for 20 ring
+edges in its first period.
+
+The replica, its amplifier and the cells' tail references now stay on in
+standby. Each cell cuts its pair from the tail legs with a switch (Nsw_tail)
+and the replica parks the ring's load gates at vdd, so the holds meet no
+load current. The amplifier holds vrep and a 1 pF reservoir (Cres), which
+gives the load gates their charge when run rises. The holds put each
+output at a level of the running waveform, vdd or vlow (a stiff copy of
+vref), and ring.sp places stages 1 to 3 with swapped pins, so the pending
+edge is in the last stage and ringp makes the first edge, rising. The
+outbuf parks its input below its trip point to match (doc/notes/outbuf.rst
+note 5), and rstb rises one reference cycle ahead of run.
+
+The wake bench (``flotik/wakebench.py``) gave the figures below, hand runs
+build/wake/tt, ss and ff. Start runs from run's mid-rail crossing to the
+ring's first edge, and the first divider edge is taken from the reference
+edge on which run rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start N = 20, 10 (ns)
+     - edges N = 20, 10
+     - first divider edge N = 20, 10 (ns)
+     - running frequency N = 20, 10 (GHz)
+   * - tt
+     - 0.041, 0.063
+     - 20, 10
+     - 0.187, 0.231
+     - 5.049, 2.540
+   * - ss
+     - 0.049, 0.064
+     - 20, 10
+     - 0.247, 0.295
+     - 4.989, 2.513
+   * - ff
+     - 0.034, 0.055
+     - 20, 10
+     - 0.150, 0.196
+     - 5.072, 2.560
+
+The first periods are still long (317, 262 and 229 ps against 198 ps at
+tt, band 11), because the tail legs pull the outputs down before the loads
+are fully on and the common source node settles over about 0.5 ns. The
+second divider edge therefore comes about 0.4 ns after N running periods,
+which the model takes from the bench.
+
+Two earlier forms were dropped. Series switches in the loads' sources
+started the ring as fast but moved the running ring by -7.6% at ss (band
+12, code 455) and +6.1% at tt band 0, and switches under each tail leg
+(with a matched one under the reference diode) left the legs' sources
+floating, whose fall at the wake pulled gate_base down 57 mV for 0.4 ns.
+
+The change still moves the running ring a little. Against the ring before
+it, on the same deck (one wake run from standby, periods after 4 ns), the
+period changed as listed below. The osc bench has not been rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, band, gain code, DAC code
+     - before (ps)
+     - after (ps)
+     - frequency
+   * - tt, 11, 2, 480
+     - 199.8
+     - 198.1
+     - +0.9%
+   * - tt, 0, 2, 760
+     - 399.9
+     - 394.0
+     - +1.5%
+   * - ss, 12, 3, 455
+     - 199.2
+     - 200.4
+     - -0.6%
+   * - ff, 11, 1, 435
+     - 200.5
+     - 197.2
+     - +1.7%
+
+The tail switch sets most of it. With 160 fins the ring ran 1.2% fast at
+tt (band 11) and matched at ss, and with 80 fins it ran 0.3% fast at tt
+and 1.9% slow at ss, so 120 fins splits the two. At band 0 the period
+also alternates by some 10 ps for the first 5 ns after the wake.
 
 7. Run time
 ===========
