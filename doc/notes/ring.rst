@@ -840,8 +840,14 @@ edge on which run rises.
      - 0.150, 0.196
      - 5.072, 2.560
 
+run now moves vbn by under 0.7 mV and vbc by under 0.2 mV at every corner,
+against 19.2 and 11.1 mV before (runs n_tt11, n_ss12, n_ff11 and
+base_tt). The amplifier's output holds its level, but the ring's load
+gates still leave vdd at each wake, because loads that conduct in standby
+would fight the holds with about a tail current per held output.
+
 The first periods are still long (317, 262 and 229 ps against 198 ps at
-tt, band 11), because the tail legs pull the outputs down before the loads
+tt, band 11, run n_tt11), because the tail legs pull the outputs down before the loads
 are fully on and the common source node settles over about 0.5 ns. The
 second divider edge therefore comes about 0.4 ns after N running periods,
 which the model takes from the bench.
@@ -853,8 +859,10 @@ started the ring as fast but moved the running ring by -7.6% at ss (band
 floating, whose fall at the wake pulled gate_base down 57 mV for 0.4 ns.
 
 The change still moves the running ring a little. Against the ring before
-it, on the same deck (one wake run from standby, periods after 4 ns), the
-period changed as listed below. The osc bench has not been rerun.
+it, on a deck of the wake bench's form with rstb and run rising together,
+the period 4 to 6 ns after run changed as listed below (runs base_tt,
+base_b0, old_ss and old_ff before, n_tt11, n_tt0, n_ss12 and n_ff11 after,
+all in build/wake). The osc bench has not been rerun.
 
 .. list-table::
    :header-rows: 1
