@@ -12,8 +12,8 @@ Flotik control logic
 The control logic (``rtl/pll_ctrl.sv``) runs on the 250 MHz reference clock.
 Only the divider-clock half of the frequency counter runs on ``div``. It
 starts the bias and the ring, finds the band by counting, calibrates the gain
-code and k_P, presets the integral word, restarts the ring and both dividers
-on one reference edge and then acquires in gears. It detects lock and loss
+code and k_P, presets the integral word, releases both dividers and then,
+one reference edge later, the ring, and acquires in gears. It detects lock and loss
 of lock, holds the codes through standby and keeps a stored code set for
 every N. Reset is asynchronous and active low, and every output is defined
 while ``rst_n`` is low. Note that a reset while locked drops clkout_en and
