@@ -54,7 +54,7 @@ Bvctl vss vctl i = beh_unit * (512*(v(d9)>0.35) + 256*(v(d8)>0.35) + 128*(v(d7)>
 Bvbc vbc vss v = v(vctl, vss)
 .ends vtoi
 
-.subckt ring vdd vss en vbn vbc b3 b2 b1 b0 g1 g0 p n
+.subckt ring vdd vss en run vbn vbc b3 b2 b1 b0 g1 g0 p n
 .model beh_ring qosc f_zero=1 krel=1 volts_per_code=1 n_ratio=1
 Bctl ctl vss v = beh_fzero * (1 + beh_krel * v(vbc, vss) / beh_vcode) - 1
 Nosc ctl i q beh_ring
