@@ -852,11 +852,18 @@ are fully on and the common source node settles over about 0.5 ns. The
 second divider edge therefore comes about 0.4 ns after N running periods,
 which the model takes from the bench.
 
-Two earlier forms were dropped. Series switches in the loads' sources
+Three other forms were dropped. Series switches in the loads' sources
 started the ring as fast but moved the running ring by -7.6% at ss (band
-12, code 455) and +6.1% at tt band 0, and switches under each tail leg
-(with a matched one under the reference diode) left the legs' sources
-floating, whose fall at the wake pulled gate_base down 57 mV for 0.4 ns.
+12, code 455) and +6.1% at tt band 0. Switches under each tail leg, with
+a matched one under the reference diode, left the running ring within
+0.5% (runs e16a, f_tt0 and f_ss12), but the wake lost the defined state.
+With the legs' sources floating, their fall pulled gate_base down 57 mV
+for 0.4 ns (run e5_tt). With keepers of under 1 uA on the sources the
+tail rested near vss, both pair devices opened at the wake, the
+differential output fell to 0.07 V and the divider missed an edge
+(edge error 1 at tt, N = 20, run build/wake/feet_tt). With src also
+precharged to vdd the sources still floated to 0.19 V, and the output
+sat near zero for 0.6 ns before it grew (run e16b).
 
 The change still moves the running ring a little. Against the ring before
 it, on a deck of the wake bench's form with rstb and run rising together,
