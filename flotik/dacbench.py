@@ -1,0 +1,510 @@
+# ============================================================================
+# dacbench.py  Integral DAC bench: carries under mismatch, bias kicks
+# ============================================================================
+"""DAC linearity over threshold-mismatch seeds, and the bias disturbance of code steps.
+
+Run by signoff as the command bench dac, or by hand as
+`python3 -m flotik.dacbench --corner ss [--seeds N] [--no-steps]`.
+"""
+
+import argparse
+import math
+import re
+import resource
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from flotik import corner as corners
+from flotik import loopdeck, ngspice, plan
+from flotik.corner import ROOT
+from flotik.loopbench import run_command
+from flotik.measure import MeasurementError
+
+CELLS = ("bias", "cp", "dac", "lpf", "vtoi", "ring_cell", "ring_replica")
+TOP_CODE = 1023
+# The unary carries and the two largest binary carries. Every other carry
+# of bits 5 and 6 swaps the same sources as 32 or 64 at another vctl.
+CARRIES = (32, 64, 128, 256, 384, 512, 640, 768, 896)
+
+# The loop's own pump setting while the DAC runs: the design kp, steered
+# to the dump as after a down decision.
+KP_CODE = 10
+
+# ----------------------------------------------------------------------------
+# Pin drivers
+# ----------------------------------------------------------------------------
+# The DAC bits leave one register on one reference edge. With no flow run
+# yet, the flops' clock-to-output spread is taken as 1 ps a bit, d0 first
+# and d9 last (9 ps in all), which makes the 511 to 512 carry dip before it
+# rises. The pin drivers are those of every other control pin.
+SKEW_PER_BIT = 1e-12
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+STEP_AT = 2e-9
+READ_AFTER = 20e-9
+STEP_STOP = STEP_AT + READ_AFTER + 0.5e-9
+STEP_MAX_STEP = 50e-12
+STEPS = {                      # name: (from code, to code)
+    "step": (0, TOP_CODE),
+    "carry": (511, 512),
+    "settle": (0, 512),
+}
+# Ring frequency against its tail current, from the DC sensitivity runs
+# of bias moves (12,000 ppm for 1.6% at tt, 7,000 for 1.0% at ss)
+FREQ_PER_CURRENT = 0.75
+# The load copy stands for the ring cell's tail reference at gain code 3
+REFERENCE_DEVICES = ("Nref_fix", "Nref_ctl", "Nref_g0", "Nref_g1", "Nfold_diode")
+
+MISMATCH_RUNS = 30
+
+
+def say(text):
+    print(text, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch
+# ----------------------------------------------------------------------------
+
+DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
+LENGTH = re.compile(r"\bl=([0-9.eE+-]+)([a-zA-Z]*)")
+FINS = re.compile(r"\bnfin=(\d+)")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def length_metres(text):
+    match = LENGTH.search(text)
+    if not match:
+        raise ValueError(f"no length in '{text.strip()}'")
+    unit = match.group(2).lower()
+    if unit not in SCALE:
+        raise ValueError(f"length unit '{unit}' in '{text.strip()}'")
+    return float(match.group(1)) * SCALE[unit]
+
+
+def with_mismatch(netlist, seed, sigma_vt1):
+    """The netlist with a drawn threshold offset on every FinFET, in file order.
+
+    Each device gets sigma_vt1 / sqrt(nfin l / 20 nm), drawn from one
+    generator seeded with the seed, so a seed always gives the same draw.
+    """
+    generator = np.random.default_rng(seed)
+    lines = []
+    for line in netlist.splitlines():
+        if DEVICE.match(line):
+            body, comment = (line.split(";", 1) + [""])[:2]
+            fins = FINS.search(body)
+            if not fins:
+                raise ValueError(f"no nfin in '{line.strip()}'")
+            area = int(fins.group(1)) * length_metres(body) / 20e-9
+            offset = generator.normal(0.0, sigma_vt1 / math.sqrt(area))
+            line = f"{body.rstrip()} delvtrand={offset:.6e}" + (f" ;{comment}" if comment else "")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Deck parts
+# ----------------------------------------------------------------------------
+
+def code_bits(code):
+    return dict(zip(loopdeck._code_names("d", 10), loopdeck.bits(code, 10)))
+
+
+def static_pins(vdd, pins):
+    """Pins held behind 100 ohm."""
+    lines = []
+    for name, level in pins.items():
+        lines += [f"v{name}_src {name}_src 0 {level * vdd:.6g}",
+                  f"r{name}_src {name}_src {name} {plan.REF_SOURCE_OHMS}"]
+    return lines
+
+
+def dac_pins_step(vdd, start, stop, at):
+    """DAC pins stepping from one code to another, bit k SKEW_PER_BIT later than bit k - 1."""
+    lines = []
+    before, after = code_bits(start), code_bits(stop)
+    for index, name in enumerate(reversed(list(before))):
+        edge = at + index * SKEW_PER_BIT
+        low, high = before[name] * vdd, after[name] * vdd
+        points = ["0 %.6g" % low, f"{edge:.6e} {low:.6g}", f"{edge + plan.REF_EDGE:.6e} {high:.6g}"]
+        lines += [*loopdeck._pwl(name, points), *loopdeck._through_inverters(name)]
+    return lines
+
+
+def blocks(ring=False, load=True):
+    """The control path as pll.sp wires it, the ring in standby as the load of vbn and vbc.
+
+    Without load the pump and vtoi are left out, so only the bias, DAC and
+    loop filter remain.
+    """
+    kp = " ".join(loopdeck._code_names("kp", 6))
+    dac = " ".join(loopdeck._code_names("d", 10))
+    lines = [
+        "xbias vdd 0 en vbn vbp bias",
+        f"xdac  vdd 0 en vbp {dac} vctl dac",
+        "xlpf  0 vctl dump lpf",
+    ]
+    if load:
+        lines += [f"xcp   vdd 0 run vbp {kp} up upb vctl dump cp", "xvtoi vdd 0 en vbn vctl vbc vtoi"]
+    if ring:
+        lines += ["xring vdd 0 ring_en vbn vbc b3 b2 b1 b0 g1 g0 ringp ringn ring",
+                  "xcopy vmeter 0 vbn vbc ring_reference_copy"]
+    lines += [f"c{net} {net} 0 {{2f*cscale*wire}}" for net in ("vctl", "vbn", "vbp") + (("vbc",) if load else ())]
+    nets = ["dump", "en", *loopdeck._code_names("d", 10)]
+    if load:
+        nets += ["up", "upb", "run", *loopdeck._code_names("kp", 6)]
+    if ring:
+        nets += ["ringp", "ringn", "ring_en", *loopdeck._code_names("b", 4), *loopdeck._code_names("g", 2)]
+    lines += [f"c{net} {net} 0 {{1f*cscale*wire}}" for net in nets]
+    return lines
+
+
+def head(corner, title, netlist, ring=False):
+    parts = [netlist] + ([ROOT / "spice" / "ring.sp"] if ring else [])
+    text = loopdeck._head(corner, title, parts)
+    if ring:
+        text += "\n".join(reference_copy(Path(netlist).read_text()) + ["vmeter vmeter 0 {vdd}", ""])
+    return text
+
+
+def reference_copy(netlist):
+    """A copy of one ring cell's tail reference at gain code 3, its diode on its own supply."""
+    cell = re.search(r"(?ims)^\.subckt\s+ring_cell\b.*?^\.ends", netlist)
+    if not cell:
+        raise ValueError("the netlist holds no ring_cell")
+    body = cell.group(0)
+    params = re.findall(r"(?im)^\.param\s.*$", body)
+    found = {}
+    for line in body.splitlines():
+        tokens = line.split(";")[0].split()
+        if tokens and tokens[0] in REFERENCE_DEVICES:
+            found[tokens[0]] = " ".join(tokens[5:])
+    missing = [name for name in REFERENCE_DEVICES if name not in found]
+    if missing:
+        raise ValueError(f"ring_cell has no {', '.join(missing)}")
+    return [
+        ".subckt ring_reference_copy vmeter vss vbn vbc",
+        *(line.split(";")[0] for line in params),
+        f"Nfix  sum vbn vss vss {found['Nref_fix']}",
+        f"Nctl  sum vbc vss vss {found['Nref_ctl']}",
+        f"Ng0   sum vbc vss vss {found['Nref_g0']}",
+        f"Ng1   sum vbc vss vss {found['Nref_g1']}",
+        f"Ndiode sum sum vmeter vmeter {found['Nfold_diode']}",
+        "Csum sum vss {0.15f*cscale*wire}",
+        ".ends ring_reference_copy",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Operating-point runs
+# ----------------------------------------------------------------------------
+# Every point is its own operating point, with the pin sources following
+# one index source through tables. ngspice starts each point afresh and
+# needs gmin stepping for it. A DC sweep of the index fell into gmin
+# stepping at every step as well, however finely it was cut, and altering
+# each pin source in place of the index took three times as long. The
+# pump and vtoi on vctl make each point four times dearer, so the seeds run
+# without them and the worst seed is rerun with them. Skipping the plain
+# Newton attempt (noopiter) saved a third, but then seed 6 found no
+# operating point at code 511.
+
+END_MARK = "bench_end"
+PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def indexed_pins(vdd, settings, driven=None):
+    """Pin sources that take settings[i][pin] (0 or 1) while the source vindex is at i.
+
+    The driven pins (the DAC bits unless named) go through the two-inverter
+    driver, the other pins straight behind 100 ohm.
+    """
+    driven = set(loopdeck._code_names("d", 10) if driven is None else driven)
+    lines = ["vindex index 0 0"]
+    for pin in settings[0]:
+        levels = [point[pin] * vdd for point in settings]
+        if len(set(levels)) == 1:
+            table = f"{levels[0]:.6g}"
+        else:
+            table = "pwl(v(index), " + ", ".join(f"{index}, {level:.6g}" for index, level in enumerate(levels)) + ")"
+        lines.append(f"b{pin}_src {pin}_src 0 v = {table}")
+        if pin in driven:
+            lines += loopdeck._through_inverters(pin)
+        else:
+            lines.append(f"r{pin}_src {pin}_src {pin} {plan.REF_SOURCE_OHMS}")
+    return lines
+
+
+def points_control(labels, vectors):
+    """One operating point for each index, its vectors printed as LABEL_NAME."""
+    lines = ["", ".control", "set numdgt=12"]
+    for index, label in enumerate(labels):
+        lines += [f"alter vindex dc = {index}", "op"]
+        for name, expression in vectors.items():
+            lines += [f"let {label}_{name} = {expression}", f"print {label}_{name}"]
+    return lines + [f"echo \"{END_MARK} = 1\"", ".endc", ".end"]
+
+
+def dac_settings(codes, extra=None):
+    settings = []
+    for code in codes:
+        point = dict(extra or {})
+        point.update(code_bits(code))
+        settings.append(point)
+    return settings
+
+
+def control_settings(ring=False, load=True):
+    """en and run high, kp at the design value, the pump steered to the dump."""
+    pins = {"en": 1}
+    if load:
+        pins.update({"run": 1, "up": 0, "upb": 1})
+        pins.update(zip(loopdeck._code_names("kp", 6), loopdeck.bits(KP_CODE, 6)))
+    if ring:
+        pins["ring_en"] = 0
+        pins.update(zip(loopdeck._code_names("b", 4), loopdeck.bits(11, 4)))
+        pins.update(zip(loopdeck._code_names("g", 2), loopdeck.bits(3, 2)))
+    return pins
+
+
+def dnl_deck(corner, netlist, codes, load=True):
+    settings = dac_settings(codes, control_settings(load=load))
+    lines = [head(corner, "DAC carries at operating points", netlist)]
+    lines += indexed_pins(corner.vdd, settings) + blocks(load=load)
+    lines += points_control([f"c{code}" for code in codes], {"vctl": "v(vctl)"})
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Points:
+    values: dict
+    cpu_seconds: float
+
+
+def run_points(deck_text, folder, name, expected, minutes=10):
+    """Run a deck of operating points and read back every printed figure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60,
+                                  env=ngspice._environment(folder))
+        except subprocess.TimeoutExpired:
+            raise ngspice.SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return Points(read_points(log.read_text(errors="replace"), expected, name, done.returncode), cpu)
+
+
+def read_points(text, expected, name="run", returncode=0):
+    """Printed figures of a log, which must hold every expected name and the end mark."""
+    fatal = ngspice.FATAL.search(text) or ngspice.OPERATING_POINT.search(text)
+    if fatal:
+        raise ngspice.SimulationError(f"{name}: ngspice reported '{fatal.group(0).strip()}'")
+    if returncode != 0:
+        raise ngspice.SimulationError(f"{name}: ngspice exited with code {returncode}")
+    values = {}
+    for key, value in PRINTED.findall(text):
+        if key in values:
+            raise MeasurementError(f"{name}: {key} printed twice")
+        values[key] = float(value)
+    if values.pop(END_MARK, None) != 1:
+        raise ngspice.SimulationError(f"{name}: the control block did not reach its end")
+    missing = [key for key in expected if key not in values]
+    if missing:
+        raise MeasurementError(f"{name}: no {', '.join(missing[:5])}{' ...' if len(missing) > 5 else ''}")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+
+def dnl_codes(carries=CARRIES):
+    codes = [0]
+    for carry in carries:
+        codes += [carry - 1, carry]
+    return codes + [TOP_CODE]
+
+
+def carry_dnl(vctl, carries=CARRIES):
+    """Step at each carry less one end-point LSB, in LSB."""
+    if vctl.get(0) is None or vctl.get(TOP_CODE) is None:
+        raise MeasurementError("the end points are missing")
+    lsb = (vctl[TOP_CODE] - vctl[0]) / TOP_CODE
+    if not lsb > 0:
+        raise MeasurementError(f"the DAC does not rise: {lsb:.4g} V a code")
+    steps = {}
+    for carry in carries:
+        if carry - 1 not in vctl or carry not in vctl:
+            raise MeasurementError(f"code {carry - 1} or {carry} is missing")
+        steps[carry] = (vctl[carry] - vctl[carry - 1]) / lsb - 1
+    return steps, lsb
+
+
+def worst(figures):
+    """Key and value of the largest magnitude; the first of equals."""
+    if not figures:
+        raise MeasurementError("nothing to judge")
+    key = max(figures, key=lambda item: abs(figures[item]))
+    return key, figures[key]
+
+
+def seed_dnl(corner, netlist_text, seed, folder, carries=CARRIES, load=False):
+    """Carry steps of one seed; without load the pump and vtoi are left off vctl."""
+    codes = dnl_codes(carries)
+    path = Path(folder) / f"cells_seed{seed}.spice"
+    path.write_text(with_mismatch(netlist_text, seed, corner.params["sigma_vt1"]))
+    name = f"dnl_seed{seed}" + ("_load" if load else "")
+    points = run_points(dnl_deck(corner, path, codes, load=load), folder, name,
+                        [f"c{code}_vctl" for code in codes])
+    vctl = {code: points.values[f"c{code}_vctl"] for code in codes}
+    steps, lsb = carry_dnl(vctl, carries)
+    return steps, lsb, points.cpu_seconds
+
+
+# ----------------------------------------------------------------------------
+# Steps on the bias lines
+# ----------------------------------------------------------------------------
+
+STEP_SAVES = ("v(vctl)", "v(vbn)", "v(vbp)", "v(vbc)", "i(vmeter)")
+
+
+def step_deck(corner, start, stop):
+    vdd = corner.vdd
+    lines = [head(corner, f"DAC step {start} to {stop}", corner.netlist, ring=True)]
+    lines += static_pins(vdd, control_settings(ring=True)) + dac_pins_step(vdd, start, stop, STEP_AT) + blocks(ring=True)
+    lines += ["", ".options method=trap klu",
+              f".tran 1p {STEP_STOP:.6e} 0 {STEP_MAX_STEP:.3e}",
+              ".save " + " ".join(STEP_SAVES), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def final_deck(corner, codes):
+    """Settled values of the step decks' circuit at each code."""
+    settings = dac_settings(codes, control_settings(ring=True))
+    lines = [head(corner, "DAC step end points", corner.netlist, ring=True)]
+    lines += indexed_pins(corner.vdd, settings) + blocks(ring=True)
+    lines += points_control([f"c{code}" for code in codes],
+                            {"vctl": "v(vctl)", "vbn": "v(vbn)", "vbp": "v(vbp)", "ring": "-i(vmeter)"})
+    return "\n".join(lines) + "\n"
+
+
+def sample(time_axis, values, at):
+    if at > time_axis[-1] or at < time_axis[0]:
+        raise MeasurementError(f"no sample at {at:.4g} s")
+    return float(np.interp(at, time_axis, values))
+
+
+def step_figures(time_axis, signals, before, after, at=STEP_AT, read=READ_AFTER):
+    """Disturbance READ_AFTER past the step against the settled values after it.
+
+    before and after hold the operating points of the two codes (vctl, vbn,
+    vbp, ring). The run must start at the first, which checks that the deck
+    and the operating points describe one circuit.
+    """
+    start = {"vctl": signals["v(vctl)"][0], "vbn": signals["v(vbn)"][0], "ring": -signals["i(vmeter)"][0]}
+    for name, value in start.items():
+        scale = max(abs(before[name]), 1e-6)
+        if abs(value - before[name]) > 1e-3 * scale:
+            raise MeasurementError(f"{name} starts at {value:.6g}, the operating point gives {before[name]:.6g}")
+    moment = at + read
+    ring = -sample(time_axis, signals["i(vmeter)"], moment)
+    vctl = sample(time_axis, signals["v(vctl)"], moment)
+    return {
+        "ring_ppm": (ring / after["ring"] - 1) * 1e6 * FREQ_PER_CURRENT,
+        "current_ppm": (ring / after["ring"] - 1) * 1e6,
+        "vbn_uv": (sample(time_axis, signals["v(vbn)"], moment) - after["vbn"]) * 1e6,
+        "vbp_uv": (sample(time_axis, signals["v(vbp)"], moment) - after["vbp"]) * 1e6,
+        "vctl_ppm": (vctl / after["vctl"] - 1) * 1e6,
+    }
+
+
+def run_steps(corner, folder):
+    codes = sorted({code for pair in STEPS.values() for code in pair})
+    finals = run_points(final_deck(corner, codes), folder, "steps_op",
+                        [f"c{code}_{name}" for code in codes for name in ("vctl", "vbn", "vbp", "ring")])
+    settled = {code: {name: finals.values[f"c{code}_{name}"] for name in ("vctl", "vbn", "vbp", "ring")}
+               for code in codes}
+    cpu = finals.cpu_seconds
+    results = {}
+    for name, (start, stop) in STEPS.items():
+        run = ngspice.run(step_deck(corner, start, stop), folder, f"step_{name}", STEP_STOP)
+        cpu += run.cpu_seconds
+        signals = {key: run[key] for key in STEP_SAVES}
+        results[name] = step_figures(run.time, signals, settled[start], settled[stop])
+    return results, cpu
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+def bench_corner(args, cells=CELLS):
+    corner = corners.from_environment()
+    if corner is None:
+        folder = ROOT / "build" / "dac" / (args.folder or args.corner)
+        corner = corners.from_limits(args.corner, folder, cells=cells)
+    return corner
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="tt", help="corner of the limits file, when not run by signoff")
+    parser.add_argument("--folder", help="run folder under build/dac, when not run by signoff")
+    parser.add_argument("--seeds", type=int, help="seeds 1 to N in place of the corner's mismatch_runs")
+    parser.add_argument("--no-steps", action="store_true", help="leave out the step runs")
+    args = parser.parse_args(argv)
+    corner = bench_corner(args)
+    seeds = args.seeds or int(corner.params["mismatch_runs"])
+    netlist_text = Path(corner.netlist).read_text()
+
+    started = time.process_time()
+    cpu = 0.0
+    per_seed = {}
+    lsb = None
+    for seed in range(1, seeds + 1):
+        steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder)
+        cpu += seconds
+        carry, value = worst(steps)
+        per_seed[seed] = (carry, value)
+        say(f"seed {seed}: worst step at {carry}, {value:+.4f} LSB")
+    seed, (carry, bare) = max(per_seed.items(), key=lambda item: abs(item[1][1]))
+
+    # The worst seed again with the pump and vtoi on vctl, which sets the figure
+    steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder, load=True)
+    cpu += seconds
+    carry, value = worst(steps)
+    figures = {"dnl_lsb": abs(value), "dnl_seed": seed, "dnl_code": carry,
+               "dnl_unloaded_lsb": abs(bare), "lsb_uv": lsb * 1e6}
+
+    if not args.no_steps:
+        results, seconds = run_steps(corner, corner.folder)
+        cpu += seconds
+        figures.update({
+            "step_ppm": results["step"]["ring_ppm"],
+            "step_vbn_uv": results["step"]["vbn_uv"],
+            "carry_ppm": results["carry"]["ring_ppm"],
+            "carry_vbn_uv": results["carry"]["vbn_uv"],
+            "settle_ppm": results["settle"]["vctl_ppm"],
+            "settle_vbp_uv": results["settle"]["vbp_uv"],
+        })
+    figures["cpu_s"] = cpu + time.process_time() - started
+    for name, value in figures.items():
+        say(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    run_command(main, "dac bench")

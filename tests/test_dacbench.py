@@ -1,0 +1,211 @@
+# =============================================================================
+# test_dacbench.py
+# Known-answer cases for the DAC and pump bench measurements
+# =============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from flotik import cpbench, dacbench, ngspice
+from flotik.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+LSB = 230e-6
+
+
+# -----------------------------------------------------------------------------
+# Mismatch draw
+# -----------------------------------------------------------------------------
+
+def offsets(text):
+    return [float(line.split("delvtrand=")[1].split()[0]) for line in text.splitlines() if "delvtrand=" in line]
+
+
+def test_sigma_scales_with_fins_and_length():
+    small = "".join(f"Na{index} d g s b nmos_lvt l=20n nfin=1 ; one fin\n" for index in range(2000))
+    large = "".join(f"Nb{index} d g s b pmos_lvt l=1600n nfin=4 asej={{4*ja}}\n" for index in range(2000))
+    text = dacbench.with_mismatch(".subckt x d g s b\n" + small + large + ".ends x\n", 3, 0.030)
+    values = np.array(offsets(text))
+    assert np.std(values[:2000]) == pytest.approx(0.030, rel=0.06)
+    assert np.std(values[2000:]) == pytest.approx(0.030 / np.sqrt(320), rel=0.06)
+
+
+def test_same_seed_same_draw_and_other_lines_kept():
+    netlist = ".subckt x a b\n* Nnot a device\nN1 a b b b nmos_lvt l=40n nfin=2 ; comment kept\nR1 a b 1k\n.ends x\n"
+    first = dacbench.with_mismatch(netlist, 5, 0.03)
+    assert first == dacbench.with_mismatch(netlist, 5, 0.03)
+    assert first != dacbench.with_mismatch(netlist, 6, 0.03)
+    lines = first.splitlines()
+    assert lines[1] == "* Nnot a device" and lines[3] == "R1 a b 1k"
+    assert lines[2].startswith("N1 a b b b nmos_lvt l=40n nfin=2 delvtrand=") and lines[2].endswith("; comment kept")
+
+
+def test_device_without_fins_fails():
+    with pytest.raises(ValueError):
+        dacbench.with_mismatch("N1 a b b b nmos_lvt l=40n\n", 1, 0.03)
+    with pytest.raises(ValueError):
+        dacbench.with_mismatch("N1 a b b b nmos_lvt nfin=2\n", 1, 0.03)
+
+
+# -----------------------------------------------------------------------------
+# Carries
+# -----------------------------------------------------------------------------
+
+def ramp(errors):
+    """vctl at the bench's codes for a DAC of LSB volts, each carry stepping by 1 + its error."""
+    codes = dacbench.dnl_codes()
+    vctl = {code: code * LSB for code in codes}
+    for carry, error in errors.items():
+        for code in codes:
+            if code >= carry:
+                vctl[code] += error * LSB
+    # keep the end points, so the end-point LSB stays exact
+    shift = sum(errors.values()) * LSB
+    for code in codes:
+        vctl[code] -= shift * code / dacbench.TOP_CODE
+    return vctl
+
+
+def test_carry_steps_known_answer():
+    steps, lsb = dacbench.carry_dnl(ramp({512: 0.3, 128: -0.6}))
+    assert lsb == pytest.approx(LSB, rel=1e-3)
+    assert steps[512] == pytest.approx(0.3, abs=2e-3)
+    assert steps[128] == pytest.approx(-0.6, abs=2e-3)
+    assert steps[640] == pytest.approx(0.0, abs=2e-3)
+    assert dacbench.worst(steps) == (128, pytest.approx(-0.6, abs=2e-3))
+
+
+def test_worst_either_order():
+    assert dacbench.worst({1: 0.2, 2: -0.7}) == (2, -0.7)
+    assert dacbench.worst({2: -0.7, 1: 0.2}) == (2, -0.7)
+    assert dacbench.worst({1: 0.7, 2: -0.2}) == (1, 0.7)
+    with pytest.raises(MeasurementError):
+        dacbench.worst({})
+
+
+def test_missing_or_falling_codes_fail():
+    vctl = ramp({})
+    del vctl[511]
+    with pytest.raises(MeasurementError):
+        dacbench.carry_dnl(vctl)
+    falling = {code: -value for code, value in ramp({}).items()}
+    with pytest.raises(MeasurementError):
+        dacbench.carry_dnl(falling)
+
+
+# -----------------------------------------------------------------------------
+# Printed points
+# -----------------------------------------------------------------------------
+
+def test_points_read_from_log():
+    values = dacbench.read_points((CASES / "dac_points.log").read_text(), ["c511_vctl", "c512_vctl"])
+    assert values["c511_vctl"] == pytest.approx(1.139423594168e-01)
+    assert values["c512_vctl"] - values["c511_vctl"] == pytest.approx(82.0873e-6, rel=1e-4)
+
+
+def test_points_without_end_or_value_fail():
+    text = (CASES / "dac_points.log").read_text()
+    with pytest.raises(ngspice.SimulationError):
+        dacbench.read_points(text.replace("bench_end = 1", ""), ["c511_vctl"])
+    with pytest.raises(MeasurementError):
+        dacbench.read_points(text, ["c511_vctl", "c640_vctl"])
+    with pytest.raises(MeasurementError):
+        dacbench.read_points(text + "c511_vctl = 1.0\n", ["c511_vctl"])
+    with pytest.raises(ngspice.SimulationError):
+        dacbench.read_points(text + "Error: Transient op failed, timestep too small\n", ["c511_vctl"])
+
+
+# -----------------------------------------------------------------------------
+# Steps
+# -----------------------------------------------------------------------------
+
+def step_signals(ring_after, vbn_after):
+    time = np.linspace(0, dacbench.STEP_STOP, 1001)
+    after = time > dacbench.STEP_AT
+    return time, {
+        "v(vctl)": np.where(after, 0.23, 0.0) + 1e-9,
+        "v(vbn)": np.where(after, vbn_after, 0.25),
+        "v(vbp)": np.full(time.size, 0.38),
+        "v(vbc)": np.full(time.size, 0.2),
+        "i(vmeter)": -np.where(after, ring_after, 10e-6),
+    }
+
+
+def test_step_figures_known_answer():
+    before = {"vctl": 1e-9, "vbn": 0.25, "vbp": 0.38, "ring": 10e-6}
+    after = {"vctl": 0.23 + 1e-9, "vbn": 0.25, "vbp": 0.38, "ring": 20e-6}
+    time, signals = step_signals(20e-6 * (1 - 400e-6), 0.25 - 30e-6)
+    figures = dacbench.step_figures(time, signals, before, after)
+    assert figures["current_ppm"] == pytest.approx(-400, abs=1)
+    assert figures["ring_ppm"] == pytest.approx(-400 * dacbench.FREQ_PER_CURRENT, abs=1)
+    assert figures["vbn_uv"] == pytest.approx(-30, abs=0.1)
+    assert figures["vctl_ppm"] == pytest.approx(0, abs=1)
+
+
+def test_step_from_another_state_fails():
+    before = {"vctl": 1e-9, "vbn": 0.25, "vbp": 0.38, "ring": 12e-6}
+    after = {"vctl": 0.23, "vbn": 0.25, "vbp": 0.38, "ring": 20e-6}
+    time, signals = step_signals(20e-6, 0.25)
+    with pytest.raises(MeasurementError):
+        dacbench.step_figures(time, signals, before, after)
+
+
+def test_reference_copy_takes_the_cell_sizes():
+    cell = (".subckt ring_cell a b\n.param ja=1 jp=2 ; junctions\n"
+            "Nref_fix sum vbn common vss nmos_lvt l=160n nfin=10 ; fixed\n"
+            "Nref_ctl sum vbc common vss nmos_lvt l=80n nfin=8\n"
+            "Nref_g0 ctl0 vbc common vss nmos_lvt l=80n nfin=2\n"
+            "Nref_g1 ctl1 vbc common vss nmos_lvt l=80n nfin=3\n"
+            "Nfold_diode sum sum vdd vdd pmos_lvt l=80n nfin=64\n.ends ring_cell\n")
+    lines = dacbench.reference_copy(cell)
+    assert "Nfix  sum vbn vss vss nmos_lvt l=160n nfin=10" in lines
+    assert "Ndiode sum sum vmeter vmeter pmos_lvt l=80n nfin=64" in lines
+    assert ".param ja=1 jp=2 " in lines
+    with pytest.raises(ValueError):
+        dacbench.reference_copy(cell.replace("Nref_g1", "Nother"))
+
+
+def test_step_pins_skewed_most_significant_last():
+    lines = dacbench.dac_pins_step(0.7, 511, 512, 2e-9)
+    d0 = next(line for line in lines if line.startswith("vd0_src"))
+    d9 = next(line for line in lines if line.startswith("vd9_src"))
+    assert "2.000000e-09 0.7" in d0 and "2.020000e-09 0" in d0
+    assert "2.009000e-09 0" in d9 and "2.029000e-09 0.7" in d9
+
+
+# -----------------------------------------------------------------------------
+# Pump ratio
+# -----------------------------------------------------------------------------
+
+def pump_points(errors):
+    """vctl at every pump point, with I_P off its kp/8 units by errors[(code, kp)] (fractions)."""
+    labels, settings = cpbench.point_settings()
+    vctl = {}
+    for label, point in zip(labels, settings):
+        code = int(label[1:].split("_")[0])
+        kp = int(label.split("_k")[1].split("_")[0])
+        steered = point["up"] * kp / 8 * LSB * (1 + errors.get((code, kp), 0.0))
+        vctl[label] = code * LSB + 1e-3 + steered
+    return vctl
+
+
+def test_ratio_known_answer():
+    errors, step = cpbench.ratio_errors(pump_points({(512, 6): 0.03, (1023, 14): -0.05}))
+    assert step == pytest.approx(LSB, rel=1e-9)
+    assert errors[512, 6] == pytest.approx(3.0, abs=1e-6)
+    assert errors[1023, 14] == pytest.approx(-5.0, abs=1e-6)
+    assert errors[0, 10] == pytest.approx(0.0, abs=1e-6)
+    assert dacbench.worst(errors) == ((1023, 14), pytest.approx(-5.0, abs=1e-6))
+
+
+def test_ratio_missing_point_fails():
+    vctl = pump_points({})
+    del vctl[cpbench.label(512, 14, 1)]
+    with pytest.raises(MeasurementError):
+        cpbench.ratio_errors(vctl)
+    vctl = pump_points({})
+    del vctl[cpbench.label(768, cpbench.REFERENCE_KP, 0)]
+    with pytest.raises(MeasurementError):
+        cpbench.ratio_errors(vctl)
