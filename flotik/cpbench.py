@@ -73,13 +73,15 @@ def blocks(load):
     return lines + [f"c{net} {net} 0 {{1f*cscale*wire}}" for net in others]
 
 
-def deck(corner, netlist, load):
+def deck(corner, netlist, load, indices=None):
     labels, settings = point_settings()
+    if indices is not None:
+        labels, settings = [labels[index] for index in indices], [settings[index] for index in indices]
     driven = loopdeck._code_names("d", 10) + ["up", "upb"]
     lines = [loopdeck._head(corner, "pump against the DAC step", [netlist])]
     lines += dacbench.indexed_pins(corner.vdd, settings, driven) + blocks(load)
     lines += dacbench.points_control(labels, {"vctl": "v(vctl)"})
-    return "\n".join(lines) + "\n", labels
+    return "\n".join(lines) + "\n"
 
 
 def ratio_errors(vctl, codes=CODES, kp_codes=KP_CODES):
@@ -105,9 +107,10 @@ def ratio_errors(vctl, codes=CODES, kp_codes=KP_CODES):
 def seed_errors(corner, netlist_text, seed, folder, load=False):
     path = Path(folder) / f"cells_seed{seed}.spice"
     path.write_text(dacbench.with_mismatch(netlist_text, seed, corner.params["sigma_vt1"]))
-    text, labels = deck(corner, path, load)
+    labels, _ = point_settings()
     name = f"cp_seed{seed}" + ("_load" if load else "")
-    points = dacbench.run_points(text, folder, name, [f"{item}_vctl" for item in labels])
+    points = dacbench.measure_points(lambda indices: deck(corner, path, load, indices), labels, ["vctl"],
+                                     folder, name)
     vctl = {item: points.values[f"{item}_vctl"] for item in labels}
     errors, step = ratio_errors(vctl)
     return errors, step, points.cpu_seconds

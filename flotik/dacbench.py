@@ -13,6 +13,7 @@ import re
 import resource
 import subprocess
 import time
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -91,13 +92,19 @@ def length_metres(text):
 def with_mismatch(netlist, seed, sigma_vt1):
     """The netlist with a drawn threshold offset on every FinFET, in file order.
 
-    Each device gets sigma_vt1 / sqrt(nfin l / 20 nm), drawn from one
-    generator seeded with the seed, so a seed always gives the same draw.
+    Each device gets sigma_vt1 / sqrt(nfin l / 20 nm), drawn from a
+    generator seeded with the seed and the device's subcircuit and name, so
+    a device keeps its draw when other devices are added or removed.
     """
-    generator = np.random.default_rng(seed)
     lines = []
+    block = ""
     for line in netlist.splitlines():
+        opening = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if opening:
+            block = opening.group(1).lower()
         if DEVICE.match(line):
+            device = line.split()[0].lower()
+            generator = np.random.default_rng([seed, zlib.crc32(f"{block}/{device}".encode())])
             body, comment = (line.split(";", 1) + [""])[:2]
             fins = FINS.search(body)
             if not fins:
@@ -245,7 +252,7 @@ def points_control(labels, vectors):
     """One operating point for each index, its vectors printed as LABEL_NAME."""
     lines = ["", ".control", "set numdgt=12"]
     for index, label in enumerate(labels):
-        lines += [f"alter vindex dc = {index}", "op"]
+        lines += ["destroy all", f"alter vindex dc = {index}", "op"]
         for name, expression in vectors.items():
             lines += [f"let {label}_{name} = {expression}", f"print {label}_{name}"]
     return lines + [f"echo \"{END_MARK} = 1\"", ".endc", ".end"]
@@ -281,14 +288,69 @@ def dnl_deck(corner, netlist, codes, load=True):
     return "\n".join(lines) + "\n"
 
 
+def measure_points(build, labels, vectors, folder, name):
+    """Values of every point, each point that found no operating point rerun alone.
+
+    build(indices) writes a deck of those points. An operating point can fail
+    after others in the same deck and still be found from a fresh start
+    (seed 8 at code 768 at tt), so a failed point gets one fresh deck of its own.
+    """
+    run = run_deck(build(list(range(len(labels)))), folder, name)
+    values, failed = split_points(run.text, labels, vectors, name, run.returncode)
+    if len(failed) == len(labels):
+        raise ngspice.SimulationError(f"{name}: no point found its operating point; see {run.log}")
+    cpu = run.cpu_seconds
+    for index in failed:
+        single = run_deck(build([index]), folder, f"{name}_point{index}")
+        cpu += single.cpu_seconds
+        found = read_points(single.text, [f"{labels[index]}_{vector}" for vector in vectors],
+                            single.name, single.returncode)
+        values.update(found)
+    say(f"{name}: {len(labels)} points, {len(failed)} rerun alone, {cpu:.1f} s")
+    return Points(values, cpu)
+
+
+def split_points(text, labels, vectors, name, returncode):
+    """Printed values, and the indices of points that printed none.
+
+    Every point starts with no plot left, so a point whose operating point
+    failed has no vector to print, and its let and print fail. ngspice then
+    exits with code 1 although the control block runs to its end, and its
+    error lines need not land next to the point in the log, so the end mark
+    and the printed values decide.
+    """
+    wanted = {f"{label}_{vector}": index for index, label in enumerate(labels) for vector in vectors}
+    values, ended = {}, False
+    for key, value in PRINTED.findall(text):
+        if key == END_MARK:
+            ended = True
+        elif key in wanted:
+            if key in values:
+                raise MeasurementError(f"{name}: {key} printed twice")
+            values[key] = float(value)
+    if not ended:
+        raise ngspice.SimulationError(f"{name}: the control block did not reach its end (exit code {returncode})")
+    failed = sorted({wanted[key] for key in wanted if key not in values})
+    return {key: value for key, value in values.items() if wanted[key] not in failed}, failed
+
+
 @dataclass
 class Points:
     values: dict
     cpu_seconds: float
 
 
-def run_points(deck_text, folder, name, expected, minutes=10):
-    """Run a deck of operating points and read back every printed figure."""
+@dataclass
+class Deck:
+    name: str
+    log: Path
+    text: str
+    returncode: int
+    cpu_seconds: float
+
+
+def run_deck(deck_text, folder, name, minutes=10):
+    """Run a deck in batch and keep its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -304,7 +366,7 @@ def run_points(deck_text, folder, name, expected, minutes=10):
             raise ngspice.SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return Points(read_points(log.read_text(errors="replace"), expected, name, done.returncode), cpu)
+    return Deck(name, log, log.read_text(errors="replace"), done.returncode, cpu)
 
 
 def read_points(text, expected, name="run", returncode=0):
@@ -367,8 +429,8 @@ def seed_dnl(corner, netlist_text, seed, folder, carries=CARRIES, load=False):
     path = Path(folder) / f"cells_seed{seed}.spice"
     path.write_text(with_mismatch(netlist_text, seed, corner.params["sigma_vt1"]))
     name = f"dnl_seed{seed}" + ("_load" if load else "")
-    points = run_points(dnl_deck(corner, path, codes, load=load), folder, name,
-                        [f"c{code}_vctl" for code in codes])
+    points = measure_points(lambda indices: dnl_deck(corner, path, [codes[index] for index in indices], load=load),
+                            [f"c{code}" for code in codes], ["vctl"], folder, name)
     vctl = {code: points.values[f"c{code}_vctl"] for code in codes}
     steps, lsb = carry_dnl(vctl, carries)
     return steps, lsb, points.cpu_seconds
@@ -391,13 +453,15 @@ def step_deck(corner, start, stop):
     return "\n".join(lines) + "\n"
 
 
+FINAL_VECTORS = {"vctl": "v(vctl)", "vbn": "v(vbn)", "vbp": "v(vbp)", "ring": "-i(vmeter)"}
+
+
 def final_deck(corner, codes):
     """Settled values of the step decks' circuit at each code."""
     settings = dac_settings(codes, control_settings(ring=True))
     lines = [head(corner, "DAC step end points", corner.netlist, ring=True)]
     lines += indexed_pins(corner.vdd, settings) + blocks(ring=True)
-    lines += points_control([f"c{code}" for code in codes],
-                            {"vctl": "v(vctl)", "vbn": "v(vbn)", "vbp": "v(vbp)", "ring": "-i(vmeter)"})
+    lines += points_control([f"c{code}" for code in codes], FINAL_VECTORS)
     return "\n".join(lines) + "\n"
 
 
@@ -433,8 +497,8 @@ def step_figures(time_axis, signals, before, after, at=STEP_AT, read=READ_AFTER)
 
 def run_steps(corner, folder):
     codes = sorted({code for pair in STEPS.values() for code in pair})
-    finals = run_points(final_deck(corner, codes), folder, "steps_op",
-                        [f"c{code}_{name}" for code in codes for name in ("vctl", "vbn", "vbp", "ring")])
+    finals = measure_points(lambda indices: final_deck(corner, [codes[index] for index in indices]),
+                            [f"c{code}" for code in codes], list(FINAL_VECTORS), folder, "steps_op")
     settled = {code: {name: finals.values[f"c{code}_{name}"] for name in ("vctl", "vbn", "vbp", "ring")}
                for code in codes}
     cpu = finals.cpu_seconds
@@ -451,6 +515,26 @@ def run_steps(corner, folder):
 # Entry
 # ----------------------------------------------------------------------------
 
+def seed_figures(corner, netlist_text, seeds):
+    """Worst carry over the seeds, the worst seed rerun with the pump and vtoi on vctl."""
+    cpu = 0.0
+    per_seed = {}
+    for seed in range(1, seeds + 1):
+        steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder)
+        cpu += seconds
+        carry, value = worst(steps)
+        per_seed[seed] = (carry, value)
+        say(f"seed {seed}: worst step at {carry}, {value:+.4f} LSB")
+    seed, (carry, bare) = max(per_seed.items(), key=lambda item: abs(item[1][1]))
+
+    # The worst seed again with the pump and vtoi on vctl, which sets the figure
+    steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder, load=True)
+    cpu += seconds
+    carry, value = worst(steps)
+    return cpu, {"dnl_lsb": abs(value), "dnl_seed": seed, "dnl_code": carry,
+                 "dnl_unloaded_lsb": abs(bare), "lsb_uv": lsb * 1e6}
+
+
 def bench_corner(args, cells=CELLS):
     corner = corners.from_environment()
     if corner is None:
@@ -465,6 +549,7 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder under build/dac, when not run by signoff")
     parser.add_argument("--seeds", type=int, help="seeds 1 to N in place of the corner's mismatch_runs")
     parser.add_argument("--no-steps", action="store_true", help="leave out the step runs")
+    parser.add_argument("--no-dnl", action="store_true", help="leave out the mismatch seeds")
     args = parser.parse_args(argv)
     corner = bench_corner(args)
     seeds = args.seeds or int(corner.params["mismatch_runs"])
@@ -472,22 +557,11 @@ def main(argv=None):
 
     started = time.process_time()
     cpu = 0.0
-    per_seed = {}
-    lsb = None
-    for seed in range(1, seeds + 1):
-        steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder)
+    figures = {}
+    if not args.no_dnl:
+        seconds, found = seed_figures(corner, netlist_text, seeds)
         cpu += seconds
-        carry, value = worst(steps)
-        per_seed[seed] = (carry, value)
-        say(f"seed {seed}: worst step at {carry}, {value:+.4f} LSB")
-    seed, (carry, bare) = max(per_seed.items(), key=lambda item: abs(item[1][1]))
-
-    # The worst seed again with the pump and vtoi on vctl, which sets the figure
-    steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder, load=True)
-    cpu += seconds
-    carry, value = worst(steps)
-    figures = {"dnl_lsb": abs(value), "dnl_seed": seed, "dnl_code": carry,
-               "dnl_unloaded_lsb": abs(bare), "lsb_uv": lsb * 1e6}
+        figures.update(found)
 
     if not args.no_steps:
         results, seconds = run_steps(corner, corner.folder)

@@ -209,3 +209,14 @@ def test_ratio_missing_point_fails():
     del vctl[cpbench.label(768, cpbench.REFERENCE_KP, 0)]
     with pytest.raises(MeasurementError):
         cpbench.ratio_errors(vctl)
+
+
+def test_point_without_value_is_rerun_and_end_required():
+    text = (CASES / "dac_points.log").read_text()
+    values, failed = dacbench.split_points(text.replace("c512_vctl = 1.140244467317e-01", "Error: RHS invalid"),
+                                           ["c511", "c512"], ["vctl"], "case", 1)
+    assert failed == [1] and list(values) == ["c511_vctl"]
+    values, failed = dacbench.split_points(text, ["c512", "c511"], ["vctl"], "case", 0)
+    assert failed == [] and values["c512_vctl"] > values["c511_vctl"]
+    with pytest.raises(ngspice.SimulationError):
+        dacbench.split_points(text.replace("bench_end = 1", ""), ["c511", "c512"], ["vctl"], "case", 0)
