@@ -495,6 +495,33 @@ def step_figures(time_axis, signals, before, after, at=STEP_AT, read=READ_AFTER)
     }
 
 
+def extra_charge(time_axis, vctl, start, final, lsb, rc, at=STEP_AT, read=READ_AFTER):
+    """Charge the DAC gave beyond an ideal step, in codes held for one reference period.
+
+    The DAC current into R_F and C_F is v/R + C dv/dt, so against a current
+    that steps to its final value at the step the excess is the area of
+    v - final plus R C times the rise, which is zero for a clean step.
+    """
+    window = (time_axis >= at) & (time_axis <= at + read)
+    if window.sum() < 3:
+        raise MeasurementError("too few points after the step")
+    times, values = time_axis[window], vctl[window]
+    area = float(np.sum((final - (values[1:] + values[:-1]) / 2) * np.diff(times)))
+    return (rc * (final - start) - area) / (lsb * plan.T_REF)
+
+
+def filter_rc(netlist, corner):
+    """R_F C_F of the lpf cell, from its Rfilter and Cfilter lines at the corner."""
+    cell = re.search(r"(?ims)^\.subckt\s+lpf\b.*?^\.ends", netlist)
+    found = {}
+    for name, unit, scale in (("Rfilter", "k", corner.rscale), ("Cfilter", "f", corner.cscale)):
+        match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+){unit}\*[rc]scale\}}", cell.group(0) if cell else "")
+        if not match:
+            raise ValueError(f"no {name} in the lpf cell")
+        found[name] = float(match.group(1)) * (1e3 if unit == "k" else 1e-15) * scale
+    return found["Rfilter"] * found["Cfilter"]
+
+
 def run_steps(corner, folder):
     codes = sorted({code for pair in STEPS.values() for code in pair})
     finals = measure_points(lambda indices: final_deck(corner, [codes[index] for index in indices]),
@@ -502,12 +529,16 @@ def run_steps(corner, folder):
     settled = {code: {name: finals.values[f"c{code}_{name}"] for name in ("vctl", "vbn", "vbp", "ring")}
                for code in codes}
     cpu = finals.cpu_seconds
+    lsb = (settled[TOP_CODE]["vctl"] - settled[0]["vctl"]) / TOP_CODE
+    rc = filter_rc(Path(corner.netlist).read_text(), corner)
     results = {}
     for name, (start, stop) in STEPS.items():
         run = ngspice.run(step_deck(corner, start, stop), folder, f"step_{name}", STEP_STOP)
         cpu += run.cpu_seconds
         signals = {key: run[key] for key in STEP_SAVES}
         results[name] = step_figures(run.time, signals, settled[start], settled[stop])
+        results[name]["charge_codes"] = extra_charge(run.time, signals["v(vctl)"], settled[start]["vctl"],
+                                                  settled[stop]["vctl"], lsb, rc)
     return results, cpu
 
 
@@ -571,6 +602,7 @@ def main(argv=None):
             "step_vbn_uv": results["step"]["vbn_uv"],
             "carry_ppm": results["carry"]["ring_ppm"],
             "carry_vbn_uv": results["carry"]["vbn_uv"],
+            "carry_charge_codes": results["carry"]["charge_codes"],
             "settle_ppm": results["settle"]["vctl_ppm"],
             "settle_vbp_uv": results["settle"]["vbp_uv"],
         })

@@ -192,9 +192,9 @@ def pump_points(errors):
 
 
 def test_ratio_known_answer():
-    errors, step = cpbench.ratio_errors(pump_points({(512, 6): 0.03, (1023, 14): -0.05}))
+    errors, step = cpbench.ratio_errors(pump_points({(0, 6): 0.03, (1023, 14): -0.05}))
     assert step == pytest.approx(LSB, rel=1e-9)
-    assert errors[512, 6] == pytest.approx(3.0, abs=1e-6)
+    assert errors[0, 6] == pytest.approx(3.0, abs=1e-6)
     assert errors[1023, 14] == pytest.approx(-5.0, abs=1e-6)
     assert errors[0, 10] == pytest.approx(0.0, abs=1e-6)
     assert dacbench.worst(errors) == ((1023, 14), pytest.approx(-5.0, abs=1e-6))
@@ -202,7 +202,7 @@ def test_ratio_known_answer():
 
 def test_ratio_missing_point_fails():
     vctl = pump_points({})
-    del vctl[cpbench.label(512, 14, 1)]
+    del vctl[cpbench.label(1023, 14, 1)]
     with pytest.raises(MeasurementError):
         cpbench.ratio_errors(vctl)
     vctl = pump_points({})
@@ -220,3 +220,25 @@ def test_point_without_value_is_rerun_and_end_required():
     assert failed == [] and values["c512_vctl"] > values["c511_vctl"]
     with pytest.raises(ngspice.SimulationError):
         dacbench.split_points(text.replace("bench_end = 1", ""), ["c511", "c512"], ["vctl"], "case", 0)
+
+
+def test_clean_step_carries_no_extra_charge():
+    rc, lsb = 0.48e-9, 230e-6
+    time = np.linspace(0, dacbench.STEP_STOP, 20001)
+    rise = np.clip(time - dacbench.STEP_AT, 0, None)
+    clean = 0.1 + lsb * (1 - np.exp(-rise / rc))
+    assert dacbench.extra_charge(time, clean, 0.1, 0.1 + lsb, lsb, rc) == pytest.approx(0, abs=0.01)
+    # two codes held for 2 ns extra is one code for one 4 ns period
+    bump = clean + np.where((rise > 0) & (rise < 2e-9), 2 * lsb, 0.0)
+    assert dacbench.extra_charge(time, bump, 0.1, 0.1 + lsb, lsb, rc) == pytest.approx(1.0, abs=0.01)
+    dip = clean - np.where((rise > 0) & (rise < 2e-9), 2 * lsb, 0.0)
+    assert dacbench.extra_charge(time, dip, 0.1, 0.1 + lsb, lsb, rc) == pytest.approx(-1.0, abs=0.01)
+
+
+def test_filter_rc_read_from_the_cell():
+    class Corner:
+        rscale, cscale = 0.85, 1.10
+    netlist = ".subckt lpf vss vctl dump\nRfilter vctl vss {1.2k*rscale}\nCfilter vctl vss {400f*cscale}\n.ends lpf\n"
+    assert dacbench.filter_rc(netlist, Corner()) == pytest.approx(1.2e3 * 0.85 * 400e-15 * 1.10)
+    with pytest.raises(ValueError):
+        dacbench.filter_rc(netlist.replace("Cfilter", "Cother"), Corner())

@@ -123,3 +123,68 @@ word then ran 0.08 codes low (runs f1_c479, f1_c480, f1_c479.5). The
 unary elements at the carries of d7 to d9 still lose charge (2.6 codes at
 512 in runs f1_c511, f1_c511.5 and f1_c512), which the DAC bench must
 show and the segmentation must mend.
+
+11. DAC and pump benches
+========================
+
+The DAC bench (``flotik/dacbench.py``) and the pump bench
+(``flotik/cpbench.py``) give every FinFET of the netlist a threshold
+offset of sigma_vt1 / sqrt(nfin l / 20 nm), drawn from the seed and the
+device's subcircuit and name, and measure each seed by operating points.
+The DAC pins are driven through the two-inverter pin driver behind
+100 ohm, and the bias is the transistor cell.
+
+A DC sweep of the codes fell into gmin stepping at every point however
+finely it was cut, and so does every operating point, at some 0.3 s each
+with the bias, DAC and loop filter and 1.1 s with the pump and vtoi on
+vctl. The seeds therefore run without the pump and vtoi, and the worst
+seed is run again with them, which sets the printed figure. At tt the two
+gave the same 1.2694 LSB, and the steps of one seed differed by under
+1e-5 LSB. An operating point can also fail within a deck and succeed from
+a fresh start (seed 8 at code 768 at tt), so every point starts with no
+plot and a point that prints nothing is run again in a deck of its own.
+A transient with 60 ns a code and reltol 1e-4 missed the operating
+points by up to 0.06 LSB at tt, so it was not used.
+
+12. DAC under mismatch
+======================
+
+The DAC bench at tt gave a worst carry of 1.269 LSB (seed 19, 511 to
+512), with 17 of 30 seeds over 0.5 LSB (``signoff sim`` dac at tt,
+schematic). The nominal DAC is within 0.12 LSB. A 1 mV offset on one
+128-unit element moves its current by 1.64%, so the sources run at
+gm/I = 16.4 /V and a unary carry (128 units against 127) has a sigma of
+0.44 LSB, as case C1 estimated. A Monte Carlo of the unit sources alone
+puts the worst of 30 seeds at 1.25 LSB (median) at tt, which the bench
+confirms. The segmentation and unit area that would meet 0.5 LSB cost
+either 50 pF or more of gate net (against the 200 ns bias start) or some
+400 devices more in every transient deck, so the change awaits review
+and dac_dnl stays open.
+
+13. Bias kicks of DAC code steps
+================================
+
+The DAC bench steps the code at nominal devices with the bits skewed by
+1 ps each, d0 first and d9 last, as one register's flops are taken to
+give them. The ring's current is read through a copy of one cell's tail
+reference at gain code 3 on vbn and vbc, with the ring itself in standby
+as their load, and frequency is taken as 0.75 of the current's change.
+With the bias of separate vbp and vbn branches, the figures 20 ns after
+the step are as follows (schematic).
+
+=====================================  ========  ========
+Figure                                 tt        ss
+=====================================  ========  ========
+0 to 1023, ring frequency (ppm)        0.015     28.3
+511 to 512, ring frequency (ppm)       0.27      75.1
+0 to 512, DAC current (ppm)            0.26      143.5
+=====================================  ========  ========
+
+At ss the 0 to 512 step pulls the DAC gate net down by about 1.2 mV
+within 3 ns, the current overshoots by 1.2% and recovers with a time
+constant of some 3.6 ns behind Ngatepass, while vbp itself moves under
+0.4 mV. At tt the gate net does not move. With the sources on vbp directly
+(run st1ss) the bias follower rang and the figures rose to 98.7, 166.3
+and 230.2 ppm, and a 128-fin Ngatepass (run st2ss) gave 86.8, -15.4 and
+219.1 ppm, so the 32-fin pass was kept. The kick itself must be removed
+where it arises, and is open.
