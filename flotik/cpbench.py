@@ -32,6 +32,7 @@ CAL_CODES = (256, 768)
 # 200 ppm a code) and its middle, and the top acquisition gear
 KP_CODES = (3, 6, 10, 14, 56)
 REFERENCE_KP = 10
+AGREEMENT = 0.1                # percentage points, a seed's run with and without vtoi
 
 
 def point_settings(codes=CODES, kp_codes=KP_CODES):
@@ -142,14 +143,16 @@ def main(argv=None):
         per_seed[seed] = (where, value)
         every[seed] = errors
         say(f"seed {seed}: worst at code {where[0]}, kp {where[1]}, {value:+.3f}%")
-    seed = max(per_seed, key=lambda item: abs(per_seed[item][1]))
 
-    # The worst seed again with vtoi on vctl, which sets the figure
-    errors, step, seconds = seed_errors(corner, netlist_text, seed, corner.folder, load=True)
+    def rerun(seed):
+        errors, step, seconds = seed_errors(corner, netlist_text, seed, corner.folder, load=True)
+        every[seed] = errors
+        return (*dacbench.worst(errors), seconds)
+
+    seed, ((code, kp), value), reruns, seconds = dacbench.confirm_worst(per_seed, rerun, AGREEMENT)
     cpu += seconds
-    (code, kp), value = dacbench.worst(errors)
     figures = {"ratio_err_pct": abs(value), "ratio_seed": seed, "ratio_code": code, "ratio_kp": kp,
-               "ratio_unloaded_pct": abs(per_seed[seed][1]), "dac_step_uv": step * 1e6}
+               "ratio_unloaded_pct": abs(per_seed[seed][1]), "ratio_reruns": reruns}
     for kp_code in KP_CODES:
         figures[f"kp{kp_code}_err_pct"] = max(abs(errors[code, kp_code]) for errors in every.values()
                                               for code in CODES)

@@ -63,6 +63,7 @@ FREQ_PER_CURRENT = 0.75
 REFERENCE_DEVICES = ("Nref_fix", "Nref_ctl", "Nref_g0", "Nref_g1", "Nfold_diode")
 
 MISMATCH_RUNS = 30
+DNL_AGREEMENT = 0.01           # LSB, a seed's run with and without the pump and vtoi
 
 
 def say(text):
@@ -424,10 +425,10 @@ def worst(figures):
 
 
 def seed_dnl(corner, netlist_text, seed, folder, carries=CARRIES, load=False):
-    """Carry steps of one seed; without load the pump and vtoi are left off vctl."""
+    """Carry steps of one seed, seed 0 with no offsets; without load the pump and vtoi are left off vctl."""
     codes = dnl_codes(carries)
     path = Path(folder) / f"cells_seed{seed}.spice"
-    path.write_text(with_mismatch(netlist_text, seed, corner.params["sigma_vt1"]))
+    path.write_text(with_mismatch(netlist_text, seed, corner.params["sigma_vt1"] if seed else 0.0))
     name = f"dnl_seed{seed}" + ("_load" if load else "")
     points = measure_points(lambda indices: dnl_deck(corner, path, [codes[index] for index in indices], load=load),
                             [f"c{code}" for code in codes], ["vctl"], folder, name)
@@ -546,9 +547,35 @@ def run_steps(corner, folder):
 # Entry
 # ----------------------------------------------------------------------------
 
+def confirm_worst(per_seed, rerun, tolerance):
+    """The worst seed as rerun with the full load, checked against its first run.
+
+    per_seed maps a seed to (where, value) of its first run, and rerun(seed)
+    gives (where, value, cpu) with the full load. Seeds are rerun from the
+    worst down until a rerun agrees with its first run within tolerance; a
+    seed whose rerun disagrees keeps its rerun value, since a first run can
+    settle on a wrong operating point (seed 15 at tt put the kp = 10 point
+    of the pump bench at the kp = 14 level). The figure is the largest of
+    the reruns, and every seed below the agreeing one is no larger.
+    """
+    reruns, cpu = {}, 0.0
+    for seed in sorted(per_seed, key=lambda item: -abs(per_seed[item][1])):
+        where, value, seconds = rerun(seed)
+        cpu += seconds
+        reruns[seed] = (where, value)
+        if abs(abs(value) - abs(per_seed[seed][1])) <= tolerance:
+            break
+    else:
+        raise MeasurementError("no rerun agreed with its first run")
+    seed = max(reruns, key=lambda item: abs(reruns[item][1]))
+    return seed, reruns[seed], len(reruns), cpu
+
+
 def seed_figures(corner, netlist_text, seeds):
     """Worst carry over the seeds, the worst seed rerun with the pump and vtoi on vctl."""
-    cpu = 0.0
+    steps, _, cpu = seed_dnl(corner, netlist_text, 0, corner.folder)
+    nominal = worst(steps)
+    say(f"nominal devices: worst step at {nominal[0]}, {nominal[1]:+.4f} LSB")
     per_seed = {}
     for seed in range(1, seeds + 1):
         steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder)
@@ -556,14 +583,16 @@ def seed_figures(corner, netlist_text, seeds):
         carry, value = worst(steps)
         per_seed[seed] = (carry, value)
         say(f"seed {seed}: worst step at {carry}, {value:+.4f} LSB")
-    seed, (carry, bare) = max(per_seed.items(), key=lambda item: abs(item[1][1]))
 
-    # The worst seed again with the pump and vtoi on vctl, which sets the figure
-    steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder, load=True)
+    def rerun(seed):
+        steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder, load=True)
+        return (*worst(steps), seconds)
+
+    seed, (carry, value), reruns, seconds = confirm_worst(per_seed, rerun, DNL_AGREEMENT)
     cpu += seconds
-    carry, value = worst(steps)
     return cpu, {"dnl_lsb": abs(value), "dnl_seed": seed, "dnl_code": carry,
-                 "dnl_unloaded_lsb": abs(bare), "lsb_uv": lsb * 1e6}
+                 "dnl_unloaded_lsb": abs(per_seed[seed][1]), "dnl_reruns": reruns,
+                 "dnl_nominal_lsb": abs(nominal[1]), "dnl_nominal_code": nominal[0], "lsb_uv": lsb * 1e6}
 
 
 def bench_corner(args, cells=CELLS):

@@ -6,14 +6,16 @@
 .param ja=0.92e-15 jp=95n ; one fin's source or drain junction: area and edge away from the gate (doc/junctions.rst)
 
 * ----------------------------------------------------------------------------
-* Weighted sources, DAC units of 4 fins at l = 1.6 um
+* Weighted sources, 16 fins at l = 6.4 um a DAC unit
 * ----------------------------------------------------------------------------
-Nsrc5 s5 vbp vdd vdd pmos_lvt l=1600n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} ; 4 units
-Nsrc4 s4 vbp vdd vdd pmos_lvt l=1600n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; 2 units
-Nsrc3 s3 vbp vdd vdd pmos_lvt l=1600n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  ; 1 unit
-Nsrc2 s2 vbp vdd vdd pmos_lvt l=1600n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 1/2 unit
-Nsrc1 s1 vbp vdd vdd pmos_lvt l=1600n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1/4 unit
-Nsrc0 s0 vbp vdd vdd pmos_lvt l=3200n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1/8 unit, twice the length, within 0.3% of nfin/l
+* Each weight is a fin count at one length, with the DAC unit's fins to
+* length, and 16 times its area so that kp's mismatch stays within the row.
+Nsrc5 s5 vbp vdd vdd pmos_lvt l=6400n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} ; 4 units
+Nsrc4 s4 vbp vdd vdd pmos_lvt l=6400n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} ; 2 units
+Nsrc3 s3 vbp vdd vdd pmos_lvt l=6400n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} ; 1 unit
+Nsrc2 s2 vbp vdd vdd pmos_lvt l=6400n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}   ; 1/2 unit
+Nsrc1 s1 vbp vdd vdd pmos_lvt l=6400n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}   ; 1/4 unit
+Nsrc0 s0 vbp vdd vdd pmos_lvt l=6400n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; 1/8 unit
 
 * ----------------------------------------------------------------------------
 * Code and enable switches

@@ -242,3 +242,20 @@ def test_filter_rc_read_from_the_cell():
     assert dacbench.filter_rc(netlist, Corner()) == pytest.approx(1.2e3 * 0.85 * 400e-15 * 1.10)
     with pytest.raises(ValueError):
         dacbench.filter_rc(netlist.replace("Cfilter", "Cother"), Corner())
+
+
+def test_worst_confirmed_by_reruns():
+    first = {1: ("a", 0.9), 2: ("b", -0.6), 3: ("c", 0.4)}
+    loaded = {1: ("a", 0.2), 2: ("b", -0.605), 3: ("c", 0.4)}
+    asked = []
+
+    def rerun(seed):
+        asked.append(seed)
+        return (*loaded[seed], 1.0)
+
+    seed, (where, value), count, cpu = dacbench.confirm_worst(first, rerun, 0.01)
+    assert (seed, where, value, count, cpu) == (2, "b", -0.605, 2, 2.0) and asked == [1, 2]
+    agreeing = {1: ("a", 0.9), 2: ("b", -0.6)}
+    assert dacbench.confirm_worst(agreeing, lambda seed: (*agreeing[seed], 0.0), 0.01)[0] == 1
+    with pytest.raises(MeasurementError):
+        dacbench.confirm_worst({1: ("a", 0.9)}, lambda seed: ("a", 0.1, 0.0), 0.01)

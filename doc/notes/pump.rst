@@ -149,17 +149,28 @@ points by up to 0.06 LSB at tt, so it was not used.
 12. DAC under mismatch
 ======================
 
-The DAC bench at tt gave a worst carry of 1.269 LSB (seed 19, 511 to
-512), with 17 of 30 seeds over 0.5 LSB (``signoff sim`` dac at tt,
-schematic). The nominal DAC is within 0.12 LSB. A 1 mV offset on one
-128-unit element moves its current by 1.64%, so the sources run at
-gm/I = 16.4 /V and a unary carry (128 units against 127) has a sigma of
-0.44 LSB, as case C1 estimated. A Monte Carlo of the unit sources alone
-puts the worst of 30 seeds at 1.25 LSB (median) at tt, which the bench
-confirms. The segmentation and unit area that would meet 0.5 LSB cost
-either 50 pF or more of gate net (against the 200 ns bias start) or some
-400 devices more in every transient deck, so the change awaits review
-and dac_dnl stays open.
+The DAC bench gave a worst carry of 1.269 LSB at tt (seed 19, 511 to
+512), 1.215 LSB at ss (seed 9, 767 to 768) and 1.804 LSB at ff (seed 19,
+511 to 512), with 17 of 30 seeds over 0.5 LSB at tt (``signoff sim`` dac
+at each corner, schematic). The nominal DAC is within 0.12 LSB at tt and
+0.30 LSB at ss. A 1 mV offset on one 128-unit element moves its current by
+1.64% at tt, so the sources run at gm/I = 16.4 /V (a lone unit gave 11.3 at ss
+and 22.6 at ff) and a unary carry (128 units against 127) has a sigma of 0.44 LSB at
+tt, as case C1 estimated. A Monte Carlo of the unit sources alone puts
+the worst of 30 seeds at 1.25 LSB (median) at tt and 1.68 LSB at ff,
+which the bench confirms.
+
+A unit of 16 fins at 6.4 um (16 times the area, same fins to length) was
+proposed and run in review with a 128-fin Ngatepass: 0.815 LSB at ss and
+0.513 LSB at ff over the seeds that converged. At ss part of the error is
+systematic (the step at 768 is negative in 16 seeds), because a source
+with its drain at 0.46 V is only 20 mV above saturation and the first
+switches' own offsets move the source drains. The ss carries must first
+be mended at nominal devices, path by path through N1, M1 and N3, then
+the sources need more drain room at ss or the first switches more area,
+and only then can the unit be sized (16 fins at 6.4 um, or 4 unary bits
+of 64 units at that unit if ff still has no margin). The bench prints the
+nominal worst carry beside the seeds for this. dac_dnl stays open.
 
 13. Bias kicks of DAC code steps
 ================================
@@ -172,13 +183,21 @@ as their load, and frequency is taken as 0.75 of the current's change.
 With the bias of separate vbp and vbn branches, the figures 20 ns after
 the step are as follows (schematic).
 
-=====================================  ========  ========
-Figure                                 tt        ss
-=====================================  ========  ========
-0 to 1023, ring frequency (ppm)        0.015     28.3
-511 to 512, ring frequency (ppm)       0.27      75.1
-0 to 512, DAC current (ppm)            0.26      143.5
-=====================================  ========  ========
+=====================================  ========  ========  ========
+Figure                                 tt        ss        ff
+=====================================  ========  ========  ========
+0 to 1023, ring frequency (ppm)        0.015     28.3      0.77
+511 to 512, ring frequency (ppm)       0.27      75.1      0.20
+0 to 512, DAC current (ppm)            0.26      143.5     0.24
+511 to 512, extra charge (codes)       2.64      14.09     0.90
+=====================================  ========  ========  ========
+
+The extra charge is the charge the DAC gives beyond a clean step over the
+20 ns, in codes held for one reference period. At tt the carry dips by 55
+LSB at 0.5 ns, rises by 29 LSB at 1.2 ns and then decays from 1.5 LSB at
+3 ns with a time constant of some 3.6 ns. The tt and ss columns of the
+first three rows and the ss charge are from hand runs st0 and st0ss of
+the bench's step decks, the rest from ``signoff sim``.
 
 At ss the 0 to 512 step pulls the DAC gate net down by about 1.2 mV
 within 3 ns, the current overshoots by 1.2% and recovers with a time
@@ -188,3 +207,17 @@ constant of some 3.6 ns behind Ngatepass, while vbp itself moves under
 and 230.2 ppm, and a 128-fin Ngatepass (run st2ss) gave 86.8, -15.4 and
 219.1 ppm, so the 32-fin pass was kept. The kick itself must be removed
 where it arises, and is open.
+
+14. Pump ratio under mismatch
+=============================
+
+The pump bench holds the steered step at kp = 3, 6, 10, 14 and 56 eighths,
+with vctl at code 0 and 1023, against kp/8 of the DAC step between codes
+256 and 768, which the gain calibration measures. With the pump's weights
+built from DAC units of 4 fins at 1.6 um and the eighth from 1 fin at
+3.2 um, the nominal devices gave +4.1% at kp = 3, +3.2% at kp = 10 and
++1.0% at kp = 56 at code 0, and 1.4 to 1.8 points less at code 1023.
+Over the 30 seeds at tt the worst was 12.1% (seed 13, code 0, kp = 6),
+with 11.6%, 12.1%, 8.6%, 7.8% and 2.7% at kp = 3, 6, 10, 14 and 56
+(``signoff sim`` cp at tt, schematic), so cp_ratio is missed by the small
+weights, whose single fins carry the largest offsets.
