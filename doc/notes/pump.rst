@@ -221,3 +221,36 @@ Over the 30 seeds at tt the worst was 12.1% (seed 13, code 0, kp = 6),
 with 11.6%, 12.1%, 8.6%, 7.8% and 2.7% at kp = 3, 6, 10, 14 and 56
 (``signoff sim`` cp at tt, schematic), so cp_ratio is missed by the small
 weights, whose single fins carry the largest offsets.
+
+The pump's weights were then built at 16 fins and 6.4 um a DAC unit
+(64 fins for 4 units down to 2 fins for an eighth), the DAC unit's fins to
+length at 16 times its area. The nominal errors hardly moved (+4.5% at
+kp = 3, +3.7% at kp = 10 and +1.3% at kp = 56 at code 0, run
+build/cp/nomx16), so the systematic part does not come from the weights.
+It falls as kp rises, as the drain level of the pump's sources does: the
+tail sits one Vsg of Nup above vctl, which is well below the 0.38 V at
+which the DAC's first switches hold the DAC's source drains when I_P is
+small. Over the 30 seeds the bench then gave the figures below
+(``signoff sim`` cp at each corner, schematic, worst over seeds and codes).
+
+==========  ========  ========  ========
+kp          tt        ss        ff
+==========  ========  ========  ========
+3           6.6%      19.7%     7.4%
+6           6.2%      7.6%      7.1%
+10          4.9%      6.2%      7.2%
+14          4.6%      6.0%      4.9%
+56          2.0%      3.9%      2.1%
+==========  ========  ========  ========
+
+At ss the relock step of 3/8 misses at code 1023 (seed 5, -19.7%), where
+vctl near 0.25 V leaves the pump's sources little drain room at 0.665 V
+and 125 C. The drain level of the pump's sources must be held at the
+DAC's, for example by a first switch of matched density on every weight
+as in the DAC, with the steering pair sized so that the tail stays below
+it over kp and vctl. This is open with cp_ratio.
+
+In that run seed 15 put its kp = 10 point at code 1023 at the level of
+kp = 14 without vtoi on vctl (41.7%), and at the right level with it.
+The bench now reruns seeds with the full load from the worst down until a
+rerun agrees with its first run, and takes the largest rerun.
