@@ -170,7 +170,8 @@ be mended at nominal devices, path by path through N1, M1 and N3, then
 the sources need more drain room at ss or the first switches more area,
 and only then can the unit be sized (16 fins at 6.4 um, or 4 unary bits
 of 64 units at that unit if ff still has no margin). The bench prints the
-nominal worst carry beside the seeds for this. dac_dnl stays open.
+nominal worst carry beside the seeds for this (0.122 LSB at 767 to 768
+at tt). dac_dnl stays open.
 
 13. Bias kicks of DAC code steps
 ================================
@@ -186,18 +187,19 @@ the step are as follows (schematic).
 =====================================  ========  ========  ========
 Figure                                 tt        ss        ff
 =====================================  ========  ========  ========
-0 to 1023, ring frequency (ppm)        0.015     28.3      0.77
-511 to 512, ring frequency (ppm)       0.27      75.1      0.20
-0 to 512, DAC current (ppm)            0.26      143.5     0.24
+0 to 1023, ring frequency (ppm)        -0.11     28.3      0.77
+511 to 512, ring frequency (ppm)       0.41      75.1      0.20
+0 to 512, DAC current (ppm)            0.21      143.5     0.24
 511 to 512, extra charge (codes)       2.64      14.09     0.90
 =====================================  ========  ========  ========
 
 The extra charge is the charge the DAC gives beyond a clean step over the
 20 ns, in codes held for one reference period. At tt the carry dips by 55
 LSB at 0.5 ns, rises by 29 LSB at 1.2 ns and then decays from 1.5 LSB at
-3 ns with a time constant of some 3.6 ns. The tt and ss columns of the
-first three rows and the ss charge are from hand runs st0 and st0ss of
-the bench's step decks, the rest from ``signoff sim``.
+3 ns with a time constant of some 3.6 ns. The ss column is from the hand
+run st0ss of the bench's step decks, made before the pump's weights were
+enlarged (section 14), and the tt and ff columns from ``signoff sim``
+(ff before, tt after that change).
 
 At ss the 0 to 512 step pulls the DAC gate net down by about 1.2 mV
 within 3 ns, the current overshoots by 1.2% and recovers with a time
