@@ -123,3 +123,136 @@ word then ran 0.08 codes low (runs f1_c479, f1_c480, f1_c479.5). The
 unary elements at the carries of d7 to d9 still lose charge (2.6 codes at
 512 in runs f1_c511, f1_c511.5 and f1_c512), which the DAC bench must
 show and the segmentation must mend.
+
+11. DAC and pump benches
+========================
+
+The DAC bench (``flotik/dacbench.py``) and the pump bench
+(``flotik/cpbench.py``) give every FinFET of the netlist a threshold
+offset of sigma_vt1 / sqrt(nfin l / 20 nm), drawn from the seed and the
+device's subcircuit and name, and measure each seed by operating points.
+The DAC pins are driven through the two-inverter pin driver behind
+100 ohm, and the bias is the transistor cell.
+
+A DC sweep of the codes fell into gmin stepping at every point however
+finely it was cut, and so does every operating point, at some 0.3 s each
+with the bias, DAC and loop filter and 1.1 s with the pump and vtoi on
+vctl. The seeds therefore run without the pump and vtoi, and the worst
+seed is run again with them, which sets the printed figure. At tt the two
+gave the same 1.2694 LSB, and the steps of one seed differed by under
+1e-5 LSB. An operating point can also fail within a deck and succeed from
+a fresh start (seed 8 at code 768 at tt), so every point starts with no
+plot and a point that prints nothing is run again in a deck of its own.
+A transient with 60 ns a code and reltol 1e-4 missed the operating
+points by up to 0.06 LSB at tt, so it was not used.
+
+12. DAC under mismatch
+======================
+
+The DAC bench gave a worst carry of 1.269 LSB at tt (seed 19, 511 to
+512), 1.215 LSB at ss (seed 9, 767 to 768) and 1.804 LSB at ff (seed 19,
+511 to 512), with 17 of 30 seeds over 0.5 LSB at tt (``signoff sim`` dac
+at each corner, schematic). The nominal DAC is within 0.12 LSB at tt and
+0.30 LSB at ss. A 1 mV offset on one 128-unit element moves its current by
+1.64% at tt, so the sources run at gm/I = 16.4 /V (a lone unit gave 11.3 at ss
+and 22.6 at ff) and a unary carry (128 units against 127) has a sigma of 0.44 LSB at
+tt, as case C1 estimated. A Monte Carlo of the unit sources alone puts
+the worst of 30 seeds at 1.25 LSB (median) at tt and 1.68 LSB at ff,
+which the bench confirms.
+
+A unit of 16 fins at 6.4 um (16 times the area, same fins to length) was
+proposed and run in review with a 128-fin Ngatepass: 0.815 LSB at ss and
+0.513 LSB at ff over the seeds that converged. At ss part of the error is
+systematic (the step at 768 is negative in 16 seeds), because a source
+with its drain at 0.46 V is only 20 mV above saturation and the first
+switches' own offsets move the source drains. The ss carries must first
+be mended at nominal devices, path by path through N1, M1 and N3, then
+the sources need more drain room at ss or the first switches more area,
+and only then can the unit be sized (16 fins at 6.4 um, or 4 unary bits
+of 64 units at that unit if ff still has no margin). The bench prints the
+nominal worst carry beside the seeds for this (0.122 LSB at 767 to 768
+at tt). dac_dnl stays open.
+
+13. Bias kicks of DAC code steps
+================================
+
+The DAC bench steps the code at nominal devices with the bits skewed by
+1 ps each, d0 first and d9 last, as one register's flops are taken to
+give them. The ring's current is read through a copy of one cell's tail
+reference at gain code 3 on vbn and vbc, with the ring itself in standby
+as their load, and frequency is taken as 0.75 of the current's change.
+With the bias of separate vbp and vbn branches, the figures 20 ns after
+the step are as follows (schematic).
+
+=====================================  ========  ========  ========
+Figure                                 tt        ss        ff
+=====================================  ========  ========  ========
+0 to 1023, ring frequency (ppm)        -0.11     28.3      0.77
+511 to 512, ring frequency (ppm)       0.41      75.1      0.20
+0 to 512, DAC current (ppm)            0.21      143.5     0.24
+511 to 512, extra charge (codes)       2.64      14.09     0.90
+=====================================  ========  ========  ========
+
+The extra charge is the charge the DAC gives beyond a clean step over the
+20 ns, in codes held for one reference period. At tt the carry dips by 55
+LSB at 0.5 ns, rises by 29 LSB at 1.2 ns and then decays from 1.5 LSB at
+3 ns with a time constant of some 3.6 ns. The ss column is from the hand
+run st0ss of the bench's step decks, made before the pump's weights were
+enlarged (section 14), and the tt and ff columns from ``signoff sim``
+(ff before, tt after that change).
+
+At ss the 0 to 512 step pulls the DAC gate net down by about 1.2 mV
+within 3 ns, the current overshoots by 1.2% and recovers with a time
+constant of some 3.6 ns behind Ngatepass, while vbp itself moves under
+0.4 mV. At tt the gate net does not move. With the sources on vbp directly
+(run st1ss) the bias follower rang and the figures rose to 98.7, 166.3
+and 230.2 ppm, and a 128-fin Ngatepass (run st2ss) gave 86.8, -15.4 and
+219.1 ppm, so the 32-fin pass was kept. The kick itself must be removed
+where it arises, and is open.
+
+14. Pump ratio under mismatch
+=============================
+
+The pump bench holds the steered step at kp = 3, 6, 10, 14 and 56 eighths,
+with vctl at code 0 and 1023, against kp/8 of the DAC step between codes
+256 and 768, which the gain calibration measures. With the pump's weights
+built from DAC units of 4 fins at 1.6 um and the eighth from 1 fin at
+3.2 um, the nominal devices gave +4.1% at kp = 3, +3.2% at kp = 10 and
++1.0% at kp = 56 at code 0, and 1.4 to 1.8 points less at code 1023.
+Over the 30 seeds at tt the worst was 12.1% (seed 13, code 0, kp = 6),
+with 11.6%, 12.1%, 8.6%, 7.8% and 2.7% at kp = 3, 6, 10, 14 and 56
+(``signoff sim`` cp at tt, schematic), so cp_ratio is missed by the small
+weights, whose single fins carry the largest offsets.
+
+The pump's weights were then built at 16 fins and 6.4 um a DAC unit
+(64 fins for 4 units down to 2 fins for an eighth), the DAC unit's fins to
+length at 16 times its area. The nominal errors hardly moved (+4.5% at
+kp = 3, +3.7% at kp = 10 and +1.3% at kp = 56 at code 0, run
+build/cp/nomx16), so the systematic part does not come from the weights.
+It falls as kp rises, as the drain level of the pump's sources does: the
+tail sits one Vsg of Nup above vctl, which is well below the 0.38 V at
+which the DAC's first switches hold the DAC's source drains when I_P is
+small. Over the 30 seeds the bench then gave the figures below
+(``signoff sim`` cp at each corner, schematic, worst over seeds and codes).
+
+==========  ========  ========  ========
+kp          tt        ss        ff
+==========  ========  ========  ========
+3           6.6%      19.7%     7.4%
+6           6.2%      7.6%      7.1%
+10          4.9%      6.2%      7.2%
+14          4.6%      6.0%      4.9%
+56          2.0%      3.9%      2.1%
+==========  ========  ========  ========
+
+At ss the relock step of 3/8 misses at code 1023 (seed 5, -19.7%), where
+vctl near 0.25 V leaves the pump's sources little drain room at 0.665 V
+and 125 C. The drain level of the pump's sources must be held at the
+DAC's, for example by a first switch of matched density on every weight
+as in the DAC, with the steering pair sized so that the tail stays below
+it over kp and vctl. This is open with cp_ratio.
+
+In that run seed 15 put its kp = 10 point at code 1023 at the level of
+kp = 14 without vtoi on vctl (41.7%), and at the right level with it.
+The bench now reruns seeds with the full load from the worst down until a
+rerun agrees with its first run, and takes the largest rerun.
