@@ -24,7 +24,7 @@ Ccore    core  vdd {2p*cscale}                                                  
 * ----------------------------------------------------------------------------
 Npvbn    vbn   core  vdd   vdd pmos_lvt l=1600n nfin=800 asej={800*ja} adej={800*ja} psej={800*jp} pdej={800*jp} ; 200 DAC units
 Nnvbn    vbn   vbn   vss   vss nmos_lvt l=40n   nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp}  ; eight vbn units at 5 uA, 1 mS against the ring's coupling
-Cvbn     vbn   vss {1p*cscale}                                                                                  ; 1 pF, 2 ns with the diode and the ring's gates
+Cvbn     vbn   vss {1p*cscale}                                                                                  ; kept small so the 1 mS diode settles vbn quickly
 
 * ----------------------------------------------------------------------------
 * vbp branch
