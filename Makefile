@@ -59,3 +59,8 @@ test: build pytest rtl-test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# Ring tuning at every gain code, every band's ends and the sweep codes (doc/notes/ring.rst)
+.PHONY: osc-sweep
+osc-sweep:
+	$(PYTHON) -m flotik.oscbench sweep --corner $(CORNER) --folder $(BUILD)/osc/sweep_$(CORNER)

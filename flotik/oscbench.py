@@ -1,21 +1,21 @@
 # ============================================================================
 # oscbench.py  Ring tuning bench over band, DAC and gain codes
 # ============================================================================
-"""Ring frequency over band and DAC code at one corner, one transient a gain code.
+"""Ring frequency over band, DAC code and gain code at one corner, in one transient.
 
 Run by signoff as the command bench osc, or by hand as
 `python3 -m flotik.oscbench --corner ss [--temp T] [--vdd V]`.
+`python3 -m flotik.oscbench sweep --corner tt` runs every band's ends and
+the sweep codes at every gain code, and
 `python3 -m flotik.oscbench plot OUTPUT FOLDER... [--gain G]` draws the
-tuning curves from the tables that runs left in their folders, and
-`python3 -m flotik.oscbench drift --process ss` holds the codes chosen at
--40 C for N = 20 and N = 10 and looks for each target at 125 C.
+tuning curves from the tables that runs left in their folders.
 """
 
 import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -32,11 +32,28 @@ GAINS = 4
 TOP_CODE = 1023
 SWEEP_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 SWEEP_BANDS = (0, 7, 15)
+# Start at code 0, where vbc holds its operating point, wake vtoi with the
+# step to the top code, then step down. A step down to code 0 would leave
+# vbc to the diode's falling current for tens of ns at ss.
+CODE_ORDER = (0, 1023, 896, 768, 640, 512, 384, 256, 128)
+# One-bit steps around the four gain codes
+GRAY = (0, 1, 3, 2)
+
+# Supply pushing point
+PUSH_GAIN, PUSH_BAND, PUSH_CODE = 2, 11, 512
+PUSH_STEP = 5e-3
 
 # Stimulus timing
 EDGE = 20e-12
 SOURCE_OHMS = 100
 RUN_RISE = 0.1e-9
+# The logic's output flops share one clock and are alike, so the pins differ
+# by the flop's rise against fall clock-to-Q: 46.9 ps against 45.4 ps for
+# DFFHQNx1 at 0.72 fF and 5 ps clock slew (kit's RVT TT library). A rising
+# pin therefore leaves its source 1.5 ps after a falling one; the pin
+# drivers add the rest, each into its own pin's load.
+FLOP_SKEW = 1.5e-12
+SUPPLY_RAMP = 0.1e-9
 # 50 steps a cycle at 5 GHz. At ff, 5 ps and 6 ps stopped with a time step
 # too small in the first nanosecond, so every corner runs at 4 ps. KLU
 # also stopped once at ff at 4 ps, after a singular matrix in the replica
@@ -44,47 +61,54 @@ RUN_RISE = 0.1e-9
 MAX_STEP = 4e-12
 SPARSE_PROCESSES = ("ff",)
 
-# Point lengths: a settling allowance for the kind of step, then room for
-# the point's cycles plus one at the slowest expected frequency. The DAC
-# allowances leave band 0 at ss and gain code 3, the slowest case, within
-# 0.03% of its settled frequency over the last cycles of the point.
+# Settling allowances, from the step to the point's first counted edge
 FIRST_SETTLE = 5e-9            # from standby
 NEAR_SETTLE = 0.6e-9           # band code moved by one, at most two bits
-FAR_SETTLE = 1.0e-9            # any other band step
+FAR_SETTLE = 1.0e-9            # any other band step, with or without a gain step
+GAIN_SETTLE = 1.0e-9           # gain code moved by one bit
+SUPPLY_SETTLE = 3e-9           # supply raised by PUSH_STEP
 # vtoi's output device is off at code 0 and its drive node slews for
 # several ns before vbc moves, so the step out of code 0 waits longest.
 WAKE_SETTLE = 7e-9
+UP_SETTLE = 6e-9               # any DAC step up, from code 128 or more
 # A 128-code step moves the frequency by 2 to 4%. vtoi's diode alone sets
 # vbc, and its current falls with the code, so the lower codes settle
 # more slowly (0.7 ns time constant at code 896, 2 ns at code 128, ss).
 DAC_SETTLE = ((640, 2.8e-9), (384, 4.5e-9), (256, 6.3e-9), (0, 9.5e-9))  # (lowest code, allowance)
-# Fitted to the slowest of the first sizing's tt, ss and ff tables at every
-# band and code, then lowered by 11% to keep the last period inside its
-# segment. Band 0 at code 0 now runs only 2% above it at ff.
+# Fitted below the slowest of the tt, ss and ff tables of the ring with
+# 25 fF loads at every gain code, band and code. Band 0 at code 0 runs 5.6%
+# above it at ff, and every other point by 5% or more.
 SLOW_BAND0 = 1.55e9            # band 0 at code 0
 BAND_EXPONENT = 0.80           # frequency against tail units (6 + band)
-CODE_SPAN = 0.23               # rise from code 0 to the top code
+CODE_SPAN = (0.30, 0.36, 0.39, 0.44)   # rise from code 0 to the top code, by gain code
 
 
 @dataclass(frozen=True)
 class Precision:
     """Settling test of one class of points: every later value within these of the later mean."""
     period: float              # relative
-    vload: float               # volts, cycle mean of the replica's vload
-    vbc: float                 # volts, cycle mean of vbc
-    cycles: int                # settled cycles required
+    vload: float               # volts, window mean of the replica's vload
+    vbc: float                 # volts, window mean of vbc
+    cycles: float              # periods that the settled windows must span
 
 
 # The sweep points set the local slopes, whose 128-code steps are 2 to 4%
 # of the frequency, so they are held to 0.2%. The other bands only enter
 # the overlap and the band step, where 0.5% moves no figure by more than
-# a tenth of its margin.
-SWEEP = Precision(period=2e-3, vload=2e-3, vbc=1e-3, cycles=3)
-EDGE_POINT = Precision(period=5e-3, vload=5e-3, vbc=2e-3, cycles=2)
+# a tenth of its margin. A period window runs from a zero crossing of one
+# stage's differential output to its next crossing in the same direction.
+# The four stages give eight crossings a period, so the first window starts
+# at most an eighth of a period after the point has settled.
+PHASES = 8
+SWEEP = Precision(period=2e-3, vload=2e-3, vbc=1e-3, cycles=2)
+EDGE_POINT = Precision(period=5e-3, vload=5e-3, vbc=2e-3, cycles=1.5)
 MIN_CYCLES = SWEEP.cycles
-PERIOD_TOLERANCE = SWEEP.period
-VLOAD_TOLERANCE = SWEEP.vload
-VBC_TOLERANCE = SWEEP.vbc
+
+
+def window_count(cycles, phases=PHASES):
+    """Windows, one every 1/phases of a period, that together span cycles periods."""
+    return math.ceil(phases * (cycles - 1) - 1e-9) + 1
+
 
 FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_pct", "band_step_pct", "krel_spread_pct")
 
@@ -97,6 +121,15 @@ def say(text):
 # Point plan
 # ----------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Visit:
+    gain: int
+    band: int
+    code: int
+    precision: Precision = SWEEP
+    supply: float = 0.0        # volts above the corner's supply
+
+
 @dataclass
 class Segment:
     band: int
@@ -105,61 +138,120 @@ class Segment:
     stop: float
     kind: str = "near"
     precision: Precision = SWEEP
+    gain: int = 0
+    supply: float = 0.0
 
 
-def point_order(sweep_bands=SWEEP_BANDS):
-    """(band, code) pairs in run order: every band at both ends, a few bands in between.
+def needed(full_gains=(0,)):
+    """{code: {band: gains}} of the points the rows read.
 
-    The run starts at code 0, where vbc holds its operating point, then
-    wakes vtoi with a step to the top code and steps the DAC code down
-    between groups. A step down to code 0 would leave vbc to the diode's
-    falling current for tens of ns at ss. Every group runs upward from its
-    lowest band, so each band of the sweep is measured at the same time
-    after its DAC step.
+    Every band's two ends at the full_gains, and bands 0, 7 and 15 at
+    every sweep code and every gain code.
     """
-    sweep_bands = sorted(set(sweep_bands))
-    order = []
-    for code in [0, TOP_CODE] + [code for code in reversed(SWEEP_CODES) if code not in (0, TOP_CODE)]:
-        bands = list(range(BANDS)) if code in (0, TOP_CODE) else sweep_bands
-        order += [(band, code) for band in bands]
-    return order
+    plan = {}
+    for code in SWEEP_CODES:
+        bands = plan.setdefault(code, {})
+        for band in SWEEP_BANDS:
+            bands[band] = set(range(GAINS))
+        if code in (0, TOP_CODE):
+            for band in range(BANDS):
+                bands.setdefault(band, set()).update(full_gains)
+    return plan
 
 
-def slow_period(band, code):
+def _gain_order(gains, current, following=None):
+    """The gains in Gray order round the cycle, either way.
+
+    The order starts as close to current as it can and, when the next band
+    needs only some gain codes, ends on one of them.
+    """
+    best = None
+    for cycle in (GRAY, GRAY[::-1]):
+        for start in range(len(cycle)):
+            order = [gain for gain in cycle[start:] + cycle[:start] if gain in gains]
+            cost = (order[0] != current, bin(order[0] ^ current).count("1"),
+                    following is not None and order[-1] not in following)
+            cost = (cost[2], cost[0], cost[1])
+            if best is None or cost < best[0]:
+                best = (cost, order)
+    return best[1]
+
+
+def point_order(full_gains=(0,), push=True):
+    """Visits in run order.
+
+    The DAC code moves only between groups, in CODE_ORDER. Within a group
+    the bands run up and down in turn, and at each band the gain code goes
+    round the Gray cycle, so most steps move one pin. The supply pushing
+    pair closes the run at band 11, code 512 and gain code 2.
+    """
+    plan = needed(full_gains)
+    visits = []
+    gain = 0
+    for index, code in enumerate(CODE_ORDER):
+        bands = sorted(plan[code], reverse=bool(index % 2))
+        for place, band in enumerate(bands):
+            following = plan[code][bands[place + 1]] if place + 1 < len(bands) else None
+            for gain in _gain_order(plan[code][band], gain, following):
+                precision = SWEEP if band in SWEEP_BANDS else EDGE_POINT
+                visits.append(Visit(gain, band, code, precision))
+    if push:
+        visits += [Visit(PUSH_GAIN, PUSH_BAND, PUSH_CODE, SWEEP),
+                   Visit(PUSH_GAIN, PUSH_BAND, PUSH_CODE, SWEEP, PUSH_STEP)]
+    return visits
+
+
+def slow_period(band, code, gain=0):
     """Longest period expected at a point, for the length of its segment."""
-    frequency = SLOW_BAND0 * ((6 + band) / 6) ** BAND_EXPONENT * (1 + CODE_SPAN * code / TOP_CODE)
+    frequency = SLOW_BAND0 * ((6 + band) / 6) ** BAND_EXPONENT * (1 + CODE_SPAN[gain] * code / TOP_CODE)
     return 1 / frequency
 
 
-def step_kind(previous, band, code):
+def step_kind(previous, visit):
     if previous is None:
         return "first"
-    if code != previous[1]:
-        return "wake" if previous[1] == 0 else "dac"
-    if abs(band - previous[0]) == 1 and bin(band ^ previous[0]).count("1") < 3:
-        return "near"
-    return "far"
+    if visit.code != previous.code:
+        if previous.code == 0:
+            return "wake"
+        return "dac" if visit.code < previous.code else "up"
+    if visit.supply != previous.supply:
+        return "supply"
+    if visit.band != previous.band:
+        bits = bin(visit.band ^ previous.band).count("1")
+        if abs(visit.band - previous.band) == 1 and bits < 3 and visit.gain == previous.gain:
+            return "near"
+        return "far"
+    if visit.gain != previous.gain:
+        return "gain"
+    raise ValueError(f"two visits in a row at gain {visit.gain} band {visit.band} code {visit.code}")
 
 
 def allowance(kind, code):
     """Settling allowance of a point reached by a step of this kind."""
     if kind == "dac":
         return next(settle for lowest, settle in DAC_SETTLE if code >= lowest)
-    return {"first": FIRST_SETTLE, "near": NEAR_SETTLE, "far": FAR_SETTLE, "wake": WAKE_SETTLE}[kind]
+    return {"first": FIRST_SETTLE, "near": NEAR_SETTLE, "far": FAR_SETTLE, "gain": GAIN_SETTLE,
+            "wake": WAKE_SETTLE, "up": UP_SETTLE, "supply": SUPPLY_SETTLE}[kind]
 
 
-def schedule(order, loose_bands=()):
-    """Contiguous segments for the points in order; loose_bands are held to EDGE_POINT."""
+def segment_length(kind, visit):
+    """Allowance, an eighth of a period to the first crossing, the point's cycles and an eighth to spare."""
+    periods = visit.precision.cycles + 2 / PHASES
+    return allowance(kind, visit.code) + periods * slow_period(visit.band, visit.code, visit.gain)
+
+
+def schedule(visits):
+    """Contiguous segments for the visits in order."""
     segments = []
     start = RUN_RISE
     previous = None
-    for band, code in order:
-        kind = step_kind(previous, band, code)
-        precision = EDGE_POINT if band in loose_bands else SWEEP
-        length = allowance(kind, code) + (precision.cycles + 1) * slow_period(band, code)
-        segments.append(Segment(band, code, start, start + length, kind, precision))
+    for visit in visits:
+        kind = step_kind(previous, visit)
+        length = segment_length(kind, visit)
+        segments.append(Segment(visit.band, visit.code, start, start + length, kind, visit.precision,
+                                visit.gain, visit.supply))
         start += length
-        previous = (band, code)
+        previous = visit
     return segments
 
 
@@ -171,24 +263,48 @@ def _bits(value, width):
     return [(value >> (width - 1 - index)) & 1 for index in range(width)]
 
 
-def _pin_source(name, levels, times):
-    """PWL source for one static pin: levels[k] holds from times[k], 20 ps edges, 100 ohm."""
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
+
+
+def pin_driver(name, levels, times):
+    """One code pin as the logic drives it: flop edges of 20 ps, 100 ohm and two inverters.
+
+    levels[k] holds from times[k]. A rising edge leaves FLOP_SKEW after a
+    falling one.
+    """
     points = [(0.0, levels[0])]
     for level, time in zip(levels[1:], times[1:]):
         if level != points[-1][1]:
+            time += FLOP_SKEW if level else 0.0
             points += [(time, points[-1][1]), (time + EDGE, level)]
-    text = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points)
-    return [f"v{name}_src {name}_src 0 pwl({text})",
-            f"r{name}_src {name}_src {name} {SOURCE_OHMS}"]
+    text = _pwl([(time, "{vdd}" if level else "0") for time, level in points])
+    return [f"v{name}_src {name}_src 0 {text}",
+            f"r{name}_src {name}_src {name}_in {SOURCE_OHMS}",
+            f"x{name}_inv1 {name}_in {name}_mid vddb 0 bench_inv",
+            f"x{name}_inv2 {name}_mid {name} vddb 0 bench_inv"]
 
 
-SAVES = ("v(ringp)", "v(ringn)", "v(xring.vload)", "v(vbc)", "i(vring)")
+def supply_source(name, node, segments):
+    """The IP's supply source, raised by each segment's supply offset over SUPPLY_RAMP."""
+    points = [(0.0, 0.0)]
+    for segment in segments:
+        if segment.supply != points[-1][1]:
+            points += [(segment.start, points[-1][1]), (segment.start + SUPPLY_RAMP, segment.supply)]
+    if len(points) == 1:
+        return [f"{name} {node} 0 {{vdd}}"]
+    return [f"{name} {node} 0 " + _pwl([(time, f"{{vdd+{offset:g}}}") for time, offset in points])]
 
 
-def deck(corner, gain, segments, stop, max_step=MAX_STEP, saves=SAVES):
+STAGES = (("ringp", "ringn"), ("xring.s1p", "xring.s1n"), ("xring.s2p", "xring.s2n"), ("xring.s3p", "xring.s3n"))
+SAVES = tuple(f"v({node})" for pair in STAGES for node in pair) + ("v(xring.vload)", "v(vbc)", "i(vring)")
+CODE_PINS = (("b", 4, "band"), ("g", 2, "gain"), ("d", 10, "code"))
+
+
+def deck(corner, segments, stop, max_step=MAX_STEP, saves=SAVES, title="osc bench"):
     times = [0.0] + [segment.start for segment in segments]
     lines = [
-        f"* osc bench, gain code {gain}, {len(segments)} points",
+        f"* {title}, {len(segments)} points",
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT / 'spice' / 'ring.sp'}",
@@ -204,26 +320,23 @@ def deck(corner, gain, segments, stop, max_step=MAX_STEP, saves=SAVES):
         "Cy y vss 1f",
         ".ends clock_root",
         "",
-        "* supplies: vring feeds the ring alone",
-        "vdda vdd 0 {vdd}",
-        "vring vdd_ring 0 {vdd}",
+        "* supplies: vring feeds the ring alone, vddb the bench",
+        *supply_source("vdda", "vdd", segments),
+        *supply_source("vring", "vdd_ring", segments),
         "vddb vddb 0 {vdd}",
         "",
-        "* enable and run",
+        "* enable held, run through the pin driver",
+        "ven_src en_src 0 {vdd}",
+        f"ren_src en_src en {SOURCE_OHMS}",
+        *pin_driver("run", [0, 1], [0.0, RUN_RISE]),
+        "",
+        "* band, gain and DAC codes, held from each point's start",
     ]
-    lines += _pin_source("en", [1], [0.0])
-    lines += _pin_source("run", [0, 1], [0.0, RUN_RISE])
-
-    lines += ["", "* band and DAC codes, held from each point's start"]
-    for index in range(4):
-        levels = [_bits(segments[0].band, 4)[index]] + [_bits(s.band, 4)[index] for s in segments]
-        lines += _pin_source(f"b{3 - index}", levels, times)
-    for index in range(10):
-        levels = [_bits(segments[0].code, 10)[index]] + [_bits(s.code, 10)[index] for s in segments]
-        lines += _pin_source(f"d{9 - index}", levels, times)
-    lines += ["", "* gain code"]
-    for index in range(2):
-        lines += _pin_source(f"g{1 - index}", [_bits(gain, 2)[index]], [0.0])
+    for prefix, width, field in CODE_PINS:
+        values = [getattr(segments[0], field)] + [getattr(segment, field) for segment in segments]
+        for index in range(width):
+            lines += pin_driver(f"{prefix}{width - 1 - index}", [_bits(value, width)[index] for value in values],
+                                times)
 
     lines += [
         "",
@@ -255,7 +368,7 @@ def deck(corner, gain, segments, stop, max_step=MAX_STEP, saves=SAVES):
           ("en", "run", "b3", "b2", "b1", "b0", "g1", "g0",
            "d9", "d8", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0")],
         "",
-        ".options method=trap minbreak=1e-14 abstol=1e-13" + ("" if corner.process in SPARSE_PROCESSES else " klu"),
+        OPTIONS + ("" if corner.process in SPARSE_PROCESSES else " klu"),
         f".tran 1p {stop:.6e} 0 {max_step:.3e}",
         ".save " + " ".join(saves),
         ".end",
@@ -263,11 +376,14 @@ def deck(corner, gain, segments, stop, max_step=MAX_STEP, saves=SAVES):
     return "\n".join(lines) + "\n"
 
 
+OPTIONS = ".options method=trap minbreak=1e-14 abstol=1e-13"
+
+
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
 
-def settled_index(values, tolerance, relative=True, minimum=MIN_CYCLES):
+def settled_index(values, tolerance, relative=True, minimum=3):
     """First index from which every value lies within tolerance of the mean of the rest.
 
     None when fewer than `minimum` values would remain.
@@ -319,48 +435,100 @@ class Point:
     ring_ma: float
 
 
-def measure_segment(time, differential, vload, ring_current, segment, vbc=None, precision=None):
-    """Frequency of one segment, where it settled, its settled cycles and the time left after them.
+def period_windows(time, differentials, start, stop):
+    """(start, end) of every period window inside (start, stop), ordered by end.
 
-    The point has settled at the first rising crossing of the differential
-    output after which every period stays within the precision's period
-    tolerance of the mean of the later periods, and every cycle mean of
-    vload (and of vbc, when given) within its tolerance of the later ones.
-    Fewer settled cycles than the precision asks for raise Unsettled,
-    because the segment is then too short. The frequency and the ring
-    current are taken over the last of those cycles, as many as the
-    precision asks for, and over the segment's last cycles for Unsettled.
+    A window runs from a zero crossing of one differential output to its
+    next crossing in the same direction.
+    """
+    windows = []
+    for differential in differentials:
+        for direction in ("rise", "fall"):
+            edges = crossings(time, differential, 0.0, direction)
+            edges = edges[(edges > start) & (edges < stop)]
+            windows += list(zip(edges[:-1], edges[1:]))
+    windows.sort(key=lambda window: window[1])
+    return np.array(windows, dtype=float).reshape(-1, 2)
+
+
+def window_means(time, value, windows):
+    """Mean of value over each (start, end) window."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    return (np.interp(windows[:, 1], time, cumulative) - np.interp(windows[:, 0], time, cumulative)) \
+        / (windows[:, 1] - windows[:, 0])
+
+
+class Unsettled(MeasurementError):
+    """A point whose period, vload or vbc had not settled by the end of its segment.
+
+    It carries the frequency and ring current of the segment's last windows,
+    so the bench can still print every figure and count the point.
+    """
+
+    def __init__(self, message, frequency, ring_ma):
+        super().__init__(message)
+        self.frequency = frequency
+        self.ring_ma = ring_ma
+
+
+@dataclass
+class Point:
+    gain: int
+    band: int
+    code: int
+    frequency: float
+    settle: float              # from the code step to the first settled window
+    cycles: int                # settled windows
+    ring_ma: float
+
+
+def measure_segment(time, differentials, vload, ring_current, segment, vbc=None, precision=None):
+    """Frequency of one segment, where it settled, its settled windows and the time left after them.
+
+    The point has settled at the start of the first period window after
+    which every window's period stays within the precision's period
+    tolerance of the mean of the later ones, and every window mean of vload
+    (and of vbc, when given) within its tolerance of the later ones. The
+    settled windows must span the precision's cycles, or Unsettled is
+    raised, because the segment is then too short. The frequency and the
+    ring current are taken over the last windows that span those cycles,
+    and over the segment's last such windows for Unsettled.
     """
     precision = precision or segment.precision
-    minimum = precision.cycles
-    edges = crossings(time, differential, 0.0, "rise")
-    edges = edges[(edges > segment.start) & (edges < segment.stop)]
-    if edges.size < minimum + 1:
-        raise MeasurementError(f"band {segment.band} code {segment.code}: {edges.size} edges "
+    if np.ndim(differentials) == 1:
+        differentials = [differentials]
+    minimum = window_count(precision.cycles, 2 * len(differentials))
+    windows = period_windows(time, differentials, segment.start, segment.stop)
+    if len(windows) < minimum:
+        raise MeasurementError(f"band {segment.band} code {segment.code}: {len(windows)} period windows "
                                f"between {segment.start:.4g} s and {segment.stop:.4g} s")
-    periods = np.diff(edges)
+    periods = windows[:, 1] - windows[:, 0]
     first_period = settled_index(periods, precision.period, True, minimum)
-    first_vload = settled_index(cycle_means(time, vload, edges), precision.vload, False, minimum)
+    first_vload = settled_index(window_means(time, vload, windows), precision.vload, False, minimum)
     # At code 0 vbc sits below the reference threshold wherever it rests, and
     # the wake of the ring kicks it down, so it is not waited for there.
     first_vbc = 0
     if vbc is not None and segment.code > 0:
-        first_vbc = settled_index(cycle_means(time, vbc, edges), precision.vbc, False, minimum)
+        first_vbc = settled_index(window_means(time, vbc, windows), precision.vbc, False, minimum)
     # The test below cannot see a slow exponential tail, which the early
-    # settled cycles still carry, so the frequency comes from the last ones.
-    window = edges[-(minimum + 1):]
-    frequency = minimum / (window[-1] - window[0])
-    current = cycle_means(time, ring_current, window[[0, -1]])[0]
+    # settled windows still carry, so the frequency comes from the last ones.
+    last = windows[-minimum:]
+    frequency = 1 / periods[-minimum:].mean()
+    span = np.array([[last[:, 0].min(), last[:, 1].max()]])
+    current = window_means(time, ring_current, span)[0]
     if first_period is None or first_vload is None or first_vbc is None:
-        raise Unsettled(f"band {segment.band} code {segment.code}: the period, vload or vbc did not "
-                        f"settle before {segment.stop:.4g} s", frequency, -current * 1e3)
+        raise Unsettled(f"gain {segment.gain} band {segment.band} code {segment.code}: the period, vload "
+                        f"or vbc did not settle before {segment.stop:.4g} s", frequency, -current * 1e3)
     first = max(first_period, first_vload, first_vbc)
-    if periods.size - first < minimum:
-        raise Unsettled(f"band {segment.band} code {segment.code}: only {periods.size - first} "
-                        f"settled cycles before {segment.stop:.4g} s", frequency, -current * 1e3)
-    # time the segment could lose and still hold its cycles
-    spare = segment.stop - edges[first + minimum]
-    return frequency, edges[first] - segment.start, periods.size - first, -current * 1e3, spare
+    if len(windows) - first < minimum:
+        raise Unsettled(f"gain {segment.gain} band {segment.band} code {segment.code}: only "
+                        f"{len(windows) - first} settled windows before {segment.stop:.4g} s",
+                        frequency, -current * 1e3)
+    # time the segment could lose and still hold its windows
+    spare = segment.stop - windows[first + minimum - 1, 1]
+    return frequency, windows[first, 0] - segment.start, len(windows) - first, -current * 1e3, spare
 
 
 def settle_summary(measured):
@@ -399,13 +567,15 @@ def local_slopes(frequencies, codes=SWEEP_CODES):
     return [(f2 - f1) / (c2 - c1) for c1, c2, f1, f2 in zip(codes, codes[1:], frequencies, frequencies[1:])]
 
 
-def figures(points, gains=range(GAINS)):
+def figures(points, gains=range(GAINS), edge_gains=None):
     """The five range figures from measured points.
 
     fmin    band 0 at code 0, highest over gain codes
     fmax    band 15 at the top code, lowest over gain codes
     overlap share of a band's range that the next band covers, worst pair
-    step    rise of a band's lowest frequency over the band below, smallest
+            over the edge gain codes
+    step    rise of a band's lowest frequency over the band below, smallest,
+            over the edge gain codes
     spread  largest over smallest local slope minus one, slopes between the
             sweep codes of bands 0, 7 and 15, worst band and gain code
 
@@ -415,13 +585,14 @@ def figures(points, gains=range(GAINS)):
     """
     table = _lookup(points)
     gains = list(gains)
-    if not gains:
+    edge_gains = gains if edge_gains is None else list(edge_gains)
+    if not gains or not edge_gains:
         raise MeasurementError("no gain code")
     fmin = max(_get(table, gain, 0, 0) for gain in gains)
     fmax = min(_get(table, gain, BANDS - 1, TOP_CODE) for gain in gains)
 
     overlaps, steps = [], []
-    for gain in gains:
+    for gain in edge_gains:
         for band in range(BANDS - 1):
             low, high = _get(table, gain, band, 0), _get(table, gain, band, TOP_CODE)
             next_low = _get(table, gain, band + 1, 0)
@@ -446,6 +617,38 @@ def figures(points, gains=range(GAINS)):
         "band_step_pct": min(steps),
         "krel_spread_pct": max(spreads),
     }
+
+
+def edge_premise(points, gains=range(GAINS), edge_gain=0, tolerance=EDGE_POINT.period):
+    """Check that gain code 0 bounds the overlap and the band step, from the sweep bands.
+
+    At code 0 the controlled legs carry no current, so every band's lowest
+    frequency must agree across the gain codes within the edge precision,
+    and a higher gain code must raise the top of each band. Returns the
+    largest relative difference at code 0.
+    """
+    table = _lookup(points)
+    worst = 0.0
+    for gain in gains:
+        if gain == edge_gain:
+            continue
+        for band in SWEEP_BANDS:
+            low, base = _get(table, gain, band, 0), _get(table, edge_gain, band, 0)
+            worst = max(worst, abs(low / base - 1))
+            if _get(table, gain, band, TOP_CODE) < _get(table, edge_gain, band, TOP_CODE) * (1 - tolerance):
+                raise MeasurementError(f"gain {gain} band {band}: the top code runs below gain code "
+                                       f"{edge_gain}, so gain code {edge_gain} does not bound the overlap")
+    if worst > tolerance:
+        raise MeasurementError(f"code 0 moves by {worst * 100:.2f}% with the gain code, so gain code "
+                               f"{edge_gain} does not stand for the others")
+    return worst
+
+
+def pushing_ppm_mv(low, high, step=PUSH_STEP):
+    """Frequency change per mV of supply, in ppm of the lower supply's frequency."""
+    if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= 0:
+        raise MeasurementError(f"pushing from {low!r} and {high!r}")
+    return (high / low - 1) * 1e6 / (step * 1e3)
 
 
 def write_table(points, path):
@@ -530,195 +733,124 @@ def simulate(text, folder, name, stop, minutes):
         return run
 
 
-def run_gain(corner, gain, order, folder, max_step=MAX_STEP, minutes=25, name=None, loose_bands=()):
-    """One transient over every point of one gain code.
+@dataclass
+class Outcome:
+    """Every segment of one run: measured points, unsettled and failed ones, settle rows."""
+    run: object
+    segments: list
+    points: list               # (segment, Point), unsettled ones with the frequency of their last windows
+    settles: list              # (segment, settle, spare) of settled points
+    unsettled: list
+    failures: list
 
-    Returns the points, the points that could not be measured, the run,
-    its CPU seconds, a (segment, settle, spare) row for every settled point
-    and the points that did not settle. An unsettled point is among the
-    points too, with no settled cycles and the frequency of its last cycles.
-    """
-    segments = schedule(order, loose_bands)
+    @property
+    def cpu_seconds(self):
+        return self.run.cpu_seconds
+
+    def at(self, gain, band, code, supply=0.0):
+        for segment, point in self.points:
+            if (segment.gain, segment.band, segment.code, segment.supply) == (gain, band, code, supply):
+                return point
+        raise MeasurementError(f"no point at gain {gain} band {band} code {code} supply +{supply * 1e3:g} mV")
+
+
+def run_plan(corner, visits, folder, name, max_step=MAX_STEP, minutes=25, title="osc bench"):
+    """One transient over the visits in order, every segment measured."""
+    segments = schedule(visits)
     stop = segments[-1].stop
-    name = name or f"osc_g{gain}"
-    run = simulate(deck(corner, gain, segments, stop, max_step), folder, name, stop, minutes)
-    differential = run["v(ringp)"] - run["v(ringn)"]
-    points, failures, settles, unsettled = [], [], [], []
+    run = simulate(deck(corner, segments, stop, max_step, title=title), folder, name, stop, minutes)
+    differentials = [run[f"v({positive})"] - run[f"v({negative})"] for positive, negative in STAGES]
+    outcome = Outcome(run, segments, [], [], [], [])
     for segment in segments:
+        where = f"gain {segment.gain} band {segment.band} code {segment.code}"
         try:
             frequency, settle, cycles, current, spare = measure_segment(
-                run.time, differential, run["v(xring.vload)"], run["i(vring)"], segment, run["v(vbc)"])
+                run.time, differentials, run["v(xring.vload)"], run["i(vring)"], segment, run["v(vbc)"])
         except Unsettled as error:
-            unsettled.append(f"gain {gain}: {error}")
-            points.append(Point(gain, segment.band, segment.code, error.frequency,
-                                segment.stop - segment.start, 0, error.ring_ma))
+            outcome.unsettled.append(str(error))
+            outcome.points.append((segment, Point(segment.gain, segment.band, segment.code, error.frequency,
+                                                  segment.stop - segment.start, 0, error.ring_ma)))
             continue
         except MeasurementError as error:
-            failures.append(f"gain {gain}: {error}")
+            outcome.failures.append(f"{where}: {error}")
             continue
-        points.append(Point(gain, segment.band, segment.code, frequency, settle, cycles, current))
-        settles.append((segment, settle, spare))
-    return points, failures, run, run.cpu_seconds, settles, unsettled
+        outcome.points.append((segment, Point(segment.gain, segment.band, segment.code, frequency, settle,
+                                              cycles, current)))
+        outcome.settles.append((segment, settle, spare))
+    return outcome
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+def report(outcome):
+    """Print every point, the settling of each kind of step and the unsettled points."""
+    run = outcome.run
+    say(f"run {run.deck.name}: {run.cpu_seconds:.0f} s CPU, {len(run.time)} time points, "
+        f"{len(outcome.points) - len(outcome.unsettled)} points measured, {len(outcome.unsettled)} unsettled, "
+        f"{len(outcome.failures)} not measured")
+    for segment, point in outcome.points:
+        supply = f" supply +{segment.supply * 1e3:g} mV" if segment.supply else ""
+        say(f"point gain {point.gain} band {point.band:2d} code {point.code:4d}{supply}: "
+            f"{point.frequency / 1e9:.4f} GHz, {point.ring_ma:.3f} mA, {segment.kind} step, "
+            f"settled {point.settle * 1e9:.2f} ns, {point.cycles} windows")
+    for kind, (count, longest, least) in settle_summary(outcome.settles).items():
+        say(f"settle after {kind} steps: {count} points, longest {longest * 1e9:.2f} ns, "
+            f"least spare {least * 1e9:.2f} ns")
+    for text in outcome.unsettled:
+        say(f"unsettled: {text}")
+
+
+def bench_corner(args, bench="osc"):
+    corner = corners.from_environment()
+    if corner is None:
+        folder = Path(args.folder or ROOT / "build" / bench / args.corner)
+        corner = corners.from_limits(args.corner, folder, cells=CELLS)
+    return override(corner, args.temp, args.vdd)
+
+
+def _arguments(argv, description):
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default="tt", help="corner of the limits file, when not run by signoff")
     parser.add_argument("--folder", default=None, help="run folder, when not run by signoff")
     parser.add_argument("--temp", type=float, default=None, help="temperature in place of the corner's")
     parser.add_argument("--vdd", type=float, default=None, help="supply in place of the corner's")
-    parser.add_argument("--gains", default="0,1,2,3", help="gain codes to run")
-    parser.add_argument("--sweep-bands", default=None,
-                        help="bands swept over every sweep code, in addition to 0, 7 and 15")
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
-    corner = corners.from_environment()
-    if corner is None:
-        folder = Path(args.folder or ROOT / "build" / "osc" / args.corner)
-        corner = corners.from_limits(args.corner, folder, cells=CELLS)
-    corner = override(corner, args.temp, args.vdd)
-    gains = [int(text) for text in args.gains.split(",")]
-    sweep = set(SWEEP_BANDS)
-    if args.sweep_bands:
-        sweep |= {int(text) for text in args.sweep_bands.split(",")}
-    order = point_order(sweep)
-    loose = set(range(BANDS)) - sweep
-    say(f"osc bench at {corner.name}: {corner.process} {corner.vdd} V {corner.temp} C, "
-        f"gain codes {gains}, {len(order)} points a gain code, "
-        f"{schedule(order, loose)[-1].stop * 1e9:.1f} ns a run")
 
-    points, failures, settles, unsettled, cpu = [], [], [], [], 0.0
-    for gain in gains:
-        found, failed, run, run_cpu, settled, late = run_gain(corner, gain, order, corner.folder,
-                                                              loose_bands=loose)
-        cpu += run_cpu
-        points += found
-        failures += failed
-        settles += settled
-        unsettled += late
-        say(f"run {run.deck.name}: {run_cpu:.0f} s CPU, {len(run.time)} time points, "
-            f"{len(found) - len(late)} points measured, {len(late)} unsettled, {len(failed)} not measured")
-        write_table(points, corner.folder / "osc_points.txt")
+def main(argv=None, full_gains=(0,), name="osc", minutes=25):
+    """The osc bench: the points its rows read, and the supply pushing."""
+    args = _arguments(argv, __doc__.split("\n")[0])
+    corner = bench_corner(args)
+    visits = point_order(full_gains)
+    segments = schedule(visits)
+    say(f"{name} at {corner.name}: {corner.process} {corner.vdd} V {corner.temp} C, {len(visits)} points, "
+        f"every band's ends at gain codes {list(full_gains)}, {segments[-1].stop * 1e9:.1f} ns")
 
-    for point in points:
-        say(f"point gain {point.gain} band {point.band:2d} code {point.code:4d}: "
-            f"{point.frequency / 1e9:.4f} GHz, {point.ring_ma:.3f} mA, settled {point.settle * 1e9:.2f} ns, "
-            f"{point.cycles} cycles")
-    for kind, (count, longest, least) in settle_summary(settles).items():
-        say(f"settle after {kind} steps: {count} points, longest {longest * 1e9:.2f} ns, "
-            f"least spare {least * 1e9:.2f} ns")
-    for text in unsettled:
-        say(f"unsettled: {text}")
-    say(f"cpu_min = {cpu / 60:.3f}")
-    if failures:
-        raise MeasurementError("; ".join(failures))
-    # An unsettled point enters the figures with its last cycles, and the
+    outcome = run_plan(corner, visits, corner.folder, name, minutes=minutes)
+    report(outcome)
+    say(f"cpu_min = {outcome.cpu_seconds / 60:.3f}")
+    if outcome.failures:
+        raise MeasurementError("; ".join(outcome.failures))
+    table = [point for segment, point in outcome.points if segment.supply == 0.0]
+    write_table(table, corner.folder / "osc_points.txt")
+
+    # An unsettled point enters the figures with its last windows, and the
     # count of such points is a figure of its own, which a row holds to zero.
-    result = figures(points, gains)
-    for name in FIGURES:
-        say(f"{name} = {result[name]:.4f}")
-    say(f"unsettled_points = {len(unsettled)}")
+    premise = edge_premise(table)
+    say(f"largest move of a code 0 point with the gain code: {premise * 100:.3f}%")
+    result = figures(table, range(GAINS), full_gains)
+    low = outcome.at(PUSH_GAIN, PUSH_BAND, PUSH_CODE).frequency
+    high = outcome.at(PUSH_GAIN, PUSH_BAND, PUSH_CODE, PUSH_STEP).frequency
+    say(f"pushing at gain code {PUSH_GAIN}, band {PUSH_BAND}, code {PUSH_CODE}: {low / 1e9:.5f} GHz at "
+        f"{corner.vdd:.3f} V, {high / 1e9:.5f} GHz at {corner.vdd + PUSH_STEP:.3f} V")
+    for figure in FIGURES:
+        say(f"{figure} = {result[figure]:.4f}")
+    say(f"pushing_ppm_mv = {pushing_ppm_mv(low, high):.1f}")
+    say(f"unsettled_points = {len(outcome.unsettled)}")
     return 0
 
 
-# ----------------------------------------------------------------------------
-# Drift with held codes
-# ----------------------------------------------------------------------------
-
-DRIFT_TARGETS = {20: 5.0e9, 10: 2.5e9}
-KREL_TARGET = 300e-6           # per DAC code, as the gain calibration aims
-KREL_CODES = (256, 768)
-SEARCH_CODE = 512
-CAL_TEMP, CAL_VDD = -40, 0.70
-HELD = ((125, 0.665), (125, 0.735))
-EDGE_CODES = 16                # lock detection flags a code this close to either end
-DRIFT_CODES = (1023, 768, 512, 256, 0)   # downward, as the bench steps
-
-
-def target_code(points, band, target):
-    """DAC code at which a band reaches target, by linear interpolation; None outside the range."""
-    rows = sorted((point.code, point.frequency) for point in points if point.band == band)
-    if len(rows) < 2:
-        raise MeasurementError(f"band {band}: fewer than two codes measured")
-    codes, frequencies = zip(*rows)
-    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
-        raise MeasurementError(f"band {band}: the frequency does not rise with the code")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        return None
-    return float(np.interp(target, frequencies, codes))
-
-
-def choose_gain(points, target):
-    """Gain code whose K_rel at band 8 lies nearest the calibration's aim."""
-    krel = {}
-    for gain in sorted({point.gain for point in points}):
-        table = {p.code: p.frequency for p in points if p.gain == gain and p.band == 8}
-        krel[gain] = (table[KREL_CODES[1]] - table[KREL_CODES[0]]) / (KREL_CODES[1] - KREL_CODES[0]) / target
-    gain = min(krel, key=lambda code: abs(krel[code] - KREL_TARGET))
-    return gain, krel[gain]
-
-
-def choose_band(points, target):
-    """Band nearest the target at the search code."""
-    table = {p.band: p.frequency for p in points if p.code == SEARCH_CODE}
-    return min(table, key=lambda band: abs(table[band] - target))
-
-
-def _measured(result):
-    found, failed, run, cpu, _, unsettled = result
-    if failed or unsettled:
-        raise MeasurementError("; ".join(failed + unsettled))
-    return found, cpu
-
-
-def drift_main(argv):
-    parser = argparse.ArgumentParser(description="codes chosen at -40 C, held at 125 C")
-    parser.add_argument("--process", required=True, choices=("ss", "ff"))
-    parser.add_argument("--folder", default=None)
-    args = parser.parse_args(argv)
-    folder = Path(args.folder or ROOT / "build" / "osc" / f"drift_{args.process}")
-    corner = override(corners.from_limits(args.process, folder, cells=CELLS), CAL_TEMP, CAL_VDD)
-    say(f"drift at {args.process} process: codes chosen at {CAL_TEMP} C, {CAL_VDD} V")
-    cpu = 0.0
-
-    # gain code from K_rel at band 8, as the calibration does
-    slopes = []
-    for gain in range(GAINS):
-        found, run_cpu = _measured(run_gain(corner, gain, [(8, KREL_CODES[1]), (8, KREL_CODES[0])], folder,
-                                            name=f"cal_krel_g{gain}"))
-        slopes += found
-        cpu += run_cpu
-
-    # band search at the chosen gain code of each target
-    chosen = {}
-    searched = {}
-    for ratio, target in DRIFT_TARGETS.items():
-        gain, krel = choose_gain(slopes, target)
-        if gain not in searched:
-            searched[gain], run_cpu = _measured(run_gain(corner, gain, [(band, SEARCH_CODE) for band in range(BANDS)],
-                                                         folder, name=f"cal_search_g{gain}"))
-            cpu += run_cpu
-        band = choose_band(searched[gain], target)
-        chosen[ratio] = (gain, band)
-        say(f"N = {ratio}: gain code {gain} (K_rel {krel * 1e6:.0f} ppm per code at band 8), band {band}")
-
-    # the held codes, at the calibration point and hot at both supplies
-    rows = []
-    for temp, vdd in ((CAL_TEMP, CAL_VDD),) + HELD:
-        held = override(corners.from_limits(args.process, folder / f"t{temp}_v{vdd}", cells=CELLS), temp, vdd)
-        for ratio, (gain, band) in chosen.items():
-            found, run_cpu = _measured(run_gain(held, gain, [(band, code) for code in DRIFT_CODES], held.folder,
-                                                name=f"held_n{ratio}"))
-            cpu += run_cpu
-            code = target_code(found, band, DRIFT_TARGETS[ratio])
-            inside = code is not None and EDGE_CODES <= code <= TOP_CODE - EDGE_CODES
-            low, high = min(p.frequency for p in found), max(p.frequency for p in found)
-            rows.append(inside)
-            say(f"drift N = {ratio} at {temp} C {vdd} V: gain {gain} band {band}, {low / 1e9:.4f} to "
-                f"{high / 1e9:.4f} GHz, target code {'none' if code is None else f'{code:.0f}'}, "
-                f"{'inside' if inside else 'outside'} {EDGE_CODES} to {TOP_CODE - EDGE_CODES}")
-    say(f"drift CPU {cpu / 60:.2f} min")
-    return 0 if all(rows) else 1
+def sweep_main(argv):
+    """Every band's ends and the sweep codes at every gain code, for the notes."""
+    return main(argv, full_gains=tuple(range(GAINS)), name="osc_sweep", minutes=60)
 
 
 # ----------------------------------------------------------------------------
@@ -778,6 +910,6 @@ def plot_main(argv):
 if __name__ == "__main__":
     if sys.argv[1:2] == ["plot"]:
         run_command(lambda: plot_main(sys.argv[2:]), "tuning plot")
-    if sys.argv[1:2] == ["drift"]:
-        run_command(lambda: drift_main(sys.argv[2:]), "drift run")
+    if sys.argv[1:2] == ["sweep"]:
+        run_command(lambda: sweep_main(sys.argv[2:]), "osc sweep")
     run_command(main, "osc bench")

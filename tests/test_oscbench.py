@@ -7,7 +7,7 @@ import pytest
 
 from flotik import oscbench
 from flotik.measure import MeasurementError
-from flotik.oscbench import BANDS, SWEEP_BANDS, SWEEP_CODES, TOP_CODE, Point, Segment
+from flotik.oscbench import BANDS, GAINS, SWEEP_BANDS, SWEEP_CODES, TOP_CODE, Point, Segment
 
 CASES = oscbench.ROOT / "tests" / "cases"
 
@@ -16,131 +16,173 @@ CASES = oscbench.ROOT / "tests" / "cases"
 # Point plan and deck
 # ----------------------------------------------------------------------------
 
-def test_point_order_covers_every_figure():
+def keys(visits):
+    return [(visit.gain, visit.band, visit.code) for visit in visits if visit.supply == 0.0]
+
+
+def test_point_order_holds_what_each_row_reads():
     order = oscbench.point_order()
-    assert len(order) == len(set(order)) == 2 * BANDS + len(SWEEP_BANDS) * (len(SWEEP_CODES) - 2)
+    found = keys(order[:-2])
+    assert len(found) == len(set(found)) == 2 * 13 + 4 * len(SWEEP_BANDS) * len(SWEEP_CODES)
+    # every band's two ends at gain code 0, the sweep bands at every code and gain code
     for band in range(BANDS):
-        assert (band, 0) in order and (band, TOP_CODE) in order
-    for band in SWEEP_BANDS:
-        for code in SWEEP_CODES:
-            assert (band, code) in order
+        assert (0, band, 0) in found and (0, band, TOP_CODE) in found
+    for gain in range(GAINS):
+        for band in SWEEP_BANDS:
+            for code in SWEEP_CODES:
+                assert (gain, band, code) in found
+    assert not any(gain and band not in SWEEP_BANDS for gain, band, _ in found)
+    # the full sweep adds every band's ends at every gain code
+    full = keys(oscbench.point_order(tuple(range(GAINS)), push=False))
+    assert len(full) == len(set(full)) == 4 * (2 * 13 + len(SWEEP_BANDS) * len(SWEEP_CODES))
 
 
-def test_point_order_starts_at_code_0_and_steps_the_dac_down_once_a_group():
+def test_point_order_steps_the_dac_once_a_group_and_ends_with_the_pushing_pair():
     order = oscbench.point_order()
-    assert order[0] == (0, 0)
-    dac_steps = [index for index in range(1, len(order)) if order[index][1] != order[index - 1][1]]
-    assert len(dac_steps) == len(SWEEP_CODES) - 1
-    # every group runs upward from band 0
-    for index in dac_steps:
-        assert order[index][0] == 0
-    codes = [code for _, code in order]
-    assert codes[:BANDS] == [0] * BANDS
-    assert codes[BANDS:] == sorted(codes[BANDS:], reverse=True)
-    assert codes[BANDS] == TOP_CODE
+    codes = [visit.code for visit in order[:-2]]
+    groups = [code for index, code in enumerate(codes) if index == 0 or code != codes[index - 1]]
+    assert tuple(groups) == oscbench.CODE_ORDER
+    assert order[0].code == 0
+    low, high = order[-2:]
+    assert (low.gain, low.band, low.code, low.supply) == (2, 11, 512, 0.0)
+    assert (high.gain, high.band, high.code, high.supply) == (2, 11, 512, pytest.approx(5e-3))
+    assert low.precision == high.precision == oscbench.SWEEP
+    # sweep points at the sweep precision, the other bands at the edge precision
+    for visit in order[:-2]:
+        expected = oscbench.SWEEP if visit.band in SWEEP_BANDS else oscbench.EDGE_POINT
+        assert visit.precision == expected, visit
 
 
-def test_schedule_is_contiguous_and_longer_after_a_dac_step():
-    segments = oscbench.schedule([(0, 256), (1, 256), (1, 128), (7, 128)])
-    for before, after in zip(segments, segments[1:]):
-        assert after.start == pytest.approx(before.stop)
-    lengths = [segment.stop - segment.start for segment in segments]
-    assert lengths[2] - lengths[1] > oscbench.allowance("dac", 128) - oscbench.NEAR_SETTLE - 0.2e-9
-    assert segments[0].start == pytest.approx(oscbench.RUN_RISE)
+def test_gain_steps_move_one_pin():
+    for full in ((0,), tuple(range(GAINS))):
+        segments = oscbench.schedule(oscbench.point_order(full))
+        for before, after in zip(segments, segments[1:]):
+            if after.kind == "gain":
+                assert bin(before.gain ^ after.gain).count("1") == 1
+                assert (before.band, before.code) == (after.band, after.code)
 
 
-def test_step_out_of_code_0_waits_for_the_wake():
-    segments = oscbench.schedule([(15, 0), (0, TOP_CODE), (0, 896)])
-    assert [s.kind for s in segments] == ["first", "wake", "dac"]
-    assert segments[1].stop - segments[1].start == pytest.approx(
-        oscbench.WAKE_SETTLE + 4 * oscbench.slow_period(0, TOP_CODE))
-    assert segments[2].stop - segments[2].start == pytest.approx(
-        oscbench.allowance("dac", 896) + 4 * oscbench.slow_period(0, 896))
+def test_gain_order_goes_round_the_gray_cycle_and_ends_where_the_next_band_starts():
+    order = oscbench._gain_order({0, 1, 2, 3}, 0, following={0})
+    assert order[-1] == 0
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+    assert oscbench._gain_order({0, 1, 2, 3}, 2)[0] == 2
+    assert oscbench._gain_order({0}, 3) == [0]
+
+
+def test_step_kinds():
+    visit = oscbench.Visit
+    assert oscbench.step_kind(None, visit(0, 0, 0)) == "first"
+    assert oscbench.step_kind(visit(0, 0, 0), visit(0, 1, 0)) == "near"
+    assert oscbench.step_kind(visit(0, 1, 0), visit(0, 2, 0)) == "near"          # two bits
+    assert oscbench.step_kind(visit(0, 3, 0), visit(0, 4, 0)) == "far"           # three bits
+    assert oscbench.step_kind(visit(0, 2, 0), visit(0, 0, 0)) == "far"
+    assert oscbench.step_kind(visit(0, 6, 0), visit(1, 7, 0)) == "far"           # band and gain
+    assert oscbench.step_kind(visit(0, 7, 0), visit(1, 7, 0)) == "gain"
+    assert oscbench.step_kind(visit(0, 15, 0), visit(0, 0, TOP_CODE)) == "wake"
+    assert oscbench.step_kind(visit(0, 15, 384), visit(0, 0, 256)) == "dac"
+    assert oscbench.step_kind(visit(0, 15, 128), visit(0, 0, 512)) == "up"
+    assert oscbench.step_kind(visit(2, 11, 512), visit(2, 11, 512, supply=5e-3)) == "supply"
+    with pytest.raises(ValueError):
+        oscbench.step_kind(visit(2, 11, 512), visit(2, 11, 512))
 
 
 def test_dac_allowance_grows_towards_the_low_codes():
     settles = [oscbench.allowance("dac", code) for code in (896, 640, 512, 384, 256, 128, 0)]
     assert settles == sorted(settles)
     assert oscbench.allowance("dac", 896) == pytest.approx(2.8e-9)
-    assert oscbench.allowance("dac", 256) == pytest.approx(6.3e-9)
     assert oscbench.allowance("dac", 128) == pytest.approx(9.5e-9)
     with pytest.raises(KeyError):
         oscbench.allowance("sideways", 512)
 
 
-def test_step_kinds():
-    assert oscbench.step_kind(None, 0, 0) == "first"
-    assert oscbench.step_kind((0, 0), 1, 0) == "near"
-    assert oscbench.step_kind((1, 0), 2, 0) == "near"          # two bits
-    assert oscbench.step_kind((3, 0), 4, 0) == "far"           # three bits
-    assert oscbench.step_kind((2, 0), 0, 0) == "far"
-    assert oscbench.step_kind((15, 0), 0, TOP_CODE) == "wake"
-    assert oscbench.step_kind((15, 384), 0, 256) == "dac"
-    assert oscbench.step_kind((15, 256), 0, 128) == "dac"
-
-
-def test_loose_bands_get_one_period_less_and_the_edge_precision():
-    order = [(0, TOP_CODE), (1, TOP_CODE), (2, TOP_CODE), (7, TOP_CODE)]
-    segments = oscbench.schedule(order, loose_bands={1, 2})
+def test_schedule_is_contiguous_and_sized_by_kind_precision_and_gain():
+    visit = oscbench.Visit
+    visits = [visit(0, 0, TOP_CODE), visit(0, 1, TOP_CODE, oscbench.EDGE_POINT), visit(3, 1, TOP_CODE),
+              visit(3, 1, 128)]
+    segments = oscbench.schedule(visits)
+    assert segments[0].start == pytest.approx(oscbench.RUN_RISE)
+    for before, after in zip(segments, segments[1:]):
+        assert after.start == pytest.approx(before.stop)
     lengths = [segment.stop - segment.start for segment in segments]
-    assert lengths[0] == pytest.approx(oscbench.FIRST_SETTLE + 4 * oscbench.slow_period(0, TOP_CODE))
-    assert lengths[1] == pytest.approx(oscbench.NEAR_SETTLE + 3 * oscbench.slow_period(1, TOP_CODE))
-    assert lengths[2] == pytest.approx(oscbench.NEAR_SETTLE + 3 * oscbench.slow_period(2, TOP_CODE))
-    assert lengths[3] == pytest.approx(oscbench.FAR_SETTLE + 4 * oscbench.slow_period(7, TOP_CODE))
-    assert [s.precision for s in segments] == [oscbench.SWEEP, oscbench.EDGE_POINT, oscbench.EDGE_POINT,
-                                               oscbench.SWEEP]
-    assert [s.kind for s in segments] == ["first", "near", "near", "far"]
-    # without loose bands every point is a sweep point
-    assert all(s.precision == oscbench.SWEEP for s in oscbench.schedule(order))
-
-
-def test_bench_run_covers_the_rows_in_less_time():
-    sweep = set(SWEEP_BANDS)
-    order = oscbench.point_order(sweep)
-    loose = set(range(BANDS)) - sweep
-    segments = oscbench.schedule(order, loose)
-    assert {(s.band, s.code) for s in segments if s.precision == oscbench.SWEEP} == \
-        {(band, code) for band in SWEEP_BANDS for code in SWEEP_CODES}
-    assert segments[-1].stop < oscbench.schedule(order)[-1].stop
+    sweep, edge = 2 + 2 / 8, 1.5 + 2 / 8
+    assert lengths[0] == pytest.approx(oscbench.FIRST_SETTLE + sweep * oscbench.slow_period(0, TOP_CODE))
+    assert lengths[1] == pytest.approx(oscbench.NEAR_SETTLE + edge * oscbench.slow_period(1, TOP_CODE))
+    assert lengths[2] == pytest.approx(oscbench.GAIN_SETTLE + sweep * oscbench.slow_period(1, TOP_CODE, 3))
+    assert lengths[3] == pytest.approx(oscbench.allowance("dac", 128) + sweep * oscbench.slow_period(1, 128, 3))
+    assert [segment.kind for segment in segments] == ["first", "near", "gain", "dac"]
+    assert [segment.gain for segment in segments] == [0, 0, 3, 3]
 
 
 def test_slow_period_at_the_corners_of_the_plan():
     assert oscbench.slow_period(0, 0) == pytest.approx(1 / 1.55e9)
-    assert oscbench.slow_period(15, TOP_CODE) == pytest.approx(1 / (1.55e9 * 3.5 ** 0.80 * 1.23))
-    assert oscbench.slow_period(15, TOP_CODE) < oscbench.slow_period(15, 0) < oscbench.slow_period(0, 0)
+    assert oscbench.slow_period(0, 0, 3) == pytest.approx(1 / 1.55e9)
+    assert oscbench.slow_period(15, TOP_CODE, 3) == pytest.approx(1 / (1.55e9 * 3.5 ** 0.80 * 1.44))
+    assert oscbench.slow_period(15, TOP_CODE, 3) < oscbench.slow_period(15, TOP_CODE) < oscbench.slow_period(15, 0)
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 def test_slow_period_covers_every_measured_point(name):
     points = oscbench.read_table(CASES / f"osc_points_{name}.txt")
-    assert len(points) == 4 * len(oscbench.point_order())
+    assert len(points) == 4 * 53
     for point in points:
-        assert 1 / point.frequency < oscbench.slow_period(point.band, point.code), point
+        assert 1 / point.frequency < 0.95 * oscbench.slow_period(point.band, point.code, point.gain), point
 
 
-def test_deck_drives_every_static_pin_through_100_ohm_and_has_no_shunt():
-    corner = oscbench.corners.Corner("tt", "tt", 0.7, 25, {}, "header.spice", "cells.spice")
-    segments = oscbench.schedule([(0, 0), (5, 0), (5, 1023)])
-    text = oscbench.deck(corner, 2, segments, segments[-1].stop)
-    assert "rshunt" not in text
-    assert " klu" in text
-    ff = oscbench.corners.Corner("ff", "ff", 0.735, -40, {}, "header.spice", "cells.spice")
-    assert " klu" not in oscbench.deck(ff, 2, segments, segments[-1].stop)
-    assert text.splitlines()[-3].split()[-1] == f"{oscbench.MAX_STEP:.3e}"
+def lean_deck(process="tt"):
+    corner = oscbench.corners.Corner(process, process, 0.7, 25, {}, "header.spice", "cells.spice")
+    visit = oscbench.Visit
+    segments = oscbench.schedule([visit(0, 0, 0), visit(0, 5, 0), visit(2, 5, 1023), visit(2, 5, 1023, supply=5e-3)])
+    return segments, oscbench.deck(corner, segments, segments[-1].stop)
+
+
+def test_deck_drives_every_code_pin_through_the_pin_driver():
+    segments, text = lean_deck()
+    lines = text.splitlines()
     assert ".include header.spice" in text and ".include cells.spice" in text and "ring.sp" in text
-    # b2 and b0 rise at the band step, every DAC bit at the DAC step
-    for pin in ("b2", "b0", *(f"d{bit}" for bit in range(10))):
-        source = next(line for line in text.splitlines() if line.startswith(f"v{pin}_src "))
+    for pin in ("run", "b3", "b2", "b1", "b0", "g1", "g0", *(f"d{bit}" for bit in range(10))):
+        assert f"r{pin}_src {pin}_src {pin}_in 100" in lines
+        assert f"x{pin}_inv1 {pin}_in {pin}_mid vddb 0 bench_inv" in lines
+        assert f"x{pin}_inv2 {pin}_mid {pin} vddb 0 bench_inv" in lines
+    assert "ren_src en_src en 100" in lines
+    # b2 and b0 rise at the band step, g1 and every DAC bit at the DAC step
+    for pin in ("b2", "b0", "g1", *(f"d{bit}" for bit in range(10))):
+        source = next(line for line in lines if line.startswith(f"v{pin}_src "))
         assert source.count("{vdd}") == 1, source
-        assert f"r{pin}_src {pin}_src {pin} 100" in text
-    # the only bench devices are the clock root and the div2 input inverter
-    assert "bench_drive" not in text
-    assert sum(line.startswith("N") for line in text.splitlines()) == 4
-    # gain code 2 holds g1 high and g0 low; run rises once
-    assert "vg1_src g1_src 0 pwl(0.000000e+00 {vdd})" in text
-    assert "vg0_src g0_src 0 pwl(0.000000e+00 0)" in text
-    run = next(line for line in text.splitlines() if line.startswith("vrun_src "))
-    assert run.count("{vdd}") == 1
+    b2 = next(line for line in lines if line.startswith("vb2_src "))
+    step = segments[1].start + oscbench.FLOP_SKEW
+    assert f"{step:.6e} 0 {step + oscbench.EDGE:.6e} {{vdd}}" in b2
+    assert sum(line.startswith("N") for line in lines) == 4
+    assert not any("rshunt" in line for line in lines)
+
+
+def test_pin_driver_delays_a_rising_edge_by_the_flop_skew_and_not_a_falling_one():
+    up = oscbench.pin_driver("d3", [0, 1], [0.0, 1e-9])[0]
+    down = oscbench.pin_driver("d3", [1, 0], [0.0, 1e-9])[0]
+    assert f"{1e-9 + oscbench.FLOP_SKEW:.6e} 0 " in up
+    assert f"{1e-9:.6e} {{vdd}} {1e-9 + oscbench.EDGE:.6e} 0" in down
+
+
+def test_deck_raises_the_supplies_for_the_pushing_point_alone():
+    segments, text = lean_deck()
+    for name in ("vdda", "vring"):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        assert line.count("{vdd+0.005}") == 1 and line.count("{vdd+0}") == 2, line
+        assert f"{segments[3].start:.6e} {{vdd+0}} {segments[3].start + oscbench.SUPPLY_RAMP:.6e}" in line
+    assert "vddb vddb 0 {vdd}" in text
+    plain = oscbench.deck(oscbench.corners.Corner("tt", "tt", 0.7, 25, {}, "h", "c"), segments[:3],
+                          segments[2].stop)
+    assert "vdda vdd 0 {vdd}" in plain
+
+
+def test_deck_solver_and_step_cap():
+    _, text = lean_deck()
+    assert " klu" in text
+    assert " klu" not in lean_deck("ff")[1]
+    assert text.splitlines()[-3].split()[-1] == f"{oscbench.MAX_STEP:.3e}"
+    saves = text.splitlines()[-2]
+    for node in ("v(ringp)", "v(xring.s1p)", "v(xring.s3n)", "v(xring.vload)", "v(vbc)", "i(vring)"):
+        assert node in saves
 
 
 # ----------------------------------------------------------------------------
@@ -178,8 +220,8 @@ def test_measure_segment_gives_the_settled_frequency():
     assert 0.1e-9 < settle < 1.0e-9
     assert cycles >= oscbench.MIN_CYCLES
     assert ring_ma == pytest.approx(2.0)
-    # the window's third settled edge lies settle + 3 periods after the start
-    assert spare == pytest.approx(segment.stop - segment.start - settle - 3 / 3.3e9, abs=2e-12)
+    # three windows, one every half period, span two periods from the settle
+    assert spare == pytest.approx(segment.stop - segment.start - settle - 2 / 3.3e9, abs=2e-12)
 
 
 def test_measure_segment_takes_the_last_cycles_of_a_slow_tail():
@@ -227,28 +269,68 @@ def drifting_wave(period, drift, stop, points=60000):
     return time, 0.2 * np.sin(2 * np.pi * phase)
 
 
+def last_windows(time, wave, segment, count):
+    windows = []
+    for direction in ("rise", "fall"):
+        edges = oscbench.crossings(time, wave, 0.0, direction)
+        edges = edges[(edges > segment.start) & (edges < segment.stop)]
+        windows += list(zip(edges[:-1], edges[1:]))
+    windows.sort(key=lambda window: window[1])
+    return np.array(windows[-count:])
+
+
 def test_edge_precision_accepts_a_drift_that_the_sweep_precision_refuses():
-    # 0.3% a cycle: the last two periods lie within 0.5% of their mean, and no
-    # three periods lie within 0.2% of theirs
-    time, wave = drifting_wave(1 / 3e9, 3e-3, 4e-9)
+    # 0.6% a cycle: two windows half a period apart lie within 0.5% of their
+    # mean, and no three windows over two periods lie within 0.2% of theirs
+    time, wave = drifting_wave(1 / 3e9, 6e-3, 4e-9)
     zeros = np.zeros_like(time)
     loose = Segment(3, 0, 0.1e-9, 4e-9, "near", oscbench.EDGE_POINT)
     frequency, _, cycles, _, _ = oscbench.measure_segment(time, wave, zeros, zeros, loose)
     assert cycles >= 2
-    assert frequency == pytest.approx(3e9 / 1.003 ** 10, rel=0.01)
-    with pytest.raises(MeasurementError):
+    windows = last_windows(time, wave, loose, 2)
+    assert frequency == pytest.approx(1 / (windows[:, 1] - windows[:, 0]).mean(), rel=1e-9)
+    assert frequency == pytest.approx(3e9 / 1.006 ** 11, rel=0.01)
+    with pytest.raises(oscbench.Unsettled):
         oscbench.measure_segment(time, wave, zeros, zeros, Segment(3, 0, 0.1e-9, 4e-9, "near", oscbench.SWEEP))
 
 
-def test_edge_precision_needs_two_cycles_and_the_sweep_precision_three():
+def test_edge_precision_spans_one_and_a_half_periods_and_the_sweep_precision_two():
     time, wave = ring_wave(3.0e9, 3.0e9, 0.0, 2.0e-9)
     zeros = np.zeros_like(time)
-    # three rising edges after the start, so two cycles
-    segment = Segment(3, 0, 0.05e-9, 0.05e-9 + 3.2 / 3e9)
+    # two falling and two rising crossings after the start, so two windows
+    segment = Segment(3, 0, 0.05e-9, 0.7e-9)
     with pytest.raises(MeasurementError):
         oscbench.measure_segment(time, wave, zeros, zeros, segment)
     _, _, cycles, _, _ = oscbench.measure_segment(time, wave, zeros, zeros, segment, precision=oscbench.EDGE_POINT)
     assert cycles == 2
+
+
+def test_window_count_spans_the_cycles():
+    assert oscbench.window_count(2) == 9
+    assert oscbench.window_count(1.5) == 5
+    assert oscbench.window_count(2, phases=2) == 3
+    assert oscbench.window_count(1.5, phases=2) == 2
+
+
+def stage_waves(frequency, stop, points=40000):
+    """Four stage outputs a quarter of a half period apart, as the ring's stages run."""
+    time = np.linspace(0, stop, points)
+    return time, [0.2 * np.sin(2 * np.pi * (frequency * time - stage / 8)) for stage in range(4)]
+
+
+def test_four_stages_give_eight_windows_a_period_and_the_same_frequency():
+    time, waves = stage_waves(2.5e9, 4e-9)
+    windows = oscbench.period_windows(time, waves, 1e-9, 3e-9)
+    assert len(windows) == pytest.approx(8 * 5 - 8, abs=2)
+    assert np.allclose(windows[:, 1] - windows[:, 0], 1 / 2.5e9, rtol=1e-4)
+    assert np.all(np.diff(windows[:, 1]) > 0.9 / 2.5e9 / 8)
+    zeros = np.zeros_like(time)
+    frequency, settle, cycles, _, spare = oscbench.measure_segment(time, waves, zeros, zeros,
+                                                                   Segment(0, 0, 1e-9, 3e-9))
+    assert frequency == pytest.approx(2.5e9, rel=1e-4)
+    assert cycles >= oscbench.window_count(oscbench.SWEEP.cycles)
+    # nine windows an eighth of a period apart span two periods
+    assert spare == pytest.approx(2e-9 - settle - 2 / 2.5e9, abs=2e-12)
 
 
 def test_settle_summary_picks_the_longest_settle_and_least_spare_in_either_order():
@@ -281,28 +363,27 @@ def test_measure_segment_refuses_a_stopped_ring():
 
 
 def test_an_unsettled_point_carries_the_frequency_of_its_last_cycles():
-    # 0.3% a cycle never settles to 0.2%; the last three cycles of the
-    # segment give the frequency, and the ring current comes with them
-    time, wave = drifting_wave(1 / 3e9, 3e-3, 4e-9)
+    # 0.6% a cycle never settles to 0.2%; the last windows of the segment
+    # give the frequency, and the ring current comes with them
+    time, wave = drifting_wave(1 / 3e9, 6e-3, 4e-9)
     current = np.full_like(time, -1.5e-3)
     segment = Segment(3, 0, 0.1e-9, 4e-9, "near", oscbench.SWEEP)
     with pytest.raises(oscbench.Unsettled) as late:
         oscbench.measure_segment(time, wave, np.zeros_like(time), current, segment)
-    edges = oscbench.crossings(time, wave, 0.0, "rise")
-    edges = edges[(edges > segment.start) & (edges < segment.stop)]
-    assert late.value.frequency == pytest.approx(3 / (edges[-1] - edges[-4]), rel=1e-9)
-    # the drift lowers the frequency, so the last cycles lie below the first
-    assert late.value.frequency < 1 / (edges[1] - edges[0])
+    windows = last_windows(time, wave, segment, 3)
+    assert late.value.frequency == pytest.approx(1 / (windows[:, 1] - windows[:, 0]).mean(), rel=1e-9)
+    # the drift lowers the frequency, so the last windows lie below the first
+    assert late.value.frequency < 3e9 / 1.006 ** 8
     assert late.value.ring_ma == pytest.approx(1.5)
 
 
 def test_a_segment_that_ends_while_the_ring_slews_is_an_unsettled_point():
     # 3 GHz to 2 GHz with a 0.4 ns time constant, cut 1.8 ns after the step:
-    # the last three cycles still run above the final frequency
+    # the last windows still run above the final frequency
     time, wave = ring_wave(3.0e9, 2.0e9, 2e-9, 6e-9, settle=2e-9)
     with pytest.raises(oscbench.Unsettled) as late:
         oscbench.measure_segment(time, wave, np.zeros_like(time), np.zeros_like(time), Segment(5, 0, 2e-9, 3.8e-9))
-    assert 2.1e9 < late.value.frequency < 2.5e9
+    assert 2.02e9 < late.value.frequency < 2.5e9
 
 
 # ----------------------------------------------------------------------------
@@ -410,58 +491,6 @@ def test_empty_or_missing_table_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Drift with held codes
-# ----------------------------------------------------------------------------
-
-def sweep(band, low, high, gain=0):
-    return [Point(gain, band, code, low + (high - low) * code / TOP_CODE, 1e-9, 4, 1.0)
-            for code in oscbench.DRIFT_CODES]
-
-
-def test_target_code_interpolates():
-    points = sweep(9, 4.6e9, 5.4e9)
-    assert oscbench.target_code(points, 9, 5.0e9) == pytest.approx(TOP_CODE / 2)
-    assert oscbench.target_code(points, 9, 4.6e9) == pytest.approx(0)
-
-
-def test_target_code_outside_the_range_is_none():
-    points = sweep(9, 4.6e9, 5.4e9)
-    assert oscbench.target_code(points, 9, 5.5e9) is None
-    assert oscbench.target_code(points, 9, 4.5e9) is None
-
-
-def test_target_code_refuses_a_falling_or_missing_band():
-    with pytest.raises(MeasurementError):
-        oscbench.target_code(sweep(9, 5.4e9, 4.6e9), 9, 5.0e9)
-    with pytest.raises(MeasurementError):
-        oscbench.target_code(sweep(9, 4.6e9, 5.4e9), 3, 5.0e9)
-
-
-def krel_points(values):
-    """Band 8 at the two K_rel codes for each gain code, K_rel in ppm per code at 5 GHz."""
-    points = []
-    low, high = oscbench.KREL_CODES
-    for gain, krel in enumerate(values):
-        f_low = 5.0e9
-        points += [Point(gain, 8, low, f_low, 1e-9, 4, 1.0),
-                   Point(gain, 8, high, f_low + krel * 1e-6 * 5.0e9 * (high - low), 1e-9, 4, 1.0)]
-    return points
-
-
-def test_choose_gain_in_either_order():
-    assert oscbench.choose_gain(krel_points([150, 250, 420, 560]), 5.0e9)[0] == 1
-    assert oscbench.choose_gain(krel_points([560, 420, 250, 150]), 5.0e9)[0] == 2
-    gain, krel = oscbench.choose_gain(krel_points([150, 310, 420, 560]), 5.0e9)
-    assert gain == 1 and krel == pytest.approx(310e-6)
-
-
-def test_choose_band_takes_the_nearest():
-    points = [Point(0, band, oscbench.SEARCH_CODE, 2.0e9 + 0.25e9 * band, 1e-9, 4, 1.0) for band in range(BANDS)]
-    assert oscbench.choose_band(points, 5.0e9) == 12
-    assert oscbench.choose_band(points, 2.6e9) == 2
-
-
-# ----------------------------------------------------------------------------
 # Solver fallback
 # ----------------------------------------------------------------------------
 
@@ -528,3 +557,51 @@ def test_klu_run_whose_operating_point_fails_is_not_repeated_here(monkeypatch, t
 def test_deck_without_options_line_fails():
     with pytest.raises(MeasurementError):
         oscbench.with_klu(".tran 1p 1n\n.end\n")
+
+
+# ----------------------------------------------------------------------------
+# Gain code 0 for the band ends, and the supply pushing
+# ----------------------------------------------------------------------------
+
+def test_overlap_and_step_over_the_edge_gain_codes_alone():
+    # gain code 0 with the smallest span gives the worst overlap
+    points = [point for point in model_points()
+              if point.gain == 0 or point.band in SWEEP_BANDS]
+    figures = oscbench.figures(points, range(GAINS), edge_gains=(0,))
+    assert figures["overlap_pct"] == pytest.approx((1 - 1 / (6 * 0.30)) * 100)
+    assert figures["band_step_pct"] == pytest.approx(5.0)
+    assert figures["fmax_ghz"] == pytest.approx(2.0 * 21 / 6 * 1.30)
+    # every gain code's band ends are needed without edge_gains
+    with pytest.raises(MeasurementError):
+        oscbench.figures(points, range(GAINS))
+
+
+def test_edge_premise_holds_on_a_multiplicative_ring():
+    assert oscbench.edge_premise(model_points()) == pytest.approx(0.0, abs=1e-12)
+    table = oscbench.read_table(CASES / "osc_points_ss.txt")
+    assert oscbench.edge_premise(table) < 1e-3
+
+
+@pytest.mark.parametrize("gain", [1, 3])
+def test_edge_premise_fails_when_code_0_moves_with_the_gain_code(gain):
+    points = model_points()
+    for point in points:
+        if point.gain == gain and point.band == 7 and point.code == 0:
+            point.frequency *= 1.01
+    with pytest.raises(MeasurementError):
+        oscbench.edge_premise(points)
+
+
+def test_edge_premise_fails_when_a_higher_gain_code_tops_out_lower():
+    with pytest.raises(MeasurementError):
+        oscbench.edge_premise(model_points(span=(0.45, 0.40, 0.35, 0.30)))
+
+
+def test_pushing_of_the_hand_figure():
+    assert oscbench.pushing_ppm_mv(5.0062e9, 5.0189e9) == pytest.approx(507.4, abs=0.1)
+    assert oscbench.pushing_ppm_mv(5.0189e9, 5.0062e9) == pytest.approx(-506.1, abs=0.1)
+    assert oscbench.pushing_ppm_mv(5.0e9, 5.01e9, step=10e-3) == pytest.approx(200.0)
+    with pytest.raises(MeasurementError):
+        oscbench.pushing_ppm_mv(float("nan"), 5.0e9)
+    with pytest.raises(MeasurementError):
+        oscbench.pushing_ppm_mv(0.0, 5.0e9)
