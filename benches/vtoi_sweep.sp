@@ -18,27 +18,6 @@ Cmid      mid vss {0.15f*cscale*wire}
 .ends drive
 
 * ---------------------------------------------------------------------------
-* vbc load, one ring cell's local reference at gain code 3
-* ---------------------------------------------------------------------------
-* The devices on vbc and vbn repeat those of ring_cell, with g0, g1 and en
-* high. Vsense carries the controlled part alone.
-.subckt vbc_load vdd vss vbn vbc
-Nref_fix    sum      vbn vref_com vss nmos_lvt l=40n nfin=4
-Nref_ctl    sum_ctl  vbc vref_com vss nmos_lvt l=40n nfin=8
-Nref_g0     ctl0     vbc vref_com vss nmos_lvt l=40n nfin=3
-Nsel_g0     sum_ctl  vdd ctl0     vss nmos_lvt l=20n nfin=2
-Nref_g1     ctl1     vbc vref_com vss nmos_lvt l=40n nfin=5
-Nsel_g1     sum_ctl  vdd ctl1     vss nmos_lvt l=20n nfin=2
-Nsel_en     vref_com vdd vss      vss nmos_lvt l=20n nfin=4
-Vsense      sum      sum_ctl 0
-Nfold_diode sum      sum vdd      vdd pmos_lvt l=40n nfin=8
-Csum        sum      vss {0.15f*cscale*wire}
-Cctl0       ctl0     vss {0.15f*cscale*wire}
-Cctl1       ctl1     vss {0.15f*cscale*wire}
-Ccommon     vref_com vss {0.15f*cscale*wire}
-.ends vbc_load
-
-* ---------------------------------------------------------------------------
 * Supplies, bias and enable
 * ---------------------------------------------------------------------------
 Vsupply vdd      0 {vdd}
@@ -71,11 +50,35 @@ Cvctl    vctl 0 {2f*cscale*wire}
 Xvtoi   vdd_vtoi 0 en vbn vctl vbc vtoi
 Cvbc    vbc 0 {2f*cscale*wire}
 
-Xload1  vdd_load 0 vbn vbc vbc_load
-Xload2  vdd_load 0 vbn vbc vbc_load
-Xload3  vdd_load 0 vbn vbc vbc_load
-Xload4  vdd_load 0 vbn vbc vbc_load
-Xload5  vdd_load 0 vbn vbc vbc_load
+* vbc and vbn load: the ring's four cells and its replica, at band 8 and
+* gain code 3, so every reference device of the ring sits on both lines.
+* The cells run as a static chain from a held input, so nothing oscillates.
+Vin_p   in_p_src 0 {vdd}
+Rin_p   in_p_src in_p 100
+Vin_n   in_n_src 0 0
+Rin_n   in_n_src in_n 100
+Vcode_h code_h_src 0 {vdd}
+Rcode_h code_h_src code_h 100
+Vcode_l code_l_src 0 0
+Rcode_l code_l_src code_l 100
+Xcell1  vdd_load 0 en in_p in_n s1p s1n vbn vbc vload code_h code_l code_l code_l code_h code_h ring_cell
+Xcell2  vdd_load 0 en s1p  s1n  s2p s2n vbn vbc vload code_h code_l code_l code_l code_h code_h ring_cell
+Xcell3  vdd_load 0 en s2p  s2n  s3p s3n vbn vbc vload code_h code_l code_l code_l code_h code_h ring_cell
+Xcell4  vdd_load 0 en s3p  s3n  s4p s4n vbn vbc vload code_h code_l code_l code_l code_h code_h ring_cell
+Xrepl   vdd_load 0 en vbn vbc code_h code_l code_l code_l code_h code_h vload ring_replica
+Cin_p   in_p   0 {1f*cscale*wire}
+Cin_n   in_n   0 {1f*cscale*wire}
+Cs1p    s1p    0 {1f*cscale*wire}
+Cs1n    s1n    0 {1f*cscale*wire}
+Cs2p    s2p    0 {1f*cscale*wire}
+Cs2n    s2n    0 {1f*cscale*wire}
+Cs3p    s3p    0 {1f*cscale*wire}
+Cs3n    s3n    0 {1f*cscale*wire}
+Cs4p    s4p    0 {1f*cscale*wire}
+Cs4n    s4n    0 {1f*cscale*wire}
+Cvload  vload  0 {1f*cscale*wire}
+Ccode_h code_h 0 {1f*cscale*wire}
+Ccode_l code_l 0 {1f*cscale*wire}
 
 * ---------------------------------------------------------------------------
 * Analysis
@@ -90,13 +93,11 @@ let drive0_mv  = v(xvtoi.drive)*1e3
 let x0_mv      = v(xvtoi.x)*1e3
 let vbc0_mv    = v(vbc)*1e3
 let idd0_ua    = -i(vvtoi)*1e6
-let ictl0_na   = i(v.xload1.vsense)*1e9
 echo "vr0_mv = $&vr0_mv"
 echo "drive0_mv = $&drive0_mv"
 echo "x0_mv = $&x0_mv"
 echo "vbc0_mv = $&vbc0_mv"
 echo "idd0_ua = $&idd0_ua"
-echo "ictl0_na = $&ictl0_na"
 
 * operating point with en low
 let vdd_v = v(vdd)
@@ -154,15 +155,18 @@ let e_top_codes = (vr[hi] - vc[hi])/240u
 echo "e_fs_codes = $&e_fs_codes"
 echo "e_top_codes = $&e_top_codes"
 
-* controlled current of one cell and supply current
-let ictl     = i(v.xload1.vsense)
+* controlled current of the ring, its supply current above code 0
+let iring    = -i(vload)
+let ictl     = iring - iring[0]
 let ictl_fs_ua   = ictl[nfs]*1e6
 let ictl_top_ua  = ictl[hi]*1e6
 let ictl_mid_ua  = ictl[1024]*1e6
 let ictl_lin_pct = 100*(ictl[nfs]/ictl[1024]*vc[1024]/vc[nfs] - 1)
+let iring0_ua    = iring[0]*1e6
 let idd      = -i(vvtoi)
 let idd_fs_ua    = idd[nfs]*1e6
 let idd_top_ua   = idd[hi]*1e6
+echo "iring0_ua = $&iring0_ua"
 echo "ictl_mid_ua = $&ictl_mid_ua"
 echo "ictl_fs_ua = $&ictl_fs_ua"
 echo "ictl_top_ua = $&ictl_top_ua"
@@ -172,11 +176,9 @@ echo "idd_top_ua = $&idd_top_ua"
 
 * current law at low codes, in codes of the slope from code 64 to 512
 let unit        = (ictl[1024] - ictl[128])/448
-let ictl0_codes = ictl[0]/unit
 let i_low       = (ictl[8,136] - ictl[0,128])/(4*unit)
 let ictl_slope_low_min = vecmin(i_low)
 let ictl_slope_low_max = vecmax(i_low)
-echo "ictl0_codes = $&ictl0_codes"
 echo "ictl_slope_low_min = $&ictl_slope_low_min"
 echo "ictl_slope_low_max = $&ictl_slope_low_max"
 
