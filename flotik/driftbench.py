@@ -29,8 +29,11 @@ SEARCH_CODE = 128
 GAIN = 1
 KREL_RANGE = (200e-6, 450e-6)
 LOCK_CODE = 768                # second code of the cold lock code
-HOT_CODES = (959, 512, 64)     # downward, as the run steps
 SPARE = 64
+# The held band keeps SPARE codes at both ends exactly when the target lies
+# between its frequencies at these two codes. The code in between is
+# interpolated linearly, so the figure is exact only at the limit.
+HOT_CODES = (SPARE, TOP_CODE - SPARE)   # upward, as the run steps
 
 
 def search_band(frequencies, target):

@@ -61,16 +61,20 @@ SUPPLY_RAMP = 0.1e-9
 MAX_STEP = 4e-12
 SPARSE_PROCESSES = ("ff",)
 
-# Settling allowances, from the step to the point's first counted edge
+# Settling allowances, from the step to the point's first counted window.
+# After a band or gain step the ring and the replica settle within a few
+# cycles, so these are counted in slow periods of the point, with a floor.
 FIRST_SETTLE = 5e-9            # from standby
-NEAR_SETTLE = 0.6e-9           # band code moved by one, at most two bits
-FAR_SETTLE = 1.0e-9            # any other band step, with or without a gain step
-GAIN_SETTLE = 1.0e-9           # gain code moved by one bit
-SUPPLY_SETTLE = 3e-9           # supply raised by PUSH_STEP
+NEAR_PERIODS = (2.0, 0.35e-9)  # band code moved by one, at most two bits
+FAR_PERIODS = (3.0, 0.7e-9)    # any other band step, with or without a gain step
+# A gain step switches a reference leg onto the fold node, whose charge
+# kicks the period by up to 6% at code 256 (run sw1_tt).
+GAIN_PERIODS = (2.5, 0.6e-9)   # gain code moved by one bit
+SUPPLY_SETTLE = 1.5e-9         # supply raised by PUSH_STEP
 # vtoi's output device is off at code 0 and its drive node slews for
 # several ns before vbc moves, so the step out of code 0 waits longest.
 WAKE_SETTLE = 7e-9
-UP_SETTLE = 6e-9               # any DAC step up, from code 128 or more
+UP_SETTLE = 4.5e-9             # any DAC step up, from code 128 or more
 # A 128-code step moves the frequency by 2 to 4%. vtoi's diode alone sets
 # vbc, and its current falls with the code, so the lower codes settle
 # more slowly (0.7 ns time constant at code 896, 2 ns at code 128, ss).
@@ -226,18 +230,20 @@ def step_kind(previous, visit):
     raise ValueError(f"two visits in a row at gain {visit.gain} band {visit.band} code {visit.code}")
 
 
-def allowance(kind, code):
-    """Settling allowance of a point reached by a step of this kind."""
+def allowance(kind, code, period=0.0):
+    """Settling allowance of a point reached by a step of this kind, at the point's slow period."""
     if kind == "dac":
         return next(settle for lowest, settle in DAC_SETTLE if code >= lowest)
-    return {"first": FIRST_SETTLE, "near": NEAR_SETTLE, "far": FAR_SETTLE, "gain": GAIN_SETTLE,
-            "wake": WAKE_SETTLE, "up": UP_SETTLE, "supply": SUPPLY_SETTLE}[kind]
+    if kind in ("near", "far", "gain"):
+        periods, floor = {"near": NEAR_PERIODS, "far": FAR_PERIODS, "gain": GAIN_PERIODS}[kind]
+        return max(periods * period, floor)
+    return {"first": FIRST_SETTLE, "wake": WAKE_SETTLE, "up": UP_SETTLE, "supply": SUPPLY_SETTLE}[kind]
 
 
 def segment_length(kind, visit):
-    """Allowance, an eighth of a period to the first crossing, the point's cycles and an eighth to spare."""
-    periods = visit.precision.cycles + 2 / PHASES
-    return allowance(kind, visit.code) + periods * slow_period(visit.band, visit.code, visit.gain)
+    """Allowance, an eighth of a period to the first window, the point's cycles and an eighth to spare."""
+    period = slow_period(visit.band, visit.code, visit.gain)
+    return allowance(kind, visit.code, period) + (visit.precision.cycles + 2 / PHASES) * period
 
 
 def schedule(visits):

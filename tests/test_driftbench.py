@@ -50,3 +50,11 @@ def test_spare_codes_from_either_end():
 def test_krel_of_a_known_band():
     assert driftbench.krel(4.0e9, 5.0e9, 640) == pytest.approx(1.0e9 / 640 / 4.5e9)
     assert driftbench.krel(5.0e9, 4.0e9, 640) < 0
+
+
+def test_hot_codes_sit_at_the_spare_limit():
+    assert driftbench.HOT_CODES == (64, 959)
+    # a target at either measured code leaves exactly the limit to spare
+    for code, target in zip(driftbench.HOT_CODES, (4.6e9, 5.4e9)):
+        found = driftbench.code_at(driftbench.HOT_CODES, (4.6e9, 5.4e9), target)
+        assert driftbench.spare_codes(found) == pytest.approx(driftbench.SPARE)

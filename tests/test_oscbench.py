@@ -99,19 +99,35 @@ def test_dac_allowance_grows_towards_the_low_codes():
 def test_schedule_is_contiguous_and_sized_by_kind_precision_and_gain():
     visit = oscbench.Visit
     visits = [visit(0, 0, TOP_CODE), visit(0, 1, TOP_CODE, oscbench.EDGE_POINT), visit(3, 1, TOP_CODE),
-              visit(3, 1, 128)]
+              visit(3, 1, 128), visit(3, 9, 128)]
     segments = oscbench.schedule(visits)
     assert segments[0].start == pytest.approx(oscbench.RUN_RISE)
     for before, after in zip(segments, segments[1:]):
         assert after.start == pytest.approx(before.stop)
     lengths = [segment.stop - segment.start for segment in segments]
     sweep, edge = 2 + 2 / 8, 1.5 + 2 / 8
-    assert lengths[0] == pytest.approx(oscbench.FIRST_SETTLE + sweep * oscbench.slow_period(0, TOP_CODE))
-    assert lengths[1] == pytest.approx(oscbench.NEAR_SETTLE + edge * oscbench.slow_period(1, TOP_CODE))
-    assert lengths[2] == pytest.approx(oscbench.GAIN_SETTLE + sweep * oscbench.slow_period(1, TOP_CODE, 3))
-    assert lengths[3] == pytest.approx(oscbench.allowance("dac", 128) + sweep * oscbench.slow_period(1, 128, 3))
-    assert [segment.kind for segment in segments] == ["first", "near", "gain", "dac"]
-    assert [segment.gain for segment in segments] == [0, 0, 3, 3]
+    slow = [oscbench.slow_period(0, TOP_CODE), oscbench.slow_period(1, TOP_CODE),
+            oscbench.slow_period(1, TOP_CODE, 3), oscbench.slow_period(1, 128, 3), oscbench.slow_period(9, 128, 3)]
+    assert lengths[0] == pytest.approx(oscbench.FIRST_SETTLE + sweep * slow[0])
+    assert lengths[1] == pytest.approx(max(oscbench.NEAR_PERIODS[0] * slow[1], oscbench.NEAR_PERIODS[1])
+                                       + edge * slow[1])
+    assert lengths[2] == pytest.approx(max(oscbench.GAIN_PERIODS[0] * slow[2], oscbench.GAIN_PERIODS[1])
+                                       + sweep * slow[2])
+    assert lengths[3] == pytest.approx(oscbench.allowance("dac", 128) + sweep * slow[3])
+    assert lengths[4] == pytest.approx(max(oscbench.FAR_PERIODS[0] * slow[4], oscbench.FAR_PERIODS[1])
+                                       + sweep * slow[4])
+    assert [segment.kind for segment in segments] == ["first", "near", "gain", "dac", "far"]
+    assert [segment.gain for segment in segments] == [0, 0, 3, 3, 3]
+
+
+def test_band_and_gain_allowances_count_periods_above_a_floor():
+    assert oscbench.allowance("near", 0, 1e-9) == pytest.approx(oscbench.NEAR_PERIODS[0] * 1e-9)
+    assert oscbench.allowance("near", 0, 1e-12) == pytest.approx(oscbench.NEAR_PERIODS[1])
+    assert oscbench.allowance("far", 0, 1e-9) > oscbench.allowance("near", 0, 1e-9)
+    assert oscbench.allowance("gain", 512, 0.4e-9) == pytest.approx(max(0.4e-9 * oscbench.GAIN_PERIODS[0],
+                                                                        oscbench.GAIN_PERIODS[1]))
+    assert oscbench.allowance("up", 512) == pytest.approx(oscbench.UP_SETTLE)
+    assert oscbench.allowance("supply", 512) == pytest.approx(oscbench.SUPPLY_SETTLE)
 
 
 def test_slow_period_at_the_corners_of_the_plan():
