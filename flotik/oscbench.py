@@ -65,11 +65,11 @@ SPARSE_PROCESSES = ("ff",)
 # After a band or gain step the ring and the replica settle within a few
 # cycles, so these are counted in slow periods of the point, with a floor.
 FIRST_SETTLE = 5e-9            # from standby
-NEAR_PERIODS = (2.0, 0.35e-9)  # band code moved by one, at most two bits
-FAR_PERIODS = (3.0, 0.7e-9)    # any other band step, with or without a gain step
+NEAR_PERIODS = (2.0, 0.8e-9)   # band code moved by one, at most two bits
+FAR_PERIODS = (3.0, 1.4e-9)    # any other band step, with or without a gain step
 # A gain step switches a reference leg onto the fold node, whose charge
 # kicks the period by up to 6% at code 256 (run sw1_tt).
-GAIN_PERIODS = (2.5, 0.6e-9)   # gain code moved by one bit
+GAIN_PERIODS = (2.5, 1.0e-9)   # gain code moved by one bit
 SUPPLY_SETTLE = 1.5e-9         # supply raised by PUSH_STEP
 # vtoi's output device is off at code 0 and its drive node slews for
 # several ns before vbc moves, so the step out of code 0 waits longest.
