@@ -87,28 +87,74 @@ device in the netlists.
 
 ``flotik/oscbench.py`` is the command bench osc. It runs bias, dac, lpf,
 vtoi, the ring and both outbuf instances as pll.sp wires them, with the clock
-root and a 4-fin inverter for the div2 clock input as loads. en, run and every
-code pin are static between steps, so each is driven by a PWL source with
-20 ps edges through a 100 ohm source resistor. en is high from the
-operating point, because the bias needs more than 100 ns to settle and the sequencer raises en long before run. run rises
-at 0.1 ns, so the ring starts from its standby state.
+root and a 4-fin inverter for the div2 clock input as loads. en is held high
+behind 100 ohm from the operating point, because the bias needs more than
+100 ns to settle and the sequencer raises en long before run. run and every
+band, gain and DAC pin are driven as the logic drives them: a source with
+20 ps edges, 100 ohm and two bench inverters. The logic's output flops are
+alike and share the reference clock, so the pins differ by the flop's rise
+against fall clock-to-Q, 46.9 ps against 45.4 ps for DFFHQNx1 at 0.72 fF
+in the kit's RVT TT library. A rising pin therefore leaves its source
+1.5 ps after a falling one, and each inverter pair drives its own pin's
+load.
 
-One transient is run for each gain code. Every band is measured at DAC codes
-1023 and 0, and bands 0, 7 and 15 at every 128 codes in between. A run
-starts at code 0, where vbc holds its operating point, steps to code 1023
-and then steps down by 128 codes to code 128, and each group of codes runs
-upward from band 0, so each band is measured at the same time after its DAC
-step at every code. A step down to code 0 is avoided because vbc is then
-discharged only by vtoi's diode, whose current falls with vbc, and at ss
-the frequency was still 0.7% off 8 ns after such a step (note 6.13).
-A point has settled once every later period lies within a tolerance of the
-mean of the periods after it, and every later cycle mean of vload and vbc
-within its tolerance of theirs (vbc is not waited for at code 0, where it
-lies below the reference threshold). The frequency and the ring current
-are taken over the last settled cycles of the point, because the test
-cannot see a tail as slow as its own window (note 6.13). A point with
-fewer settled cycles than its class asks for fails the bench. The two
-classes are listed below.
+3.1 Points
+----------
+
+One transient at each corner steps the DAC code only between groups, in the
+order 0, 1023, 896 and down by 128 codes to 128, and steps band and gain
+code within a group. Each row is read from the points below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - points it reads
+   * - osc_fmin
+     - band 0 at code 0, every gain code
+   * - osc_fmax
+     - band 15 at code 1023, every gain code
+   * - osc_overlap, osc_monotonic
+     - every band at codes 0 and 1023, gain code 0
+   * - osc_linearity
+     - bands 0, 7 and 15 at every 128 codes, every gain code
+   * - osc_settled
+     - every point above and the pushing pair
+
+Gain code 0 stands for the other gain codes in the overlap and the band
+step. At code 0 the controlled legs carry no current, so a band's lowest
+frequency does not depend on the gain code, and a higher gain code only
+raises the top of each band. The overlap (f(b, 1023) - f(b + 1, 0)) /
+(f(b, 1023) - f(b, 0)) then grows with the gain code, and the band step
+f(b + 1, 0) / f(b, 0) stays the same. The bench checks both from bands 0,
+7 and 15: their code 0 points must agree across the gain codes within the
+edge precision, and their code 1023 points must not fall below gain code
+0. Otherwise the bench fails. In runs c25_tt, c25_ss and c25_ff, which
+measured every band at every gain code, gain code 0 gives the worst overlap
+by 8 points or more at each corner, and the smallest band step of any gain
+code lies within 0.003 points of gain code 0's.
+
+The run closes with the supply pushing at band 11, code 512 and gain code
+2, the point of the hand figure: the same point at the corner's supply and
+5 mV above it, both the ring's and the other blocks' supplies raised
+through their sources in 0.1 ns. osc.pushing_ppm_mv is the change per mV
+in ppm. No row reads it.
+
+3.2 Settling and frequency
+--------------------------
+
+A period window runs from a zero crossing of one stage's differential
+output to its next crossing in the same direction. The four stages cross
+zero eight times a period, so the first window starts within an eighth of
+a period of the settle. A point has settled once every later window's
+period lies within a tolerance of the mean of the later windows, and every
+later window mean of vload and vbc within its tolerance of theirs (vbc is
+not waited for at code 0, where it lies below the reference threshold).
+The settled windows must span the cycles of the point's class, and the
+frequency and the ring current are taken over the last windows that span
+them, because the test cannot see a tail as slow as its own window (note
+6.13). A point that falls short is counted in osc.unsettled_points and
+enters the figures with its last windows.
 
 .. list-table::
    :header-rows: 1
@@ -120,55 +166,56 @@ classes are listed below.
      - vbc
      - cycles
    * - sweep
-     - bands 0, 7 and 15 at every sweep code
+     - bands 0, 7 and 15 at every code, and the pushing pair
      - 0.2%
      - 2 mV
      - 1 mV
-     - 3
+     - 2
    * - edge
      - the other bands at codes 0 and 1023
      - 0.5%
      - 5 mV
      - 2 mV
-     - 2
+     - 1.5
 
-The sweep points set the local slopes. A 128-code step moves the frequency
-by 2 to 4%, so 0.03% on each point keeps every slope within 2% and the
-spread within 3 points. The edge points only enter the overlap and the band
-step. Replayed on the same raw files (tt and ss, gain code 0), the edge
-settings changed no frequency by more than 0.1% against the sweep settings,
-which moves the overlap by under 1 point against a margin above 30 and the
-band step by under 0.2 point against a margin above 2.
-
-Each point's segment is a settling allowance for its kind of step and
-room for its cycles plus one at the slowest expected frequency. The
-allowances are listed below. The DAC allowances leave band 0 at ss and
-gain code 3, the slowest case, within about 0.03% of its settled frequency
-over its last cycles, as measured in runs that held each code for 20 ns.
-The bench prints, for every kind of step, the longest settle and the least
-spare time of any point, which show how much each allowance holds in hand.
+Each point's segment is a settling allowance, then its cycles and a quarter
+of a period, all at the slowest frequency expected at that band, code and
+gain code (5% or more below every point of the tables in tests/cases).
+After a band or gain step the ring settles in a few cycles at the low
+bands, so those allowances are counted in slow periods. In the high bands
+the replica loop sets the time instead: after a step into band 15, vload
+rings with a period near 0.7 ns and the ring period carries a tail of
+0.1% to 0.5% for about 1.2 ns, so each allowance has a floor in ns. A gain
+step switches a reference leg onto the fold node, whose charge kicks the
+period by up to 6% at code 256. The DAC allowances are those of note 6.13.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - allowance (ns)
+     - allowance
    * - first point, band 0 at code 0 from standby
-     - 5.0
+     - 5.0 ns
    * - band code by one, at most two bits
-     - 0.6
-   * - any other band step
-     - 1.0
+     - 2.0 periods, at least 0.8 ns
+   * - any other band step, with or without the gain code
+     - 3.0 periods, at least 1.4 ns
+   * - gain code by one bit
+     - 2.5 periods, at least 1.0 ns
    * - code 0 to code 1023, vtoi leaves its off state
-     - 7.0
+     - 7.0 ns
    * - 128 codes down to code 640 and above
-     - 2.8
+     - 2.8 ns
    * - 128 codes down to codes 512 and 384
-     - 4.5
+     - 4.5 ns
    * - 128 codes down to code 256
-     - 6.3
+     - 6.3 ns
    * - 128 codes down to code 128
-     - 9.5
+     - 9.5 ns
+   * - code 128 up to code 512
+     - 4.5 ns
+   * - supply raised by 5 mV
+     - 1.5 ns
 
 The deck uses a 4 ps step limit (50 steps a cycle at 5 GHz) at every
 corner, and the KLU solver at tt and ss (note 6.10). Two stops are
@@ -179,6 +226,9 @@ so at a DAC step (run r4_drift_ss). A Sparse 1.3 run whose operating point
 fails is repeated on KLU, because the operating point of gain code 0 at ff
 failed on Sparse 1.3 with the bias of note 6.18 and converged on KLU
 (run r4_ff_g0). The CPU time of both attempts is counted.
+
+3.3 Figures and the full sweep
+------------------------------
 
 The figures are defined as follows.
 
@@ -197,23 +247,48 @@ The figures are defined as follows.
      - f(b + 1, 0) / f(b, 0) - 1, smallest band and gain code
    * - krel_spread_pct
      - largest over smallest df/dcode between neighbouring sweep codes, minus one, worst of bands 0, 7, 15 and every gain code
+   * - pushing_ppm_mv
+     - f at 5 mV above the supply over f at the supply, minus one, in ppm per mV
 
 For one N the loop locks at one frequency, so K_rel at the lock code is the
 local slope over that frequency, and its spread over the lock codes is the
 spread of df/dcode.
+
+``make osc-sweep CORNER=tt`` runs every band's ends at every gain code in
+the same transient (``python3 -m flotik.oscbench sweep``), which the notes
+and the tuning plots use. Its figures read the overlap and band step of
+every gain code.
 
 ``python3 -m flotik.oscbench plot doc/plots/tuning.png build/osc4/r4_tt_g0 build/osc4/r4_ss_g0 build/osc4/r4_ff_g0 --gain 0``
 draws the tuning curves from the point tables that three runs left in their
 folders. doc/plots/tuning_tt.png is drawn the same way from r4_tt_g2 with
 ``--gain 2``, the gain code nearest 300 ppm per code at tt.
 
+3.4 Band order bench
+--------------------
+
+``flotik/bandorder.py`` is the command bench band_order. It runs the deck
+of the osc bench and steps the band code from 0 to 15 at DAC code 1023 and
+gain code 3, and prints band_order.step_pct, the smallest rise of a band's
+frequency over the band below (row band_order, at least 1%). The ring's
+frequency rises less than linearly with its tail current, and the less the
+higher the current, so a band's share of the tail counts for least at the
+top code and the top gain code. The tables of runs c25_tt, c25_ss and
+c25_ff put the smallest steps there (3.36%, 3.24% and 3.62%, against 3.47%,
+3.40% and 3.94% at code 0). Every point is held to the sweep precision, and
+unsettled points are counted (row band_order_settled). The planted fault
+band_swap (tests/faults/band_swap.patch) swaps the select lines of the two
+lowest band legs, and the bench then finds band 2 below band 1.
+
 4. Results
 ==========
 
 The ring in spice/ is attempt 4 (section 8.4) with the bias of note 6.18
 and load capacitors of 25 fF (note 6.19). The runs c25_tt, c25_ss and
-c25_ff (build/osc/c25_<corner>, the whole bench, four gain codes in one
-run each) gave the figures below on the bench of section 3. The runs r4_tt,
+c25_ff (build/osc/c25_<corner>, four gain codes in one run each) gave the
+figures below on the earlier bench, which ran one transient a gain code
+over every band's ends and the sweep codes with the code pins on PWL
+sources (section 7.6). The runs r4_tt,
 r4_ss and r4_ff are the same ring with 22 fF loads.
 
 .. list-table::
@@ -365,8 +440,8 @@ segment before three cycles have settled. Band 0 at code 0 runs at 1.875
 GHz and band 15 at code 1023 at 5.943 GHz or more, so the range itself
 holds. The cause and the attempts are in note 6.17.
 
-The drift case C3 (``python3 -m flotik.oscbench drift --process ss`` and
-``ff``) chooses the gain code by K_rel of band 8 and the band by band
+The drift case C3 was first run by hand (the osc bench's former drift
+mode), which chooses the gain code by K_rel of band 8 and the band by band
 search at code 512, for N = 20 (5.0 GHz) and N = 10 (2.5 GHz) at -40 C and
 0.70 V. It then holds both and finds the DAC code that reaches the target
 at the calibration point and at 125 C with 0.665 V and 0.735 V. The code
