@@ -57,15 +57,17 @@ Vin_p   in_p_src 0 {vdd}
 Rin_p   in_p_src in_p 100
 Vin_n   in_n_src 0 0
 Rin_n   in_n_src in_n 100
+Vrun    run_src 0 {vdd}
+Rrun    run_src run 100
 Vcode_h code_h_src 0 {vdd}
 Rcode_h code_h_src code_h 100
 Vcode_l code_l_src 0 0
 Rcode_l code_l_src code_l 100
-Xcell1  vdd_load 0 en in_p in_n s1p s1n vbn vbc vload code_h code_l code_l code_l code_h code_h ring_cell
-Xcell2  vdd_load 0 en s1p  s1n  s2p s2n vbn vbc vload code_h code_l code_l code_l code_h code_h ring_cell
-Xcell3  vdd_load 0 en s2p  s2n  s3p s3n vbn vbc vload code_h code_l code_l code_l code_h code_h ring_cell
-Xcell4  vdd_load 0 en s3p  s3n  s4p s4n vbn vbc vload code_h code_l code_l code_l code_h code_h ring_cell
-Xrepl   vdd_load 0 en vbn vbc code_h code_l code_l code_l code_h code_h vload ring_replica
+Xcell1  vdd_load 0 en run in_p in_n s1p s1n vbn vbc vload vlow code_h code_l code_l code_l code_h code_h ring_cell
+Xcell2  vdd_load 0 en run s1p  s1n  s2p s2n vbn vbc vload vlow code_h code_l code_l code_l code_h code_h ring_cell
+Xcell3  vdd_load 0 en run s2p  s2n  s3p s3n vbn vbc vload vlow code_h code_l code_l code_l code_h code_h ring_cell
+Xcell4  vdd_load 0 en run s3p  s3n  s4p s4n vbn vbc vload vlow code_h code_l code_l code_l code_h code_h ring_cell
+Xrepl   vdd_load 0 en run vbn vbc code_h code_l code_l code_l code_h code_h vload vlow ring_replica
 Cin_p   in_p   0 {1f*cscale*wire}
 Cin_n   in_n   0 {1f*cscale*wire}
 Cs1p    s1p    0 {1f*cscale*wire}
@@ -77,6 +79,8 @@ Cs3n    s3n    0 {1f*cscale*wire}
 Cs4p    s4p    0 {1f*cscale*wire}
 Cs4n    s4n    0 {1f*cscale*wire}
 Cvload  vload  0 {1f*cscale*wire}
+Cvlow   vlow   0 {1f*cscale*wire}
+Crun    run    0 {1f*cscale*wire}
 Ccode_h code_h 0 {1f*cscale*wire}
 Ccode_l code_l 0 {1f*cscale*wire}
 

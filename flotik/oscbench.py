@@ -351,7 +351,7 @@ def deck(corner, segments, stop, max_step=MAX_STEP, saves=SAVES, title="osc benc
         "xdac    vdd 0 en vbp d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vctl dac",
         "xlpf    0 vctl dump lpf",
         "xvtoi   vdd 0 en vbn vctl vbc vtoi",
-        "xring   vdd_ring 0 run vbn vbc b3 b2 b1 b0 g1 g0 ringp ringn ring",
+        "xring   vdd_ring 0 en run vbn vbc b3 b2 b1 b0 g1 g0 ringp ringn ring",
         "xclkbuf vdd 0 run ringp ringn clkout outbuf",
         "xdivbuf vdd 0 run ringp ringn divclk outbuf",
         "",
