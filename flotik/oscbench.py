@@ -630,15 +630,22 @@ def edge_premise(points, gains=range(GAINS), edge_gain=0, tolerance=EDGE_POINT.p
 
     At code 0 the controlled legs carry no current, so every band's lowest
     frequency must agree across the gain codes within the edge precision,
-    and a higher gain code must raise the top of each band. Returns the
-    largest relative difference at code 0.
+    and a higher gain code must raise the top of each band. Pairs with an
+    unsettled point are skipped. Returns the largest relative difference at
+    code 0.
     """
     table = _lookup(points)
+    # An unsettled point fails osc_settled by itself, so pairs holding one
+    # are left out here.
+    settled = {(point.gain, point.band, point.code) for point in points if point.cycles > 0}
     worst = 0.0
     for gain in gains:
         if gain == edge_gain:
             continue
         for band in SWEEP_BANDS:
+            pairs = [(gain, band, code) for code in (0, TOP_CODE)] + [(edge_gain, band, code) for code in (0, TOP_CODE)]
+            if not all(key in settled for key in pairs):
+                continue
             low, base = _get(table, gain, band, 0), _get(table, edge_gain, band, 0)
             worst = max(worst, abs(low / base - 1))
             if _get(table, gain, band, TOP_CODE) < _get(table, edge_gain, band, TOP_CODE) * (1 - tolerance):

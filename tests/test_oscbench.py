@@ -621,3 +621,18 @@ def test_pushing_of_the_hand_figure():
         oscbench.pushing_ppm_mv(float("nan"), 5.0e9)
     with pytest.raises(MeasurementError):
         oscbench.pushing_ppm_mv(0.0, 5.0e9)
+
+
+def test_edge_premise_skips_pairs_with_an_unsettled_point():
+    points = model_points()
+    for point in points:
+        if point.gain == 2 and point.band == 15 and point.code == 0:
+            point.frequency *= 1.05
+            point.cycles = 0
+    assert oscbench.edge_premise(points) == pytest.approx(0.0, abs=1e-12)
+    points[0].cycles = 4
+    for point in points:
+        if point.gain == 2 and point.band == 15 and point.code == 0:
+            point.cycles = 4
+    with pytest.raises(MeasurementError):
+        oscbench.edge_premise(points)

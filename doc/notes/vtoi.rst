@@ -113,10 +113,11 @@ Ncas_a, Ncas_b         4 fins, l = 40 nm   10.6
 
 benches/vtoi_sweep.sp runs vtoi alone, fed by the transistor bias cell with en
 raised through the two-inverter driver. vctl is driven through 100 ohm and
-carries 2 fF of wire. vbc carries 2 fF of wire and the controlled reference
-devices of five ring cells (four stages and the replica) at gain code 3,
-with their own fixed parts and fold diodes. The deck runs the following
-analyses in turn:
+carries 2 fF of wire. vbc and vbn carry 2 fF of wire each and the ring's
+own four ring_cell instances and its replica, at band 8 and gain code 3
+with en and run high, so every reference device of the ring sits on them.
+The cells form a static chain from a held input behind 100 ohm, so nothing
+oscillates. The deck runs the following analyses in turn:
 
 1. The operating point at vctl = 0 with en high, then with en low, without
    rshunt.
@@ -137,10 +138,10 @@ slope_min_030      smallest slope from 0 to 0.30 V
 e_fs_codes         vr - vctl at code 1023, in codes
 e_top_codes        vr - vctl at 0.30 V, in codes
 vr0_mv             vr at vctl = 0, en high
-ictl_*_ua          controlled current of one ring cell at code 512, 1023 and
-                   0.30 V
+iring0_ua          supply current of the ring's cells and replica at code 0
+ictl_*_ua          that supply current above its value at code 0, at code
+                   512, 1023 and 0.30 V
 ictl_lin_pct       ictl at code 1023 against twice ictl at code 512
-ictl0_codes        ictl at code 0, in codes of its slope from code 64 to 512
 ictl_slope_low_*   smallest and largest slope of ictl over four codes from
                    code 0 to 64, against its slope from code 64 to 512
 idd_*              vtoi supply current
