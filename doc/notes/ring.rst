@@ -375,6 +375,30 @@ The gain code nearest 300 ppm per code is gain code 2 at tt (304), gain
 code 3 at ss (318) and gain code 1 at ff (324), where gain code 0 gives
 271. The loads move K_rel by less than 1%.
 
+4.1 One transient at tt
+-----------------------
+
+The lean bench of section 3 on the ring before note 6.20 (run l1_tt,
+build/osc/l1_tt, floors of 0.35 to 0.7 ns) gave fmin 1.910 GHz, fmax
+6.275 GHz, overlap 55.3% and a band step of 3.07%, with 11 points of band
+15 unsettled, which carried the spread to 71.2%. The supply pushing at
+band 11, code 512 and gain code 2 was 5.0543 GHz at 0.700 V and 5.0670 GHz
+at 0.705 V, 503 ppm/mV (schematic, run l1_tt), and 506 ppm/mV in run
+sw1_tt. On the ring of note 6.20 the bench does not settle (note 6.21),
+and the figures of the sign-off runs at tt and ss are in section 4.3.
+
+4.2 Full sweep at tt
+--------------------
+
+``make osc-sweep CORNER=tt`` ran once, as run sw1_tt (build/osc/sw1_tt,
+ring before note 6.20, 214 points, 350 ns, 27.9 CPU minutes with the
+machine full), with the first window test of section 7.7. Every point
+passed that test, and it gave fmin 1.910 GHz, fmax 6.282 GHz, overlap
+55.3%, band step 2.87%, spread 21.0% and pushing 505.8 ppm/mV. Under the
+present test 10 of its points fall short and code 0 moves by 0.34% with
+the gain code, so its band step and spread are not figures of the ring.
+The sweep has not been rerun with the present allowances.
+
 5. Crossings and drift
 ======================
 
@@ -518,6 +542,23 @@ temperature by about the cell's own loss, or a band search at a quarter
 of full scale, which leaves about 22% of range above the calibration
 code. The ss run took 16.2 CPU minutes (r4_drift_ss2, after r4_drift_ss
 stopped on KLU, section 3) and the ff run 14.7.
+
+5.1 Drift bench
+---------------
+
+``flotik/driftbench.py`` is the command bench drift (row drift, at least
+64 codes). At the corner's process it calibrates as the control logic
+does out of reset, at -40 C and 0.70 V: band search at code 128 on gain
+code 1, which keeps the highest band whose frequency there does not pass
+N times 250 MHz, and the lock code interpolated between codes 128 and 768
+of that band, for N = 20 and N = 10. K_rel between those codes must lie
+within the logic's 200 to 450 ppm a code, or the bench fails, because the
+logic would then move the gain code. It then holds band and gain code at
+125 C and 0.665 V and measures the band at codes 64 and 959.
+drift.spare_codes is the distance of the hot lock code from the nearer end
+of the DAC range, worst N, interpolated between those two codes, so it is
+64 or more exactly when the target lies between them. The three runs
+(search, 16 points; lock, 2; held, 4) take some 50 ns.
 
 6. Design notes
 ===============
@@ -968,6 +1009,22 @@ tt (band 11) and matched at ss, and with 80 fins it ran 0.3% fast at tt
 and 1.9% slow at ss, so 120 fins splits the two. At band 0 the period
 also alternates by some 10 ps for the first 5 ns after the wake.
 
+6.21 Running ring after the standby repair (open)
+-------------------------------------------------
+
+On the ring of note 6.20 with the bias of separate vbp and vbn branches,
+the osc bench's ring does not settle after band, gain or DAC steps. Its
+period moves from cycle to cycle by about 1% at band 7 and code 0 (277 to
+283 ps) and by up to 5% at band 11 (216 to 240 ps), vload by up to 14 mV
+and vbc by up to 15 mV, and 118 of the 136 points stay unsettled (run
+m1_tt, build/osc/m1_tt). The band order bench shows the same: 16 of 16
+points unsettled at tt on these netlists (signoff sim band_order), against
+none on the same bench with the new bias alone (3.392%, build/bo_tt of a
+copy at the bias merge) and none on the ring before both (run b1_tt,
+3.394%). The cause lies in the ring cell or the replica of note 6.20 and
+has not been found. The wake bench measured its periods 4 to 6 ns after
+run at fixed codes, where no step precedes them.
+
 7. Run time
 ===========
 
@@ -1202,6 +1259,53 @@ of about 10. The bench is step-limited, and the point plan leaves at most
 about 15 ns of room a run (section 7.3). The osc [[bench]] keeps its limit
 of 60 minutes for one corner, twice the nominal time, and each ngspice run
 keeps its own limit of 25 minutes.
+
+7.7 One transient over the rows' points
+---------------------------------------
+
+The osc bench now runs one transient a corner over the points of section
+3.1: 136 points and 9 DAC steps, where the earlier bench ran four
+transients of 53 points, each with its own start and 9 DAC steps. The DAC
+allowances and the start are therefore paid once. The remaining time is
+set by the band and gain steps, each of which the replica loop needs about
+1 ns to settle at band 15, and by the point's cycles. The attempts are
+listed below, each on the netlists of its day at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - plan
+     - ns
+     - time points
+     - CPU (min), load
+     - outcome
+   * - sw1_tt
+     - every gain code's band ends, first window test (three windows an eighth of a period apart)
+     - 350.0
+     - 88966
+     - 27.9, load 7 to 8
+     - every point passed that test, but code 0 moved by 0.34% with the gain code and the spread read 21.0%. Under the present test (section 3.2) 10 points fall short.
+   * - l1_tt
+     - lean plan, band and gain allowances of 2.0 to 3.0 periods with floors of 0.35 to 0.7 ns
+     - 260.7
+     - 66172
+     - 21.1, load 8.5
+     - 11 points of band 15 unsettled, code 0 of band 15 moved by 0.89% with the gain code, and the bench failed its gain code check
+   * - m1_tt
+     - floors raised to 0.8, 1.4 and 1.0 ns (section 3.2), on the ring of note 6.20
+     - 292.4
+     - 74124
+     - 21.8, load 8.5
+     - 118 of 136 points unsettled (note 6.21)
+
+A run's CPU time is about 18 to 19 ms a time point with the machine full
+(load 7 to 8.5 on 8 cores) and 464 devices, so the lean plan costs some
+22 CPU minutes a corner in a full pool, 9 to 15 nominal by the kit's
+ratio of 1.5 to 2.4. The budget of 10 minutes in a full pool is not met.
+The band and gain steps take about 1 ns each at band 15 (the replica loop,
+section 3.2), so the 135 steps of the plan need some 150 ns of settling
+on their own, against about 100 ns that 10 minutes allows at 4 ps.
 
 8. Linearity attempts
 =====================
