@@ -48,7 +48,7 @@ Xcp   vdd 0 run vbp 0 0 kp3 0 0 0 run upb vctl dump cp
 Xdac  vdd 0 en vbp d9 0 0 0 0 0 0 0 0 0 vctl dac
 Xlpf  0 vctl dump lpf
 Xvtoi vdd 0 en vbn vctl vbc vtoi
-Xring vdd 0 run vbn vbc b3 0 0 0 g1 g0 ringp ringn ring
+Xring vdd 0 en run vbn vbc b3 0 0 0 g1 g0 ringp ringn ring
 
 Npcopy psense vbp vdd vdd pmos_lvt l=1600n nfin=4
 Nncopy nsense vbn 0   0   nmos_lvt l=160n  nfin=10
@@ -91,11 +91,13 @@ Xslow vslow vslow pslow nslow startup
 * ramp, or at the ramp's end if it is already inside the band then.
 * At ff the 1 ns ramp stopped on trap with a time step too small near
 * 0.3 V of supply, where the devices turn on, so the deck integrates with
-* gear. No frequency is measured here.
+* gear. With the ring's references on en, the fast copy stopped with a
+* time step too small as the vbp branch came up at a 1 ns step cap, so the
+* cap is 0.1 ns. No frequency is measured here.
 .options klu method=gear trtol=1 minbreak=1e-14
 .control
 set num_threads=1
-tran 0.1n 1510n 0 1n
+tran 0.1n 1510n 0 0.1n
 let tlast = time[length(time)-1]
 if tlast < 1509n
   echo "transient stopped at $&tlast s"
