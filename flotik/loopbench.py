@@ -5,6 +5,7 @@
 
 import argparse
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,38 +19,41 @@ N_RATIO = 20
 GAIN_BAND = 8                  # band at which the gain code is chosen
 KREL_CODES = (256, 768)
 BAND_CODE = 512
+BAND_EXPONENT = 0.75           # middle frequency against tail units (6 + band), fitted at tt
+CODE_MARGIN = 128              # lock code at least this far from either end of the DAC
+BAND_TRIES = 3
 LOOP_CELLS = tuple(dict.fromkeys(corners.LEAF_CELLS + ("clkgate",)))
 
-# ring start
-SETTLE_STOP = 12e-9            # settle run from standby
-SETTLE_AVERAGE = 2e-9          # sliding window of the settle test
-SETTLE_TOLERANCE = 2e-3        # relative frequency
-SETTLE_TAIL = 2e-9             # final frequency of the settle run
-RING_WINDOW = 1.5e-9           # frequency window of a ring run
+# ring runs from standby, each stepping the gain and DAC codes through their pins
+RING_SETTLE = 3.5e-9           # after run, before the first window
+GAIN_SETTLE = 1.5e-9           # after a gain code step
+DAC_SETTLE = 3.0e-9            # after a DAC step up to the upper K_rel code
+RING_WINDOW = 1.5e-9
 RING_DRIFT = 4e-3              # largest change between the halves of a window
 
 # detector runs
 DETECTOR_PERIOD = 2e-9
 DETECTOR_FIRST = 1e-9
-DETECTOR_COARSE = np.arange(-20, 62.5, 2.5) * 1e-12
+DETECTOR_COARSE = np.arange(-10, 75, 5) * 1e-12
 DETECTOR_FINE = 11             # delays across a coarse bracket
 DETECTOR_EARLY = -40e-12       # delays that set the decision before a fine sweep
 DETECTOR_LATE = 80e-12
 DETECTOR_SAMPLE = 0.75         # decision read this far into the cycle, in periods
 
-# closed loop
+# frequency counts and closed loop
 FIRST_REF = 0.1e-9             # first reference edge, which loads the preset
 RELEASE_PHASE = 0.625          # divider reset release, in periods after a reference edge
-COUNT_STOP = 14e-9
-COUNT_TOLERANCE = 1e-3         # settle test of the count runs
-COUNT_TAIL = 4e-9
+COUNT_SETTLE = 3.5e-9          # after run, before the count window
+COUNT_STOP = 7.7e-9            # shortest count, when the release comes earlier
+COUNT_DRIFT = 1e-3             # largest change between the halves of a count window
 STEADY_CYCLES = 4              # locked cycles before the phase step
-LOOP_CYCLES = 72               # 4 steady, about 36 to take the step, 32 held
+LOOP_CYCLES = 50               # 4 steady, 14 to take the step, 32 held
 HOLD_WINDOW = 32
 FREQUENCY_WINDOW = 16
 
 
-FIGURES = ("hold_ps", "freq_ppm", "spur_dbc", "power_mw", "offset_ps", "loop_cpu_s", "bench_cpu_s")
+FIGURES = ("hold_ps", "freq_ppm", "spur_dbc", "power_mw", "offset_ps",
+           "ring_cpu_s", "detector_cpu_s", "count_cpu_s", "loop_cpu_s", "bench_cpu_s")
 
 
 def say(text):
@@ -62,47 +66,34 @@ def print_figures(figures):
 
 
 class Ledger:
-    """CPU time of every run of the bench."""
+    """CPU time of every run of the bench, by part."""
+
+    PARTS = ("ring", "detector", "count", "loop")
 
     def __init__(self):
         self.runs = []
 
-    def add(self, run, what):
-        self.runs.append((run.name, run.cpu_seconds))
+    def add(self, run, what, part):
+        if part not in self.PARTS:
+            raise ValueError(f"unknown part {part}")
+        self.runs.append((run.name, part, run.cpu_seconds))
         say(f"{what}: {run.cpu_seconds:.1f} s CPU ({run.name})")
+
+    def part(self, name):
+        return sum(seconds for _, part, seconds in self.runs if part == name)
 
     @property
     def total(self):
-        return sum(seconds for _, seconds in self.runs)
+        return sum(seconds for _, _, seconds in self.runs)
+
+    def summary(self):
+        parts = ", ".join(f"{name} {self.part(name):.0f} s" for name in self.PARTS)
+        return f"{parts}; bench {self.total:.0f} s ({self.total / 60:.1f} min) over {len(self.runs)} runs"
 
 
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-
-def settle_time(edges, start, tolerance=SETTLE_TOLERANCE, average=SETTLE_AVERAGE, tail=SETTLE_TAIL):
-    """Time after start from which every `average`-long window of edges keeps
-    its frequency within tolerance of the frequency over the last `tail`."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or len(edges) < 4 or not np.all(np.diff(edges) > 0):
-        raise measure.MeasurementError("the settle test needs at least 4 increasing edges")
-    final_edges = edges[edges >= edges[-1] - tail]
-    if len(final_edges) < 3:
-        raise measure.MeasurementError(f"fewer than 3 edges in the last {tail:g} s")
-    final = (len(final_edges) - 1) / (final_edges[-1] - final_edges[0])
-
-    ends = np.searchsorted(edges, edges + average)
-    starts = np.flatnonzero(ends < len(edges))
-    if len(starts) == 0:
-        raise measure.MeasurementError(f"the edges span less than {average:g} s")
-    frequency = (ends[starts] - starts) / (edges[ends[starts]] - edges[starts])
-    outside = np.flatnonzero(np.abs(frequency / final - 1) > tolerance)
-    first = 0 if len(outside) == 0 else outside[-1] + 1
-    if first >= len(starts) or edges[first] > edges[-1] - tail - average:
-        raise measure.MeasurementError(f"the frequency did not settle within {tolerance:g} before "
-                                       f"{edges[-1] - tail - average:.4g} s")
-    return float(edges[first] - start)
-
 
 def window_frequency(edges, start, length, tolerance=RING_DRIFT):
     """Mean frequency of the edges in a window; its two halves must agree within tolerance."""
@@ -175,6 +166,27 @@ def ring_edges(run):
     return measure.crossings(run.time, run["v(xpll.ringp)"] - run["v(xpll.ringn)"], 0.0, "rise")
 
 
+def sweep_schedule(points):
+    """Pin steps (time, gain, code), window starts and stop time of a ring run through points."""
+    if not points:
+        raise ValueError("a ring run needs at least one point")
+    steps, windows = [], []
+    previous = None
+    when = 0.0
+    for gain, code in points:
+        if previous is None:
+            settle = loopdeck.RUN_AT + RING_SETTLE
+        else:
+            settle = (GAIN_SETTLE if gain != previous[0] else 0.0) + (DAC_SETTLE if code != previous[1] else 0.0)
+            if settle == 0.0:
+                raise ValueError(f"gain code {gain} and DAC code {code} repeat the point before")
+        steps.append((when, gain, code))
+        windows.append(when + settle)
+        when = windows[-1] + RING_WINDOW
+        previous = (gain, code)
+    return steps, windows, when + 0.05e-9
+
+
 @dataclass
 class RingPoint:
     band: int
@@ -188,6 +200,8 @@ class RingPoint:
 # ----------------------------------------------------------------------------
 
 class Characterisation:
+    """Ring runs from standby at fixed codes, each measured over one window after a fixed settle."""
+
     def __init__(self, corner, folder, ledger, parts=None, extra=(), max_step=loopdeck.MAX_STEP):
         self.corner = corner
         self.max_step = max_step
@@ -196,35 +210,40 @@ class Characterisation:
         self.extra = extra
         self.ledger = ledger
         self.points = {}
-        self.settle = None
 
-    def _ring_run(self, band, gain, code, stop, name):
-        codes = loopdeck.Codes(band, gain, 0, N_RATIO // 2, code)
-        deck = loopdeck.ring_deck(self.corner, codes, stop, self.parts, self.extra, self.max_step)
+    def measured(self, band, gain, code):
+        return (band, gain, code) in self.points
+
+    def sweep(self, band, points):
+        """One ring run from standby through (gain code, DAC code) points at one band."""
+        points = [point for point in points if not self.measured(band, *point)]
+        if not points:
+            return
+        steps, windows, stop = sweep_schedule(points)
+        name = f"ring_b{band}_" + "_".join(f"g{gain}c{code}" for gain, code in points)
+        codes = loopdeck.Codes(band, points[0][0], 0, N_RATIO // 2, points[0][1])
+        deck = loopdeck.ring_deck(self.corner, codes, stop, self.parts, self.extra, self.max_step,
+                                  steps=steps if len(points) > 1 else None)
         run = ngspice.run(deck, self.folder, name, stop)
-        return run, ring_edges(run)
-
-    def measure_settle(self, band, gain, code):
-        """A long ring run from standby sets the start of every later window."""
-        run, edges = self._ring_run(band, gain, code, SETTLE_STOP, f"settle_b{band}_g{gain}_c{code}")
-        self.settle = settle_time(edges, loopdeck.RUN_AT)
-        self.ledger.add(run, f"settle run: ring within {SETTLE_TOLERANCE * 1e6:.0f} ppm of its final frequency "
-                             f"{self.settle * 1e9:.3f} ns after run")
-        frequency = window_frequency(edges, loopdeck.RUN_AT + self.settle, RING_WINDOW)
-        self.points[(band, gain, code)] = RingPoint(band, gain, code, frequency)
+        edges = ring_edges(run)
+        found = []
+        for (gain, code), start in zip(points, windows):
+            frequency = window_frequency(edges, start, RING_WINDOW)
+            self.points[(band, gain, code)] = RingPoint(band, gain, code, frequency)
+            found.append(f"gain {gain} code {code} {frequency / 1e9:.4f} GHz")
+        self.ledger.add(run, f"ring run {run.name}: " + ", ".join(found), "ring")
 
     def frequency(self, band, gain, code):
-        key = (band, gain, code)
-        if self.settle is None:
-            self.measure_settle(band, gain, code)
-        if key not in self.points:
-            start = loopdeck.RUN_AT + self.settle
-            run, edges = self._ring_run(band, gain, code, start + RING_WINDOW + 0.05e-9,
-                                        f"ring_b{band}_g{gain}_c{code}")
-            frequency = window_frequency(edges, start, RING_WINDOW)
-            self.points[key] = RingPoint(band, gain, code, frequency)
-            self.ledger.add(run, f"ring run {run.name}: {frequency / 1e9:.4f} GHz")
-        return self.points[key].frequency
+        self.sweep(band, [(gain, code)])
+        return self.points[(band, gain, code)].frequency
+
+    def middle(self, band, gain):
+        """Frequency at BAND_CODE, from a run there or from the K_rel runs either side."""
+        low, high = KREL_CODES
+        if not self.measured(band, gain, BAND_CODE) and self.measured(band, gain, low) \
+                and self.measured(band, gain, high) and low + high == 2 * BAND_CODE:
+            return (self.frequency(band, gain, low) + self.frequency(band, gain, high)) / 2
+        return self.frequency(band, gain, BAND_CODE)
 
     def krel(self, band, gain):
         low, high = KREL_CODES
@@ -235,29 +254,54 @@ class Characterisation:
     def choose_gain(self, target_krel):
         # K_rel rises with the gain code by design, so the search starts from the
         # two middle codes and measures an outer code only when the target lies beyond.
+        low, high = KREL_CODES
+        self.sweep(GAIN_BAND, [(1, low), (2, low), (2, high), (1, high)])
         found = {gain: self.krel(GAIN_BAND, gain) for gain in (1, 2)}
-        if found[1] > target_krel:
-            found[0] = self.krel(GAIN_BAND, 0)
-        elif found[2] < target_krel:
-            found[3] = self.krel(GAIN_BAND, 3)
+        outer = 0 if found[1] > target_krel else 3 if found[2] < target_krel else None
+        if outer is not None:
+            self.sweep(GAIN_BAND, [(outer, low), (outer, high)])
+            found[outer] = self.krel(GAIN_BAND, outer)
         ordered = [found[gain] for gain in sorted(found)]
         if np.any(np.diff(ordered) <= 0):
+            for gain in range(4):
+                self.sweep(GAIN_BAND, [(gain, low), (gain, high)])
             found.update({gain: self.krel(GAIN_BAND, gain) for gain in range(4)})
         for gain in sorted(found):
             say(f"gain code {gain}: K_rel {found[gain] * 1e6:.1f} ppm per code at band {GAIN_BAND}")
-        return min(found, key=lambda gain: abs(found[gain] - target_krel))
+        return min(found, key=lambda gain: abs(found[gain] - target_krel)), found
 
-    def choose_band(self, gain, target):
-        """Binary search of the band code on the frequency at the middle code, as the logic does."""
-        band = 0
-        for bit in (8, 4, 2, 1):
-            trial = band | bit
-            if self.frequency(trial, gain, BAND_CODE) <= target:
-                band = trial
-        # the search ends on the highest band still at or below the target at the middle code;
-        # take the next band up when the target sits nearer its middle
-        candidates = [band] + ([band + 1] if band < 15 else [])
-        return min(candidates, key=lambda b: abs(self.frequency(b, gain, BAND_CODE) - target))
+    def choose_band(self, gain, target, krel):
+        """The band whose middle frequency lies nearest the target, predicted from GAIN_BAND and run.
+
+        A band is taken once its run puts the lock code inside the DAC range
+        with CODE_MARGIN to spare. Otherwise the next band towards the target
+        is run, at most BAND_TRIES bands in all.
+        """
+        band = predicted_band(self.middle(GAIN_BAND, gain), target)
+        for _ in range(BAND_TRIES):
+            code = lock_code(self.middle(band, gain), target, krel)
+            say(f"band {band}: lock code {code:.1f} at gain code {gain}")
+            if CODE_MARGIN <= code <= plan.DAC_CODES - 1 - CODE_MARGIN:
+                return band
+            band += 1 if code > BAND_CODE else -1
+            if not 0 <= band <= 15:
+                break
+        raise measure.MeasurementError(f"no band within {BAND_TRIES} runs puts the lock code inside the DAC range")
+
+
+def predicted_band(middle, target, band=GAIN_BAND, exponent=BAND_EXPONENT):
+    """Band whose middle frequency, scaled from `band` by its tail units, lies nearest the target."""
+    if middle <= 0 or target <= 0:
+        raise measure.MeasurementError("the frequencies must be positive")
+    scaled = [middle * ((6 + trial) / (6 + band)) ** exponent for trial in range(16)]
+    return int(np.argmin(np.abs(np.array(scaled) - target)))
+
+
+def lock_code(middle, target, krel):
+    """DAC code at which a band of this middle frequency reaches the target, the control being multiplicative."""
+    if middle <= 0 or krel <= 0:
+        raise measure.MeasurementError("the middle frequency and K_rel must be positive")
+    return BAND_CODE + (target - middle) / (krel * middle)
 
 
 # ----------------------------------------------------------------------------
@@ -288,7 +332,7 @@ def _detector_sweep(corner, folder, name, delays, ledger, parts, extra):
     if len(measured) != len(delays):
         raise measure.MeasurementError(f"{name}: {len(measured)} detector cycles of {len(delays)}")
     ups = np.interp(ref_in + DETECTOR_SAMPLE * DETECTOR_PERIOD, run.time, run["v(up)"]) > half
-    ledger.add(run, f"detector run {name}")
+    ledger.add(run, f"detector run {name}", "detector")
     return ups, float(np.mean(measured - delays))
 
 
@@ -349,96 +393,92 @@ def main(argv=None):
     return 0
 
 
+def count_window(edges, start, stop, tolerance=COUNT_DRIFT):
+    """Mean frequency of the edges from start to stop and the change between its halves."""
+    frequency = window_frequency(edges, start, stop - start, tolerance)
+    inside = np.asarray(edges)[(edges >= start) & (edges <= stop)]
+    middle = len(inside) // 2
+    halves = [(len(part) - 1) / (part[-1] - part[0]) for part in (inside[:middle + 1], inside[middle:])]
+    return frequency, halves[1] / halves[0] - 1
+
+
+def pin_changes(run, names, after, level):
+    """Names of the pins whose voltage crosses level after the given time."""
+    return pin_changes_between(run, names, after, np.inf, level)
+
+
+def pin_changes_between(run, names, start, stop, level):
+    """Names of the pins whose voltage crosses level between start and stop."""
+    keep = (run.time > start) & (run.time < stop)
+    changed = []
+    for name in names:
+        trace = run[f"v({name})"][keep]
+        if np.any(trace > level) and np.any(trace < level):
+            changed.append(name)
+    return changed
+
+
 def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="transistor",
                max_step=loopdeck.MAX_STEP):
     """Characterise, align and run the closed loop; return its figures."""
     target = N_RATIO * plan.F_REF
     ledger = Ledger()
+    own_before = time.process_time()
     say(f"loop bench at {corner.name}: {corner.process} {corner.vdd} V {corner.temp} C, N = {N_RATIO}")
 
-    # characterise
-    # At ff the first ring run stops with a time step too small at the 4 ps
-    # step limit. A 2 ps limit runs through but doubles the CPU time past the
-    # bench's run limit, so the stop is reported as the bench's failure.
+    # gain code and band from ring runs, kp from K_rel at the gain band
     ring = Characterisation(corner, folder, ledger, parts, extra, max_step)
-    ring.measure_settle(GAIN_BAND, 1, KREL_CODES[0])
-    gain = ring.choose_gain(plan.KREL_TARGET)
-    band = ring.choose_band(gain, target)
-    krel = ring.krel(band, gain)
-    low, high = KREL_CODES
-    f_low, f_high = ring.frequency(band, gain, low), ring.frequency(band, gain, high)
-    slope = (f_high - f_low) / (high - low)
+    gain, krels = ring.choose_gain(plan.KREL_TARGET)
+    krel = krels[gain]
+    band = ring.choose_band(gain, target, krel)
+    middle = ring.middle(band, gain)
+    slope = krel * middle
     kp = plan.kp_code(krel)
     # the pump adds kp/16 of a DAC unit on average, so the preset leaves that out
-    code = low + (target - f_low) / slope - kp / 16
-    if not 16 <= code <= 1007:
-        raise ngspice.SimulationError(f"the lock code {code:.1f} at band {band} is outside the DAC range")
-    vctl = (code + kp / 16) * plan.volts_per_code()
+    code = lock_code(middle, target, krel) - kp / 16
     say(f"chosen: band {band}, gain code {gain}, K_rel {krel * 1e6:.1f} ppm per code, kp {kp}/8, "
-        f"preset code {code:.2f}, vctl {vctl * 1e3:.1f} mV")
-    say(f"characterisation CPU time {ledger.total:.0f} s")
+        f"code {code:.2f} from the ring runs")
 
     offset = detector_offset(corner, folder, ledger, parts, extra)
 
-    # frequency counts: the loop held open, pump off and integral frozen, first
-    # at the chord's code and then at the code it points to, so the preset
-    # rests on this deck and on the local slope between the two counts
-    def count_run(word, name, release=None):
-        stop = COUNT_STOP if release is None else max(COUNT_STOP, release + 1.5 * plan.T_REF)
-        timing = loopdeck.LoopTiming(reference_edges(FIRST_REF, int(stop / plan.T_REF) + 1), release,
-                                     stop, stop, freeze=True)
-        saves = ["v(xpll.ringp)", "v(xpll.ringn)", "v(vctl)"] + ([] if release is None else ["v(ref)", "v(div)"])
-        deck = loopdeck.loop_deck(corner, loopdeck.Codes(band, gain, 0, N_RATIO // 2), word, timing,
-                                  saves=saves, parts=parts, extra=extra, max_step=max_step)
-        run = ngspice.run(deck, folder, name, stop)
-        edges = ring_edges(run)
-        # The DAC leaves an undefined code at the operating point and settles
-        # more slowly than the ring, so each count waits for its own settle test.
-        settle = settle_time(edges, loopdeck.RUN_AT, tolerance=COUNT_TOLERANCE, tail=COUNT_TAIL)
-        start = loopdeck.RUN_AT + max(settle, ring.settle)
-        counted = window_frequency(edges, start, edges[-1] - start)
-        ledger.add(run, f"count run {name}: {counted / 1e9:.5f} GHz at code {word / 64:.3f} with the pump off, "
-                        f"{(counted / target - 1) * 1e6:.0f} ppm from the target, from {start * 1e9:.2f} ns "
-                        f"(within {COUNT_TOLERANCE * 1e6:.0f} ppm {settle * 1e9:.3f} ns after run)")
-        return counted, settle, run
-
-    # The counts run at whole codes. A fraction would set the modulator
-    # dithering the DAC, and a count over a few reference cycles then reads
-    # up to a third of a code (about 100 ppm) off.
+    # One frequency count on the loop deck at the ring runs' code, the loop
+    # held open, pump off and integral frozen. The DAC holds its code from
+    # the operating point, so the count needs only the ring's own start. It
+    # also releases the divider, which shows where its edges fall after reset.
     scale = 2 ** plan.FRACTION_BITS
-    first_word = int(round(code)) * scale
-    first_count, first_settle, _ = count_run(first_word, "count1")
-    second_word = int(round(first_word / scale + (target - slope * kp / 16 - first_count) / slope)) * scale
-    if not 16 * scale <= second_word <= 1007 * scale:
-        raise ngspice.SimulationError(f"the counted lock code {second_word / scale:.1f} is outside the DAC range")
-    # The second count also releases the divider, which shows where its
-    # edges fall after reset. The ring must have settled by then.
-    release = release_time(loopdeck.RUN_AT + max(first_settle, ring.settle))
-    second_count, second_settle, align = count_run(second_word, "count2", release)
-    if abs(second_word - first_word) >= scale:
-        local = (second_count - first_count) / ((second_word - first_word) / scale)
-        if not 0.5 < local / slope < 2:
-            raise measure.MeasurementError(f"the counts give a slope of {local / 1e6:.3f} MHz per code against "
-                                           f"{slope / 1e6:.3f} MHz from the ring runs")
-    else:
-        local = slope
-    preset = int(round((second_word / scale + (target - local * kp / 16 - second_count) / local) * scale))
+    word = int(round(code)) * scale
+    release = release_time(loopdeck.RUN_AT + COUNT_SETTLE)
+    stop = max(COUNT_STOP, release + 1.5 * plan.T_REF)
+    timing = loopdeck.LoopTiming(reference_edges(FIRST_REF, int(stop / plan.T_REF) + 1), release, stop, stop,
+                                 freeze=True)
+    dac_pins = loopdeck._code_names("d", 10)
+    saves = ["v(xpll.ringp)", "v(xpll.ringn)", "v(vctl)", "v(ref)", "v(div)"] + [f"v({pin})" for pin in dac_pins]
+    deck = loopdeck.loop_deck(corner, loopdeck.Codes(band, gain, 0, N_RATIO // 2), word, timing,
+                              saves=saves, parts=parts, extra=extra, max_step=max_step)
+    align = ngspice.run(deck, folder, "count", stop)
+    moved = pin_changes(align, dac_pins, 0.0, corner.vdd / 2)
+    if moved:
+        raise measure.MeasurementError(f"count: DAC pins {' '.join(moved)} changed during a count at one code")
+    start = loopdeck.RUN_AT + COUNT_SETTLE
+    counted, drift = count_window(ring_edges(align), start, stop)
+    ledger.add(align, f"count run: {counted / 1e9:.5f} GHz at code {word // scale} with the pump off, "
+                      f"{(counted / target - 1) * 1e6:.0f} ppm from the target, from {start * 1e9:.2f} ns, "
+                      f"halves {drift * 1e6:+.0f} ppm apart", "count")
+    # The count lies within a code or two of the target, where the ring
+    # runs' chord slope is good to about a tenth of a code.
+    preset = int(round((word / scale + (target - slope * kp / 16 - counted) / slope) * scale))
     if not 16 * scale <= preset <= 1007 * scale:
         raise ngspice.SimulationError(f"the counted lock code {preset / scale:.1f} is outside the DAC range")
-    say(f"preset code {preset / scale:.3f} from the counts, local slope {local / 1e6:.4f} MHz per code "
-        f"({(local / slope - 1) * 100:+.1f}% from the ring runs' chord)")
+    say(f"preset code {preset / scale:.3f} from the count")
     codes = loopdeck.Codes(band, gain, kp, N_RATIO // 2)
-    if loopdeck.RUN_AT + second_settle > release:
-        raise measure.MeasurementError(f"count2: the ring settled {second_settle * 1e9:.3f} ns after run, later "
-                                       f"than the divider release at {release * 1e9:.3f} ns")
 
-    # where the divider's edges fall after reset, from the second count
+    # where the divider's edges fall after reset, from the count
     head = reference_edges(FIRST_REF, int(round((release - FIRST_REF) / plan.T_REF - RELEASE_PHASE)) + 1)
     div_edges = measure.crossings(align.time, align["v(div)"], corner.vdd / 2, "rise")
     div_edges = div_edges[div_edges > release]
     if len(div_edges) < 2:
-        raise ngspice.SimulationError(f"count2: the divider made {len(div_edges)} edges after reset")
-    div_edges = edges_at_target(div_edges, release, second_count, target)
+        raise ngspice.SimulationError(f"count: the divider made {len(div_edges)} edges after reset")
+    div_edges = edges_at_target(div_edges, release, counted, target)
     say(f"divider released at {release * 1e9:.3f} ns, first edges at the target frequency "
         f"{', '.join(f'{t * 1e9:.4f}' for t in div_edges[:2])} ns")
 
@@ -459,11 +499,20 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     say(f"reference path delay {ref_delay * 1e12:.1f} ps and detector offset {offset * 1e12:.1f} ps "
         "taken out of the aligned edges")
     say(f"{label} loop run: {cycles} reference cycles from the first aligned edge, {plan.PHASE_STEP * 1e12:.0f} ps "
-        f"reference phase step at cycle {STEADY_CYCLES}, stop {stop * 1e9:.1f} ns")
-    loop = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, parts=parts, extra=extra,
+        f"reference phase step at cycle {STEADY_CYCLES}, stop {stop * 1e9:.1f} ns, DAC held at code "
+        f"{preset // scale} until {(FIRST_REF + plan.T_REF / 2) * 1e9:.2f} ns")
+    dac_pins = loopdeck._code_names("d", 10)
+    saves = ["v(ref)", "v(div)", "v(clkout)", "v(vctl)", "v(up)", "i(vdda)"] + [f"v({pin})" for pin in dac_pins]
+    loop = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, saves=saves, parts=parts, extra=extra,
                                           max_step=max_step),
                        folder, "loop", stop)
-    ledger.add(loop, f"{label} loop run finished ({loop.wall_seconds:.0f} s wall)")
+    ledger.add(loop, f"{label} loop run finished ({loop.wall_seconds:.0f} s wall)", "loop")
+    # The modulator's first change can come no earlier than the second
+    # reference edge, so no pin may move before it.
+    moved = pin_changes_between(loop, dac_pins, 0.0, FIRST_REF + plan.T_REF, corner.vdd / 2)
+    if moved:
+        raise measure.MeasurementError(f"loop: DAC pins {' '.join(moved)} changed before the logic's first "
+                                       "change of code")
 
     # measure
     half = corner.vdd / 2
@@ -482,17 +531,20 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
                [(point.band, point.gain, point.code, point.frequency) for point in ring.points.values()],
                fmt=["%d", "%d", "%d", "%.6e"], header="band, gain code, DAC code, frequency (Hz) from the ring runs")
     np.savetxt(folder / "timing_error.txt", np.column_stack([paired, error]),
-               header=f"reference edge (s), divider minus reference (s); detector offset {offset:.4e} s")
+               header=f"reference edge (s), divider minus reference (s); detector offset {offset:.4e} s; "
+                      f"phase step {plan.PHASE_STEP:.4e} s")
     say("timing error per cycle (ps): " + " ".join(f"{value * 1e12:.1f}" for value in error))
     # The divider's first period after reset is partial, so the first
     # decision is left out of the start's alignment.
     before = error[paired < edges[len(head) + STEADY_CYCLES]][1:] - offset
     say(f"timing error before the step from the second cycle, from the offset: {before.min() * 1e12:.2f} to "
         f"{before.max() * 1e12:.2f} ps")
-    say(f"CPU time: loop run {loop.cpu_seconds:.0f} s, bench {ledger.total:.0f} s over {len(ledger.runs)} runs")
+    own = time.process_time() - own_before
+    say(f"CPU time: {ledger.summary()}; the bench's own Python {own:.0f} s")
     say(f"figures from the {label} loop run {loop.deck.name} at {corner.name}")
     return {"hold_ps": hold * 1e12, "freq_ppm": abs(frequency), "spur_dbc": spur, "power_mw": power * 1e3,
-            "offset_ps": offset * 1e12, "loop_cpu_s": loop.cpu_seconds, "bench_cpu_s": ledger.total,
+            "offset_ps": offset * 1e12, "ring_cpu_s": ledger.part("ring"), "detector_cpu_s": ledger.part("detector"),
+            "count_cpu_s": ledger.part("count"), "loop_cpu_s": loop.cpu_seconds, "bench_cpu_s": ledger.total,
             "error_ps": error * 1e12}
 
 

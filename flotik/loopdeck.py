@@ -22,6 +22,11 @@ MAX_STEP = 4e-12
 RUN_AT = 0.2e-9                # run source edge, ring leaves standby
 CLKOUT_EN_AT = 0.4e-9          # clkout gate source edge
 
+# Clock skew across the logic's ten DAC flops, d9 first, in s. The flops'
+# clock-to-Q spread at the pins' unequal loads comes from the bench driver
+# itself, which drives each pin's own load.
+DAC_SKEW = (5e-12, 4e-12, 4e-12, 3e-12, 3e-12, 2e-12, 2e-12, 1e-12, 1e-12, 0.0)
+
 PLL_PORTS = ["vdd", "vss", "en", "run", "rstb", "ref",
              "b3", "b2", "b1", "b0", "g1", "g0",
              "kp5", "kp4", "kp3", "kp2", "kp1", "kp0",
@@ -87,6 +92,18 @@ def _head(corner, title, parts):
         "Nbp y a vdd vdd pmos_lvt l=20n nfin=4",
         "Nbn y a vss vss nmos_lvt l=20n nfin=4",
         ".ends bench_inv",
+        ".subckt bench_nor2 a b y vdd vss",
+        "Nbp1 mid a vdd vdd pmos_lvt l=20n nfin=4",
+        "Nbp2 y b mid vdd pmos_lvt l=20n nfin=4",
+        "Nbn1 y a vss vss nmos_lvt l=20n nfin=4",
+        "Nbn2 y b vss vss nmos_lvt l=20n nfin=4",
+        ".ends bench_nor2",
+        ".subckt bench_nand2 a b y vdd vss",
+        "Nbp1 y a vdd vdd pmos_lvt l=20n nfin=4",
+        "Nbp2 y b vdd vdd pmos_lvt l=20n nfin=4",
+        "Nbn1 y a mid vss nmos_lvt l=20n nfin=4",
+        "Nbn2 mid b vss vss nmos_lvt l=20n nfin=4",
+        ".ends bench_nand2",
         ".subckt divider_inv a y vdd vss",
         "Ndp y a vdd vdd pmos_lvt l=20n nfin=2",
         "Ndn y a vss vss nmos_lvt l=20n nfin=2",
@@ -109,8 +126,11 @@ def _options(stop, max_step, method="trap"):
     # break spacing, which stops the run with a time step too small. trtol=1
     # is what XSPICE sets in the loop decks, and without it the ff ring runs
     # stopped at the first fast edges. KLU factors these matrices faster than
-    # Sparse 1.3 at the same results.
-    return [f".options method={method} minbreak=1e-14 trtol=1 klu", f".tran 1p {stop:.9e} 0 {max_step:.3e}"]
+    # Sparse 1.3 at the same results. The looser abstol, vntol and chgtol
+    # and noopiter take about 10% off and move ring edges by under 0.1 ps.
+    return [f".options method={method} minbreak=1e-14 trtol=1 klu",
+            ".options abstol=1e-10 vntol=1e-5 chgtol=1e-13 noopiter",
+            f".tran 1p {stop:.9e} 0 {max_step:.3e}"]
 
 
 # ----------------------------------------------------------------------------
@@ -165,6 +185,29 @@ def _code_names(prefix, width):
     return [f"{prefix}{width - 1 - index}" for index in range(width)]
 
 
+def _held_dac(code, hold_until):
+    """DAC pins driven by the logic, held at code from the operating point until hold_until.
+
+    The first stage of each pin driver is a two-input gate instead of an
+    inverter. hold (for a one) or holdb (for a zero) forces the pin to its
+    bit of code until the logic's own output has reached the same code, so
+    the DAC starts at code with its bias lines settled and the logic takes
+    over without a change at the pin.
+    """
+    lines = [*_pwl("hold", ["0 {vdd}", f"{hold_until:.9e} {{vdd}}", f"{hold_until + plan.REF_EDGE:.9e} 0"]),
+             f"rhold_src hold_src hold {plan.REF_SOURCE_OHMS}",
+             *_pwl("holdb", ["0 0", f"{hold_until:.9e} 0", f"{hold_until + plan.REF_EDGE:.9e} {{vdd}}"]),
+             f"rholdb_src holdb_src holdb {plan.REF_SOURCE_OHMS}",
+             "chold hold 0 {1f*cscale*wire}",
+             "choldb holdb 0 {1f*cscale*wire}"]
+    for name, bit in zip(_code_names("d", 10), bits(code, 10)):
+        gate = f"x{name}_gate {name}_in hold {name}_mid vddb 0 bench_nor2" if bit else \
+            f"x{name}_gate {name}_in holdb {name}_mid vddb 0 bench_nand2"
+        lines += [f"r{name}_src {name}_logic {name}_in {plan.REF_SOURCE_OHMS}", gate,
+                  f"x{name}_inv2 {name}_mid {name} vddb 0 bench_inv"]
+    return lines
+
+
 def _pll_instance(ports):
     nodes = ["0" if port == "vss" else port for port in ports]
     lines = ["xpll " + " ".join(nodes[:6])]
@@ -188,17 +231,50 @@ def _start(release):
 # Ring runs
 # ----------------------------------------------------------------------------
 
-def ring_deck(corner, codes, stop, parts=None, extra=(), max_step=MAX_STEP):
-    """The whole analog loop with the divider held in reset, the pump at kp = 0 and a fixed DAC code."""
+def _stepped_codes(prefix, width, steps):
+    """Code pins taking each (time, value) of steps, the first from time 0.
+
+    A bit that moves goes through the pin driver. A bit that never moves is
+    held behind 100 ohm like any static pin, which saves the driver's
+    devices.
+    """
+    lines = []
+    for index, name in enumerate(_code_names(prefix, width)):
+        levels = [bits(value, width)[index] for _, value in steps]
+        if len(set(levels)) == 1:
+            lines += [f"v{name} {name}_src 0 {'{vdd}' if levels[0] else '0'}",
+                      f"r{name} {name}_src {name} {plan.REF_SOURCE_OHMS}"]
+            continue
+        points = [f"0 {'{vdd}' if levels[0] else '0'}"]
+        for (when, _), before, after in zip(steps[1:], levels, levels[1:]):
+            if before != after:
+                points += [f"{when:.9e} {'{vdd}' if before else '0'}",
+                           f"{when + plan.REF_EDGE:.9e} {'{vdd}' if after else '0'}"]
+        lines += _pwl(name, points) + _through_inverters(name)
+    return lines
+
+
+def ring_deck(corner, codes, stop, parts=None, extra=(), max_step=MAX_STEP, steps=None):
+    """The whole analog loop with the divider held in reset, the pump at kp = 0 and a fixed DAC code.
+
+    steps, a list of (time, gain code, DAC code) from time 0, moves the gain
+    and DAC pins through their drivers during the run instead.
+    """
     ports = pll_ports(pll_file(parts))
-    lines = [_head(corner, f"ring run band {codes.band} gain {codes.gain} code {codes.dac}", parts), *extra]
+    title = f"ring run band {codes.band} gain {codes.gain} code {codes.dac}" if steps is None else \
+        f"ring run band {codes.band}, " + ", ".join(f"gain {gain} code {code}" for _, gain, code in steps)
+    lines = [_head(corner, title, parts), *extra]
     lines += _start(None)
     lines += _control("ref")
     lines += _static_codes("b", codes.band, 4)
-    lines += _static_codes("g", codes.gain, 2)
+    if steps is None:
+        lines += _static_codes("g", codes.gain, 2)
+        lines += _static_codes("d", codes.dac, 10)
+    else:
+        lines += _stepped_codes("g", 2, [(when, gain) for when, gain, _ in steps])
+        lines += _stepped_codes("d", 10, [(when, code) for when, _, code in steps])
     lines += _static_codes("kp", 0, 6)
     lines += _static_codes("m", codes.modulus, 4)
-    lines += _static_codes("d", codes.dac, 10)
     lines += _pll_instance(ports)
     lines += ["", *_options(stop, max_step), ".save v(clkout) v(xpll.ringp) v(xpll.ringn) v(vctl) i(vdda)", ".end"]
     return "\n".join(lines) + "\n"
@@ -235,6 +311,7 @@ class LoopTiming:
     load_until: float          # integral preset held until here
     stop: float
     freeze: bool = False       # integral word held (frequency count runs)
+    hold_until: float = None   # DAC pins held at the preset's whole code until here
 
 
 def _logic(codes, preset, timing, gear=0):
@@ -253,6 +330,13 @@ def _logic(codes, preset, timing, gear=0):
     analog_in += ["cosim_load", level(timing.freeze), "up", "logic_one", "ref"]
     digital_in = [f"lin{index}" for index in range(len(analog_in))]
     digital_out = [f"lout{index}" for index in range(10)]
+    skewed = [f"lskew{index}" for index in range(10)]
+    skews = []
+    for index, delay in enumerate(DAC_SKEW):
+        # d_buffer needs a delay above zero
+        delay = max(delay, 0.1e-12)
+        skews += [f".model skew{index} d_buffer (rise_delay={delay:.3e} fall_delay={delay:.3e} input_load=1e-15)",
+                  f"askew{index} {digital_out[index]} {skewed[index]} skew{index}"]
     return [
         "* integral path logic",
         f".model cosim_logic d_cosim simulation=\"{COSIM_LIBRARY}\" delay=10p",
@@ -264,7 +348,8 @@ def _logic(codes, preset, timing, gear=0):
         "vlogic_zero logic_zero 0 0",
         f"abridge_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] to_logic",
         f"acosim [{' '.join(digital_in)}] [{' '.join(digital_out)}] cosim_logic",
-        f"abridge_out [{' '.join(digital_out)}] [{' '.join(_code_names('d', 10))}] to_analog",
+        *skews,
+        f"abridge_out [{' '.join(skewed)}] [{' '.join(name + '_logic' for name in _code_names('d', 10))}] to_analog",
     ]
 
 
@@ -280,6 +365,8 @@ def loop_deck(corner, codes, preset, timing, saves=None, parts=None, extra=(), m
     lines += _static_codes("m", codes.modulus, 4)
     lines += _clock("ref", timing.ref_edges, plan.T_REF)
     lines += _logic(codes, preset, timing)
+    hold_until = timing.hold_until if timing.hold_until is not None else timing.ref_edges[0] + plan.T_REF / 2
+    lines += _held_dac(preset >> plan.FRACTION_BITS, hold_until)
     lines += _pll_instance(ports)
     saves = saves or ["v(ref)", "v(div)", "v(clkout)", "v(vctl)", "v(up)", "i(vdda)"]
     lines += ["", *_options(timing.stop, max_step), ".save " + " ".join(saves), ".end"]

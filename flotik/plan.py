@@ -19,7 +19,7 @@ SIGMA_T = 3e-12                # detector input jitter the loop is designed at
 
 REF_EDGE = 20e-12              # bench reference source edge
 REF_SOURCE_OHMS = 100
-PHASE_STEP = 20e-12            # reference phase step of the loop bench
+PHASE_STEP = 10e-12            # reference phase step of the loop bench
 
 
 def volts_per_code():

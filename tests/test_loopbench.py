@@ -17,51 +17,6 @@ def stepped_edges(slow, fast, switch, stop):
 
 
 # ----------------------------------------------------------------------------
-# Settle time
-# ----------------------------------------------------------------------------
-
-def test_settle_time_finds_the_frequency_step():
-    edges = stepped_edges(1 / 4.5e9, 1 / 5e9, 3e-9, 14e-9)
-    settle = loopbench.settle_time(edges, 0.2e-9)
-    # the last slow edge lies within one slow period before 3 ns
-    assert 3e-9 - 0.2e-9 - 1 / 4.5e9 <= settle <= 3e-9 - 0.2e-9 + 1e-15
-
-
-def test_settle_time_follows_the_step_in_both_directions():
-    late = loopbench.settle_time(stepped_edges(1 / 5e9, 1 / 4.5e9, 5e-9, 14e-9), 0.0)
-    early = loopbench.settle_time(stepped_edges(1 / 5e9, 1 / 4.5e9, 2e-9, 14e-9), 0.0)
-    assert late == pytest.approx(5e-9, abs=0.25e-9)
-    assert early == pytest.approx(2e-9, abs=0.25e-9)
-
-
-def test_settle_time_of_a_settled_ring_is_its_first_edge():
-    edges = 0.5e-9 + np.arange(70) / 5e9
-    assert loopbench.settle_time(edges, 0.2e-9) == pytest.approx(0.3e-9)
-
-
-def test_settle_time_refuses_a_drifting_ring():
-    # 2% a nanosecond never stays within 0.2% over 2 ns
-    time = np.linspace(0, 14e-9, 200001)
-    phase = np.cumsum(5e9 * (1 + 0.02e9 * time)) * (time[1] - time[0])
-    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
-    with pytest.raises(MeasurementError):
-        loopbench.settle_time(edges, 0.0)
-
-
-def test_settle_time_refuses_short_or_garbled_edges():
-    with pytest.raises(MeasurementError):
-        loopbench.settle_time([1e-9, 2e-9, 3e-9], 0.0)
-    with pytest.raises(MeasurementError):
-        loopbench.settle_time(np.arange(20)[::-1] * 0.2e-9, 0.0)
-    edges = np.arange(70) / 5e9
-    edges[10] = np.nan
-    with pytest.raises(MeasurementError):
-        loopbench.settle_time(edges, 0.0)
-    with pytest.raises(MeasurementError):
-        loopbench.settle_time(np.arange(8) / 5e9, 0.0)
-
-
-# ----------------------------------------------------------------------------
 # Window frequency
 # ----------------------------------------------------------------------------
 
@@ -152,3 +107,149 @@ def test_edges_at_target_refuses_bad_input():
         loopbench.edges_at_target([], 1e-9, 5e9, 5e9)
     with pytest.raises(MeasurementError):
         loopbench.edges_at_target([3e-9], 1e-9, 0.0, 5e9)
+
+
+# ----------------------------------------------------------------------------
+# Count window
+# ----------------------------------------------------------------------------
+
+def test_count_window_of_a_steady_ring():
+    edges = np.arange(60) / 5.001e9
+    frequency, drift = loopbench.count_window(edges, 2e-9, 11e-9)
+    assert frequency == pytest.approx(5.001e9, rel=1e-9)
+    assert abs(drift) < 1e-9
+
+
+def test_count_window_gives_the_sign_of_a_drift():
+    rising = stepped_edges(1 / 5e9, 1 / 5.0025e9, 6e-9, 12e-9)
+    falling = stepped_edges(1 / 5.0025e9, 1 / 5e9, 6e-9, 12e-9)
+    _, up = loopbench.count_window(rising, 1e-9, 11e-9)
+    _, down = loopbench.count_window(falling, 1e-9, 11e-9)
+    assert 300e-6 < up < 600e-6
+    assert -600e-6 < down < -300e-6
+
+
+def test_count_window_refuses_a_ring_still_settling():
+    edges = stepped_edges(1 / 5e9, 1 / 5.01e9, 6e-9, 12e-9)
+    with pytest.raises(MeasurementError):
+        loopbench.count_window(edges, 1e-9, 11e-9)
+
+
+# ----------------------------------------------------------------------------
+# Band prediction and lock code
+# ----------------------------------------------------------------------------
+
+def test_predicted_band_known_answer():
+    # band 8 at 4.4 GHz; band 11 scales to 4.4 * (17/14)^0.75 = 5.07 GHz
+    assert loopbench.predicted_band(4.4e9, 5e9) == 11
+    assert loopbench.predicted_band(5e9, 5e9) == 8
+
+
+def test_predicted_band_moves_the_right_way():
+    assert loopbench.predicted_band(4.0e9, 5e9) > loopbench.predicted_band(4.4e9, 5e9)
+    assert loopbench.predicted_band(5.5e9, 5e9) < 8
+    assert loopbench.predicted_band(1e9, 5e9) == 15
+    assert loopbench.predicted_band(20e9, 5e9) == 0
+
+
+def test_predicted_band_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        loopbench.predicted_band(0.0, 5e9)
+    with pytest.raises(MeasurementError):
+        loopbench.predicted_band(4.4e9, -5e9)
+
+
+def test_lock_code_known_answer():
+    # a middle 1% low needs 1% more, 33.3 codes at 300 ppm of the middle a code
+    assert loopbench.lock_code(5e9 / 1.01, 5e9, 300e-6) == pytest.approx(512 + 33.333, abs=1e-3)
+    # a middle 1% high needs 0.0099 less, 33.0 codes
+    assert loopbench.lock_code(5e9 * 1.01, 5e9, 300e-6) == pytest.approx(512 - 33.003, abs=1e-3)
+
+
+def test_lock_code_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        loopbench.lock_code(5e9, 5e9, 0.0)
+    with pytest.raises(MeasurementError):
+        loopbench.lock_code(0.0, 5e9, 300e-6)
+
+
+# ----------------------------------------------------------------------------
+# DAC pins and CPU ledger
+# ----------------------------------------------------------------------------
+
+class FakeRun:
+    def __init__(self, time, traces, name="fake", cpu_seconds=0.0):
+        self.time = np.asarray(time)
+        self.traces = traces
+        self.name = name
+        self.cpu_seconds = cpu_seconds
+
+    def __getitem__(self, key):
+        return np.asarray(self.traces[key])
+
+
+def test_pin_changes_finds_only_the_moving_pin():
+    time = np.linspace(0, 4e-9, 401)
+    run = FakeRun(time, {"v(d9)": np.full(401, 0.7), "v(d0)": np.where(time > 2e-9, 0.7, 0.0)})
+    assert loopbench.pin_changes(run, ["d9", "d0"], 0.0, 0.35) == ["d0"]
+    assert loopbench.pin_changes_between(run, ["d9", "d0"], 0.0, 1.9e-9, 0.35) == []
+    assert loopbench.pin_changes(run, ["d9", "d0"], 2.1e-9, 0.35) == []
+
+
+def test_pin_changes_sees_a_short_glitch():
+    time = np.linspace(0, 4e-9, 401)
+    glitch = np.where((time > 1e-9) & (time < 1.05e-9), 0.0, 0.7)
+    run = FakeRun(time, {"v(d5)": glitch})
+    assert loopbench.pin_changes(run, ["d5"], 0.0, 0.35) == ["d5"]
+
+
+def test_pin_changes_refuses_a_missing_pin():
+    run = FakeRun([0.0, 1e-9], {})
+    with pytest.raises(KeyError):
+        loopbench.pin_changes(run, ["d3"], 0.0, 0.35)
+
+
+def test_ledger_sums_by_part():
+    ledger = loopbench.Ledger()
+    ledger.add(FakeRun([0.0], {}, "ring_a", 40.0), "ring", "ring")
+    ledger.add(FakeRun([0.0], {}, "ring_b", 35.5), "ring", "ring")
+    ledger.add(FakeRun([0.0], {}, "loop", 600.0), "loop", "loop")
+    assert ledger.part("ring") == pytest.approx(75.5)
+    assert ledger.part("loop") == pytest.approx(600.0)
+    assert ledger.part("count") == 0.0
+    assert ledger.total == pytest.approx(675.5)
+    assert "bench 676 s (11.3 min) over 3 runs" in ledger.summary()
+
+
+def test_ledger_refuses_an_unknown_part():
+    with pytest.raises(ValueError):
+        loopbench.Ledger().add(FakeRun([0.0], {}, "x", 1.0), "x", "nokit")
+
+
+# ----------------------------------------------------------------------------
+# Ring run schedule
+# ----------------------------------------------------------------------------
+
+def test_sweep_schedule_of_the_gain_run():
+    steps, windows, stop = loopbench.sweep_schedule([(1, 256), (2, 256), (2, 768), (1, 768)])
+    first = loopbench.loopdeck.RUN_AT + loopbench.RING_SETTLE
+    window, gain, dac = loopbench.RING_WINDOW, loopbench.GAIN_SETTLE, loopbench.DAC_SETTLE
+    assert [step[0] for step in steps] == pytest.approx([0.0, first + window, first + 2 * window + gain,
+                                                         first + 3 * window + gain + dac])
+    assert windows == pytest.approx([first, first + window + gain, first + 2 * window + gain + dac,
+                                     first + 3 * window + 2 * gain + dac])
+    assert stop == pytest.approx(windows[-1] + window + 0.05e-9)
+    assert [step[1:] for step in steps] == [(1, 256), (2, 256), (2, 768), (1, 768)]
+
+
+def test_sweep_schedule_of_one_point():
+    steps, windows, stop = loopbench.sweep_schedule([(2, 512)])
+    assert steps == [(0.0, 2, 512)]
+    assert windows[0] == pytest.approx(loopbench.loopdeck.RUN_AT + loopbench.RING_SETTLE)
+
+
+def test_sweep_schedule_refuses_no_point_or_a_repeat():
+    with pytest.raises(ValueError):
+        loopbench.sweep_schedule([])
+    with pytest.raises(ValueError):
+        loopbench.sweep_schedule([(1, 256), (1, 256)])

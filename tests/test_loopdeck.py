@@ -2,6 +2,8 @@
 # test_loopdeck.py  Codes, kp sizing and corner lookup of the loop bench
 # ============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from flotik import corner, loopdeck, plan
@@ -116,3 +118,71 @@ def test_static_codes_most_significant_first():
     assert "vkp3 kp3_src 0 {vdd}" in lines and "vkp1 kp1_src 0 {vdd}" in lines
     assert "vkp0 kp0_src 0 0" in lines
     assert len(lines) == 12
+
+
+def test_held_dac_gates_follow_the_code():
+    lines = loopdeck._held_dac(562, 2.1e-9)
+    gates = {line.split()[0]: line.split() for line in lines if line.startswith("xd") and "_gate" in line}
+    # 562 = 1000110010: a one is held by hold through a NOR, a zero by holdb through a NAND
+    for index, bit in enumerate(loopdeck.bits(562, 10)):
+        name = f"d{9 - index}"
+        gate = gates[f"x{name}_gate"]
+        assert gate[1:4] == [f"{name}_in", "hold" if bit else "holdb", f"{name}_mid"]
+        assert gate[-1] == ("bench_nor2" if bit else "bench_nand2")
+    assert any(line.startswith("rd0_src d0_logic d0_in 100") for line in lines)
+    assert "xd0_inv2 d0_mid d0 vddb 0 bench_inv" in lines
+
+
+def test_held_dac_releases_after_its_time():
+    lines = loopdeck._held_dac(1, 2.1e-9)
+    hold = next(line for line in lines if line.startswith("vhold_src"))
+    holdb = next(line for line in lines if line.startswith("vholdb_src"))
+    assert "0 {vdd} 2.100000000e-09 {vdd} 2.120000000e-09 0)" in hold
+    assert "0 0 2.100000000e-09 0 2.120000000e-09 {vdd})" in holdb
+
+
+def test_held_dac_refuses_a_code_outside_the_dac():
+    with pytest.raises(ValueError):
+        loopdeck._held_dac(1024, 2.1e-9)
+
+
+def test_logic_skews_each_bit_and_bridges_to_the_drivers():
+    timing = loopdeck.LoopTiming([0.1e-9], 6.6e-9, 6.6e-9, 10e-9)
+    lines = loopdeck._logic(loopdeck.Codes(11, 2, 10, 10), 562 * 64, timing)
+    delays = [float(line.split("rise_delay=")[1].split()[0]) for line in lines if "d_buffer" in line]
+    assert len(delays) == 10
+    # d9 is the first output and the latest
+    assert delays[0] == pytest.approx(max(loopdeck.DAC_SKEW))
+    assert min(delays) > 0
+    bridge = next(line for line in lines if line.startswith("abridge_out"))
+    assert bridge.split("] [")[1].split()[0] == "d9_logic"
+    assert bridge.split("] [")[0].split("[")[1].split()[0] == "lskew0"
+
+
+def test_loop_deck_holds_the_preset_whole_code():
+    timing = loopdeck.LoopTiming([0.1e-9 + 4e-9 * index for index in range(3)], 6.6e-9, 6.6e-9, 10e-9)
+    deck = loopdeck.loop_deck(corner.from_limits("tt", Path("build") / "test_deck"), loopdeck.Codes(11, 2, 10, 10),
+                              562 * 64 + 40, timing)
+    assert "xd9_gate d9_in hold d9_mid vddb 0 bench_nor2" in deck
+    assert "xd8_gate d8_in holdb d8_mid vddb 0 bench_nand2" in deck
+    assert "vhold_src hold_src 0 pwl(0 {vdd} 2.100000000e-09 {vdd}" in deck
+    assert ".options abstol=1e-10 vntol=1e-5 chgtol=1e-13 noopiter" in deck
+
+
+def test_stepped_codes_change_only_the_moving_bits():
+    lines = loopdeck._stepped_codes("g", 2, [(0.0, 1), (5e-9, 2), (9e-9, 2), (12e-9, 1)])
+    sources = {line.split()[0]: line for line in lines if line.startswith("vg")}
+    assert sources["vg1_src"] == ("vg1_src g1_src 0 pwl(0 0 5.000000000e-09 0 5.020000000e-09 {vdd} "
+                                  "1.200000000e-08 {vdd} 1.202000000e-08 0)")
+    assert sources["vg0_src"].startswith("vg0_src g0_src 0 pwl(0 {vdd} 5.000000000e-09 {vdd} 5.020000000e-09 0")
+    assert "rg1_src g1_src g1_in 100" in lines and "xg1_inv2 g1_mid g1 vddb 0 bench_inv" in lines
+
+
+def test_stepped_codes_hold_a_bit_that_never_moves():
+    lines = loopdeck._stepped_codes("d", 10, [(0.0, 256), (8e-9, 768)])
+    assert "vd8 d8_src 0 {vdd}" in lines and "rd8 d8_src d8 100" in lines
+    assert "vd0 d0_src 0 0" in lines
+    assert not any(line.startswith("xd8_") for line in lines)
+    assert "vd9_src d9_src 0 pwl(0 0 8.000000000e-09 0 8.020000000e-09 {vdd})" in lines
+    with pytest.raises(ValueError):
+        loopdeck._stepped_codes("d", 10, [(0.0, 256), (8e-9, 1024)])
