@@ -42,9 +42,14 @@ DETECTOR_SAMPLE = 0.75         # decision read this far into the cycle, in perio
 
 # frequency counts and closed loop
 FIRST_REF = 0.1e-9             # first reference edge, which loads the preset
-RELEASE_PHASE = 0.625          # divider reset release, in periods after a reference edge
+# The sequencer raises rstb on the first reference edge and run on the next,
+# so the dividers leave reset with their clock parked low and count from the
+# ring's first edge. Its pins change a flop's clock-to-Q after the edge.
+PIN_DELAY = 50e-12
+RELEASE_AT = FIRST_REF + PIN_DELAY
+RUN_AT = RELEASE_AT + plan.T_REF
 COUNT_SETTLE = 3.5e-9          # after run, before the count window
-COUNT_STOP = 7.7e-9            # shortest count, when the release comes earlier
+COUNT_STOP = RUN_AT + 2.25 * plan.T_REF   # past the divider's second edge
 COUNT_DRIFT = 1e-3             # largest change between the halves of a count window
 STEADY_CYCLES = 4              # locked cycles before the phase step
 LOOP_CYCLES = 50               # 4 steady, 14 to take the step, 32 held
@@ -135,24 +140,18 @@ def decision_flip(delays, ups):
     return flip
 
 
-def release_time(earliest, first=FIRST_REF, period=plan.T_REF, phase=RELEASE_PHASE):
-    """The first release at `phase` of a reference period, after one edge at least, not before earliest."""
-    cycles = max(1, int(np.ceil((earliest - first) / period - phase)))
-    return first + (cycles + phase) * period
-
-
-def edges_at_target(edges, release, counted, target):
-    """Divider edges after a release, moved to where they fall with the ring at target, not at counted.
+def edges_at_target(edges, start, counted, target):
+    """Divider edges after the ring's start, moved to where they fall with the ring at target, not at counted.
 
     A ring faster than the target by a fraction e brought each edge in by e
-    times its time from the release, which is undone here.
+    times its time from the start, which is undone here.
     """
     edges = np.asarray(edges, dtype=float)
     if counted <= 0 or target <= 0:
         raise measure.MeasurementError("the counted and target frequencies must be positive")
-    if len(edges) == 0 or np.any(edges <= release):
-        raise measure.MeasurementError("every divider edge must follow the release")
-    return release + (edges - release) * counted / target
+    if len(edges) == 0 or np.any(edges <= start):
+        raise measure.MeasurementError("every divider edge must follow the start")
+    return start + (edges - start) * counted / target
 
 
 def ring_edges(run):
@@ -447,10 +446,10 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     # also releases the divider, which shows where its edges fall after reset.
     scale = 2 ** plan.FRACTION_BITS
     word = int(round(code)) * scale
-    release = release_time(loopdeck.RUN_AT + COUNT_SETTLE)
-    stop = max(COUNT_STOP, release + 1.5 * plan.T_REF)
+    release = RELEASE_AT
+    stop = COUNT_STOP
     timing = loopdeck.LoopTiming(reference_edges(FIRST_REF, int(stop / plan.T_REF) + 1), release, stop, stop,
-                                 freeze=True)
+                                 freeze=True, run_at=RUN_AT)
     dac_pins = loopdeck._code_names("d", 10)
     saves = ["v(xpll.ringp)", "v(xpll.ringn)", "v(vctl)", "v(ref)", "v(div)"] + [f"v({pin})" for pin in dac_pins]
     deck = loopdeck.loop_deck(corner, loopdeck.Codes(band, gain, 0, N_RATIO // 2), word, timing,
@@ -459,7 +458,7 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     moved = pin_changes(align, dac_pins, 0.0, corner.vdd / 2)
     if moved:
         raise measure.MeasurementError(f"count: DAC pins {' '.join(moved)} changed during a count at one code")
-    start = loopdeck.RUN_AT + COUNT_SETTLE
+    start = RUN_AT + COUNT_SETTLE
     counted, drift = count_window(ring_edges(align), start, stop)
     ledger.add(align, f"count run: {counted / 1e9:.5f} GHz at code {word // scale} with the pump off, "
                       f"{(counted / target - 1) * 1e6:.0f} ppm from the target, from {start * 1e9:.2f} ns, "
@@ -473,14 +472,14 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     codes = loopdeck.Codes(band, gain, kp, N_RATIO // 2)
 
     # where the divider's edges fall after reset, from the count
-    head = reference_edges(FIRST_REF, int(round((release - FIRST_REF) / plan.T_REF - RELEASE_PHASE)) + 1)
+    head = reference_edges(FIRST_REF, 2)
     div_edges = measure.crossings(align.time, align["v(div)"], corner.vdd / 2, "rise")
-    div_edges = div_edges[div_edges > release]
+    div_edges = div_edges[div_edges > RUN_AT]
     if len(div_edges) < 2:
         raise ngspice.SimulationError(f"count: the divider made {len(div_edges)} edges after reset")
-    div_edges = edges_at_target(div_edges, release, counted, target)
-    say(f"divider released at {release * 1e9:.3f} ns, first edges at the target frequency "
-        f"{', '.join(f'{t * 1e9:.4f}' for t in div_edges[:2])} ns")
+    div_edges = edges_at_target(div_edges, RUN_AT, counted, target)
+    say(f"divider released at {release * 1e9:.3f} ns and run at {RUN_AT * 1e9:.3f} ns, first edges at the "
+        f"target frequency {', '.join(f'{t * 1e9:.4f}' for t in div_edges[:2])} ns")
 
     # delay from the reference source to the detector's ref input
     ref_cross = measure.crossings(align.time, align["v(ref)"], corner.vdd / 2, "rise")
@@ -495,7 +494,8 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
                                       "reference to move")
     edges = head + reference_edges(first, cycles + 1, STEADY_CYCLES, plan.PHASE_STEP)
     stop = first + (cycles - 0.5) * plan.T_REF
-    timing = loopdeck.LoopTiming(edges, release, release, stop)
+    # the preset is loaded until the first aligned edge closes the loop
+    timing = loopdeck.LoopTiming(edges, release, first - plan.T_REF / 4, stop, run_at=RUN_AT)
     say(f"reference path delay {ref_delay * 1e12:.1f} ps and detector offset {offset * 1e12:.1f} ps "
         "taken out of the aligned edges")
     say(f"{label} loop run: {cycles} reference cycles from the first aligned edge, {plan.PHASE_STEP * 1e12:.0f} ps "
@@ -519,7 +519,7 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     ref_edges = measure.crossings(loop.time, loop["v(ref)"], half, "rise")
     div_edges = measure.crossings(loop.time, loop["v(div)"], half, "rise")
     out_edges = measure.crossings(loop.time, loop["v(clkout)"], half, "rise")
-    ref_edges = ref_edges[ref_edges > release]
+    ref_edges = ref_edges[ref_edges > head[-1] + plan.T_REF / 2]
     paired, error = measure.pair_edges(ref_edges, div_edges)
     hold = measure.peak_to_peak(error, HOLD_WINDOW)
     frequency = measure.mean_frequency_error_ppm(out_edges, plan.T_REF, N_RATIO, ref_edges, FREQUENCY_WINDOW)

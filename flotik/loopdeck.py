@@ -19,8 +19,8 @@ COSIM_LIBRARY = ROOT / "build" / "cosim" / "integ_path_cosim.so"
 # numerical frequency error.
 MAX_STEP = 4e-12
 
-RUN_AT = 0.2e-9                # run source edge, ring leaves standby
-CLKOUT_EN_AT = 0.4e-9          # clkout gate source edge
+RUN_AT = 0.2e-9                # run source edge of the ring runs, ring leaves standby
+CLKOUT_EN_AFTER = 0.2e-9       # clkout gate source edge after run
 
 # Clock skew across the logic's ten DAC flops, d9 first, in s. The flops'
 # clock-to-Q spread at the pins' unequal loads comes from the bench driver
@@ -220,11 +220,11 @@ def _pll_instance(ports):
     ]
 
 
-def _start(release):
-    """en high from standby, run rising at RUN_AT, then the clkout gate."""
-    lines = [*_control("en", high=True), *_control("run", rise=RUN_AT)]
+def _start(release, run_at=RUN_AT):
+    """en high from standby, rstb rising at release (or held low), run at run_at, then the clkout gate."""
+    lines = [*_control("en", high=True), *_control("run", rise=run_at)]
     lines += _control("rstb") if release is None else _control("rstb", rise=release)
-    return lines + _control("clkout_en", rise=CLKOUT_EN_AT)
+    return lines + _control("clkout_en", rise=run_at + CLKOUT_EN_AFTER)
 
 
 # ----------------------------------------------------------------------------
@@ -311,6 +311,7 @@ class LoopTiming:
     load_until: float          # integral preset held until here
     stop: float
     freeze: bool = False       # integral word held (frequency count runs)
+    run_at: float = RUN_AT     # run source edge
     hold_until: float = None   # DAC pins held at the preset's whole code until here
 
 
@@ -358,7 +359,7 @@ def loop_deck(corner, codes, preset, timing, saves=None, parts=None, extra=(), m
     ports = pll_ports(pll_file(parts))
     lines = [_head(corner, f"closed loop band {codes.band} gain {codes.gain} kp {codes.kp} M {codes.modulus}", parts),
              *extra]
-    lines += _start(timing.release)
+    lines += _start(timing.release, timing.run_at)
     lines += _static_codes("b", codes.band, 4)
     lines += _static_codes("g", codes.gain, 2)
     lines += _static_codes("kp", codes.kp, 6)

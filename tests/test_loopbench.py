@@ -83,12 +83,6 @@ def test_decision_flip_refuses_garbled_input():
 # Release
 # ----------------------------------------------------------------------------
 
-def test_release_time_follows_a_reference_edge():
-    assert loopbench.release_time(5.2e-9) == pytest.approx(6.6e-9)
-    assert loopbench.release_time(6.7e-9) == pytest.approx(10.6e-9)
-    assert loopbench.release_time(0.0) == pytest.approx(6.6e-9)
-
-
 def test_edges_at_target_known_answer():
     # counted 1000 ppm fast, so at the target an edge 4 ns after release falls 4 ps later
     moved = loopbench.edges_at_target([5e-9, 9e-9], 1e-9, 1.001 * 5e9, 5e9)
@@ -253,3 +247,10 @@ def test_sweep_schedule_refuses_no_point_or_a_repeat():
         loopbench.sweep_schedule([])
     with pytest.raises(ValueError):
         loopbench.sweep_schedule([(1, 256), (1, 256)])
+
+
+def test_the_divider_leaves_reset_a_reference_cycle_before_run():
+    assert loopbench.RUN_AT - loopbench.RELEASE_AT == pytest.approx(loopbench.plan.T_REF)
+    assert loopbench.FIRST_REF < loopbench.RELEASE_AT < loopbench.FIRST_REF + loopbench.plan.T_REF / 2
+    # the count runs past the divider's second edge after run
+    assert loopbench.COUNT_STOP > loopbench.RUN_AT + 2 * loopbench.plan.T_REF

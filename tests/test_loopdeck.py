@@ -186,3 +186,21 @@ def test_stepped_codes_hold_a_bit_that_never_moves():
     assert "vd9_src d9_src 0 pwl(0 0 8.000000000e-09 0 8.020000000e-09 {vdd})" in lines
     with pytest.raises(ValueError):
         loopdeck._stepped_codes("d", 10, [(0.0, 256), (8e-9, 1024)])
+
+
+def test_start_releases_the_divider_a_cycle_ahead_of_run():
+    lines = loopdeck._start(0.15e-9, 4.15e-9)
+    rstb = next(line for line in lines if line.startswith("vrstb_src"))
+    run = next(line for line in lines if line.startswith("vrun_src"))
+    gate = next(line for line in lines if line.startswith("vclkout_en_src"))
+    assert "1.500000000e-10 0 1.700000000e-10 {vdd}" in rstb
+    assert "4.150000000e-09 0 4.170000000e-09 {vdd}" in run
+    assert "4.350000000e-09 0 4.370000000e-09 {vdd}" in gate
+    assert "ven_src en_src 0 {vdd}" in lines
+
+
+def test_start_of_a_ring_run_holds_the_divider_in_reset():
+    lines = loopdeck._start(None)
+    assert "vrstb_src rstb_src 0 0" in lines and "rrstb_src rstb_src rstb 100" in lines
+    run = next(line for line in lines if line.startswith("vrun_src"))
+    assert f"{loopdeck.RUN_AT:.9e} 0" in run
