@@ -24,9 +24,8 @@ CODE_MARGIN = 128              # lock code at least this far from either end of 
 BAND_TRIES = 3
 LOOP_CELLS = tuple(dict.fromkeys(corners.LEAF_CELLS + ("clkgate",)))
 
-# ring runs from standby, each stepping the gain and DAC codes through their pins
+# ring runs from standby, each stepping the DAC code through its pins
 RING_SETTLE = 3.5e-9           # after run, before the first window
-GAIN_SETTLE = 1.5e-9           # after a gain code step
 DAC_SETTLE = 3.0e-9            # after a DAC step up to the upper K_rel code
 RING_WINDOW = 1.5e-9
 RING_DRIFT = 4e-3              # largest change between the halves of a window
@@ -166,23 +165,30 @@ def ring_edges(run):
 
 
 def sweep_schedule(points):
-    """Pin steps (time, gain, code), window starts and stop time of a ring run through points."""
+    """Pin steps (time, gain, code), window starts and stop time of a ring run through points.
+
+    The gain code stays the same through a run. A gain step with the ring
+    running set its period ringing for more than 1.5 ns at ff (run ff.w1),
+    so each gain code starts from standby in a run of its own.
+    """
     if not points:
         raise ValueError("a ring run needs at least one point")
+    if len({gain for gain, _ in points}) > 1:
+        raise ValueError("a ring run holds one gain code")
     steps, windows = [], []
     previous = None
     when = 0.0
     for gain, code in points:
         if previous is None:
             settle = loopdeck.RUN_AT + RING_SETTLE
+        elif code == previous:
+            raise ValueError(f"DAC code {code} repeats the point before")
         else:
-            settle = (GAIN_SETTLE if gain != previous[0] else 0.0) + (DAC_SETTLE if code != previous[1] else 0.0)
-            if settle == 0.0:
-                raise ValueError(f"gain code {gain} and DAC code {code} repeat the point before")
+            settle = DAC_SETTLE
         steps.append((when, gain, code))
         windows.append(when + settle)
         when = windows[-1] + RING_WINDOW
-        previous = (gain, code)
+        previous = code
     return steps, windows, when + 0.05e-9
 
 
@@ -254,7 +260,8 @@ class Characterisation:
         # K_rel rises with the gain code by design, so the search starts from the
         # two middle codes and measures an outer code only when the target lies beyond.
         low, high = KREL_CODES
-        self.sweep(GAIN_BAND, [(1, low), (2, low), (2, high), (1, high)])
+        for gain in (1, 2):
+            self.sweep(GAIN_BAND, [(gain, low), (gain, high)])
         found = {gain: self.krel(GAIN_BAND, gain) for gain in (1, 2)}
         outer = 0 if found[1] > target_krel else 3 if found[2] < target_krel else None
         if outer is not None:

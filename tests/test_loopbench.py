@@ -224,16 +224,14 @@ def test_ledger_refuses_an_unknown_part():
 # Ring run schedule
 # ----------------------------------------------------------------------------
 
-def test_sweep_schedule_of_the_gain_run():
-    steps, windows, stop = loopbench.sweep_schedule([(1, 256), (2, 256), (2, 768), (1, 768)])
+def test_sweep_schedule_of_a_gain_run():
+    steps, windows, stop = loopbench.sweep_schedule([(2, 256), (2, 768)])
     first = loopbench.loopdeck.RUN_AT + loopbench.RING_SETTLE
-    window, gain, dac = loopbench.RING_WINDOW, loopbench.GAIN_SETTLE, loopbench.DAC_SETTLE
-    assert [step[0] for step in steps] == pytest.approx([0.0, first + window, first + 2 * window + gain,
-                                                         first + 3 * window + gain + dac])
-    assert windows == pytest.approx([first, first + window + gain, first + 2 * window + gain + dac,
-                                     first + 3 * window + 2 * gain + dac])
-    assert stop == pytest.approx(windows[-1] + window + 0.05e-9)
-    assert [step[1:] for step in steps] == [(1, 256), (2, 256), (2, 768), (1, 768)]
+    window, dac = loopbench.RING_WINDOW, loopbench.DAC_SETTLE
+    assert [step[0] for step in steps] == pytest.approx([0.0, first + window])
+    assert windows == pytest.approx([first, first + window + dac])
+    assert stop == pytest.approx(first + 2 * window + dac + 0.05e-9)
+    assert [step[1:] for step in steps] == [(2, 256), (2, 768)]
 
 
 def test_sweep_schedule_of_one_point():
@@ -247,6 +245,8 @@ def test_sweep_schedule_refuses_no_point_or_a_repeat():
         loopbench.sweep_schedule([])
     with pytest.raises(ValueError):
         loopbench.sweep_schedule([(1, 256), (1, 256)])
+    with pytest.raises(ValueError):
+        loopbench.sweep_schedule([(1, 256), (2, 768)])
 
 
 def test_the_divider_leaves_reset_a_reference_cycle_before_run():
