@@ -11,18 +11,31 @@ import argparse
 import re
 from pathlib import Path
 
-import matplotlib
+import numpy as np
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+
+def _header_value(path, name):
+    header = Path(path).read_text().split("\n", 1)[0]
+    match = re.search(rf"{name} (\S+) s", header)
+    return float(match.group(1)) if match else None
 
 
 def detector_offset(path):
     """The detector offset in s that the loop bench wrote into the header, or None."""
-    header = Path(path).read_text().split("\n", 1)[0]
-    match = re.search(r"detector offset (\S+) s", header)
-    return float(match.group(1)) if match else None
+    return _header_value(path, "detector offset")
+
+
+def phase_step(path):
+    """The reference phase step in s that the loop bench wrote into the header, or None."""
+    return _header_value(path, "phase step")
+
+
+def _pyplot():
+    # matplotlib is the package's plot extra, so it is loaded only to draw
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
 
 
 def lock_transient(folder, output, corner):
@@ -30,6 +43,10 @@ def lock_transient(folder, output, corner):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[0] < 2:
         raise ValueError(f"{folder}/timing_error.txt holds no cycles")
+    step = phase_step(path)
+    if step is None:
+        raise ValueError(f"{path}: no phase step in the header")
+    plt = _pyplot()
     cycles = np.arange(data.shape[0])
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(cycles, data[:, 1] * 1e12, marker=".", linewidth=1)
@@ -39,9 +56,9 @@ def lock_transient(folder, output, corner):
         axes.axhline(offset * 1e12, color="grey", linewidth=0.5, linestyle="--",
                      label=f"detector offset {offset * 1e12:.1f} ps")
         axes.legend(fontsize=7)
-    axes.set_xlabel("reference cycle after the divider leaves reset")
+    axes.set_xlabel("reference cycle from the first aligned edge")
     axes.set_ylabel("divider minus reference (ps)")
-    axes.set_title(f"Lock transient, 20 ps reference step, N = 20, {corner}\n"
+    axes.set_title(f"Lock transient, {step * 1e12:.0f} ps reference step, N = 20, {corner}\n"
                    f"schematic: transistor loop run {Path(folder).name}/loop.sp", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -51,6 +68,7 @@ def lock_transient(folder, output, corner):
 
 def tuning(folder, output, corner):
     data = np.loadtxt(Path(folder) / "ring_points.txt", ndmin=2)
+    plt = _pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for band, gain in sorted({(int(row[0]), int(row[1])) for row in data}):
         rows = data[(data[:, 0] == band) & (data[:, 1] == gain)]
