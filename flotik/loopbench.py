@@ -375,6 +375,18 @@ def detector_offset(corner, folder, ledger, parts=None, extra=()):
 # Closed loop
 # ----------------------------------------------------------------------------
 
+def aligned_start(div_edges, lead, earliest):
+    """First reference source edge, `lead` ahead of a divider edge from the second on, not before earliest."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    if len(div_edges) < 2:
+        raise measure.MeasurementError(f"{len(div_edges)} divider edges, at least 2 needed to align")
+    candidates = div_edges[1:] - lead
+    later = candidates[candidates >= earliest]
+    if len(later) == 0:
+        raise measure.MeasurementError(f"no divider edge leaves room for the reference after {earliest * 1e9:.3f} ns")
+    return float(later[0])
+
+
 def reference_edges(first, count, step_at=None, step=0.0):
     edges = first + plan.T_REF * np.arange(count)
     if step_at is not None:
@@ -494,11 +506,11 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     ref_delay = float(np.mean(delays))
 
     # closed loop: the reference placed at the detector's offset ahead of the
-    # divider, so the loop starts locked, then the phase step
-    first = div_edges[1] - plan.T_REF - ref_delay - offset
-    if first < head[-1] + plan.T_REF / 2 + 2 * plan.REF_EDGE:
-        raise ngspice.SimulationError(f"align: the first divider edge at {first * 1e9:.3f} ns leaves no room for the "
-                                      "reference to move")
+    # divider, so the loop starts locked, then the phase step. The divider's
+    # first edge follows the ring's first edge, and its second ends a period
+    # stretched by the ring's start, so the reference is aligned from the
+    # second edge on.
+    first = aligned_start(div_edges, ref_delay + offset, head[-1] + plan.T_REF / 2 + 2 * plan.REF_EDGE)
     edges = head + reference_edges(first, cycles + 1, STEADY_CYCLES, plan.PHASE_STEP)
     stop = first + (cycles - 0.5) * plan.T_REF
     # the preset is loaded until the first aligned edge closes the loop

@@ -254,3 +254,22 @@ def test_the_divider_leaves_reset_a_reference_cycle_before_run():
     assert loopbench.FIRST_REF < loopbench.RELEASE_AT < loopbench.FIRST_REF + loopbench.plan.T_REF / 2
     # the count runs past the divider's second edge after run
     assert loopbench.COUNT_STOP > loopbench.RUN_AT + 2 * loopbench.plan.T_REF
+
+
+def test_aligned_start_takes_the_second_divider_edge():
+    edges = [4.32e-9, 8.615e-9, 12.615e-9]
+    assert loopbench.aligned_start(edges, 40e-12, 6.14e-9) == pytest.approx(8.575e-9)
+
+
+def test_aligned_start_skips_edges_too_early():
+    edges = [4.32e-9, 5.0e-9, 9.0e-9]
+    assert loopbench.aligned_start(edges, 40e-12, 6.14e-9) == pytest.approx(8.96e-9)
+    # the first edge never serves, even when it is late enough
+    assert loopbench.aligned_start([7e-9, 11e-9], 40e-12, 6.14e-9) == pytest.approx(10.96e-9)
+
+
+def test_aligned_start_refuses_too_few_edges():
+    with pytest.raises(MeasurementError):
+        loopbench.aligned_start([8e-9], 40e-12, 6e-9)
+    with pytest.raises(MeasurementError):
+        loopbench.aligned_start([4e-9, 5e-9], 40e-12, 6e-9)
