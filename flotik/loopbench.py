@@ -168,7 +168,7 @@ def sweep_schedule(points):
     """Pin steps (time, gain, code), window starts and stop time of a ring run through points.
 
     The gain code stays the same through a run. A gain step with the ring
-    running set its period ringing for more than 1.5 ns at ff (run ff.w1),
+    running left its period alternating for more than 1.5 ns at ff (run ff.w1),
     so each gain code starts from standby in a run of its own.
     """
     if not points:
@@ -205,7 +205,7 @@ class RingPoint:
 # ----------------------------------------------------------------------------
 
 class Characterisation:
-    """Ring runs from standby at fixed codes, each measured over one window after a fixed settle."""
+    """Ring runs from standby, each point measured over one window after a fixed settle."""
 
     def __init__(self, corner, folder, ledger, parts=None, extra=(), max_step=loopdeck.MAX_STEP):
         self.corner = corner
