@@ -74,12 +74,14 @@ while the loop is still settling from the step.
      - the loop bench itself
 
 Every run of the loop bench starts the IP from standby. en is high from the
-operating point, and run rises at 0.2 ns through the bench's pin driver
-(100 ohm and two inverters from a source with 20 ps edges), as the
-sequencer drives it. clkout_en follows at 0.4 ns, and rstb rises at the
-divider's release in the alignment and loop runs. Static pins are held
-behind 100 ohm. No deck injects charge into the IP or uses rshunt. The
-runs of one corner are listed below in the order the bench makes them.
+operating point, and run rises through the bench's pin driver (100 ohm and
+two inverters from a source with 20 ps edges), as the sequencer drives it,
+at 0.2 ns in the ring runs. In the count and loop runs rstb rises first, at
+0.15 ns, and run one reference cycle later, at 4.15 ns (note 2.26).
+clkout_en follows run by 0.2 ns. The DAC pins go through the
+same driver (note 2.24), and the other static pins are held behind 100 ohm.
+No deck injects charge into the IP or uses rshunt. The runs of one corner
+are listed below in the order the bench makes them.
 
 .. list-table::
    :header-rows: 1
@@ -87,31 +89,39 @@ runs of one corner are listed below in the order the bench makes them.
    * - run
      - deck
      - result
-   * - settle
-     - ring deck at band 8, gain code 1, DAC code 256, 12 ns
-     - time after run from which every 2 ns window of the ring frequency
-       stays within 0.2% of the frequency over the last 2 ns
-   * - ring
-     - ring deck at each band, gain and DAC code, for the settle time and
-       a 1.5 ns window
-     - frequency over the window, whose halves must agree within 0.4%
+   * - gain
+     - ring deck at band 8 from standby, one run for gain code 1 and one for
+       gain code 2, each at code 256 and then, stepped through the DAC pins,
+       at code 768
+     - frequency over a 1.5 ns window after each settle (3.5 ns after run,
+       3 ns after the DAC step), whose halves must agree within 0.4%, and
+       K_rel of each gain code
+   * - outer gain
+     - as gain, at gain code 0 or 3, only when the target K_rel lies outside
+       gain codes 1 and 2
+     - K_rel of the outer gain code
+   * - band
+     - ring deck at code 512 in the band predicted from band 8 by the tail
+       units, (6 + band)^0.75
+     - the band, once its lock code lies 128 codes inside the DAC range,
+       else the next band towards the target (three bands at most)
    * - detector_coarse, detector_fine
      - bbpd alone, ref through the reference path, div through a copy of the
-       divider's output stage with divb between its inverters, 2 ns cycles
+       divider's output stage with divb between its inverters, 2 ns cycles,
+       5 ps coarse steps from -10 to 70 ps
      - delays at which the decision flips from down to up and from up to
        down, and the offset halfway between
-   * - count1, count2
-     - loop deck with the divider in reset, the pump off and the integral
-       frozen, 14 ns
-     - frequency after the count's own settle test (0.1% over 2 ns windows
-       against the last 4 ns), first at the chord's code and then at the code
-       it points to, and the preset from the local slope between the two
-   * - align
-     - loop deck up to 1.5 cycles after the divider's release
-     - divider edges after release and the delay of the reference path
+   * - count
+     - loop deck at the ring runs' whole code with the pump off and the
+       integral frozen, the DAC held at that code from the operating point,
+       13.15 ns in all
+     - frequency from 3.5 ns after run to the end, the preset from the ring
+       runs' slope, the divider's edges after run and the delay of the
+       reference path
    * - loop
-     - loop deck, 70 reference cycles from the first aligned edge, 20 ps
-       reference step at cycle 4
+     - loop deck, 50 reference cycles from the first aligned edge, 10 ps
+       reference step at cycle 4, the DAC held at the preset's whole code
+       from the operating point
      - the figures
 
 The ring and count runs time the ring's differential crossing
@@ -649,17 +659,108 @@ ss): the bias needs a faster vbp, or the DAC's gate net a local hold that a
 code step cannot move, and the bench's start should have the DAC at its
 preset before the loop closes.
 
+2.23 DAC held at its preset from the operating point
+----------------------------------------------------
+
+The integral path's bridges take their first values only after the
+operating point, so the DAC cannot start at the preset through the logic
+alone (note 2.22). In the real sequence the DAC sits at the count's code
+through the final count, long before the loop closes, so the bench now
+starts it there. The first stage of each DAC pin's driver is a two-input
+gate in place of the first inverter: a NOR with hold for a one of the
+preset's whole code and a NAND with holdb for a zero, followed by the
+second inverter. hold is high (holdb low) from the operating point, so the
+pins sit at the whole code and vbp, the DAC's gate net and vctl are
+settled at that code from time 0. The logic loads the preset on the first
+reference edge at 0.1 ns, and its modulator, which starts with its phase
+at zero, puts out the same whole code. hold falls at 2.1 ns, half a
+cycle later, so the logic takes over with both gate inputs equal and no
+pin moves. The bench checks this: a count run fails if any DAC pin crosses
+mid-rail, and the loop run fails if one does before the second reference
+edge, where the modulator may first change the code.
+
+With the hold, the ss loop on the netlists of run ss.j2 held (run ss.a2,
+band 11, gain code 3, kp 9/8, preset 567.625): the timing error stayed
+within -1.8 to -1.2 ps of the offset before the step, went 7 ps past it
+after the 10 ps step and held within 4.95 ps over the last 32 cycles, with
+a 16-cycle frequency error of 4.1 ppm. The bias branches and the ring
+biased in standby came afterwards, and the runs of section 3 are on them.
+
+2.24 DAC pins through the pin drivers
+-------------------------------------
+
+The DAC's ten pins were driven straight from the dac_bridge, with every bit
+in one ideal edge. Every DAC pin now goes through the bench's pin driver,
+100 ohm and two stages of 4-fin devices (the gate of note 2.23 and an
+inverter), as the other control pins do, so each pin's edge depends on its
+own load. The DAC's dump switches put between 16 and 256 fins of long gate
+on d6 to d0, against 2 to 8 fins of inverter on d9 to d7. The logic's
+flops are clocked from one leaf of the reference clock tree, and until the
+flow gives its own figure the bench takes a clock skew of 5 ps across the
+ten flops, set as d_buffer delays of 5, 4, 4, 3, 3, 2, 2, 1, 1 and 0.1 ps
+for d9 to d0 between the logic and the bridges (d_buffer needs a delay
+above zero). In run tt.a1 the code dithered between 475 and 476, and the
+pins d2, d1 and d0 crossed mid-rail 33.0 to 35.0 ps after the reference
+source's edge, within 1.6 ps of one another.
+
+2.25 Lean bench and its CPU time
+--------------------------------
+
+The bench ran 72 transistor cycles with a 20 ps step and characterised the
+ring with seven to nine ring runs of its own, two detector runs and two
+counts of 14 ns. It now runs only what sets the start:
+
+1. One ring run a gain code at band 8 from standby measures codes 256 and
+   768, stepping the DAC pins, for gain codes 1 and 2 and for gain code 0
+   or 3 when the target lies beyond. Each run saves an operating point and
+   a start against two runs. A run that also stepped the gain code (1 to
+   2 at code 256) with the ring running left its period alternating by up
+   to 18 ps from one cycle to the next 1.5 to 3 ns after the step at ff
+   (run ff.w1, on the ring that stays biased in standby), so the gain code
+   is not stepped within a run.
+2. The band is predicted from band 8's middle frequency by the tail units,
+   (6 + band)^0.75, against exponents of 0.72 and 0.70 in runs tt.a1 and
+   ss.a2, and one ring run confirms it. K_rel at band 8 sets k_P.
+3. One count at the ring runs' whole code gives the preset from the ring
+   runs' slope. The correction is one to five codes, so the chord slope
+   is good to a tenth of a code, while a second count two codes away gave
+   a slope 18% off (run tt.a1, counts of 5 to 9 ns with 150 to 300 ppm of
+   drift between their halves).
+4. The detector's coarse sweep takes 5 ps steps from -10 to 70 ps.
+5. The loop runs 50 cycles: 4 before a 10 ps step, 14 to take it at the
+   proportional slew of 0.72 ps a cycle, and the 32 of the hold window.
+
+The operating point of the standby IP costs 1,100 to 1,500 Newton
+iterations (dynamic gmin stepping after a singular matrix at
+xpll.xgate.gckb, xpll.clkraw, xpll.xdivbuf.vg and others), some 8 to 11
+CPU seconds a run, so each run saved also saves an operating point.
+abstol=1e-10, vntol=1e-5, chgtol=1e-13 and noopiter took 3.6% of the
+transient iterations off a 2 ns ring run (1,617 against 1,677) and made no
+difference to its operating point within the machine's noise.
+
+2.26 Divider released ahead of the ring
+---------------------------------------
+
+The sequencer now raises rstb one reference cycle before run, so the
+dividers leave reset while the ring is stopped and their clock is parked
+low (doc/logic.rst). The count and loop runs follow that order: rstb rises
+50 ps after the first reference edge (0.15 ns), as a flop's output would,
+and run one cycle later (4.15 ns). The divider's first edge then comes
+about 0.17 ns after run, and its second ends a first period stretched by
+the ring's start, 4.297 ns at ff and 4.102 ns at ss against 4 ns (runs
+ff.w2 and ss.w1). Those two runs aligned the reference one period ahead
+of the second edge, as the bench did when the divider was released with
+the ring running, found no room before it and stopped ahead of their loop
+runs. The reference is now aligned on the second divider edge itself.
+
 3. Results
 ==========
 
-The runs of the netlists with junctions are tt.j2, ss.j2 and ff.j2 (note
-2.22), whose figures are in the README. The table below gives the earlier
-loop bench at tt and ss, before the junctions. The later bbpd and cp changes
-park standby nodes only, and a detector run at tt on them gave 20.37 ps
-against 20.24 ps. CPU times were taken with four to seven other simulations
-on the machine. At ff a hand run passed its operating points and, at the
-2 ps step limit of note 2.16, its first ring runs (settle 3.45 ns after run).
-It was ended before its loop run, and no ff figure is in the table.
+The runs below are the bench as it now stands, on the netlists with the
+bias branches and the ring biased in standby, at N = 20. Every figure is
+from the schematic. The CPU times were taken with other simulations on the
+machine, at load averages of 5.5 to 7.1 on 8 cores for tt and ss, close to
+a full pool, and 4.2 to 5.4 for ff. No run was made on an idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -667,49 +768,78 @@ It was ended before its loop run, and no ff figure is in the table.
    * - quantity
      - tt
      - ss
+     - ff
+   * - run
+     - tt.w2
+     - ss.w2
+     - ff.w3
    * - band, gain code, kp
-     - 9, 2, 9/8
-     - 11, 3, 10/8
-   * - K_rel at the band (ppm per code)
-     - 309.9
-     - 301.5
-   * - ring settle after run (ns)
-     - 3.00
-     - 2.67
+     - 10, 2, 10/8
+     - 11, 3, 9/8
+     - 10, 1, 9/8
+   * - K_rel at band 8 (ppm per code)
+     - 300.6
+     - 309.7
+     - 325.1
    * - detector offset (ps)
-     - 20.24
-     - 31.01
-   * - count2 from the target (ppm)
-     - -173
-     - -66
+     - 26.14
+     - 39.55
+     - 18.42
+   * - count from the target, at the ring runs' code (ppm)
+     - -309
+     - -1075
+     - -200
    * - preset code
-     - 485.688
-     - 514.453
+     - 586.422
+     - 584.984
+     - 525.062
    * - timing error before the step, from the offset (ps)
-     - -0.8 to -0.2
-     - -1.6 to 1.5
+     - -0.52 to 0.25
+     - -0.06 to 1.33
+     - -1.06 to 0.76
    * - hold, last 32 cycles (ps)
-     - 3.93
-     - 6.37
+     - 2.69
+     - 4.31
+     - 3.07
    * - frequency error, last 16 cycles (ppm)
-     - 3.1
-     - 19.1
+     - 2.7
+     - 0.3
+     - 33.6
    * - reference spur (dBc)
-     - -80.8
-     - -82.0
+     - -80.3
+     - -69.6
+     - -52.9
    * - power (mW)
-     - 1.73
-     - 1.86
-   * - CPU, transistor loop run (s)
-     - 1428
-     - 1400
-   * - CPU, whole bench (s)
-     - 1969
-     - 1971
+     - 2.01
+     - 2.30
+     - 1.85
+   * - CPU, ring runs (s)
+     - 155
+     - 228
+     - 204
+   * - CPU, detector runs (s)
+     - 22
+     - 22
+     - 22
+   * - CPU, count (s)
+     - 93
+     - 99
+     - 79
+   * - CPU, loop run (s)
+     - 1312
+     - 1264
+     - 1179
+   * - CPU, bench (min)
+     - 26.4
+     - 26.9
+     - 24.7
 
-Both corners start locked at the offset, meet exactly the 20 ps step and
-settle by cycle 35. At ss the error overshoots by 6 ps and is still drifting
-by about 0.5 ps a cycle in the hold window. The transistor run takes 23 to 24
-CPU minutes and the whole bench 33 minutes on this loaded machine, against
-15 and 20 minutes in the budget. An earlier tt run of the same loop with
-fewer simulations beside it took 17 CPU minutes.
+The loop starts locked at every corner, takes the 10 ps step at the
+proportional slew and goes 3.7 ps (tt), 7.4 ps (ss) and 2.3 ps (ff) past
+the offset before it holds. The loop run is 80% of the bench. With the
+machine near a full pool the bench took 26.4 and 26.9 CPU minutes a
+corner, under the 35 of the budget and the 30 of the specification, so
+the whole transistor loop runs at every corner. At the 1.5 to 2.4 times
+that a full pool costs, these stand for about 11 to 18 minutes alone,
+against the 15 of the budget. The plot of run tt.w2 is
+doc/plots/lock_tt.png.
