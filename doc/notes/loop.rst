@@ -685,6 +685,13 @@ within -1.8 to -1.2 ps of the offset before the step, went 7 ps past it
 after the 10 ps step and held within 4.95 ps over the last 32 cycles, with
 a 16-cycle frequency error of 4.1 ppm. The bias branches and the ring
 biased in standby came afterwards, and the runs of section 3 are on them.
+The bias branches alone do not cure the start. A hand run of the bench at
+ss on those netlists with hold and holdb tied inactive, so the pins follow
+the logic from the operating point (run ss.nohold), counted with its two
+halves 319 ppm apart, falling, against 34 ppm rising in run ss.w2 with the
+hold. Its loop drifted 1 to 3 ps a cycle before and after the step and
+ended 52 ps past the offset, a hold of 27.1 ps and 144.7 ppm, where run
+ss.w2 held within 4.31 ps and 0.3 ppm.
 
 2.24 DAC pins through the pin drivers
 -------------------------------------
