@@ -689,7 +689,7 @@ The bias branches alone do not cure the start. A hand run of the bench at
 ss on those netlists with hold and holdb tied inactive, so the pins follow
 the logic from the operating point (run ss.nohold), counted with its two
 halves 319 ppm apart, falling, against 34 ppm rising in run ss.w2 with the
-hold. Its loop drifted 1 to 3 ps a cycle before and after the step and
+hold. Its loop drifted 0.5 to 3 ps a cycle before and after the step and
 ended 52 ps past the offset, a hold of 27.1 ps and 144.7 ppm, where run
 ss.w2 held within 4.31 ps and 0.3 ppm.
 
