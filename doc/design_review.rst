@@ -114,8 +114,10 @@ simulated, gave the cases below. Each is entered with what was done about it.
        (seeds 1 to 10, steps at the carries 32 to 896 by static operating
        points) gave a worst DNL of 0.46 to 1.10 LSB, over 0.5 LSB in nine
        seeds, and one step of -0.10 LSB at 767 to 768. The case holds. The
-       DAC and pump benches over the mismatch seeds (rows dac_dnl and
-       cp_ratio, worst seed, every major carry) are not built. Still open.
+       DAC bench over seeds 1 to 30 (row dac_dnl) gives 1.269, 1.215 and
+       1.804 LSB at tt, ss and ff, and the pump bench (row cp_ratio, pump
+       at 16 fins and 6.4 um a unit) 6.65%, 19.7% and 7.42%. Both stay
+       pending, with the unit proposal reviewed in section 6.
    * - C2
      - After standby with the held word 60 ppm slow, the first decision is up
        and worth about 56 ppm, so the edge drifts late by 0.016 ps a cycle and
@@ -142,8 +144,11 @@ simulated, gave the cases below. Each is entered with what was done about it.
        of the ring notes), which meets the case at ff. At ss the cell
        itself runs 17% slower at 125 C and 0.665 V than at -40 C at the
        same current, against some 13% of DAC range above a mid-range
-       calibration code, so the case still fails there (run c25_drift_ss,
-       pending drift_bench).
+       calibration code, so the case still fails there (run c25_drift_ss).
+       Two shares of PTAT current in the bias core did not meet it at ss
+       and moved vtoi_track past its limit, so neither was kept (bias notes
+       section 5.2). The drift bench (rows drift and drift_settled) holds
+       the case at tt, ss and ff.
    * - C4
      - Standby freezes the latest integral word, which carries the ring's
        noise (about 63 ppm rms), so about one entry in four holds a word more
@@ -369,3 +374,229 @@ that a run showed.
      - Gone with the final ring netlist. vbc at code 0 still rests on the
        diode's leakage, and the zero shift of V1 would give it a level.
      - The osc and loop benches converge at tt, ss and ff without rshunt.
+
+5. Review of the control logic and the repaired ring
+====================================================
+
+The landing that built the control logic, the clkout gate and the repaired
+ring was read as a design review, with short transistor decks of the wake
+and of the DC sensitivity of the bias lines, and 36 scenarios run through
+the logic bench on ring tables of their own. The plan's changes were then
+reviewed on their own (P1 to P5). The table gives each fault, what was
+done and the run that covers it. A cover marked as not run belongs to the
+model bench, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A wake with held codes started the ring 0.78 to 1.02 ns after run,
+       because vload was parked at vdd and the replica amplifier's bias was
+       cleared in standby.
+     - serious
+     - The replica, its amplifier and every cell's tail reference run on
+       en and stay biased in standby. run switches only the cells' tails
+       (a tail switch under the pair) and connects the load gates to the
+       amplifier's held output (note 6.20 of the ring notes).
+     - Wake bench (rows wake_start and wake_edges): the ring starts 0.041
+       and 0.063 ns after run at N = 20 and 10 at tt, 0.049 and 0.064 at
+       ss, 0.034 and 0.055 at ff. The model's relock and reopen are not
+       run.
+   * - M2
+     - 1 mV on vbp moved the ring by some 12,000 ppm at tt, and the DAC's
+       start step pulled vbp down 1 mV for some 45 ns, so the ss loop ran
+       away (160.6 ps).
+     - serious
+     - vbp and vbn come from branches of their own: vbp from a regulated
+       diode with a source follower, vbn from its own diode, the core
+       node loaded only by the branch copies. The loop bench holds the
+       DAC's pins at the preset code from the operating point.
+     - Bias step runs (``flotik.biasbench step``): vbn moves at most
+       0.1 uV 20 ns after any DAC step at every corner, against 549 uV
+       before. At ss the DAC's own gate net still recovers with about
+       4.5 ns behind its pass device, leaving the ring 23 to 63 ppm off
+       after 20 ns (pending dac_gate_kick). Loop bench at ss: hold
+       4.31 ps, 0.33 ppm (run ss.w2).
+   * - M3
+     - Supply pushing is about 507 ppm/mV at tt, so a 1 mV step exceeds
+       the proportional step.
+     - moderate
+     - Recorded. A ring supply regulator is the fix, after the
+       specification stands.
+     - The osc bench prints osc.pushing_ppm_mv at band 11, code 512,
+       gain code 2, at each corner.
+   * - M4
+     - At a wake the divider's clock made an edge before the ring, and
+       the divider counted 21 edges for 20 ring edges.
+     - moderate
+     - The divider feed parks below its trip point in standby, rstb rises
+       one reference cycle before run and both fall together, and div2
+       holds its master high in reset, so a release in any clock phase
+       cannot toggle it.
+     - Wake bench at tt, ss and ff: exactly 20 and 10 ring edges in the
+       first divider period (row wake_edges). Divider bench (rows
+       div_fmax, div_top).
+   * - M5
+     - The DAC's pins were driven straight from dac_bridge, every bit in
+       the same edge.
+     - moderate
+     - The loop, osc, dac and cp decks drive the DAC's pins through the
+       bench's pin driver (100 ohm and two inverters) with a stated skew
+       between bits.
+     - Loop, osc, dac and cp benches.
+   * - M6
+     - Relock on a ring at the top of the accepted K_rel range reached
+       100 ppm only after 5.9 us, with the relock step fixed at 3/8.
+     - serious
+     - The relock step is to be set from the measured K_rel.
+     - Not built. The model's relock rows have not run.
+   * - M7
+     - Calibration failed on a reachable low-gain ring, because band
+       search ran only at the first gain code.
+     - serious
+     - Band search is to run again whenever the gain code changes.
+     - Not built. Logic bench case and the model's cold lock have not
+       run.
+   * - M8
+     - A step to an N locked for under 4,096 cycles started from the
+       calibration preset.
+     - moderate
+     - The stored set is to take the integral word as soon as lock is
+       declared.
+     - Not built. Model row nstep has not run.
+   * - M9
+     - clkout stayed closed 6.1 to 12.5 us after every standby exit.
+     - serious
+     - clkout is to reopen once the held set is restored and a short
+       count agrees.
+     - Not built. The model's reopen row has not run.
+   * - M10
+     - The band-leg fault ran only at a release, so CI never planted it.
+     - moderate
+     - A short band-order bench steps the band code at DAC code 1023 and
+       gain code 3, and the fault is aimed at its row.
+     - Row band_order at tt, ss and ff; the band_swap fault is planted by
+       every sign-off run (-17.0% at tt by hand in a copy).
+   * - M11
+     - CI took 65 minutes, some 300 CPU minutes, against 180 budgeted.
+     - serious
+     - The transistor loop starts locked at the detector's offset and
+       runs 50 cycles with a 10 ps step, with one gain run, a predicted
+       band and one count ahead of it. The osc bench runs in one
+       transient over the points its rows read.
+     - Each bench's CPU in the README from the clean-clone CI run.
+   * - P1
+     - A reopen on a held set made stale by a supply move would run
+       clkout off frequency.
+     - serious
+     - A freeze ended by the count is to close clkout and acquire again.
+     - Not built. The model's stale-set runs have not run.
+   * - P2
+     - The relock step outlasts a 1,500-cycle relock run.
+     - serious
+     - A fixed count of about 4,000 cycles, then k_P back to its
+       calibrated value.
+     - Not built. The model's relock runs past the count have not run.
+   * - P3
+     - A second band search would take cold lock past 20 us.
+     - serious
+     - Shorter counts in both passes, worst cold lock within 16 us.
+     - Not built. The model's cold lock has not run.
+   * - P4
+     - The two-run method at ss and ff loses the check of M2.
+     - serious
+     - The whole transistor loop at every corner.
+     - Loop bench at tt, ss and ff, each a whole transistor run.
+   * - P5
+     - The model's cases need 270 to 415 us of model loop a corner.
+     - moderate
+     - Long cases at N = 10 and 20 only, cold lock alone at N = 14.
+     - Not built. The model bench's CPU has not been measured.
+
+6. Review of the DAC unit proposal
+==================================
+
+The DAC bench over 30 seeds missed dac_dnl, and a larger unit (16 fins at
+6.4 um, 16 times the area, in the DAC and the pump) was proposed. It was
+reviewed before it was built by working its cases by hand and by short
+runs of the DAC bench, the bias start-up and a lone source unit. The
+table gives the findings. On them, only the pump took the new unit, and
+the DAC was left as it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With the larger unit the DAC bench gave 0.815 LSB at ss (seed 21,
+       767 to 768), 16 of 30 seeds over 0.5 LSB, part of it systematic.
+       The sources sit 20 mV above their saturation point at ss, and the
+       first switches' offsets add about 0.2 LSB by hand.
+     - serious
+     - Remove the systematic ss carry first, give the sources more drain
+       room or the first switches more area, then size the unit.
+     - DAC bench at ss (row dac_dnl, pending).
+   * - D2
+     - At ff the larger unit leaves no margin: 0.513 LSB over 24 seeds.
+     - serious
+     - Four unary bits at the same unit rather than more area, at about
+       60 devices.
+     - DAC bench at ff (pending dac_dnl).
+   * - D3
+     - The larger gate net behind the 32-fin pass device reaches 5% of
+       its current only 227 to 270 ns after the supply ramp.
+     - serious
+     - A 128-fin pass device (129 to 158 ns).
+     - Bias start-up bench, once the DAC's unit changes.
+   * - D4
+     - Scaling the vbp reference device with the unit makes the vbp
+       follower loop oscillate (290 to 354 mV peak to peak).
+     - serious
+     - Keep the reference device at its present size.
+     - Bias start-up and step runs with the unit that lands.
+   * - D5
+     - The larger unit's carry error 20 ns after 511 to 512 rises from 0
+       to 0.11 LSB at tt.
+     - minor
+     - None. It is below the modulator's own dither.
+     - DAC bench step figures.
+   * - D6
+     - A higher overdrive at the same area leaves 5 to 10 mV of
+       saturation margin at ss.
+     - no fault
+     - None. Area or unary bits are the lever.
+     - Lone-unit runs.
+   * - D7
+     - With the new unit every pump weight is a fin count at one length.
+     - no fault
+     - The pump takes the new unit.
+     - cp bench: 6.65% at tt, 7.42% at ff, 19.7% at ss at kp = 3/8
+       (pending cp_ratio).
+   * - D8
+     - Four unary bits cost about 9% of the loop deck's CPU.
+     - minor
+     - Accept if D2 needs them.
+     - Each bench's printed CPU.
+   * - D9
+     - With the larger unit the DAC bench's operating point failed at ff
+       in 6 of 30 seeds.
+     - serious
+     - Find the node that loses its DC level.
+     - DAC bench at ff, every seed.
+   * - D10
+     - Rotating the seven unary elements reduces the carry's sigma only
+       to 0.75 times and puts a carry kick on vctl every cycle.
+     - no fault
+     - Not built.
+     - None needed.
