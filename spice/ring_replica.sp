@@ -79,13 +79,18 @@ Rvlow      vdd  vlow {6k*rscale}
 * (vload) sit at vdd while run is low and take their charge from Cres when
 * it rises, which moves vrep by about 17 mV. The amplifier, at eight times
 * its first current, restores it within about 0.4 ns.
+* Cres alone on vrep left the loop through the replica's half node with
+* too little phase margin, and the ring's period rang for several ns after
+* every band or DAC step. Rres in series with Cres damps it and still
+* passes the wake's charge to the load gates in a few ps.
 Nota_half  mirror half     ota_tail vss nmos_slvt l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; slvt, inputs near 0.37 V at ss
 Nota_ref   vrep   vref     ota_tail vss nmos_slvt l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; matches Nota_half
 Nota_load  mirror mirror   vdd      vdd pmos_lvt  l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 64 fins, mirror load
 Nota_copy  vrep   mirror   vdd      vdd pmos_lvt  l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; matches Nota_load
 Nota_tail  ota_tail gate_ota vss    vss nmos_lvt  l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 32 bias units, 160 uA
 Nstandby   vrep   en       vdd      vdd pmos_lvt  l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, parks vrep while the bias is off
-Cres       vrep   vss      {1p*cscale}                                                                             ; 20 times the ring's load gates
+Cres       res    vss      {1p*cscale}                                                                             ; 20 times the ring's load gates
+Rres       vrep   res      {300*rscale}                                                                            ; 300 ohm, puts a zero under the loop's crossover
 
 * ---------------------------------------------------------------------------
 * Ring load gates
@@ -119,6 +124,7 @@ Cvlow      vlow      vss {0.15f*cscale*wire}
 Cmirror    mirror    vss {0.15f*cscale*wire}
 Cota_tail  ota_tail  vss {0.15f*cscale*wire}
 Cvrep      vrep      vss {0.15f*cscale*wire}
+Cres_node  res       vss {0.15f*cscale*wire}
 Crunb      runb      vss {0.15f*cscale*wire}
 
 .ends ring_replica
