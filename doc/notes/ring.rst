@@ -1016,8 +1016,8 @@ tt (band 11) and matched at ss, and with 80 fins it ran 0.3% fast at tt
 and 1.9% slow at ss, so 120 fins splits the two. At band 0 the period
 also alternates by some 10 ps for the first 5 ns after the wake.
 
-6.21 Running ring after the standby repair (open)
--------------------------------------------------
+6.21 Running ring after the standby repair
+------------------------------------------
 
 On the ring of note 6.20 with the bias of separate vbp and vbn branches,
 the osc bench's ring does not settle after band, gain or DAC steps. Its
@@ -1028,9 +1028,120 @@ m1_tt, build/osc/m1_tt). The band order bench shows the same: 16 of 16
 points unsettled at tt on these netlists (signoff sim band_order), against
 none on the same bench with the new bias alone (3.392%, build/bo_tt of a
 copy at the bias merge) and none on the ring before both (run b1_tt,
-3.394%). The cause lies in the ring cell or the replica of note 6.20 and
-has not been found. The wake bench measured its periods 4 to 6 ns after
-run at fixed codes, where no step precedes them.
+3.394%). The wake bench measured its periods 4 to 6 ns after run at fixed
+codes, where no step precedes them. The cause is the reservoir on vrep,
+and it is mended in note 6.22.
+
+6.22 Damping of the replica loop
+--------------------------------
+
+The cause of note 6.21 is Cres. With 1 pF straight on vrep, the loop from
+vrep through the replica load, the half node and the amplifier had too
+little phase margin, and after every step of the replica's tail current
+vrep and vload rang and drifted for several ns. A resistor in series
+with Cres (Rres, 300 ohm) adds a zero to the loop and damps it. Cres still gives the load gates their charge at the wake
+through Rres, whose time constant with the 50 fF of load gates is 15 ps.
+
+The piece was found by the band order bench at tt (16 points, schematic,
+hand runs in build/scr) with one piece of the replica of note 6.20 put
+back or changed at a time. The runs are listed below. A smaller Cres
+kept the fault, so it is the loop's phase and not the slew of Cres.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the netlists of note 6.20
+     - unsettled points
+     - step_pct
+     - run
+   * - none
+     - 16
+     - not a figure
+     - note 6.21
+   * - replica before note 6.20 whole, with the vlow copy added
+     - 0
+     - 3.400
+     - v6
+   * - that replica with the replica's tail switch
+     - 0
+     - 3.312
+     - w4
+   * - amplifier at 8 fins and 20 uA
+     - 13
+     - 2.901
+     - v1
+   * - pass gate shorted, no park device
+     - 14
+     - 3.232
+     - v3
+   * - tail switch of every cell shorted
+     - 16
+     - 3.185
+     - v4
+   * - tail switch of the replica shorted
+     - 11
+     - 3.276
+     - w3
+   * - no Cres
+     - 0
+     - 3.310
+     - w1
+   * - no Cres, amplifier at 8 fins
+     - 0
+     - 3.314
+     - w2
+   * - Cres 250 fF
+     - 11
+     - 3.259
+     - c1
+   * - Cres 500 fF
+     - 14
+     - 3.383
+     - c2
+   * - Cres 1 pF behind 1 kohm
+     - 0
+     - 3.311
+     - c3
+   * - Cres 1 pF behind 300 ohm
+     - 0
+     - 3.316
+     - c4
+
+In run w1 vload settles within one period of a band step while in the
+runs with Cres on vrep it was still moving 4 ns later (runs v1 and v3,
+band 13 to 15).
+
+The ring with Rres gave the figures below with ``signoff sim`` (schematic,
+band_order and wake, tt, ss and ff). The wake starts within 2 ps of
+those of note 6.20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band order step (%)
+     - unsettled points
+     - start N = 20, 10 (ns)
+     - edges N = 20, 10
+     - CPU (min)
+   * - tt
+     - 3.316
+     - 0
+     - 0.041, 0.065
+     - 20, 10
+     - 1.34 and 1.05
+   * - ss
+     - 3.025
+     - 0
+     - 0.049, 0.064
+     - 20, 10
+     - 1.29 and 0.97
+   * - ff
+     - 3.589
+     - 0
+     - 0.035, 0.057
+     - 20, 10
+     - 1.51 and 1.13
 
 7. Run time
 ===========
