@@ -408,39 +408,6 @@ def settled_index(values, tolerance, relative=True, minimum=3):
     return None
 
 
-def cycle_means(time, value, edges):
-    """Mean of value over each interval between successive edges."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
-    area = np.interp(edges, time, cumulative)
-    return np.diff(area) / np.diff(edges)
-
-
-class Unsettled(MeasurementError):
-    """A point whose period, vload or vbc had not settled by the end of its segment.
-
-    It carries the frequency and ring current of the segment's last cycles,
-    so the bench can still print every figure and count the point.
-    """
-
-    def __init__(self, message, frequency, ring_ma):
-        super().__init__(message)
-        self.frequency = frequency
-        self.ring_ma = ring_ma
-
-
-@dataclass
-class Point:
-    gain: int
-    band: int
-    code: int
-    frequency: float
-    settle: float              # from the code step to the window's first edge
-    cycles: int
-    ring_ma: float
-
-
 def period_windows(time, differentials, start, stop):
     """(start, end) of every period window inside (start, stop), ordered by end.
 
