@@ -291,8 +291,8 @@ def sweep(measure_step, ceiling, start=F_START, step=F_STEP, floor=F_FLOOR):
 
 def ring_top(corner, folder):
     """The ring's own frequency at band 15, code 1023 and the top gain code, on the transistor control path."""
-    segment = oscbench.Segment(TOP_BAND, TOP_CODE, oscbench.RUN_RISE, RING_STOP, "first", oscbench.SWEEP)
-    text = oscbench.deck(corner, TOP_GAIN, [segment], RING_STOP)
+    segment = oscbench.Segment(TOP_BAND, TOP_CODE, oscbench.RUN_RISE, RING_STOP, "first", oscbench.SWEEP, TOP_GAIN)
+    text = oscbench.deck(corner, [segment], RING_STOP)
     run = oscbench.simulate(text, folder, "ring_top", RING_STOP, 10)
     frequency, settle, cycles, _, _ = oscbench.measure_segment(
         run.time, run["v(ringp)"] - run["v(ringn)"], run["v(xring.vload)"], run["i(vring)"], segment,

@@ -23,6 +23,11 @@ CELLS = ("outbuf", "div2", "clkgate")
 # Schedule
 # ----------------------------------------------------------------------------
 RUN_AT = 1.0e-9                # run rises, the buffers leave standby
+# The logic raises rstb a reference cycle ahead of run and drops both
+# together. The divider here only loads the feed, so a shorter lead keeps
+# the order without lengthening the run, and its reset gives the
+# divide-by-two a defined state at the operating point.
+RSTB_LEAD = 0.5e-9
 OPEN_AT = 6.0e-9               # gate held open for duty, delay and power
 OPEN_FROM = 8.0e-9
 OPEN_CYCLES = 10
@@ -105,6 +110,7 @@ def deck(corner):
         "Cinn inn 0 {1f*cscale*wire}",
     ]
     for pin, events in (("run", [(RUN_AT, 1), (STOP_AT, 0), (RESTART_AT, 1)]),
+                        ("rstb", [(RUN_AT - RSTB_LEAD, 1), (STOP_AT, 0), (RESTART_AT - RSTB_LEAD, 1)]),
                         ("clkout_en", enable_points())):
         points = pwl(events, vdd)
         lines += ["", f"* {pin} through two inverters"]
@@ -135,7 +141,7 @@ def deck(corner):
         "* divider feed and its first stage",
         "Xdivbuf vdivf 0 run inp inn divclk outbuf",
         "Cdivclk divclk 0 {2f*cscale*wire}",
-        "Xhalf vdrv 0 divclk vdrv half halfb div2",
+        "Xhalf vdrv 0 divclk rstb half halfb div2",
         "Chalf  half  0 {1f*cscale*wire}",
         "Chalfb halfb 0 {1f*cscale*wire}",
         "",

@@ -127,3 +127,21 @@ rstb released 1 ns before a 5 GHz clock starts, folders build/div/park)
 gave the first div edge on the first rising clock edge and two periods of
 exactly 20 edges at tt, ss and ff, with the clock parked low and with it
 parked high.
+
+5. Gate bench operating point with the reset devices
+====================================================
+
+With Nrxn and Nrxp in div2, the gate bench's operating point at ff failed
+through gmin and source stepping and then in the transient operating
+point (clean-clone sign-off run of commit 40fabe0), while the same deck
+with the earlier div2 met both gate rows. The bench tied the divider's
+rstb to its supply, so at the operating point the divide-by-two's dynamic
+nodes had no defined state. The bench now drives rstb through its pin
+driver as the logic does, low at the operating point and rising 0.5 ns
+ahead of run, falling with run. The gate rows are then met at ff (49.03%,
+0 edge errors) and tt (49.00%, 0 edge errors).
+
+The divider bench's ring-top run also failed in that sign-off run,
+because the osc bench's deck now takes the gain code from each segment.
+It passes the gain code in its segment, and met div_fmax and div_top at
+ff (8.25 GHz, 8.93%) by signoff sim.
