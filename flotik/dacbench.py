@@ -162,7 +162,7 @@ def blocks(ring=False, load=True):
     if load:
         lines += [f"xcp   vdd 0 run vbp {kp} up upb vctl dump cp", "xvtoi vdd 0 en vbn vctl vbc vtoi"]
     if ring:
-        lines += ["xring vdd 0 ring_en vbn vbc b3 b2 b1 b0 g1 g0 ringp ringn ring",
+        lines += ["xring vdd 0 en ring_en vbn vbc b3 b2 b1 b0 g1 g0 ringp ringn ring",
                   "xcopy vmeter 0 vbn vbc ring_reference_copy"]
     lines += [f"c{net} {net} 0 {{2f*cscale*wire}}" for net in ("vctl", "vbn", "vbp") + (("vbc",) if load else ())]
     nets = ["dump", "en", *loopdeck._code_names("d", 10)]
