@@ -1038,9 +1038,10 @@ and it is mended in note 6.22.
 The cause of note 6.21 is Cres. With 1 pF straight on vrep, the loop from
 vrep through the replica load, the half node and the amplifier had too
 little phase margin, and after every step of the replica's tail current
-vrep and vload rang and drifted for several ns. A resistor in series
-with Cres (Rres, 300 ohm) adds a zero to the loop and damps it. Cres still gives the load gates their charge at the wake
-through Rres, whose time constant with the 50 fF of load gates is 15 ps.
+vrep and vload rang for several ns. A resistor in series with Cres
+(Rres, 300 ohm) adds a zero to the loop and damps it. Cres still gives
+the load gates their charge at the wake through Rres, whose time
+constant with the 50 fF of load gates is 15 ps.
 
 The piece was found by the band order bench at tt (16 points, schematic,
 hand runs in build/scr) with one piece of the replica of note 6.20 put
@@ -1107,9 +1108,15 @@ kept the fault, so it is the loop's phase and not the slew of Cres.
      - 3.316
      - c4
 
-In run w1 vload settles within one period of a band step while in the
-runs with Cres on vrep it was still moving 4 ns later (runs v1 and v3,
-band 13 to 15).
+A deck of the band order bench's form that also saves the replica's
+nodes (build/diag, run diag_old, first 13 ns, 37.6 s CPU, schematic) shows
+the loop on the netlists of note 6.20. In band 0, before the first step,
+the half node moves by 3.3 mV and vrep by 0.4 mV. After the step to band 4
+at 10.9 ns the half node swings from 348 to 447 mV and vrep and vload by
+15 mV over the next 2 ns, and still by 26 mV and 2.7 mV from 12.2 to
+13 ns. The ring's period runs from 213 to 293 ps from cycle to cycle over
+bands 2 to 4. The ringing decays over several ns, which a divider period
+averages out.
 
 The ring with Rres gave the figures below with ``signoff sim`` (schematic,
 band_order and wake, tt, ss and ff). The wake starts within 2 ps of
@@ -1142,6 +1149,65 @@ those of note 6.20.
      - 0.035, 0.057
      - 20, 10
      - 1.51 and 1.13
+
+The lean osc bench ran on the same netlists at the three corners (runs
+r1_tt, r1_ss and r1_ff in build/osc, ``python3 -m flotik.oscbench``,
+schematic), with the figures below. Every point settled at every corner.
+osc_linearity is not met at ss. The spread comes from band 15 at gain
+codes 1 and 2, whose slopes alternate between 0.97 and 1.54 MHz a code
+from one sweep code to the next, while bands 0 and 7 stay within 17%. A
+point after a far step (code 896, 16 windows) lies about 0.5% below the
+line of its neighbours, so a slow tail of the loop at the ss top is the
+likely cause. It has not been mended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - fmin_ghz
+     - fmax_ghz
+     - overlap_pct
+     - band_step_pct
+     - krel_spread_pct
+     - pushing_ppm_mv
+     - unsettled
+     - CPU (min)
+   * - r1_tt
+     - 1.944
+     - 6.331
+     - 55.6
+     - 3.45
+     - 7.4
+     - 489.2
+     - 0
+     - 13.1
+   * - r1_ss
+     - 1.989
+     - 5.848
+     - 52.9
+     - 3.30
+     - 58.3
+     - 802.0
+     - 0
+     - 13.3
+   * - r1_ff
+     - 1.689
+     - 6.736
+     - 56.9
+     - 3.90
+     - 10.6
+     - 383.4
+     - 0
+     - 14.4
+
+The drift bench ran at tt and ff (runs r1_tt and r1_ff in build/drift,
+schematic, 2.5 and 2.9 CPU minutes). It leaves 180.8 and 365.7 codes
+spare, but one point of each held run does not settle (band 1 at tt and
+band 2 at ff, gain code 1, code 959 after the step up from code 64 at
+125 C and 0.665 V). There vbc rises for some 4 ns, overshoots by 5 to
+7 mV and is still falling when the segment ends, and vload follows it, so
+the row drift_settled is not met. The ring before note 6.20 was not run
+on this bench.
 
 7. Run time
 ===========
