@@ -1158,7 +1158,9 @@ codes 1 and 2, whose slopes alternate between 0.97 and 1.54 MHz a code
 from one sweep code to the next, while bands 0 and 7 stay within 17%. A
 point after a far step (code 896, 16 windows) lies about 0.5% below the
 line of its neighbours, so a slow tail of the loop at the ss top is the
-likely cause. It has not been mended.
+likely cause. It has not been mended. With 1 kohm in place of 300 ohm
+the ss run (k1_ss, build/osc, 14 CPU minutes) left 4 points unsettled and
+a spread of 480.8%, so a larger resistor is not the mend.
 
 .. list-table::
    :header-rows: 1
