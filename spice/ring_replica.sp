@@ -82,15 +82,17 @@ Rvlow      vdd  vlow {6k*rscale}
 * Cres alone on vrep left the loop through the replica's half node with
 * too little phase margin, and the ring's period rang for several ns after
 * every band or DAC step. Rres in series with Cres damps it and still
-* passes the wake's charge to the load gates within about 15 ps.
+* passes the wake's charge to the load gates in a few ps. Rres sits on the
+* ground side, because with it on vrep the vtoi sweep's operating point
+* at ff failed.
 Nota_half  mirror half     ota_tail vss nmos_slvt l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; slvt, inputs near 0.37 V at ss
 Nota_ref   vrep   vref     ota_tail vss nmos_slvt l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; matches Nota_half
 Nota_load  mirror mirror   vdd      vdd pmos_lvt  l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 64 fins, mirror load
 Nota_copy  vrep   mirror   vdd      vdd pmos_lvt  l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; matches Nota_load
 Nota_tail  ota_tail gate_ota vss    vss nmos_lvt  l=40n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 32 bias units, 160 uA
 Nstandby   vrep   en       vdd      vdd pmos_lvt  l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, parks vrep while the bias is off
-Cres       res    vss      {1p*cscale}                                                                             ; 20 times the ring's load gates
-Rres       vrep   res      {300*rscale}                                                                            ; 300 ohm, a zero that damps the replica loop
+Cres       vrep   res      {1p*cscale}                                                                             ; 20 times the ring's load gates
+Rres       res    vss      {150*rscale}                                                                            ; 150 ohm, a zero that damps the replica loop, below the 300 that left band 15 ringing at ss
 
 * ---------------------------------------------------------------------------
 * Ring load gates

@@ -1211,6 +1211,42 @@ band 2 at ff, gain code 1, code 959 after the step up from code 64 at
 the row drift_settled is not met. The ring before note 6.20 was not run
 on this bench.
 
+6.23 Rres at 150 ohm
+-------------------
+
+With 300 ohm the osc bench at ss kept every point settled but gave a
+tuning-gain spread of 58.3% (row osc_linearity, limit 30%; clean-clone
+sign-off run of commit 40fabe0, with 7.4% at tt and 10.6% at ff). The
+spread came from band 15 at gain codes 1 and 2, where points read up to
+0.44% off their neighbours' curve. It is not a settling tail of the
+bench: averaging four cycles a point in place of two gave 37.8%, and
+doubling the allowances after DAC steps gave 53.5% (hand runs of the osc
+bench at ss, build/osc/x_ss). At 300 ohm the loop's gain above its zero,
+about the amplifier's gm times Rres times the half cell's gain, stays
+near one, where the half node and the mirror add their phase, and band
+15 at ss has the highest loop gain. The resistor was therefore swept at
+ss (hand runs, build/osc/y_ss, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - replica loop
+     - osc_linearity at ss
+   * - no Cres
+     - 36.4%
+   * - Cres behind 100 ohm
+     - 30.0%
+   * - Cres behind 150 ohm
+     - 24.5%
+   * - Cres behind 300 ohm
+     - 58.3%
+
+Rres is 150 ohm, on the ground side of Cres. On the vrep side the vtoi
+sweep's operating point at ff failed (same sign-off run), and with the
+resistor on the ground side it is met (0.016 codes, 0.015%). Without Cres
+the wake was still met at tt, ss and ff (0.068, 0.066 and 0.057 ns), so
+the reservoir is kept for the start's margin and not for its speed.
+
 7. Run time
 ===========
 
