@@ -147,8 +147,10 @@ simulated, gave the cases below. Each is entered with what was done about it.
        calibration code, so the case still fails there (run c25_drift_ss).
        Two shares of PTAT current in the bias core did not meet it at ss
        and moved vtoi_track past its limit, so neither was kept (bias notes
-       section 5.2). The drift bench (rows drift and drift_settled) holds
-       the case at tt, ss and ff.
+       section 5.2). With the ring of notes 6.20 to 6.23 the drift bench
+       meets row drift at tt, ss and ff (189, 88.9 and 372 spare codes in
+       the clean-clone sign-off run of commit 2bfd12c). Row drift_settled
+       is pending for one unsettled point at ff.
    * - C4
      - Standby freezes the latest integral word, which carries the ring's
        noise (about 63 ppm rms), so about one entry in four holds a word more
@@ -403,7 +405,10 @@ model bench, which is not built yet.
      - The replica, its amplifier and every cell's tail reference run on
        en and stay biased in standby. run switches only the cells' tails
        (a tail switch under the pair) and connects the load gates to the
-       amplifier's held output (note 6.20 of the ring notes).
+       amplifier's held output (note 6.20 of the ring notes). The
+       amplifier's reservoir is damped by 150 ohm in series, because
+       without it the ring rang after every code step (notes 6.21 to
+       6.23).
      - Wake bench (rows wake_start and wake_edges): the ring starts 0.041
        and 0.063 ns after run at N = 20 and 10 at tt, 0.049 and 0.064 at
        ss, 0.034 and 0.055 at ff. The model's relock and reopen are not
