@@ -73,8 +73,11 @@ GAIN_PERIODS = (2.5, 1.0e-9)   # gain code moved by one bit
 SUPPLY_SETTLE = 1.5e-9         # supply raised by PUSH_STEP
 # vtoi's output device is off at code 0 and its drive node slews for
 # several ns before vbc moves, so the step out of code 0 waits longest.
+# A step up out of a code under UP_FROM waits as long, because the drive
+# node starts nearly as low (5.4 ns from code 64 at ff, 125 C, 0.665 V).
 WAKE_SETTLE = 7e-9
-UP_SETTLE = 4.5e-9             # any DAC step up, from code 128 or more
+UP_SETTLE = 4.5e-9             # any DAC step up, from code UP_FROM or more
+UP_FROM = 128
 # A 128-code step moves the frequency by 2 to 4%. vtoi's diode alone sets
 # vbc, and its current falls with the code, so the lower codes settle
 # more slowly (0.7 ns time constant at code 896, 2 ns at code 128, ss).
@@ -215,7 +218,7 @@ def step_kind(previous, visit):
     if previous is None:
         return "first"
     if visit.code != previous.code:
-        if previous.code == 0:
+        if previous.code < UP_FROM and visit.code > previous.code:
             return "wake"
         return "dac" if visit.code < previous.code else "up"
     if visit.supply != previous.supply:

@@ -82,6 +82,9 @@ def test_step_kinds():
     assert oscbench.step_kind(visit(0, 15, 0), visit(0, 0, TOP_CODE)) == "wake"
     assert oscbench.step_kind(visit(0, 15, 384), visit(0, 0, 256)) == "dac"
     assert oscbench.step_kind(visit(0, 15, 128), visit(0, 0, 512)) == "up"
+    assert oscbench.step_kind(visit(1, 2, 64), visit(1, 2, 959)) == "wake"       # up from under 128
+    assert oscbench.step_kind(visit(1, 2, 127), visit(1, 2, 128)) == "wake"
+    assert oscbench.step_kind(visit(1, 2, 959), visit(1, 2, 64)) == "dac"
     assert oscbench.step_kind(visit(2, 11, 512), visit(2, 11, 512, supply=5e-3)) == "supply"
     with pytest.raises(ValueError):
         oscbench.step_kind(visit(2, 11, 512), visit(2, 11, 512))
