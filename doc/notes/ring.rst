@@ -1211,6 +1211,14 @@ band 2 at ff, gain code 1, code 959 after the step up from code 64 at
 the row drift_settled is not met. The ring before note 6.20 was not run
 on this bench.
 
+The allowance of a step up was set for steps out of code 128 or more,
+and the drift bench steps up out of code 64, where vtoi's drive node
+starts nearly as low as at code 0. A step up out of a code under 128 now
+takes the 7 ns wake allowance. The drift bench at ff then left no point
+unsettled and 375.9 codes spare (``signoff sim`` drift at ff, folder
+build/signoff/flotik.sim.drift, schematic, 5.0 CPU minutes with the
+machine loaded at 12).
+
 6.23 Rres at 150 ohm
 -------------------
 
