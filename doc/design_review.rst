@@ -150,7 +150,8 @@ simulated, gave the cases below. Each is entered with what was done about it.
        section 5.2). With the ring of notes 6.20 to 6.23 the drift bench
        meets row drift at tt, ss and ff (189, 88.9 and 372 spare codes in
        the clean-clone sign-off run of commit 2bfd12c). Row drift_settled
-       is pending for one unsettled point at ff.
+       is met at ff once a step up out of a code under 128 takes the wake
+       allowance (drift bench at ff, ring notes 6.22).
    * - C4
      - Standby freezes the latest integral word, which carries the ring's
        noise (about 63 ppm rms), so about one entry in four holds a word more
