@@ -77,15 +77,11 @@ def blocks(load):
     return lines + [f"c{net} {net} 0 {{1f*cscale*wire}}" for net in others]
 
 
-def deck(corner, netlist, load, indices=None):
+def body(corner, netlist, load):
     labels, settings = point_settings()
-    if indices is not None:
-        labels, settings = [labels[index] for index in indices], [settings[index] for index in indices]
     driven = loopdeck._code_names("d", 10) + ["up", "upb"]
     lines = [loopdeck._head(corner, "pump against the DAC step", [netlist])]
-    lines += dacbench.indexed_pins(corner.vdd, settings, driven) + blocks(load)
-    lines += dacbench.points_control(labels, {"vctl": "v(vctl)"})
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + dacbench.indexed_pins(corner.vdd, settings, driven) + blocks(load)) + "\n"
 
 
 def ratio_errors(vctl, codes=CODES, kp_codes=KP_CODES):
@@ -108,16 +104,15 @@ def ratio_errors(vctl, codes=CODES, kp_codes=KP_CODES):
     return errors, step
 
 
-def seed_errors(corner, netlist_text, seed, folder, load=False):
+def seed_errors(corner, netlist_text, seed, folder, load=False, starts=None):
+    """Ratio errors of one seed, seed 0 with no offsets, and its operating points."""
     path = Path(folder) / f"cells_seed{seed}.spice"
-    path.write_text(dacbench.with_mismatch(netlist_text, seed, corner.params["sigma_vt1"]))
+    path.write_text(dacbench.with_mismatch(netlist_text, seed, corner.params["sigma_vt1"] if seed else 0.0))
     labels, _ = point_settings()
     name = f"cp_seed{seed}" + ("_load" if load else "")
-    points = dacbench.measure_points(lambda indices: deck(corner, path, load, indices), labels, ["vctl"],
-                                     folder, name)
-    vctl = {item: points.values[f"{item}_vctl"] for item in labels}
-    errors, step = ratio_errors(vctl)
-    return errors, step, points.cpu_seconds
+    points = dacbench.solve(body(corner, path, load), labels, {"vctl": "v(vctl)"}, folder, name, starts)
+    errors, step = ratio_errors({label: points.values[label]["vctl"] for label in labels})
+    return errors, step, points
 
 
 def main(argv=None):
@@ -134,20 +129,25 @@ def main(argv=None):
     netlist_text = Path(corner.netlist).read_text()
 
     started = time.process_time()
-    cpu = 0.0
-    per_seed, every = {}, {}
+    errors, step, nominal = seed_errors(corner, netlist_text, 0, corner.folder, load=True)
+    cpu = nominal.cpu_seconds
+    (code, kp), value = dacbench.worst(errors)
+    say(f"nominal devices: worst at code {code}, kp {kp}, {value:+.3f}%")
+    per_seed, every, starts = {}, {}, dacbench.SeedStarts(nominal.solutions)
     for seed in range(1, seeds + 1):
-        errors, step, seconds = seed_errors(corner, netlist_text, seed, corner.folder)
-        cpu += seconds
+        errors, step, points = seed_errors(corner, netlist_text, seed, corner.folder, starts=starts.unloaded())
+        cpu += points.cpu_seconds
+        starts.record(seed, points.solutions)
         where, value = dacbench.worst(errors)
         per_seed[seed] = (where, value)
         every[seed] = errors
         say(f"seed {seed}: worst at code {where[0]}, kp {where[1]}, {value:+.3f}%")
 
     def rerun(seed):
-        errors, step, seconds = seed_errors(corner, netlist_text, seed, corner.folder, load=True)
+        errors, step, points = seed_errors(corner, netlist_text, seed, corner.folder, load=True,
+                                           starts=starts.loaded(seed))
         every[seed] = errors
-        return (*dacbench.worst(errors), seconds)
+        return (*dacbench.worst(errors), points.cpu_seconds)
 
     seed, ((code, kp), value), reruns, seconds = dacbench.confirm_worst(per_seed, rerun, AGREEMENT)
     cpu += seconds

@@ -10,11 +10,8 @@ Run by signoff as the command bench dac, or by hand as
 import argparse
 import math
 import re
-import resource
-import subprocess
 import time
 import zlib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -214,27 +211,25 @@ def reference_copy(netlist):
 # Operating-point runs
 # ----------------------------------------------------------------------------
 # Every point is its own operating point, with the pin sources following
-# one index source through tables. ngspice starts each point afresh and
-# needs gmin stepping for it. A DC sweep of the index fell into gmin
-# stepping at every step as well, however finely it was cut, and altering
-# each pin source in place of the index took three times as long. The
-# pump and vtoi on vctl make each point four times dearer, so the seeds run
-# without them and the worst seed is rerun with them. Skipping the plain
-# Newton attempt (noopiter) saved a third, but then seed 6 found no
-# operating point at code 511.
-
-END_MARK = "bench_end"
-PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+# one index source through tables, and each point is solved by Newton from
+# a start near it (ngspice.operating_points). The nominal devices start
+# from nothing and are rescued by stepping, and every seed starts from the
+# nominal solution at the same point. The pump and vtoi on vctl make the
+# nominal points four times dearer, and the seeds run without them, so the
+# nominal run carries the full load and the seeds take the nodes they
+# have. The worst seed is rerun with the full load from its own solution,
+# vtoi's nodes from the nominal one.
 
 
 def indexed_pins(vdd, settings, driven=None):
     """Pin sources that take settings[i][pin] (0 or 1) while the source vindex is at i.
 
     The driven pins (the DAC bits unless named) go through the two-inverter
-    driver, the other pins straight behind 100 ohm.
+    driver, the other pins straight behind 100 ohm. vindex itself is set by
+    each point (index_line).
     """
     driven = set(loopdeck._code_names("d", 10) if driven is None else driven)
-    lines = ["vindex index 0 0"]
+    lines = []
     for pin in settings[0]:
         levels = [point[pin] * vdd for point in settings]
         if len(set(levels)) == 1:
@@ -249,14 +244,8 @@ def indexed_pins(vdd, settings, driven=None):
     return lines
 
 
-def points_control(labels, vectors):
-    """One operating point for each index, its vectors printed as LABEL_NAME."""
-    lines = ["", ".control", "set numdgt=12"]
-    for index, label in enumerate(labels):
-        lines += ["destroy all", f"alter vindex dc = {index}", "op"]
-        for name, expression in vectors.items():
-            lines += [f"let {label}_{name} = {expression}", f"print {label}_{name}"]
-    return lines + [f"echo \"{END_MARK} = 1\"", ".endc", ".end"]
+def index_line(index):
+    return [f"vindex index 0 {index}"]
 
 
 def dac_settings(codes, extra=None):
@@ -281,113 +270,60 @@ def control_settings(ring=False, load=True):
     return pins
 
 
-def dnl_deck(corner, netlist, codes, load=True):
+def dnl_body(corner, netlist, codes, load=True):
     settings = dac_settings(codes, control_settings(load=load))
     lines = [head(corner, "DAC carries at operating points", netlist)]
-    lines += indexed_pins(corner.vdd, settings) + blocks(load=load)
-    lines += points_control([f"c{code}" for code in codes], {"vctl": "v(vctl)"})
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + indexed_pins(corner.vdd, settings) + blocks(load=load)) + "\n"
 
 
-def measure_points(build, labels, vectors, folder, name):
-    """Values of every point, each point that found no operating point rerun alone.
+def merged_starts(*sources):
+    """Start of each label from its node voltages in the sources, a later source overriding an earlier one."""
+    starts = {}
+    for source in sources:
+        for label, nodes in source.items():
+            starts.setdefault(label, {}).update(nodes)
+    return starts
 
-    build(indices) writes a deck of those points. An operating point can fail
-    after others in the same deck and still be found from a fresh start
-    (seed 8 at code 768 at tt), so a failed point gets one fresh deck of its own.
+
+def cut_starts(starts, nodes):
+    """The starts with only the nodes that each label's circuit has."""
+    return {label: {node: volts for node, volts in start.items() if node in nodes.get(label, ())}
+            for label, start in starts.items()}
+
+
+class SeedStarts:
+    """Starts of the seeds' points from the nominal solution of the fully loaded circuit.
+
+    The unloaded circuit lacks the pump's and vtoi's nodes. The first seed
+    starts from the whole nominal solution, and ngspice ignores the nodes it
+    lacks, so its own solutions give the node list that later seeds are cut
+    to. A loaded rerun starts from the seed's own solution, with vtoi's and
+    the pump's nodes taken from the nominal one.
     """
-    run = run_deck(build(list(range(len(labels)))), folder, name)
-    values, failed = split_points(run.text, labels, vectors, name, run.returncode)
-    if len(failed) == len(labels):
-        raise ngspice.SimulationError(f"{name}: no point found its operating point; see {run.log}")
-    cpu = run.cpu_seconds
-    for index in failed:
-        single = run_deck(build([index]), folder, f"{name}_point{index}")
-        cpu += single.cpu_seconds
-        found = read_points(single.text, [f"{labels[index]}_{vector}" for vector in vectors],
-                            single.name, single.returncode)
-        values.update(found)
-    say(f"{name}: {len(labels)} points, {len(failed)} rerun alone, {cpu:.1f} s")
-    return Points(values, cpu)
+
+    def __init__(self, nominal):
+        self.nominal = nominal
+        self.nodes = None
+        self.solutions = {}
+
+    def unloaded(self):
+        return self.nominal if self.nodes is None else cut_starts(self.nominal, self.nodes)
+
+    def record(self, seed, solutions):
+        self.solutions[seed] = solutions
+        if self.nodes is None:
+            self.nodes = {label: set(nodes) for label, nodes in solutions.items()}
+
+    def loaded(self, seed):
+        return merged_starts(self.nominal, self.solutions[seed])
 
 
-def split_points(text, labels, vectors, name, returncode):
-    """Printed values, and the indices of points that printed none.
-
-    Every point starts with no plot left, so a point whose operating point
-    failed has no vector to print, and its let and print fail. ngspice then
-    exits with code 1 although the control block runs to its end, and its
-    error lines need not land next to the point in the log, so the end mark
-    and the printed values decide.
-    """
-    wanted = {f"{label}_{vector}": index for index, label in enumerate(labels) for vector in vectors}
-    values, ended = {}, False
-    for key, value in PRINTED.findall(text):
-        if key == END_MARK:
-            ended = True
-        elif key in wanted:
-            if key in values:
-                raise MeasurementError(f"{name}: {key} printed twice")
-            values[key] = float(value)
-    if not ended:
-        raise ngspice.SimulationError(f"{name}: the control block did not reach its end (exit code {returncode})")
-    failed = sorted({wanted[key] for key in wanted if key not in values})
-    return {key: value for key, value in values.items() if wanted[key] not in failed}, failed
-
-
-@dataclass
-class Points:
-    values: dict
-    cpu_seconds: float
-
-
-@dataclass
-class Deck:
-    name: str
-    log: Path
-    text: str
-    returncode: int
-    cpu_seconds: float
-
-
-def run_deck(deck_text, folder, name, minutes=10):
-    """Run a deck in batch and keep its log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60,
-                                  env=ngspice._environment(folder))
-        except subprocess.TimeoutExpired:
-            raise ngspice.SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return Deck(name, log, log.read_text(errors="replace"), done.returncode, cpu)
-
-
-def read_points(text, expected, name="run", returncode=0):
-    """Printed figures of a log, which must hold every expected name and the end mark."""
-    fatal = ngspice.FATAL.search(text) or ngspice.OPERATING_POINT.search(text)
-    if fatal:
-        raise ngspice.SimulationError(f"{name}: ngspice reported '{fatal.group(0).strip()}'")
-    if returncode != 0:
-        raise ngspice.SimulationError(f"{name}: ngspice exited with code {returncode}")
-    values = {}
-    for key, value in PRINTED.findall(text):
-        if key in values:
-            raise MeasurementError(f"{name}: {key} printed twice")
-        values[key] = float(value)
-    if values.pop(END_MARK, None) != 1:
-        raise ngspice.SimulationError(f"{name}: the control block did not reach its end")
-    missing = [key for key in expected if key not in values]
-    if missing:
-        raise MeasurementError(f"{name}: no {', '.join(missing[:5])}{' ...' if len(missing) > 5 else ''}")
-    return values
+def solve(body, labels, vectors, folder, name, starts=None):
+    """Operating points of the labelled indices, with a line of what they took."""
+    points = {label: index_line(index) for index, label in enumerate(labels)}
+    found = ngspice.operating_points(body, points, vectors, folder, name, starts)
+    say(f"{name}: {len(labels)} points, {len(found.rescued)} by stepping, {found.cpu_seconds:.1f} s")
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -424,17 +360,20 @@ def worst(figures):
     return key, figures[key]
 
 
-def seed_dnl(corner, netlist_text, seed, folder, carries=CARRIES, load=False):
-    """Carry steps of one seed, seed 0 with no offsets; without load the pump and vtoi are left off vctl."""
+def seed_dnl(corner, netlist_text, seed, folder, carries=CARRIES, load=False, starts=None):
+    """Carry steps of one seed, seed 0 with no offsets; without load the pump and vtoi are left off vctl.
+
+    starts maps each point's label to the node voltages it starts from.
+    Returns the steps, the LSB and the operating points.
+    """
     codes = dnl_codes(carries)
     path = Path(folder) / f"cells_seed{seed}.spice"
     path.write_text(with_mismatch(netlist_text, seed, corner.params["sigma_vt1"] if seed else 0.0))
     name = f"dnl_seed{seed}" + ("_load" if load else "")
-    points = measure_points(lambda indices: dnl_deck(corner, path, [codes[index] for index in indices], load=load),
-                            [f"c{code}" for code in codes], ["vctl"], folder, name)
-    vctl = {code: points.values[f"c{code}_vctl"] for code in codes}
-    steps, lsb = carry_dnl(vctl, carries)
-    return steps, lsb, points.cpu_seconds
+    labels = [f"c{code}" for code in codes]
+    points = solve(dnl_body(corner, path, codes, load=load), labels, {"vctl": "v(vctl)"}, folder, name, starts)
+    steps, lsb = carry_dnl({code: points.values[f"c{code}"]["vctl"] for code in codes}, carries)
+    return steps, lsb, points
 
 
 # ----------------------------------------------------------------------------
@@ -457,13 +396,11 @@ def step_deck(corner, start, stop):
 FINAL_VECTORS = {"vctl": "v(vctl)", "vbn": "v(vbn)", "vbp": "v(vbp)", "ring": "-i(vmeter)"}
 
 
-def final_deck(corner, codes):
-    """Settled values of the step decks' circuit at each code."""
+def final_body(corner, codes):
+    """The step decks' circuit at each code, for its settled values."""
     settings = dac_settings(codes, control_settings(ring=True))
     lines = [head(corner, "DAC step end points", corner.netlist, ring=True)]
-    lines += indexed_pins(corner.vdd, settings) + blocks(ring=True)
-    lines += points_control([f"c{code}" for code in codes], FINAL_VECTORS)
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + indexed_pins(corner.vdd, settings) + blocks(ring=True)) + "\n"
 
 
 def sample(time_axis, values, at):
@@ -525,10 +462,8 @@ def filter_rc(netlist, corner):
 
 def run_steps(corner, folder):
     codes = sorted({code for pair in STEPS.values() for code in pair})
-    finals = measure_points(lambda indices: final_deck(corner, [codes[index] for index in indices]),
-                            [f"c{code}" for code in codes], list(FINAL_VECTORS), folder, "steps_op")
-    settled = {code: {name: finals.values[f"c{code}_{name}"] for name in ("vctl", "vbn", "vbp", "ring")}
-               for code in codes}
+    finals = solve(final_body(corner, codes), [f"c{code}" for code in codes], FINAL_VECTORS, folder, "steps_op")
+    settled = {code: finals.values[f"c{code}"] for code in codes}
     cpu = finals.cpu_seconds
     lsb = (settled[TOP_CODE]["vctl"] - settled[0]["vctl"]) / TOP_CODE
     rc = filter_rc(Path(corner.netlist).read_text(), corner)
@@ -573,20 +508,23 @@ def confirm_worst(per_seed, rerun, tolerance):
 
 def seed_figures(corner, netlist_text, seeds):
     """Worst carry over the seeds, the worst seed rerun with the pump and vtoi on vctl."""
-    steps, _, cpu = seed_dnl(corner, netlist_text, 0, corner.folder)
+    steps, _, nominal_points = seed_dnl(corner, netlist_text, 0, corner.folder, load=True)
+    cpu = nominal_points.cpu_seconds
     nominal = worst(steps)
     say(f"nominal devices: worst step at {nominal[0]}, {nominal[1]:+.4f} LSB")
-    per_seed = {}
+    per_seed, starts = {}, SeedStarts(nominal_points.solutions)
     for seed in range(1, seeds + 1):
-        steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder)
-        cpu += seconds
+        steps, lsb, points = seed_dnl(corner, netlist_text, seed, corner.folder, starts=starts.unloaded())
+        cpu += points.cpu_seconds
+        starts.record(seed, points.solutions)
         carry, value = worst(steps)
         per_seed[seed] = (carry, value)
         say(f"seed {seed}: worst step at {carry}, {value:+.4f} LSB")
 
     def rerun(seed):
-        steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder, load=True)
-        return (*worst(steps), seconds)
+        steps, lsb, points = seed_dnl(corner, netlist_text, seed, corner.folder, load=True,
+                                      starts=starts.loaded(seed))
+        return (*worst(steps), points.cpu_seconds)
 
     seed, (carry, value), reruns, seconds = confirm_worst(per_seed, rerun, DNL_AGREEMENT)
     cpu += seconds

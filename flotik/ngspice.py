@@ -5,8 +5,11 @@
 
 A run is judged finished only when its raw file reaches the stop time of
 the transient: ngspice can abort an analysis and still exit with code 0.
+Operating points run through operating_points, each point from a start
+near its solution.
 """
 
+import math
 import os
 import re
 import resource
@@ -16,6 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from flotik import rawfile
+from flotik.measure import MeasurementError
 
 # Log lines that void a run
 FATAL = re.compile(
@@ -143,3 +147,188 @@ def _environment(folder):
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment["OMP_NUM_THREADS"] = "1"
     return environment
+
+
+# ----------------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------------
+# ngspice starts every op from zero, and from zero, or from another code's
+# solution, Newton diverges on these decks, because the kit's BSIM-CMG
+# carries no voltage limiting. Every op then fell into gmin stepping at
+# some 450 iterations. Each point is therefore a circuit of its own, with
+# a .nodeset on every node from a solution near it, and one driver deck
+# sources the points in turn. Newton alone then converges in five or six
+# iterations. A point it misses is solved with gmin and source stepping
+# from zero and then polished by Newton alone from that solution, so every
+# value printed comes from a plain Newton solve. The stepping first skips
+# the plain Newton from zero, which only diverges and costs 40% of the
+# stepping's time, and a point that this misses gets the whole ladder. The transient operating
+# point never runs, since its end state need not be a DC solution.
+#
+# The bias core's loop is nearly flat, so Newton converges only linearly
+# there, and at the default reltol of 1e-3 it stopped with vbp 68 uV off,
+# which moved vctl by 0.75 LSB at code 1023 (pump bench seed 2 at tt).
+# Newton runs at reltol 1e-6, which costs two or three iterations and
+# agrees with 1e-9 to twelve digits.
+
+DIRECT = "optran 1 0 0 0 0 0"
+STEPPING = ("optran 0 1 1 0 0 0", "optran 1 1 1 0 0 0")
+PRECISION = ".options reltol=1e-6"
+END_MARK = "bench_end"
+PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+SOLUTION_LINE = re.compile(r"^(\S+) = ([-+0-9.eE]+|-?nan|-?inf)$", re.IGNORECASE)
+
+
+@dataclass
+class OperatingPoints:
+    values: dict               # label: {vector: value}
+    solutions: dict            # label: {node: volts}
+    rescued: list              # labels that needed stepping
+    cpu_seconds: float
+
+
+def operating_points(body, points, vectors, folder, name, starts=None, minutes=10):
+    """The vectors at every point, each solved from its start, or rescued when it has none or Newton misses.
+
+    body is the deck shared by the points, title first and no .end. points
+    maps each label to the lines that fix that point, vectors maps a
+    vector's name to its expression, and starts maps a label to node
+    voltages to start from.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    shared = folder / f"{name}.body"
+    shared.write_text(body.rstrip() + "\n")
+    starts = starts or {}
+    values, solutions, cpu = {}, {}, 0.0
+
+    first = [label for label in points if starts.get(label)]
+    if first:
+        found, solved, seconds = _driver(shared, points, first, vectors, starts, DIRECT, folder, name, minutes)
+        values.update(found)
+        solutions.update(solved)
+        cpu += seconds
+
+    rescued = [label for label in points if label not in values]
+    stepped = {}
+    for tier, mode in enumerate(STEPPING):
+        left = [label for label in rescued if label not in stepped]
+        if left:
+            _, solved, seconds = _driver(shared, points, left, vectors, {}, mode, folder,
+                                         f"{name}_rescue" + (f"{tier}" if tier else ""), minutes)
+            stepped.update(solved)
+            cpu += seconds
+    if rescued:
+        polish = [label for label in rescued if label in stepped]
+        if polish:
+            found, solved, seconds = _driver(shared, points, polish, vectors, stepped, DIRECT, folder,
+                                             f"{name}_polish", minutes)
+            values.update(found)
+            solutions.update(solved)
+            cpu += seconds
+
+    missing = [label for label in points if label not in values]
+    if missing:
+        raise SimulationError(f"{name}: no operating point at {', '.join(missing)}; see {folder / name}_rescue.log")
+    return OperatingPoints(values, solutions, rescued, cpu)
+
+
+def point_circuit(shared, lines, start, precise=True):
+    """One point: the shared deck, the lines that fix the point and a .nodeset on every started node."""
+    text = [f"* point of {shared.name}", f".include {shared}", *lines] + ([PRECISION] if precise else [])
+    text += [f".nodeset v({node})={volts:.12g}" for node, volts in start.items()]
+    return "\n".join(text + [".end"]) + "\n"
+
+
+def driver_deck(circuits, vectors, mode):
+    """Source each (label, circuit file, solution file) in turn, solve it and print its vectors."""
+    lines = [f"* {len(circuits)} operating points", ".control", "set numdgt=12"]
+    for label, circuit, solution in circuits:
+        # destroy leaves no plot, so a point whose op fails prints nothing
+        lines += [f"source {circuit}", mode, "destroy all", "op", f"print all > {solution}"]
+        for vector, expression in vectors.items():
+            lines += [f"let {label}_{vector} = {expression}", f"print {label}_{vector}"]
+        lines.append("remcirc")
+    return "\n".join(lines + [f'echo "{END_MARK} = 1"', ".endc", ".end"]) + "\n"
+
+
+def _driver(shared, points, labels, vectors, starts, mode, folder, name, minutes):
+    circuits = []
+    for label in labels:
+        circuit = folder / f"{name}_{label}.cir"
+        circuit.write_text(point_circuit(shared, points[label], starts.get(label, {}), mode == DIRECT))
+        circuits.append((label, circuit, folder / f"{name}_{label}.op"))
+    text, returncode, cpu = _batch(driver_deck(circuits, vectors, mode), folder, name, minutes)
+    found = printed_points(text, labels, vectors, name, returncode)
+    unexpected = (FALLBACK if mode == DIRECT else TRANSIENT_OP).search(text)
+    if unexpected:
+        raise SimulationError(f"{name}: ngspice reported '{unexpected.group(0)}' where it was switched off; "
+                              f"see {folder / name}.log")
+    solved = {label: read_solution(Path(solution).read_text(), str(solution))
+              for label, _, solution in circuits if label in found}
+    return found, solved, cpu
+
+
+def _batch(deck_text, folder, name, minutes):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60, env=_environment(folder))
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return log.read_text(errors="replace"), done.returncode, cpu
+
+
+def printed_points(text, labels, vectors, name="run", returncode=0):
+    """{label: {vector: value}} of the points that printed every vector.
+
+    A point whose op failed prints nothing, and ngspice then exits with
+    code 1 although the control block runs to its end, so the end mark
+    and the printed values decide.
+    """
+    wanted = {f"{label}_{vector}": (label, vector) for label in labels for vector in vectors}
+    printed, ended = {}, False
+    for key, value in PRINTED.findall(text):
+        if key == END_MARK:
+            ended = True
+        elif key in wanted:
+            if key in printed:
+                raise MeasurementError(f"{name}: {key} printed twice")
+            printed[key] = float(value)
+    if not ended:
+        raise SimulationError(f"{name}: the control block did not reach its end (exit code {returncode})")
+    found = {}
+    for label in labels:
+        keys = [f"{label}_{vector}" for vector in vectors]
+        if all(key in printed for key in keys):
+            found[label] = {vector: printed[f"{label}_{vector}"] for vector in vectors}
+    return found
+
+
+def read_solution(text, name="solution"):
+    """Node voltages of a `print all` listing; branch currents and device nodes (with #) are left out."""
+    nodes = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = SOLUTION_LINE.match(line.strip())
+        if not match:
+            raise MeasurementError(f"{name}:{number}: unreadable line {line.strip()!r}")
+        node, value = match.groups()
+        if "#" in node:
+            continue
+        volts = float(value)
+        if not math.isfinite(volts):
+            raise MeasurementError(f"{name}:{number}: {node} = {value}")
+        nodes[node] = volts
+    if not nodes:
+        raise MeasurementError(f"{name} holds no node voltage")
+    return nodes

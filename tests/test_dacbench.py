@@ -3,15 +3,13 @@
 # Known-answer cases for the DAC and pump bench measurements
 # =============================================================================
 
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from flotik import cpbench, dacbench, ngspice
+from flotik import cpbench, dacbench
 from flotik.measure import MeasurementError
 
-CASES = Path(__file__).parent / "cases"
 LSB = 230e-6
 
 
@@ -96,25 +94,37 @@ def test_missing_or_falling_codes_fail():
 
 
 # -----------------------------------------------------------------------------
-# Printed points
+# Starts of the operating points
 # -----------------------------------------------------------------------------
 
-def test_points_read_from_log():
-    values = dacbench.read_points((CASES / "dac_points.log").read_text(), ["c511_vctl", "c512_vctl"])
-    assert values["c511_vctl"] == pytest.approx(1.139423594168e-01)
-    assert values["c512_vctl"] - values["c511_vctl"] == pytest.approx(82.0873e-6, rel=1e-4)
+def test_later_start_overrides_earlier():
+    nominal = {"c0": {"vctl": 0.0, "vbc": 0.20, "xvtoi.x": 0.6}, "c1": {"vctl": 0.1}}
+    own = {"c0": {"vctl": 0.002, "vbp": 0.37}}
+    starts = dacbench.merged_starts(nominal, own)
+    assert starts["c0"] == {"vctl": 0.002, "vbc": 0.20, "xvtoi.x": 0.6, "vbp": 0.37}
+    assert starts["c1"] == {"vctl": 0.1}
+    assert dacbench.merged_starts(own, nominal)["c0"]["vctl"] == 0.0
+    assert nominal["c0"]["vctl"] == 0.0
 
 
-def test_points_without_end_or_value_fail():
-    text = (CASES / "dac_points.log").read_text()
-    with pytest.raises(ngspice.SimulationError):
-        dacbench.read_points(text.replace("bench_end = 1", ""), ["c511_vctl"])
-    with pytest.raises(MeasurementError):
-        dacbench.read_points(text, ["c511_vctl", "c640_vctl"])
-    with pytest.raises(MeasurementError):
-        dacbench.read_points(text + "c511_vctl = 1.0\n", ["c511_vctl"])
-    with pytest.raises(ngspice.SimulationError):
-        dacbench.read_points(text + "Error: Transient op failed, timestep too small\n", ["c511_vctl"])
+def test_starts_cut_to_the_circuit_nodes():
+    starts = {"c0": {"vctl": 0.0, "vbc": 0.2}, "c1": {"vctl": 0.1, "vbc": 0.3}}
+    cut = dacbench.cut_starts(starts, {"c0": {"vctl"}, "c1": {"vctl", "vbc"}})
+    assert cut == {"c0": {"vctl": 0.0}, "c1": {"vctl": 0.1, "vbc": 0.3}}
+    assert dacbench.cut_starts(starts, {}) == {"c0": {}, "c1": {}}
+
+
+def test_seed_starts_learn_the_unloaded_nodes_from_the_first_seed():
+    nominal = {"c0": {"vctl": 0.0, "vbc": 0.2}, "c1": {"vctl": 0.1, "vbc": 0.3}}
+    starts = dacbench.SeedStarts(nominal)
+    assert starts.unloaded() == nominal
+    starts.record(1, {"c0": {"vctl": 0.001}, "c1": {"vctl": 0.102}})
+    assert starts.unloaded() == {"c0": {"vctl": 0.0}, "c1": {"vctl": 0.1}}
+    starts.record(2, {"c0": {"vctl": 0.003}, "c1": {"vctl": 0.098}})
+    assert starts.loaded(2) == {"c0": {"vctl": 0.003, "vbc": 0.2}, "c1": {"vctl": 0.098, "vbc": 0.3}}
+    assert starts.loaded(1)["c1"]["vctl"] == 0.102
+    with pytest.raises(KeyError):
+        starts.loaded(3)
 
 
 # -----------------------------------------------------------------------------
@@ -209,17 +219,6 @@ def test_ratio_missing_point_fails():
     del vctl[cpbench.label(768, cpbench.REFERENCE_KP, 0)]
     with pytest.raises(MeasurementError):
         cpbench.ratio_errors(vctl)
-
-
-def test_point_without_value_is_rerun_and_end_required():
-    text = (CASES / "dac_points.log").read_text()
-    values, failed = dacbench.split_points(text.replace("c512_vctl = 1.140244467317e-01", "Error: RHS invalid"),
-                                           ["c511", "c512"], ["vctl"], "case", 1)
-    assert failed == [1] and list(values) == ["c511_vctl"]
-    values, failed = dacbench.split_points(text, ["c512", "c511"], ["vctl"], "case", 0)
-    assert failed == [] and values["c512_vctl"] > values["c511_vctl"]
-    with pytest.raises(ngspice.SimulationError):
-        dacbench.split_points(text.replace("bench_end = 1", ""), ["c511", "c512"], ["vctl"], "case", 0)
 
 
 def test_clean_step_carries_no_extra_charge():

@@ -2,7 +2,12 @@
 # test_ngspice.py  Solver fallback of the batch runner
 # ============================================================================
 
+from pathlib import Path
+
+import pytest
+
 from flotik import ngspice
+from flotik.measure import MeasurementError
 
 
 def test_klu_option_taken_out():
@@ -24,3 +29,79 @@ def test_operating_point_failures_recognised():
 def test_a_plain_error_carries_no_log():
     error = ngspice.SimulationError("x")
     assert error.log_text == "" and error.cpu_seconds == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_printed_points_known_answer():
+    text = (CASES / "op_points.log").read_text()
+    found = ngspice.printed_points(text, ["c895", "c896", "c1023"], {"vctl": "v(vctl)"}, "case", 1)
+    assert list(found) == ["c896", "c1023"]
+    assert found["c896"]["vctl"] == pytest.approx(2.114119620249e-01, rel=1e-12)
+    assert found["c1023"]["vctl"] - found["c896"]["vctl"] == pytest.approx(29.689e-3, rel=1e-4)
+
+
+def test_printed_points_need_every_vector_and_the_end():
+    text = (CASES / "op_points.log").read_text()
+    assert ngspice.printed_points(text, ["c896"], {"vctl": "v(vctl)", "vbp": "v(vbp)"}) == {}
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.printed_points(text.replace("bench_end = 1", ""), ["c896"], {"vctl": "v(vctl)"})
+    with pytest.raises(MeasurementError):
+        ngspice.printed_points(text + "c896_vctl = 0.2\n", ["c896"], {"vctl": "v(vctl)"})
+
+
+def test_solution_read_without_branches():
+    nodes = ngspice.read_solution((CASES / "op_solution.txt").read_text())
+    assert nodes["vctl"] == pytest.approx(0.2114119620249, rel=1e-12)
+    assert nodes["xdac.gate"] - nodes["vbp"] == pytest.approx(24.33e-6, rel=1e-3)
+    assert not any("#" in node for node in nodes)
+    assert len(nodes) == 6
+
+
+def test_garbled_or_empty_solution_fails():
+    text = (CASES / "op_solution.txt").read_text()
+    with pytest.raises(MeasurementError):
+        ngspice.read_solution(text.replace("vbn = 3.191955849245e-01", "vbn = 3.19195584924"
+                                           "doAnalyses: Too many iterations"))
+    with pytest.raises(MeasurementError):
+        ngspice.read_solution(text + "vdd = nan\n")
+    with pytest.raises(MeasurementError):
+        ngspice.read_solution("bd0_src#branch = 2.3e-12\n")
+    with pytest.raises(MeasurementError):
+        ngspice.read_solution("")
+
+
+def test_point_circuit_starts_every_node_and_tightens_newton():
+    text = ngspice.point_circuit(Path("/runs/body.sp"), ["vindex index 0 3"], {"vctl": 0.21, "xdac.gate": 0.377})
+    lines = text.splitlines()
+    assert lines[1] == ".include /runs/body.sp" and lines[2] == "vindex index 0 3"
+    assert ".nodeset v(vctl)=0.21" in lines and ".nodeset v(xdac.gate)=0.377" in lines
+    assert ngspice.PRECISION in lines and lines[-1] == ".end"
+    assert ngspice.PRECISION not in ngspice.point_circuit(Path("/b"), [], {}, precise=False)
+
+
+def test_driver_clears_the_plot_before_each_op():
+    text = ngspice.driver_deck([("c0", "/r/c0.cir", "/r/c0.op"), ("c1", "/r/c1.cir", "/r/c1.op")],
+                               {"vctl": "v(vctl)"}, ngspice.DIRECT)
+    lines = text.splitlines()
+    for label in ("c0", "c1"):
+        at = lines.index(f"source /r/{label}.cir")
+        assert lines[at:at + 5] == [f"source /r/{label}.cir", ngspice.DIRECT, "destroy all", "op",
+                                    f"print all > /r/{label}.op"]
+        assert f"let {label}_vctl = v(vctl)" in lines
+    assert lines.index("source /r/c1.cir") > lines.index("remcirc")
+    assert f'echo "{ngspice.END_MARK} = 1"' in lines
+
+
+def test_direct_newton_allows_no_stepping():
+    assert ngspice.DIRECT.split()[1:4] == ["1", "0", "0"] and ngspice.DIRECT.split()[4:] == ["0", "0", "0"]
+    for mode in ngspice.STEPPING:
+        assert mode.split()[2:4] == ["1", "1"] and mode.split()[4:] == ["0", "0", "0"]
+    assert ngspice.FALLBACK.search("Note: Starting dynamic gmin stepping")
+    assert ngspice.FALLBACK.search("Note: Transient op started")
+    assert not ngspice.FALLBACK.search("No. of Data Rows : 1")
