@@ -318,11 +318,16 @@ class SeedStarts:
         return merged_starts(self.nominal, self.solutions[seed])
 
 
-def solve(body, labels, vectors, folder, name, starts=None):
-    """Operating points of the labelled indices, with a line of what they took."""
-    points = {label: index_line(index) for index, label in enumerate(labels)}
+def point_lines(labels, subset=None):
+    """The index line of each label, or of a subset of the labels, at its place in the whole list."""
+    return {label: index_line(index) for index, label in enumerate(labels) if subset is None or label in subset}
+
+
+def solve(body, labels, vectors, folder, name, starts=None, subset=None):
+    """Operating points of the labelled indices, or of a subset of the labels, with a line of what they took."""
+    points = point_lines(labels, subset)
     found = ngspice.operating_points(body, points, vectors, folder, name, starts)
-    say(f"{name}: {len(labels)} points, {len(found.rescued)} by stepping, {found.cpu_seconds:.1f} s")
+    say(f"{name}: {len(points)} points, {len(found.rescued)} by stepping, {found.cpu_seconds:.1f} s")
     return found
 
 
@@ -383,10 +388,12 @@ def seed_dnl(corner, netlist_text, seed, folder, carries=CARRIES, load=False, st
 STEP_SAVES = ("v(vctl)", "v(vbn)", "v(vbp)", "v(vbc)", "i(vmeter)")
 
 
-def step_deck(corner, start, stop):
+def step_deck(corner, start, stop, start_nodes=None):
+    """A code step; start_nodes, the operating point of the start code, seeds the transient's own."""
     vdd = corner.vdd
     lines = [head(corner, f"DAC step {start} to {stop}", corner.netlist, ring=True)]
     lines += static_pins(vdd, control_settings(ring=True)) + dac_pins_step(vdd, start, stop, STEP_AT) + blocks(ring=True)
+    lines += [f".nodeset v({node})={volts:.12g}" for node, volts in (start_nodes or {}).items() if node != "index"]
     lines += ["", ".options method=trap klu",
               f".tran 1p {STEP_STOP:.6e} 0 {STEP_MAX_STEP:.3e}",
               ".save " + " ".join(STEP_SAVES), ".end"]
@@ -460,16 +467,32 @@ def filter_rc(netlist, corner):
     return found["Rfilter"] * found["Cfilter"]
 
 
-def run_steps(corner, folder):
+def run_steps(corner, folder, nominal=None):
+    """Figures of every step, and their CPU time.
+
+    The ring's nodes of every end point start from code 0's solution, and
+    the others from nominal, the carries' solutions at the same code, when
+    given. The step runs' own operating points start from the end points.
+    """
     codes = sorted({code for pair in STEPS.values() for code in pair})
-    finals = solve(final_body(corner, codes), [f"c{code}" for code in codes], FINAL_VECTORS, folder, "steps_op")
+    body = final_body(corner, codes)
+    labels = [f"c{code}" for code in codes]
+    first = solve(body, labels, FINAL_VECTORS, folder, "steps_op_first", subset=labels[:1])
+    ring = {label: first.solutions[labels[0]] for label in labels[1:]}
+    carries = {label: nodes for label, nodes in (nominal or {}).items() if label in labels}
+    starts = {label: {node: volts for node, volts in nodes.items() if node != "index"}
+              for label, nodes in merged_starts(ring, carries).items()}
+    rest = solve(body, labels, FINAL_VECTORS, folder, "steps_op", starts, subset=labels[1:])
+    finals = ngspice.OperatingPoints({**first.values, **rest.values}, {**first.solutions, **rest.solutions},
+                                     first.rescued + rest.rescued, first.cpu_seconds + rest.cpu_seconds)
     settled = {code: finals.values[f"c{code}"] for code in codes}
     cpu = finals.cpu_seconds
     lsb = (settled[TOP_CODE]["vctl"] - settled[0]["vctl"]) / TOP_CODE
     rc = filter_rc(Path(corner.netlist).read_text(), corner)
     results = {}
     for name, (start, stop) in STEPS.items():
-        run = ngspice.run(step_deck(corner, start, stop), folder, f"step_{name}", STEP_STOP)
+        deck = step_deck(corner, start, stop, finals.solutions[f"c{start}"])
+        run = ngspice.run(deck, folder, f"step_{name}", STEP_STOP)
         cpu += run.cpu_seconds
         signals = {key: run[key] for key in STEP_SAVES}
         results[name] = step_figures(run.time, signals, settled[start], settled[stop])
@@ -530,7 +553,8 @@ def seed_figures(corner, netlist_text, seeds):
     cpu += seconds
     return cpu, {"dnl_lsb": abs(value), "dnl_seed": seed, "dnl_code": carry,
                  "dnl_unloaded_lsb": abs(per_seed[seed][1]), "dnl_reruns": reruns,
-                 "dnl_nominal_lsb": abs(nominal[1]), "dnl_nominal_code": nominal[0], "lsb_uv": lsb * 1e6}
+                 "dnl_nominal_lsb": abs(nominal[1]), "dnl_nominal_code": nominal[0],
+                 "lsb_uv": lsb * 1e6}, nominal_points.solutions
 
 
 def bench_corner(args, cells=CELLS):
@@ -556,13 +580,14 @@ def main(argv=None):
     started = time.process_time()
     cpu = 0.0
     figures = {}
+    nominal = None
     if not args.no_dnl:
-        seconds, found = seed_figures(corner, netlist_text, seeds)
+        seconds, found, nominal = seed_figures(corner, netlist_text, seeds)
         cpu += seconds
         figures.update(found)
 
     if not args.no_steps:
-        results, seconds = run_steps(corner, corner.folder)
+        results, seconds = run_steps(corner, corner.folder, nominal)
         cpu += seconds
         figures.update({
             "step_ppm": results["step"]["ring_ppm"],

@@ -169,11 +169,14 @@ def _environment(folder):
 # there, and at the default reltol of 1e-3 it stopped with vbp 68 uV off,
 # which moved vctl by 0.75 LSB at code 1023 (pump bench seed 2 at tt).
 # Newton runs at reltol 1e-6, which costs two or three iterations and
-# agrees with 1e-9 to twelve digits.
+# agrees with 1e-9 to eight digits. The bench supply's branch current, a
+# sum of many leakages, then carries a few pA of rounding noise (ss, code
+# 0, with vtoi), so abstol is raised to 0.1 nA, which no node voltage
+# test depends on.
 
 DIRECT = "optran 1 0 0 0 0 0"
 STEPPING = ("optran 0 1 1 0 0 0", "optran 1 1 1 0 0 0")
-PRECISION = ".options reltol=1e-6"
+PRECISION = ".options reltol=1e-6 abstol=1e-10"
 END_MARK = "bench_end"
 PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)

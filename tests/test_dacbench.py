@@ -97,6 +97,15 @@ def test_missing_or_falling_codes_fail():
 # Starts of the operating points
 # -----------------------------------------------------------------------------
 
+def test_subset_keeps_each_label_at_its_index():
+    labels = ["c0", "c511", "c512", "c1023"]
+    assert dacbench.point_lines(labels) == {"c0": ["vindex index 0 0"], "c511": ["vindex index 0 1"],
+                                            "c512": ["vindex index 0 2"], "c1023": ["vindex index 0 3"]}
+    assert dacbench.point_lines(labels, labels[2:]) == {"c512": ["vindex index 0 2"], "c1023": ["vindex index 0 3"]}
+    assert dacbench.point_lines(labels, ["c1023", "c0"]) == {"c0": ["vindex index 0 0"],
+                                                             "c1023": ["vindex index 0 3"]}
+
+
 def test_later_start_overrides_earlier():
     nominal = {"c0": {"vctl": 0.0, "vbc": 0.20, "xvtoi.x": 0.6}, "c1": {"vctl": 0.1}}
     own = {"c0": {"vctl": 0.002, "vbp": 0.37}}
