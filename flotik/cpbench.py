@@ -21,9 +21,8 @@ from flotik.measure import MeasurementError
 CELLS = ("bias", "cp", "dac", "lpf", "vtoi")
 
 # vctl at both ends of the control range, with the pump's step on top.
-# Every operating point with the pump on vctl costs about 0.8 s, so the
-# middle of the range, which fell between the ends at nominal devices, is
-# left out.
+# The middle of the range fell between the ends at nominal devices, so it
+# is left out.
 CODES = (0, 1023)
 # The calibration measures the DAC step between a quarter and three
 # quarters of full scale, so the pump is held to that step.

@@ -12,3 +12,42 @@ digits (``1.650970319464885e-05`` read as ``1.650970319464885e-0``), and a wrong
 final value was returned without an error. ngspice ends every ASCII value
 section with a line break, so the reader now rejects a section that does not
 end on one.
+
+2. Operating points that started from zero
+==========================================
+
+The DAC and pump benches solved each code of a mismatch seed as one op of
+a deck that held every point, and ngspice starts every op from zero. The
+kit's BSIM-CMG carries no voltage limiting, so Newton from zero, or from
+the solution of another code, diverges to NaN, and every point fell into
+gmin stepping at some 450 iterations. A point that dynamic gmin stepping
+missed went on through true gmin and source stepping to ngspice's transient
+operating point, which took 60 to 130 s and whose end state need not be a
+DC solution, and a point that then printed nothing was run again alone. At
+the default reltol of 1e-3 Newton can also stop short in the bias core,
+whose loop is nearly flat. From the nominal start it stopped with vbp
+68 uV off and vctl 0.75 LSB high at code 1023 on seed 2 at tt.
+
+Each point is now a circuit of its own with a .nodeset on every node from
+the nominal solution at the same point, and one driver deck sources the
+points in turn (``ngspice.operating_points``). Newton alone runs at reltol
+1e-6, with abstol at 0.1 nA because a bench supply current carried a few pA
+of rounding noise at ss. A seed's point then converges in five to eight
+iterations. The nominal points, and a point that Newton misses, are solved
+by gmin and source stepping and polished by Newton from that solution, and
+the transient operating point is switched off, so every printed value is a
+Newton solution.
+
+The figures and CPU time of the two benches are given below, before the
+change from the clean-clone sign-off run of commit 2bfd12c with the pool
+full, and after it from ``signoff sim`` of each bench at each corner with
+12 to 15 processes running on the 8 cores (schematic, 30 seeds).
+
+==========================  =====================  =====================
+Figure                      before (tt, ss, ff)    after (tt, ss, ff)
+==========================  =====================  =====================
+cp ratio_err_pct            6.65, 19.75, 7.42      6.649, 19.742, 7.421
+dac dnl_lsb                 1.269, 1.215, 1.804    1.269, 1.215, 1.804
+cp CPU (s)                  414, 217, 582          32, 23, 66
+dac CPU (s)                 259, 248, 385          46, 55, 50
+==========================  =====================  =====================
