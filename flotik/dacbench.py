@@ -483,8 +483,7 @@ def run_steps(corner, folder, nominal=None):
     starts = {label: {node: volts for node, volts in nodes.items() if node != "index"}
               for label, nodes in merged_starts(ring, carries).items()}
     rest = solve(body, labels, FINAL_VECTORS, folder, "steps_op", starts, subset=labels[1:])
-    finals = ngspice.OperatingPoints({**first.values, **rest.values}, {**first.solutions, **rest.solutions},
-                                     first.rescued + rest.rescued, first.cpu_seconds + rest.cpu_seconds)
+    finals = ngspice.joined_points(first, rest)
     settled = {code: finals.values[f"c{code}"] for code in codes}
     cpu = finals.cpu_seconds
     lsb = (settled[TOP_CODE]["vctl"] - settled[0]["vctl"]) / TOP_CODE

@@ -192,6 +192,17 @@ class OperatingPoints:
     cpu_seconds: float
 
 
+def joined_points(*parts):
+    """One OperatingPoints of several runs over different points."""
+    joined = OperatingPoints({}, {}, [], 0.0)
+    for part in parts:
+        joined.values.update(part.values)
+        joined.solutions.update(part.solutions)
+        joined.rescued += part.rescued
+        joined.cpu_seconds += part.cpu_seconds
+    return joined
+
+
 def operating_points(body, points, vectors, folder, name, starts=None, minutes=10):
     """The vectors at every point, each solved from its start, or rescued when it has none or Newton misses.
 

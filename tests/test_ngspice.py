@@ -105,3 +105,12 @@ def test_direct_newton_allows_no_stepping():
     assert ngspice.FALLBACK.search("Note: Starting dynamic gmin stepping")
     assert ngspice.FALLBACK.search("Note: Transient op started")
     assert not ngspice.FALLBACK.search("No. of Data Rows : 1")
+
+
+def test_joined_points_add_their_cpu_and_keep_every_point():
+    first = ngspice.OperatingPoints({"c0": {"vctl": 0.0}}, {"c0": {"vctl": 0.0}}, ["c0"], 1.5)
+    rest = ngspice.OperatingPoints({"c1": {"vctl": 0.1}}, {"c1": {"vctl": 0.1}}, [], 0.25)
+    joined = ngspice.joined_points(first, rest)
+    assert joined.values == {"c0": {"vctl": 0.0}, "c1": {"vctl": 0.1}}
+    assert joined.rescued == ["c0"] and joined.cpu_seconds == 1.75
+    assert first.values == {"c0": {"vctl": 0.0}}
