@@ -324,11 +324,26 @@ def point_lines(labels, subset=None):
 
 
 def solve(body, labels, vectors, folder, name, starts=None, subset=None):
-    """Operating points of the labelled indices, or of a subset of the labels, with a line of what they took."""
+    """Operating points of the labelled indices, or of a subset of the labels, with a line of what they took.
+
+    Every point also prints its own index, which must be the one its label
+    was given, so a point can never report another point's circuit.
+    """
     points = point_lines(labels, subset)
-    found = ngspice.operating_points(body, points, vectors, folder, name, starts)
+    found = ngspice.operating_points(body, points, {**vectors, "index": "v(index)"}, folder, name, starts)
+    check_indices(found.values, labels, name)
+    for values in found.values.values():
+        del values["index"]
     say(f"{name}: {len(points)} points, {len(found.rescued)} by stepping, {found.cpu_seconds:.1f} s")
     return found
+
+
+def check_indices(values, labels, name="run"):
+    """Each label's printed index against its place in labels."""
+    for label, printed in values.items():
+        expected = labels.index(label)
+        if abs(printed["index"] - expected) > 1e-6:
+            raise MeasurementError(f"{name}: point {label} ran at index {printed['index']:g}, not {expected}")
 
 
 # ----------------------------------------------------------------------------

@@ -106,6 +106,15 @@ def test_subset_keeps_each_label_at_its_index():
                                                              "c1023": ["vindex index 0 3"]}
 
 
+def test_point_run_at_another_index_fails():
+    labels = ["c0", "c511", "c512"]
+    dacbench.check_indices({"c0": {"index": 0.0}, "c512": {"index": 2.0}}, labels)
+    with pytest.raises(MeasurementError):
+        dacbench.check_indices({"c511": {"index": 0.0}}, labels)
+    with pytest.raises(MeasurementError):
+        dacbench.check_indices({"c512": {"index": 1.0}, "c0": {"index": 0.0}}, labels)
+
+
 def test_later_start_overrides_earlier():
     nominal = {"c0": {"vctl": 0.0, "vbc": 0.20, "xvtoi.x": 0.6}, "c1": {"vctl": 0.1}}
     own = {"c0": {"vctl": 0.002, "vbp": 0.37}}
