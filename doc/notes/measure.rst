@@ -38,16 +38,28 @@ by gmin and source stepping and polished by Newton from that solution, and
 the transient operating point is switched off, so every printed value is a
 Newton solution.
 
+Every printed point also carries its own index, which must match its
+label, so a point can never report another point's circuit.
+
 The figures and CPU time of the two benches are given below, before the
 change from the clean-clone sign-off run of commit 2bfd12c with the pool
-full, and after it from ``signoff sim`` of each bench at each corner with
-12 to 15 processes running on the 8 cores (schematic, 30 seeds).
+full, and after it from ``signoff sim`` of each bench at each corner at
+commit da7fb41, with a load average of 5.5 to 6.5 on the 8 cores
+(schematic, 30 seeds). Every figure of both benches printed the same value
+to the fourth digit. The DAC step figures under 2 ppm differ by up to
+0.6 ppm from the table of note 13 of the pump and DAC failure notes, whose
+end points were solved at the default reltol.
 
 ==========================  =====================  =====================
 Figure                      before (tt, ss, ff)    after (tt, ss, ff)
 ==========================  =====================  =====================
 cp ratio_err_pct            6.65, 19.75, 7.42      6.649, 19.742, 7.421
 dac dnl_lsb                 1.269, 1.215, 1.804    1.269, 1.215, 1.804
-cp CPU (s)                  414, 217, 582          32, 23, 66
-dac CPU (s)                 259, 248, 385          46, 55, 50
+cp CPU (s)                  414, 217, 582          32, 21, 39
+dac CPU (s)                 259, 248, 385          43, 44, 48
 ==========================  =====================  =====================
+
+At tt the first run of seed 15 of the pump bench had put the kp = 10
+point at code 1023 at the kp = 14 level (+41.7%), and the seed was rerun
+with the full load. From the nominal start it gives +5.11%. No other seed's worst moved by more than
+0.001 percentage points.
