@@ -114,3 +114,27 @@ def test_joined_points_add_their_cpu_and_keep_every_point():
     assert joined.values == {"c0": {"vctl": 0.0}, "c1": {"vctl": 0.1}}
     assert joined.rescued == ["c0"] and joined.cpu_seconds == 1.75
     assert first.values == {"c0": {"vctl": 0.0}}
+
+
+DIVIDER = "* divider\nr1 top mid 1k\nr2 mid 0 3k\n"
+
+
+def test_points_rescued_then_started_give_the_divider(tmp_path):
+    points = {"low": ["vsup top 0 0.4"], "high": ["vsup top 0 0.8"]}
+    first = ngspice.operating_points(DIVIDER, points, {"mid": "v(mid)"}, tmp_path, "first")
+    assert sorted(first.rescued) == ["high", "low"]
+    assert first.values["low"]["mid"] == pytest.approx(0.3, rel=1e-9)
+    assert first.values["high"]["mid"] == pytest.approx(0.6, rel=1e-9)
+    assert first.solutions["high"]["top"] == pytest.approx(0.8, rel=1e-9)
+    again = ngspice.operating_points(DIVIDER, points, {"mid": "v(mid)"}, tmp_path, "again", first.solutions)
+    assert again.rescued == [] and again.values["high"]["mid"] == pytest.approx(0.6, rel=1e-9)
+    assert ".nodeset v(mid)=" in (tmp_path / "again_low.cir").read_text()
+
+
+def test_point_that_cannot_be_solved_fails(tmp_path):
+    points = {"good": ["vsup top 0 0.4"], "clash": ["vsup top 0 0.4", "va x 0 1", "vb x 0 2"]}
+    with pytest.raises(ngspice.SimulationError, match="no operating point at clash"):
+        ngspice.operating_points(DIVIDER, points, {"mid": "v(mid)"}, tmp_path, "clash")
+    points = {"good": ["vsup top 0 0.4"], "garbled": ["vsup top 0 0.4", "rleak mid 0 {missing}"]}
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.operating_points(DIVIDER, points, {"mid": "v(mid)"}, tmp_path, "garbled")
