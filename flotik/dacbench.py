@@ -211,14 +211,12 @@ def reference_copy(netlist):
 # Operating-point runs
 # ----------------------------------------------------------------------------
 # Every point is its own operating point, with the pin sources following
-# one index source through tables, and each point is solved by Newton from
-# a start near it (ngspice.operating_points). The nominal devices start
-# from nothing and are rescued by stepping, and every seed starts from the
-# nominal solution at the same point. The pump and vtoi on vctl make the
-# nominal points four times dearer, and the seeds run without them, so the
-# nominal run carries the full load and the seeds take the nodes they
-# have. The worst seed is rerun with the full load from its own solution,
-# vtoi's nodes from the nominal one.
+# one index source through tables (ngspice.operating_points). The nominal
+# devices are solved by stepping with the pump and vtoi on vctl, and every
+# seed starts from that solution at the same point without them, since
+# they make a point four times dearer. The worst seed is rerun with the
+# full load from its own solution, the pump's and vtoi's nodes from the
+# nominal one.
 
 
 def indexed_pins(vdd, settings, driven=None):

@@ -152,29 +152,22 @@ def _environment(folder):
 # ----------------------------------------------------------------------------
 # Operating points
 # ----------------------------------------------------------------------------
-# ngspice starts every op from zero, and from zero, or from another code's
-# solution, Newton diverges on these decks, because the kit's BSIM-CMG
-# carries no voltage limiting. Every op then fell into gmin stepping at
-# some 450 iterations. Each point is therefore a circuit of its own, with
-# a .nodeset on every node from a solution near it, and one driver deck
-# sources the points in turn. Newton alone then converges in five or six
-# iterations. A point it misses is solved with gmin and source stepping
-# from zero and then polished by Newton alone from that solution, so every
-# value printed comes from a plain Newton solve. The stepping first skips
-# the plain Newton from zero, which only diverges and costs 40% of the
-# stepping's time, and a point that this misses gets the whole ladder. The transient operating
-# point never runs, since its end state need not be a DC solution.
+# ngspice starts every op from zero, where Newton diverges on the kit's
+# BSIM-CMG (it carries no voltage limiting) and gmin stepping takes some
+# 450 iterations. Each point is therefore a circuit of its own with a
+# .nodeset from a nearby solution, sourced in turn by one driver deck, and
+# Newton alone converges in five to eight iterations. A point with no
+# start, or one that Newton misses, is solved by stepping and polished by
+# Newton from there. The transient operating point stays off, since its
+# end state need not be a DC solution.
 #
-# The bias core's loop is nearly flat, so Newton converges only linearly
-# there, and at the default reltol of 1e-3 it stopped with vbp 68 uV off,
-# which moved vctl by 0.75 LSB at code 1023 (pump bench seed 2 at tt).
-# Newton runs at reltol 1e-6, which costs two or three iterations and
-# agrees with 1e-9 to eight digits. The bench supply's branch current, a
-# sum of many leakages, then carries a few pA of rounding noise (ss, code
-# 0, with vtoi), so abstol is raised to 0.1 nA, which no node voltage
-# test depends on.
+# The bias core's loop is nearly flat, and at the default reltol Newton
+# stopped with vbp 68 uV off (0.75 LSB at code 1023), hence reltol 1e-6. A
+# bench supply's current then carried a few pA of rounding noise, hence
+# abstol 0.1 nA, which no node voltage test depends on.
 
 DIRECT = "optran 1 0 0 0 0 0"
+# stepping without the plain Newton from zero, which only diverges, then the whole ladder
 STEPPING = ("optran 0 1 1 0 0 0", "optran 1 1 1 0 0 0")
 PRECISION = ".options reltol=1e-6 abstol=1e-10"
 END_MARK = "bench_end"
