@@ -162,14 +162,15 @@ def _environment(folder):
 # end state need not be a DC solution.
 #
 # The bias core's loop is nearly flat, and at the default reltol Newton
-# stopped with vbp 68 uV off (0.75 LSB at code 1023), hence reltol 1e-6. A
-# bench supply's current then carried a few pA of rounding noise, hence
-# abstol 0.1 nA, which no node voltage test depends on.
+# stopped with vbp 68 uV off (0.75 LSB at code 1023), hence reltol 1e-5,
+# which agrees with reltol 1e-9 to twelve digits there. At 1e-6 a bench
+# supply's current (a few pA of rounding noise, ss) and the pump's
+# leakage-held middle nodes (tens of uV) never passed the test.
 
 DIRECT = "optran 1 0 0 0 0 0"
-# stepping without the plain Newton from zero, which only diverges, then the whole ladder
+# stepping without the plain Newton from zero, then the whole ladder
 STEPPING = ("optran 0 1 1 0 0 0", "optran 1 1 1 0 0 0")
-PRECISION = ".options reltol=1e-6 abstol=1e-10"
+PRECISION = ".options reltol=1e-5"
 END_MARK = "bench_end"
 PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)

@@ -31,12 +31,13 @@ whose loop is nearly flat. From the nominal start it stopped with vbp
 Each point is now a circuit of its own with a .nodeset on every node from
 the nominal solution at the same point, and one driver deck sources the
 points in turn (``ngspice.operating_points``). Newton alone runs at reltol
-1e-6, with abstol at 0.1 nA because a bench supply current carried a few pA
-of rounding noise at ss. A seed's point then converges in five to eight
-iterations. The nominal points, and a point that Newton misses, are solved
-by gmin and source stepping and polished by Newton from that solution, and
-the transient operating point is switched off, so every printed value is a
-Newton solution.
+1e-5, which agrees there with reltol 1e-9 to twelve digits. At 1e-6 a bench
+supply current (a few pA of rounding noise at ss) and the pump's
+leakage-held middle nodes (tens of uV) never passed the test. A seed's
+point then converges in four to ten iterations. The nominal points, and
+a point that Newton misses, are solved by gmin and source stepping and
+polished by Newton from that solution, and the transient operating point
+is switched off, so every printed value is a Newton solution.
 
 Every printed point also carries its own index, which must match its
 label, so a point can never report another point's circuit.
