@@ -162,15 +162,17 @@ def _environment(folder):
 # end state need not be a DC solution.
 #
 # The bias core's loop is nearly flat, and at the default reltol Newton
-# stopped with vbp 68 uV off (0.75 LSB at code 1023), hence reltol 1e-5,
-# which agrees with reltol 1e-9 to twelve digits there. At 1e-6 a bench
-# supply's current (a few pA of rounding noise, ss) and the pump's
-# leakage-held middle nodes (tens of uV) never passed the test.
+# stopped with vbp 68 uV off (0.75 LSB at code 1023). Only reltol 1e-6
+# lands it within 2 nV of reltol 1e-9; a looser reltol with any abstol
+# over 1 pA still left vbp 0.1 uV off. At 1e-6 the other tests need room:
+# a bench supply's current carries a few pA of rounding noise (ss and ff),
+# hence abstol 0.1 nA, and the pump's leakage-held middle nodes move by
+# some 10 uV an iteration, hence vntol 10 uV.
 
 DIRECT = "optran 1 0 0 0 0 0"
 # stepping without the plain Newton from zero, then the whole ladder
 STEPPING = ("optran 0 1 1 0 0 0", "optran 1 1 1 0 0 0")
-PRECISION = ".options reltol=1e-5"
+PRECISION = ".options reltol=1e-6 abstol=1e-10 vntol=1e-5"
 END_MARK = "bench_end"
 PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)

@@ -31,36 +31,41 @@ whose loop is nearly flat. From the nominal start it stopped with vbp
 Each point is now a circuit of its own with a .nodeset on every node from
 the nominal solution at the same point, and one driver deck sources the
 points in turn (``ngspice.operating_points``). Newton alone runs at reltol
-1e-5, which agrees there with reltol 1e-9 to twelve digits. At 1e-6 a bench
-supply current (a few pA of rounding noise at ss) and the pump's
-leakage-held middle nodes (tens of uV) never passed the test. A seed's
-point then converges in four to ten iterations. The nominal points, and
-a point that Newton misses, are solved by gmin and source stepping and
-polished by Newton from that solution, and the transient operating point
-is switched off, so every printed value is a Newton solution.
+1e-6, which lands that bias case within 2 nV of reltol 1e-9, while a looser
+reltol with any abstol over 1 pA still left vbp 0.1 uV off. At that reltol
+the other tests need room. abstol is 0.1 nA because a bench supply current
+carries a few pA of rounding noise at ss and ff, and vntol is 10 uV
+because the pump's leakage-held middle nodes move by some 10 uV an
+iteration. A seed's point then converges in four to ten iterations, and the
+seeds' worst values move by under 0.001 LSB or 0.001 percentage points
+between these settings and reltol 1e-5 alone. The nominal points, and a
+point that Newton misses, are solved by gmin and source stepping and
+polished by Newton from that solution, and the transient operating point is
+switched off, so every printed value is a Newton solution.
 
 Every printed point also carries its own index, which must match its
 label, so a point can never report another point's circuit.
 
 The figures and CPU time of the two benches are given below, before the
 change from the clean-clone sign-off run of commit 2bfd12c with the pool
-full, and after it from ``signoff sim`` of each bench at each corner at
-commit da7fb41, with a load average of 5.5 to 6.5 on the 8 cores
+full, and after it from ``signoff sim`` of each bench at each corner with
+the settings above, with a load average of 3.4 to 4.9 on the 8 cores
 (schematic, 30 seeds). Every figure of both benches printed the same value
-to the fourth digit. The DAC step figures under 2 ppm differ by up to
-0.6 ppm from the table of note 13 of the pump and DAC failure notes, whose
-end points were solved at the default reltol.
+to four significant digits. The DAC step figures under 2 ppm move by up to
+0.06 ppm with the tolerances, which is the end points' precision, and
+differ by up to 0.6 ppm from the table of note 13 of the pump and DAC
+failure notes, whose end points were solved at the default reltol.
 
 ==========================  =====================  =====================
 Figure                      before (tt, ss, ff)    after (tt, ss, ff)
 ==========================  =====================  =====================
 cp ratio_err_pct            6.65, 19.75, 7.42      6.649, 19.742, 7.421
 dac dnl_lsb                 1.269, 1.215, 1.804    1.269, 1.215, 1.804
-cp CPU (s)                  414, 217, 582          32, 21, 39
-dac CPU (s)                 259, 248, 385          43, 44, 48
+cp CPU (s)                  414, 217, 582          37, 21, 42
+dac CPU (s)                 259, 248, 385          44, 43, 51
 ==========================  =====================  =====================
 
-At tt the first run of seed 15 of the pump bench had put the kp = 10
-point at code 1023 at the kp = 14 level (+41.7%), and the seed was rerun
-with the full load. From the nominal start it gives +5.11%. No other seed's worst moved by more than
-0.001 percentage points.
+At tt the first run of seed 15 of the pump bench had put the kp = 10 point
+at code 1023 at the kp = 14 level (+41.7%), and the seed was rerun with the
+full load. From the nominal start it gives +5.11%. No other seed's worst
+moved by more than 0.001 percentage points.
