@@ -156,23 +156,26 @@ def _environment(folder):
 # BSIM-CMG (it carries no voltage limiting) and gmin stepping takes some
 # 450 iterations. Each point is therefore a circuit of its own with a
 # .nodeset from a nearby solution, sourced in turn by one driver deck, and
-# Newton alone converges in five to eight iterations. A point with no
+# Newton alone converges in under ten iterations. A point with no
 # start, or one that Newton misses, is solved by stepping and polished by
 # Newton from there. The transient operating point stays off, since its
 # end state need not be a DC solution.
 #
 # The bias core's loop is nearly flat, and at the default reltol Newton
 # stopped with vbp 68 uV off (0.75 LSB at code 1023). Only reltol 1e-6
-# lands it within 2 nV of reltol 1e-9; a looser reltol with any abstol
-# over 1 pA still left vbp 0.1 uV off. At 1e-6 the other tests need room:
-# a bench supply's current carries a few pA of rounding noise (ss and ff),
+# lands it within 2 nV of reltol 1e-9, and a looser reltol with any abstol
+# over 1 pA still left vbp 0.1 uV off. At 1e-6 the other tests need room.
+# A bench supply's current carries a few pA of rounding noise (ss and ff),
 # hence abstol 0.1 nA, and the pump's leakage-held middle nodes move by
-# some 10 uV an iteration, hence vntol 10 uV.
+# some 10 uV an iteration, hence vntol 10 uV. At code 0 with vtoi those
+# nodes and vbc creep for over 100 iterations before they pass (ff), so
+# the polish, which starts on the solution, may take 500.
 
 DIRECT = "optran 1 0 0 0 0 0"
 # stepping without the plain Newton from zero, then the whole ladder
 STEPPING = ("optran 0 1 1 0 0 0", "optran 1 1 1 0 0 0")
 PRECISION = ".options reltol=1e-6 abstol=1e-10 vntol=1e-5"
+POLISH_ITERATIONS = 500
 END_MARK = "bench_end"
 PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
@@ -234,7 +237,7 @@ def operating_points(body, points, vectors, folder, name, starts=None, minutes=1
         polish = [label for label in rescued if label in stepped]
         if polish:
             found, solved, seconds = _driver(shared, points, polish, vectors, stepped, DIRECT, folder,
-                                             f"{name}_polish", minutes)
+                                             f"{name}_polish", minutes, POLISH_ITERATIONS)
             values.update(found)
             solutions.update(solved)
             cpu += seconds
@@ -245,9 +248,10 @@ def operating_points(body, points, vectors, folder, name, starts=None, minutes=1
     return OperatingPoints(values, solutions, rescued, cpu)
 
 
-def point_circuit(shared, lines, start, precise=True):
+def point_circuit(shared, lines, start, precise=True, iterations=None):
     """One point: the shared deck, the lines that fix the point and a .nodeset on every started node."""
-    text = [f"* point of {shared.name}", f".include {shared}", *lines] + ([PRECISION] if precise else [])
+    options = [PRECISION + (f" itl1={iterations}" if iterations else "")] if precise else []
+    text = [f"* point of {shared.name}", f".include {shared}", *lines] + options
     text += [f".nodeset v({node})={volts:.12g}" for node, volts in start.items()]
     return "\n".join(text + [".end"]) + "\n"
 
@@ -264,11 +268,11 @@ def driver_deck(circuits, vectors, mode):
     return "\n".join(lines + [f'echo "{END_MARK} = 1"', ".endc", ".end"]) + "\n"
 
 
-def _driver(shared, points, labels, vectors, starts, mode, folder, name, minutes):
+def _driver(shared, points, labels, vectors, starts, mode, folder, name, minutes, iterations=None):
     circuits = []
     for label in labels:
         circuit = folder / f"{name}_{label}.cir"
-        circuit.write_text(point_circuit(shared, points[label], starts.get(label, {}), mode == DIRECT))
+        circuit.write_text(point_circuit(shared, points[label], starts.get(label, {}), mode == DIRECT, iterations))
         circuits.append((label, circuit, folder / f"{name}_{label}.op"))
     text, returncode, cpu = _batch(driver_deck(circuits, vectors, mode), folder, name, minutes)
     found = printed_points(text, labels, vectors, name, returncode)

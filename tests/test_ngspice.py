@@ -83,6 +83,7 @@ def test_point_circuit_starts_every_node_and_tightens_newton():
     assert ".nodeset v(vctl)=0.21" in lines and ".nodeset v(xdac.gate)=0.377" in lines
     assert ngspice.PRECISION in lines and lines[-1] == ".end"
     assert ngspice.PRECISION not in ngspice.point_circuit(Path("/b"), [], {}, precise=False)
+    assert f"{ngspice.PRECISION} itl1=500" in ngspice.point_circuit(Path("/b"), [], {}, iterations=500).splitlines()
 
 
 def test_driver_clears_the_plot_before_each_op():
