@@ -41,7 +41,10 @@ seeds' worst values move by under 0.001 LSB or 0.001 percentage points
 between these settings and reltol 1e-5 alone. The nominal points, and a
 point that Newton misses, are solved by gmin and source stepping and
 polished by Newton from that solution, and the transient operating point is
-switched off, so every printed value is a Newton solution.
+switched off, so every printed value is a Newton solution. The polish may
+take 500 iterations, because at code 0 with vtoi, vbc and the pump's
+middle nodes crept for 114 to 129 before they passed (ff, on the pump's
+reworked netlist).
 
 Every printed point also carries its own index, which must match its
 label, so a point can never report another point's circuit.
