@@ -52,7 +52,7 @@ label, so a point can never report another point's circuit.
 The figures and CPU time of the two benches are given below, before the
 change from the clean-clone sign-off run of commit 2bfd12c with the pool
 full, and after it from ``signoff sim`` of each bench at each corner with
-the settings above, with a load average of 3.4 to 4.9 on the 8 cores
+the settings above, with a load average of 3.9 to 5.6 on the 8 cores
 (schematic, 30 seeds). Every figure of both benches printed the same value
 to four significant digits. The DAC step figures under 2 ppm move by up to
 0.06 ppm with the tolerances, which is the end points' precision, and
@@ -64,8 +64,8 @@ Figure                      before (tt, ss, ff)    after (tt, ss, ff)
 ==========================  =====================  =====================
 cp ratio_err_pct            6.65, 19.75, 7.42      6.649, 19.742, 7.421
 dac dnl_lsb                 1.269, 1.215, 1.804    1.269, 1.215, 1.804
-cp CPU (s)                  414, 217, 582          37, 21, 42
-dac CPU (s)                 259, 248, 385          44, 43, 51
+cp CPU (s)                  414, 217, 582          32, 21, 40
+dac CPU (s)                 259, 248, 385          43, 43, 48
 ==========================  =====================  =====================
 
 At tt the first run of seed 15 of the pump bench had put the kp = 10 point
