@@ -77,7 +77,7 @@ def blocks(load):
 
 
 def body(corner, netlist, load):
-    labels, settings = point_settings()
+    _, settings = point_settings()
     driven = loopdeck._code_names("d", 10) + ["up", "upb"]
     lines = [loopdeck._head(corner, "pump against the DAC step", [netlist])]
     return "\n".join(lines + dacbench.indexed_pins(corner.vdd, settings, driven) + blocks(load)) + "\n"
