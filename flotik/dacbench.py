@@ -10,11 +10,8 @@ Run by signoff as the command bench dac, or by hand as
 import argparse
 import math
 import re
-import resource
-import subprocess
 import time
 import zlib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -214,27 +211,23 @@ def reference_copy(netlist):
 # Operating-point runs
 # ----------------------------------------------------------------------------
 # Every point is its own operating point, with the pin sources following
-# one index source through tables. ngspice starts each point afresh and
-# needs gmin stepping for it. A DC sweep of the index fell into gmin
-# stepping at every step as well, however finely it was cut, and altering
-# each pin source in place of the index took three times as long. The
-# pump and vtoi on vctl make each point four times dearer, so the seeds run
-# without them and the worst seed is rerun with them. Skipping the plain
-# Newton attempt (noopiter) saved a third, but then seed 6 found no
-# operating point at code 511.
-
-END_MARK = "bench_end"
-PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+# one index source through tables (ngspice.operating_points). The nominal
+# devices are solved by stepping with the pump and vtoi on vctl, and every
+# seed starts from that solution at the same point without them, since
+# they make a point four times dearer. The worst seed is rerun with the
+# full load from its own solution, the pump's and vtoi's nodes from the
+# nominal one.
 
 
 def indexed_pins(vdd, settings, driven=None):
     """Pin sources that take settings[i][pin] (0 or 1) while the source vindex is at i.
 
     The driven pins (the DAC bits unless named) go through the two-inverter
-    driver, the other pins straight behind 100 ohm.
+    driver, the other pins straight behind 100 ohm. vindex itself is set by
+    each point (index_line).
     """
     driven = set(loopdeck._code_names("d", 10) if driven is None else driven)
-    lines = ["vindex index 0 0"]
+    lines = []
     for pin in settings[0]:
         levels = [point[pin] * vdd for point in settings]
         if len(set(levels)) == 1:
@@ -249,14 +242,8 @@ def indexed_pins(vdd, settings, driven=None):
     return lines
 
 
-def points_control(labels, vectors):
-    """One operating point for each index, its vectors printed as LABEL_NAME."""
-    lines = ["", ".control", "set numdgt=12"]
-    for index, label in enumerate(labels):
-        lines += ["destroy all", f"alter vindex dc = {index}", "op"]
-        for name, expression in vectors.items():
-            lines += [f"let {label}_{name} = {expression}", f"print {label}_{name}"]
-    return lines + [f"echo \"{END_MARK} = 1\"", ".endc", ".end"]
+def index_line(index):
+    return [f"vindex index 0 {index}"]
 
 
 def dac_settings(codes, extra=None):
@@ -281,113 +268,80 @@ def control_settings(ring=False, load=True):
     return pins
 
 
-def dnl_deck(corner, netlist, codes, load=True):
+def dnl_body(corner, netlist, codes, load=True):
     settings = dac_settings(codes, control_settings(load=load))
     lines = [head(corner, "DAC carries at operating points", netlist)]
-    lines += indexed_pins(corner.vdd, settings) + blocks(load=load)
-    lines += points_control([f"c{code}" for code in codes], {"vctl": "v(vctl)"})
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + indexed_pins(corner.vdd, settings) + blocks(load=load)) + "\n"
 
 
-def measure_points(build, labels, vectors, folder, name):
-    """Values of every point, each point that found no operating point rerun alone.
+def merged_starts(*sources):
+    """Start of each label from its node voltages in the sources, a later source overriding an earlier one."""
+    starts = {}
+    for source in sources:
+        for label, nodes in source.items():
+            starts.setdefault(label, {}).update(nodes)
+    return starts
 
-    build(indices) writes a deck of those points. An operating point can fail
-    after others in the same deck and still be found from a fresh start
-    (seed 8 at code 768 at tt), so a failed point gets one fresh deck of its own.
+
+def cut_starts(starts, nodes):
+    """The starts with only the nodes that each label's circuit has."""
+    return {label: {node: volts for node, volts in start.items() if node in nodes.get(label, ())}
+            for label, start in starts.items()}
+
+
+class SeedStarts:
+    """Starts of the seeds' points from the nominal solution of the fully loaded circuit.
+
+    The unloaded circuit lacks the pump's and vtoi's nodes. The first seed
+    starts from the whole nominal solution, and ngspice ignores the nodes it
+    lacks, so its own solutions give the node list that later seeds are cut
+    to. A loaded rerun starts from the seed's own solution, with vtoi's and
+    the pump's nodes taken from the nominal one.
     """
-    run = run_deck(build(list(range(len(labels)))), folder, name)
-    values, failed = split_points(run.text, labels, vectors, name, run.returncode)
-    if len(failed) == len(labels):
-        raise ngspice.SimulationError(f"{name}: no point found its operating point; see {run.log}")
-    cpu = run.cpu_seconds
-    for index in failed:
-        single = run_deck(build([index]), folder, f"{name}_point{index}")
-        cpu += single.cpu_seconds
-        found = read_points(single.text, [f"{labels[index]}_{vector}" for vector in vectors],
-                            single.name, single.returncode)
-        values.update(found)
-    say(f"{name}: {len(labels)} points, {len(failed)} rerun alone, {cpu:.1f} s")
-    return Points(values, cpu)
+
+    def __init__(self, nominal):
+        self.nominal = nominal
+        self.nodes = None
+        self.solutions = {}
+
+    def unloaded(self):
+        return self.nominal if self.nodes is None else cut_starts(self.nominal, self.nodes)
+
+    def record(self, seed, solutions):
+        self.solutions[seed] = solutions
+        if self.nodes is None:
+            self.nodes = {label: set(nodes) for label, nodes in solutions.items()}
+
+    def loaded(self, seed):
+        return merged_starts(self.nominal, self.solutions[seed])
 
 
-def split_points(text, labels, vectors, name, returncode):
-    """Printed values, and the indices of points that printed none.
+def point_lines(labels, subset=None):
+    """The index line of each label, or of a subset of the labels, at its place in the whole list."""
+    return {label: index_line(index) for index, label in enumerate(labels) if subset is None or label in subset}
 
-    Every point starts with no plot left, so a point whose operating point
-    failed has no vector to print, and its let and print fail. ngspice then
-    exits with code 1 although the control block runs to its end, and its
-    error lines need not land next to the point in the log, so the end mark
-    and the printed values decide.
+
+def solve(body, labels, vectors, folder, name, starts=None, subset=None):
+    """Operating points of the labelled indices, or of a subset of the labels, with a line of what they took.
+
+    Every point also prints its own index, which must be the one its label
+    was given, so a point can never report another point's circuit.
     """
-    wanted = {f"{label}_{vector}": index for index, label in enumerate(labels) for vector in vectors}
-    values, ended = {}, False
-    for key, value in PRINTED.findall(text):
-        if key == END_MARK:
-            ended = True
-        elif key in wanted:
-            if key in values:
-                raise MeasurementError(f"{name}: {key} printed twice")
-            values[key] = float(value)
-    if not ended:
-        raise ngspice.SimulationError(f"{name}: the control block did not reach its end (exit code {returncode})")
-    failed = sorted({wanted[key] for key in wanted if key not in values})
-    return {key: value for key, value in values.items() if wanted[key] not in failed}, failed
+    points = point_lines(labels, subset)
+    found = ngspice.operating_points(body, points, {**vectors, "index": "v(index)"}, folder, name, starts)
+    check_indices(found.values, labels, name)
+    for values in found.values.values():
+        del values["index"]
+    say(f"{name}: {len(points)} points, {len(found.rescued)} by stepping, {found.cpu_seconds:.1f} s")
+    return found
 
 
-@dataclass
-class Points:
-    values: dict
-    cpu_seconds: float
-
-
-@dataclass
-class Deck:
-    name: str
-    log: Path
-    text: str
-    returncode: int
-    cpu_seconds: float
-
-
-def run_deck(deck_text, folder, name, minutes=10):
-    """Run a deck in batch and keep its log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60,
-                                  env=ngspice._environment(folder))
-        except subprocess.TimeoutExpired:
-            raise ngspice.SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return Deck(name, log, log.read_text(errors="replace"), done.returncode, cpu)
-
-
-def read_points(text, expected, name="run", returncode=0):
-    """Printed figures of a log, which must hold every expected name and the end mark."""
-    fatal = ngspice.FATAL.search(text) or ngspice.OPERATING_POINT.search(text)
-    if fatal:
-        raise ngspice.SimulationError(f"{name}: ngspice reported '{fatal.group(0).strip()}'")
-    if returncode != 0:
-        raise ngspice.SimulationError(f"{name}: ngspice exited with code {returncode}")
-    values = {}
-    for key, value in PRINTED.findall(text):
-        if key in values:
-            raise MeasurementError(f"{name}: {key} printed twice")
-        values[key] = float(value)
-    if values.pop(END_MARK, None) != 1:
-        raise ngspice.SimulationError(f"{name}: the control block did not reach its end")
-    missing = [key for key in expected if key not in values]
-    if missing:
-        raise MeasurementError(f"{name}: no {', '.join(missing[:5])}{' ...' if len(missing) > 5 else ''}")
-    return values
+def check_indices(values, labels, name="run"):
+    """Each label's printed index against its place in labels."""
+    for label, printed in values.items():
+        expected = labels.index(label)
+        if abs(printed["index"] - expected) > 1e-6:
+            raise MeasurementError(f"{name}: point {label} ran at index {printed['index']:g}, not {expected}")
 
 
 # ----------------------------------------------------------------------------
@@ -424,17 +378,20 @@ def worst(figures):
     return key, figures[key]
 
 
-def seed_dnl(corner, netlist_text, seed, folder, carries=CARRIES, load=False):
-    """Carry steps of one seed, seed 0 with no offsets; without load the pump and vtoi are left off vctl."""
+def seed_dnl(corner, netlist_text, seed, folder, carries=CARRIES, load=False, starts=None):
+    """Carry steps of one seed, seed 0 with no offsets; without load the pump and vtoi are left off vctl.
+
+    starts maps each point's label to the node voltages it starts from.
+    Returns the steps, the LSB and the operating points.
+    """
     codes = dnl_codes(carries)
     path = Path(folder) / f"cells_seed{seed}.spice"
     path.write_text(with_mismatch(netlist_text, seed, corner.params["sigma_vt1"] if seed else 0.0))
     name = f"dnl_seed{seed}" + ("_load" if load else "")
-    points = measure_points(lambda indices: dnl_deck(corner, path, [codes[index] for index in indices], load=load),
-                            [f"c{code}" for code in codes], ["vctl"], folder, name)
-    vctl = {code: points.values[f"c{code}_vctl"] for code in codes}
-    steps, lsb = carry_dnl(vctl, carries)
-    return steps, lsb, points.cpu_seconds
+    labels = [f"c{code}" for code in codes]
+    points = solve(dnl_body(corner, path, codes, load=load), labels, {"vctl": "v(vctl)"}, folder, name, starts)
+    steps, lsb = carry_dnl({code: points.values[f"c{code}"]["vctl"] for code in codes}, carries)
+    return steps, lsb, points
 
 
 # ----------------------------------------------------------------------------
@@ -444,10 +401,12 @@ def seed_dnl(corner, netlist_text, seed, folder, carries=CARRIES, load=False):
 STEP_SAVES = ("v(vctl)", "v(vbn)", "v(vbp)", "v(vbc)", "i(vmeter)")
 
 
-def step_deck(corner, start, stop):
+def step_deck(corner, start, stop, start_nodes=None):
+    """A code step; start_nodes, the operating point of the start code, seeds the transient's own."""
     vdd = corner.vdd
     lines = [head(corner, f"DAC step {start} to {stop}", corner.netlist, ring=True)]
     lines += static_pins(vdd, control_settings(ring=True)) + dac_pins_step(vdd, start, stop, STEP_AT) + blocks(ring=True)
+    lines += [f".nodeset v({node})={volts:.12g}" for node, volts in (start_nodes or {}).items() if node != "index"]
     lines += ["", ".options method=trap klu",
               f".tran 1p {STEP_STOP:.6e} 0 {STEP_MAX_STEP:.3e}",
               ".save " + " ".join(STEP_SAVES), ".end"]
@@ -457,13 +416,11 @@ def step_deck(corner, start, stop):
 FINAL_VECTORS = {"vctl": "v(vctl)", "vbn": "v(vbn)", "vbp": "v(vbp)", "ring": "-i(vmeter)"}
 
 
-def final_deck(corner, codes):
-    """Settled values of the step decks' circuit at each code."""
+def final_body(corner, codes):
+    """The step decks' circuit at each code, for its settled values."""
     settings = dac_settings(codes, control_settings(ring=True))
     lines = [head(corner, "DAC step end points", corner.netlist, ring=True)]
-    lines += indexed_pins(corner.vdd, settings) + blocks(ring=True)
-    lines += points_control([f"c{code}" for code in codes], FINAL_VECTORS)
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + indexed_pins(corner.vdd, settings) + blocks(ring=True)) + "\n"
 
 
 def sample(time_axis, values, at):
@@ -523,18 +480,31 @@ def filter_rc(netlist, corner):
     return found["Rfilter"] * found["Cfilter"]
 
 
-def run_steps(corner, folder):
+def run_steps(corner, folder, nominal=None):
+    """Figures of every step, and their CPU time.
+
+    The ring's nodes of every end point start from code 0's solution, and
+    the others from nominal, the carries' solutions at the same code, when
+    given. The step runs' own operating points start from the end points.
+    """
     codes = sorted({code for pair in STEPS.values() for code in pair})
-    finals = measure_points(lambda indices: final_deck(corner, [codes[index] for index in indices]),
-                            [f"c{code}" for code in codes], list(FINAL_VECTORS), folder, "steps_op")
-    settled = {code: {name: finals.values[f"c{code}_{name}"] for name in ("vctl", "vbn", "vbp", "ring")}
-               for code in codes}
+    body = final_body(corner, codes)
+    labels = [f"c{code}" for code in codes]
+    first = solve(body, labels, FINAL_VECTORS, folder, "steps_op_first", subset=labels[:1])
+    ring = {label: first.solutions[labels[0]] for label in labels[1:]}
+    carries = {label: nodes for label, nodes in (nominal or {}).items() if label in labels}
+    starts = {label: {node: volts for node, volts in nodes.items() if node != "index"}
+              for label, nodes in merged_starts(ring, carries).items()}
+    rest = solve(body, labels, FINAL_VECTORS, folder, "steps_op", starts, subset=labels[1:])
+    finals = ngspice.joined_points(first, rest)
+    settled = {code: finals.values[f"c{code}"] for code in codes}
     cpu = finals.cpu_seconds
     lsb = (settled[TOP_CODE]["vctl"] - settled[0]["vctl"]) / TOP_CODE
     rc = filter_rc(Path(corner.netlist).read_text(), corner)
     results = {}
     for name, (start, stop) in STEPS.items():
-        run = ngspice.run(step_deck(corner, start, stop), folder, f"step_{name}", STEP_STOP)
+        deck = step_deck(corner, start, stop, finals.solutions[f"c{start}"])
+        run = ngspice.run(deck, folder, f"step_{name}", STEP_STOP)
         cpu += run.cpu_seconds
         signals = {key: run[key] for key in STEP_SAVES}
         results[name] = step_figures(run.time, signals, settled[start], settled[stop])
@@ -573,26 +543,30 @@ def confirm_worst(per_seed, rerun, tolerance):
 
 def seed_figures(corner, netlist_text, seeds):
     """Worst carry over the seeds, the worst seed rerun with the pump and vtoi on vctl."""
-    steps, _, cpu = seed_dnl(corner, netlist_text, 0, corner.folder)
+    steps, _, nominal_points = seed_dnl(corner, netlist_text, 0, corner.folder, load=True)
+    cpu = nominal_points.cpu_seconds
     nominal = worst(steps)
     say(f"nominal devices: worst step at {nominal[0]}, {nominal[1]:+.4f} LSB")
-    per_seed = {}
+    per_seed, starts = {}, SeedStarts(nominal_points.solutions)
     for seed in range(1, seeds + 1):
-        steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder)
-        cpu += seconds
+        steps, lsb, points = seed_dnl(corner, netlist_text, seed, corner.folder, starts=starts.unloaded())
+        cpu += points.cpu_seconds
+        starts.record(seed, points.solutions)
         carry, value = worst(steps)
         per_seed[seed] = (carry, value)
         say(f"seed {seed}: worst step at {carry}, {value:+.4f} LSB")
 
     def rerun(seed):
-        steps, lsb, seconds = seed_dnl(corner, netlist_text, seed, corner.folder, load=True)
-        return (*worst(steps), seconds)
+        steps, lsb, points = seed_dnl(corner, netlist_text, seed, corner.folder, load=True,
+                                      starts=starts.loaded(seed))
+        return (*worst(steps), points.cpu_seconds)
 
     seed, (carry, value), reruns, seconds = confirm_worst(per_seed, rerun, DNL_AGREEMENT)
     cpu += seconds
     return cpu, {"dnl_lsb": abs(value), "dnl_seed": seed, "dnl_code": carry,
                  "dnl_unloaded_lsb": abs(per_seed[seed][1]), "dnl_reruns": reruns,
-                 "dnl_nominal_lsb": abs(nominal[1]), "dnl_nominal_code": nominal[0], "lsb_uv": lsb * 1e6}
+                 "dnl_nominal_lsb": abs(nominal[1]), "dnl_nominal_code": nominal[0],
+                 "lsb_uv": lsb * 1e6}, nominal_points.solutions
 
 
 def bench_corner(args, cells=CELLS):
@@ -618,13 +592,14 @@ def main(argv=None):
     started = time.process_time()
     cpu = 0.0
     figures = {}
+    nominal = None
     if not args.no_dnl:
-        seconds, found = seed_figures(corner, netlist_text, seeds)
+        seconds, found, nominal = seed_figures(corner, netlist_text, seeds)
         cpu += seconds
         figures.update(found)
 
     if not args.no_steps:
-        results, seconds = run_steps(corner, corner.folder)
+        results, seconds = run_steps(corner, corner.folder, nominal)
         cpu += seconds
         figures.update({
             "step_ppm": results["step"]["ring_ppm"],

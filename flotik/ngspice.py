@@ -5,8 +5,11 @@
 
 A run is judged finished only when its raw file reaches the stop time of
 the transient: ngspice can abort an analysis and still exit with code 0.
+Operating points run through operating_points, each point from a start
+near its solution.
 """
 
+import math
 import os
 import re
 import resource
@@ -16,6 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from flotik import rawfile
+from flotik.measure import MeasurementError
 
 # Log lines that void a run
 FATAL = re.compile(
@@ -143,3 +147,202 @@ def _environment(folder):
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment["OMP_NUM_THREADS"] = "1"
     return environment
+
+
+# ----------------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------------
+# ngspice starts every op from zero, where Newton diverges on the kit's
+# BSIM-CMG (it carries no voltage limiting) and gmin stepping takes some
+# 450 iterations. Each point is therefore a circuit of its own with a
+# .nodeset from a nearby solution, sourced in turn by one driver deck, and
+# Newton alone converges in under ten iterations. A point with no
+# start, or one that Newton misses, is solved by stepping and polished by
+# Newton from there. The transient operating point stays off, since its
+# end state need not be a DC solution.
+#
+# The bias core's loop is nearly flat, and at the default reltol Newton
+# stopped with vbp 68 uV off (0.75 LSB at code 1023). Only reltol 1e-6
+# lands it within 2 nV of reltol 1e-9, and a looser reltol with any abstol
+# over 1 pA still left vbp 0.1 uV off. At 1e-6 the other tests need room.
+# A bench supply's current carries a few pA of rounding noise (ss and ff),
+# hence abstol 0.1 nA, and the pump's leakage-held middle nodes move by
+# some 10 uV an iteration, hence vntol 10 uV. At code 0 with vtoi those
+# nodes and vbc creep for over 100 iterations before they pass (ff), so
+# the polish, which starts on the solution, may take 500.
+
+DIRECT = "optran 1 0 0 0 0 0"
+# stepping without the plain Newton from zero, then the whole ladder
+STEPPING = ("optran 0 1 1 0 0 0", "optran 1 1 1 0 0 0")
+PRECISION = ".options reltol=1e-6 abstol=1e-10 vntol=1e-5"
+POLISH_ITERATIONS = 500
+END_MARK = "bench_end"
+PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+SOLUTION_LINE = re.compile(r"^(\S+) = ([-+0-9.eE]+|-?nan|-?inf)$", re.IGNORECASE)
+
+
+@dataclass
+class OperatingPoints:
+    values: dict               # label: {vector: value}
+    solutions: dict            # label: {node: volts}
+    rescued: list              # labels that needed stepping
+    cpu_seconds: float
+
+
+def joined_points(*parts):
+    """One OperatingPoints of several runs over different points."""
+    joined = OperatingPoints({}, {}, [], 0.0)
+    for part in parts:
+        joined.values.update(part.values)
+        joined.solutions.update(part.solutions)
+        joined.rescued += part.rescued
+        joined.cpu_seconds += part.cpu_seconds
+    return joined
+
+
+def operating_points(body, points, vectors, folder, name, starts=None, minutes=10):
+    """The vectors at every point, each solved from its start, or rescued when it has none or Newton misses.
+
+    body is the deck shared by the points, title first and no .end. points
+    maps each label to the lines that fix that point, vectors maps a
+    vector's name to its expression, and starts maps a label to node
+    voltages to start from.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    shared = folder / f"{name}.body"
+    shared.write_text(body.rstrip() + "\n")
+    starts = starts or {}
+    values, solutions, cpu = {}, {}, 0.0
+
+    first = [label for label in points if starts.get(label)]
+    if first:
+        found, solved, seconds = _driver(shared, points, first, vectors, starts, DIRECT, folder, name, minutes)
+        values.update(found)
+        solutions.update(solved)
+        cpu += seconds
+
+    rescued = [label for label in points if label not in values]
+    stepped = {}
+    for tier, mode in enumerate(STEPPING):
+        left = [label for label in rescued if label not in stepped]
+        if left:
+            _, solved, seconds = _driver(shared, points, left, vectors, {}, mode, folder,
+                                         f"{name}_rescue" + (f"{tier}" if tier else ""), minutes)
+            stepped.update(solved)
+            cpu += seconds
+    if rescued:
+        polish = [label for label in rescued if label in stepped]
+        if polish:
+            found, solved, seconds = _driver(shared, points, polish, vectors, stepped, DIRECT, folder,
+                                             f"{name}_polish", minutes, POLISH_ITERATIONS)
+            values.update(found)
+            solutions.update(solved)
+            cpu += seconds
+
+    missing = [label for label in points if label not in values]
+    if missing:
+        raise SimulationError(f"{name}: no operating point at {', '.join(missing)}; see {folder / name}_rescue.log")
+    return OperatingPoints(values, solutions, rescued, cpu)
+
+
+def point_circuit(shared, lines, start, precise=True, iterations=None):
+    """One point: the shared deck, the lines that fix the point and a .nodeset on every started node."""
+    options = [PRECISION + (f" itl1={iterations}" if iterations else "")] if precise else []
+    text = [f"* point of {shared.name}", f".include {shared}", *lines] + options
+    text += [f".nodeset v({node})={volts:.12g}" for node, volts in start.items()]
+    return "\n".join(text + [".end"]) + "\n"
+
+
+def driver_deck(circuits, vectors, mode):
+    """Source each (label, circuit file, solution file) in turn, solve it and print its vectors."""
+    lines = [f"* {len(circuits)} operating points", ".control", "set numdgt=12"]
+    for label, circuit, solution in circuits:
+        # destroy leaves no plot, so a point whose op fails prints nothing
+        lines += [f"source {circuit}", mode, "destroy all", "op", f"print all > {solution}"]
+        for vector, expression in vectors.items():
+            lines += [f"let {label}_{vector} = {expression}", f"print {label}_{vector}"]
+        lines.append("remcirc")
+    return "\n".join(lines + [f'echo "{END_MARK} = 1"', ".endc", ".end"]) + "\n"
+
+
+def _driver(shared, points, labels, vectors, starts, mode, folder, name, minutes, iterations=None):
+    circuits = []
+    for label in labels:
+        circuit = folder / f"{name}_{label}.cir"
+        circuit.write_text(point_circuit(shared, points[label], starts.get(label, {}), mode == DIRECT, iterations))
+        circuits.append((label, circuit, folder / f"{name}_{label}.op"))
+    text, returncode, cpu = _batch(driver_deck(circuits, vectors, mode), folder, name, minutes)
+    found = printed_points(text, labels, vectors, name, returncode)
+    unexpected = (FALLBACK if mode == DIRECT else TRANSIENT_OP).search(text)
+    if unexpected:
+        raise SimulationError(f"{name}: ngspice reported '{unexpected.group(0)}' where it was switched off; "
+                              f"see {folder / name}.log")
+    solved = {label: read_solution(Path(solution).read_text(), str(solution))
+              for label, _, solution in circuits if label in found}
+    return found, solved, cpu
+
+
+def _batch(deck_text, folder, name, minutes):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60, env=_environment(folder))
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return log.read_text(errors="replace"), done.returncode, cpu
+
+
+def printed_points(text, labels, vectors, name="run", returncode=0):
+    """{label: {vector: value}} of the points that printed every vector.
+
+    A point whose op failed prints nothing, and ngspice then exits with
+    code 1 although the control block runs to its end, so the end mark
+    and the printed values decide.
+    """
+    wanted = {f"{label}_{vector}": (label, vector) for label in labels for vector in vectors}
+    printed, ended = {}, False
+    for key, value in PRINTED.findall(text):
+        if key == END_MARK:
+            ended = True
+        elif key in wanted:
+            if key in printed:
+                raise MeasurementError(f"{name}: {key} printed twice")
+            printed[key] = float(value)
+    if not ended:
+        raise SimulationError(f"{name}: the control block did not reach its end (exit code {returncode})")
+    found = {}
+    for label in labels:
+        keys = [f"{label}_{vector}" for vector in vectors]
+        if all(key in printed for key in keys):
+            found[label] = {vector: printed[f"{label}_{vector}"] for vector in vectors}
+    return found
+
+
+def read_solution(text, name="solution"):
+    """Node voltages of a `print all` listing; branch currents and device nodes (with #) are left out."""
+    nodes = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = SOLUTION_LINE.match(line.strip())
+        if not match:
+            raise MeasurementError(f"{name}:{number}: unreadable line {line.strip()!r}")
+        node, value = match.groups()
+        if "#" in node:
+            continue
+        volts = float(value)
+        if not math.isfinite(volts):
+            raise MeasurementError(f"{name}:{number}: {node} = {value}")
+        nodes[node] = volts
+    if not nodes:
+        raise MeasurementError(f"{name} holds no node voltage")
+    return nodes
