@@ -33,9 +33,10 @@ TOP_CODE = 1023
 SWEEP_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 SWEEP_BANDS = (0, 7, 15)
 # Start at code 0, where vbc holds its operating point, wake vtoi with the
-# step to the top code, then step down. A step down to code 0 would leave
-# vbc to the diode's falling current for tens of ns at ss.
-CODE_ORDER = (0, 1023, 896, 768, 640, 512, 384, 256, 128)
+# step to code 128, then step up. vtoi's output device drives vbc up, while
+# a step down leaves vbc to the diode's falling current, which takes up to
+# 5.8 ns to code 128 at ss.
+CODE_ORDER = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 # One-bit steps around the four gain codes
 GRAY = (0, 1, 3, 2)
 
@@ -190,7 +191,8 @@ def point_order(full_gains=(0,), push=True):
     The DAC code moves only between groups, in CODE_ORDER. Within a group
     the bands run up and down in turn, and at each band the gain code goes
     round the Gray cycle, so most steps move one pin. The supply pushing
-    pair closes the run at band 11, code 512 and gain code 2.
+    pair at band 11 and gain code 2 closes the group of code 512, and the
+    supply returns with the next DAC step.
     """
     plan = needed(full_gains)
     visits = []
@@ -202,9 +204,9 @@ def point_order(full_gains=(0,), push=True):
             for gain in _gain_order(plan[code][band], gain, following):
                 precision = SWEEP if band in SWEEP_BANDS else EDGE_POINT
                 visits.append(Visit(gain, band, code, precision))
-    if push:
-        visits += [Visit(PUSH_GAIN, PUSH_BAND, PUSH_CODE, SWEEP),
-                   Visit(PUSH_GAIN, PUSH_BAND, PUSH_CODE, SWEEP, PUSH_STEP)]
+        if push and code == PUSH_CODE:
+            visits += [Visit(PUSH_GAIN, PUSH_BAND, PUSH_CODE, SWEEP),
+                       Visit(PUSH_GAIN, PUSH_BAND, PUSH_CODE, SWEEP, PUSH_STEP)]
     return visits
 
 
