@@ -33,10 +33,11 @@ TOP_CODE = 1023
 SWEEP_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 SWEEP_BANDS = (0, 7, 15)
 # Start at code 0, where vbc holds its operating point, wake vtoi with the
-# step to code 128, then step up. vtoi's output device drives vbc up, while
-# a step down leaves vbc to the diode's falling current, which takes up to
-# 5.8 ns to code 128 at ss.
-CODE_ORDER = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
+# step to the top code, then step down. A step down to code 0 would leave
+# vbc to the diode's falling current for tens of ns at ss, and a step up
+# overshoots: from code 0 to 128 vbc had not settled after 7 ns at ss, and
+# points after steps up to codes 768 and 896 failed (run probe_ss).
+CODE_ORDER = (0, 1023, 896, 768, 640, 512, 384, 256, 128)
 # One-bit steps around the four gain codes
 GRAY = (0, 1, 3, 2)
 
@@ -67,10 +68,12 @@ SPARSE_PROCESSES = ("ff",)
 # cycles, so these are counted in slow periods of the point, with a floor.
 FIRST_SETTLE = 5e-9            # from standby
 NEAR_PERIODS = (2.0, 0.8e-9)   # band code moved by one, at most two bits
+DOWN_PERIODS = (2.0, 0.8e-9)   # band code moved down by one, at most two bits
 FAR_PERIODS = (3.0, 1.4e-9)    # any other band step, with or without a gain step
 # A gain step switches a reference leg onto the fold node, whose charge
 # kicks the period by up to 6% at code 256 (run sw1_tt).
-GAIN_PERIODS = (2.5, 1.0e-9)   # gain code moved by one bit
+GAIN_PERIODS = (2.5, 1.0e-9)   # gain code moved by one bit, a leg switched on
+RELEASE_PERIODS = (2.5, 1.0e-9)  # gain code moved by one bit, a leg switched off
 SUPPLY_SETTLE = 1.5e-9         # supply raised by PUSH_STEP
 # vtoi's output device is off at code 0 and its drive node slews for
 # several ns before vbc moves, so the step out of code 0 waits longest.
@@ -167,41 +170,77 @@ def needed(full_gains=(0,)):
     return plan
 
 
-def _gain_order(gains, current, following=None):
-    """The gains in Gray order round the cycle, either way.
+def _near(previous, band, gain):
+    """True when a step from previous to band at gain would be a near step."""
+    if previous is None:
+        return False
+    bits = bin(band ^ previous.band).count("1")
+    return abs(band - previous.band) == 1 and bits < 3 and gain == previous.gain
 
-    The order starts as close to current as it can and, when the next band
-    needs only some gain codes, ends on one of them.
+
+def _legs_on(before, after):
+    """Count the gain legs that a step from gain code before to after switches on."""
+    return bin(after & ~before).count("1")
+
+
+def _gain_order(gains, current, near_in=False, following=None):
+    """The gains of one band in Gray order round the cycle, either way.
+
+    A band reached by a near step (near_in) keeps the gain code current it
+    arrives with, and a band whose next band follows by a near step ends on
+    one of following, the gain codes that band needs. Otherwise the order
+    switches as few legs on as it can, since a gain step that only switches
+    legs off settles faster.
     """
     best = None
     for cycle in (GRAY, GRAY[::-1]):
         for start in range(len(cycle)):
             order = [gain for gain in cycle[start:] + cycle[:start] if gain in gains]
-            cost = (order[0] != current, bin(order[0] ^ current).count("1"),
-                    following is not None and order[-1] not in following)
-            cost = (cost[2], cost[0], cost[1])
+            cost = (following is not None and order[-1] not in following,
+                    near_in and order[0] != current,
+                    sum(_legs_on(before, after) for before, after in zip(order, order[1:])),
+                    bin(order[0] ^ current).count("1"))
             if best is None or cost < best[0]:
                 best = (cost, order)
     return best[1]
 
 
+def _band_order(bands, previous):
+    """A group's bands, downwards where it holds more than the sweep bands.
+
+    A step down by one band settles in about half the time of a step up
+    (0.1 to 0.5 ns against 0.6 to 1.0 ns above band 4, runs of commit
+    2bfd12c). A group of the sweep bands alone starts at the end nearer the
+    band the run is on.
+    """
+    bands = sorted(bands)
+    if len(bands) > len(SWEEP_BANDS):
+        return bands[::-1]
+    if previous is not None and abs(previous.band - bands[-1]) < abs(previous.band - bands[0]):
+        return bands[::-1]
+    return bands
+
+
 def point_order(full_gains=(0,), push=True):
     """Visits in run order.
 
-    The DAC code moves only between groups, in CODE_ORDER. Within a group
-    the bands run up and down in turn, and at each band the gain code goes
-    round the Gray cycle, so most steps move one pin. The supply pushing
-    pair at band 11 and gain code 2 closes the group of code 512, and the
-    supply returns with the next DAC step.
+    The DAC code moves only between groups, in CODE_ORDER, and at each band
+    the gain code goes round the Gray cycle, so most steps move one pin.
+    The supply pushing pair at band 11 and gain code 2 closes the group of
+    code 512, and the supply returns with the next DAC step.
     """
     plan = needed(full_gains)
     visits = []
-    gain = 0
-    for index, code in enumerate(CODE_ORDER):
-        bands = sorted(plan[code], reverse=bool(index % 2))
+    for code in CODE_ORDER:
+        bands = _band_order(plan[code], visits[-1] if visits else None)
         for place, band in enumerate(bands):
-            following = plan[code][bands[place + 1]] if place + 1 < len(bands) else None
-            for gain in _gain_order(plan[code][band], gain, following):
+            previous = visits[-1] if visits else None
+            current = previous.gain if previous else 0
+            near_in = previous is not None and previous.code == code and _near(previous, band, current)
+            following = None
+            if place + 1 < len(bands) and _near(Visit(0, band, code), bands[place + 1], 0):
+                following = plan[code][bands[place + 1]]
+            for gain in _gain_order(plan[code][band], current, near_in, following):
                 precision = SWEEP if band in SWEEP_BANDS else EDGE_POINT
                 visits.append(Visit(gain, band, code, precision))
         if push and code == PUSH_CODE:
@@ -226,12 +265,11 @@ def step_kind(previous, visit):
     if visit.supply != previous.supply:
         return "supply"
     if visit.band != previous.band:
-        bits = bin(visit.band ^ previous.band).count("1")
-        if abs(visit.band - previous.band) == 1 and bits < 3 and visit.gain == previous.gain:
-            return "near"
+        if _near(previous, visit.band, visit.gain):
+            return "near" if visit.band > previous.band else "near down"
         return "far"
     if visit.gain != previous.gain:
-        return "gain"
+        return "gain" if _legs_on(previous.gain, visit.gain) else "gain down"
     raise ValueError(f"two visits in a row at gain {visit.gain} band {visit.band} code {visit.code}")
 
 
@@ -239,8 +277,9 @@ def allowance(kind, code, period=0.0):
     """Settling allowance of a point reached by a step of this kind, at the point's slow period."""
     if kind == "dac":
         return next(settle for lowest, settle in DAC_SETTLE if code >= lowest)
-    if kind in ("near", "far", "gain"):
-        periods, floor = {"near": NEAR_PERIODS, "far": FAR_PERIODS, "gain": GAIN_PERIODS}[kind]
+    if kind in ("near", "near down", "far", "gain", "gain down"):
+        periods, floor = {"near": NEAR_PERIODS, "near down": DOWN_PERIODS, "far": FAR_PERIODS,
+                          "gain": GAIN_PERIODS, "gain down": RELEASE_PERIODS}[kind]
         return max(periods * period, floor)
     return {"first": FIRST_SETTLE, "wake": WAKE_SETTLE, "up": UP_SETTLE, "supply": SUPPLY_SETTLE}[kind]
 

@@ -22,7 +22,7 @@ def keys(visits):
 
 def test_point_order_holds_what_each_row_reads():
     order = oscbench.point_order()
-    found = keys(order[:-2])
+    found = keys(visit for visit in order if (visit.band, visit.code) != (11, 512))
     assert len(found) == len(set(found)) == 2 * 13 + 4 * len(SWEEP_BANDS) * len(SWEEP_CODES)
     # every band's two ends at gain code 0, the sweep bands at every code and gain code
     for band in range(BANDS):
@@ -37,20 +37,28 @@ def test_point_order_holds_what_each_row_reads():
     assert len(full) == len(set(full)) == 4 * (2 * 13 + len(SWEEP_BANDS) * len(SWEEP_CODES))
 
 
-def test_point_order_steps_the_dac_once_a_group_and_ends_with_the_pushing_pair():
+def test_point_order_steps_the_dac_once_a_group_and_closes_code_512_with_the_pushing_pair():
     order = oscbench.point_order()
-    codes = [visit.code for visit in order[:-2]]
+    codes = [visit.code for visit in order]
     groups = [code for index, code in enumerate(codes) if index == 0 or code != codes[index - 1]]
     assert tuple(groups) == oscbench.CODE_ORDER
+    assert oscbench.CODE_ORDER[:2] == (0, TOP_CODE) and list(oscbench.CODE_ORDER[1:]) == sorted(oscbench.CODE_ORDER[1:])[::-1]
     assert order[0].code == 0
-    low, high = order[-2:]
+    push = [index for index, visit in enumerate(order) if (visit.band, visit.code) == (11, 512)]
+    low, high = order[push[0]], order[push[1]]
+    assert len(push) == 2 and push[1] == push[0] + 1
     assert (low.gain, low.band, low.code, low.supply) == (2, 11, 512, 0.0)
     assert (high.gain, high.band, high.code, high.supply) == (2, 11, 512, pytest.approx(5e-3))
     assert low.precision == high.precision == oscbench.SWEEP
+    assert order[push[1] + 1].code == 384 and order[push[1] + 1].supply == 0.0
+    assert order[push[0] - 1].code == 512
     # sweep points at the sweep precision, the other bands at the edge precision
-    for visit in order[:-2]:
+    for visit in order:
+        if visit.band == 11 and visit.code == 512:
+            continue
         expected = oscbench.SWEEP if visit.band in SWEEP_BANDS else oscbench.EDGE_POINT
         assert visit.precision == expected, visit
+    assert not [visit for visit in oscbench.point_order(push=False) if visit.band == 11 and visit.code == 512]
 
 
 def test_gain_steps_move_one_pin():
