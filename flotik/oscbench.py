@@ -66,14 +66,21 @@ SPARSE_PROCESSES = ("ff",)
 # Settling allowances, from the step to the point's first counted window.
 # After a band or gain step the ring and the replica settle within a few
 # cycles, so these are counted in slow periods of the point, with a floor.
-FIRST_SETTLE = 5e-9            # from standby
-NEAR_PERIODS = (2.0, 0.8e-9)   # band code moved by one, at most two bits
-DOWN_PERIODS = (2.0, 0.8e-9)   # band code moved down by one, at most two bits
-FAR_PERIODS = (3.0, 1.4e-9)    # any other band step, with or without a gain step
+# A step down by one band, or a gain step that only switches a leg off,
+# settles faster than its opposite. Each of these two allowances is at
+# least 15% above the longest settle of its kind over tt, ss and ff (0.99
+# and 0.97 ns at band 0, 0.55 and 0.72 ns above band 7, runs t2_tt, t2_ss
+# and the sign-off runs of commit 2bfd12c). The first allowance is 20%
+# above the longest first settle of the osc, drift and band order benches
+# (3.65 ns at band 0, code 0, ff).
+FIRST_SETTLE = 4.4e-9             # from standby
+NEAR_PERIODS = (2.0, 0.8e-9)      # band code moved up by one, at most two bits
+DOWN_PERIODS = (2.1, 0.65e-9)     # band code moved down by one, at most two bits
+FAR_PERIODS = (3.0, 1.4e-9)       # any other band step, with or without a gain step
 # A gain step switches a reference leg onto the fold node, whose charge
 # kicks the period by up to 6% at code 256 (run sw1_tt).
-GAIN_PERIODS = (2.5, 1.0e-9)   # gain code moved by one bit, a leg switched on
-RELEASE_PERIODS = (2.5, 1.0e-9)  # gain code moved by one bit, a leg switched off
+GAIN_PERIODS = (2.5, 1.0e-9)      # gain code moved by one bit, a leg switched on
+RELEASE_PERIODS = (2.1, 0.85e-9)  # gain code moved by one bit, a leg switched off
 SUPPLY_SETTLE = 1.5e-9         # supply raised by PUSH_STEP
 # vtoi's output device is off at code 0 and its drive node slews for
 # several ns before vbc moves, so the step out of code 0 waits longest.

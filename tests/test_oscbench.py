@@ -65,17 +65,45 @@ def test_gain_steps_move_one_pin():
     for full in ((0,), tuple(range(GAINS))):
         segments = oscbench.schedule(oscbench.point_order(full))
         for before, after in zip(segments, segments[1:]):
-            if after.kind == "gain":
+            if after.kind in ("gain", "gain down"):
                 assert bin(before.gain ^ after.gain).count("1") == 1
                 assert (before.band, before.code) == (after.band, after.code)
+                assert (after.kind == "gain") == (after.gain > before.gain)
 
 
 def test_gain_order_goes_round_the_gray_cycle_and_ends_where_the_next_band_starts():
     order = oscbench._gain_order({0, 1, 2, 3}, 0, following={0})
     assert order[-1] == 0
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
-    assert oscbench._gain_order({0, 1, 2, 3}, 2)[0] == 2
     assert oscbench._gain_order({0}, 3) == [0]
+
+
+def test_gain_order_switches_one_leg_on_unless_a_near_step_fixes_its_start():
+    def legs_on(order):
+        return sum(oscbench._legs_on(a, b) for a, b in zip(order, order[1:]))
+
+    for current in range(GAINS):
+        assert legs_on(oscbench._gain_order({0, 1, 2, 3}, current)) == 1
+        assert legs_on(oscbench._gain_order({0, 1, 2, 3}, current, following={0})) == 1
+    # arriving at gain code 0 by a near step, two legs must go on
+    order = oscbench._gain_order({0, 1, 2, 3}, 0, near_in=True)
+    assert order[0] == 0 and legs_on(order) == 2
+    order = oscbench._gain_order({0, 1, 2, 3}, 2, near_in=True, following={0})
+    assert order[0] == 2 and order[-1] == 0 and legs_on(order) == 1
+
+
+def test_full_band_groups_run_downwards_and_sweep_groups_start_at_the_nearer_end():
+    order = oscbench.point_order()
+    for code in (0, TOP_CODE):
+        bands = [visit.band for visit in order if visit.code == code]
+        assert bands == sorted(bands, reverse=True)
+    for previous, code in zip(oscbench.CODE_ORDER[1:], oscbench.CODE_ORDER[2:]):
+        last = [visit.band for visit in order if visit.code == previous][-1]
+        first = next(visit.band for visit in order if visit.code == code)
+        assert abs(first - last) <= 4 or (code == 384 and last == 11)
+    assert oscbench._band_order({0, 7, 15}, oscbench.Visit(0, 15, 0)) == [15, 7, 0]
+    assert oscbench._band_order({0, 7, 15}, oscbench.Visit(0, 0, 0)) == [0, 7, 15]
+    assert oscbench._band_order(set(range(BANDS)), oscbench.Visit(0, 0, 0)) == list(range(BANDS))[::-1]
 
 
 def test_step_kinds():
@@ -87,6 +115,13 @@ def test_step_kinds():
     assert oscbench.step_kind(visit(0, 2, 0), visit(0, 0, 0)) == "far"
     assert oscbench.step_kind(visit(0, 6, 0), visit(1, 7, 0)) == "far"           # band and gain
     assert oscbench.step_kind(visit(0, 7, 0), visit(1, 7, 0)) == "gain"
+    assert oscbench.step_kind(visit(1, 7, 0), visit(2, 7, 0)) == "gain"          # one leg off, one on
+    assert oscbench.step_kind(visit(3, 7, 0), visit(2, 7, 0)) == "gain down"
+    assert oscbench.step_kind(visit(2, 7, 0), visit(3, 7, 0)) == "gain"
+    assert oscbench.step_kind(visit(0, 1, 0), visit(0, 0, 0)) == "near down"
+    assert oscbench.step_kind(visit(0, 14, 0), visit(0, 13, 0)) == "near down"   # two bits
+    assert oscbench.step_kind(visit(0, 8, 0), visit(0, 7, 0)) == "far"           # four bits
+    assert oscbench.step_kind(visit(0, 5, 0), visit(1, 4, 0)) == "far"
     assert oscbench.step_kind(visit(0, 15, 0), visit(0, 0, TOP_CODE)) == "wake"
     assert oscbench.step_kind(visit(0, 15, 384), visit(0, 0, 256)) == "dac"
     assert oscbench.step_kind(visit(0, 15, 128), visit(0, 0, 512)) == "up"
