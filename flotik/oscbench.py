@@ -68,12 +68,13 @@ SPARSE_PROCESSES = ("ff",)
 # cycles, so these are counted in slow periods of the point, with a floor.
 # A step down by one band, or a gain step that only switches a leg off,
 # settles faster than its opposite. Each of these two allowances is at
-# least 15% above the longest settle of its kind over tt, ss and ff (0.99
-# and 0.97 ns at band 0, 0.55 and 0.72 ns above band 7, runs t2_tt, t2_ss
-# and the sign-off runs of commit 2bfd12c). The first allowance is 20%
-# above the longest first settle of the osc, drift and band order benches
-# (3.65 ns at band 0, code 0, ff).
-FIRST_SETTLE = 4.4e-9             # from standby
+# least 15% above the longest settle of its kind over tt, ss and ff (1.03
+# and 0.97 ns at band 0, 0.55 and 0.72 ns above band 7, runs t2_tt, t2_ss,
+# t3_tt, t3_ss and the sign-off runs of commit 2bfd12c). The first
+# allowance also covers the tail of the wake from standby: at 4.4 ns the
+# far step after the first point of the drift bench's hot run at ff
+# settled only after 2.63 ns (run dr_ff).
+FIRST_SETTLE = 5e-9               # from standby
 NEAR_PERIODS = (2.0, 0.8e-9)      # band code moved up by one, at most two bits
 DOWN_PERIODS = (2.1, 0.65e-9)     # band code moved down by one, at most two bits
 FAR_PERIODS = (3.0, 1.4e-9)       # any other band step, with or without a gain step

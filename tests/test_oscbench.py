@@ -176,6 +176,17 @@ def test_band_and_gain_allowances_count_periods_above_a_floor():
     assert oscbench.allowance("supply", 512) == pytest.approx(oscbench.SUPPLY_SETTLE)
 
 
+def test_steps_down_and_leg_releases_wait_less_than_their_opposites():
+    for period in (0.2e-9, 0.35e-9):
+        assert oscbench.allowance("near down", 0, period) < oscbench.allowance("near", 0, period)
+    for period in (0.2e-9, 0.35e-9, 0.65e-9):
+        assert oscbench.allowance("gain down", 512, period) < oscbench.allowance("gain", 512, period)
+    assert oscbench.allowance("near down", 0, 1e-12) == pytest.approx(0.65e-9)
+    assert oscbench.allowance("gain down", 0, 1e-12) == pytest.approx(0.85e-9)
+    assert oscbench.allowance("near down", 0, 0.6e-9) == pytest.approx(2.1 * 0.6e-9)
+    assert oscbench.allowance("gain down", 0, 0.6e-9) == pytest.approx(2.1 * 0.6e-9)
+
+
 def test_slow_period_at_the_corners_of_the_plan():
     assert oscbench.slow_period(0, 0) == pytest.approx(1 / 1.55e9)
     assert oscbench.slow_period(0, 0, 3) == pytest.approx(1 / 1.55e9)
