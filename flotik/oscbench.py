@@ -36,7 +36,7 @@ SWEEP_BANDS = (0, 7, 15)
 # step to the top code, then step down. A step down to code 0 would leave
 # vbc to the diode's falling current for tens of ns at ss, and a step up
 # overshoots: from code 0 to 128 vbc had not settled after 7 ns at ss, and
-# points after steps up to codes 768 and 896 failed (run probe_ss).
+# points after steps up to codes 768 and 896 failed (run build/exp/probe_ss).
 CODE_ORDER = (0, 1023, 896, 768, 640, 512, 384, 256, 128)
 # One-bit steps around the four gain codes
 GRAY = (0, 1, 3, 2)
@@ -73,7 +73,7 @@ SPARSE_PROCESSES = ("ff",)
 # t3_tt, t3_ss and the sign-off runs of commit 2bfd12c). The first
 # allowance also covers the tail of the wake from standby: at 4.4 ns the
 # far step after the first point of the drift bench's hot run at ff
-# settled only after 2.63 ns (run dr_ff).
+# settled only after 2.63 ns (run build/signoff/dr_ff).
 FIRST_SETTLE = 5e-9               # from standby
 NEAR_PERIODS = (2.0, 0.8e-9)      # band code moved up by one, at most two bits
 DOWN_PERIODS = (2.1, 0.65e-9)     # band code moved down by one, at most two bits

@@ -1790,3 +1790,191 @@ the other rows keep their margins. At ff the slopes now rise towards code
 1023 at band 0, where the ring is nearly linear in its current, and fall
 at band 15. No further attempt was needed for the linearity. The ring in
 spice/ is attempt 4 with the bias of note 6.18 (section 4).
+
+9. Run time of the one-transient bench
+======================================
+
+9.1 Where the CPU goes
+----------------------
+
+The osc bench at commit 2bfd12c ran 292.4 ns in 74124 time points, so all
+but about 1000 of its time points sit at the 4 ps step limit. Slices of the
+same deck at tt (build/exp/A to H, 8 ns at code 512) took 3.41 Newton
+iterations a time point on its 471 devices: the ring 229, the DAC 70, vtoi 41, the two
+outbufs 38, the bias 21 and the bench's pin drivers, clock root and
+divider inverter 72. The settings below were tried on those slices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slice
+     - change
+     - iterations a time point
+     - outcome
+   * - A
+     - none
+     - 3.41
+     -
+   * - B
+     - DAC pins held behind 100 ohm, no pin drivers
+     - 4.62
+     - 40 devices fewer, 35% more iterations
+   * - D
+     - every code pin held behind 100 ohm
+     - 5.10
+     - 68 devices fewer, 50% more iterations
+   * - E, F
+     - abstol 1e-12, or abstol 1e-10 with vntol 1e-5 and chgtol 1e-13
+     - 3.41, 3.38
+     - frequency within 1 ppm, no gain
+   * - G, H
+     - trap damping xmu 0.45 and 0.3
+     - 3.55, 3.52
+     - frequency up 0.46% and 1.9%
+
+The cost of a time point is therefore fixed by the devices in the path and
+the pin drivers, and the CPU time follows the simulated time. Summed over
+the 136 points of the sign-off runs, the pushing pair included, the longest
+settle of tt, ss and ff is 135 ns and the point's cycles at the slowest
+corner 88 ns. With no margin at all, a run would still need about 223 ns,
+0.76 of the present run.
+
+9.2 Changes
+-----------
+
+The DAC code order is unchanged. A run stepping the code up from 0 to 128
+and on to 1023 was tried (build/exp/probe_ss): after 7 ns vbc had not settled at
+code 128 at ss, and the points after the steps up to codes 768 and 896
+failed their test, because a step up overshoots.
+
+The following changes were made to the point plan and the allowances.
+
+* The pushing pair closes the group of code 512, so the step up to code 512
+  (4.5 ns) is gone and the supply returns with the step to code 384.
+* The groups at codes 0 and 1023 run downwards from band 15. A step down by
+  one band settled in 0.10 to 0.55 ns above band 7, against 0.6 to 1.0 ns
+  for a step up, and has its own allowance of 2.1 slow periods with a
+  floor of 0.65 ns.
+* At each band the gain codes go round the Gray cycle so that one step
+  switches a leg on and two switch legs off. A step that only switches a
+  leg off settled within 0.97 ns at band 0 and 0.72 ns above, and has its
+  own allowance of 2.1 slow periods with a floor of 0.85 ns.
+
+Each new allowance is at least 15% above the longest settle of its kind
+over tt, ss and ff. The first, band, gain, DAC, wake and supply
+allowances, the step limit, the tolerances and the settling test are
+unchanged. A first allowance of 4.4 ns, 20% above the longest first settle
+of the osc, drift and band order benches (3.65 ns), was tried and dropped:
+the drift bench's hot run at ff (build/signoff/dr_ff) then left its second point
+unsettled, because the wake from standby still settles after the first
+point.
+
+9.3 Results
+-----------
+
+The runs are listed below. CPU time is the ngspice run's, on a machine
+that other sessions shared, with the load (1-minute average on 8 cores)
+at start and end. No run was made on an idle machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - plan
+     - ns
+     - time points
+     - CPU (s), tt / ss / ff
+     - load
+   * - sign-off runs of commit 2bfd12c
+     - before
+     - 292.4
+     - 74124
+     - 1164 / 1116 / 1325
+     - full pool
+   * - build/signoff/t2_tt, build/osc/t2_ss
+     - new order, allowances as before
+     - 289.5
+     - 73497
+     - 870 / 858 / -
+     - 10.4 to 13.3
+   * - build/signoff/t3_tt, t3_ss, t3_ff
+     - section 9.2 with a first allowance of 4.4 ns
+     - 278.1
+     - 70653
+     - 760 / 761 / 838
+     - 2.6 to 8.7
+   * - build/signoff/f_tt, f_ss, f_ff
+     - section 9.2
+     - 278.7
+     - 70803
+     - 782 / 766 / 844
+     - 2.5 to 5.0
+
+Every point of every run above settled. The figures of the final runs
+against the sign-off runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - fmin_ghz
+     - 1.9442 to 1.9447
+     - 1.9892 to 1.9892
+     - 1.6885 to 1.6894
+   * - fmax_ghz
+     - 6.3295 to 6.3273
+     - 5.8390 to 5.8404
+     - 6.7350 to 6.7341
+   * - overlap_pct
+     - 55.73 to 55.98
+     - 53.07 to 53.45
+     - 56.95 to 57.14
+   * - band_step_pct
+     - 3.434 to 3.523
+     - 3.257 to 3.320
+     - 3.909 to 3.976
+   * - krel_spread_pct
+     - 10.78 to 7.64
+     - 24.50 to 27.60
+     - 10.45 to 14.11
+   * - pushing_ppm_mv
+     - 478.5 to 428.9
+     - 735.0 to 784.9
+     - 372.0 to 310.8
+
+The moves come from the new order and not from the shorter allowances.
+Runs t2_tt and t2_ss, which changed the order alone, moved the spread by
+-3.0 and +3.1 points and the pushing by -51 and +45 ppm/mV, and the
+final runs differ from them by under 0.2 points and 5 ppm/mV. No run
+changed the order alone at ff. Single sweep points moved by up to 0.14%
+at tt and ss and 0.20% at ff, and band ends by up to 0.26%, within the
+sweep and edge precisions of section 3.2. The spread, a ratio of slopes
+taken over 2 to 4% steps, therefore carries 3 to 4 points of schedule
+noise, and at ss it now has 2.4 points of margin. The pushing pair
+followed a step up from code 128 before, whose settling had not ended
+(both points 0.2% higher at ss, the lower point 0.03% lower at ff), and
+now follows 26 ns at code 512.
+
+The drift and band order benches share the allowances. Neither takes a
+step of the new kinds, so their decks are unchanged by this work. The drift
+bench at ff (build/signoff/dr2_ff) left no point unsettled, with the step
+up out of code 64 now given the wake allowance, and gave 375.9 spare
+codes in 159 s of CPU at a load of 4.2 to 4.7. Its far step after the
+first point of the hot run still has only 0.03 ns to spare. The band
+order bench at ss (build/signoff/bo2_ss) gave 3.0172% with no point
+unsettled, as in the sign-off run, in 82 s of CPU at a load of 4.0 to
+5.5, where the same deck took 132 s in the full pool.
+
+9.4 Limit
+---------
+
+The run is 4.7% shorter and has 4.5% fewer time points. A corner took
+12.8 to 14.1 CPU minutes at a load of about 4 to 5, against a budget of
+10 in a full pool, where the band order deck above cost 1.6 times as much
+as at that load. The 136 points need about 223 ns even with no margin on
+any allowance (section 9.1), so the budget cannot be met by the schedule
+while the point plan, the settling precisions, the step limit and the
+devices in the deck stand.
