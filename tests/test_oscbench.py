@@ -42,7 +42,8 @@ def test_point_order_steps_the_dac_once_a_group_and_closes_code_512_with_the_pus
     codes = [visit.code for visit in order]
     groups = [code for index, code in enumerate(codes) if index == 0 or code != codes[index - 1]]
     assert tuple(groups) == oscbench.CODE_ORDER
-    assert oscbench.CODE_ORDER[:2] == (0, TOP_CODE) and list(oscbench.CODE_ORDER[1:]) == sorted(oscbench.CODE_ORDER[1:])[::-1]
+    assert oscbench.CODE_ORDER[:2] == (0, TOP_CODE)
+    assert list(oscbench.CODE_ORDER[1:]) == sorted(oscbench.CODE_ORDER[1:], reverse=True)
     assert order[0].code == 0
     push = [index for index, visit in enumerate(order) if (visit.band, visit.code) == (11, 512)]
     low, high = order[push[0]], order[push[1]]
