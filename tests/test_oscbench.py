@@ -22,7 +22,7 @@ def keys(visits):
 
 def test_point_order_holds_what_each_row_reads():
     order = oscbench.point_order()
-    found = keys(order[:-2])
+    found = keys(visit for visit in order if (visit.band, visit.code) != (11, 512))
     assert len(found) == len(set(found)) == 2 * 13 + 4 * len(SWEEP_BANDS) * len(SWEEP_CODES)
     # every band's two ends at gain code 0, the sweep bands at every code and gain code
     for band in range(BANDS):
@@ -37,37 +37,74 @@ def test_point_order_holds_what_each_row_reads():
     assert len(full) == len(set(full)) == 4 * (2 * 13 + len(SWEEP_BANDS) * len(SWEEP_CODES))
 
 
-def test_point_order_steps_the_dac_once_a_group_and_ends_with_the_pushing_pair():
+def test_point_order_steps_the_dac_once_a_group_and_closes_code_512_with_the_pushing_pair():
     order = oscbench.point_order()
-    codes = [visit.code for visit in order[:-2]]
+    codes = [visit.code for visit in order]
     groups = [code for index, code in enumerate(codes) if index == 0 or code != codes[index - 1]]
     assert tuple(groups) == oscbench.CODE_ORDER
+    assert oscbench.CODE_ORDER[:2] == (0, TOP_CODE)
+    assert list(oscbench.CODE_ORDER[1:]) == sorted(oscbench.CODE_ORDER[1:], reverse=True)
     assert order[0].code == 0
-    low, high = order[-2:]
+    push = [index for index, visit in enumerate(order) if (visit.band, visit.code) == (11, 512)]
+    low, high = order[push[0]], order[push[1]]
+    assert len(push) == 2 and push[1] == push[0] + 1
     assert (low.gain, low.band, low.code, low.supply) == (2, 11, 512, 0.0)
     assert (high.gain, high.band, high.code, high.supply) == (2, 11, 512, pytest.approx(5e-3))
     assert low.precision == high.precision == oscbench.SWEEP
+    assert order[push[1] + 1].code == 384 and order[push[1] + 1].supply == 0.0
+    assert order[push[0] - 1].code == 512
     # sweep points at the sweep precision, the other bands at the edge precision
-    for visit in order[:-2]:
+    for visit in order:
+        if visit.band == 11 and visit.code == 512:
+            continue
         expected = oscbench.SWEEP if visit.band in SWEEP_BANDS else oscbench.EDGE_POINT
         assert visit.precision == expected, visit
+    assert not [visit for visit in oscbench.point_order(push=False) if visit.band == 11 and visit.code == 512]
 
 
 def test_gain_steps_move_one_pin():
     for full in ((0,), tuple(range(GAINS))):
         segments = oscbench.schedule(oscbench.point_order(full))
         for before, after in zip(segments, segments[1:]):
-            if after.kind == "gain":
+            if after.kind in ("gain", "gain down"):
                 assert bin(before.gain ^ after.gain).count("1") == 1
                 assert (before.band, before.code) == (after.band, after.code)
+                assert (after.kind == "gain") == (after.gain > before.gain)
 
 
 def test_gain_order_goes_round_the_gray_cycle_and_ends_where_the_next_band_starts():
     order = oscbench._gain_order({0, 1, 2, 3}, 0, following={0})
     assert order[-1] == 0
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
-    assert oscbench._gain_order({0, 1, 2, 3}, 2)[0] == 2
     assert oscbench._gain_order({0}, 3) == [0]
+
+
+def test_gain_order_switches_one_leg_on_unless_a_near_step_fixes_its_start():
+    def legs_on(order):
+        return sum(oscbench._legs_on(a, b) for a, b in zip(order, order[1:]))
+
+    for current in range(GAINS):
+        assert legs_on(oscbench._gain_order({0, 1, 2, 3}, current)) == 1
+        assert legs_on(oscbench._gain_order({0, 1, 2, 3}, current, following={0})) == 1
+    # arriving at gain code 0 by a near step, two legs must go on
+    order = oscbench._gain_order({0, 1, 2, 3}, 0, near_in=True)
+    assert order[0] == 0 and legs_on(order) == 2
+    order = oscbench._gain_order({0, 1, 2, 3}, 2, near_in=True, following={0})
+    assert order[0] == 2 and order[-1] == 0 and legs_on(order) == 1
+
+
+def test_full_band_groups_run_downwards_and_sweep_groups_start_at_the_nearer_end():
+    order = oscbench.point_order()
+    for code in (0, TOP_CODE):
+        bands = [visit.band for visit in order if visit.code == code]
+        assert bands == sorted(bands, reverse=True)
+    for previous, code in zip(oscbench.CODE_ORDER[1:], oscbench.CODE_ORDER[2:]):
+        last = [visit.band for visit in order if visit.code == previous][-1]
+        first = next(visit.band for visit in order if visit.code == code)
+        assert abs(first - last) <= 4 or (code == 384 and last == 11)
+    assert oscbench._band_order({0, 7, 15}, oscbench.Visit(0, 15, 0)) == [15, 7, 0]
+    assert oscbench._band_order({0, 7, 15}, oscbench.Visit(0, 0, 0)) == [0, 7, 15]
+    assert oscbench._band_order(set(range(BANDS)), oscbench.Visit(0, 0, 0)) == list(range(BANDS))[::-1]
 
 
 def test_step_kinds():
@@ -79,6 +116,13 @@ def test_step_kinds():
     assert oscbench.step_kind(visit(0, 2, 0), visit(0, 0, 0)) == "far"
     assert oscbench.step_kind(visit(0, 6, 0), visit(1, 7, 0)) == "far"           # band and gain
     assert oscbench.step_kind(visit(0, 7, 0), visit(1, 7, 0)) == "gain"
+    assert oscbench.step_kind(visit(1, 7, 0), visit(2, 7, 0)) == "gain"          # one leg off, one on
+    assert oscbench.step_kind(visit(3, 7, 0), visit(2, 7, 0)) == "gain down"
+    assert oscbench.step_kind(visit(2, 7, 0), visit(3, 7, 0)) == "gain"
+    assert oscbench.step_kind(visit(0, 1, 0), visit(0, 0, 0)) == "near down"
+    assert oscbench.step_kind(visit(0, 14, 0), visit(0, 13, 0)) == "near down"   # two bits
+    assert oscbench.step_kind(visit(0, 8, 0), visit(0, 7, 0)) == "far"           # four bits
+    assert oscbench.step_kind(visit(0, 5, 0), visit(1, 4, 0)) == "far"
     assert oscbench.step_kind(visit(0, 15, 0), visit(0, 0, TOP_CODE)) == "wake"
     assert oscbench.step_kind(visit(0, 15, 384), visit(0, 0, 256)) == "dac"
     assert oscbench.step_kind(visit(0, 15, 128), visit(0, 0, 512)) == "up"
@@ -131,6 +175,17 @@ def test_band_and_gain_allowances_count_periods_above_a_floor():
                                                                         oscbench.GAIN_PERIODS[1]))
     assert oscbench.allowance("up", 512) == pytest.approx(oscbench.UP_SETTLE)
     assert oscbench.allowance("supply", 512) == pytest.approx(oscbench.SUPPLY_SETTLE)
+
+
+def test_steps_down_and_leg_releases_wait_less_than_their_opposites():
+    for period in (0.2e-9, 0.35e-9):
+        assert oscbench.allowance("near down", 0, period) < oscbench.allowance("near", 0, period)
+    for period in (0.2e-9, 0.35e-9, 0.65e-9):
+        assert oscbench.allowance("gain down", 512, period) < oscbench.allowance("gain", 512, period)
+    assert oscbench.allowance("near down", 0, 1e-12) == pytest.approx(0.65e-9)
+    assert oscbench.allowance("gain down", 0, 1e-12) == pytest.approx(0.85e-9)
+    assert oscbench.allowance("near down", 0, 0.6e-9) == pytest.approx(2.1 * 0.6e-9)
+    assert oscbench.allowance("gain down", 0, 0.6e-9) == pytest.approx(2.1 * 0.6e-9)
 
 
 def test_slow_period_at_the_corners_of_the_plan():
