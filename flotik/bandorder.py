@@ -43,7 +43,7 @@ def main(argv=None):
     visits = order()
     say(f"band order at {corner.name}: {corner.process} {corner.vdd} V {corner.temp} C, "
         f"bands 0 to 15 at code {CODE}, gain code {GAIN}, {oscbench.schedule(visits)[-1].stop * 1e9:.1f} ns")
-    outcome = oscbench.run_plan(corner, visits, corner.folder, "band_order", minutes=10, title="band order bench")
+    outcome = oscbench.run_plan(corner, visits, corner.folder, "band_order", title="band order bench")
     oscbench.report(outcome)
     say(f"cpu_min = {outcome.cpu_seconds / 60:.3f}")
     if outcome.failures:

@@ -293,7 +293,7 @@ def ring_top(corner, folder):
     """The ring's own frequency at band 15, code 1023 and the top gain code, on the transistor control path."""
     segment = oscbench.Segment(TOP_BAND, TOP_CODE, oscbench.RUN_RISE, RING_STOP, "first", oscbench.SWEEP, TOP_GAIN)
     text = oscbench.deck(corner, [segment], RING_STOP)
-    run = oscbench.simulate(text, folder, "ring_top", RING_STOP, 10)
+    run = oscbench.simulate(text, folder, "ring_top", RING_STOP)
     frequency, settle, cycles, _, _ = oscbench.measure_segment(
         run.time, run["v(ringp)"] - run["v(ringn)"], run["v(xring.vload)"], run["i(vring)"], segment,
         run["v(vbc)"])

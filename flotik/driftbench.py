@@ -87,7 +87,7 @@ def main(argv=None):
 
     def run(corner, visits, name):
         nonlocal cpu, unsettled
-        outcome = oscbench.run_plan(corner, visits, corner.folder, name, minutes=10, title=f"drift bench, {name}")
+        outcome = oscbench.run_plan(corner, visits, corner.folder, name, title=f"drift bench, {name}")
         oscbench.report(outcome)
         cpu += outcome.cpu_seconds
         unsettled += len(outcome.unsettled)

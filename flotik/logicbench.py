@@ -544,7 +544,7 @@ class Bench:
         stop = FIRST_EDGE + (program.cycles + 64) * plan.T_REF
         deck = logic_deck(f"Flotik logic bench {name} ({ring.name} ring)", ring, stages, stop, f"{name}.raw",
                           self.library, self.model)
-        run = ngspice.run(deck, folder, name, 0.0, minutes=10)
+        run = ngspice.run(deck, folder, name, 0.0)
         trace = read_trace(run.log)
         if trace.end is None:
             raise ngspice.SimulationError(f"{name}: the program did not reach its end by {stop:.4g} s")
@@ -1065,7 +1065,7 @@ def reset_test(folder):
     sources = [str(path) for path in RESET_RTL]
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *sources, str(RESET_TB)],
                    check=True, cwd=ROOT)
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder, timeout=600)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (Path(folder) / "pll_ctrl_reset_tb.log").write_text(done.stdout + done.stderr)
     found = re.findall(r"^\s*reset_unknown\s*=\s*(\d+)\s*$", done.stdout, re.MULTILINE)
     if done.returncode != 0 or len(found) != 1:
@@ -1127,6 +1127,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FileNotFoundError, subprocess.CalledProcessError, subprocess.TimeoutExpired, ValueError) as error:
+    except (FileNotFoundError, subprocess.CalledProcessError, ValueError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -66,7 +66,7 @@ class Run:
         return self.plot[key]
 
 
-def run(deck_text, folder, name, stop_time, minutes=45):
+def run(deck_text, folder, name, stop_time):
     """Write deck_text as folder/name.sp, run it in batch and read its raw file.
 
     The deck must write its own raw file as name.raw (for example with a
@@ -78,18 +78,18 @@ def run(deck_text, folder, name, stop_time, minutes=45):
     CPU time of both attempts is counted.
     """
     try:
-        return _run_once(deck_text, folder, name, stop_time, minutes)
+        return _run_once(deck_text, folder, name, stop_time)
     except SimulationError as error:
         sparse = without_klu(deck_text)
         if sparse is None or not OPERATING_POINT.search(error.log_text):
             raise
         print(f"{name}: no operating point with KLU; repeated with Sparse 1.3", flush=True)
-        repeated = _run_once(sparse, folder, name, stop_time, minutes)
+        repeated = _run_once(sparse, folder, name, stop_time)
         repeated.cpu_seconds += error.cpu_seconds
         return repeated
 
 
-def _run_once(deck_text, folder, name, stop_time, minutes):
+def _run_once(deck_text, folder, name, stop_time):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -102,15 +102,13 @@ def _run_once(deck_text, folder, name, stop_time, minutes):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
+    # No wall-clock limit: a deck ends at its own stop time, and a run that
+    # hangs is stopped by the sign-off run limit of its bench.
     with open(log, "w") as handle:
-        try:
-            done = subprocess.run(
-                ["ngspice", "-b", "-r", raw.name, deck.name],
-                cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                timeout=minutes * 60, env=_environment(folder),
-            )
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
+        done = subprocess.run(
+            ["ngspice", "-b", "-r", raw.name, deck.name],
+            cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=_environment(folder),
+        )
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -202,7 +200,7 @@ def joined_points(*parts):
     return joined
 
 
-def operating_points(body, points, vectors, folder, name, starts=None, minutes=10):
+def operating_points(body, points, vectors, folder, name, starts=None):
     """The vectors at every point, each solved from its start, or rescued when it has none or Newton misses.
 
     body is the deck shared by the points, title first and no .end. points
@@ -219,7 +217,7 @@ def operating_points(body, points, vectors, folder, name, starts=None, minutes=1
 
     first = [label for label in points if starts.get(label)]
     if first:
-        found, solved, seconds = _driver(shared, points, first, vectors, starts, DIRECT, folder, name, minutes)
+        found, solved, seconds = _driver(shared, points, first, vectors, starts, DIRECT, folder, name)
         values.update(found)
         solutions.update(solved)
         cpu += seconds
@@ -230,14 +228,14 @@ def operating_points(body, points, vectors, folder, name, starts=None, minutes=1
         left = [label for label in rescued if label not in stepped]
         if left:
             _, solved, seconds = _driver(shared, points, left, vectors, {}, mode, folder,
-                                         f"{name}_rescue" + (f"{tier}" if tier else ""), minutes)
+                                         f"{name}_rescue" + (f"{tier}" if tier else ""))
             stepped.update(solved)
             cpu += seconds
     if rescued:
         polish = [label for label in rescued if label in stepped]
         if polish:
             found, solved, seconds = _driver(shared, points, polish, vectors, stepped, DIRECT, folder,
-                                             f"{name}_polish", minutes, POLISH_ITERATIONS)
+                                             f"{name}_polish", POLISH_ITERATIONS)
             values.update(found)
             solutions.update(solved)
             cpu += seconds
@@ -268,13 +266,13 @@ def driver_deck(circuits, vectors, mode):
     return "\n".join(lines + [f'echo "{END_MARK} = 1"', ".endc", ".end"]) + "\n"
 
 
-def _driver(shared, points, labels, vectors, starts, mode, folder, name, minutes, iterations=None):
+def _driver(shared, points, labels, vectors, starts, mode, folder, name, iterations=None):
     circuits = []
     for label in labels:
         circuit = folder / f"{name}_{label}.cir"
         circuit.write_text(point_circuit(shared, points[label], starts.get(label, {}), mode == DIRECT, iterations))
         circuits.append((label, circuit, folder / f"{name}_{label}.op"))
-    text, returncode, cpu = _batch(driver_deck(circuits, vectors, mode), folder, name, minutes)
+    text, returncode, cpu = _batch(driver_deck(circuits, vectors, mode), folder, name)
     found = printed_points(text, labels, vectors, name, returncode)
     unexpected = (FALLBACK if mode == DIRECT else TRANSIENT_OP).search(text)
     if unexpected:
@@ -285,17 +283,14 @@ def _driver(shared, points, labels, vectors, starts, mode, folder, name, minutes
     return found, solved, cpu
 
 
-def _batch(deck_text, folder, name, minutes):
+def _batch(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60, env=_environment(folder))
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, env=_environment(folder))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return log.read_text(errors="replace"), done.returncode, cpu

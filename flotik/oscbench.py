@@ -739,7 +739,7 @@ def with_klu(text):
     return changed
 
 
-def simulate(text, folder, name, stop, minutes):
+def simulate(text, folder, name, stop):
     """One ngspice run of a deck, repeated once on the other solver after a known stop.
 
     At ss and -40 C a held-code deck stopped with a time step too small at
@@ -750,7 +750,7 @@ def simulate(text, folder, name, stop, minutes):
     attempts is counted.
     """
     try:
-        return ngspice.run(text, folder, name, stop, minutes)
+        return ngspice.run(text, folder, name, stop)
     except ngspice.SimulationError as error:
         sparse = ngspice.without_klu(text)
         if sparse is not None and "timestep too small" in str(error).lower():
@@ -760,7 +760,7 @@ def simulate(text, folder, name, stop, minutes):
         else:
             raise
         say(f"{error}; repeated with {solver}")
-        run = ngspice.run(again, folder, name, stop, minutes)
+        run = ngspice.run(again, folder, name, stop)
         run.cpu_seconds += error.cpu_seconds
         return run
 
@@ -786,11 +786,11 @@ class Outcome:
         raise MeasurementError(f"no point at gain {gain} band {band} code {code} supply +{supply * 1e3:g} mV")
 
 
-def run_plan(corner, visits, folder, name, max_step=MAX_STEP, minutes=25, title="osc bench"):
+def run_plan(corner, visits, folder, name, max_step=MAX_STEP, title="osc bench"):
     """One transient over the visits in order, every segment measured."""
     segments = schedule(visits)
     stop = segments[-1].stop
-    run = simulate(deck(corner, segments, stop, max_step, title=title), folder, name, stop, minutes)
+    run = simulate(deck(corner, segments, stop, max_step, title=title), folder, name, stop)
     differentials = [run[f"v({positive})"] - run[f"v({negative})"] for positive, negative in STAGES]
     outcome = Outcome(run, segments, [], [], [], [])
     for segment in segments:
@@ -847,7 +847,7 @@ def _arguments(argv, description):
     return parser.parse_args(argv)
 
 
-def main(argv=None, full_gains=(0,), name="osc", minutes=25):
+def main(argv=None, full_gains=(0,), name="osc"):
     """The osc bench: the points its rows read, and the supply pushing."""
     args = _arguments(argv, __doc__.split("\n")[0])
     corner = bench_corner(args)
@@ -856,7 +856,7 @@ def main(argv=None, full_gains=(0,), name="osc", minutes=25):
     say(f"{name} at {corner.name}: {corner.process} {corner.vdd} V {corner.temp} C, {len(visits)} points, "
         f"every band's ends at gain codes {list(full_gains)}, {segments[-1].stop * 1e9:.1f} ns")
 
-    outcome = run_plan(corner, visits, corner.folder, name, minutes=minutes)
+    outcome = run_plan(corner, visits, corner.folder, name)
     report(outcome)
     say(f"cpu_min = {outcome.cpu_seconds / 60:.3f}")
     if outcome.failures:
@@ -882,7 +882,7 @@ def main(argv=None, full_gains=(0,), name="osc", minutes=25):
 
 def sweep_main(argv):
     """Every band's ends and the sweep codes at every gain code, for the notes."""
-    return main(argv, full_gains=tuple(range(GAINS)), name="osc_sweep", minutes=60)
+    return main(argv, full_gains=tuple(range(GAINS)), name="osc_sweep")
 
 
 # ----------------------------------------------------------------------------

@@ -573,7 +573,7 @@ class _FakeRun:
 
 
 def _stopping_run(calls, message, log_text=""):
-    def run(text, folder, name, stop, minutes):
+    def run(text, folder, name, stop):
         calls.append(text)
         if len(calls) == 1:
             error = oscbench.ngspice.SimulationError(f"{name}: ngspice reported '{message}'; see log")
@@ -589,7 +589,7 @@ DECK = ".options method=trap klu\n.tran 1p 1n 0 4p\n.end\n"
 def test_klu_run_stopped_on_its_time_step_is_repeated_on_sparse(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(oscbench.ngspice, "run", _stopping_run(calls, "Timestep too small"))
-    run = oscbench.simulate(DECK, tmp_path, "osc_g0", 1e-9, 5)
+    run = oscbench.simulate(DECK, tmp_path, "osc_g0", 1e-9)
     assert len(calls) == 2
     assert " klu" in calls[0] and " klu" not in calls[1]
     assert run.cpu_seconds == pytest.approx(12.0)
@@ -603,7 +603,7 @@ def test_other_stops_and_sparse_runs_are_not_repeated(monkeypatch, tmp_path, mes
     calls = []
     monkeypatch.setattr(oscbench.ngspice, "run", _stopping_run(calls, message))
     with pytest.raises(oscbench.ngspice.SimulationError):
-        oscbench.simulate(deck_text, tmp_path, "osc_g0", 1e-9, 5)
+        oscbench.simulate(deck_text, tmp_path, "osc_g0", 1e-9)
     assert len(calls) == 1
 
 
@@ -612,7 +612,7 @@ def test_sparse_run_whose_operating_point_fails_is_repeated_on_klu(monkeypatch, 
     log = "Error: The operating point could not be simulated successfully."
     monkeypatch.setattr(oscbench.ngspice, "run", _stopping_run(calls, "Error", log))
     sparse = DECK.replace(" klu", "")
-    run = oscbench.simulate(sparse, tmp_path, "osc_g0", 1e-9, 5)
+    run = oscbench.simulate(sparse, tmp_path, "osc_g0", 1e-9)
     assert len(calls) == 2
     assert " klu" not in calls[0]
     assert calls[1].splitlines()[0] == ".options method=trap klu"
@@ -624,7 +624,7 @@ def test_klu_run_whose_operating_point_fails_is_not_repeated_here(monkeypatch, t
     log = "Error: The operating point could not be simulated successfully."
     monkeypatch.setattr(oscbench.ngspice, "run", _stopping_run(calls, "Error", log))
     with pytest.raises(oscbench.ngspice.SimulationError):
-        oscbench.simulate(DECK, tmp_path, "osc_g0", 1e-9, 5)
+        oscbench.simulate(DECK, tmp_path, "osc_g0", 1e-9)
     assert len(calls) == 1
 
 
