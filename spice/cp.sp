@@ -13,32 +13,33 @@
 Nsrc5 s5 vbp vdd vdd pmos_lvt l=6400n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} ; 4 units
 Nsrc4 s4 vbp vdd vdd pmos_lvt l=6400n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} ; 2 units
 Nsrc3 s3 vbp vdd vdd pmos_lvt l=6400n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} ; 1 unit
-Nsrc2 s2 vbp vdd vdd pmos_lvt l=6400n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}   ; 1/2 unit
-Nsrc1 s1 vbp vdd vdd pmos_lvt l=6400n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}   ; 1/4 unit
-Nsrc0 s0 vbp vdd vdd pmos_lvt l=6400n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; 1/8 unit
+Nsrc2 s2 vbp vdd vdd pmos_lvt l=6400n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} ; 1/2 unit
+Nsrc1 s1 vbp vdd vdd pmos_lvt l=6400n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} ; 1/4 unit
+Nsrc0 s0 vbp vdd vdd pmos_lvt l=6400n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; 1/8 unit
 
 * ----------------------------------------------------------------------------
-* Code and enable switches
+* First switches
 * ----------------------------------------------------------------------------
-Nsel5 sum kp5n s5 vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; 0.8 uA, under 5 mV drop
-Nsel4 sum kp4n s4 vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; minimum, 0.4 uA
-Nsel3 sum kp3n s3 vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; minimum, 0.2 uA
-Nsel2 sum kp2n s2 vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; minimum, 0.1 uA
-Nsel1 sum kp1n s1 vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; minimum, 50 nA
-Nsel0 sum kp0n s0 vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; minimum, 25 nA
-Nena  tail enb sum vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; opens the whole source while en is low
-Nsum_off sum enb vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; parks sum at vss while en is low, so it has a DC level with kp = 0
-Ntail_off tail enb vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; parks the tail at vss while en is low, when both steering switches are off
+* The source output conductance is 0.2% per 10 mV, so every source must see
+* the DAC's drain level. Each source meets a saturated PMOS with its gate at
+* 0 V at the DAC's first-switch density (4 units a fin at l = 320 nm), so its
+* drain sits where the DAC's do at every corner and follows the tail by only
+* a few mV. Each dump is a copy on the true bit, so a drain holds its level
+* whichever way kp steers it.
+Nsel5 tail kp5n s5 vdd pmos_lvt l=320n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 4 units, density match
+Ndmp5 vss  kp5  s5 vdd pmos_lvt l=320n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, copy of Nsel5 on the true bit
+Nsel4 tail kp4n s4 vdd pmos_lvt l=640n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 2 units, density match by length
+Ndmp4 vss  kp4  s4 vdd pmos_lvt l=640n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, copy of Nsel4 on the true bit
+Nsel3 tail kp3n s3 vdd pmos_lvt l=1280n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 1 unit, density match by length
+Ndmp3 vss  kp3  s3 vdd pmos_lvt l=1280n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, copy of Nsel3 on the true bit
+Nsel2 tail kp2n s2 vdd pmos_lvt l=2560n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 1/2 unit, density match by length
+Ndmp2 vss  kp2  s2 vdd pmos_lvt l=2560n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, copy of Nsel2 on the true bit
+Nsel1 tail kp1n s1 vdd pmos_lvt l=5120n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 1/4 unit, density match by length
+Ndmp1 vss  kp1  s1 vdd pmos_lvt l=5120n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, copy of Nsel1 on the true bit
+Nsel0 tail kp0n s0 vdd pmos_lvt l=10240n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 1/8 unit, density match by length
+Ndmp0 vss  kp0  s0 vdd pmos_lvt l=10240n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, copy of Nsel0 on the true bit
 
-* Unused bits are dumped to vss, so their sources stay saturated, take no
-* charge from the tail when kp changes, and cannot leak into I_P when hot.
-Ndis5 s5 kp5n vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, unused bit
-Ndis4 s4 kp4n vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, unused bit
-Ndis3 s3 kp3n vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, unused bit
-Ndis2 s2 kp2n vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, unused bit
-Ndis1 s1 kp1n vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, unused bit
-Ndis0 s0 kp0n vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, unused bit
-
+* The kp bits are static. Their inverters drive only the long first switches.
 Ninv5p kp5n kp5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
 Ninv5n kp5n kp5 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
 Ninv4p kp4n kp4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
@@ -51,17 +52,18 @@ Ninv1p kp1n kp1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp
 Ninv1n kp1n kp1 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
 Ninv0p kp0n kp0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
 Ninv0n kp0n kp0 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
-Ninvep enb  en  vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static enable
-Ninven enb  en  vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static enable
 
 * ----------------------------------------------------------------------------
 * Steering pair
 * ----------------------------------------------------------------------------
-* Both switches are long, so each stays saturated with its gate at 0 V and
-* holds the tail near 0.35 V whichever side conducts. The tail then carries
-* no charge from one decision to the next.
-Nup   vctl upb tail vdd pmos_lvt l=100n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; keeps the 1.6 uA of kp = 63 within the source headroom
-Ndown dump up  tail vdd pmos_lvt l=100n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; mirror of Nup, so both sides match
+* Short enough that the tail stays under the first switches' knee up to
+* kp = 63 (0.30 V at ss), long enough that both sides stay near saturation
+* with vctl low, so the tail moves little from one decision to the next.
+* No NMOS touches the tail, because an off 20 nm NMOS leaks some 2 nA at ss
+* and 125 C, which is 2% of the relock step.
+Nup   vctl upb tail vdd pmos_lvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 0.30 V of Vsg for the 1.6 uA of kp = 63 at ss
+Ndown dump up  tail vdd pmos_lvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; mirror of Nup, so both sides match
+Npark dump en  tail vdd pmos_lvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; copy of Ndown, steers to dump while en is low
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -72,7 +74,6 @@ Cs3   s3   vss {0.15f*cscale*wire}
 Cs2   s2   vss {0.15f*cscale*wire}
 Cs1   s1   vss {0.15f*cscale*wire}
 Cs0   s0   vss {0.15f*cscale*wire}
-Csum  sum  vss {0.15f*cscale*wire}
 Ctail tail vss {0.15f*cscale*wire}
 Ckp5n kp5n vss {0.15f*cscale*wire}
 Ckp4n kp4n vss {0.15f*cscale*wire}
@@ -80,5 +81,4 @@ Ckp3n kp3n vss {0.15f*cscale*wire}
 Ckp2n kp2n vss {0.15f*cscale*wire}
 Ckp1n kp1n vss {0.15f*cscale*wire}
 Ckp0n kp0n vss {0.15f*cscale*wire}
-Cenb  enb  vss {0.15f*cscale*wire}
 .ends cp
