@@ -23,8 +23,8 @@ Nsrc0 s0 vbp vdd vdd pmos_lvt l=6400n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp}
 * The source output conductance is 0.2% per 10 mV, so every source must see
 * the DAC's drain level. Each source meets a saturated PMOS with its gate at
 * 0 V at the DAC's first-switch density (4 units a fin at l = 320 nm), so its
-* drain sits where the DAC's do at every corner and follows the tail by only
-* a few mV. Each dump is a copy on the true bit, so a drain holds its level
+* drain sits where the DAC's do at every corner and moves by about a tenth
+* of the tail's move. Each dump is a copy on the true bit, so a drain holds its level
 * whichever way kp steers it.
 Nsel5 tail kp5n s5 vdd pmos_lvt l=320n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 4 units, density match
 Ndmp5 vss  kp5  s5 vdd pmos_lvt l=320n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, copy of Nsel5 on the true bit
@@ -54,16 +54,36 @@ Ninv0p kp0n kp0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp
 Ninv0n kp0n kp0 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
 
 * ----------------------------------------------------------------------------
-* Steering pair
+* Steering pairs
 * ----------------------------------------------------------------------------
-* Short enough that the tail stays under the first switches' knee up to
-* kp = 63 (0.30 V at ss), long enough that both sides stay near saturation
-* with vctl low, so the tail moves little from one decision to the next.
-* No NMOS touches the tail, because an off 20 nm NMOS leaks some 2 nA at ss
-* and 125 C, which is 2% of the relock step.
-Nup   vctl upb tail vdd pmos_lvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 0.30 V of Vsg for the 1.6 uA of kp = 63 at ss
-Ndown dump up  tail vdd pmos_lvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; mirror of Nup, so both sides match
-Npark dump en  tail vdd pmos_lvt l=40n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; copy of Ndown, steers to dump while en is low
+* The dump sits near 0 V, so the tail swings between the pair's Vsg and vctl
+* wherever vctl is above it, and each up decision first charges the tail and
+* the first switches' drains (some 3 fF) from the step. The small pair is long
+* so that its Vsg stays near the top of vctl for kp = 3 to 15, and the wide
+* pair joins it from kp = 16 so that the tail stays under the first switches'
+* knee up to kp = 63. No NMOS touches the tail, because an off 20 nm NMOS
+* leaks some 2 nA at ss and 125 C, which is 2% of the relock step.
+Nup    vctl upb   tail vdd pmos_lvt l=200n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; Vsg 0.20 V at kp = 3 and 0.31 V at kp = 15, ss
+Ndown  dump up    tail vdd pmos_lvt l=200n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; mirror of Nup, so both sides match
+Npark  dump en    tail vdd pmos_lvt l=200n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; copy of Ndown, steers to dump while en is low
+Nupw   vctl upbw  tail vdd pmos_lvt l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; carries most of kp = 16 to 63, Vsg 0.24 V at kp = 56, ss
+Ndownw dump upw   tail vdd pmos_lvt l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; mirror of Nupw
+
+* The wide pair is enabled by kp5 or kp4. Both of its gates pass through a
+* NAND2 so that its two edges keep the same delay, one gate after the small
+* pair's.
+Nwidep1 wide  kp5n vdd  vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static
+Nwidep2 wide  kp4n vdd  vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static
+Nwiden1 wide  kp5n wmid vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static
+Nwiden2 wmid  kp4n vss  vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static
+Nupbp1  upbw  up   vdd  vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; one 2-fin gate to drive
+Nupbp2  upbw  wide vdd  vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; holds Nupw off while wide is low
+Nupbn1  upbw  up   umid vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; series pair, twice the fins for the rise delay
+Nupbn2  umid  wide vss  vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; series pair
+Nupp1   upw   upb  vdd  vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; copy of the upbw gate on upb
+Nupp2   upw   wide vdd  vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; holds Ndownw off while wide is low
+Nupn1   upw   upb  dmid vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; series pair
+Nupn2   dmid  wide vss  vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; series pair
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -75,6 +95,12 @@ Cs2   s2   vss {0.15f*cscale*wire}
 Cs1   s1   vss {0.15f*cscale*wire}
 Cs0   s0   vss {0.15f*cscale*wire}
 Ctail tail vss {0.15f*cscale*wire}
+Cwide wide vss {0.15f*cscale*wire}
+Cwmid wmid vss {0.15f*cscale*wire}
+Cupbw upbw vss {0.15f*cscale*wire}
+Cupw  upw  vss {0.15f*cscale*wire}
+Cumid umid vss {0.15f*cscale*wire}
+Cdmid dmid vss {0.15f*cscale*wire}
 Ckp5n kp5n vss {0.15f*cscale*wire}
 Ckp4n kp4n vss {0.15f*cscale*wire}
 Ckp3n kp3n vss {0.15f*cscale*wire}
