@@ -256,3 +256,81 @@ In that run seed 15 put its kp = 10 point at code 1023 at the level of
 kp = 14 without vtoi on vctl (41.7%), and at the right level with it.
 The bench now reruns seeds with the full load from the worst down until a
 rerun agrees with its first run, and takes the largest rerun.
+
+15. Pump leakage and drain level
+================================
+
+The ss miss at kp = 3/8 was leakage on the steered path, not headroom.
+Operating points of seed 5 at ss (hand run of the bench's deck) showed
+the sources saturated with their drains at 0.16 to 0.24 V, while the off
+NMOS devices on the path (the dump of each used weight and the parking
+devices on sum and tail, one 20 nm fin each) leaked 0.9 to 6.3 nA at
+125 C, some 17 nA of the 84 nA of kp = 3. At nominal devices each leaked
+1.7 nA. The systematic +4.5% at tt came from the source drains, which sat
+on the tail 0.15 to 0.25 V below the DAC's.
+
+Each weight now meets a first switch at the DAC's density (4 units a fin
+at 320 nm, the small weights by length up to 10.24 um) and a dump that is
+its copy on the true bit, as in the DAC. No NMOS touches the tail. The
+enable switch and the parking devices are removed. The sources run in
+standby as well and en steers them to the dump through a copy of Ndown,
+so their drains hold their level through a wake. The source drains now
+sit at 0.43 to 0.48 V at ss, 0.41 to 0.44 V at tt and 0.385 to 0.41 V at
+ff.
+
+The long first switches load the tail with some 3 fF (1.6 fF for the
+10.24 um one near its knee). Because the dump sits near 0 V, the tail
+swings between the pair's Vsg and vctl wherever vctl is above that Vsg,
+and each up decision first charges the swing from the step. With one
+40 nm pair the relock step at code 1023 at ss lost 63% of its charge,
+against 48% before. The pair was therefore split. A 200 nm pair carries
+kp up to 15 (Vsg 0.20 V at kp = 3 at ss) and a wide 40 nm pair, gated by
+kp5 or kp4 through NAND2s, joins it from kp = 16.
+
+The bench figures are given below (``signoff sim`` cp at each corner,
+schematic, runs kept as build/runs/cp_ss_b, cp_tt_b and cp_ff_b, and the
+nominal devices from hand runs of the same deck in build/hand/v6_ss, v6_tt
+and v6_ff).
+
+=================================  ==========  ==========  ==========
+Figure                             tt          ss          ff
+=================================  ==========  ==========  ==========
+nominal, worst at code 0 (%)       +0.24       -0.89       +0.30
+nominal, worst at code 1023 (%)    -1.09       -5.08       -0.53
+ratio_err_pct over 30 seeds (%)    2.55        6.64        3.12
+worst seed                         10          4           13
+worst code and kp                  1023, 3     1023, 14    0, 6
+kp = 3 over the seeds (%)          2.55        4.91        3.08
+bench CPU under that load (s)      192         162         308
+machine load average               12          13          10
+=================================  ==========  ==========  ==========
+
+At code 1023 at ss most of the figure is the DAC's own output conductance,
+about 26 uS there, so 2.5 to 3.3% of any step into vctl flows into the DAC.
+The quick pump deck, which compares the pump with an 8-code DAC step at the
+same code by ammeters, reads -1.1% at code 0, +0.2% at code 496 and +3.1%
+at code 992 at ss, and within 1.02% at tt (``signoff sim`` cp_quick).
+Gate tunnelling of the long first switches and of the 6.4 um sources takes
+0.75 nA of kp = 3 at ss (0.9%).
+
+The charge per up decision was read from hand transients (bias, DAC, loop
+filter, vtoi and pump, up toggled every 4 ns through the pin drivers) as
+the area under vctl against the DC step, in build/hand/dyn. The tt deck of
+the pump before the change found its operating point only with gmin set to
+1e-15. The figures are given below.
+
+==============================  ==========  ===============  ==========
+Case                            before      one 40 nm pair   split pair
+==============================  ==========  ===============  ==========
+ss, code 1023, kp = 3           -48%        -63%             -46%
+ss, code 560, kp = 3            -6%         -11%             -5%
+ss, code 560, kp = 10           -1%         -1%              -1%
+tt, code 1023, kp = 3           -23%                         -24%
+==============================  ==========  ===============  ==========
+
+The swing itself remains. Near the top of vctl the relock step delivers
+half (ss) to three quarters (tt) of its DC charge per decision, with the
+pump before this change and after it alike, so the cp_ratio row, which is
+taken from operating points, does not show it. A dump held at vctl would
+remove it. The wake bench at ss is unchanged (start 0.064 ns, no extra
+edge).
