@@ -24,8 +24,8 @@ Nsrc0 s0 vbp vdd vdd pmos_lvt l=6400n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp}
 * the DAC's drain level. Each source meets a saturated PMOS with its gate at
 * 0 V at the DAC's first-switch density (4 units a fin at l = 320 nm), so its
 * drain sits where the DAC's do at every corner and moves by about a tenth
-* of the tail's move. Each dump is a copy on the true bit, so a drain holds its level
-* whichever way kp steers it.
+* of the tail's move. Each dump is a copy on the true bit, so a drain holds
+* its level whichever way kp steers it.
 Nsel5 tail kp5n s5 vdd pmos_lvt l=320n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 4 units, density match
 Ndmp5 vss  kp5  s5 vdd pmos_lvt l=320n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, copy of Nsel5 on the true bit
 Nsel4 tail kp4n s4 vdd pmos_lvt l=640n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 2 units, density match by length
@@ -39,7 +39,7 @@ Ndmp1 vss  kp1  s1 vdd pmos_lvt l=5120n nfin=1 asej={1*ja} adej={1*ja} psej={1*j
 Nsel0 tail kp0n s0 vdd pmos_lvt l=10240n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; 1/8 unit, density match by length
 Ndmp0 vss  kp0  s0 vdd pmos_lvt l=10240n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; dump, copy of Nsel0 on the true bit
 
-* The kp bits are static. Their inverters drive only the long first switches.
+* The kp bits are static, so minimum inverters serve.
 Ninv5p kp5n kp5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
 Ninv5n kp5n kp5 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
 Ninv4p kp4n kp4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; static code bit
