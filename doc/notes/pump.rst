@@ -332,5 +332,21 @@ The swing itself remains. Near the top of vctl the relock step delivers
 half (ss) to three quarters (tt) of its DC charge per decision, with the
 pump before this change and after it alike, so the cp_ratio row, which is
 taken from operating points, does not show it. A dump held at vctl would
-remove it. The wake bench at ss is unchanged (start 0.064 ns, no extra
-edge).
+remove it.
+
+The wake and loop benches were run with the new pump (``signoff sim``,
+schematic). The wake bench gave 0.0642, 0.064 and 0.0559 ns to the first
+edge at tt, ss and ff with no extra edge, as before. The loop bench
+(band 11, gain code 3, kp 9/8, code 584 to 586) gave the figures below,
+against the clean-clone sign-off run of the pump before this change. The
+timing error follows the same course after the 10 ps step at both
+corners, and the peak after the step is some 1 ps higher at ss.
+
+==========================  ==========  ==========  ==========  ==========
+Figure                      tt before   tt          ss before   ss
+==========================  ==========  ==========  ==========  ==========
+hold, last 32 cycles (ps)   2.70        2.93        4.16        5.16
+frequency error (ppm)       10.4        27.4        9.6         1.5
+spur (dBc)                  -78.6       -75.7       -70.0       -68.4
+power (mW)                  2.01        2.01        2.30        2.30
+==========================  ==========  ==========  ==========  ==========
