@@ -273,8 +273,8 @@ Each weight now meets a first switch at the DAC's density (4 units a fin
 at 320 nm, the small weights by length up to 10.24 um) and a dump that is
 its copy on the true bit, as in the DAC. No NMOS touches the tail. The
 enable switch and the parking devices are removed. The sources run in
-standby as well and en steers them to the dump through a copy of Ndown,
-so their drains hold their level through a wake. The source drains now
+standby as well and en steers them to the dump through a weak device
+beside Ndown, so their drains hold their level through a wake. The source drains now
 sit at 0.43 to 0.48 V at ss, 0.41 to 0.44 V at tt and 0.385 to 0.41 V at
 ff.
 
@@ -327,6 +327,15 @@ ss, code 560, kp = 3            -6%         -11%             -5%
 ss, code 560, kp = 10           -1%         -1%              -1%
 tt, code 1023, kp = 3           -23%                         -24%
 ==============================  ==========  ===============  ==========
+
+The first decisions after a wake were read the same way, with run rising
+4 ns before the first up decision (build/hand/wake, ss, code 560,
+kp = 3). Before the change the sources stopped in standby and the first
+up decision lost 20% of its charge to their drains. With a standby
+device as strong as Ndown, the tail sat 30 mV lower in standby and the
+first decision lost 11%. The standby device is now a 2 um copy, so the
+tail moves 5 mV when run rises, and the first two decisions lose 6%, as
+in steady toggling.
 
 The swing itself remains. Near the top of vctl the relock step delivers
 half (ss) to three quarters (tt) of its DC charge per decision, with the
