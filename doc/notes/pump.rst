@@ -288,9 +288,9 @@ kp up to 15 (Vsg 0.20 V at kp = 3 at ss) and a wide 40 nm pair, gated by
 kp5 or kp4 through NAND2s, joins it from kp = 16.
 
 The bench figures are given below (``signoff sim`` cp at each corner,
-schematic, runs kept as build/runs/cp_ss_b, cp_tt_b and cp_ff_b, and the
+schematic, runs kept as build/runs/cp_ss_c, cp_tt_c and cp_ff_c, and the
 nominal devices from hand runs of the same deck in build/hand/v6_ss, v6_tt
-and v6_ff).
+and v6_ff). The loop bench ran beside the ff run.
 
 =================================  ==========  ==========  ==========
 Figure                             tt          ss          ff
@@ -300,9 +300,9 @@ nominal, worst at code 1023 (%)    -1.09       -5.08       -0.53
 ratio_err_pct over 30 seeds (%)    2.55        6.64        3.12
 worst seed                         10          4           13
 worst code and kp                  1023, 3     1023, 14    0, 6
-kp = 3 over the seeds (%)          2.55        4.91        3.08
-bench CPU under that load (s)      192         162         308
-machine load average               12          13          10
+kp = 3 over the seeds (%)          2.55        4.94        3.08
+bench CPU under that load (s)      223         149         483
+machine load average               6           5           6
 =================================  ==========  ==========  ==========
 
 At code 1023 at ss most of the figure is the DAC's own output conductance,
@@ -346,16 +346,20 @@ remove it.
 The wake and loop benches were run with the new pump (``signoff sim``,
 schematic). The wake bench gave 0.0642, 0.064 and 0.0559 ns to the first
 edge at tt, ss and ff with no extra edge, as before. The loop bench
-(band 11, gain code 3, kp 9/8, code 584 to 586) gave the figures below,
-against the clean-clone sign-off run of the pump before this change. The
-timing error follows the same course after the 10 ps step at both
-corners, and the peak after the step is some 1 ps higher at ss.
+(kp 10/8 at tt and 9/8 at ss and ff, codes 525 to 586) gave the
+figures below, against the clean-clone sign-off run of the pump before
+this change. The timing error follows the same course after the 10 ps
+step at every corner, and at ss its peak after the step is about 1 ps
+higher, which sets the hold. The tt and ff runs used the pump with the
+strong standby device, which is off from run onwards, and with it the ss
+hold was 5.16 ps.
 
-==========================  ==========  ==========  ==========  ==========
-Figure                      tt before   tt          ss before   ss
-==========================  ==========  ==========  ==========  ==========
-hold, last 32 cycles (ps)   2.70        2.93        4.16        5.16
-frequency error (ppm)       10.4        27.4        9.6         1.5
-spur (dBc)                  -78.6       -75.7       -70.0       -68.4
-power (mW)                  2.01        2.01        2.30        2.30
-==========================  ==========  ==========  ==========  ==========
+==========================  ======  ======  ======  ======  ======  ======
+Figure                      tt      tt      ss      ss      ff      ff
+                            before  after   before  after   before  after
+==========================  ======  ======  ======  ======  ======  ======
+hold, last 32 cycles (ps)   2.70    2.93    4.16    5.07    4.41    3.26
+frequency error (ppm)       10.4    27.4    9.6     4.7     24.4    0.5
+spur (dBc)                  -78.6   -75.7   -70.0   -72.9   -51.7   -53.9
+power (mW)                  2.01    2.01    2.30    2.30    1.85    1.85
+==========================  ======  ======  ======  ======  ======  ======
