@@ -363,3 +363,51 @@ frequency error (ppm)       10.4    27.4    9.6     4.7     24.4    0.5
 spur (dBc)                  -78.6   -75.7   -70.0   -72.9   -51.7   -53.9
 power (mW)                  2.01    2.01    2.30    2.30    1.85    1.85
 ==========================  ======  ======  ======  ======  ======  ======
+
+16. DAC with a thermometer decoder (not kept)
+=============================================
+
+The fourth attempt on dac_dnl followed the order of design review D1 to
+D9. The seven elements of 128 units reached vctl through shared second
+switches, so each path carried its own current through its own number of
+switches and sat at its own level (N3 at 0.228 V and M0 at 0.210 V at code
+768 at ss). A 320 nm first switch isolates its source drain from that node
+only about seven times, so the step at 768 was -0.53 LSB at ss with
+nominal devices, and an slvt first switch left it at -0.52 LSB. The
+levels of the paths, not the drain room, set the error.
+
+The DAC was rebuilt with six binary bits and a thermometer decoder of
+d9:d6 over 15 elements of 64 units, each element with its own slvt switch
+pair onto vctl and vss, on the 16-fin, 6.4 um unit behind a 128-fin gate
+pass. A decoder of NAND and NOR gates left stack nodes with no DC level at
+ff and -40 C (operating points failed at codes 896 to 1023), so it was
+built of multiplexers, which drive every node at every code (D9). Three
+decoded bits gave 0.538 LSB at ff. The DAC bench then gave the figures
+below (``signoff sim`` dac and bias at each corner, schematic).
+
+=====================================  ==========  ==========  ==========
+Figure                                 tt          ss          ff
+=====================================  ==========  ==========  ==========
+worst carry over 30 seeds (LSB)        0.233       0.200       0.317
+worst carry, nominal devices (LSB)     0.010       0.020       0.009
+0 to 1023, ring 20 ns after (ppm)      -339        -1966       -145
+511 to 512, ring 20 ns after (ppm)     1.15        2.17        0.72
+bias_start (ns)                        174.5       174.1       170.2
+=====================================  ==========  ==========  ==========
+
+The row was met, but the DAC was not kept. Each code step moves the drains
+of the switched sources by the difference between the vctl and vss
+switch levels, and the 16-fold gate net couples that in and recovers
+through the pass device and vbp's follower with about 14 ns at ss. The osc
+bench, whose points follow 128-code steps within 3 to 10 ns, then read
+osc_linearity at 39.8% at ss (limit 30, 27.6% with the DAC kept), because
+band 15 at code 1023 came 0.18% low right after the step out of code 0
+(``signoff sim`` osc at ss on a merge of both, schematic). The loop at ss
+gave 5.17 ps of hold, 19.4 ppm and a -65.5 dBc spur, and the DAC grew from
+70 to 177 devices in every bench that carries it. A 640 uA vbp follower
+with a 512-fin pass cut the 0 to 1023 figure to -438 ppm at ss but made
+the bias start-up deck stop at ff with a time step too small. The gate
+net's recovery from a code step must be mended, for example with the vss
+switch held at the vctl switch's level, before this DAC can land. With
+four thermometer bits every multiple of 64 is a carry, and the DAC bench
+must then read them all, as the hand runs of this attempt did.
