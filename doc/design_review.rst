@@ -552,13 +552,16 @@ the DAC was left as it is.
      - serious
      - Remove the systematic ss carry first, give the sources more drain
        room or the first switches more area, then size the unit.
-     - DAC bench at ss (row dac_dnl, pending).
+     - DAC bench at ss (row dac_dnl, pending). The systematic carry came
+       from the paths' levels; a thermometer decoder with a switch pair
+       an element took it to 0.02 LSB nominal (pump notes 16).
    * - D2
      - At ff the larger unit leaves no margin: 0.513 LSB over 24 seeds.
      - serious
      - Four unary bits at the same unit rather than more area, at about
        60 devices.
-     - DAC bench at ff (pending dac_dnl).
+     - DAC bench at ff (pending dac_dnl). Built with 107 more devices:
+       0.317 LSB at ff, not kept for D11.
    * - D3
      - The larger gate net behind the 32-fin pass device reaches 5% of
        its current only 227 to 270 ns after the supply ramp.
@@ -599,10 +602,20 @@ the DAC was left as it is.
        in 6 of 30 seeds.
      - serious
      - Find the node that loses its DC level.
-     - DAC bench at ff, every seed.
+     - DAC bench at ff, every seed. The stack nodes of a gate decoder had
+       none; a decoder of multiplexers found every point (pump notes 16).
    * - D10
      - Rotating the seven unary elements reduces the carry's sigma only
        to 0.75 times and puts a carry kick on vctl every cycle.
      - no fault
      - Not built.
      - None needed.
+   * - D11
+     - The DAC of D1, D2 and D9 meets dac_dnl, but its 16-fold gate net
+       recovers from a code step with about 14 ns at ss: 1966 ppm 20 ns
+       after 0 to 1023, and the osc bench read osc_linearity at 39.8% at ss.
+     - serious
+     - Not kept. Hold the vss switch at the vctl switch's level, or mend
+       the recovery otherwise, before it lands.
+     - Osc bench at ss on that DAC (pump notes 16); pending dac_dnl and
+       dac_gate_kick.
