@@ -115,9 +115,10 @@ simulated, gave the cases below. Each is entered with what was done about it.
        points) gave a worst DNL of 0.46 to 1.10 LSB, over 0.5 LSB in nine
        seeds, and one step of -0.10 LSB at 767 to 768. The case holds. The
        DAC bench over seeds 1 to 30 (row dac_dnl) gives 1.269, 1.215 and
-       1.804 LSB at tt, ss and ff, and the pump bench (row cp_ratio, pump
-       at 16 fins and 6.4 um a unit) 6.65%, 19.7% and 7.42%. Both stay
-       pending, with the unit proposal reviewed in section 6.
+       1.804 LSB at tt, ss and ff (pending, with the unit proposal
+       reviewed in section 6). The pump bench (row cp_ratio) gives 2.55%,
+       6.64% and 3.12% with a first switch on every weight and no NMOS on
+       the tail (pump notes 15).
    * - C2
      - After standby with the held word 60 ppm slow, the first decision is up
        and worth about 56 ppm, so the edge drifts late by 0.016 ps a cycle and
@@ -590,8 +591,9 @@ the DAC was left as it is.
      - With the new unit every pump weight is a fin count at one length.
      - no fault
      - The pump takes the new unit.
-     - cp bench: 6.65% at tt, 7.42% at ff, 19.7% at ss at kp = 3/8
-       (pending cp_ratio).
+     - cp bench: 6.65% at tt, 7.42% at ff, 19.7% at ss at kp = 3/8 with
+       these weights; 2.55%, 6.64% and 3.12% once every weight has a first
+       switch (pump notes 15).
    * - D8
      - Four unary bits cost about 9% of the loop deck's CPU.
      - minor

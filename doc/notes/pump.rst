@@ -250,7 +250,7 @@ vctl near 0.25 V leaves the pump's sources little drain room at 0.665 V
 and 125 C. The drain level of the pump's sources must be held at the
 DAC's, for example by a first switch of matched density on every weight
 as in the DAC, with the steering pair sized so that the tail stays below
-it over kp and vctl. This is open with cp_ratio.
+it over kp and vctl. Note 15 does this.
 
 In that run seed 15 put its kp = 10 point at code 1023 at the level of
 kp = 14 without vtoi on vctl (41.7%), and at the right level with it.
