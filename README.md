@@ -171,9 +171,9 @@ bench and fault not built yet, each with its reason.
 What is open now, in short: the model and every row it judges (agreement,
 cold lock, relock, bandwidth, peaking), the noise budget and the jitter row,
 the buffer bench, the flow and its two rows, the DAC's DNL under mismatch,
-the pump ratio at ss, one unsettled point of the drift bench at ff, the
-DAC gate net's kick at ss, two planted faults, the wire-load report, the
-crossings, vtoi's offset under mismatch and the CPU budget. The design review table is
+the DAC gate net's kick at ss, the pump's charge loss near the top of vctl,
+two planted faults, the wire-load report, the crossings, vtoi's offset
+under mismatch and the CPU budget. The design review table is
 `doc/design_review.rst`, the logic's registers and sequences are in
 `doc/logic.rst`, and the failures met in design are in `doc/notes/`.
 
