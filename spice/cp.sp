@@ -65,7 +65,7 @@ Ninv0n kp0n kp0 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp
 * leaks some 2 nA at ss and 125 C, which is 2% of the relock step.
 Nup    vctl upb   tail vdd pmos_lvt l=200n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; Vsg 0.20 V at kp = 3 and 0.31 V at kp = 15, ss
 Ndown  dump up    tail vdd pmos_lvt l=200n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; mirror of Nup, so both sides match
-Npark  dump en    tail vdd pmos_lvt l=2000n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; steers to dump while en is low, weak so that the tail hardly moves when it opens
+Npark  dump en    tail vdd pmos_lvt l=200n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; copy of Ndown, steers to dump while en is low
 Nupw   vctl upbw  tail vdd pmos_lvt l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; carries most of kp = 16 to 63, Vsg 0.24 V at kp = 56, ss
 Ndownw dump upw   tail vdd pmos_lvt l=40n  nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; mirror of Nupw
 

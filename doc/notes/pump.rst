@@ -333,9 +333,11 @@ The first decisions after a wake were read the same way, with run rising
 kp = 3). Before the change the sources stopped in standby and the first
 up decision lost 20% of its charge to their drains. With a standby
 device as strong as Ndown, the tail sat 30 mV lower in standby and the
-first decision lost 11%. The standby device is now a 2 um copy, so the
-tail moves 5 mV when run rises, and the first two decisions lose 6%, as
-in steady toggling.
+first decision lost 11%. A 2 um standby device held the tail within
+5 mV when run rose, and the first two decisions lost 6%, as in steady
+toggling, but the whole PLL then found no operating point at ff and
+-40 C in the wake and loop decks (clean-clone sign-off run of commit
+c88f63f), so the standby device stays a copy of Ndown.
 
 The swing itself remains. Near the top of vctl the relock step delivers
 half (ss) to three quarters (tt) of its DC charge per decision, with the
