@@ -32,10 +32,12 @@ its defined state within 0.07 ns of run.
 ## 1. Results
 
 Every figure below comes from the schematic (no layout exists) or from the
-logic against the behavioural model, and names the run that made it.
-The tables are from the clean-clone sign-off run of commit 2bfd12c (`HOME= CI=true bash .ci/run` on 8 cores). That run ended SIGNOFF FAIL for one reason: the drift row, met at every corner, still stood on the pending list, and the commit after it removes the row. Random jitter and phase noise have not been estimated yet,
-and no figure here is one. The rows are those of the specification and of
-the project's own configuration (`signoff/flotik.toml`).
+logic against the behavioural model, and names the run that made it. The
+tables are from the clean-clone sign-off run of commit a103b9e
+(`HOME= CI=true bash .ci/run` on 8 cores, 28 minutes), which ended
+SIGNOFF OPEN. Random jitter and phase noise have not been estimated
+yet, and no figure here is one. The rows are those of the specification
+and of the project's own configuration (`signoff/flotik.toml`).
 
 The closed transistor loop at N = 20 is run by the loop bench
 (`flotik/loopbench.py`). It measures the ring with one run a gain code,
@@ -50,14 +52,15 @@ The figures are from that run's loop bench at each corner.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_tt, lock: hold, last 32 cycles (ps) | 10 | 2.70 | 4.16 | 4.41 |
-| lock_tt_freq, lock_freq: 16-cycle frequency error (ppm) | 100 | 10.4 | 9.6 | 24.4 |
-| spur (dBc) | -35 | -78.6 | -70.0 | -51.7 |
+| lock_tt, lock: hold, last 32 cycles (ps) | 10 | 2.93 | 5.16 | 3.26 |
+| lock_tt_freq, lock_freq: 16-cycle frequency error (ppm) | 100 | 27.4 | 1.5 | 0.5 |
+| spur (dBc) | -35 | -75.7 | -68.4 | -53.9 |
 | power (mW), row at tt | 14 | 2.01 | 2.30 | 1.85 |
 | detector offset (ps), no row |  | 26.1 | 39.6 | 18.4 |
 
 The settling at tt in `doc/plots/lock_tt.png` is from run `tt.w2`
-(`python3 -m flotik.loopbench --corner tt --folder build/loop/tt.w2`).
+(`python3 -m flotik.loopbench --corner tt --folder build/loop/tt.w2`), made
+on the pump before its first switches.
 
 Standby keeps the bias, the DAC, vtoi and the ring's replica and tail
 references on, so a wake switches only the cells' tails, the buffers, the
@@ -76,36 +79,40 @@ The oscillator bench (`flotik/oscbench.py`) runs the transistor bias, DAC,
 loop filter, vtoi, ring and buffers in one transient over the points its
 rows read: every band's two ends at gain code 0, and bands 0, 7 and 15 at
 every 128 codes at every gain code. `make osc-sweep CORNER=C` runs the full
-sweep over every gain code.
+sweep over every gain code; at tt it gave the same rows within 0.4 points
+(run sweep_tt, doc/notes/ring.rst section 4.2).
 
 The figures are from that run's osc bench.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| osc_fmin (GHz) | max 2.5 | 1.944 | 1.989 | 1.688 |
-| osc_fmax (GHz) | min 5.0 | 6.330 | 5.839 | 6.735 |
-| osc_overlap (%) | min 15 | 55.7 | 53.1 | 56.9 |
-| osc_monotonic (%) | min 1 | 3.43 | 3.26 | 3.91 |
-| osc_linearity (%) | max 30 | 10.8 | 24.5 | 10.4 |
+| osc_fmin (GHz) | max 2.5 | 1.945 | 1.989 | 1.689 |
+| osc_fmax (GHz) | min 5.0 | 6.327 | 5.840 | 6.734 |
+| osc_overlap (%) | min 15 | 56.0 | 53.4 | 57.1 |
+| osc_monotonic (%) | min 1 | 3.52 | 3.32 | 3.98 |
+| osc_linearity (%) | max 30 | 7.6 | 27.6 | 14.1 |
 | osc_settled (points) | 0 | 0 | 0 | 0 |
-| supply pushing, band 11, code 512, gain code 2 (ppm/mV), no row |  | 478 | 735 | 372 |
+| supply pushing, band 11, code 512, gain code 2 (ppm/mV), no row |  | 429 | 785 | 311 |
 
 The block benches run on the transistor netlists at each corner. The DAC
-and pump benches loop over the mismatch seeds 1 to 30.
+and pump benches loop over the mismatch seeds 1 to 30, solving each point
+by Newton from the nominal solution at the same point.
 
-The figures are from that run's block benches. The divider's figures are lower bounds, because its sweep ends at the first 0.75 GHz step at or above the ring's own top.
+The figures are from that run's block benches. The divider's figures are
+lower bounds, because its sweep ends at the first 0.75 GHz step at or above
+the ring's own top.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | band_order: smallest band step at code 1023, gain code 3 (%) | min 1 | 3.31 | 3.02 | 3.57 |
 | band_order_settled (points) | 0 | 0 | 0 | 0 |
-| drift: spare DAC codes at 125 C, 0.665 V | min 64 | 189 | 89 | 372 |
-| drift_settled (points) | 0 | 0 | 0 | 1 |
+| drift: spare DAC codes at 125 C, 0.665 V | min 64 | 190 | 86 | 376 |
+| drift_settled (points) | 0 | 0 | 0 | 0 |
 | div_fmax (GHz, lower bound) | min 6.0 | 7.50 | 6.75 | 8.25 |
 | div_top (%, lower bound) | min 0 | 6.5 | 5.5 | 8.9 |
-| bias_start (ns) | 200 | 129.2 | 134.9 | 119.2 |
+| bias_start (ns) | 200 | 129.2 | 135.0 | 119.2 |
 | dac_dnl, worst of 30 seeds (LSB) | 0.5 | 1.269 | 1.215 | 1.804 |
-| cp_ratio, worst of 30 seeds (%) | 10 | 6.65 | 19.75 | 7.42 |
+| cp_ratio, worst of 30 seeds (%) | 10 | 2.55 | 6.64 | 3.12 |
 | vtoi_track (codes) | 1 | 0.06 | 0.94 | 0.02 |
 | vtoi_slope (%) | 10 | 0.20 | 4.35 | 0.02 |
 | gate_pulse (%) | min 45 | 49.00 | 49.23 | 49.03 |
@@ -124,22 +131,37 @@ The figures are from that run's logic bench and reset test.
 | logic_cases: cases run to the end | min 8 | 8 |
 | logic_reset: output bits unknown after reset | 0 | 0 |
 
-The CPU time of each bench in that run, as each bench printed it, with eight benches sharing the 8 cores, is given below against its run limit. The bias and vtoi sweep decks print no CPU time; a hand run of the bias bench at tt took 3.6 CPU minutes with the machine loaded.
+The CPU time of each bench in that run, as each bench printed it, with
+eight benches sharing the 8 cores, is given below against its run limit.
+The bias and vtoi sweep decks print no CPU time; runs of the bias deck
+alone took 198 to 216 CPU seconds a corner at loads of 4 to 14.
 
 | bench | tt | ss | ff | run limit (min) |
 |---|---|---|---|---|
-| loop | 26.4 | 28.6 | 28.6 | 60 |
-| osc | 19.4 | 18.6 | 22.1 | 40 |
-| wake | 1.8 | 1.4 | 1.5 | 10 |
-| band_order | 2.4 | 2.2 | 2.5 | 10 |
-| drift | 3.9 | 4.7 | 4.0 | 10 |
-| div | 1.1 | 0.9 | 2.6 | 10 |
-| dac | 4.3 | 4.1 | 6.4 | 20 |
-| cp | 6.9 | 3.6 | 9.7 | 20 |
-| gate | 2.6 | 2.5 | 2.2 | 10 |
-| logic | 9.3 (no corners) |  |  | 25 |
+| loop | 22.5 | 22.0 | 23.1 | 60 |
+| osc | 14.4 | 14.8 | 14.9 | 40 |
+| wake | 1.7 | 1.3 | 1.2 | 10 |
+| band_order | 1.4 | 1.4 | 2.5 | 10 |
+| drift | 3.2 | 4.2 | 3.3 | 10 |
+| div | 1.1 | 0.8 | 1.9 | 10 |
+| dac | 0.8 | 1.0 | 0.9 | 10 |
+| cp | 0.5 | 0.4 | 1.0 | 10 |
+| gate | 1.5 | 1.5 | 2.0 | 10 |
+| logic | 6.5 (no corners) |  |  | 25 |
 
-The benches that print their CPU time took 224 CPU minutes together in that run, and the whole clean-clone CI run took 39 minutes of wall time. Both planted faults were caught: the band-leg swap took band_order to -8.2 to -25.6% over the corners, and the inverted accumulator sign gave 10 failed checks in the logic bench. Their reruns and the bias and vtoi sweep decks add some 20 CPU minutes, so a whole sign-off run takes about 245 CPU minutes with the pool full.
+The benches that print their CPU time took 152 CPU minutes together
+in that run. The bias and vtoi sweep decks and the planted faults' reruns
+add about 20, so a whole sign-off run takes about 172 CPU minutes
+with the pool full, against about 240. No bench was timed alone on an idle
+machine. A full pool costs 1.5 to 2.4 times a bench's own CPU, so each
+bench's nominal CPU is at most its worst figure here divided by 1.5, which
+gives (minutes, against half the run limit): loop 15.4 of 30, osc 9.9 of 20, wake 1.1 of 5, band_order 1.7 of 5, drift 2.8 of 5, div 1.3 of 5, dac 0.7 of 5, cp 0.7 of 5, gate 1.3 of 5, logic 4.3 of 12.5.
+The osc bench (budget 10 a corner) and the block benches with the bias
+deck (together about 11 to 13 a corner, budget 10) are still over their
+shares of the budget in the Flotik architecture, section 4.6 (pending
+cpu_budget). Both planted faults were caught: the band-leg swap took
+band_order to -8.2 to -25.6% over the corners, and the inverted
+accumulator sign gave 10 failed checks in the logic bench.
 
 ## 2. Commands
 
