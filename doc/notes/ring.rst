@@ -404,8 +404,22 @@ of section 9) ``make osc-sweep CORNER=tt`` ran as build/osc/sweep_tt
 (214 points, 396.2 ns, 22.9 CPU minutes at a load of about 9 on 8 cores,
 schematic). Every point settled, and it gave fmin 1.9449 GHz, fmax
 6.3282 GHz, overlap 55.97%, band step 3.487%, spread 7.96% and pushing
-429.5 ppm/mV, with code 0 moving by 0.059% over the gain codes. The sweep
-has not run at ss or ff.
+429.5 ppm/mV, with code 0 moving by 0.059% over the gain codes. At ss and
+ff (build/osc/sweep_ss and sweep_ff, the two run side by side on an
+otherwise idle machine) every point settled, and the sweep gave the
+figures below.
+
+=====================  ==========  ==========  ==========
+Figure                 tt          ss          ff
+=====================  ==========  ==========  ==========
+fmin (GHz)             1.9449      1.9892      1.6897
+fmax (GHz)             6.3282      5.8403      6.7341
+overlap (%)            55.97       53.29       57.16
+band step (%)          3.487       3.318       3.976
+spread (%)             7.96        27.86       14.79
+pushing (ppm/mV)       429.5       779.0       307.0
+CPU (min)              22.9        17.0        18.4  
+=====================  ==========  ==========  ==========
 
 5. Crossings and drift
 ======================

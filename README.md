@@ -79,8 +79,9 @@ The oscillator bench (`flotik/oscbench.py`) runs the transistor bias, DAC,
 loop filter, vtoi, ring and buffers in one transient over the points its
 rows read: every band's two ends at gain code 0, and bands 0, 7 and 15 at
 every 128 codes at every gain code. `make osc-sweep CORNER=C` runs the full
-sweep over every gain code; at tt it gave the same rows within 0.4 points
-(run sweep_tt, doc/notes/ring.rst section 4.2).
+sweep over every gain code. At tt, ss and ff it settled every point and
+gave the bench's figures within 0.7 points of spread (runs sweep_tt,
+sweep_ss and sweep_ff, doc/notes/ring.rst section 4.2).
 
 The figures are from that run's osc bench.
 
