@@ -399,8 +399,8 @@ present test 10 of its points fall short and code 0 moves by 0.34% with
 the gain code, so its band step and spread are not figures of the ring.
 The sweep has not been rerun with the present allowances.
 
-On the present netlists (commit a103b9e, the visit order and allowances
-of section 9) ``make osc-sweep CORNER=tt`` ran as build/osc/sweep_tt
+On the present netlists (the osc deck's blocks as in commit a103b9e, and
+the visit order and allowances of section 9) ``make osc-sweep CORNER=tt`` ran as build/osc/sweep_tt
 (214 points, 396.2 ns, 22.9 CPU minutes at a load of about 9 on 8 cores,
 schematic). Every point settled, and it gave fmin 1.9449 GHz, fmax
 6.3282 GHz, overlap 55.97%, band step 3.487%, spread 7.96% and pushing
