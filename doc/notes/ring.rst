@@ -200,13 +200,18 @@ period by up to 6% at code 256. The DAC allowances are those of note 6.13.
      - allowance
    * - first point, band 0 at code 0 from standby
      - 5.0 ns
-   * - band code by one, at most two bits
+   * - band code up by one, at most two bits
      - 2.0 periods, at least 0.8 ns
+   * - band code down by one, at most two bits
+     - 2.1 periods, at least 0.65 ns
    * - any other band step, with or without the gain code
      - 3.0 periods, at least 1.4 ns
-   * - gain code by one bit
+   * - gain code by one bit, a leg switched on
      - 2.5 periods, at least 1.0 ns
-   * - code 0 to code 1023, vtoi leaves its off state
+   * - gain code by one bit, legs switched off only
+     - 2.1 periods, at least 0.85 ns
+   * - any step up out of a code under 128 (code 0 to 1023 here, 64 to
+       959 in the drift bench)
      - 7.0 ns
    * - 128 codes down to code 640 and above
      - 2.8 ns
@@ -216,7 +221,7 @@ period by up to 6% at code 256. The DAC allowances are those of note 6.13.
      - 6.3 ns
    * - 128 codes down to code 128
      - 9.5 ns
-   * - code 128 up to code 512
+   * - any other step up, from code 128 or more (no osc bench visit)
      - 4.5 ns
    * - supply raised by 5 mV
      - 1.5 ns
