@@ -72,7 +72,7 @@ ISF_MAX_STEP = oscbench.MAX_STEP
 CROSSING_PAIRS = (("ringp", "ringn"), ("xring.s1p", "xring.s1n"), ("xring.s2n", "xring.s2p"),
                   ("xring.s3p", "xring.s3n"))
 REFERENCE_CLASS = 4            # rising crossing of stage 2's outp - outn: phase 0
-HARMONICS = {"outp": 5, "src": 3, "tail": 3}
+HARMONICS = {"outp": 5, "src": 2, "tail": 2}
 
 # ----------------------------------------------------------------------------
 # Device noise
@@ -190,9 +190,9 @@ def fit_phase(classes, kicks, period_guess, start, stop, exclude=EXCLUDE, order=
     classes is a list of crossing-time arrays, one a class (a stage and a
     direction), each once a period. Every crossing is modelled as
 
-        t = o_class + T n + sum_k d_k ((n - n0) / n_span)^k + sum_{kicks before t} s_j
+        t = o_class + T n + sum_k d_k ((t - t_mid) / t_span)^k + sum_{kicks before t} s_j
 
-    with n its period count, and the crossings that fall within `exclude`
+    with n its period count and k from 2 to order, and the crossings that fall within `exclude`
     periods after a kick are left out.
     """
     kicks = np.asarray(kicks, dtype=float)
@@ -226,10 +226,15 @@ def fit_phase(classes, kicks, period_guess, start, stop, exclude=EXCLUDE, order=
     counts = np.array([row[1] for row in rows], dtype=float)
     later = np.array([row[2] for row in rows], dtype=float)
     times = np.array(times)
-    middle, span = (counts.max() + counts.min()) / 2, max((counts.max() - counts.min()) / 2, 1.0)
+    middle, span = (times.max() + times.min()) / 2, (times.max() - times.min()) / 2
+
+    def drift(when):
+        when = np.asarray(when, dtype=float)
+        return [((when - middle) / span) ** power for power in range(2, order + 1)]
+
     columns = [(labels == label).astype(float) for label in range(len(classes))]
     columns.append(counts)
-    columns += [((counts - middle) / span) ** power for power in range(2, order + 1)]
+    columns += drift(times)
     design = np.column_stack(columns + [later[:, j] for j in range(len(kicks))])
     known = len(classes) + 1 + (order - 1)
     if design.shape[0] <= design.shape[1] + 5:
@@ -245,16 +250,15 @@ def fit_phase(classes, kicks, period_guess, start, stop, exclude=EXCLUDE, order=
     steps = solution[known:]
     errors = np.sqrt(np.diag(covariance)[known:])
     period = solution[len(classes)]
+    weights = solution[len(classes) + 1:known]
 
     # phase-0 crossing just before each kick, as the run would have had it without that kick
+    count = np.arange(counts.min() - 2, counts.max() + 3)
+    model = solution[reference_class] + origin + period * count
+    model = model + sum(weight * term for weight, term in zip(weights, drift(model)))
     references = []
     for index, kick in enumerate(kicks):
-        count = np.arange(counts.min() - 2, counts.max() + 3)
-        model = solution[reference_class] + origin + period * count
-        model = model + sum(solution[len(classes) + power - 1] * ((count - middle) / span) ** power
-                            for power in range(2, order + 1))
-        model = model + steps[:index].sum()
-        before = model[model <= kick]
+        before = (model + steps[:index].sum())[model + steps[:index].sum() <= kick]
         if len(before) == 0:
             raise MeasurementError(f"kick {index}: no phase-0 crossing before it")
         references.append(before[-1])
