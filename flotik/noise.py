@@ -24,7 +24,6 @@ Run by hand as `python3 -m flotik.noise --corner ss --plot FILE`.
 import argparse
 import math
 import re
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -801,7 +800,7 @@ class Budget:
         modulator = 2 * period * (loop.krel * hold) ** 2 / 12 * np.abs(shaped) ** 2
         result["modulator"] = np.where(sampled, modulator, 0.0)
         reference = 2 * 10 ** (REFERENCE_FLOOR / 10) / (2 * math.pi * loop.f_ref) ** 2
-        result["reference"] = 2 * period * 0 + reference * through ** 2
+        result["reference"] = reference * through ** 2
         result["divider and detector"] = 2 * period * noise.divider_sigma ** 2 * through ** 2
         result["output buffer"] = 2 * noise.buffer_sigma ** 2 / loop.f_out * np.ones_like(freqs)
         return result
@@ -902,6 +901,9 @@ def measure_point(corner, folder, point, ledger=None, kp=None):
     _record(ledger, run.name, run.cpu_seconds,
             f"ISF run {run.name}: {len(kicks)} kicks, ring {cycle.frequency / 1e9:.4f} GHz, crossing fit "
             f"{cycle.fit.residual * 1e15:.0f} fs rms over {cycle.fit.crossings} crossings", runs)
+    say("ISF per unit charge (rad/fC): " + ", ".join(
+        f"{node} rms {isf.rms * 1e-15:.4f} mean {isf.dc * 1e-15:+.4f} fit {isf.residual * 1e-15:.4f}"
+        for node, isf in cycle.isf.items()) + f"; outn against outp half a cycle on {cycle.symmetry * 1e-15:.4f}")
     if abs(cycle.frequency * period - 1) > 0.02:
         raise MeasurementError(f"the ring ran at {cycle.frequency / 1e9:.4f} GHz, over 2% from "
                                f"{1 / period / 1e9:.2f} GHz at code {point.code}")
@@ -929,6 +931,10 @@ def measure_point(corner, folder, point, ledger=None, kp=None):
     _record(ledger, name, cpu, f"control noise run {name}: gate_base {(high - low) / (2 * SENSE_CODES) * 1e6:.2f} "
                                f"uV a code, K_rel {point.krel * 1e6:.1f} ppm", runs)
 
+    at = int(np.argmin(np.abs(grid - 1e6)))
+    carrier = cycle.frequency ** 2 / grid[at] ** 2 / 2
+    say(f"free-running L(1 MHz): switching devices {10 * math.log10(ring_phase[at] / 2):.1f} dBc/Hz, tail references "
+        f"{10 * math.log10(tail_frequency[at] * carrier):.1f}, control path {10 * math.log10(control_frequency[at] * carrier):.1f}")
     divider = edge_jitter(DIVIDER_STAGES, corner.temp, corner.vdd)
     buffer = edge_jitter(BUFFER_STAGES, corner.temp, corner.vdd)
     return PointNoise(point, cycle.frequency, grid, ring_phase, tail_frequency, control_frequency, divider,
@@ -1025,6 +1031,13 @@ def report(budget, loop, corner_name, folder):
     return found, parts, rj
 
 
+def _shown(folder):
+    try:
+        return str(Path(folder).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Noise budget of the loop at one corner (estimate)")
     parser.add_argument("--corner", default="ss")
@@ -1054,7 +1067,7 @@ def main(argv=None):
     say(f"CPU: noise runs {noise_cpu:.0f} s, ring runs {spent:.0f} s, own Python {time.process_time() - own_before:.0f} s")
     if args.plot:
         title = (f"Phase noise at {loop.f_out / 1e9:.1f} GHz, {corner.name}, band {point.band} gain {point.gain} "
-                 f"code {point.code}: estimate from the schematic\n(run {folder.name}, loop at the fixed point "
+                 f"code {point.code}: estimate from the schematic\n(run {_shown(folder)}, loop at the fixed point "
                  f"sigma_t {found.sigma_t * 1e12:.2f} ps, {found.bandwidth / 1e6:.1f} MHz)")
         plot_budget(budget, loop, found.sigma_t, args.plot, title)
         say(f"plot {args.plot}")
