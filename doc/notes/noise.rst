@@ -42,7 +42,8 @@ on the impulse sensitivity function). One transient of the osc bench's
 deck (bias, DAC, loop filter, vtoi, ring and both buffers, the codes on
 their pins through the pin drivers) runs the ring at the lock point and
 pushes 40 charge kicks into stage 2. Stage 2 stands for all four stages,
-because its nodes carry only the next stage. The kicks are listed below.
+because its nodes carry only the next stage. Stage k runs (k - 2)/8 of a
+period behind it, which moves no average over the cycle. The kicks are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -245,10 +246,16 @@ below 1 MHz, while gate_base moves the ring by 0.85% a millivolt at ss.
 At 3 ps the loop leaves 10.9 ps. The detector then sees about 11 ps, its
 gain falls, and the fixed point settles near 45 ps with 1.7 MHz of
 bandwidth and 8 dB of peaking, which also misses the bandwidth and
-peaking rows. A reference current several times higher for the same tail
-current, or a quieter bias, is needed. A filter on gate_base would sit
-inside the control path, whose pole must stay well above the loop
-bandwidth.
+peaking rows. A filter on gate_base would sit inside the control path,
+whose pole must stay well above the loop bandwidth, so the tail
+references and the bias must be made quieter.
+
+The budget of run f_ss was evaluated again with those two sources scaled
+down, no simulation being run. Cut 32 times in power they leave 5.2 ps at
+6.5 MHz and 2.4 dB, and cut 64 times 4.6 ps at 7.1 MHz and 2.3 dB. The
+switching devices alone leave 4.1 ps at 7.9 MHz and 2.1 dB with the design
+step of kp = 9/8, and 3.2 ps at 11.9 MHz and 1.1 dB with kp = 12/8, so the
+proportional step must also be set for the σ_t that the loop really sees.
 
 4. Limits of the estimate
 =========================
