@@ -327,3 +327,45 @@ def test_edge_jitter_of_one_stage():
     assert noise.edge_jitter(1, 25.0, 0.7) == pytest.approx(math.sqrt(1.380649e-23 * 298.15 / 2e-15) / (0.7 / 15e-12),
                                                             rel=1e-9)
     assert noise.edge_jitter(4, 25.0, 0.7) == pytest.approx(2 * noise.edge_jitter(1, 25.0, 0.7), rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Runs and netlists
+# ----------------------------------------------------------------------------
+
+def test_noise_run_needs_its_end_and_no_error(monkeypatch, tmp_path):
+    from flotik import ngspice
+    replies = iter([("noise done\n", 0, 0.1), ("Error: no such vector\nbench_end = 1\n", 0, 0.1),
+                    ("noise done\nbench_end = 1\n", 0, 0.1)])
+    monkeypatch.setattr(ngspice, "_batch", lambda text, folder, name: next(replies))
+    with pytest.raises(ngspice.SimulationError):
+        noise.noise_run("* deck\n.end\n", tmp_path, "first")
+    with pytest.raises(ngspice.SimulationError):
+        noise.noise_run("* deck\n.end\n", tmp_path, "second")
+    assert noise.noise_run("* deck\n.end\n", tmp_path, "third")[1] == pytest.approx(0.1)
+
+
+def test_cell_devices_of_the_ring_cell():
+    text = (Path(__file__).parent.parent / "spice" / "ring_cell.sp").read_text()
+    devices, parameters = noise.cell_devices(text)
+    assert [device.name for device in devices] == list(noise.CYCLE_DEVICES)
+    load = devices[noise.CYCLE_DEVICES.index("Nload_p")]
+    assert (load.drain, load.gate, load.source, load.bulk, load.model) == ("outp", "vload", "vdd", "vdd", "pmos_lvt")
+    switch = devices[noise.CYCLE_DEVICES.index("Nsw_tail")]
+    assert (switch.drain, switch.source) == ("src", "tail")
+    assert any(line.startswith(".param ja=") for line in parameters)
+    with pytest.raises(MeasurementError):
+        noise.cell_devices(text.replace("Ncross_n", "Nother_n"))
+    with pytest.raises(MeasurementError):
+        noise.cell_devices("* no cell\n")
+
+
+def test_control_deck_keeps_its_sensitivity_codes_inside_the_dac():
+    from types import SimpleNamespace
+    corner = SimpleNamespace(header="h.spice", netlist="c.spice", vdd=0.7)
+    deck = noise.control_deck(corner, noise.OperatingPoint(20, 11, 3, 585, 300e-6), 10)
+    # 617 and 553 on the pins for the two sensitivity points, 585 for the noise run
+    assert "alter vd9 dc=0.7" in deck and deck.count(" op\n") == 0 and deck.count("\nop\n") == 2
+    assert ".options reltol=1e-6" in deck and "klu" not in deck
+    with pytest.raises(MeasurementError):
+        noise.control_deck(corner, noise.OperatingPoint(20, 11, 3, 1000, 300e-6), 10)
