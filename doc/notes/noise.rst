@@ -261,7 +261,16 @@ proportional step must also be set for the σ_t that the loop really sees.
 =========================
 
 The mean of the ISF comes from the kicks, and it is the least certain
-figure. Runs v_q2 and v_s2 moved it by 8% and 10%. The
+figure. Runs v_q2 and v_s2 moved it by 8% and 10%, and leaving out 0.6 or
+0.8 periods after each kick instead of 0.4 raised it by 20% to 70%. It
+also disagrees with the DC chord. The tail legs' transconductance at the
+16 bias points of run f_ss (an AC run, folder gm_ss) with the tail node's
+ISF mean gives -4.1 per volt of gate_base, relative frequency, where the
+chord over 64 codes gives +8.5. The tail references and the control path
+therefore use the chord, and only the flicker of the switching devices
+rests on the kicks' mean. That flicker lies 13 dB under their thermal
+noise at 1 MHz at ss, so a mean three times larger would raise the
+ring's own phase noise there by under 2 dB. The
 replica's noise on vload is left out. Stage 4 also drives both buffers,
 which stage 2 does not see. A budget for an N that was not measured takes
 the nearest measured point with its free-running timing PSDs unchanged,
