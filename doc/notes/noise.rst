@@ -96,7 +96,9 @@ the chord over 32 codes either side of the lock code, and with the
 measured K_rel that gives the relative frequency per volt. Shared noise
 moves every cell and counts once. A cell's own reference moves a quarter
 of the ring and the four are independent, so it counts a quarter. The
-pump is steered into R_F half the time and its noise counts half.
+pump is steered into R_F half the time and its noise counts half. The
+same deck with run high, the ring at its DC balance (folder run_high_ss),
+gave the same gate_base noise and chord at ss within 0.1%.
 
 1.4 Loop sources
 ----------------
