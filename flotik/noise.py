@@ -391,6 +391,8 @@ class RingCycle:
 
 def ring_cycle(run, kicks, period_guess, vdd):
     """ISFs and the cycle's bias points from the ISF run."""
+    if len(kicks) < MIN_KICKS:
+        raise MeasurementError(f"{len(kicks)} kicks, at least {MIN_KICKS} needed for the ISF")
     classes = []
     for positive, negative in CROSSING_PAIRS:
         differential = run[f"v({positive})"] - run[f"v({negative})"]

@@ -129,6 +129,12 @@ def test_fourier_isf_refuses_too_few_or_bunched_kicks():
         noise.fourier_isf("src", np.linspace(0, 6, 8), np.array([1.0] * 7 + [np.nan]), 3)
 
 
+def test_isf_run_with_too_few_kicks_fails():
+    kicks, _ = noise.kick_plan(200e-12)
+    with pytest.raises(MeasurementError):
+        noise.ring_cycle(None, kicks[:noise.MIN_KICKS - 1], 200e-12, 0.7)
+
+
 def test_kick_plan_covers_the_cycle_with_alternating_charge():
     period = 200e-12
     kicks, stop = noise.kick_plan(period)
