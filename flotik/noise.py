@@ -947,7 +947,8 @@ def measure(corner, folder, points, ledger=None):
     """Budget of the operating points at the corner; any failed run raises.
 
     Each point costs one ISF transient (about 14 ns of the osc bench's
-    deck) and two short noise runs. ledger, when given, is an object with
+    deck at N = 20, about 1 CPU minute alone, and twice as long at N = 10)
+    and two short noise runs. ledger, when given, is an object with
     add(run, what, part), called with part "noise" for every run.
     """
     if not points:

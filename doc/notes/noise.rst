@@ -230,6 +230,10 @@ with the loop held at the design's σ_t of 3 ps (10.46 MHz).
 
 The phase noise by source at ss is drawn in ``doc/plots/phase_noise_ss.png``.
 
+At ss the output ISF has an rms of 0.0415 rad/fC and a mean of
+0.0078 rad/fC, and outn's kicks lie within 0.0047 rad/fC rms of it half a
+cycle on. The crossing fit leaves 17 fs rms over 354 crossings.
+
 A kick of twice the charge (run v_q2 at ss) moved the output ISF's rms by
 0.2% and the ring's jitter at 3 ps by 0.002 ps. A 2 ps step cap instead of
 4 ps (run v_s2 at ss) moved the output ISF's rms by 0.4% and its mean by
