@@ -43,7 +43,8 @@ deck (bias, DAC, loop filter, vtoi, ring and both buffers, the codes on
 their pins through the pin drivers) runs the ring at the lock point and
 pushes 40 charge kicks into stage 2. Stage 2 stands for all four stages,
 because its nodes carry only the next stage. Stage k runs (k - 2)/8 of a
-period behind it, which moves no average over the cycle. The kicks are listed below.
+period behind it, up to the swap of its outputs, which moves no average
+over the cycle. The kicks are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +244,8 @@ A kick of twice the charge (run v_q2 at ss) moved the output ISF's rms by
 =================================
 
 The estimate misses the jitter row (5 ps) at every corner. The ring's own
-switching devices would nearly fit the budget, but each cell's tail
+switching devices come near their share (3.4 ps at σ_t = 3 ps against
+2.5 ps in the architecture's budget), but each cell's tail
 reference and the shared bias reach the tail legs through a mirror of 2.5
 times the reference for every tail unit, 42 times at band 11. The
 reference diode, the fold pair and the fixed reference device put about
@@ -254,7 +256,8 @@ gain falls, and the fixed point settles near 45 ps with 1.7 MHz of
 bandwidth and 8 dB of peaking, which also misses the bandwidth and
 peaking rows. A filter on gate_base would sit inside the control path,
 whose pole must stay well above the loop bandwidth, so the tail
-references and the bias must be made quieter.
+references and the bias must be made quieter. No fix has been simulated
+yet, and the row stays pending.
 
 The budget of run f_ss was evaluated again with those two sources scaled
 down, no simulation being run. Cut 32 times in power they leave 5.2 ps at
@@ -276,8 +279,9 @@ chord over 64 codes gives +8.5. The tail references and the control path
 therefore use the chord, and only the flicker of the switching devices
 rests on the kicks' mean. That flicker lies 13 dB under their thermal
 noise at 1 MHz at ss, so a mean three times larger would raise the
-ring's own phase noise there by under 2 dB. The
-replica's noise on vload is left out. Stage 4 also drives both buffers,
+ring's own phase noise there by under 2 dB.
+
+The replica's noise on vload is left out. Stage 4 also drives both buffers,
 which stage 2 does not see. A budget for an N that was not measured takes
 the nearest measured point with its free-running timing PSDs unchanged,
 the rule of equal ISF and equal device noise, so the ring's L(f) scales
