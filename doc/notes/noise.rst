@@ -275,7 +275,10 @@ figure. Runs v_q2 and v_s2 moved it by 8% and 10%, and leaving out 0.6 or
 also disagrees with the DC chord. The tail legs' transconductance at the
 16 bias points of run f_ss (an AC run, folder gm_ss) with the tail node's
 ISF mean gives -4.1 per volt of gate_base, relative frequency, where the
-chord over 64 codes gives +8.5. The tail references and the control path
+chord over 64 codes gives +8.5. A response slower than the kick spacing
+of about 1.3 periods, for example through the bias lines, cancels between
+kicks of opposite sign and is not seen by the fit, which is one likely
+cause. The tail references and the control path
 therefore use the chord, and only the flicker of the switching devices
 rests on the kicks' mean. That flicker lies 13 dB under their thermal
 noise at 1 MHz at ss, so a mean three times larger would raise the
