@@ -20,7 +20,8 @@ from flotik.corner import ROOT
 LIBRARY = ROOT / "build" / "logic" / "pll_ctrl_cosim.so"
 RING_MODEL = ROOT / "build" / "logic" / "ring_model.osdi"
 CASE_FOLDER = ROOT / "tests" / "cases"
-RINGS = ("typical", "slow", "fast", "short")
+RINGS = ("typical", "slow", "fast", "short", "high_gain", "low_gain", "short_lock", "reopen", "stale")
+MISSES = CASE_FOLDER / "logic_misses.toml"
 RESET_TB = ROOT / "tb" / "pll_ctrl_reset_tb.sv"
 # every module of the logic, without the integral path's own co-simulation top
 RESET_RTL = [path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.name != "integ_path_cosim.sv"]
@@ -436,13 +437,27 @@ STANDBY_BIT = 2                # STATUS.standby
 FIRST_GAIN = 1
 SEARCH_CODE = 128
 KREL_RANGE = (200, 450)
-FREEZE_LIMIT = 4095            # reset value of SEQUENCE.freeze_limit
+FREEZE_LIMIT = 4000            # reset value of SEQUENCE.freeze_limit
 WAKE_BLANK = 8
-KP_RELOCK = 3
+RELOCK_BUDGET_PPM = 60         # relock step plus the modulator's ripple
+CHECK_WINDOW = 128             # reference cycles of the count that reopens clkout
+RELOCK_GRACE = 512             # cycles from the end of a freeze to lock, or the set is stale
 
 
 def set_address(n_ratio):
     return 0x44 + 2 * (n_ratio - 10)
+
+
+def relock_kp(krel_ppm):
+    """Relock step in eighths for a counted K_rel: the largest k from 1 to 7 with (k + 1) K_rel / 16 under budget."""
+    krel = round(krel_ppm)
+    steps = [step for step in range(2, 8) if (step + 1) * krel < 16 * RELOCK_BUDGET_PPM]
+    return max(steps, default=1)
+
+
+def set_relock_kp(value):
+    """Relock step of a stored set word (bits 30:28), where 0 reads as 1 as in the sequencer."""
+    return ((value >> 28) & 7) or 1
 
 
 def status_fields(value):
@@ -460,9 +475,12 @@ def measured_krel(ring, gain):
 def stored_set(ring, n_ratio):
     """The code set a calibration of this ring would store for N, as written to SETnn.
 
-    The band is the band search's choice at the first gain code and the
-    search code, the gain code the first one whose counted K_rel is in range
-    from there, and the word the DAC code of the exact frequency at k_P = 0.
+    The band is band search's choice at the first gain code and the search
+    code. Each gain step towards the K_rel range (counted as calibration
+    counts it) is followed by the neighbouring band test of the second
+    search pass, and a target still outside codes 16 to 1007 moves the band
+    on in that direction. The word is the DAC code of the exact frequency at
+    k_P = 0, and bits 30:28 hold the relock step.
     """
     target = n_ratio * plan.F_REF
     band = 0
@@ -472,14 +490,27 @@ def stored_set(ring, n_ratio):
     gain = FIRST_GAIN
     while measured_krel(ring, gain) * 1e6 < KREL_RANGE[0] and gain < 3:
         gain += 1
+        if band < 15 and ring.frequency(gain, band + 1, SEARCH_CODE) <= target:
+            band += 1
     while measured_krel(ring, gain) * 1e6 > KREL_RANGE[1] and gain > 0:
         gain -= 1
-    code = (target / (ring.band_ghz[gain][band] * 1e9) - 1) / (ring.krel_ppm[gain] * 1e-6)
+        if band > 0 and ring.frequency(gain, band, SEARCH_CODE) > target:
+            band -= 1
+
+    def code_at(band):
+        return (target / (ring.band_ghz[gain][band] * 1e9) - 1) / (ring.krel_ppm[gain] * 1e-6)
+
+    while code_at(band) > 1007 and band < 15:
+        band += 1
+    while code_at(band) < 16 and band > 0:
+        band -= 1
+    code = code_at(band)
     if not 0 <= code <= 1023:
         raise ValueError(f"ring {ring.name} cannot reach N = {n_ratio} in band {band} at gain code {gain}")
     word = round(code * 64)
     kp = plan.kp_code(measured_krel(ring, gain))
-    return (1 << 31) | (band << 24) | (gain << 22) | (kp << 16) | word
+    relock = relock_kp(measured_krel(ring, gain) * 1e6)
+    return (1 << 31) | (relock << 28) | (band << 24) | (gain << 22) | (kp << 16) | word
 
 
 # ----------------------------------------------------------------------------
@@ -518,11 +549,31 @@ class CaseStopped(Exception):
     """A wait of the program timed out, so the case cannot run to its end."""
 
 
+def load_misses(path):
+    """Listed misses {(case, check): reason} from a TOML file of [[miss]] tables; a garbled entry raises ValueError."""
+    path = Path(path)
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    misses = {}
+    for entry in data.get("miss", []):
+        try:
+            key = (int(entry["case"]), str(entry["check"]))
+            reason = str(entry["reason"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{path.name}: {error!r}") from None
+        if not reason.strip():
+            raise ValueError(f"{path.name}: case {key[0]} check {key[1]} has no reason")
+        misses[key] = reason
+    return misses
+
+
 class Bench:
-    def __init__(self, folder, library=LIBRARY, model=RING_MODEL):
+    def __init__(self, folder, library=LIBRARY, model=RING_MODEL, listed=None):
         self.folder = Path(folder)
         self.library = library
         self.model = model
+        self.listed = dict(listed or {})
+        self.misses = []
         self.failures = []
         self.errors = []
         self.cases_done = 0
@@ -531,10 +582,15 @@ class Bench:
         self.figures = {}
         self.case = None
 
-    def check(self, condition, cycle, text):
+    def check(self, condition, cycle, text, key=None):
+        """Record a failed check, or a listed miss when (case, key) is in the list of misses."""
         if not condition:
-            self.failures.append((self.case, cycle, text))
-            say(f"FAIL case {self.case} cycle {cycle}: {text}")
+            if key is not None and (self.case, key) in self.listed:
+                self.misses.append((self.case, key, cycle, text))
+                say(f"MISS case {self.case} cycle {cycle}: {text} (listed: {self.listed[(self.case, key)]})")
+            else:
+                self.failures.append((self.case, cycle, text))
+                say(f"FAIL case {self.case} cycle {cycle}: {text}")
         return bool(condition)
 
     def run(self, name, ring, program, stages=()):
@@ -569,15 +625,60 @@ class Bench:
     # Common checks
     # ------------------------------------------------------------------------
 
-    def closed_until_lock(self, result, start, stop):
-        """clkout_en low wherever locked is low in cycles start to stop, and never high before the first lock."""
+    def closed_until_lock(self, result, start, stop, reopens=()):
+        """clkout_en rules over cycles start to stop.
+
+        clkout_en may be high while locked is low only from a rise within
+        REOPEN_CYCLES after one of the reopens (wake or N step writes), and
+        it is low on every cycle where band, gain or m moves or the ring
+        stops, and on the cycle before.
+        """
         trace = result.trace
         window = (trace.cycle >= start) & (trace.cycle < stop)
+        cycles = trace.cycle[window]
         gate = trace.field("clkout_en")[window]
-        locked = trace.field("locked")[window]
-        open_unlocked = np.flatnonzero((gate == 1) & (locked == 0))
-        cycle = int(trace.cycle[window][open_unlocked[0]]) if open_unlocked.size else stop
-        return self.check(open_unlocked.size == 0, cycle, f"{result.name}: clkout_en high while not locked")
+        early = (gate == 1) & (trace.field("locked")[window] == 0)
+        rises = np.flatnonzero(early & ~np.concatenate(([False], early[:-1])))
+        good = True
+        for index in rises:
+            cycle = int(cycles[index])
+            if not any(reopen < cycle <= reopen + REOPEN_CYCLES for reopen in reopens):
+                good = self.check(False, cycle, f"{result.name}: clkout_en high while not locked")
+                break
+        moved = trace.field("run")[window][1:] < trace.field("run")[window][:-1]
+        for name in ("band", "gain", "m"):
+            values = trace.field(name)[window]
+            moved = moved | (values[1:] != values[:-1])
+        bad = np.flatnonzero(moved & ((gate[1:] == 1) | (gate[:-1] == 1)))
+        cycle = int(cycles[bad[0] + 1]) if bad.size else stop
+        return self.check(bad.size == 0, cycle, f"{result.name}: clkout_en high while a code moved or the ring "
+                          "stopped") and good
+
+    def open_error(self, result, label, start, stop, limit_ppm, key=None):
+        """Worst 16-cycle error (ppm) over windows ending where clkout_en is high in cycles start to stop, or None."""
+        trace = result.trace
+        ends, frequency = result.frequency_error(start, stop)
+        gate = np.array([trace.at("clkout_en", int(end)) for end in ends])
+        if not np.any(gate == 1):
+            return None
+        worst = float(np.max(np.abs(frequency[gate == 1])))
+        self.check(worst <= limit_ppm, stop, f"{result.name} {label}: 16-cycle error {worst:.1f} ppm with clkout_en "
+                   f"high (limit {limit_ppm:.0f} ppm)", key)
+        return worst
+
+    def reopen_time(self, result, label, wake, stop, key="reopen"):
+        """Time from wake to clkout_en high, held to 1 us, with the 16-cycle error within 100 ppm from then to stop."""
+        opened = result.trace.first("clkout_en", 1, wake, stop)
+        if not self.check(opened is not None, wake, f"{result.name} {label}: clkout_en never reopened", key):
+            return None
+        seconds = (opened - wake) * plan.T_REF
+        self.check(seconds <= REOPEN_LIMIT_US * 1e-6, opened, f"{result.name} {label}: clkout_en reopened "
+                   f"{seconds * 1e6:.3f} us after the wake (limit {REOPEN_LIMIT_US} us)", key)
+        worst = self.open_error(result, label, opened, stop, FREQUENCY_PPM, key)
+        say(f"  {label}: clkout_en reopened {seconds * 1e6:.3f} us after cycle {wake}, 16-cycle error within "
+            f"{worst:.1f} ppm while open")
+        self.figures["reopen_worst_us"] = max(self.figures.get("reopen_worst_us", 0.0), seconds * 1e6)
+        return seconds
 
     def settled(self, result, label, start, stop):
         """Timing error within the lock window and 16-cycle error within 100 ppm over cycles start to stop."""
@@ -605,7 +706,7 @@ class Bench:
         say(f"  {label}: locked {seconds * 1e6:.2f} us after cycle {start}")
         return cycle
 
-    def relock_time(self, result, label, wake, stop):
+    def relock_time(self, result, label, wake, stop, key="relock"):
         """Time from wake until the 16-cycle error stays within 100 ppm to stop.
 
         The first window starts once the ring runs again after the wake, since
@@ -620,7 +721,7 @@ class Bench:
         ends, frequency = result.frequency_error(restart + FREQUENCY_CYCLES + 8, stop)
         outside = np.flatnonzero(np.abs(frequency) > FREQUENCY_PPM)
         if outside.size and outside[-1] == len(frequency) - 1:
-            self.check(False, stop, f"{result.name} {label}: 16-cycle error {frequency[-1]:.1f} ppm at the end")
+            self.check(False, stop, f"{result.name} {label}: 16-cycle error {frequency[-1]:.1f} ppm at the end", key)
             return None
         settled = int(ends[0]) if outside.size == 0 else int(ends[outside[-1]]) + 1
         seconds = (settled - wake) * plan.T_REF
@@ -628,25 +729,31 @@ class Bench:
             f"worst {np.max(np.abs(frequency)):.1f} ppm")
         return seconds
 
-    def freeze_end(self, result, label, wake):
-        """First cycle with k_P off 3/8 after the restart that follows wake, held to the sequencer's rule.
+    def freeze_end(self, result, label, wake, relock):
+        """First cycle with k_P off the relock step after the restart that follows wake, or None."""
+        return self.freeze(result, label, wake, relock)[0]
+
+    def freeze(self, result, label, wake, relock):
+        """End and cause ('sign change' or 'freeze_limit') of the freeze at k_P = relock after wake.
 
         The freeze must end two cycles after the first change of the traced
         decision that the sequencer sees past its blank, or FREEZE_LIMIT + 1
-        cycles after the restart, whichever comes first.
+        cycles after the restart, whichever comes first. A check count that
+        disagrees ends it earlier, which the caller judges.
         """
         trace = result.trace
         stopped = trace.first("run", 0, wake)
         restart = trace.first("run", 1, stopped) if stopped is not None else None
         if restart is None:
             self.check(False, wake, f"{result.name} {label}: the ring did not restart after cycle {wake}")
-            return None
+            return None, None
         kp = trace.field("kp")
         after = trace.cycle >= restart
-        if not self.check(trace.at("kp", restart) == KP_RELOCK, restart,
-                          f"{result.name} {label}: k_P is {trace.at('kp', restart)} at the restart, not 3/8"):
-            return None
-        left = np.flatnonzero(after & (kp != KP_RELOCK))
+        if not self.check(trace.at("kp", restart) == relock, restart,
+                          f"{result.name} {label}: k_P is {trace.at('kp', restart)}/8 at the restart, "
+                          f"not the relock step {relock}/8"):
+            return None, None
+        left = np.flatnonzero(after & (kp != relock))
         end = int(trace.cycle[left[0]]) if left.size else None
         # A change traced in cycle c reaches the sequencer on edge c + 1 and
         # the pins on c + 2. The blank runs out on edge restart + 8.
@@ -656,12 +763,12 @@ class Bench:
         if seen.size:
             expected = min(expected, int(seen[0]) + 2)
         cause = "sign change" if seen.size and expected == int(seen[0]) + 2 else "freeze_limit"
-        if not self.check(end == expected, restart, f"{result.name} {label}: freeze at k_P = 3/8 ended at cycle "
-                          f"{end}, the {cause} ends it at {expected} (restart at {restart})"):
-            return None
-        say(f"  {label}: freeze and mask for {end - restart} cycles, ended by the {cause}")
+        if not self.check(end == expected, restart, f"{result.name} {label}: freeze at k_P = {relock}/8 ended at "
+                          f"cycle {end}, the {cause} ends it at {expected} (restart at {restart})"):
+            return None, None
+        say(f"  {label}: freeze and mask for {end - restart} cycles at k_P = {relock}/8, ended by the {cause}")
         self.figures["freeze_longest_cycles"] = max(self.figures.get("freeze_longest_cycles", 0), end - restart)
-        return end
+        return end, cause
 
 
 # ----------------------------------------------------------------------------
@@ -669,8 +776,14 @@ class Bench:
 # ----------------------------------------------------------------------------
 
 COLD_LIMIT_US = 20.0
+COLD_SECOND_PASS_US = 16.0     # cold lock with a second band search
 RELOCK_LIMIT_US = 1.0
+REOPEN_LIMIT_US = 1.0
+REOPEN_CYCLES = 250            # wake to clkout_en, 1 us
+CHECK_PPM = 2e6 / CHECK_WINDOW # error bound of a check count within one of its target
+SINGLE_STEP_PPM = 180.0        # calibrated step a in the single gear
 COLD_CYCLES = 5500             # longest wait for a cold lock
+STALE_CYCLES = FREEZE_LIMIT + COLD_CYCLES  # longest wait for a lock after a stale set
 WARM_CYCLES = 6400             # longest wait for a lock from a stored set, freeze included
 SETTLE_CYCLES = 512            # locked cycles before the next event
 OBSERVE_CYCLES = 1500          # cycles after the freeze that the relock must hold
@@ -697,11 +810,14 @@ def warm_start(program, ring, n_ratio, extra_sets=()):
     program.until("locked", 1, WARM_CYCLES)
 
 
-def standby_cycle(program, stage=None, rest=200):
+def standby_cycle(program, stage=None, rest=200, after_lock=LOCK_WINDOW_CYCLES):
     """Standby entry, an optional model stage change while stopped, and the wake.
 
     The sequencer may hold a request until it has a 4,096-cycle mean, so the
-    wait for the ring to stop allows for that.
+    wait for the ring to stop allows for that. loss_seen is cleared before
+    the wake and STATUS is read after the next lock. The run goes on for the
+    whole fixed count and OBSERVE_CYCLES after it, so the end of every
+    freeze and the relock after it are seen.
     """
     program.write(CTRL, START | STANDBY)
     program.poll(STATUS, STANDBY_BIT, 1, MEAN_CYCLES + 256)
@@ -710,9 +826,36 @@ def standby_cycle(program, stage=None, rest=200):
     program.wait(rest)
     program.read(HELD)
     program.read(STATUS)
+    program.write(STATUS, 1 << 31)
     program.write(CTRL, START)
-    program.until("locked", 1, COLD_CYCLES)
-    program.wait(OBSERVE_CYCLES)
+    program.wait(FREEZE_LIMIT + OBSERVE_CYCLES)
+    program.until("locked", 1, STALE_CYCLES)
+    program.wait(after_lock)
+    program.read(STATUS)
+
+
+def relock_check(bench, result, label, wake, stop, key="relock"):
+    """Relock time from wake held to 1 us; the worst is kept as relock_worst_us."""
+    seconds = bench.relock_time(result, label, wake, stop, key)
+    if seconds is not None:
+        bench.figures["relock_worst_us"] = max(bench.figures.get("relock_worst_us", 0.0), seconds * 1e6)
+        bench.check(seconds <= RELOCK_LIMIT_US * 1e-6, wake, f"{result.name} {label}: 16-cycle error within "
+                    f"{FREQUENCY_PPM:.0f} ppm only {seconds * 1e6:.3f} us after the wake (limit {RELOCK_LIMIT_US} us)",
+                    key)
+    return seconds
+
+
+def wake_writes(result):
+    """Cycles of the writes that end a standby (CTRL = START after a standby request)."""
+    wakes, asleep = [], False
+    for cycle, address, data, _ in result.trace.writes:
+        if address == CTRL:
+            if data == START | STANDBY:
+                asleep = True
+            elif data == START and asleep:
+                wakes.append(cycle)
+                asleep = False
+    return wakes
 
 
 def case_cold_lock(bench, rings):
@@ -798,6 +941,7 @@ def case_calibration_failure(bench, rings):
 
 def case_standby(bench, rings):
     ring = rings["typical"]
+    relock = set_relock_kp(stored_set(ring, 20))
     program = Program()
     warm_start(program, ring, 20)
     program.wait(4096 + 200)
@@ -812,10 +956,9 @@ def case_standby(bench, rings):
     bench.check(status_fields(result.reads(STATUS)[0][2])["mean_valid"] == 1, result.reads(STATUS)[0][0],
                 f"{result.name}: no 4,096-cycle mean after {4096 + 200} locked cycles")
     requests = [cycle for cycle, address, data, _ in trace.writes if address == CTRL and data == START | STANDBY]
-    wakes = [cycle for cycle, address, data, _ in trace.writes if address == CTRL and data == START][1:]
+    wakes = wake_writes(result)
     words = result.reads(WORD)
     helds = result.reads(HELD)
-    relocks = []
     for index, (request, wake) in enumerate(zip(requests, wakes)):
         label = f"restart {RESTARTS[index]:+.1f} periods"
         mean_word = words[index][2] >> 16
@@ -839,22 +982,20 @@ def case_standby(bench, rings):
             bench.check(np.all(trace.field(name)[stopped] == 0), request,
                         f"{result.name} {label}: {name} high in standby")
         bench.check(np.all(trace.field("en")[stopped] == 1), request, f"{result.name} {label}: bias off in standby")
-        end = bench.freeze_end(result, label, wake)
+        end, cause = bench.freeze(result, label, wake, relock)
+        bench.check(cause == "sign change", wake, f"{result.name} {label}: the freeze ended by {cause}", "freeze")
         stop = (end if end is not None else wake) + OBSERVE_CYCLES
-        seconds = bench.relock_time(result, label, wake, stop)
-        if seconds is not None:
-            relocks.append(seconds * 1e6)
-            bench.check(seconds <= RELOCK_LIMIT_US * 1e-6, wake,
-                        f"{result.name} {label}: 16-cycle error within {FREQUENCY_PPM:.0f} ppm only "
-                        f"{seconds * 1e6:.3f} us after the wake (limit {RELOCK_LIMIT_US} us)")
+        relock_check(bench, result, label, wake, stop)
+        bench.reopen_time(result, label, wake, stop)
+        status = status_fields(result.reads(STATUS, wake)[0][2])
+        bench.check(status["loss_seen"] == 0, wake, f"{result.name} {label}: loss_seen set after the relock")
         bench.settled(result, label, stop - LOCK_WINDOW_CYCLES, stop)
-    bench.closed_until_lock(result, 0, trace.end)
-    if relocks:
-        bench.figures["relock_worst_us"] = max(relocks)
+    bench.closed_until_lock(result, 0, trace.end, wakes)
 
 
 def case_held_offset(bench, rings):
     ring = rings["typical"]
+    relock = set_relock_kp(stored_set(ring, 20))
     program = Program()
     warm_start(program, ring, 20)
     program.wait(SETTLE_CYCLES)
@@ -863,21 +1004,30 @@ def case_held_offset(bench, rings):
     # each offset from its first frequency, not from the one before.
     stages = [Stage()] + [Stage(drift_ppm=offset) for offset in HELD_OFFSETS]
     for index in range(1, len(stages)):
-        standby_cycle(program, stage=index)
+        standby_cycle(program, stage=index, after_lock=SETTLE_CYCLES)
     result = bench.run("held_offset", ring, program, stages)
     trace = result.trace
     helds = [data & 0xFFFF for _, _, data, _ in result.reads(HELD)]
     if len(helds) != len(HELD_OFFSETS) or len(set(helds)) != 1:
         raise ValueError(f"{result.name}: held words {helds} differ, so the offsets are not as set")
-    wakes = [cycle for cycle, address, data, _ in trace.writes if address == CTRL and data == START][1:]
+    wakes = wake_writes(result)
     for offset, wake in zip(HELD_OFFSETS, wakes):
         label = f"held word {offset:+.0f} ppm"
-        bench.freeze_end(result, label, wake)
-        lock = bench.lock_time(result, label, wake, COLD_LIMIT_US)
-        stop = wake + OBSERVE_CYCLES if lock is None else trace.first("locked", 1, wake) + OBSERVE_CYCLES
-        stop = min(stop, trace.end - 1)
+        end, cause = bench.freeze(result, label, wake, relock)
+        stale = status_fields(result.reads(STATUS, wake)[0][2])["loss_seen"] == 1
+        say(f"  {label}: {'stale path' if stale else 'relock'}")
+        if cause == "freeze_limit":
+            bench.check(stale, wake, f"{result.name} {label}: the freeze ran out and the set was not taken as stale")
+        if abs(offset) > SINGLE_STEP_PPM:
+            bench.check(stale, wake, f"{result.name} {label}: an offset beyond the single gear's step did not take "
+                        "the stale path")
+        lock = bench.lock_time(result, label, end if end is not None else wake, COLD_LIMIT_US)
+        if lock is None:
+            continue
+        bench.open_error(result, label, wake, lock, CHECK_PPM)
+        stop = min(lock + SETTLE_CYCLES, trace.end - 1)
         bench.settled(result, label, stop - LOCK_WINDOW_CYCLES, stop)
-    bench.closed_until_lock(result, 0, trace.end)
+    bench.closed_until_lock(result, 0, trace.end, wakes)
 
 
 def case_n_step(bench, rings):
@@ -887,8 +1037,8 @@ def case_n_step(bench, rings):
     program.wait(SETTLE_CYCLES)
     program.write(NDIV, 18)
     program.until("locked", 0, 64)
-    program.until("locked", 1, COLD_CYCLES)
-    program.wait(OBSERVE_CYCLES)
+    program.wait(FREEZE_LIMIT + OBSERVE_CYCLES)
+    program.until("locked", 1, STALE_CYCLES)
     program.write(CTRL, START | CLEAR_SETS)
     program.wait(4)
     program.write(NDIV, 20)
@@ -898,6 +1048,7 @@ def case_n_step(bench, rings):
     result = bench.run("n_step", ring, program)
     trace = result.trace
     step = write_cycle(result, NDIV, 20)
+    first = write_cycle(result, NDIV, 18, step + 1)
     for label, n_ratio, limit_us in (("step to N = 18 from its set", 18, RELOCK_LIMIT_US),
                                      ("step to N = 20 with no set", 20, COLD_LIMIT_US)):
         step = write_cycle(result, NDIV, n_ratio, step + 1)
@@ -910,14 +1061,15 @@ def case_n_step(bench, rings):
         bench.check(trace.at("m", lock) == n_ratio // 2, lock, f"{result.name} {label}: m is {trace.at('m', lock)}")
         stop = min(lock + OBSERVE_CYCLES, trace.end - 1)
         if n_ratio == 18:
-            bench.freeze_end(result, label, step)
-            seconds = bench.relock_time(result, label, step, stop)
+            end, cause = bench.freeze(result, label, step, set_relock_kp(stored_set(ring, 18)))
+            bench.check(cause == "sign change", step, f"{result.name} {label}: the freeze ended by {cause}", "freeze")
+            stop = min((end if end is not None else lock) + OBSERVE_CYCLES, trace.end - 1)
+            seconds = relock_check(bench, result, label, step, stop)
             if seconds is not None:
                 bench.figures["relock_n_step_us"] = seconds * 1e6
-                bench.check(seconds <= limit_us * 1e-6, step, f"{result.name} {label}: 16-cycle error within "
-                            f"{FREQUENCY_PPM:.0f} ppm only {seconds * 1e6:.3f} us after the step (limit {limit_us} us)")
+            bench.reopen_time(result, label, step, stop)
         bench.settled(result, label, stop - LOCK_WINDOW_CYCLES, stop)
-    bench.closed_until_lock(result, 0, trace.end)
+    bench.closed_until_lock(result, 0, trace.end, [first])
 
 
 def case_uncalibrated(bench, rings):
@@ -1001,8 +1153,9 @@ def case_reset_and_standby(bench, rings):
     program.wait(100)
     program.read(STATUS)
     program.write(CTRL, START)
-    program.until("locked", 1, COLD_CYCLES)
-    program.wait(2 * SETTLE_CYCLES)
+    program.wait(FREEZE_LIMIT + OBSERVE_CYCLES)
+    program.until("locked", 1, STALE_CYCLES)
+    program.wait(LOCK_WINDOW_CYCLES + 16)
     result = bench.run("reset_standby", ring, program)
     trace = result.trace
 
@@ -1036,9 +1189,199 @@ def case_reset_and_standby(bench, rings):
         say(f"  standby entered {(stopped - request) * plan.T_REF * 1e6:.2f} us after the request, "
             f"{(stopped - lock) * plan.T_REF * 1e6:.2f} us after the lock")
     relock = bench.lock_time(result, "wake after standby during calibration", wake, COLD_LIMIT_US)
-    bench.closed_until_lock(result, 0, trace.end)
+    bench.closed_until_lock(result, 0, trace.end, [wake])
     if relock is not None:
         bench.settled(result, "after lock", trace.end - LOCK_WINDOW_CYCLES, trace.end - 1)
+
+
+
+
+SUPPLY_PPM = 507.0             # ring pushing for 1 mV of supply
+COOL_PPM = 50000.0             # ring 5% fast after a standby that cooled the die
+SHORT_LOCK_CYCLES = 1024       # locked cycles at the new N before stepping away
+
+
+def case_high_gain(bench, rings):
+    ring = rings["high_gain"]
+    for n_ratio in (20, 10):
+        program = Program()
+        program.wait(4)
+        program.write(NDIV, n_ratio)
+        program.write(CTRL, START)
+        program.until("locked", 1, COLD_CYCLES)
+        standby_cycle(program)
+        program.read(CALIBRATION)
+        program.read(set_address(n_ratio))
+        result = bench.run(f"high_gain_{n_ratio}", ring, program)
+        trace = result.trace
+        label = f"relock N = {n_ratio}"
+        krel = result.reads(CALIBRATION)[-1][2] & 1023
+        stored = result.reads(set_address(n_ratio))[-1][2]
+        relock = set_relock_kp(stored)
+        say(f"  {label}: counted K_rel {krel} ppm, relock step {relock}/8 "
+            f"({relock * krel / 16:.1f} ppm plus {krel / 16:.1f} ppm of ripple)")
+        bench.check(385 <= krel <= 450, 0, f"{result.name}: counted K_rel {krel} ppm is not at the top of the range")
+        bench.check(relock == relock_kp(krel), 0, f"{result.name}: relock step {relock}/8 for K_rel {krel} ppm, "
+                    f"expected {relock_kp(krel)}/8")
+        wake = wake_writes(result)[0]
+        end, cause = bench.freeze(result, label, wake, relock)
+        bench.check(cause == "sign change", wake, f"{result.name} {label}: the freeze ended by {cause}", "freeze")
+        stale = status_fields(result.reads(STATUS, wake)[0][2])["loss_seen"] == 1
+        bench.check(not stale, wake, f"{result.name} {label}: the held set was taken as stale", "stale")
+        stop = (end if end is not None else wake) + OBSERVE_CYCLES
+        relock_check(bench, result, label, wake, stop)
+        bench.reopen_time(result, label, wake, stop)
+        lock = trace.first("locked", 1, wake)
+        if lock is not None:
+            stop = max(stop, lock + LOCK_WINDOW_CYCLES)
+            bench.settled(result, label, stop - LOCK_WINDOW_CYCLES, stop)
+        bench.closed_until_lock(result, 0, trace.end, [wake])
+
+
+def case_low_gain(bench, rings):
+    ring = rings["low_gain"]
+    program = Program()
+    program.wait(4)
+    program.write(NDIV, 10)
+    program.write(CTRL, START)
+    program.until("locked", 1, COLD_CYCLES)
+    program.wait(LOCK_WINDOW_CYCLES + 16)
+    program.read(STATUS)
+    program.read(CODES)
+    program.read(CALIBRATION)
+    result = bench.run("low_gain_10", ring, program)
+    trace = result.trace
+    start = write_cycle(result, CTRL, START)
+    lock = bench.lock_time(result, "cold lock N = 10 with a second band search", start, COLD_SECOND_PASS_US)
+    if lock is not None:
+        bench.figures["cold_low_gain_10_us"] = (lock - start) * plan.T_REF * 1e6
+    bench.check(trace.first("cal_fail", 1, start) is None, start, f"{result.name}: calibration failed")
+    codes = result.reads(CODES)[-1][2]
+    band, gain = codes & 15, (codes >> 4) & 3
+    searched = 0
+    for bit in (8, 4, 2, 1):
+        if ring.frequency(FIRST_GAIN, searched | bit, SEARCH_CODE) <= 10 * plan.F_REF:
+            searched |= bit
+    say(f"  first band search at gain code {FIRST_GAIN}: band {searched}; locked at band {band}, gain code {gain}, "
+        f"K_rel {result.reads(CALIBRATION)[-1][2] & 1023} ppm")
+    bench.check(gain != FIRST_GAIN and band != searched, start, f"{result.name}: band {band} at gain code {gain}, "
+                "so the second band search did not move the band")
+    bench.closed_until_lock(result, 0, trace.end)
+    if lock is not None:
+        bench.settled(result, "after lock", trace.end - LOCK_WINDOW_CYCLES, trace.end - 1)
+
+
+def case_short_lock(bench, rings):
+    ring = rings["short_lock"]
+    program = Program()
+    warm_start(program, ring, 20)
+    program.wait(256)
+    program.write(NDIV, 18)
+    program.until("locked", 0, 64)
+    program.until("locked", 1, COLD_CYCLES)
+    program.wait(SHORT_LOCK_CYCLES)
+    program.read(CALIBRATION)
+    program.read(set_address(18))
+    program.write(NDIV, 20)
+    program.until("locked", 0, 64)
+    program.until("locked", 1, STALE_CYCLES)
+    program.wait(256)
+    program.write(NDIV, 18)
+    program.until("locked", 0, 64)
+    program.wait(FREEZE_LIMIT + OBSERVE_CYCLES)
+    program.until("locked", 1, STALE_CYCLES)
+    program.wait(16)
+    program.read(STATUS)
+    result = bench.run("short_lock", ring, program)
+    trace = result.trace
+    first = write_cycle(result, NDIV, 18)
+    away = write_cycle(result, NDIV, 20, first)
+    back = write_cycle(result, NDIV, 18, away)
+    lock = trace.first("locked", 1, first)
+    locked_cycles = away - lock if lock is not None else 0
+    bench.check(lock is not None and locked_cycles < MEAN_CYCLES, away, f"{result.name}: {locked_cycles} locked "
+                "cycles at N = 18 before the step away, not a short lock")
+    preset = (result.reads(CALIBRATION)[-1][2] >> 16) & 1023
+    stored = result.reads(set_address(18))[-1][2]
+    krel = measured_krel(ring, (stored >> 22) & 3)
+    exact = stored_set(ring, 18)
+    same = (exact >> 22) & 63 == (stored >> 22) & 63
+    error = ((stored & 0xFFFF) - (exact & 0xFFFF)) / 64 * krel * 1e6 if same else float("nan")
+    say(f"  set of N = 18 after {locked_cycles} locked cycles: word {stored & 0xFFFF} (preset {preset << 6}), "
+        f"{error:+.1f} ppm from the exact word at k_P = 0")
+    bench.check((stored & 0xFFFF) != preset << 6, away, f"{result.name}: the set of N = 18 still holds the "
+                "calibration preset")
+    label = "step back to N = 18"
+    end, cause = bench.freeze(result, label, back, set_relock_kp(stored))
+    bench.check(cause == "sign change", back, f"{result.name} {label}: the freeze ended by {cause}", "freeze")
+    stop = min((end if end is not None else back) + OBSERVE_CYCLES, trace.end - 1)
+    seconds = relock_check(bench, result, label, back, stop)
+    if seconds is not None:
+        bench.figures["relock_short_lock_us"] = seconds * 1e6
+    bench.reopen_time(result, label, back, stop)
+    bench.check(status_fields(result.reads(STATUS)[-1][2])["loss_seen"] == 0, back,
+                f"{result.name}: loss_seen set after the steps")
+    bench.settled(result, label, stop - LOCK_WINDOW_CYCLES, stop)
+    bench.closed_until_lock(result, 0, trace.end, [away, back])
+
+
+def case_reopen(bench, rings):
+    ring = rings["reopen"]
+    relock = set_relock_kp(stored_set(ring, 20))
+    program = Program()
+    warm_start(program, ring, 20)
+    standby_cycle(program)
+    result = bench.run("reopen", ring, program)
+    trace = result.trace
+    wake = wake_writes(result)[0]
+    label = "standby exit"
+    end, cause = bench.freeze(result, label, wake, relock)
+    bench.check(cause == "sign change", wake, f"{result.name} {label}: the freeze ended by {cause}", "freeze")
+    stop = min(wake + FREEZE_LIMIT + OBSERVE_CYCLES, trace.end - 1)
+    bench.reopen_time(result, label, wake, stop)
+    relock_check(bench, result, label, wake, stop)
+    bench.check(status_fields(result.reads(STATUS, wake)[0][2])["loss_seen"] == 0, wake,
+                f"{result.name}: loss_seen set after the wake")
+    bench.settled(result, label, stop - LOCK_WINDOW_CYCLES, stop)
+    bench.closed_until_lock(result, 0, trace.end, [wake])
+
+
+def case_stale(bench, rings):
+    ring = rings["stale"]
+    program = Program()
+    warm_start(program, ring, 20)
+    stages = [Stage(), Stage(drift_ppm=-SUPPLY_PPM), Stage(drift_ppm=COOL_PPM)]
+    standby_cycle(program, stage=1, after_lock=SETTLE_CYCLES)
+    standby_cycle(program, stage=2, after_lock=SETTLE_CYCLES)
+    result = bench.run("stale", ring, program, stages)
+    trace = result.trace
+    wakes = wake_writes(result)
+    for (label, opens), wake in zip((("supply 1 mV low", True), ("ring 5% fast", False)), wakes):
+        held_band = trace.at("band", wake)
+        moved = np.flatnonzero((trace.cycle > wake) & (trace.field("band") != held_band))
+        if not bench.check(moved.size > 0, wake, f"{result.name} {label}: no band search after the wake"):
+            continue
+        stale = int(trace.cycle[moved[0]])
+        status = status_fields(result.reads(STATUS, wake)[0][2])
+        bench.check(status["loss_seen"] == 1, wake, f"{result.name} {label}: loss_seen not set")
+        lock = bench.lock_time(result, label, stale, COLD_LIMIT_US)
+        stop = lock if lock is not None else trace.end
+        opened = trace.first("clkout_en", 1, wake, stop)
+        if opens:
+            closed = trace.first("clkout_en", 0, opened, stop) if opened is not None else None
+            say(f"  {label}: clkout_en {'never opened' if opened is None else f'open from cycle {opened} to {closed}'}"
+                f", band search from cycle {stale} ({(stale - wake) * plan.T_REF * 1e6:.2f} us after the wake)")
+            bench.check(opened is None or (closed is not None and closed <= stale), stale,
+                        f"{result.name} {label}: clkout_en still high when the band search began")
+            if opened is not None:
+                bench.open_error(result, label, wake, stale, CHECK_PPM)
+        else:
+            say(f"  {label}: band search from cycle {stale} ({(stale - wake) * plan.T_REF * 1e6:.2f} us after the wake)")
+            bench.check(opened is None, opened or wake, f"{result.name} {label}: clkout_en opened on a ring 5% fast")
+        if lock is not None:
+            end = min(lock + SETTLE_CYCLES, trace.end - 1)
+            bench.settled(result, label, end - LOCK_WINDOW_CYCLES, end)
+    bench.closed_until_lock(result, 0, trace.end, wakes)
 
 
 CASES = [
@@ -1050,6 +1393,11 @@ CASES = [
     (6, "step to an uncalibrated N", case_uncalibrated),
     (7, "frequency jump while locked", case_frequency_jump),
     (8, "reset in standby, standby during calibration", case_reset_and_standby),
+    (9, "relock on a high-gain ring at N = 20 and N = 10", case_high_gain),
+    (10, "calibration through a second band search", case_low_gain),
+    (11, "N step after a short lock", case_short_lock),
+    (12, "reopening time after a standby exit", case_reopen),
+    (13, "stale held sets after standby", case_stale),
 ]
 
 
@@ -1087,7 +1435,10 @@ def main(argv=None):
             raise FileNotFoundError(f"{needed} is missing: run make logic-build first")
     rings = {name: load_ring(CASE_FOLDER / f"logic_{name}.toml") for name in RINGS}
 
-    bench = Bench(folder)
+    listed = load_misses(MISSES)
+    for (number, key), reason in sorted(listed.items()):
+        say(f"listed miss: case {number} check {key}: {reason}")
+    bench = Bench(folder, listed=listed)
     for number, title, function in CASES:
         if args.case and number not in args.case:
             continue
@@ -1113,10 +1464,17 @@ def main(argv=None):
         say(f"cpu_per_us = {bench.cpu / microseconds:.3f}")
         say(f"simulated_us = {microseconds:.1f}")
     say(f"failures = {len(bench.failures)}")
+    say(f"misses = {len(bench.misses)}")
     say(f"cases = {bench.cases_done}")
     say(f"reset_unknown = {unknown}")
     for number, cycle, text in bench.failures:
         say(f"failed: case {number} cycle {cycle}: {text}")
+    for number, key, cycle, text in bench.misses:
+        say(f"listed miss: case {number} cycle {cycle}: {text} ({listed[(number, key)]})")
+    seen = {(number, key) for number, key, _, _ in bench.misses}
+    for number, key in sorted(set(listed) - seen):
+        if not args.case or number in args.case:
+            say(f"listed miss not seen: case {number} check {key}")
     if bench.errors:
         for number, text in bench.errors:
             say(f"bench error: case {number}: {text}")

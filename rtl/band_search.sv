@@ -18,7 +18,7 @@ module band_search (
     output logic        done
 );
 
-    localparam logic [11:0] TARGET = 12'd256;
+    localparam logic [11:0] TARGET = 12'd128;
 
     typedef enum logic [2:0] {
         IDLE,

@@ -45,9 +45,9 @@ module ctrl_regs (
     output logic [15:0] held_data,
 
     input  logic [4:0]  set_n,
-    output logic [28:0] set_read,
+    output logic [31:0] set_read,
     input  logic        set_store,
-    input  logic [28:0] set_data,
+    input  logic [31:0] set_data,
 
     input  logic        locked,
     input  logic        cal_fail,
@@ -110,13 +110,11 @@ module ctrl_regs (
     localparam logic [4:0]  RESET_LOCK_CHANGES = 5'd4;
     localparam logic [3:0]  RESET_LOCK_WINDOWS = 4'd2;
     localparam logic [7:0]  RESET_SETTLE       = 8'd16;
-    localparam logic [11:0] RESET_FREEZE       = 12'd4095;
+    localparam logic [11:0] RESET_FREEZE       = 12'd4000;
     localparam logic [9:0]  RESET_SEARCH_CODE  = 10'd128;
     localparam logic [1:0]  RESET_FIRST_GAIN   = 2'd1;
     localparam logic [9:0]  RESET_KREL_MIN     = 10'd200;
     localparam logic [9:0]  RESET_KREL_MAX     = 10'd450;
-
-    localparam logic [31:0] SET_BITS = 32'h8fff_ffff;
 
     // ------------------------------------------------------------------------
     // Signals
@@ -280,15 +278,15 @@ module ctrl_regs (
         if (!rst_n) begin
             for (int index = 0; index < 6; index++) sets[index] <= '0;
         end else begin
-            if (write && is_set) sets[write_index] <= pwdata & SET_BITS;
+            if (write && is_set) sets[write_index] <= pwdata;
             if (write && (paddr == ADDR_CTRL) && pwdata[3]) begin
                 for (int index = 0; index < 6; index++) sets[index][31] <= 1'b0;
             end
-            if (set_store && (select_index < 3'd6)) sets[select_index] <= {set_data[28], 3'd0, set_data[27:0]};
+            if (set_store && (select_index < 3'd6)) sets[select_index] <= set_data;
         end
     end
 
-    assign set_read    = (select_index < 3'd6) ? {sets[select_index][31], sets[select_index][27:0]} : '0;
+    assign set_read    = (select_index < 3'd6) ? sets[select_index] : '0;
     assign target_step = (select_index < 3'd6) ? targets[select_index] : RESET_TARGET_STEP;
 
     // ------------------------------------------------------------------------

@@ -23,9 +23,9 @@ module ctrl_seq (
     input  logic        held_write,
     input  logic [15:0] held_data,
 
-    input  logic [28:0] set_read,
+    input  logic [31:0] set_read,
     output logic        set_store,
-    output logic [28:0] set_data,
+    output logic [31:0] set_data,
 
     output logic        search_enable,
     input  logic        search_done,
@@ -35,8 +35,10 @@ module ctrl_seq (
     input  logic        cal_done,
     input  logic        cal_fail_in,
     input  logic [3:0]  cal_cause,
+    input  logic [3:0]  cal_band,
     input  logic [1:0]  cal_gain,
     input  logic [5:0]  cal_kp,
+    input  logic [2:0]  cal_kp_relock,
     input  logic [9:0]  cal_code,
     input  logic [9:0]  cal_preset_code,
 
@@ -48,6 +50,12 @@ module ctrl_seq (
     input  logic        loss,
     input  logic        code_end,
 
+    input  logic        count_busy,
+    input  logic        count_done,
+    input  logic [11:0] count,
+    output logic        check_start,
+
+    input  logic [15:0] word,
     input  logic [15:0] mean,
     input  logic        mean_strobe,
     output logic        freeze,
@@ -85,7 +93,8 @@ module ctrl_seq (
     localparam logic [15:0] CLOSE_CYCLES = 16'd4;
     localparam logic [15:0] PARK_CYCLES  = 16'd8;
     localparam logic [3:0]  WAKE_BLANK   = 4'd8;
-    localparam logic [5:0]  KP_RELOCK    = 6'd3;
+    localparam logic [15:0] RELOCK_GRACE = 16'd512;
+    localparam logic [11:0] CHECK_WINDOW = 12'd128;
     localparam logic [3:0]  CAUSE_LOCK   = 4'd4;
 
     typedef enum logic [3:0] {
@@ -110,6 +119,14 @@ module ctrl_seq (
         TO_STANDBY
     } next_t;
 
+    typedef enum logic [2:0] {
+        CHECK_IDLE,
+        CHECK_REQUEST,
+        CHECK_MEASURE,
+        CHECK_PASSED,
+        CHECK_FAILED
+    } check_t;
+
     // ------------------------------------------------------------------------
     // Signals
     // ------------------------------------------------------------------------
@@ -128,13 +145,25 @@ module ctrl_seq (
     logic [3:0]  band_code;
     logic [1:0]  gain_code;
     logic [5:0]  kp_cal;
+    logic [2:0]  kp_relock;
     logic [15:0] preset_word;
+    check_t      check;
+    logic        reopen_allowed;
+    logic        reopened;
+    logic        relocking;
+    logic        stale;
+    logic        coarse;
+    logic [7:0]  early_count;
+    logic [23:0] early_sum;
+    logic [15:0] early_mean;
+    logic [16:0] early_at_zero;
     logic [1:0]  start_gear;
     logic        leave;
     next_t       leave_to;
     logic        wake_next;
 
     logic        set_valid;
+    logic [2:0]  set_kp_relock;
     logic [3:0]  set_band;
     logic [1:0]  set_gain;
     logic [5:0]  set_kp;
@@ -146,16 +175,19 @@ module ctrl_seq (
     // Stored set fields
     // ------------------------------------------------------------------------
 
-    assign set_valid = set_read[28];
-    assign set_band  = set_read[27:24];
+    assign set_valid     = set_read[31];
+    assign set_kp_relock = (set_read[30:28] == 3'd0) ? 3'd1 : set_read[30:28];
+    assign set_band      = set_read[27:24];
     assign set_gain  = set_read[23:22];
     assign set_kp    = set_read[21:16];
     assign set_word  = set_read[15:0];
 
     // Sets keep the word at k_P = 0, which is the locked mean plus the
     // 4 fraction LSBs that each eighth of k_P takes out of it.
-    assign word_at_zero = {1'b0, mean} + {9'd0, kp_cal, 2'd0};
-    assign store_word   = word_at_zero[16] ? 16'hffff : word_at_zero[15:0];
+    assign word_at_zero  = {1'b0, mean} + {9'd0, kp_cal, 2'd0};
+    assign store_word    = word_at_zero[16] ? 16'hffff : word_at_zero[15:0];
+    assign early_mean    = 16'((early_sum + {8'd0, word} + 24'd128) >> 8);
+    assign early_at_zero = {1'b0, early_mean} + {9'd0, kp_cal, 2'd0};
 
     // highest gear whose k_P still fits in six bits
     assign start_gear = ((top_gear != 2'd0) && (kp_cal <= 6'd15)) ? 2'd2 :
@@ -175,34 +207,85 @@ module ctrl_seq (
     end
 
     // ------------------------------------------------------------------------
+    // Relock check
+    // ------------------------------------------------------------------------
+
+    // A count of CHECK_WINDOW cycles within one of its target agrees, which
+    // bounds the error at 2 / CHECK_WINDOW (1.6%).
+    assign stale = (check == CHECK_FAILED);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            check       <= CHECK_IDLE;
+            check_start <= 1'b0;
+            reopened    <= 1'b0;
+        end else begin
+            check_start <= 1'b0;
+            if ((state == PARK) || (state == STANDBY)) begin
+                check    <= CHECK_REQUEST;
+                reopened <= 1'b0;
+            end else if ((state != RELOCK) && (state != ACQUIRE)) begin
+                check    <= CHECK_IDLE;
+                reopened <= 1'b0;
+            end else begin
+                case (check)
+                    CHECK_REQUEST: begin
+                        if (((state == RELOCK) || relocking) && !count_busy) begin
+                            check_start <= 1'b1;
+                            check       <= CHECK_MEASURE;
+                        end
+                    end
+                    CHECK_MEASURE: begin
+                        if (count_done) begin
+                            if ((count + 12'd1 >= CHECK_WINDOW) && (count <= CHECK_WINDOW + 12'd1)) begin
+                                check    <= CHECK_PASSED;
+                                reopened <= reopen_allowed;
+                            end else begin
+                                check <= CHECK_FAILED;
+                            end
+                        end
+                    end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // State register
     // ------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= OFF;
-            after_close  <= TO_OFF;
-            timer        <= '0;
-            gear_timer   <= '0;
-            gear         <= '0;
-            blank        <= '0;
-            from_set     <= 1'b0;
-            apply_n      <= 1'b0;
-            force_search <= 1'b0;
-            retried      <= 1'b0;
-            fresh        <= 1'b0;
-            load_held    <= 1'b0;
-            band_code    <= '0;
-            gain_code    <= '0;
-            kp_cal       <= '0;
-            preset_word  <= '0;
-            n_active     <= 5'd20;
-            cause        <= '0;
-            mean_valid   <= 1'b0;
-            held         <= '0;
-            set_store    <= 1'b0;
-            set_data     <= '0;
-            loss_event   <= 1'b0;
+            state          <= OFF;
+            after_close    <= TO_OFF;
+            timer          <= '0;
+            gear_timer     <= '0;
+            gear           <= '0;
+            blank          <= '0;
+            from_set       <= 1'b0;
+            apply_n        <= 1'b0;
+            force_search   <= 1'b0;
+            retried        <= 1'b0;
+            fresh          <= 1'b0;
+            load_held      <= 1'b0;
+            band_code      <= '0;
+            gain_code      <= '0;
+            kp_cal         <= '0;
+            kp_relock      <= 3'd1;
+            preset_word    <= '0;
+            reopen_allowed <= 1'b0;
+            relocking      <= 1'b0;
+            coarse         <= 1'b0;
+            early_count    <= '0;
+            early_sum      <= '0;
+            n_active       <= 5'd20;
+            cause          <= '0;
+            mean_valid     <= 1'b0;
+            held           <= '0;
+            set_store      <= 1'b0;
+            set_data       <= '0;
+            loss_event     <= 1'b0;
         end else begin
             set_store  <= 1'b0;
             loss_event <= 1'b0;
@@ -214,6 +297,10 @@ module ctrl_seq (
                 held      <= held_data;
                 load_held <= 1'b1;
             end
+            if (state != LOCK) begin
+                early_count <= '0;
+                early_sum   <= '0;
+            end
 
             case (state)
                 // bias off, every code parked
@@ -224,6 +311,7 @@ module ctrl_seq (
                         retried      <= 1'b0;
                         mean_valid   <= 1'b0;
                         force_search <= 1'b0;
+                        coarse       <= 1'b0;
                         timer        <= BIAS_CYCLES;
                         state        <= BIAS;
                     end
@@ -245,9 +333,10 @@ module ctrl_seq (
                         state       <= CLOSE;
                     end else if (timer == '0) begin
                         if (set_valid && !force_search) begin
-                            from_set <= 1'b1;
-                            timer    <= PARK_CYCLES;
-                            state    <= PARK;
+                            from_set       <= 1'b1;
+                            reopen_allowed <= 1'b0;
+                            timer          <= PARK_CYCLES;
+                            state          <= PARK;
                         end else begin
                             force_search <= 1'b0;
                             cause        <= '0;
@@ -277,11 +366,14 @@ module ctrl_seq (
                             cause <= cal_cause;
                             state <= FAIL;
                         end else begin
+                            band_code   <= cal_band;
                             gain_code   <= cal_gain;
                             kp_cal      <= cal_kp;
+                            kp_relock   <= cal_kp_relock;
                             preset_word <= {cal_preset_code, 6'd0};
                             set_store   <= 1'b1;
-                            set_data    <= {1'b1, band_code, cal_gain, cal_kp, cal_preset_code, 6'd0};
+                            set_data    <= {1'b1, cal_kp_relock, cal_band, cal_gain, cal_kp, cal_preset_code, 6'd0};
+                            coarse      <= 1'b1;
                             mean_valid  <= 1'b0;
                             from_set    <= 1'b0;
                             timer       <= PARK_CYCLES;
@@ -292,6 +384,7 @@ module ctrl_seq (
 
                 // clkout gate closes before the ring stops or the codes move
                 CLOSE: begin
+                    relocking <= 1'b0;
                     if (timer == '0) begin
                         case (after_close)
                             TO_OFF:  state <= OFF;
@@ -320,14 +413,17 @@ module ctrl_seq (
                 // park and the stored set is read once N has settled.
                 PARK: begin
                     if (apply_n && (timer == PARK_CYCLES - 16'd2)) begin
-                        n_active   <= n_request;
-                        mean_valid <= 1'b0;
-                        apply_n    <= 1'b0;
+                        n_active       <= n_request;
+                        mean_valid     <= 1'b0;
+                        coarse         <= 1'b0;
+                        apply_n        <= 1'b0;
+                        reopen_allowed <= 1'b1;
                     end
                     if (from_set && (timer == 16'd1)) begin
                         band_code   <= set_band;
                         gain_code   <= set_gain;
                         kp_cal      <= set_kp;
+                        kp_relock   <= set_kp_relock;
                         preset_word <= set_word;
                     end
                     if (timer == '0) begin
@@ -349,31 +445,34 @@ module ctrl_seq (
                     end
                 end
 
-                // Integral frozen at k_P = 3/8 until the first sign change. A
-                // freeze that runs out leaves the tracking gear to finish, since
-                // a geared step would push the 16-cycle error past 100 ppm.
+                // Integral frozen at the relock step until the first sign
+                // change, then the single gear at the calibrated k_P. A check
+                // count that disagrees or a freeze that runs out means that
+                // the held set is stale.
                 RELOCK: begin
                     if (blank != '0) blank <= blank - 4'd1;
                     if (leave) begin
                         after_close <= leave_to;
                         timer       <= CLOSE_CYCLES;
                         state       <= CLOSE;
+                    end else if (stale || (timer == '0)) begin
+                        loss_event  <= 1'b1;
+                        after_close <= TO_SEARCH;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
                     end else if (sign_change && (blank == '0)) begin
                         gear       <= 2'd0;
                         gear_timer <= '0;
-                        timer      <= {acquire_limit, 8'd0};
-                        fresh      <= 1'b1;
-                        state      <= ACQUIRE;
-                    end else if (timer == '0) begin
-                        gear       <= 2'd0;
-                        gear_timer <= '0;
-                        timer      <= {acquire_limit, 8'd0};
+                        timer      <= RELOCK_GRACE;
+                        relocking  <= 1'b1;
                         fresh      <= 1'b1;
                         state      <= ACQUIRE;
                     end
                 end
 
-                // geared acquisition
+                // Geared acquisition. After a relock the lock rule must hold
+                // within RELOCK_GRACE cycles, because a cycle slip also
+                // changes the decision's sign.
                 ACQUIRE: begin
                     if (gear_timer != '0) begin
                         gear_timer <= gear_timer - 10'd1;
@@ -386,10 +485,16 @@ module ctrl_seq (
                         after_close <= leave_to;
                         timer       <= CLOSE_CYCLES;
                         state       <= CLOSE;
-                    end else if ((gear == 2'd0) && lock_rule) begin
-                        retried <= 1'b0;
-                        state   <= LOCK;
-                    end else if (code_end || (timer == '0)) begin
+                    end else if (relocking && (stale || code_end || (timer == '0))) begin
+                        loss_event  <= 1'b1;
+                        after_close <= TO_SEARCH;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if ((gear == 2'd0) && lock_rule && (!relocking || (check == CHECK_PASSED))) begin
+                        retried   <= 1'b0;
+                        relocking <= 1'b0;
+                        state     <= LOCK;
+                    end else if (!relocking && (code_end || (timer == '0))) begin
                         if (retried) begin
                             cause <= CAUSE_LOCK;
                             state <= FAIL;
@@ -402,11 +507,23 @@ module ctrl_seq (
                     end
                 end
 
+                // The first lock after a calibration stores a 256-cycle mean
+                // of the word, and every 4,096-cycle mean refines it.
                 LOCK: begin
+                    if (coarse) begin
+                        early_count <= early_count + 8'd1;
+                        early_sum   <= early_sum + {8'd0, word};
+                    end
                     if (mean_strobe) begin
                         mean_valid <= 1'b1;
+                        coarse     <= 1'b0;
                         set_store  <= 1'b1;
-                        set_data   <= {1'b1, band_code, gain_code, kp_cal, store_word};
+                        set_data   <= {1'b1, kp_relock, band_code, gain_code, kp_cal, store_word};
+                    end else if (coarse && (&early_count)) begin
+                        coarse    <= 1'b0;
+                        set_store <= 1'b1;
+                        set_data  <= {1'b1, kp_relock, band_code, gain_code, kp_cal,
+                                      early_at_zero[16] ? 16'hffff : early_at_zero[15:0]};
                     end
 
                     if (leave) begin
@@ -439,9 +556,10 @@ module ctrl_seq (
                             timer    <= PARK_CYCLES;
                             state    <= PARK;
                         end else begin
-                            timer <= {4'd0, freeze_limit};
-                            blank <= WAKE_BLANK;
-                            state <= RELOCK;
+                            reopen_allowed <= 1'b1;
+                            timer          <= {4'd0, freeze_limit};
+                            blank          <= WAKE_BLANK;
+                            state          <= RELOCK;
                         end
                     end
                 end
@@ -479,7 +597,7 @@ module ctrl_seq (
                        ((state == PARK) && (timer == '0)) ||
                        ((state == STANDBY) && start && (recal || (!standby && (n_request == n_active))));
     assign rstb      = run || wake_next;
-    assign clkout_en = (state == LOCK);
+    assign clkout_en = (state == LOCK) || (reopened && ((state == RELOCK) || (state == ACQUIRE)));
     assign locked    = (state == LOCK);
     assign cal_fail  = (state == FAIL);
 
@@ -517,6 +635,7 @@ module ctrl_seq (
             CAL: begin
                 load   = 1'b1;
                 preset = {cal_code, 6'd0};
+                band   = cal_band;
                 gain   = cal_gain;
             end
             PARK: begin
@@ -537,7 +656,7 @@ module ctrl_seq (
                 preset = held;
                 kp     = kp_cal;
             end
-            RELOCK:  kp = KP_RELOCK;
+            RELOCK:  kp = {3'd0, kp_relock};
             default: ;
         endcase
     end

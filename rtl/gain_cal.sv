@@ -14,14 +14,18 @@ module gain_cal (
     input  logic [9:0]  krel_min,
     input  logic [9:0]  krel_max,
     input  logic [9:0]  target_step,
+    input  logic [9:0]  search_code,
+    input  logic [3:0]  first_band,
     input  logic        count_busy,
     input  logic        count_done,
     input  logic [11:0] count,
     output logic        count_start,
     output logic [9:0]  count_window,
     output logic [9:0]  code,
+    output logic [3:0]  band,
     output logic [1:0]  gain,
     output logic [5:0]  kp,
+    output logic [2:0]  kp_relock,
     output logic [9:0]  krel,
     output logic [9:0]  preset_code,
     output logic [11:0] count_low,
@@ -40,9 +44,14 @@ module gain_cal (
     localparam logic [9:0]  CODE_HIGH    = 10'd768;
     localparam logic [9:0]  CODE_MIN     = 10'd16;
     localparam logic [9:0]  CODE_MAX     = 10'd1007;
+    localparam logic [9:0]  WINDOW_BAND  = 10'd128;
     localparam logic [9:0]  WINDOW_SHORT = 10'd256;
     localparam logic [9:0]  WINDOW_LONG  = 10'd512;
     localparam logic [11:0] DEAD_COUNT   = 12'd16;
+
+    // 16 times the 60 ppm that the relock step and the modulator's ripple
+    // may take together, since a = k K_rel / 16 and the ripple is K_rel / 16
+    localparam logic [12:0] RELOCK_BUDGET = 13'd960;
 
     localparam logic [3:0] CAUSE_SLOW  = 4'd1;
     localparam logic [3:0] CAUSE_FAST  = 4'd2;
@@ -57,6 +66,7 @@ module gain_cal (
         CHECK,
         DIVIDE,
         DECIDE,
+        MISS,
         FINISHED,
         FAILED
     } step_t;
@@ -64,7 +74,8 @@ module gain_cal (
     typedef enum logic [1:0] {
         POINT_LOW,
         POINT_HIGH,
-        POINT_FINAL
+        POINT_FINAL,
+        POINT_BAND
     } point_t;
 
     typedef enum logic [1:0] {
@@ -84,6 +95,14 @@ module gain_cal (
     logic [7:0]  timer;
     logic        tried_up;
     logic        tried_down;
+    logic        other_gain;
+    logic [3:0]  other_cause;
+    logic        stepped_up;
+    logic        stepped_down;
+    logic        band_lower;
+    logic [3:0]  band_code;
+    logic [3:0]  band_trial;
+    logic        miss_slow;
     logic        above;
     logic [9:0]  code_interpolated;
 
@@ -114,6 +133,20 @@ module gain_cal (
     assign above_short = count_low - 12'(WINDOW_SHORT);
     assign below_long  = 12'(WINDOW_LONG) - count_final;
     assign above_long  = count_final - 12'(WINDOW_LONG);
+
+    // ------------------------------------------------------------------------
+    // Relock step and band under test
+    // ------------------------------------------------------------------------
+
+    // largest k_P from 1 to 7 eighths with (k_P + 1) K_rel under the budget
+    always_comb begin
+        kp_relock = 3'd1;
+        for (int step_size = 2; step_size < 8; step_size++) begin
+            if (13'(step_size + 1) * {3'd0, krel} < RELOCK_BUDGET) kp_relock = 3'(step_size);
+        end
+    end
+
+    assign band = (point == POINT_BAND) ? band_trial : band_code;
 
     // ------------------------------------------------------------------------
     // Sequential divider
@@ -164,6 +197,13 @@ module gain_cal (
     // K_rel in ppm per code is 15625 (high - low) / (4 (high + low)) for
     // 256-cycle counts 512 codes apart. k_P in eighths is 16 a / K_rel.
     // Every quotient is rounded by adding half the divisor first.
+    //
+    // A new gain code moves every band by about 6%, so each gain step is
+    // followed by one 128-cycle count at the search code on the neighbouring
+    // band that the step can bring in (the band above after a step up, the
+    // band itself after a step down). A target that still falls outside the
+    // band at the accepted gain code moves the band one step, in one
+    // direction only, and at an end band the adjacent gain code is tried once.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step              <= IDLE;
@@ -172,6 +212,14 @@ module gain_cal (
             timer             <= '0;
             tried_up          <= 1'b0;
             tried_down        <= 1'b0;
+            other_gain        <= 1'b0;
+            other_cause       <= '0;
+            stepped_up        <= 1'b0;
+            stepped_down      <= 1'b0;
+            band_lower        <= 1'b0;
+            band_code         <= '0;
+            band_trial        <= '0;
+            miss_slow         <= 1'b0;
             above             <= 1'b0;
             code_interpolated <= '0;
             count_start       <= 1'b0;
@@ -196,13 +244,19 @@ module gain_cal (
             done         <= 1'b0;
 
             if (!enable) begin
-                step <= IDLE;
+                step  <= IDLE;
+                point <= POINT_LOW;
             end else begin
                 case (step)
                     IDLE: begin
                         gain         <= first_gain;
+                        band_code    <= first_band;
                         tried_up     <= 1'b0;
                         tried_down   <= 1'b0;
+                        other_gain   <= 1'b0;
+                        other_cause  <= '0;
+                        stepped_up   <= 1'b0;
+                        stepped_down <= 1'b0;
                         fail         <= 1'b0;
                         cause        <= '0;
                         point        <= POINT_LOW;
@@ -238,6 +292,19 @@ module gain_cal (
                                 POINT_HIGH: begin
                                     count_high <= count;
                                     step       <= CHECK;
+                                end
+                                POINT_BAND: begin
+                                    if (band_lower) begin
+                                        if ((count > 12'(WINDOW_BAND)) && (band_code != 4'd0))
+                                            band_code <= band_code - 4'd1;
+                                    end else if (count <= 12'(WINDOW_BAND)) begin
+                                        band_code <= band_trial;
+                                    end
+                                    point        <= POINT_LOW;
+                                    code         <= CODE_LOW;
+                                    count_window <= WINDOW_SHORT;
+                                    timer        <= settle_cycles;
+                                    step         <= SETTLE;
                                 end
                                 default: begin
                                     count_final <= count;
@@ -297,11 +364,11 @@ module gain_cal (
 
                                 FOR_CODE: begin
                                     if (!above && (quotient > 12'(CODE_MAX - CODE_LOW))) begin
-                                        cause <= CAUSE_SLOW;
-                                        step  <= FAILED;
+                                        miss_slow <= 1'b1;
+                                        step      <= MISS;
                                     end else if (above && (quotient > 12'(CODE_LOW - CODE_MIN))) begin
-                                        cause <= CAUSE_FAST;
-                                        step  <= FAILED;
+                                        miss_slow <= 1'b0;
+                                        step      <= MISS;
                                     end else begin
                                         code_interpolated <= above ? CODE_LOW - quotient[9:0]
                                                                    : CODE_LOW + quotient[9:0];
@@ -316,11 +383,11 @@ module gain_cal (
 
                                 default: begin
                                     if (!above && ({2'd0, quotient} > 14'(CODE_MAX) - {4'd0, code_interpolated})) begin
-                                        cause <= CAUSE_SLOW;
-                                        step  <= FAILED;
+                                        miss_slow <= 1'b1;
+                                        step      <= MISS;
                                     end else if (above && ({2'd0, quotient} + 14'(CODE_MIN) > {4'd0, code_interpolated})) begin
-                                        cause <= CAUSE_FAST;
-                                        step  <= FAILED;
+                                        miss_slow <= 1'b0;
+                                        step      <= MISS;
                                     end else begin
                                         preset_code <= above ? code_interpolated - quotient[9:0]
                                                              : code_interpolated + quotient[9:0];
@@ -335,27 +402,39 @@ module gain_cal (
                     // gain code against the K_rel range
                     DECIDE: begin
                         if (krel < krel_min) begin
-                            if ((gain != 2'd3) && !tried_down) begin
-                                gain     <= gain + 2'd1;
-                                tried_up <= 1'b1;
-                                point    <= POINT_LOW;
-                                code     <= CODE_LOW;
-                                timer    <= settle_cycles;
-                                step     <= SETTLE;
+                            if ((gain != 2'd3) && !tried_down && !other_gain) begin
+                                gain       <= gain + 2'd1;
+                                tried_up   <= 1'b1;
+                                band_trial <= band_code + 4'd1;
+                                band_lower <= 1'b0;
+                                timer      <= settle_cycles;
+                                step       <= SETTLE;
+                                if (band_code == 4'd15) begin
+                                    point        <= POINT_LOW;
+                                    code         <= CODE_LOW;
+                                    count_window <= WINDOW_SHORT;
+                                end else begin
+                                    point        <= POINT_BAND;
+                                    code         <= search_code;
+                                    count_window <= WINDOW_BAND;
+                                end
                             end else begin
-                                cause <= CAUSE_GAIN;
+                                cause <= other_gain ? other_cause : CAUSE_GAIN;
                                 step  <= FAILED;
                             end
                         end else if (krel > krel_max) begin
-                            if ((gain != 2'd0) && !tried_up) begin
-                                gain       <= gain - 2'd1;
-                                tried_down <= 1'b1;
-                                point      <= POINT_LOW;
-                                code       <= CODE_LOW;
-                                timer      <= settle_cycles;
-                                step       <= SETTLE;
+                            if ((gain != 2'd0) && !tried_up && !other_gain) begin
+                                gain         <= gain - 2'd1;
+                                tried_down   <= 1'b1;
+                                band_trial   <= band_code;
+                                band_lower   <= 1'b1;
+                                point        <= POINT_BAND;
+                                code         <= search_code;
+                                count_window <= WINDOW_BAND;
+                                timer        <= settle_cycles;
+                                step         <= SETTLE;
                             end else begin
-                                cause <= CAUSE_GAIN;
+                                cause <= other_gain ? other_cause : CAUSE_GAIN;
                                 step  <= FAILED;
                             end
                         end else begin
@@ -364,6 +443,36 @@ module gain_cal (
                             operation    <= FOR_KP;
                             divide_start <= 1'b1;
                             step         <= DIVIDE;
+                        end
+                    end
+
+                    // Target outside the band at an accepted gain code. A
+                    // faster band is one up, or at band 15 one gain code down.
+                    MISS: begin
+                        point        <= POINT_LOW;
+                        code         <= CODE_LOW;
+                        count_window <= WINDOW_SHORT;
+                        timer        <= settle_cycles;
+                        step         <= SETTLE;
+                        if (miss_slow && (band_code != 4'd15) && !stepped_down) begin
+                            band_code  <= band_code + 4'd1;
+                            stepped_up <= 1'b1;
+                        end else if (!miss_slow && (band_code != 4'd0) && !stepped_up) begin
+                            band_code    <= band_code - 4'd1;
+                            stepped_down <= 1'b1;
+                        end else if (miss_slow && (band_code == 4'd15) && (gain != 2'd0) && !tried_up && !other_gain) begin
+                            gain        <= gain - 2'd1;
+                            tried_down  <= 1'b1;
+                            other_gain  <= 1'b1;
+                            other_cause <= CAUSE_SLOW;
+                        end else if (!miss_slow && (band_code == 4'd0) && (gain != 2'd3) && !tried_down && !other_gain) begin
+                            gain        <= gain + 2'd1;
+                            tried_up    <= 1'b1;
+                            other_gain  <= 1'b1;
+                            other_cause <= CAUSE_FAST;
+                        end else begin
+                            cause <= miss_slow ? CAUSE_SLOW : CAUSE_FAST;
+                            step  <= FAILED;
                         end
                     end
 

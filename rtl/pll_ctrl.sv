@@ -33,7 +33,8 @@ module pll_ctrl (
     output logic        cal_fail
 );
 
-    localparam logic [9:0] WINDOW_SEARCH = 10'd256;
+    localparam logic [9:0] WINDOW_SEARCH = 10'd128;
+    localparam logic [9:0] WINDOW_CHECK  = 10'd128;
     localparam logic [9:0] WINDOW_LOCK   = 10'd512;
 
     // ------------------------------------------------------------------------
@@ -66,9 +67,9 @@ module pll_ctrl (
     logic [9:0]  force_dac;
     logic        held_write;
     logic [15:0] held_data;
-    logic [28:0] set_read;
+    logic [31:0] set_read;
     logic        set_store;
-    logic [28:0] set_data;
+    logic [31:0] set_data;
 
     // sequencer
     logic        seq_en;
@@ -106,8 +107,11 @@ module pll_ctrl (
     logic        cal_done;
     logic        cal_fail_flag;
     logic [3:0]  cal_cause;
+    logic [3:0]  cal_band;
     logic [1:0]  cal_gain;
     logic [5:0]  cal_kp;
+    logic [2:0]  cal_kp_relock;
+    logic        check_start;
     logic [9:0]  cal_code;
     logic [9:0]  krel;
     logic [9:0]  preset_code;
@@ -236,8 +240,10 @@ module pll_ctrl (
         .cal_done        (cal_done),
         .cal_fail_in     (cal_fail_flag),
         .cal_cause       (cal_cause),
+        .cal_band        (cal_band),
         .cal_gain        (cal_gain),
         .cal_kp          (cal_kp),
+        .cal_kp_relock   (cal_kp_relock),
         .cal_code        (cal_code),
         .cal_preset_code (preset_code),
         .lock_enable     (lock_enable),
@@ -247,6 +253,11 @@ module pll_ctrl (
         .lock_rule       (lock_rule),
         .loss            (loss),
         .code_end        (code_end),
+        .count_busy      (count_busy),
+        .count_done      (count_done),
+        .count           (count),
+        .check_start     (check_start),
+        .word            (word),
         .mean            (mean),
         .mean_strobe     (mean_strobe),
         .freeze          (freeze),
@@ -280,9 +291,10 @@ module pll_ctrl (
 
     // The users take turns, each starting only while the counter is idle.
     // A lock count in flight is cut short when the sequencer leaves LOCK.
-    assign count_start  = search_start | cal_start | lock_start;
+    assign count_start  = search_start | cal_start | lock_start | check_start;
     assign count_window = search_start ? WINDOW_SEARCH :
-                          cal_start    ? cal_window    : WINDOW_LOCK;
+                          cal_start    ? cal_window    :
+                          check_start  ? WINDOW_CHECK  : WINDOW_LOCK;
 
     freq_count counter (
         .clk    (clk),
@@ -323,14 +335,18 @@ module pll_ctrl (
         .krel_min      (krel_min),
         .krel_max      (krel_max),
         .target_step   (target_step),
+        .search_code   (search_code),
+        .first_band    (search_band),
         .count_busy    (count_busy),
         .count_done    (count_done),
         .count         (count),
         .count_start   (cal_start),
         .count_window  (cal_window),
         .code          (cal_code),
+        .band          (cal_band),
         .gain          (cal_gain),
         .kp            (cal_kp),
+        .kp_relock     (cal_kp_relock),
         .krel          (krel),
         .preset_code   (preset_code),
         .count_low     (count_low),

@@ -172,6 +172,8 @@ def test_stored_set_hits_the_target():
     assert (band, gain) == (15, 1)
     # calibration counts K_rel against the frequency at code 512
     assert kp == plan.kp_code(300e-6 / (1 + 512 * 300e-6)) == 11
+    # 260 ppm counted: 3 x 260 < 960 <= 4 x 260
+    assert bench.set_relock_kp(value) == 2
     assert ring.frequency(gain, band, word / 64) == pytest.approx(5.0e9, abs=5.0e9 * 5e-6)
     assert ring.frequency(gain, band, bench.SEARCH_CODE) <= 5.0e9
 
@@ -321,7 +323,7 @@ def test_divider_edges_without_phase():
 # Freeze after a restart
 # ----------------------------------------------------------------------------
 
-def _freeze_trace(end, changes, cycles=5000, stopped=(100, 110), kp_restart=bench.KP_RELOCK):
+def _freeze_trace(end, changes, cycles=5000, stopped=(100, 110), kp_restart=2):
     """Ring stopped over the stopped cycles, k_P at kp_restart from the restart to end, then 11.
 
     The traced decision flips at each cycle in changes.
@@ -341,44 +343,190 @@ def _freeze_trace(end, changes, cycles=5000, stopped=(100, 110), kp_restart=benc
 def test_freeze_ends_at_the_sign_change():
     # restart at 110, so the first change the sequencer sees is at 117 or later
     checks = bench.Bench("unused")
-    assert checks.freeze_end(_freeze_trace(302, [300]), "sample", 95) == 302
-    assert checks.freeze_end(_freeze_trace(302, [112, 300]), "sample", 95) == 302
-    assert checks.freeze_end(_freeze_trace(302, [112, 113, 300]), "sample", 95) == 302
-    assert checks.freeze_end(_freeze_trace(119, [117]), "sample", 95) == 119
+    assert checks.freeze_end(_freeze_trace(302, [300]), "sample", 95, 2) == 302
+    assert checks.freeze_end(_freeze_trace(302, [112, 300]), "sample", 95, 2) == 302
+    assert checks.freeze_end(_freeze_trace(302, [112, 113, 300]), "sample", 95, 2) == 302
+    assert checks.freeze_end(_freeze_trace(119, [117]), "sample", 95, 2) == 119
     assert not checks.failures
 
 
 def test_freeze_ended_inside_the_blank_fails():
     checks = bench.Bench("unused")
-    assert checks.freeze_end(_freeze_trace(114, [112, 300]), "sample", 95) is None
-    assert checks.freeze_end(_freeze_trace(118, [116, 300]), "sample", 95) is None
+    assert checks.freeze_end(_freeze_trace(114, [112, 300]), "sample", 95, 2) is None
+    assert checks.freeze_end(_freeze_trace(118, [116, 300]), "sample", 95, 2) is None
     assert len(checks.failures) == 2
 
 
 def test_freeze_ends_at_the_limit():
     checks = bench.Bench("unused")
     limit = 110 + bench.FREEZE_LIMIT + 1
-    assert checks.freeze_end(_freeze_trace(limit, []), "sample", 95) == limit
-    assert checks.freeze_end(_freeze_trace(limit, [limit + 5]), "sample", 95) == limit
+    assert checks.freeze_end(_freeze_trace(limit, []), "sample", 95, 2) == limit
+    assert checks.freeze_end(_freeze_trace(limit, [limit + 5]), "sample", 95, 2) == limit
     assert not checks.failures
 
 
 @pytest.mark.parametrize("end", [301, 303, 110 + bench.FREEZE_LIMIT + 1])
 def test_freeze_off_its_rule_fails(end):
     checks = bench.Bench("unused")
-    assert checks.freeze_end(_freeze_trace(end, [300]), "sample", 95) is None
+    assert checks.freeze_end(_freeze_trace(end, [300]), "sample", 95, 2) is None
     assert len(checks.failures) == 1
 
 
 @pytest.mark.parametrize("end", [bench.FREEZE_LIMIT // 2, 110 + bench.FREEZE_LIMIT + 2])
 def test_freeze_without_sign_change_off_the_limit_fails(end):
     checks = bench.Bench("unused")
-    assert checks.freeze_end(_freeze_trace(end, []), "sample", 95) is None
+    assert checks.freeze_end(_freeze_trace(end, []), "sample", 95, 2) is None
     assert len(checks.failures) == 1
 
 
 def test_freeze_needs_relock_step_and_restart():
     checks = bench.Bench("unused")
-    assert checks.freeze_end(_freeze_trace(302, [300], kp_restart=11), "sample", 95) is None
-    assert checks.freeze_end(_freeze_trace(302, [300], stopped=(100, 5001)), "sample", 95) is None
+    assert checks.freeze_end(_freeze_trace(302, [300], kp_restart=11), "sample", 95, 2) is None
+    assert checks.freeze_end(_freeze_trace(302, [300], stopped=(100, 5001)), "sample", 95, 2) is None
     assert len(checks.failures) == 2
+
+
+def test_freeze_reports_its_cause():
+    checks = bench.Bench("unused")
+    assert checks.freeze(_freeze_trace(302, [300]), "sample", 95, 2) == (302, "sign change")
+    limit = 110 + bench.FREEZE_LIMIT + 1
+    assert checks.freeze(_freeze_trace(limit, []), "sample", 95, 2) == (limit, "freeze_limit")
+    assert checks.freeze(_freeze_trace(302, [300]), "sample", 95, 3) == (None, None)
+    assert len(checks.failures) == 1
+
+
+# ----------------------------------------------------------------------------
+# Relock step and stored sets of the repaired calibration
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("krel, step", [(200, 3), (239, 3), (240, 2), (319, 2), (320, 1), (385, 1), (450, 1),
+                                        (600, 1), (100, 7), (130, 6)])
+def test_relock_kp(krel, step):
+    assert bench.relock_kp(krel) == step
+    if 1 < step < 7:
+        assert (step + 1) * krel < 16 * bench.RELOCK_BUDGET_PPM <= (step + 2) * krel
+
+
+def test_relock_step_and_ripple_within_budget():
+    for krel in range(200, 451):
+        assert (bench.relock_kp(krel) + 1) * krel / 16 < bench.RELOCK_BUDGET_PPM
+
+
+def test_set_relock_kp_reads_zero_as_one():
+    assert bench.set_relock_kp(0x8000_0000) == 1
+    assert bench.set_relock_kp(0xB000_0000) == 3
+    assert bench.set_relock_kp(0x7000_0000) == 7
+
+
+def test_stored_set_second_band_pass():
+    # bands 8% up and 0.6 times the gain: gain code 3, and the neighbouring
+    # band tests move the band from 3 (first search) to 5
+    ring = bench.load_ring(CASES / "logic_low_gain.toml")
+    value = bench.stored_set(ring, 10)
+    band, gain, word = (value >> 24) & 15, (value >> 22) & 3, value & 0xFFFF
+    assert (band, gain) == (5, 3)
+    assert 16 <= word / 64 <= 1007
+    assert ring.frequency(gain, band, word / 64) == pytest.approx(2.5e9, abs=2.5e9 * 5e-6)
+
+
+def test_new_ring_cases():
+    high = bench.load_ring(CASES / "logic_high_gain.toml")
+    assert round(bench.measured_krel(high, 1) * 1e6) == 385
+    assert high.start_delay == pytest.approx(0.5e-9) and high.offset == pytest.approx(40e-12)
+    low = bench.load_ring(CASES / "logic_low_gain.toml")
+    typical = bench.load_ring(CASES / "logic_typical.toml")
+    assert low.band_ghz[1][3] == pytest.approx(1.08 * typical.band_ghz[1][3], rel=1e-4)
+    assert low.krel_ppm[1] == pytest.approx(0.6 * typical.krel_ppm[1])
+
+
+# ----------------------------------------------------------------------------
+# Gate rules and listed misses
+# ----------------------------------------------------------------------------
+
+def _gate_result(gate, locked, band=None, run=None, cycles=400):
+    cycle = np.arange(1, cycles + 1)
+    def field(values, default):
+        return np.asarray(values if values is not None else np.full(cycles, default), dtype=np.int64)
+    status = (field(run, 1) << bench.FIELDS["run"][0]) | (field(band, 5) << bench.FIELDS["band"][0]) \
+        | (field(gate, 0) << bench.FIELDS["clkout_en"][0]) | (field(locked, 0) << bench.FIELDS["locked"][0])
+    trace = bench.Trace(cycle, status, np.zeros(cycles), np.zeros(cycles))
+    trace.end = cycles
+    return bench.Result("sample", trace, np.array([]), 0.0, 0.0)
+
+
+def _steps(cycles, *spans):
+    values = np.zeros(cycles, dtype=int)
+    for low, high in spans:
+        values[low - 1:high - 1] = 1
+    return values
+
+
+def test_gate_open_while_locked_passes():
+    checks = bench.Bench("unused")
+    both = _steps(400, (100, 300))
+    assert checks.closed_until_lock(_gate_result(both, both), 0, 400)
+    assert not checks.failures
+
+
+def test_gate_reopen_only_after_a_wake():
+    gate, locked = _steps(400, (150, 300)), _steps(400, (250, 300))
+    checks = bench.Bench("unused")
+    assert checks.closed_until_lock(_gate_result(gate, locked), 0, 400, reopens=[100])
+    assert not checks.failures
+    assert not checks.closed_until_lock(_gate_result(gate, locked), 0, 400)
+    assert not checks.closed_until_lock(_gate_result(gate, locked), 0, 400, reopens=[150 - bench.REOPEN_CYCLES - 1])
+    assert len(checks.failures) == 2
+
+
+def test_gate_closed_when_a_code_moves():
+    gate = _steps(400, (100, 300))
+    band = np.where(np.arange(1, 401) >= 200, 6, 5)
+    checks = bench.Bench("unused")
+    assert not checks.closed_until_lock(_gate_result(gate, gate, band=band), 0, 400)
+    # the same move with the gate closed one cycle ahead passes
+    assert checks.closed_until_lock(_gate_result(_steps(400, (100, 199)), _steps(400, (100, 199)), band=band), 0, 400)
+    run = 1 - _steps(400, (300, 320))
+    assert not checks.closed_until_lock(_gate_result(_steps(400, (100, 301)), _steps(400, (100, 301)), run=run), 0, 400)
+    assert len(checks.failures) == 2
+
+
+def test_listed_miss_kept_out_of_failures():
+    checks = bench.Bench("unused", listed={(9, "relock"): "known"})
+    checks.case = 9
+    checks.check(False, 10, "late", "relock")
+    checks.check(False, 11, "other", "reopen")
+    checks.case = 3
+    checks.check(False, 12, "late", "relock")
+    assert [entry[:2] for entry in checks.misses] == [(9, "relock")]
+    assert [entry[0] for entry in checks.failures] == [9, 3]
+
+
+def test_load_misses(tmp_path):
+    path = tmp_path / "misses.toml"
+    path.write_text('[[miss]]\ncase = 9\ncheck = "relock"\nreason = "pull-in"\n')
+    assert bench.load_misses(path) == {(9, "relock"): "pull-in"}
+    assert bench.load_misses(CASES / "logic_misses.toml") is not None
+    path.write_text('[[miss]]\ncase = 9\nreason = "pull-in"\n')
+    with pytest.raises(ValueError):
+        bench.load_misses(path)
+    path.write_text('[[miss]]\ncase = 9\ncheck = "relock"\nreason = " "\n')
+    with pytest.raises(ValueError):
+        bench.load_misses(path)
+    with pytest.raises(FileNotFoundError):
+        bench.load_misses(tmp_path / "missing.toml")
+
+
+def test_open_error_only_where_open():
+    # 300 ppm fast while closed, exact once the gate opens at cycle 200
+    def delays(k):
+        return -300e-6 * plan.T_REF * min(k, 200)
+    result = _result(delays)
+    gate = _steps(400, (200 + bench.FREQUENCY_CYCLES, 401))
+    result.trace.status = result.trace.status | (gate.astype(np.int64) << bench.FIELDS["clkout_en"][0])
+    checks = bench.Bench("unused")
+    assert checks.open_error(result, "sample", 150, 390, 100) == pytest.approx(0.0, abs=1.0)
+    assert not checks.failures
+    early = _steps(400, (180, 401))
+    result.trace.status = result.trace.status | (early.astype(np.int64) << bench.FIELDS["clkout_en"][0])
+    assert checks.open_error(result, "sample", 150, 390, 100) == pytest.approx(300.0, rel=0.01)
+    assert len(checks.failures) == 1
