@@ -15,7 +15,8 @@ starts the bias and the ring, finds the band by counting, calibrates the gain
 code and k_P, presets the integral word, releases both dividers and then,
 one reference edge later, the ring, and acquires in gears. It detects lock and loss
 of lock, holds the codes through standby and keeps a stored code set for
-every N. Reset is asynchronous and active low, and every output is defined
+every N. After a standby exit or a step to a calibrated N the clock output
+reopens on a short frequency count, before phase lock. Reset is asynchronous and active low, and every output is defined
 while ``rst_n`` is low. Note that a reset while locked drops clkout_en and
 run on the same instant, so the clkout gate can pass one cut pulse. The
 cores' clock domain must therefore be held in reset together with the PLL.
@@ -199,10 +200,12 @@ to clear).
      -
      - freeze_limit
      - 19:8
-     - 4095
+     - 4000
      - RW
-     - longest integral freeze and loss-of-lock mask after a restart, in
-       reference cycles
+     - longest integral freeze and loss-of-lock mask after a restart from a
+       held set, in reference cycles at a relock step of 2/8, scaled for
+       the other steps (section 8). A freeze that runs out marks the set
+       stale
    * - 0x1c
      - SEARCH
      - search_code
@@ -321,8 +324,8 @@ to clear).
      - 11:0, 27:16
      - 0
      - RO
-     - result of the latest count of any length, and the final 512-cycle
-       calibration count
+     - result of the latest count of any length (the 128-cycle relock check
+       included), and the final 512-cycle calibration count
    * - 0x38
      - WORD
      - word, mean
@@ -367,6 +370,14 @@ to clear).
      - 0
      - RW
      - calibrated codes of that N
+   * -
+     -
+     - relock_kp
+     - 30:28
+     - 0
+     - RW
+     - relock step in eighths of a DAC unit (section 6), where 0 is taken
+       as 1
    * -
      -
      - valid
@@ -416,12 +427,14 @@ in STATUS.
    * - 3
      - SEARCH
      - 1 1 1
-     - ``band_search`` sets the band, one bit in each of four steps.
+     - ``band_search`` sets the band, one bit in each of four steps of a
+       128-cycle count.
      - The fourth count is done.
    * - 4
      - CAL
      - 1 1 1
-     - ``gain_cal`` measures the gain code, computes k_P and the preset and
+     - ``gain_cal`` measures the gain code, tests the neighbouring band after
+       every gain step, computes k_P, the relock step and the preset and
        stores the set for N.
      - Calibration ends (to PARK) or fails (to FAIL).
    * - 5
@@ -443,15 +456,20 @@ in STATUS.
      - 1 1 1
      - The loop runs in gears. The fourfold and twofold gears last
        x4_cycles and x2_cycles each, then k_P and K_I return to single.
-     - The lock rule holds in the single gear (to LOCK). The DAC code
-       reaches an end or acquire_limit runs out (to a new band search, and
-       to FAIL the second time).
+       After RELOCK the loop runs in the single gear and clkout_en stays
+       high if the check count reopened it.
+     - The lock rule holds in the single gear (to LOCK, after RELOCK only
+       once the check count has agreed). The DAC code reaches an end or
+       acquire_limit runs out (to a new band search, and to FAIL the second
+       time). After RELOCK, no lock within 512 cycles, a check count that
+       disagrees or a DAC code at an end is a stale set (to band search).
    * - 8
      - LOCK
      - 1 1 1
      - locked and clkout_en are high, and the counter checks the frequency
-       continuously. Every 4,096 cycles the mean word is stored in the set
-       of N.
+       continuously. The first lock after a calibration stores the mean of
+       its first 256 cycles in the set of N, and every 4,096-cycle mean
+       replaces it.
      - Loss of lock (to band search), a standby request once a mean is
        held, a change of N, recal or a stop. Each passes through CLOSE.
    * - 9
@@ -464,10 +482,13 @@ in STATUS.
    * - 10
      - RELOCK
      - 1 1 1
-     - k_P is 3/8 and the integral word is frozen apart from the k_P
-       compensation. Loss of lock is masked.
-     - The decision changes sign after the first 8 cycles, or freeze_limit
-       runs out (either way to ACQUIRE in the single gear).
+     - k_P is the relock step of the set and the integral word is frozen
+       apart from the k_P compensation. Loss of lock is masked. A 128-cycle
+       check count runs from the first cycle, and after a standby exit or a
+       step to a calibrated N its agreement raises clkout_en.
+     - The decision changes sign after the first 8 cycles (to ACQUIRE in
+       the single gear). the fixed count runs out or the check count
+       disagrees (a stale set, through CLOSE to band search).
    * - 11
      - FAIL
      - 1 0 0
@@ -493,24 +514,27 @@ step                                           cycles     time (us)
 =============================================  =========  ==========
 bias start                                     51         0.20
 ring start                                     26         0.10
-band search, 4 x (settle 16, count 256)        1,130      4.52
+band search, 4 x (settle 16, count 128)        616        2.46
 gain trial, 2 x (settle 16, count 256)         590        2.36
 k_P and interpolated code                      30         0.12
 final count, settle 16 and count 512           545        2.18
 park and aligned restart                       9          0.04
 gears, 256 fourfold and 256 twofold            512        2.05
-total                                          2,893      11.6
+total                                          2,379      9.52
 =============================================  =========  ==========
 
-Each further gain trial adds 590 cycles (2.4 us). The other sequences are
-listed below.
+Each further gain trial adds its neighbouring band count (154 cycles) and
+590 cycles, 2.98 us in all, and a band step after a target outside the band
+adds 590 cycles. The other sequences are listed below.
 
 ====================================  ==============================================
 sequence                              cycles
 ====================================  ==============================================
 standby entry                         5 (CLOSE) after the request is taken in LOCK
 standby exit to the first decision    1, since rstb rises on the next edge and run one later
-freeze after standby exit             up to freeze_limit (4,095)
+standby exit to clkout_en             about 140 (the 128-cycle check count and its return)
+freeze after standby exit             up to 6,000, 4,000 or 3,000 at a relock step of 1/8, 2/8 or 3/8 and more
+freeze end to lock                    about 130, at most 512 or the set is stale
 step to N with a stored set           5 (CLOSE), 9 (PARK), then as standby exit
 step to N without a stored set        5 (CLOSE), 9 (PARK), then a cold start from RING
 loss of lock detected                 at the end of the first 512-cycle count off
@@ -521,11 +545,12 @@ loss of lock detected                 at the end of the first 512-cycle count of
 
 Band search holds the DAC at search_code and the gain code at first_gain,
 and starts at band 8. Each step sets one bit, waits ``settle`` cycles and
-counts divider edges over 256 reference cycles. The bit is kept when the
-count is at most 256, so the search ends on the highest band that does not
-exceed N times the reference at the search code. Note that the count target
-is the window length for every N, because the divider output is at the
-reference frequency in lock.
+counts divider edges over 128 reference cycles. The bit is kept when the
+count is at most 128, so the search ends on the highest band that does not
+exceed N times the reference at the search code. One count is 0.8% of the
+frequency, against at least 15% of overlap between neighbouring bands. Note
+that the count target is the window length for every N, because the
+divider output is at the reference frequency in lock.
 
 The gain calibration counts 256 cycles at DAC codes 256 and 768, which gives
 count_low and count_high. The relative tuning gain is
@@ -533,13 +558,42 @@ count_low and count_high. The relative tuning gain is
    K_rel = (count_high - count_low) / (512 x count_mid) = 15625 (count_high - count_low) / (4 (count_high + count_low)) ppm per code.
 
 A K_rel below krel_min steps the gain code up and one above krel_max steps it
-down. The search never reverses, so at most four trials are made. With the
-gain code accepted, k_P = round(16 a / K_rel) in eighths, clamped to 1 to 63,
-with a from the TARGET register of N. The integral code is interpolated to
-where the 256-cycle count would be 256, then a 512-cycle count at that code
-corrects it by 256 (512 - count_final) / (count_high - count_low) codes. The
-preset word is that code over six zero fraction bits. Divisions are
-sequential, one quotient bit a cycle, and round to nearest.
+down. The search never reverses, so at most four trials are made. A gain
+step moves every band by about 6%, so each step is followed by a second
+band search pass over the neighbouring band before the next trial. After a
+step up, one 128-cycle count at the search code on the band above keeps
+that band when the count is at most 128. After a step down, the same count
+on the present band moves the band down when it exceeds 128.
+
+With the gain code accepted, k_P = round(16 a / K_rel) in eighths, clamped
+to 1 to 63, with a from the TARGET register of N. The integral code is
+interpolated to where the 256-cycle count would be 256, then a 512-cycle
+count at that code corrects it by 256 (512 - count_final) / (count_high -
+count_low) codes. The preset word is that code over six zero fraction bits.
+Divisions are sequential, one quotient bit a cycle, and round to nearest.
+
+A code outside 16 to 1007 at the accepted gain code moves the band one step
+towards the target and repeats the trial, in one direction only. At band
+15 (target too high) or band 0 (too low) the next gain code in the helpful
+direction is tried once, unless the gain search has already passed it, and
+calibration fails only when that trial does not hold the target either.
+
+The relock step is the largest k_P from 1 to 7 eighths for which
+(k_P + 1) K_rel / 16 stays under 60 ppm, which is the relock step
+k_P K_rel / 16 and the modulator's ripple of K_rel / 16 together. It is
+stored in bit 30:28 of the set. The steps over the accepted range are
+listed below.
+
+==================  ===========  ===============================
+K_rel (ppm/code)    relock k_P   step plus ripple (ppm)
+==================  ===========  ===============================
+200 to 239          3/8          50.0 to 59.8
+240 to 319          2/8          45.0 to 59.8
+320 to 450          1/8          40.0 to 56.3
+==================  ===========  ===============================
+
+Above 479 ppm a code even 1/8 exceeds 60 ppm, so krel_max must stay below
+480.
 
 The gears keep the ratio of a to beta, so a >= 8 beta holds in every gear
 when it holds in the single gear, which needs k_P >= 4 (a >= K_rel / 4).
@@ -553,10 +607,10 @@ ring stays stopped until N is changed, recal is written or start is cleared.
 cause  meaning
 =====  =====================================================================
 0      no failure
-1      target above the chosen band (the code would exceed 1007), which at
-       band 15 means no band reaches it
-2      target below the chosen band (the code would fall under 16), which
-       at band 0 means no band is slow enough
+1      target above band 15 at the accepted gain code and at the next lower
+       gain code
+2      target below band 0 at the accepted gain code and at the next higher
+       gain code
 3      no gain code brings K_rel within krel_min to krel_max, or the count
        does not rise with the code
 4      no lock within acquire_limit after a fresh band search
@@ -585,7 +639,9 @@ The counts run back to back while locked. A loss of lock sets
 STATUS.loss_seen, drops locked and clkout_en, and starts a new band search,
 because the frequency error is beyond what the bang-bang loop can pull in.
 In RELOCK both conditions are masked, and in ACQUIRE an integral code at an
-end starts a new band search.
+end starts a new band search. locked always means phase lock by the rule
+above, and clkout_en is high in LOCK and, after a reopening, from the check
+count to the lock.
 
 8. Standby and changes of N
 ===========================
@@ -599,22 +655,65 @@ the word, and 5 cycles later the ring stops and the dividers enter reset.
 k_P keeps its calibrated value.
 
 On exit both dividers leave reset on one reference edge and the ring starts
-on the next, and k_P drops to 3/8. The integral path adds 4 fraction LSBs to the word for every
-eighth of k_P lost, on the same edge, and the DAC and the pump step together
-because the kp pin is registered once more than the path input. The word
-stays frozen until the decision changes sign, with the first 8 cycles
-blanked while the detector restarts, or until freeze_limit cycles have
-passed. Either way the loop then continues in the single gear at the
-calibrated k_P. The lowered step pulls the phase in by about 0.23 ps a
-cycle at K_rel = 300 ppm while the 16-cycle error stays near 56 ppm, so the
-default count of 4,095 covers a restart error of some 900 ps (two output
-periods at N = 10 and the ring's start-up delay). The time-out ends a freeze
-whose held word is off by more than the lowered step can hold (case C2), and
-a geared step at that point would push the 16-cycle error far past 100 ppm.
+on the next, and k_P drops to the relock step of section 6. The integral
+path adds 4 fraction LSBs to the word for every eighth of k_P lost, on the
+same edge, and the DAC and the pump step together because the kp pin is
+registered once more than the path input. The word stays frozen until the
+decision changes sign, with the first 8 cycles blanked while the detector
+restarts. The loop then continues in the single gear at the calibrated
+k_P, with the same compensation in the other direction, so a >= 8 beta
+holds again.
 
-Every calibration stores band, gain code, k_P and the preset (taken at
-k_P = 0) in the set of its N, and every new 4,096-cycle mean in LOCK
-replaces the stored word by the mean plus 4 k_P. A write to NDIV while the
+The freeze has a fixed count that scales with the relock step, so that it
+covers about the same restart error at every step. The count is
+freeze_limit at 2/8, half as much again at 1/8 and a quarter less at 3/8
+and above, as the table below gives for the reset value of 4,000. The
+restart error is the ring's start-up delay less the detector's decision
+offset, plus the restart phase.
+
+===========  ==============  =================  ==============================
+relock k_P   K_rel (ppm)     fixed count        restart error covered (ps)
+===========  ==============  =================  ==============================
+1/8          320 to 450      6,000              480 to 675
+2/8          240 to 319      4,000              480 to 638
+3/8          200 to 239      3,000              450 to 538
+===========  ==============  =================  ==============================
+
+A start-up delay of 0.5 ns with a 40 ps decision offset at 385 ppm a code
+needs about 4,200 cycles at 1/8, beyond a fixed 4,000.
+
+From the first cycle after the exit a 128-cycle count checks the frequency.
+A count within one of 128 agrees and raises clkout_en at once, about 140
+cycles (0.56 us) after the exit, while the phase is still being pulled in.
+The error is then bounded by the relock step and the ripple, and no error
+above the count's resolution (2 counts, 1.6%) can reach the cores. The
+reopening applies after a standby exit and after a step to a calibrated N.
+A start from OFF with a valid set restores it the same way but keeps
+clkout_en low until phase lock, as every cold start does.
+
+The held set is taken as stale when any of these holds:
+
+- the check count disagrees (at once, about 140 cycles after the exit)
+- the freeze runs to its fixed count with no sign change
+- no lock within 512 cycles after the freeze ended, or a DAC code at an
+  end in that time
+
+The last rule catches a held word far enough off that the divider slips
+half a reference period during the freeze, which also changes the
+decision's sign. A stale set drops clkout_en through CLOSE, sets
+STATUS.loss_seen and starts a band search and calibration at the present N,
+as a loss of lock does. The acquisition does not start from the held band
+and gain, because the size of the error is known only to the count's
+resolution, far beyond the 720 ppm that the fourfold gear can pull in, and
+because a supply or temperature change large enough to spoil the set also
+moves K_rel, which calibration measures again.
+
+Every calibration stores band, gain code, k_P, the relock step and the
+preset (taken at k_P = 0) in the set of its N. The first lock after that
+calibration replaces the preset by the mean word of its first 256 locked
+cycles plus 4 k_P, and every new 4,096-cycle mean in LOCK replaces the
+stored word by the mean plus 4 k_P. A later step to that N therefore starts
+within the relock error even after a short lock. A write to NDIV while the
 ring runs closes clkout and parks the ring. The new N is applied while the
 dividers are in reset. A valid set of that N is loaded and the loop restarts
 as after standby, and otherwise a cold start follows from RING.

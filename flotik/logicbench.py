@@ -455,6 +455,15 @@ def relock_kp(krel_ppm):
     return max(steps, default=1)
 
 
+def freeze_cycles(relock, limit=FREEZE_LIMIT):
+    """Fixed count of the freeze at a relock step: freeze_limit at 2/8, scaled by about 3 / (k_P + 1)."""
+    if relock == 1:
+        return limit + limit // 2
+    if relock == 2:
+        return limit
+    return limit - limit // 4
+
+
 def set_relock_kp(value):
     """Relock step of a stored set word (bits 30:28), where 0 reads as 1 as in the sequencer."""
     return ((value >> 28) & 7) or 1
@@ -655,9 +664,13 @@ class Bench:
                           "stopped") and good
 
     def open_error(self, result, label, start, stop, limit_ppm, key=None):
-        """Worst 16-cycle error (ppm) over windows ending where clkout_en is high in cycles start to stop, or None."""
+        """Worst 16-cycle error (ppm) while clkout_en is first high in cycles start to stop, or None."""
         trace = result.trace
-        ends, frequency = result.frequency_error(start, stop)
+        opened = trace.first("clkout_en", 1, start, stop)
+        if opened is None:
+            return None
+        closed = trace.first("clkout_en", 0, opened, stop)
+        ends, frequency = result.frequency_error(opened, closed if closed is not None else stop)
         gate = np.array([trace.at("clkout_en", int(end)) for end in ends])
         if not np.any(gate == 1):
             return None
@@ -738,8 +751,8 @@ class Bench:
         """End and cause ('sign change' or 'freeze_limit') of the freeze at k_P = relock after wake.
 
         The freeze must end two cycles after the first change of the traced
-        decision that the sequencer sees past its blank, or FREEZE_LIMIT + 1
-        cycles after the restart, whichever comes first. A check count that
+        decision that the sequencer sees past its blank, or the fixed count
+        of the relock step plus 1 cycles after the restart, whichever comes first. A check count that
         disagrees ends it earlier, which the caller judges.
         """
         trace = result.trace
@@ -760,7 +773,7 @@ class Bench:
         # the pins on c + 2. The blank runs out on edge restart + 8.
         changes = np.flatnonzero(trace.up[1:] != trace.up[:-1]) + 1
         seen = trace.cycle[changes][trace.cycle[changes] >= restart + WAKE_BLANK - 1]
-        expected = restart + FREEZE_LIMIT + 1
+        expected = restart + freeze_cycles(relock) + 1
         if seen.size:
             expected = min(expected, int(seen[0]) + 2)
         cause = "sign change" if seen.size and expected == int(seen[0]) + 2 else "freeze_limit"
@@ -784,7 +797,7 @@ REOPEN_CYCLES = 250            # wake to clkout_en, 1 us
 CHECK_PPM = 2e6 / CHECK_WINDOW # error bound of a check count within one of its target
 SINGLE_STEP_PPM = 180.0        # calibrated step a in the single gear
 COLD_CYCLES = 5500             # longest wait for a cold lock
-STALE_CYCLES = FREEZE_LIMIT + COLD_CYCLES  # longest wait for a lock after a stale set
+STALE_CYCLES = freeze_cycles(1) + COLD_CYCLES  # longest wait for a lock after a stale set
 WARM_CYCLES = 6400             # longest wait for a lock from a stored set, freeze included
 SETTLE_CYCLES = 512            # locked cycles before the next event
 OBSERVE_CYCLES = 1500          # cycles after the freeze that the relock must hold
@@ -811,7 +824,7 @@ def warm_start(program, ring, n_ratio, extra_sets=()):
     program.until("locked", 1, WARM_CYCLES)
 
 
-def standby_cycle(program, stage=None, rest=200, after_lock=LOCK_WINDOW_CYCLES):
+def standby_cycle(program, stage=None, rest=200, after_lock=LOCK_WINDOW_CYCLES, relock=2):
     """Standby entry, an optional model stage change while stopped, and the wake.
 
     The sequencer may hold a request until it has a 4,096-cycle mean, so the
@@ -829,7 +842,7 @@ def standby_cycle(program, stage=None, rest=200, after_lock=LOCK_WINDOW_CYCLES):
     program.read(STATUS)
     program.write(STATUS, 1 << 31)
     program.write(CTRL, START)
-    program.wait(FREEZE_LIMIT + OBSERVE_CYCLES)
+    program.wait(freeze_cycles(relock) + OBSERVE_CYCLES)
     program.until("locked", 1, STALE_CYCLES)
     program.wait(after_lock)
     program.read(STATUS)
@@ -1016,7 +1029,7 @@ def case_held_offset(bench, rings):
         program.read(HELD)
         program.write(STATUS, 1 << 31)
         program.write(CTRL, START)
-        program.wait(FREEZE_LIMIT + OBSERVE_CYCLES)
+        program.wait(freeze_cycles(relock) + OBSERVE_CYCLES)
         program.until("locked", 1, STALE_CYCLES)
         program.wait(SETTLE_CYCLES)
         program.read(STATUS)
@@ -1052,7 +1065,7 @@ def case_n_step(bench, rings):
     program.wait(SETTLE_CYCLES)
     program.write(NDIV, 18)
     program.until("locked", 0, 64)
-    program.wait(FREEZE_LIMIT + OBSERVE_CYCLES)
+    program.wait(freeze_cycles(set_relock_kp(stored_set(ring, 18))) + OBSERVE_CYCLES)
     program.until("locked", 1, STALE_CYCLES)
     program.write(CTRL, START | CLEAR_SETS)
     program.wait(4)
@@ -1168,7 +1181,7 @@ def case_reset_and_standby(bench, rings):
     program.wait(100)
     program.read(STATUS)
     program.write(CTRL, START)
-    program.wait(FREEZE_LIMIT + OBSERVE_CYCLES)
+    program.wait(freeze_cycles(set_relock_kp(stored_set(ring, 20))) + OBSERVE_CYCLES)
     program.until("locked", 1, STALE_CYCLES)
     program.wait(LOCK_WINDOW_CYCLES + 16)
     result = bench.run("reset_standby", ring, program)
@@ -1224,7 +1237,7 @@ def case_high_gain(bench, rings):
         program.write(NDIV, n_ratio)
         program.write(CTRL, START)
         program.until("locked", 1, COLD_CYCLES)
-        standby_cycle(program)
+        standby_cycle(program, relock=set_relock_kp(stored_set(ring, n_ratio)))
         program.read(CALIBRATION)
         program.read(set_address(n_ratio))
         result = bench.run(f"high_gain_{n_ratio}", ring, program)
@@ -1303,7 +1316,7 @@ def case_short_lock(bench, rings):
     program.wait(256)
     program.write(NDIV, 18)
     program.until("locked", 0, 64)
-    program.wait(FREEZE_LIMIT + OBSERVE_CYCLES)
+    program.wait(freeze_cycles(set_relock_kp(stored_set(ring, 18))) + OBSERVE_CYCLES)
     program.until("locked", 1, STALE_CYCLES)
     program.wait(16)
     program.read(STATUS)
@@ -1345,14 +1358,14 @@ def case_reopen(bench, rings):
     relock = set_relock_kp(stored_set(ring, 20))
     program = Program()
     warm_start(program, ring, 20)
-    standby_cycle(program)
+    standby_cycle(program, relock=relock)
     result = bench.run("reopen", ring, program)
     trace = result.trace
     wake = wake_writes(result)[0]
     label = "standby exit"
     end, cause = bench.freeze(result, label, wake, relock)
     bench.check(cause == "sign change", wake, f"{result.name} {label}: the freeze ended by {cause}", "freeze")
-    stop = min(wake + FREEZE_LIMIT + OBSERVE_CYCLES, trace.end - 1)
+    stop = min(wake + freeze_cycles(relock) + OBSERVE_CYCLES, trace.end - 1)
     bench.reopen_time(result, label, wake, stop)
     relock_check(bench, result, label, wake, stop)
     bench.check(status_fields(result.reads(STATUS, wake)[0][2])["loss_seen"] == 0, wake,

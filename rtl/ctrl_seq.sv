@@ -157,6 +157,7 @@ module ctrl_seq (
     logic [23:0] early_sum;
     logic [15:0] early_mean;
     logic [16:0] early_at_zero;
+    logic [15:0] freeze_count;
     logic [1:0]  start_gear;
     logic        leave;
     next_t       leave_to;
@@ -188,6 +189,12 @@ module ctrl_seq (
     assign store_word    = word_at_zero[16] ? 16'hffff : word_at_zero[15:0];
     assign early_mean    = 16'((early_sum + {8'd0, word} + 24'd128) >> 8);
     assign early_at_zero = {1'b0, early_mean} + {9'd0, kp_cal, 2'd0};
+
+    // The freeze covers about the same restart phase at every relock step,
+    // so freeze_limit holds at 2/8 and is scaled by 3 / (k_P + 1).
+    assign freeze_count = (kp_relock == 3'd1) ? {4'd0, freeze_limit} + {5'd0, freeze_limit[11:1]} :
+                          (kp_relock == 3'd2) ? {4'd0, freeze_limit} :
+                                                {4'd0, freeze_limit} - {6'd0, freeze_limit[11:2]};
 
     // highest gear whose k_P still fits in six bits
     assign start_gear = ((top_gear != 2'd0) && (kp_cal <= 6'd15)) ? 2'd2 :
@@ -431,7 +438,7 @@ module ctrl_seq (
                             timer <= RING_CYCLES;
                             state <= RING;
                         end else if (from_set) begin
-                            timer <= {4'd0, freeze_limit};
+                            timer <= freeze_count;
                             blank <= WAKE_BLANK;
                             state <= RELOCK;
                         end else begin
@@ -557,7 +564,7 @@ module ctrl_seq (
                             state    <= PARK;
                         end else begin
                             reopen_allowed <= 1'b1;
-                            timer          <= {4'd0, freeze_limit};
+                            timer          <= freeze_count;
                             blank          <= WAKE_BLANK;
                             state          <= RELOCK;
                         end

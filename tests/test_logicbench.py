@@ -530,3 +530,17 @@ def test_open_error_only_where_open():
     result.trace.status = result.trace.status | (early.astype(np.int64) << bench.FIELDS["clkout_en"][0])
     assert checks.open_error(result, "sample", 150, 390, 100) == pytest.approx(300.0, rel=0.01)
     assert len(checks.failures) == 1
+
+
+@pytest.mark.parametrize("relock, cycles", [(1, 6000), (2, 4000), (3, 3000), (7, 3000)])
+def test_freeze_cycles(relock, cycles):
+    assert bench.freeze_cycles(relock) == cycles
+
+
+def test_freeze_limit_scales_with_the_relock_step():
+    checks = bench.Bench("unused")
+    limit = 110 + bench.freeze_cycles(1) + 1
+    assert checks.freeze(_freeze_trace(limit, [], cycles=7000, kp_restart=1), "sample", 95, 1) == (limit, "freeze_limit")
+    short = 110 + bench.FREEZE_LIMIT + 1
+    assert checks.freeze(_freeze_trace(short, [], cycles=7000, kp_restart=1), "sample", 95, 1) == (None, None)
+    assert len(checks.failures) == 1

@@ -83,3 +83,64 @@ that ends on a sign change still goes on in the single gear.
 Leaving FAIL on a change of N set the new N and raised rstb on the same
 edge, so the counter left reset while its modulus moved. FAIL now leaves
 through PARK, where N is applied 6 cycles before the dividers are released.
+
+9. Relock step too large at the top of the K_rel range
+======================================================
+
+The relock step was a fixed 3/8, so at K_rel = 450 ppm a code the frozen
+loop carried 84 ppm of step and 28 ppm of modulator ripple, and the 16-cycle
+error passed 100 ppm for the whole freeze. The relock step now comes from
+the counted K_rel, the largest k_P with (k_P + 1) K_rel / 16 under 60 ppm,
+and is kept in each stored set. The freeze's fixed count is 4,000 cycles.
+Run ``build/logic/t12`` (case 12, K_rel 229 ppm, k_P = 3/8) kept the
+16-cycle error within 56.4 ppm from the reopening on.
+
+10. Calibration failed on a reachable ring
+==========================================
+
+With bands 8% up and 0.6 times the typical gain, N = 10 ended in cal_fail
+with cause 1 at band 3 and gain code 3. Band search ran only at the first
+gain code, and each gain step moved the band's frequency about 6% down. Each
+gain step is now followed by one 128-cycle count on the neighbouring band,
+a target still outside the band moves the band, and band search counts over
+128 cycles instead of 256. Run ``build/logic/t10`` (case 10) went through
+gain codes 1, 2 and 3, moved the band from 3 to 5 and locked in 15.42 us.
+
+11. Stored set held the preset after a short lock
+=================================================
+
+A set was refined only by a 4,096-cycle mean, so a step back to an N that
+had locked for a shorter time restarted from the calibration preset, which
+the final count resolves only to about 1,950 ppm. The first lock after a
+calibration now stores the mean word of its first 256 cycles.
+
+12. Clock output closed until phase lock after every wake
+=========================================================
+
+clkout_en waited for the end of the freeze and two lock windows, 2.4 to
+9.7 us after a wake, although the frequency was within 100 ppm after
+0.1 us. A 128-cycle count now starts with the ring and reopens the gate
+when it agrees, 0.56 us after the wake in runs ``build/logic/try3`` and
+``build/logic/t12``.
+
+13. A cycle slip ended the freeze of a stale set
+================================================
+
+A held word 500 ppm slow cannot be held by the relock step, so the divider
+slips, and the decision changes sign when the slip reaches half a reference
+period, some 1,000 cycles after the wake. The freeze then ended as if the
+phase had been pulled in, and the reopened gate stayed open with the error.
+After a freeze the lock rule must now hold within 512 cycles, or the set is
+taken as stale like a freeze that runs out.
+
+14. Fixed count shorter than the pull-in at the smallest relock step
+====================================================================
+
+With a fixed count of 4,000 cycles at every relock step, the high-gain ring
+of case 9 (counted K_rel 382 ppm, relock step 1/8, 0.5 ns start-up delay and
+a 40 ps decision offset) ran the freeze out after 4,001 cycles at N = 20 and
+N = 10 with the phase still being pulled in, so a good held set was taken as
+stale and calibrated again (run ``build/logic/t9``, 16-cycle error
+-1,020 ppm during the band search). The pull-in runs at the relock step,
+which is 1/8 for 320 to 450 ppm a code, so the count now scales with the
+step: freeze_limit at 2/8, 1.5 times at 1/8, 0.75 times at 3/8 and above.

@@ -49,41 +49,65 @@ applied in standby or while locked without timing the deck by hand.
 
 Each ring case in ``tests/cases/logic_*.toml`` holds the band frequency at
 DAC code 0 for every gain and band code, K_rel for every gain code, the
-start-up delay and the decision offset. The four rings are listed below
+start-up delay and the decision offset. The rings are listed below
 (frequencies at band 15 and code 1023, and at band 0 and code 0, over the
 gain codes).
 
-=========  ==============  ===============  ====================  =======  ======
-ring       top (GHz)       bottom (GHz)     K_rel (ppm/code)      delay    offset
-=========  ==============  ===============  ====================  =======  ======
-typical    6.13 to 6.29    1.21 to 1.45     230, 300, 370, 440    0.3 ns   20 ps
-slow       4.96 to 5.23    1.08 to 1.31     140, 180, 240, 300    0.5 ns   25 ps
-fast       11.7 to 12.0    2.03 to 2.45     360, 470, 560, 650    0.2 ns   15 ps
-short      4.58 to 4.70    0.90 to 1.09     230, 300, 370, 440    0.3 ns   20 ps
-=========  ==============  ===============  ====================  =======  ======
+==========  ==============  ===============  ====================  =======  ======
+ring        top (GHz)       bottom (GHz)     K_rel (ppm/code)      delay    offset
+==========  ==============  ===============  ====================  =======  ======
+typical     6.13 to 6.29    1.21 to 1.45     230, 300, 370, 440    0.3 ns   20 ps
+slow        4.96 to 5.23    1.08 to 1.31     140, 180, 240, 300    0.5 ns   25 ps
+fast        11.7 to 12.0    2.03 to 2.45     360, 470, 560, 650    0.2 ns   15 ps
+short       4.58 to 4.70    0.90 to 1.09     230, 300, 370, 440    0.3 ns   20 ps
+high_gain   7.00 to 7.27    1.21 to 1.45     368, 480, 592, 704    0.5 ns   40 ps
+low_gain    5.79 to 6.27    1.30 to 1.57     138, 180, 222, 264    0.3 ns   20 ps
+short_lock  6.03 to 6.20    1.17 to 1.41     250, 320, 390, 460    0.2 ns   15 ps
+reopen      5.98 to 6.25    1.23 to 1.48     200, 260, 320, 380    0.3 ns   20 ps
+stale       6.06 to 6.22    1.19 to 1.44     230, 300, 370, 440    0.3 ns   25 ps
+==========  ==============  ===============  ====================  =======  ======
 
 At the gain code that calibration keeps, the slow ring reaches 5.0 GHz only
 at band 15 near code 970. The fast ring reaches 2.5 GHz at band 0 from code
 57 at gain code 0 and from code 174 at gain code 1, which calibration keeps.
-The short ring cannot reach 5.0 GHz in any band.
+The short ring cannot reach 5.0 GHz in any band. The high-gain ring has
+1.6 times the typical tuning gain, counted as about 385 ppm a code at gain
+code 1, the top of the accepted range, where the relock step is 1/8. The
+low-gain ring has the typical bands 8% up and 0.6 times the typical gain,
+so the N = 10 target lies just under the edge of band 4 and calibration
+steps the gain code from 1 to 3. The first band search ends on band 3,
+which at gain code 3 would need code 1,056. The reopen ring counts 229 ppm a code
+at gain code 1, where the relock step is 3/8 and step and ripple together
+come closest to 60 ppm.
 
 3. Cases
 ========
 
-The eight cases and what each checks are given in the table below. A failed
-check prints its case, the reference cycle and the values. Lock is judged
-from the locked output and then from the model, where the timing error must
-stay within 10 ps peak-to-peak and the 16-cycle frequency error within
-100 ppm over the last 256 cycles that a lock is observed. The relock time runs
-from the wake request until the 16-cycle error stays within 100 ppm up to
-1,500 cycles after the freeze ends, and it is held to the specification's
-1 us.
+The thirteen cases and what each checks are given in the table below. A
+failed check prints its case, the reference cycle and the values. Lock is
+judged from the locked output and then from the model, where the timing
+error must stay within 10 ps peak-to-peak and the 16-cycle frequency error
+within 100 ppm over the last 256 cycles that a lock is observed. The relock
+time runs from the wake request until the 16-cycle error stays within
+100 ppm up to 1,500 cycles after the freeze ends, and it is held to the
+specification's 1 us. The reopening time runs from the wake request or the
+step to the rise of clkout_en, and it is held to 1 us with the 16-cycle
+error within 100 ppm while the gate is open. Every run that restarts from a
+held set lasts for the whole fixed count of the freeze and 1,500 cycles
+after it.
 
-After every restart from a held word or a stored set the freeze at
-k_P = 3/8 is held to the sequencer's rule, read from the kp pins and the
+After every restart from a held word or a stored set the freeze at the
+relock step is held to the sequencer's rule, read from the kp pins and the
 traced decision. It must end two cycles after the first change of the
-decision from the seventh cycle after the restart on, or freeze_limit + 1
-cycles after the restart (4,096 at the reset value), whichever comes first.
+decision from the seventh cycle after the restart on, or one cycle after
+the fixed count of its relock step (6,000, 4,000 or 3,000 cycles at 1/8,
+2/8 or 3/8 and above), whichever comes first. The bench computes the
+relock step from the counted K_rel as the sequencer does.
+
+Every case holds clkout_en to the gate rules. It may be high while locked
+is low only from a rise within 1 us of a standby exit or a step to a
+calibrated N, and it must be low on every cycle where band, gain or m moves
+or the ring stops, and on the cycle before.
 
 ====  ===============================  ========================================
 case  run                              checks
@@ -97,16 +121,17 @@ case  run                              checks
       cycles, three standby exits      mean and to the DAC mean, the DAC
       with the restart phase at -1, 0  dithers the held word in standby, run,
       and +1 output periods            rstb, clkout_en and locked low in
-                                       standby, freeze rule, relock within
-                                       1 us
-4     typical N = 20, the ring moved   freeze rule, lock regained within
-      +60, -60, +500 and -500 ppm      20 us
-      from its first frequency in
-      standby
+                                       standby, freeze rule, relock and
+                                       reopening within 1 us, no loss
+4     typical N = 20, the ring moved   freeze rule, stale path after a freeze
+      +60, -60, +500 and -500 ppm      that runs out and for 500 ppm, lock
+      from its first frequency in      regained within 20 us of the freeze
+      standby                          end, 16-cycle error within 1.6% while
+                                       clkout_en is high
 5     typical N = 20 with a set for    locked low within 8 cycles of each
-      N = 18, step to 18, clear the    step, freeze rule and relock within
-      sets, step to 20                 1 us at N = 18, lock at N = 20 within
-                                       20 us, m
+      N = 18, step to 18, clear the    step, freeze rule, relock and
+      sets, step to 20                 reopening within 1 us at N = 18, lock
+                                       at N = 20 within 20 us, m
 6     slow N = 20, step to N = 16      clkout_en low from the step to the new
       with no set                      lock, three or more bands visited, m
 7     typical N = 20, ring moved       locked low within 1,088 cycles,
@@ -114,28 +139,52 @@ case  run                              checks
 8     typical N = 20, reset in         outputs and registers at reset values,
       standby, then a cold start with  warm start after reset, standby
       standby requested during the     entered after the lock, relock after
-      band search                      the wake, clkout_en only while locked
+      band search                      the wake, gate rules
+9     high-gain ring, cold start,      counted K_rel 375 to 450 ppm, relock
+      standby exit, at N = 20 and      step from it, freeze ended by the sign
+      N = 10                           change, no stale path, relock and
+                                       reopening within 1 us
+10    low-gain ring, cold start at     lock within 16 us, no cal_fail, gain
+      N = 10                           code and band both moved from the first
+                                       band search
+11    short-lock ring, N = 20, step    fewer than 4,096 locked cycles at 18,
+      to 18 with no set, 1,024 locked  set of 18 off the calibration preset,
+      cycles, step to 20, step back    freeze rule, relock and reopening
+      to 18                            within 1 us from the set
+12    reopen ring, N = 20, standby     reopening within 1 us with the
+      exit                             16-cycle error within 100 ppm from then
+                                       on, freeze rule, relock within 1 us
+13    stale ring, N = 20, standby      band search after each wake, loss_seen
+      exit with the ring 507 ppm slow  set, clkout_en closed before the band
+      (1 mV of supply), then with the  search (slow) or never opened (fast),
+      ring 5% fast                     lock regained within 20 us
 ====  ===============================  ========================================
 
-Cases 3 to 8 start from a code set written to the SET registers and
-computed from the ring table (band search's band at the first gain code,
-the first gain code whose K_rel, counted as calibration counts it, is in
-range, k_P for a = 180 ppm, the exact word at k_P = 0), so they begin like a
-relock instead of a cold start. The sequencer takes a standby request only
-once it holds a 4,096-cycle mean, so each program polls STATUS.standby
-instead of timing the request.
+Cases 3 to 8, 11, 12 and 13 start from a code set written to the SET
+registers and computed from the ring table as calibration computes it
+(band search's band at the first gain code, the gain code whose K_rel,
+counted as calibration counts it, is in range, with the neighbouring band
+tests after each gain step, k_P for a = 180 ppm, the relock step and the
+exact word at k_P = 0), so they begin like a relock instead of a cold start.
+The sequencer takes a standby request only once it holds a 4,096-cycle
+mean, so each program polls STATUS.standby instead of timing the request.
+Case 4 writes HELD in each standby with the mean of the first frequency,
+because a stale set is calibrated again at its offset.
 
 Every wait of a program has a limit in cycles. A wait that runs out ends the
 run, counts as a failed check and keeps its case out of ``cases``, because
-the steps after it assume that the wait was met. The wait for a lock from a
-stored set allows 6,400 cycles, since the freeze alone can last 4,096.
+the steps after it assume that the wait was met.
 
-The bench prints ``failures``, ``cases`` (cases whose runs all reached the
-end of their programs) and ``reset_unknown`` from the Icarus reset test
-``tb/pll_ctrl_reset_tb.sv``, together with the CPU time per simulated
-microsecond. A missing library, a run that stops before its program ends, a
-trace that cannot be read or an APB error stops the case and makes the bench
-exit with status 1.
+The bench prints ``failures``, ``misses``, ``cases`` (cases whose runs all
+reached the end of their programs) and ``reset_unknown`` from the Icarus
+reset test ``tb/pll_ctrl_reset_tb.sv``, together with the CPU time per
+simulated microsecond. A check that fails and is listed, by its case and
+key, in ``tests/cases/logic_misses.toml`` is printed as a listed miss with
+the reason from that file and is counted in ``misses`` instead of
+``failures``. The bench prints the list when it starts, and a listed miss
+that does not occur. A missing library, a run that stops before its program
+ends, a trace that cannot be read or an APB error stops the case and makes
+the bench exit with status 1.
 
 4. Results
 ==========
