@@ -486,9 +486,10 @@ in STATUS.
        apart from the k_P compensation. Loss of lock is masked. A 128-cycle
        check count runs from the first cycle, and after a standby exit or a
        step to a calibrated N its agreement raises clkout_en.
-     - The decision changes sign after the first 8 cycles (to ACQUIRE in
-       the single gear). the fixed count runs out or the check count
-       disagrees (a stale set, through CLOSE to band search).
+     - The decision changes sign after the first 8 cycles and changes back
+       within 64 cycles (to ACQUIRE in the single gear). No change back,
+       the fixed count running out or a check count that disagrees is a
+       stale set (through CLOSE to band search).
    * - 11
      - FAIL
      - 1 0 0
@@ -534,6 +535,7 @@ standby entry                         5 (CLOSE) after the request is taken in LO
 standby exit to the first decision    1, since rstb rises on the next edge and run one later
 standby exit to clkout_en             about 140 (the 128-cycle check count and its return)
 freeze after standby exit             up to 6,000, 4,000 or 3,000 at a relock step of 1/8, 2/8 or 3/8 and more
+first sign change to its return       at most 64, or the set is stale
 freeze end to lock                    about 130, at most 512 or the set is stale
 step to N with a stored set           5 (CLOSE), 9 (PARK), then as standby exit
 step to N without a stored set        5 (CLOSE), 9 (PARK), then a cold start from RING
@@ -660,9 +662,11 @@ path adds 4 fraction LSBs to the word for every eighth of k_P lost, on the
 same edge, and the DAC and the pump step together because the kp pin is
 registered once more than the path input. The word stays frozen until the
 decision changes sign, with the first 8 cycles blanked while the detector
-restarts. The loop then continues in the single gear at the calibrated
-k_P, with the same compensation in the other direction, so a >= 8 beta
-holds again.
+restarts, and changes back within 64 cycles. The change back shows that the
+relock step holds the phase at the crossing, so the held word is within the
+step of the ring. The loop then continues in the single gear at the
+calibrated k_P, with the same compensation in the other direction, so
+a >= 8 beta holds again.
 
 The freeze has a fixed count that scales with the relock step, so that it
 covers about the same restart error at every step. The count is
@@ -694,13 +698,20 @@ clkout_en low until phase lock, as every cold start does.
 The held set is taken as stale when any of these holds:
 
 - the check count disagrees (at once, about 140 cycles after the exit)
+- the decision changes sign and does not change back within 64 cycles
 - the freeze runs to its fixed count with no sign change
 - no lock within 512 cycles after the freeze ended, or a DAC code at an
   end in that time
 
-The last rule catches a held word far enough off that the divider slips
-half a reference period during the freeze, which also changes the
-decision's sign. A stale set drops clkout_en through CLOSE, sets
+A held word off by more than the relock step either never turns the
+decision (the ring runs away from the reference) or turns it once and
+drives the phase on past the crossing. A word far enough off makes the
+divider slip half a reference period, which also changes the decision's
+sign once. The second rule catches both, so the 16-cycle error while the
+gate is open stays within the held word's error plus the relock step and
+the ripple, and the integral never runs in the single gear on a slipped
+cycle. The last rule is a backstop. A stale set drops clkout_en through
+CLOSE, sets
 STATUS.loss_seen and starts a band search and calibration at the present N,
 as a loss of lock does. The acquisition does not start from the held band
 and gain, because the size of the error is known only to the count's
@@ -753,7 +764,7 @@ The logic was run through the tools below.
 run                                                    result
 =====================================================  =====================================
 ``verilator --lint-only -Wall``, top pll_ctrl          no warning
-``yosys read_slang``, ``synth -top pll_ctrl``          6,892 cells (984 flops), no latch
+``yosys read_slang``, ``synth -top pll_ctrl``          7,895 cells (1,051 flops), no latch
 ``tb/pll_ctrl_reset_tb.sv`` in Icarus 13               reset_unknown = 0
 ``make tb-integ``                                      33 passed, 0 failed
 =====================================================  =====================================

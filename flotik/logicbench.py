@@ -90,7 +90,7 @@ def load_ring(path):
 # ----------------------------------------------------------------------------
 
 OPERATIONS = {"end": 0, "wait": 1, "write": 2, "read": 3, "until": 4, "stage": 5, "reset": 6, "mark": 7,
-              "poll": 8}
+              "poll": 8, "since": 9}
 
 # status bits of the wrapper's output vector
 STATUS_BITS = {"en": 0, "run": 1, "rstb": 2, "clkout_en": 29, "locked": 30, "cal_fail": 31}
@@ -137,6 +137,10 @@ class Program:
         """Read a register until one bit equals value; the matching read is traced."""
         self._add(encode("poll", address, limit, (int(value) << 5) | bit),
                   f"poll {address:#04x} for bit {bit} = {int(value)}", limit)
+
+    def since(self, cycles):
+        """Wait until cycles have passed since the last write completed; at once if they have."""
+        self._add(encode("since", count=cycles), f"wait until {cycles} cycles after the last write", cycles)
 
     def stage(self, number):
         self._add(encode("stage", data=number), f"stage {number}", 1)
@@ -442,6 +446,7 @@ WAKE_BLANK = 8
 RELOCK_BUDGET_PPM = 60         # relock step plus the modulator's ripple
 CHECK_WINDOW = 128             # reference cycles of the count that reopens clkout
 RELOCK_GRACE = 512             # cycles from the end of a freeze to lock, or the set is stale
+RETURN_CYCLES = 64             # a crossing must be followed by a change back within these cycles
 
 
 def set_address(n_ratio):
@@ -743,17 +748,23 @@ class Bench:
             f"worst {np.max(np.abs(frequency)):.1f} ppm")
         return seconds
 
-    def freeze_end(self, result, label, wake, relock):
+    def freeze_end(self, result, label, wake, relock=None):
         """First cycle with k_P off the relock step after the restart that follows wake, or None."""
         return self.freeze(result, label, wake, relock)[0]
 
-    def freeze(self, result, label, wake, relock):
-        """End and cause ('sign change' or 'freeze_limit') of the freeze at k_P = relock after wake.
+    def freeze(self, result, label, wake, relock=None):
+        """End and cause of the freeze at k_P = relock after wake.
 
-        The freeze must end two cycles after the first change of the traced
-        decision that the sequencer sees past its blank, or the fixed count
-        of the relock step plus 1 cycles after the restart, whichever comes first. A check count that
-        disagrees ends it earlier, which the caller judges.
+        The cause is 'sign change' when the traced decision changes past the
+        sequencer's blank and changes back within RETURN_CYCLES, and the
+        freeze then ends two cycles after the change back. A first change
+        that is not followed by another within RETURN_CYCLES ends it
+        RETURN_CYCLES + 2 cycles after that change ('no return'), and
+        otherwise it ends one cycle after the fixed count of the relock step
+        ('freeze_limit'), whichever comes first. A check count that
+        disagrees ends it earlier, which the caller judges. With relock None
+        the step is taken from the kp pins at the restart, which must read 1
+        to 7 eighths.
         """
         trace = result.trace
         stopped = trace.first("run", 0, wake)
@@ -763,6 +774,8 @@ class Bench:
             return None, None
         kp = trace.field("kp")
         after = trace.cycle >= restart
+        if relock is None and 1 <= trace.at("kp", restart) <= 7:
+            relock = trace.at("kp", restart)
         if not self.check(trace.at("kp", restart) == relock, restart,
                           f"{result.name} {label}: k_P is {trace.at('kp', restart)}/8 at the restart, "
                           f"not the relock step {relock}/8"):
@@ -773,10 +786,13 @@ class Bench:
         # the pins on c + 2. The blank runs out on edge restart + 8.
         changes = np.flatnonzero(trace.up[1:] != trace.up[:-1]) + 1
         seen = trace.cycle[changes][trace.cycle[changes] >= restart + WAKE_BLANK - 1]
-        expected = restart + freeze_cycles(relock) + 1
+        expected, cause = restart + freeze_cycles(relock) + 1, "freeze_limit"
         if seen.size:
-            expected = min(expected, int(seen[0]) + 2)
-        cause = "sign change" if seen.size and expected == int(seen[0]) + 2 else "freeze_limit"
+            first = int(seen[0])
+            back = seen[(seen > first) & (seen <= first + RETURN_CYCLES)]
+            held = (int(back[0]) + 2, "sign change") if back.size else (first + RETURN_CYCLES + 2, "no return")
+            if held[0] <= expected:
+                expected, cause = held
         if not self.check(end == expected, restart, f"{result.name} {label}: freeze at k_P = {relock}/8 ended at "
                           f"cycle {end}, the {cause} ends it at {expected} (restart at {restart})"):
             return None, None
@@ -795,7 +811,6 @@ RELOCK_LIMIT_US = 1.0
 REOPEN_LIMIT_US = 1.0
 REOPEN_CYCLES = 250            # wake to clkout_en, 1 us
 CHECK_PPM = 2e6 / CHECK_WINDOW # error bound of a check count within one of its target
-SINGLE_STEP_PPM = 180.0        # calibrated step a in the single gear
 COLD_CYCLES = 5500             # longest wait for a cold lock
 STALE_CYCLES = freeze_cycles(1) + COLD_CYCLES  # longest wait for a lock after a stale set
 WARM_CYCLES = 6400             # longest wait for a lock from a stored set, freeze included
@@ -824,14 +839,15 @@ def warm_start(program, ring, n_ratio, extra_sets=()):
     program.until("locked", 1, WARM_CYCLES)
 
 
-def standby_cycle(program, stage=None, rest=200, after_lock=LOCK_WINDOW_CYCLES, relock=2):
+def standby_cycle(program, stage=None, rest=200, observe=OBSERVE_CYCLES, relock=2):
     """Standby entry, an optional model stage change while stopped, and the wake.
 
     The sequencer may hold a request until it has a 4,096-cycle mean, so the
     wait for the ring to stop allows for that. loss_seen is cleared before
-    the wake and STATUS is read after the next lock. The run goes on for the
-    whole fixed count and OBSERVE_CYCLES after it, so the end of every
-    freeze and the relock after it are seen.
+    the wake and STATUS is read after the next lock. The run goes on for
+    observe cycles after that lock and at least 64 cycles past the fixed
+    count of the relock step, so the end of every freeze and the relock
+    after it are seen.
     """
     program.write(CTRL, START | STANDBY)
     program.poll(STATUS, STANDBY_BIT, 1, MEAN_CYCLES + 256)
@@ -842,9 +858,9 @@ def standby_cycle(program, stage=None, rest=200, after_lock=LOCK_WINDOW_CYCLES, 
     program.read(STATUS)
     program.write(STATUS, 1 << 31)
     program.write(CTRL, START)
-    program.wait(freeze_cycles(relock) + OBSERVE_CYCLES)
     program.until("locked", 1, STALE_CYCLES)
-    program.wait(after_lock)
+    program.wait(observe)
+    program.since(freeze_cycles(relock) + 64)
     program.read(STATUS)
 
 
@@ -889,7 +905,7 @@ def cold_lock(bench, ring, n_ratio):
     program.write(NDIV, n_ratio)
     program.write(CTRL, START)
     program.until("locked", 1, COLD_CYCLES)
-    program.wait(2 * SETTLE_CYCLES)
+    program.wait(SETTLE_CYCLES)
     program.read(STATUS)
     program.read(CODES)
     program.read(CALIBRATION)
@@ -1029,9 +1045,9 @@ def case_held_offset(bench, rings):
         program.read(HELD)
         program.write(STATUS, 1 << 31)
         program.write(CTRL, START)
-        program.wait(freeze_cycles(relock) + OBSERVE_CYCLES)
         program.until("locked", 1, STALE_CYCLES)
         program.wait(SETTLE_CYCLES)
+        program.since(freeze_cycles(relock) + 64)
         program.read(STATUS)
     result = bench.run("held_offset", ring, program, stages)
     trace = result.trace
@@ -1044,15 +1060,13 @@ def case_held_offset(bench, rings):
         end, cause = bench.freeze(result, label, wake, relock)
         stale = status_fields(result.reads(STATUS, wake)[0][2])["loss_seen"] == 1
         say(f"  {label}: {'stale path' if stale else 'relock'}")
-        if cause == "freeze_limit":
-            bench.check(stale, wake, f"{result.name} {label}: the freeze ran out and the set was not taken as stale")
-        if abs(offset) > SINGLE_STEP_PPM:
-            bench.check(stale, wake, f"{result.name} {label}: an offset beyond the single gear's step did not take "
-                        "the stale path")
+        bench.check(stale, wake, f"{result.name} {label}: the set was not taken as stale (freeze ended by {cause})")
         lock = bench.lock_time(result, label, end if end is not None else wake, COLD_LIMIT_US)
         if lock is None:
             continue
-        bench.open_error(result, label, wake, lock, CHECK_PPM)
+        worst = bench.open_error(result, label, wake, lock, CHECK_PPM)
+        if worst is not None:
+            say(f"  {label}: 16-cycle error within {worst:.1f} ppm while clkout_en was high before the lock")
         stop = min(lock + SETTLE_CYCLES, trace.end - 1)
         bench.settled(result, label, stop - LOCK_WINDOW_CYCLES, stop)
     bench.closed_until_lock(result, 0, trace.end, wakes)
@@ -1065,14 +1079,15 @@ def case_n_step(bench, rings):
     program.wait(SETTLE_CYCLES)
     program.write(NDIV, 18)
     program.until("locked", 0, 64)
-    program.wait(freeze_cycles(set_relock_kp(stored_set(ring, 18))) + OBSERVE_CYCLES)
     program.until("locked", 1, STALE_CYCLES)
+    program.wait(OBSERVE_CYCLES)
+    program.since(freeze_cycles(set_relock_kp(stored_set(ring, 18))) + 64)
     program.write(CTRL, START | CLEAR_SETS)
     program.wait(4)
     program.write(NDIV, 20)
     program.until("locked", 0, 64)
     program.until("locked", 1, COLD_CYCLES)
-    program.wait(2 * SETTLE_CYCLES)
+    program.wait(SETTLE_CYCLES)
     result = bench.run("n_step", ring, program)
     trace = result.trace
     step = write_cycle(result, NDIV, 20)
@@ -1108,7 +1123,7 @@ def case_uncalibrated(bench, rings):
     program.write(NDIV, 16)
     program.until("locked", 0, 64)
     program.until("locked", 1, COLD_CYCLES)
-    program.wait(2 * SETTLE_CYCLES)
+    program.wait(SETTLE_CYCLES)
     result = bench.run("uncalibrated", ring, program)
     trace = result.trace
     step = write_cycle(result, NDIV, 16)
@@ -1136,7 +1151,7 @@ def case_frequency_jump(bench, rings):
     program.until("locked", 0, 4 * SETTLE_CYCLES)
     program.read(STATUS)
     program.until("locked", 1, COLD_CYCLES)
-    program.wait(2 * SETTLE_CYCLES)
+    program.wait(SETTLE_CYCLES)
     result = bench.run("frequency_jump", ring, program, [Stage(), Stage(drift_ppm=JUMP_PPM)])
     trace = result.trace
     jump = trace.first("stage", 1)
@@ -1181,9 +1196,9 @@ def case_reset_and_standby(bench, rings):
     program.wait(100)
     program.read(STATUS)
     program.write(CTRL, START)
-    program.wait(freeze_cycles(set_relock_kp(stored_set(ring, 20))) + OBSERVE_CYCLES)
     program.until("locked", 1, STALE_CYCLES)
     program.wait(LOCK_WINDOW_CYCLES + 16)
+    program.since(freeze_cycles(set_relock_kp(stored_set(ring, 20))) + 64)
     result = bench.run("reset_standby", ring, program)
     trace = result.trace
 
@@ -1316,9 +1331,9 @@ def case_short_lock(bench, rings):
     program.wait(256)
     program.write(NDIV, 18)
     program.until("locked", 0, 64)
-    program.wait(freeze_cycles(set_relock_kp(stored_set(ring, 18))) + OBSERVE_CYCLES)
     program.until("locked", 1, STALE_CYCLES)
-    program.wait(16)
+    program.wait(OBSERVE_CYCLES)
+    program.since(freeze_cycles(set_relock_kp(stored_set(ring, 18))) + 64)
     program.read(STATUS)
     result = bench.run("short_lock", ring, program)
     trace = result.trace
@@ -1379,8 +1394,8 @@ def case_stale(bench, rings):
     program = Program()
     warm_start(program, ring, 20)
     stages = [Stage(), Stage(drift_ppm=-SUPPLY_PPM), Stage(drift_ppm=COOL_PPM)]
-    standby_cycle(program, stage=1, after_lock=SETTLE_CYCLES)
-    standby_cycle(program, stage=2, after_lock=SETTLE_CYCLES)
+    standby_cycle(program, stage=1, observe=SETTLE_CYCLES)
+    standby_cycle(program, stage=2, observe=SETTLE_CYCLES)
     result = bench.run("stale", ring, program, stages)
     trace = result.trace
     wakes = wake_writes(result)
@@ -1485,6 +1500,9 @@ def main(argv=None):
 
     unknown = reset_test(folder)
     microseconds = bench.simulated * 1e6
+    colds = [value for name, value in bench.figures.items() if name.startswith("cold_")]
+    if colds:
+        bench.figures["cold_worst_us"] = max(colds)
     for name, value in sorted(bench.figures.items()):
         say(f"{name} = {value:.3f}")
     say(f"cpu_s = {bench.cpu:.1f}")

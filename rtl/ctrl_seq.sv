@@ -94,6 +94,7 @@ module ctrl_seq (
     localparam logic [15:0] PARK_CYCLES  = 16'd8;
     localparam logic [3:0]  WAKE_BLANK   = 4'd8;
     localparam logic [15:0] RELOCK_GRACE = 16'd512;
+    localparam logic [5:0]  RETURN_LIMIT = 6'd63;
     localparam logic [11:0] CHECK_WINDOW = 12'd128;
     localparam logic [3:0]  CAUSE_LOCK   = 4'd4;
 
@@ -158,6 +159,8 @@ module ctrl_seq (
     logic [15:0] early_mean;
     logic [16:0] early_at_zero;
     logic [15:0] freeze_count;
+    logic        crossed;
+    logic [5:0]  return_timer;
     logic [1:0]  start_gear;
     logic        leave;
     next_t       leave_to;
@@ -270,6 +273,8 @@ module ctrl_seq (
             gear_timer     <= '0;
             gear           <= '0;
             blank          <= '0;
+            crossed        <= 1'b0;
+            return_timer   <= '0;
             from_set       <= 1'b0;
             apply_n        <= 1'b0;
             force_search   <= 1'b0;
@@ -440,6 +445,7 @@ module ctrl_seq (
                         end else if (from_set) begin
                             timer <= freeze_count;
                             blank <= WAKE_BLANK;
+                            crossed <= 1'b0;
                             state <= RELOCK;
                         end else begin
                             gear       <= start_gear;
@@ -452,28 +458,40 @@ module ctrl_seq (
                     end
                 end
 
-                // Integral frozen at the relock step until the first sign
-                // change, then the single gear at the calibrated k_P. A check
-                // count that disagrees or a freeze that runs out means that
-                // the held set is stale.
+                // Integral frozen at the relock step until the decision
+                // changes sign and changes back within 64 cycles, which shows
+                // that the relock step holds the phase at the crossing. Then
+                // the single gear at the calibrated k_P. A check count that
+                // disagrees, a crossing that is not held (a held word off by
+                // more than the step, or a cycle slip) and a freeze that runs
+                // out all mean that the held set is stale.
                 RELOCK: begin
                     if (blank != '0) blank <= blank - 4'd1;
+                    if (return_timer != '0) return_timer <= return_timer - 6'd1;
                     if (leave) begin
                         after_close <= leave_to;
                         timer       <= CLOSE_CYCLES;
                         state       <= CLOSE;
-                    end else if (stale || (timer == '0)) begin
+                    end else if (stale) begin
                         loss_event  <= 1'b1;
                         after_close <= TO_SEARCH;
                         timer       <= CLOSE_CYCLES;
                         state       <= CLOSE;
-                    end else if (sign_change && (blank == '0)) begin
+                    end else if (crossed && sign_change) begin
                         gear       <= 2'd0;
                         gear_timer <= '0;
                         timer      <= RELOCK_GRACE;
                         relocking  <= 1'b1;
                         fresh      <= 1'b1;
                         state      <= ACQUIRE;
+                    end else if ((timer == '0) || (crossed && (return_timer == '0))) begin
+                        loss_event  <= 1'b1;
+                        after_close <= TO_SEARCH;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if (sign_change && (blank == '0)) begin
+                        crossed      <= 1'b1;
+                        return_timer <= RETURN_LIMIT;
                     end
                 end
 
@@ -566,6 +584,7 @@ module ctrl_seq (
                             reopen_allowed <= 1'b1;
                             timer          <= freeze_count;
                             blank          <= WAKE_BLANK;
+                            crossed        <= 1'b0;
                             state          <= RELOCK;
                         end
                     end

@@ -28,6 +28,7 @@ module pll_ctrl_cosim (
     localparam logic [3:0] OP_RESET = 4'd6;
     localparam logic [3:0] OP_MARK  = 4'd7;
     localparam logic [3:0] OP_POLL  = 4'd8;
+    localparam logic [3:0] OP_SINCE = 4'd9;
 
     localparam int PROGRAM_SIZE = 1024;
 
@@ -71,6 +72,7 @@ module pll_ctrl_cosim (
     logic        reset_hold;
     logic        done;
     logic [31:0] cycle;
+    logic [31:0] write_cycle;
     logic [31:0] status;
 
     assign clk   = in[0];
@@ -134,18 +136,19 @@ module pll_ctrl_cosim (
 
     always_ff @(posedge clk or negedge por_n) begin
         if (!por_n) begin
-            pc         <= '0;
-            phase      <= '0;
-            remaining  <= '0;
-            stage      <= '0;
-            reset_hold <= 1'b0;
-            done       <= 1'b0;
-            cycle      <= '0;
-            psel       <= 1'b0;
-            penable    <= 1'b0;
-            pwrite     <= 1'b0;
-            paddr      <= '0;
-            pwdata     <= '0;
+            pc          <= '0;
+            phase       <= '0;
+            remaining   <= '0;
+            stage       <= '0;
+            reset_hold  <= 1'b0;
+            done        <= 1'b0;
+            cycle       <= '0;
+            write_cycle <= '0;
+            psel        <= 1'b0;
+            penable     <= 1'b0;
+            pwrite      <= 1'b0;
+            paddr       <= '0;
+            pwdata      <= '0;
         end else begin
             cycle <= cycle + 1;
             if (!done) begin
@@ -187,6 +190,7 @@ module pll_ctrl_cosim (
                                     penable <= 1'b0;
                                     phase   <= 2'd0;
                                     pc      <= pc + 1;
+                                    if (pwrite) write_cycle <= cycle;
                                     if (pwrite)
                                         $display("@ w %0d %02h %08h %0d", cycle, paddr, pwdata, pslverr);
                                     else
@@ -281,6 +285,11 @@ module pll_ctrl_cosim (
                         $display("@ m %0d %0d", cycle, step[31:0]);
                         $fflush;
                         pc <= pc + 1;
+                    end
+
+                    // wait until a number of cycles after the last write
+                    OP_SINCE: begin
+                        if (cycle >= write_cycle + {12'd0, step[51:32]}) pc <= pc + 1;
                     end
 
                     default: begin

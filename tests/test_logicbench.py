@@ -343,17 +343,27 @@ def _freeze_trace(end, changes, cycles=5000, stopped=(100, 110), kp_restart=2):
 def test_freeze_ends_at_the_sign_change():
     # restart at 110, so the first change the sequencer sees is at 117 or later
     checks = bench.Bench("unused")
-    assert checks.freeze_end(_freeze_trace(302, [300]), "sample", 95, 2) == 302
-    assert checks.freeze_end(_freeze_trace(302, [112, 300]), "sample", 95, 2) == 302
-    assert checks.freeze_end(_freeze_trace(302, [112, 113, 300]), "sample", 95, 2) == 302
-    assert checks.freeze_end(_freeze_trace(119, [117]), "sample", 95, 2) == 119
-    assert not checks.failures
+    assert checks.freeze_end(_freeze_trace(307, [300, 305]), "sample", 95, 2) == 307
+    assert checks.freeze_end(_freeze_trace(302, [112, 300]), "sample", 95, 2) is None
+    assert checks.freeze_end(_freeze_trace(307, [112, 113, 300, 305]), "sample", 95, 2) == 307
+    assert checks.freeze_end(_freeze_trace(366, [300, 300 + bench.RETURN_CYCLES]), "sample", 95, 2) == 366
+    assert checks.freeze_end(_freeze_trace(120, [117, 118]), "sample", 95, 2) == 120
+    assert len(checks.failures) == 1
+
+
+def test_freeze_ends_when_the_crossing_is_not_held():
+    checks = bench.Bench("unused")
+    end = 300 + bench.RETURN_CYCLES + 2
+    assert checks.freeze(_freeze_trace(end, [300]), "sample", 95, 2) == (end, "no return")
+    assert checks.freeze(_freeze_trace(end, [300, 301 + bench.RETURN_CYCLES]), "sample", 95, 2) == (end, "no return")
+    assert checks.freeze(_freeze_trace(302, [300]), "sample", 95, 2) == (None, None)
+    assert len(checks.failures) == 1
 
 
 def test_freeze_ended_inside_the_blank_fails():
     checks = bench.Bench("unused")
-    assert checks.freeze_end(_freeze_trace(114, [112, 300]), "sample", 95, 2) is None
-    assert checks.freeze_end(_freeze_trace(118, [116, 300]), "sample", 95, 2) is None
+    assert checks.freeze_end(_freeze_trace(114, [112, 113, 300, 305]), "sample", 95, 2) is None
+    assert checks.freeze_end(_freeze_trace(118, [116, 117, 300, 305]), "sample", 95, 2) is None
     assert len(checks.failures) == 2
 
 
@@ -365,10 +375,10 @@ def test_freeze_ends_at_the_limit():
     assert not checks.failures
 
 
-@pytest.mark.parametrize("end", [301, 303, 110 + bench.FREEZE_LIMIT + 1])
+@pytest.mark.parametrize("end", [306, 308, 366, 110 + bench.FREEZE_LIMIT + 1])
 def test_freeze_off_its_rule_fails(end):
     checks = bench.Bench("unused")
-    assert checks.freeze_end(_freeze_trace(end, [300]), "sample", 95, 2) is None
+    assert checks.freeze_end(_freeze_trace(end, [300, 305]), "sample", 95, 2) is None
     assert len(checks.failures) == 1
 
 
@@ -381,17 +391,17 @@ def test_freeze_without_sign_change_off_the_limit_fails(end):
 
 def test_freeze_needs_relock_step_and_restart():
     checks = bench.Bench("unused")
-    assert checks.freeze_end(_freeze_trace(302, [300], kp_restart=11), "sample", 95, 2) is None
-    assert checks.freeze_end(_freeze_trace(302, [300], stopped=(100, 5001)), "sample", 95, 2) is None
+    assert checks.freeze_end(_freeze_trace(307, [300, 305], kp_restart=11), "sample", 95, 2) is None
+    assert checks.freeze_end(_freeze_trace(307, [300, 305], stopped=(100, 5001)), "sample", 95, 2) is None
     assert len(checks.failures) == 2
 
 
 def test_freeze_reports_its_cause():
     checks = bench.Bench("unused")
-    assert checks.freeze(_freeze_trace(302, [300]), "sample", 95, 2) == (302, "sign change")
+    assert checks.freeze(_freeze_trace(307, [300, 305]), "sample", 95, 2) == (307, "sign change")
     limit = 110 + bench.FREEZE_LIMIT + 1
     assert checks.freeze(_freeze_trace(limit, []), "sample", 95, 2) == (limit, "freeze_limit")
-    assert checks.freeze(_freeze_trace(302, [300]), "sample", 95, 3) == (None, None)
+    assert checks.freeze(_freeze_trace(307, [300, 305]), "sample", 95, 3) == (None, None)
     assert len(checks.failures) == 1
 
 
@@ -544,3 +554,21 @@ def test_freeze_limit_scales_with_the_relock_step():
     short = 110 + bench.FREEZE_LIMIT + 1
     assert checks.freeze(_freeze_trace(short, [], cycles=7000, kp_restart=1), "sample", 95, 1) == (None, None)
     assert len(checks.failures) == 1
+
+
+def test_freeze_takes_the_relock_step_from_the_pins():
+    checks = bench.Bench("unused")
+    assert checks.freeze(_freeze_trace(307, [300, 305], kp_restart=3), "sample", 95) == (307, "sign change")
+    limit = 110 + bench.freeze_cycles(3) + 1
+    assert checks.freeze(_freeze_trace(limit, [], kp_restart=3), "sample", 95) == (limit, "freeze_limit")
+    assert checks.freeze(_freeze_trace(307, [300, 305], kp_restart=11), "sample", 95) == (None, None)
+    assert len(checks.failures) == 1
+
+
+def test_program_since():
+    assert bench.encode("since", count=4064) == 0x90000FE000000000
+    program = bench.Program()
+    program.write(bench.CTRL, bench.START)
+    program.since(4064)
+    assert program.text().split()[1] == "90000fe000000000"
+    assert program.cycles == 4 + 4064

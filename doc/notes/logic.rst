@@ -91,9 +91,9 @@ The relock step was a fixed 3/8, so at K_rel = 450 ppm a code the frozen
 loop carried 84 ppm of step and 28 ppm of modulator ripple, and the 16-cycle
 error passed 100 ppm for the whole freeze. The relock step now comes from
 the counted K_rel, the largest k_P with (k_P + 1) K_rel / 16 under 60 ppm,
-and is kept in each stored set. The freeze's fixed count is 4,000 cycles.
-Run ``build/logic/t12`` (case 12, K_rel 229 ppm, k_P = 3/8) kept the
-16-cycle error within 56.4 ppm from the reopening on.
+and is kept in bits 30:28 of each stored set, which were reserved. Run
+``build/logic/t12`` (case 12, K_rel 229 ppm, k_P = 3/8) kept the 16-cycle
+error within 56.4 ppm from the reopening on.
 
 10. Calibration failed on a reachable ring
 ==========================================
@@ -128,10 +128,14 @@ when it agrees, 0.56 us after the wake in runs ``build/logic/try3`` and
 
 A held word 500 ppm slow cannot be held by the relock step, so the divider
 slips, and the decision changes sign when the slip reaches half a reference
-period, some 1,000 cycles after the wake. The freeze then ended as if the
-phase had been pulled in, and the reopened gate stayed open with the error.
-After a freeze the lock rule must now hold within 512 cycles, or the set is
-taken as stale like a freeze that runs out.
+period, some 900 cycles after the wake. The freeze ended as if the phase
+had been pulled in, and the single gear then drove the ring the wrong way
+for 512 cycles with the reopened gate open, up to 3,017 ppm of 16-cycle
+error (run ``build/logic/tG``, case 4). A held word 60 or 500 ppm fast
+turned the decision once and was then taken by the single gear, with up to
+546 ppm while the gate was open. The freeze now ends only when the
+decision changes back within 64 cycles of its first change, and otherwise
+the set is stale.
 
 14. Fixed count shorter than the pull-in at the smallest relock step
 ====================================================================
@@ -144,3 +148,6 @@ stale and calibrated again (run ``build/logic/t9``, 16-cycle error
 -1,020 ppm during the band search). The pull-in runs at the relock step,
 which is 1/8 for 320 to 450 ppm a code, so the count now scales with the
 step: freeze_limit at 2/8, 1.5 times at 1/8, 0.75 times at 3/8 and above.
+In run ``build/logic/tC`` the same case ended both freezes by the sign
+change after 4,352 cycles and relocked within 100 ppm 0.108 us after the
+wake.

@@ -93,15 +93,18 @@ time runs from the wake request until the 16-cycle error stays within
 specification's 1 us. The reopening time runs from the wake request or the
 step to the rise of clkout_en, and it is held to 1 us with the 16-cycle
 error within 100 ppm while the gate is open. Every run that restarts from a
-held set lasts for the whole fixed count of the freeze and 1,500 cycles
-after it.
+held set goes on for 1,500 cycles after the next lock (512 where the set is
+expected to be stale) and at least 64 cycles past the fixed count of the
+freeze, with the program's ``since`` step, which waits until a number of
+cycles after the last register write.
 
 After every restart from a held word or a stored set the freeze at the
 relock step is held to the sequencer's rule, read from the kp pins and the
-traced decision. It must end two cycles after the first change of the
-decision from the seventh cycle after the restart on, or one cycle after
-the fixed count of its relock step (6,000, 4,000 or 3,000 cycles at 1/8,
-2/8 or 3/8 and above), whichever comes first. The bench computes the
+traced decision. Its first change counts from the seventh cycle after the
+restart on. The freeze must end two cycles after the next change when that
+comes within 64 cycles, 66 cycles after the first change when none does,
+or one cycle after the fixed count of its relock step (6,000, 4,000 or
+3,000 cycles at 1/8, 2/8 or 3/8 and above), whichever comes first. The bench computes the
 relock step from the counted K_rel as the sequencer does.
 
 Every case holds clkout_en to the gate rules. It may be high while locked
@@ -123,11 +126,10 @@ case  run                              checks
       and +1 output periods            rstb, clkout_en and locked low in
                                        standby, freeze rule, relock and
                                        reopening within 1 us, no loss
-4     typical N = 20, the ring moved   freeze rule, stale path after a freeze
-      +60, -60, +500 and -500 ppm      that runs out and for 500 ppm, lock
-      from its first frequency in      regained within 20 us of the freeze
-      standby                          end, 16-cycle error within 1.6% while
-                                       clkout_en is high
+4     typical N = 20, the ring moved   freeze rule, stale path for every
+      +60, -60, +500 and -500 ppm      offset, lock regained within 20 us of
+      from its first frequency in      the freeze end, 16-cycle error within
+      standby                          1.6% while clkout_en is high
 5     typical N = 20 with a set for    locked low within 8 cycles of each
       N = 18, step to 18, clear the    step, freeze rule, relock and
       sets, step to 20                 reopening within 1 us at N = 18, lock
