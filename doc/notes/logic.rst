@@ -135,7 +135,10 @@ error (run ``build/logic/tG``, case 4). A held word 60 or 500 ppm fast
 turned the decision once and was then taken by the single gear, with up to
 546 ppm while the gate was open. The freeze now ends only when the
 decision changes back within 64 cycles of its first change, and otherwise
-the set is stale.
+the set is stale. In run ``build/logic/hA`` every offset of case 4 took the
+stale path (after 846, 207 and 982 cycles at +60, +500 and -500 ppm, and at
+the fixed count at -60 ppm), and the 16-cycle error while the gate was open
+stayed within 546 ppm.
 
 14. Fixed count shorter than the pull-in at the smallest relock step
 ====================================================================

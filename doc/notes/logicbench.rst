@@ -192,66 +192,77 @@ the bench exit with status 1.
 ==========
 
 The figures below come from a whole run of ``signoff sim
-signoff/dev_logicbench2.toml logic`` with freeze_limit at its reset value of
-4,095. The outcome of each case is given in the table below. Lock times run
-from the start write, relock and wake times from the wake request or the
-step.
+signoff/flotik.toml logic`` at commit 1ab3f8b, with the reset values of
+every register. The outcome of each case is given in the table below. Lock
+times run from the start write, relock, reopening and wake times from the
+wake request or the step.
 
 ====  ===========================================  ==========================
 case  figures                                      outcome
 ====  ===========================================  ==========================
-1     cold lock 11.60 us (typical, N = 20), 11.58  met
-      us (fast, N = 10) and 13.92 us (slow,
-      N = 20), then 2.0 to 2.9 ps peak-to-peak
-      about the decision offset, within 47 ppm
-2     cal_fail 7.31 us after start, cause 1, then  met
-      lock at N = 10 in 11.59 us
-3     held word 8845 equal to the mean, first      met
-      edges 522, 321 and 121 ps late, freezes of
-      2,301, 1,382 and 463 cycles ended by the
-      sign change, relock 0.108 us (16-cycle
-      error up to 63.4 ppm), locked 9.74, 6.06
-      and 2.38 us after the wake
-4     freezes of 662 cycles (+60 ppm), 4,096       met
-      (-60 ppm, freeze_limit), 139 (+500 ppm)
-      and 956 (-500 ppm), lock regained in 3.18,
-      18.96, 1.34 and 15.36 us
-5     relock at N = 18 0.164 us after the step     met
-      (16-cycle error up to 60.6 ppm) after a
-      freeze of 1,491 cycles, locked 6.55 us
-      after the step, lock at N = 20 with no set
-      11.44 us after the step
-6     band code 0 in the park, then 8, 12, 13,     met
-      14 and 15 searched with clkout_en low, lock
-      at N = 16 after 13.76 us
+1     cold lock 9.54 us (typical, N = 20), 9.53    met
+      us (fast, N = 10) and 11.87 us (slow,
+      N = 20, gain code moved once)
+2     cal_fail 7.69 us after start, cause 1, then  met
+      lock at N = 10 in 9.54 us
+3     freezes of 3,438, 2,068 and 698 cycles at    met
+      2/8 ended by a held crossing, relock
+      0.108 us and reopening 0.560 us after
+      every wake, 16-cycle error within 46.4 ppm
+      while open
+4     stale path at every offset: no return after  met
+      846 (+60 ppm), 207 (+500) and 982 cycles
+      (-500), the fixed count at -60 ppm, lock
+      9.24 us after each band search began
+5     relock at N = 18 0.164 us and reopening      met
+      0.616 us after the step, freeze of 2,250
+      cycles, lock at N = 20 with no set 9.39 us
+      after the step
+6     bands 0, 8, 12, 13, 14 and 15 with           met
+      clkout_en low, lock at N = 16 after
+      12.33 us
 7     loss of lock 523 cycles after a 20,000 ppm   met
-      jump, loss_seen set, relock in 11.29 us
+      jump, loss_seen set, relock in 9.24 us
 8     outputs and registers at reset values, warm  met
-      start after reset in 6.40 us, standby
-      entered 16.41 us after the lock that
-      followed the request, relock 6.07 us
+      start after reset in 9.11 us, standby
+      entered 16.41 us after the lock, lock
+      8.78 us after the wake
+9     counted K_rel 389 and 388 ppm, relock step   met
+      1/8, freezes of 4,353 cycles ended by a
+      held crossing (fixed count 6,000), relock
+      0.108 us and reopening 0.560 us at N = 20
+      and N = 10, within 41.7 ppm while open
+10    gain code 1 to 3, band 3 to 5, cold lock     met
+      15.42 us
+11    set of N = 18 after 1,034 locked cycles      met
+      within 0.1 ppm of the exact word (preset
+      1.8 codes off), relock 0.164 us and
+      reopening 0.616 us after the step back
+12    reopening 0.560 us after the wake, 16-cycle  met
+      error within 56.4 ppm from then on at
+      relock step 3/8, freeze of 1,682 cycles
+13    507 ppm slow: gate open from 0.56 to 3.90    met
+      us, band search 3.92 us after the wake;
+      5% fast: gate never open, band search
+      0.59 us after the wake; loss_seen set and
+      lock 9.22 us after the search began in
+      both
 ====  ===========================================  ==========================
 
-The bench printed ``failures = 0``, ``cases = 8`` and ``reset_unknown = 0``
-after 295 s of CPU for 389 us of loop (0.76 s per simulated microsecond).
+The bench printed ``failures = 0``, ``misses = 0``, ``cases = 13`` and
+``reset_unknown = 0`` after 846 s of CPU for 737 us of loop (1.15 s per
+simulated microsecond), with a load average of about 5 on the 8 cores. The
+worst cold lock is 15.42 us (case 10), the worst relock 0.164 us and the
+worst reopening 0.616 us (steps to a calibrated N, which include the 13
+cycles of CLOSE and PARK).
 
-Relock meets 1 us in every wake. The 16-cycle error is within 100 ppm from
-the first window that the bench measures (0.108 us after the wake request)
-and stays there. On the wake the first divider edge lags the reference by
-the ring's start-up delay (0.3 ns) plus or minus the restart phase, and the
-frozen loop at k_P = 3/8 keeps the 16-cycle error between -34 and +63 ppm
-while it pulls that error in at 0.22 ps a cycle. The freeze ends when the
-decision first changes sign, 20 ps past the reference edge at the decision
-offset, and the single gear at the calibrated k_P starts from there without
-a frequency step.
-
-The phase pull-in sets when locked and clkout_en return. They rise 2.4 to
-9.7 us after the wake in case 3, almost all of it the pull-in of the 0.3 ns
-start-up delay. Two held-word cases of case 4 come near the 20 us limit. At
--60 ppm the lowered step cannot hold the offset, the freeze runs to its limit
-with 413 ps left and lock follows at 18.96 us. At -500 ppm the decision first
-changes when the divider slips half a reference period (-1,979 ps), which
-ends the freeze far from alignment, and lock follows at 15.36 us.
+On a wake the first divider edge lags the reference by the ring's start-up
+delay plus or minus the restart phase, and the frozen loop at the relock
+step keeps the 16-cycle error within step plus ripple while it pulls that
+error in. The freeze ends when the decision crosses and comes back, and the
+single gear at the calibrated k_P starts from there without a frequency
+step. The gate has been open since the check count, so locked follows the
+pull-in while the cores already run.
 
 5. Planted fault
 ================
@@ -261,11 +272,11 @@ two branches of the integral step swapped) in a copy of the project, no case
 reaches lock. After the gears of the typical cold start the DAC code runs
 away from the preset of 145 to 158 to 164, the 16-cycle error stays at 5,700
 to 7,300 ppm and the divider slips cycles, its timing error spanning the
-whole reference period. A warm start freezes for 1,382 cycles exactly as the
-correct logic does, because the integral is frozen, and then the word walks
-the DAC from 139 down to 120 (16-cycle error down to -5,300 ppm). Every case
-stops at its first wait for lock, and the bench prints ``failures = 10`` and
-``cases = 0`` after 190 s of CPU.
+whole reference period. A warm start freezes exactly as the correct logic
+does, because the integral is frozen, and then the word walks the DAC away
+from the target. Every case stops at its first wait for lock. A run of
+cases 1, 3 and 12 on the repaired logic with the fault planted printed
+``failures = 5`` and ``cases = 0`` after 210 s of CPU.
 
 6. Failures and fixes
 =====================
