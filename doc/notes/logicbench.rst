@@ -49,41 +49,68 @@ applied in standby or while locked without timing the deck by hand.
 
 Each ring case in ``tests/cases/logic_*.toml`` holds the band frequency at
 DAC code 0 for every gain and band code, K_rel for every gain code, the
-start-up delay and the decision offset. The four rings are listed below
+start-up delay and the decision offset. The rings are listed below
 (frequencies at band 15 and code 1023, and at band 0 and code 0, over the
 gain codes).
 
-=========  ==============  ===============  ====================  =======  ======
-ring       top (GHz)       bottom (GHz)     K_rel (ppm/code)      delay    offset
-=========  ==============  ===============  ====================  =======  ======
-typical    6.13 to 6.29    1.21 to 1.45     230, 300, 370, 440    0.3 ns   20 ps
-slow       4.96 to 5.23    1.08 to 1.31     140, 180, 240, 300    0.5 ns   25 ps
-fast       11.7 to 12.0    2.03 to 2.45     360, 470, 560, 650    0.2 ns   15 ps
-short      4.58 to 4.70    0.90 to 1.09     230, 300, 370, 440    0.3 ns   20 ps
-=========  ==============  ===============  ====================  =======  ======
+==========  ==============  ===============  ====================  =======  ======
+ring        top (GHz)       bottom (GHz)     K_rel (ppm/code)      delay    offset
+==========  ==============  ===============  ====================  =======  ======
+typical     6.13 to 6.29    1.21 to 1.45     230, 300, 370, 440    0.3 ns   20 ps
+slow        4.96 to 5.23    1.08 to 1.31     140, 180, 240, 300    0.5 ns   25 ps
+fast        11.7 to 12.0    2.03 to 2.45     360, 470, 560, 650    0.2 ns   15 ps
+short       4.58 to 4.70    0.90 to 1.09     230, 300, 370, 440    0.3 ns   20 ps
+high_gain   7.00 to 7.27    1.21 to 1.45     368, 480, 592, 704    0.5 ns   40 ps
+low_gain    5.79 to 6.27    1.30 to 1.57     138, 180, 222, 264    0.3 ns   20 ps
+short_lock  6.03 to 6.20    1.17 to 1.41     250, 320, 390, 460    0.2 ns   15 ps
+reopen      5.98 to 6.25    1.23 to 1.48     200, 260, 320, 380    0.3 ns   20 ps
+stale       6.06 to 6.22    1.19 to 1.44     230, 300, 370, 440    0.3 ns   25 ps
+==========  ==============  ===============  ====================  =======  ======
 
 At the gain code that calibration keeps, the slow ring reaches 5.0 GHz only
 at band 15 near code 970. The fast ring reaches 2.5 GHz at band 0 from code
 57 at gain code 0 and from code 174 at gain code 1, which calibration keeps.
-The short ring cannot reach 5.0 GHz in any band.
+The short ring cannot reach 5.0 GHz in any band. The high-gain ring has
+1.6 times the typical tuning gain, counted as about 385 ppm a code at gain
+code 1, the top of the accepted range, where the relock step is 1/8. The
+low-gain ring has the typical bands 8% up and 0.6 times the typical gain,
+so the N = 10 target lies just under the edge of band 4 and calibration
+steps the gain code from 1 to 3. The first band search ends on band 3,
+which at gain code 3 would need code 1,056. The reopen ring counts 229 ppm a code
+at gain code 1, where the relock step is 3/8 and step and ripple together
+come closest to 60 ppm.
 
 3. Cases
 ========
 
-The eight cases and what each checks are given in the table below. A failed
-check prints its case, the reference cycle and the values. Lock is judged
-from the locked output and then from the model, where the timing error must
-stay within 10 ps peak-to-peak and the 16-cycle frequency error within
-100 ppm over the last 256 cycles that a lock is observed. The relock time runs
-from the wake request until the 16-cycle error stays within 100 ppm up to
-1,500 cycles after the freeze ends, and it is held to the specification's
-1 us.
+The thirteen cases and what each checks are given in the table below. A
+failed check prints its case, the reference cycle and the values. Lock is
+judged from the locked output and then from the model, where the timing
+error must stay within 10 ps peak-to-peak and the 16-cycle frequency error
+within 100 ppm over the last 256 cycles that a lock is observed. The relock
+time runs from the wake request until the 16-cycle error stays within
+100 ppm up to 1,500 cycles after the freeze ends, and it is held to the
+specification's 1 us. The reopening time runs from the wake request or the
+step to the rise of clkout_en, and it is held to 1 us with the 16-cycle
+error within 100 ppm while the gate is open. Every run that restarts from a
+held set goes on for 1,500 cycles after the next lock (512 where the set is
+expected to be stale) and at least 64 cycles past the fixed count of the
+freeze, with the program's ``since`` step, which waits until a number of
+cycles after the last register write.
 
-After every restart from a held word or a stored set the freeze at
-k_P = 3/8 is held to the sequencer's rule, read from the kp pins and the
-traced decision. It must end two cycles after the first change of the
-decision from the seventh cycle after the restart on, or freeze_limit + 1
-cycles after the restart (4,096 at the reset value), whichever comes first.
+After every restart from a held word or a stored set the freeze at the
+relock step is held to the sequencer's rule, read from the kp pins and the
+traced decision. Its first change counts from the seventh cycle after the
+restart on. The freeze must end two cycles after the next change when that
+comes within 64 cycles, 66 cycles after the first change when none does,
+or one cycle after the fixed count of its relock step (6,000, 4,000 or
+3,000 cycles at 1/8, 2/8 or 3/8 and above), whichever comes first. The bench computes the
+relock step from the counted K_rel as the sequencer does.
+
+Every case holds clkout_en to the gate rules. It may be high while locked
+is low only from a rise within 1 us of a standby exit or a step to a
+calibrated N, and it must be low on every cycle where band, gain or m moves
+or the ring stops, and on the cycle before.
 
 ====  ===============================  ========================================
 case  run                              checks
@@ -97,16 +124,16 @@ case  run                              checks
       cycles, three standby exits      mean and to the DAC mean, the DAC
       with the restart phase at -1, 0  dithers the held word in standby, run,
       and +1 output periods            rstb, clkout_en and locked low in
-                                       standby, freeze rule, relock within
-                                       1 us
-4     typical N = 20, the ring moved   freeze rule, lock regained within
-      +60, -60, +500 and -500 ppm      20 us
-      from its first frequency in
-      standby
+                                       standby, freeze rule, relock and
+                                       reopening within 1 us, no loss
+4     typical N = 20, the ring moved   freeze rule, stale path for every
+      +60, -60, +500 and -500 ppm      offset, lock regained within 20 us of
+      from its first frequency in      the freeze end, 16-cycle error within
+      standby                          1.6% while clkout_en is high
 5     typical N = 20 with a set for    locked low within 8 cycles of each
-      N = 18, step to 18, clear the    step, freeze rule and relock within
-      sets, step to 20                 1 us at N = 18, lock at N = 20 within
-                                       20 us, m
+      N = 18, step to 18, clear the    step, freeze rule, relock and
+      sets, step to 20                 reopening within 1 us at N = 18, lock
+                                       at N = 20 within 20 us, m
 6     slow N = 20, step to N = 16      clkout_en low from the step to the new
       with no set                      lock, three or more bands visited, m
 7     typical N = 20, ring moved       locked low within 1,088 cycles,
@@ -114,93 +141,128 @@ case  run                              checks
 8     typical N = 20, reset in         outputs and registers at reset values,
       standby, then a cold start with  warm start after reset, standby
       standby requested during the     entered after the lock, relock after
-      band search                      the wake, clkout_en only while locked
+      band search                      the wake, gate rules
+9     high-gain ring, cold start,      counted K_rel 375 to 450 ppm, relock
+      standby exit, at N = 20 and      step from it, freeze ended by the sign
+      N = 10                           change, no stale path, relock and
+                                       reopening within 1 us
+10    low-gain ring, cold start at     lock within 16 us, no cal_fail, gain
+      N = 10                           code and band both moved from the first
+                                       band search
+11    short-lock ring, N = 20, step    fewer than 4,096 locked cycles at 18,
+      to 18 with no set, 1,024 locked  set of 18 off the calibration preset,
+      cycles, step to 20, step back    freeze rule, relock and reopening
+      to 18                            within 1 us from the set
+12    reopen ring, N = 20, standby     reopening within 1 us with the
+      exit                             16-cycle error within 100 ppm from then
+                                       on, freeze rule, relock within 1 us
+13    stale ring, N = 20, standby      band search after each wake, loss_seen
+      exit with the ring 507 ppm slow  set, clkout_en closed before the band
+      (1 mV of supply), then with the  search (slow) or never opened (fast),
+      ring 5% fast                     lock regained within 20 us
 ====  ===============================  ========================================
 
-Cases 3 to 8 start from a code set written to the SET registers and
-computed from the ring table (band search's band at the first gain code,
-the first gain code whose K_rel, counted as calibration counts it, is in
-range, k_P for a = 180 ppm, the exact word at k_P = 0), so they begin like a
-relock instead of a cold start. The sequencer takes a standby request only
-once it holds a 4,096-cycle mean, so each program polls STATUS.standby
-instead of timing the request.
+Cases 3 to 8, 11, 12 and 13 start from a code set written to the SET
+registers and computed from the ring table as calibration computes it
+(band search's band at the first gain code, the gain code whose K_rel,
+counted as calibration counts it, is in range, with the neighbouring band
+tests after each gain step, k_P for a = 180 ppm, the relock step and the
+exact word at k_P = 0), so they begin like a relock instead of a cold start.
+The sequencer takes a standby request only once it holds a 4,096-cycle
+mean, so each program polls STATUS.standby instead of timing the request.
+Case 4 writes HELD in each standby with the mean of the first frequency,
+because a stale set is calibrated again at its offset.
 
 Every wait of a program has a limit in cycles. A wait that runs out ends the
 run, counts as a failed check and keeps its case out of ``cases``, because
-the steps after it assume that the wait was met. The wait for a lock from a
-stored set allows 6,400 cycles, since the freeze alone can last 4,096.
+the steps after it assume that the wait was met.
 
-The bench prints ``failures``, ``cases`` (cases whose runs all reached the
-end of their programs) and ``reset_unknown`` from the Icarus reset test
-``tb/pll_ctrl_reset_tb.sv``, together with the CPU time per simulated
-microsecond. A missing library, a run that stops before its program ends, a
-trace that cannot be read or an APB error stops the case and makes the bench
-exit with status 1.
+The bench prints ``failures``, ``misses``, ``cases`` (cases whose runs all
+reached the end of their programs) and ``reset_unknown`` from the Icarus
+reset test ``tb/pll_ctrl_reset_tb.sv``, together with the CPU time per
+simulated microsecond. A check that fails and is listed, by its case and
+key, in ``tests/cases/logic_misses.toml`` is printed as a listed miss with
+the reason from that file and is counted in ``misses`` instead of
+``failures``. The bench prints the list when it starts, and a listed miss
+that does not occur. A missing library, a run that stops before its program
+ends, a trace that cannot be read or an APB error stops the case and makes
+the bench exit with status 1.
 
 4. Results
 ==========
 
 The figures below come from a whole run of ``signoff sim
-signoff/dev_logicbench2.toml logic`` with freeze_limit at its reset value of
-4,095. The outcome of each case is given in the table below. Lock times run
-from the start write, relock and wake times from the wake request or the
-step.
+signoff/flotik.toml logic`` at commit 1ab3f8b, with the reset values of
+every register. The outcome of each case is given in the table below. Lock
+times run from the start write, relock, reopening and wake times from the
+wake request or the step.
 
 ====  ===========================================  ==========================
 case  figures                                      outcome
 ====  ===========================================  ==========================
-1     cold lock 11.60 us (typical, N = 20), 11.58  met
-      us (fast, N = 10) and 13.92 us (slow,
-      N = 20), then 2.0 to 2.9 ps peak-to-peak
-      about the decision offset, within 47 ppm
-2     cal_fail 7.31 us after start, cause 1, then  met
-      lock at N = 10 in 11.59 us
-3     held word 8845 equal to the mean, first      met
-      edges 522, 321 and 121 ps late, freezes of
-      2,301, 1,382 and 463 cycles ended by the
-      sign change, relock 0.108 us (16-cycle
-      error up to 63.4 ppm), locked 9.74, 6.06
-      and 2.38 us after the wake
-4     freezes of 662 cycles (+60 ppm), 4,096       met
-      (-60 ppm, freeze_limit), 139 (+500 ppm)
-      and 956 (-500 ppm), lock regained in 3.18,
-      18.96, 1.34 and 15.36 us
-5     relock at N = 18 0.164 us after the step     met
-      (16-cycle error up to 60.6 ppm) after a
-      freeze of 1,491 cycles, locked 6.55 us
-      after the step, lock at N = 20 with no set
-      11.44 us after the step
-6     band code 0 in the park, then 8, 12, 13,     met
-      14 and 15 searched with clkout_en low, lock
-      at N = 16 after 13.76 us
+1     cold lock 9.54 us (typical, N = 20), 9.53    met
+      us (fast, N = 10) and 11.87 us (slow,
+      N = 20, gain code moved once)
+2     cal_fail 7.69 us after start, cause 1, then  met
+      lock at N = 10 in 9.54 us
+3     freezes of 3,438, 2,068 and 698 cycles at    met
+      2/8 ended by a held crossing, relock
+      0.108 us and reopening 0.560 us after
+      every wake, 16-cycle error within 46.4 ppm
+      while open
+4     stale path at every offset: no return after  met
+      846 (+60 ppm), 207 (+500) and 982 cycles
+      (-500), the fixed count at -60 ppm, lock
+      9.24 us after each band search began
+5     relock at N = 18 0.164 us and reopening      met
+      0.616 us after the step, freeze of 2,250
+      cycles, lock at N = 20 with no set 9.39 us
+      after the step
+6     bands 0, 8, 12, 13, 14 and 15 with           met
+      clkout_en low, lock at N = 16 after
+      12.33 us
 7     loss of lock 523 cycles after a 20,000 ppm   met
-      jump, loss_seen set, relock in 11.29 us
+      jump, loss_seen set, relock in 9.24 us
 8     outputs and registers at reset values, warm  met
-      start after reset in 6.40 us, standby
-      entered 16.41 us after the lock that
-      followed the request, relock 6.07 us
+      start after reset in 9.11 us, standby
+      entered 16.41 us after the lock, lock
+      8.78 us after the wake
+9     counted K_rel 389 and 388 ppm, relock step   met
+      1/8, freezes of 4,353 cycles ended by a
+      held crossing (fixed count 6,000), relock
+      0.108 us and reopening 0.560 us at N = 20
+      and N = 10, within 41.7 ppm while open
+10    gain code 1 to 3, band 3 to 5, cold lock     met
+      15.42 us
+11    set of N = 18 after 1,034 locked cycles      met
+      within 0.1 ppm of the exact word (preset
+      1.8 codes off), relock 0.164 us and
+      reopening 0.616 us after the step back
+12    reopening 0.560 us after the wake, 16-cycle  met
+      error within 56.4 ppm from then on at
+      relock step 3/8, freeze of 1,682 cycles
+13    507 ppm slow: gate open from 0.56 to 3.90    met
+      us, band search 3.92 us after the wake;
+      5% fast: gate never open, band search
+      0.59 us after the wake; loss_seen set and
+      lock 9.22 us after the search began in
+      both
 ====  ===========================================  ==========================
 
-The bench printed ``failures = 0``, ``cases = 8`` and ``reset_unknown = 0``
-after 295 s of CPU for 389 us of loop (0.76 s per simulated microsecond).
+The bench printed ``failures = 0``, ``misses = 0``, ``cases = 13`` and
+``reset_unknown = 0`` after 846 s of CPU for 737 us of loop (1.15 s per
+simulated microsecond), with a load average of about 5 on the 8 cores. The
+worst cold lock is 15.42 us (case 10), the worst relock 0.164 us and the
+worst reopening 0.616 us (steps to a calibrated N, which include the 13
+cycles of CLOSE and PARK).
 
-Relock meets 1 us in every wake. The 16-cycle error is within 100 ppm from
-the first window that the bench measures (0.108 us after the wake request)
-and stays there. On the wake the first divider edge lags the reference by
-the ring's start-up delay (0.3 ns) plus or minus the restart phase, and the
-frozen loop at k_P = 3/8 keeps the 16-cycle error between -34 and +63 ppm
-while it pulls that error in at 0.22 ps a cycle. The freeze ends when the
-decision first changes sign, 20 ps past the reference edge at the decision
-offset, and the single gear at the calibrated k_P starts from there without
-a frequency step.
-
-The phase pull-in sets when locked and clkout_en return. They rise 2.4 to
-9.7 us after the wake in case 3, almost all of it the pull-in of the 0.3 ns
-start-up delay. Two held-word cases of case 4 come near the 20 us limit. At
--60 ppm the lowered step cannot hold the offset, the freeze runs to its limit
-with 413 ps left and lock follows at 18.96 us. At -500 ppm the decision first
-changes when the divider slips half a reference period (-1,979 ps), which
-ends the freeze far from alignment, and lock follows at 15.36 us.
+On a wake the first divider edge lags the reference by the ring's start-up
+delay plus or minus the restart phase, and the frozen loop at the relock
+step keeps the 16-cycle error within step plus ripple while it pulls that
+error in. The freeze ends when the decision crosses and comes back, and the
+single gear at the calibrated k_P starts from there without a frequency
+step. The gate has been open since the check count, so locked follows the
+pull-in while the cores already run.
 
 5. Planted fault
 ================
@@ -210,11 +272,11 @@ two branches of the integral step swapped) in a copy of the project, no case
 reaches lock. After the gears of the typical cold start the DAC code runs
 away from the preset of 145 to 158 to 164, the 16-cycle error stays at 5,700
 to 7,300 ppm and the divider slips cycles, its timing error spanning the
-whole reference period. A warm start freezes for 1,382 cycles exactly as the
-correct logic does, because the integral is frozen, and then the word walks
-the DAC from 139 down to 120 (16-cycle error down to -5,300 ppm). Every case
-stops at its first wait for lock, and the bench prints ``failures = 10`` and
-``cases = 0`` after 190 s of CPU.
+whole reference period. A warm start freezes exactly as the correct logic
+does, because the integral is frozen, and then the word walks the DAC away
+from the target. Every case stops at its first wait for lock. A run of
+cases 1, 3 and 12 on the repaired logic with the fault planted printed
+``failures = 5`` and ``cases = 0`` after 210 s of CPU.
 
 6. Failures and fixes
 =====================
