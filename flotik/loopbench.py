@@ -4,6 +4,8 @@
 """Closed transistor loop at N = 20, run by signoff or by `make loop`."""
 
 import argparse
+import json
+import re
 import sys
 import time
 from dataclasses import dataclass
@@ -54,6 +56,8 @@ STEADY_CYCLES = 4              # locked cycles before the phase step
 LOOP_CYCLES = 50               # 4 steady, 14 to take the step, 32 held
 HOLD_WINDOW = 32
 FREQUENCY_WINDOW = 16
+MODEL_OSCILLATOR = ROOT / "build" / "model" / "qosc.osdi"
+START_FILE = "loop_start.json"  # the transistor loop's start, for the model run
 
 
 FIGURES = ("hold_ps", "freq_ppm", "spur_dbc", "power_mw", "offset_ps",
@@ -64,15 +68,15 @@ def say(text):
     print(text, flush=True)
 
 
-def print_figures(figures):
-    for name in FIGURES:
-        say(f"{name} = {figures[name]:.4f}")
+def print_figures(figures, names=FIGURES, run=None):
+    for name in names:
+        say(f"{name} = {figures[name]:.4f}" + (f"  ({run})" if run else ""))
 
 
 class Ledger:
     """CPU time of every run of the bench, by part."""
 
-    PARTS = ("ring", "detector", "count", "loop")
+    PARTS = ("ring", "detector", "count", "loop", "model")
 
     def __init__(self):
         self.runs = []
@@ -90,8 +94,8 @@ class Ledger:
     def total(self):
         return sum(seconds for _, _, seconds in self.runs)
 
-    def summary(self):
-        parts = ", ".join(f"{name} {self.part(name):.0f} s" for name in self.PARTS)
+    def summary(self, names=PARTS[:4]):
+        parts = ", ".join(f"{name} {self.part(name):.0f} s" for name in names)
         return f"{parts}; bench {self.total:.0f} s ({self.total / 60:.1f} min) over {len(self.runs)} runs"
 
 
@@ -342,8 +346,86 @@ def _detector_sweep(corner, folder, name, delays, ledger, parts, extra):
     return ups, float(np.mean(measured - delays))
 
 
+@dataclass
+class DetectorFlips:
+    late: float                # divider delay at which a down decision flips to up
+    early: float               # divider delay at which an up decision flips to down
+
+    @property
+    def offset(self):
+        return (self.late + self.early) / 2
+
+
+def loop_flips(errors, ups, parked):
+    """The detector's flip points as the loop's own decisions show them.
+
+    Each cycle's decision is taken with its timing error and the decision
+    before it (parked before the first). The down-to-up flip lies between
+    the largest error that stayed down and the smallest that turned up, and
+    the up-to-down flip between the smallest that stayed up and the largest
+    that turned down, as the detector runs find them on their sweeps.
+    """
+    errors = np.asarray(errors, dtype=float)
+    ups = np.asarray(ups, dtype=bool)
+    if errors.ndim != 1 or errors.shape != ups.shape or len(errors) < 2 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("the errors and decisions must be equal lists of numbers")
+    before = np.concatenate([[bool(parked)], ups[:-1]])
+    stayed_down, turned_up = errors[~before & ~ups], errors[~before & ups]
+    stayed_up, turned_down = errors[before & ups], errors[before & ~ups]
+    if not (len(stayed_down) and len(turned_up) and len(stayed_up) and len(turned_down)):
+        raise measure.MeasurementError("the loop's decisions do not flip both ways after a run of each")
+    late = (stayed_down.max() + turned_up.min()) / 2
+    early = (stayed_up.min() + turned_down.max()) / 2
+    return DetectorFlips(float(late), float(early))
+
+
+def loop_decisions(run, paired, vdd):
+    """Each aligned edge's decision as up for more than half of its cycle, and the parked one before the first.
+
+    Near its flip points the transistor detector can leave up high for only
+    part of a cycle before it falls back, so the pump's charge over the
+    cycle, and not the level at one time, is taken as the decision.
+    """
+    ups = []
+    for edge in paired:
+        stop = min(edge + plan.T_REF, run.time[-1])
+        if stop - edge < plan.T_REF / 4:
+            raise measure.MeasurementError(f"the run ends {(stop - edge) * 1e9:.2f} ns after a reference edge")
+        keep = (run.time >= edge) & (run.time <= stop)
+        ups.append(np.trapezoid(run["v(up)"][keep], run.time[keep]) / (stop - edge) > vdd / 2)
+    parked = float(np.interp(paired[0] - 0.1e-9, run.time, run["v(up)"])) > vdd / 2
+    return np.array(ups), parked
+
+def steady_cycles(run, paired, error, vdd, count=STEADY_CYCLES):
+    """Mean DAC code, share of the cycle spent up, and timing error gained, for each cycle before the step."""
+    pins = loopdeck._code_names("d", 10)
+    rows = []
+    for k in range(count - 1):
+        keep = (run.time >= paired[k]) & (run.time <= paired[k + 1])
+        span = run.time[keep][-1] - run.time[keep][0]
+        code = sum((1 << (9 - index)) * (run[f"v({pin})"][keep] > vdd / 2) for index, pin in enumerate(pins))
+        up = run["v(up)"][keep] > vdd / 2
+        rows.append([float(np.trapezoid(code, run.time[keep]) / span), float(np.trapezoid(up, run.time[keep]) / span),
+                     float(error[k + 1] - error[k])])
+    return rows
+
+
+def settled_offset(rows, f_zero, krel_zero, pump_codes, period=plan.T_REF, ratio=N_RATIO):
+    """Mean of the ring's frequency over each steady cycle less the fitted law at that cycle's mean code.
+
+    A cycle that gains de of timing error ran at N / (T + de), and its mean
+    code is the DAC's plus the share spent up times the pump's step.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) == 0 or not np.all(np.isfinite(rows)):
+        raise measure.MeasurementError("the steady cycles must be rows of code, share up and error gained")
+    ran = ratio / (period + rows[:, 2])
+    law = f_zero * (1 + krel_zero * (rows[:, 0] + rows[:, 1] * pump_codes))
+    return float(np.mean(ran - law))
+
+
 def detector_offset(corner, folder, ledger, parts=None, extra=()):
-    """Divider-minus-reference delay at the detector's inputs where its decision flips.
+    """Divider-minus-reference delays at the detector's inputs where its decision flips.
 
     The SR latch keeps its state when the StrongARM barely resolves, so the
     flip from down to up lies later than the flip from up to down. Both are
@@ -368,7 +450,7 @@ def detector_offset(corner, folder, ledger, parts=None, extra=()):
     offset = (late + early) / 2
     say(f"detector decision offset {offset * 1e12:.2f} ps at the inputs (down to up at {late * 1e12:.2f} ps, "
         f"up to down at {early * 1e12:.2f} ps, div path {skew * 1e12:.2f} ps behind ref from the sources)")
-    return float(offset)
+    return DetectorFlips(float(late), float(early))
 
 
 # ----------------------------------------------------------------------------
@@ -387,6 +469,21 @@ def aligned_start(div_edges, lead, earliest):
     return float(later[0])
 
 
+def loop_timing_error(run, half, last_head):
+    """Reference crossings at the detector from the first aligned edge, and each one's divider-minus-reference delay."""
+    ref_edges = measure.crossings(run.time, run["v(ref)"], half, "rise")
+    div_edges = measure.crossings(run.time, run["v(div)"], half, "rise")
+    ref_edges = ref_edges[ref_edges > last_head + plan.T_REF / 2]
+    paired, error = measure.pair_edges(ref_edges, div_edges)
+    return ref_edges, paired, error
+
+
+def write_timing_error(path, paired, error, offset, step=plan.PHASE_STEP):
+    np.savetxt(path, np.column_stack([paired, error]),
+               header=f"reference edge (s), divider minus reference (s); detector offset {offset:.4e} s; "
+                      f"phase step {step:.4e} s")
+
+
 def reference_edges(first, count, step_at=None, step=0.0):
     edges = first + plan.T_REF * np.arange(count)
     if step_at is not None:
@@ -398,16 +495,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt", help="corner of the limits file, when not run by signoff")
     parser.add_argument("--folder", default=None, help="run folder, when not run by signoff")
+    parser.add_argument("--model-only", metavar="SAVED", default=None,
+                        help="run only the model against the transistor run saved in this folder, same corner")
     args = parser.parse_args(argv)
 
     corner = corners.from_environment()
     if corner is None:
-        folder = Path(args.folder or ROOT / "build" / "loop" / args.corner)
+        suffix = ".model" if args.model_only else ""
+        folder = Path(args.folder or ROOT / "build" / "loop" / (args.corner + suffix))
         corner = corners.from_limits(args.corner, folder, cells=LOOP_CELLS)
-    if not loopdeck.COSIM_LIBRARY.exists():
-        raise FileNotFoundError(f"{loopdeck.COSIM_LIBRARY} is missing: run make build first")
-    print_figures(close_loop(corner, corner.folder))
-    say("step_err_pct is not printed: the model comparison does not exist yet")
+    for needed in (loopdeck.COSIM_LIBRARY, MODEL_OSCILLATOR):
+        if not needed.exists():
+            raise FileNotFoundError(f"{needed} is missing: run make build first")
+    if args.model_only:
+        saved = Path(args.model_only).resolve()
+        if saved == Path(corner.folder).resolve():
+            raise ValueError("the model must run in a folder of its own, not in the saved run's")
+        figures = model_loop(corner, corner.folder, saved)
+        print_figures(figures, MODEL_FIGURES, f"model run model_loop against the transistor run in {saved}")
+        return 0
+    figures = close_loop(corner, corner.folder)
+    print_figures(figures, FIGURES[:-1], "transistor run loop")
+    model = model_loop(corner, corner.folder, corner.folder)
+    print_figures(model, MODEL_FIGURES, "model run model_loop against the transistor run loop")
+    say(f"bench_cpu_s = {figures['bench_cpu_s'] + model['model_cpu_s']:.4f}  (every run of the bench, transistor "
+        "and model)")
     return 0
 
 
@@ -457,7 +569,8 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     say(f"chosen: band {band}, gain code {gain}, K_rel {krel * 1e6:.1f} ppm per code, kp {kp}/8, "
         f"code {code:.2f} from the ring runs")
 
-    offset = detector_offset(corner, folder, ledger, parts, extra)
+    flips = detector_offset(corner, folder, ledger, parts, extra)
+    offset = flips.offset
 
     # One frequency count on the loop deck at the ring runs' code, the loop
     # held open, pump off and integral frozen. The DAC holds its code from
@@ -520,6 +633,15 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     say(f"{label} loop run: {cycles} reference cycles from the first aligned edge, {plan.PHASE_STEP * 1e12:.0f} ps "
         f"reference phase step at cycle {STEADY_CYCLES}, stop {stop * 1e9:.1f} ns, DAC held at code "
         f"{preset // scale} until {(FIRST_REF + plan.T_REF / 2) * 1e9:.2f} ns")
+    start_state = {"corner": corner.name, "band": band, "gain": gain, "kp": kp, "modulus": N_RATIO // 2,
+                   "preset": preset, "krel": krel, "middle": middle, "count_code": word // scale,
+                   "counted": counted, "offset": offset, "late": flips.late, "early": flips.early, "ref_delay": ref_delay, "first": first,
+                   "ref_edges": edges, "release": release, "load_until": timing.load_until, "stop": stop,
+                   "run_at": RUN_AT, "cycles": cycles, "max_step": max_step}
+    (folder / START_FILE).write_text(json.dumps(start_state, indent=1) + "\n")
+    np.savetxt(folder / "ring_points.txt",
+               [(point.band, point.gain, point.code, point.frequency) for point in ring.points.values()],
+               fmt=["%d", "%d", "%d", "%.6e"], header="band, gain code, DAC code, frequency (Hz) from the ring runs")
     dac_pins = loopdeck._code_names("d", 10)
     saves = ["v(ref)", "v(div)", "v(clkout)", "v(vctl)", "v(up)", "i(vdda)"] + [f"v({pin})" for pin in dac_pins]
     loop = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, saves=saves, parts=parts, extra=extra,
@@ -535,23 +657,28 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
 
     # measure
     half = corner.vdd / 2
-    ref_edges = measure.crossings(loop.time, loop["v(ref)"], half, "rise")
-    div_edges = measure.crossings(loop.time, loop["v(div)"], half, "rise")
+    ref_edges, paired, error = loop_timing_error(loop, half, head[-1])
     out_edges = measure.crossings(loop.time, loop["v(clkout)"], half, "rise")
-    ref_edges = ref_edges[ref_edges > head[-1] + plan.T_REF / 2]
-    paired, error = measure.pair_edges(ref_edges, div_edges)
     hold = measure.peak_to_peak(error, HOLD_WINDOW)
     frequency = measure.mean_frequency_error_ppm(out_edges, plan.T_REF, N_RATIO, ref_edges, FREQUENCY_WINDOW)
     window = ref_edges[-HOLD_WINDOW - 1], ref_edges[-1]
     spur = measure.reference_spur_dbc(out_edges[(out_edges >= window[0]) & (out_edges <= window[1])], plan.T_REF)
     power = measure.supply_power(loop.time, corner.vdd, loop["i(vdda)"], *window)
 
-    np.savetxt(folder / "ring_points.txt",
-               [(point.band, point.gain, point.code, point.frequency) for point in ring.points.values()],
-               fmt=["%d", "%d", "%d", "%.6e"], header="band, gain code, DAC code, frequency (Hz) from the ring runs")
-    np.savetxt(folder / "timing_error.txt", np.column_stack([paired, error]),
-               header=f"reference edge (s), divider minus reference (s); detector offset {offset:.4e} s; "
-                      f"phase step {plan.PHASE_STEP:.4e} s")
+    write_timing_error(folder / "timing_error.txt", paired, error, offset)
+    # what the model takes from this run; without flip points the model
+    # part fails on its own, after the figures of this run
+    start_state["steady"] = steady_cycles(loop, paired, error, corner.vdd)
+    ups, parked = loop_decisions(loop, paired, corner.vdd)
+    try:
+        in_loop = loop_flips(error, ups, parked)
+        start_state.update({"loop_late": in_loop.late, "loop_early": in_loop.early})
+        say(f"the loop's own decisions flip down to up at {in_loop.late * 1e12:.2f} ps and up to down at "
+            f"{in_loop.early * 1e12:.2f} ps (run loop), against {flips.late * 1e12:.2f} and "
+            f"{flips.early * 1e12:.2f} ps in the detector runs")
+    except measure.MeasurementError as failure:
+        say(f"no flip points from the loop's decisions: {failure}")
+    (folder / START_FILE).write_text(json.dumps(start_state, indent=1) + "\n")
     say("timing error per cycle (ps): " + " ".join(f"{value * 1e12:.1f}" for value in error))
     # The divider's first period after reset is partial, so the first
     # decision is left out of the start's alignment.
@@ -565,6 +692,282 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
             "offset_ps": offset * 1e12, "ring_cpu_s": ledger.part("ring"), "detector_cpu_s": ledger.part("detector"),
             "count_cpu_s": ledger.part("count"), "loop_cpu_s": loop.cpu_seconds, "bench_cpu_s": ledger.total,
             "error_ps": error * 1e12}
+
+# ----------------------------------------------------------------------------
+# Model of the same loop
+# ----------------------------------------------------------------------------
+# The behavioural oscillator turns at f_out/N, where the trapezoidal rule's
+# phase error, (omega h)^2 / 12, is 3 ppm at the transistor deck's 4 ps
+# step. Each model run prints the error it measured at the held code.
+MODEL_STEP = 4e-12
+# The detector's bridges see a crossing only at the next time point, and at
+# 4 ps steps the model's flip points moved by up to 2 ps. The model run
+# therefore takes a time point every 1 ps across the part of each cycle
+# where ref and div cross at the detector.
+MODEL_GUARD = (5e-12, 85e-12, 1e-12)
+MODEL_CHECK = (0.3e-9, 4.0e-9)  # held code and pump off: the oscillator's own frequency
+MODEL_FIGURES = ("step_err_pct", "step_err_cycle", "model_start_ps", "model_osc_ppm", "model_pump_ratio",
+                 "model_krel_ppm", "model_cpu_s")
+
+
+def guard_points(edges, start=MODEL_GUARD[0], stop=MODEL_GUARD[1], spacing=MODEL_GUARD[2]):
+    """A source of 0 V with a corner every `spacing` from start to stop after each reference edge.
+
+    Each corner is a breakpoint, so the model run takes time points there.
+    """
+    times = sorted({round(edge + offset, 15) for edge in edges
+                    for offset in np.arange(start, stop + spacing / 2, spacing)})
+    return loopdeck._pwl("guard", ["0 0"] + [f"{when:.9e} 0" for when in times if when > 0]) + \
+        ["rguard guard_src 0 1k"]
+
+
+def read_ring_points(path):
+    """(band, gain code, DAC code) to frequency from a ring_points.txt the bench wrote."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    if data.shape[0] == 0 or data.shape[1] != 4 or not np.all(np.isfinite(data)) or np.any(data[:, 3] <= 0):
+        raise measure.MeasurementError(f"{path}: not rows of band, gain code, DAC code and a positive frequency")
+    return {(int(band), int(gain), int(code)): float(frequency) for band, gain, code, frequency in data}
+
+
+def read_timing_error(path):
+    """Reference edges, timing errors, detector offset and phase step from a timing_error.txt the bench wrote."""
+    path = Path(path)
+    try:
+        header = path.read_text().split("\n", 1)[0]
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    found = {name: re.search(rf"{name} (\S+) s", header) for name in ("detector offset", "phase step")}
+    if not all(found.values()):
+        raise measure.MeasurementError(f"{path}: the header gives no detector offset or phase step")
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise measure.MeasurementError(f"{path}: not rows of a reference edge and a timing error")
+    return data[:, 0], data[:, 1], float(found["detector offset"].group(1)), float(found["phase step"].group(1))
+
+
+def ring_law(points, band, gain, counted, count_code):
+    """Frequency against DAC code at the loop's band and gain code, as f_zero (1 + k code).
+
+    The slope is the ring runs' K_rel at the gain band times the band's
+    middle frequency, as the bench's preset takes it, and the line passes
+    through the count at its code:
+        f(c) = f_count + K_rel f_mid (c - c_count)
+    """
+    low, high = KREL_CODES
+    try:
+        f_low, f_high = points[(GAIN_BAND, gain, low)], points[(GAIN_BAND, gain, high)]
+        if (band, gain, BAND_CODE) in points:
+            middle = points[(band, gain, BAND_CODE)]
+        else:
+            middle = (points[(band, gain, low)] + points[(band, gain, high)]) / 2
+    except KeyError as missing:
+        raise measure.MeasurementError(f"no ring point {missing}") from None
+    krel = (f_high - f_low) / (high - low) / ((f_low + f_high) / 2)
+    slope = krel * middle
+    if not slope > 0 or not counted > 0:
+        raise measure.MeasurementError("the ring's slope and the count must be positive")
+    f_zero = counted - slope * count_code
+    if not f_zero > 0:
+        raise measure.MeasurementError(f"the ring's line reaches zero above code 0 ({f_zero:.4g} Hz)")
+    return f_zero, slope / f_zero, krel
+
+
+def cycle_response(times, errors, offset, step_time, period=plan.T_REF):
+    """Timing error less the offset for each reference cycle from the step on, keyed by cycle number."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or len(times) == 0:
+        raise measure.MeasurementError("the edges and errors must be equal lists")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors)) and np.isfinite(offset)):
+        raise measure.MeasurementError("a timing error or edge is not a number")
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasurementError("the reference edges do not rise")
+    position = (times - step_time) / period
+    after = position > -0.5
+    cycles = np.rint(position[after]).astype(int)
+    if len(cycles) == 0:
+        raise measure.MeasurementError("no reference edge at or after the step")
+    if np.any(np.abs(position[after] - cycles) > 0.25):
+        raise measure.MeasurementError("a reference edge lies off the reference period")
+    if cycles[0] != 0 or np.any(np.diff(cycles) != 1):
+        raise measure.MeasurementError("the response misses a cycle from the step on")
+    return dict(zip(cycles.tolist(), (errors[after] - offset).tolist()))
+
+
+def step_error_pct(transistor, model, step_time, step, period=plan.T_REF):
+    """Largest cycle-by-cycle difference of two step responses as a share of the step, and its cycle.
+
+    transistor and model are each (reference edges, timing errors, offset),
+    and each response is taken from its own offset:
+        e(k) = max | (t_T(k) - o_T) - (t_M(k) - o_M) | / |step|
+    over every cycle k from the step to the end of the runs.
+    """
+    if not step:
+        raise measure.MeasurementError("the phase step is zero")
+    first = cycle_response(*transistor, step_time, period)
+    second = cycle_response(*model, step_time, period)
+    if set(first) != set(second):
+        raise measure.MeasurementError(f"the responses cover {len(first)} and {len(second)} cycles after the step")
+    differences = {cycle: abs(first[cycle] - second[cycle]) for cycle in first}
+    worst = max(differences, key=differences.get)
+    return differences[worst] / abs(step) * 100, worst
+
+
+def oscillator_phase(time_axis, i, q):
+    """Unwrapped angle of the behavioural oscillator in radians."""
+    return np.unwrap(np.arctan2(q, i))
+
+
+def mean_turn_rate(time_axis, angle, start, stop):
+    """Mean frequency of an angle between two times, in Hz."""
+    if not time_axis[0] <= start < stop <= time_axis[-1]:
+        raise measure.MeasurementError(f"{start:.4g} to {stop:.4g} s lies outside the run")
+    ends = np.interp([start, stop], time_axis, angle)
+    return (ends[1] - ends[0]) / (2 * np.pi * (stop - start))
+
+
+def pump_ratio(corner, folder, code, kp, ledger):
+    """Steered step over kp/8 DAC steps at code, from operating points of the transistor bias, DAC, pump and filter."""
+    from flotik import cpbench, dacbench
+    labels, settings = cpbench.point_settings((code,), (kp,))
+    driven = loopdeck._code_names("d", 10) + ["up", "upb"]
+    body = "\n".join([loopdeck._head(corner, "pump against the DAC step at the loop's code", [corner.netlist])]
+                     + dacbench.indexed_pins(corner.vdd, settings, driven) + cpbench.blocks(True)) + "\n"
+    points = dacbench.solve(body, labels, {"vctl": "v(vctl)"}, folder, "model_pump")
+    errors, _ = cpbench.ratio_errors({label: points.values[label]["vctl"] for label in labels}, (code,), (kp,))
+    ledger.runs.append(("model_pump", "model", points.cpu_seconds))
+    ratio = 1 + errors[code, kp] / 100
+    say(f"pump ratio at code {code}, kp {kp}/8: {ratio:.4f} of kp/8 DAC steps ({points.cpu_seconds:.1f} s CPU, "
+        "operating points model_pump)")
+    return ratio
+
+
+def load_start(folder):
+    path = Path(folder) / START_FILE
+    try:
+        state = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    missing = {"corner", "band", "gain", "kp", "modulus", "preset", "count_code", "counted", "offset",
+               "loop_late", "loop_early", "steady",
+               "ref_edges", "release", "load_until", "stop", "run_at", "first"} - set(state)
+    if missing:
+        raise measure.MeasurementError(f"{path}: no {' '.join(sorted(missing))}")
+    return state
+
+
+def model_loop(corner, folder, saved, max_step=MODEL_STEP):
+    """Fit the behavioural loop to a transistor run of this corner, run it on the same start and step, compare."""
+    from flotik import swaps
+    own_before = time.process_time()
+    ledger = Ledger()
+    state = load_start(saved)
+    if state["corner"] != corner.name:
+        raise measure.MeasurementError(f"the transistor run in {saved} is at {state['corner']}, not {corner.name}")
+    points = read_ring_points(Path(saved) / "ring_points.txt")
+    transistor = read_timing_error(Path(saved) / "timing_error.txt")
+    scale = 2 ** plan.FRACTION_BITS
+    band, gain, kp, preset = state["band"], state["gain"], state["kp"], state["preset"]
+    head = state.get("head", 2)
+    edges = state["ref_edges"]
+    step_time = edges[head + STEADY_CYCLES]
+    if abs(transistor[3] - plan.PHASE_STEP) > 1e-15 or abs(edges[head + STEADY_CYCLES] - edges[head + STEADY_CYCLES - 1]
+                                                          - plan.T_REF - plan.PHASE_STEP) > 1e-15:
+        raise measure.MeasurementError("the transistor run's phase step is not the bench's")
+
+    # fit
+    f_zero, krel_zero, krel = ring_law(points, band, gain, state["counted"], state["count_code"])
+    ratio = pump_ratio(corner, folder, preset // scale, kp, ledger)
+    # The count ends while the ring still settles after run, so the law is
+    # moved to the frequency that the locked cycles before the step ran at.
+    shift = settled_offset(state["steady"], f_zero, krel_zero, kp / 8 * ratio)
+    say(f"the transistor loop's cycles before the step ran {shift / f_zero * 1e6:+.1f} ppm from the law through "
+        f"the count (run loop)")
+    f_zero, krel_zero = f_zero + shift, krel_zero * f_zero / (f_zero + shift)
+    # The detector takes its flip points from the transistor loop's own
+    # decisions, which lie later than the detector runs' (notes on the loop).
+    flips = DetectorFlips(state["loop_late"], state["loop_early"])
+    start_offset = state["offset"]
+    if flips.late < flips.early:
+        raise measure.MeasurementError("the detector's down-to-up flip lies before its up-to-down flip")
+    # Both flip points are delays after the div sense delay, which must keep
+    # every bridge delay above zero.
+    sense = 1e-12 + max(0.0, -flips.early)
+    parameters = {"beh_fzero": f"{f_zero:.9e}", "beh_krel": f"{krel_zero:.9e}", "beh_ratio": str(N_RATIO),
+                  "beh_pump": f"{ratio:.6f}", "beh_early": f"{flips.early:.6e}", "beh_late": f"{flips.late:.6e}",
+                  "beh_sense": f"{sense:.6e}"}
+    say(f"model fit at {corner.name}: f = {f_zero / 1e9:.6f} GHz (1 + {krel_zero * 1e6:.3f} ppm x code) from the count "
+        f"({state['counted'] / 1e9:.5f} GHz at code {state['count_code']}) and K_rel {krel * 1e6:.1f} ppm per code "
+        f"at band {GAIN_BAND}; f at the preset {(f_zero * (1 + krel_zero * preset / scale)) / 1e9:.5f} GHz; "
+        f"pump {ratio:.4f} x {kp}/8 DAC units; detector flips at {flips.early * 1e12:.2f} and "
+        f"{flips.late * 1e12:.2f} ps")
+
+    codes = loopdeck.Codes(band, gain, kp, state["modulus"])
+    half = corner.vdd / 2
+    oscillator = ["v(xpll.xring.i)", "v(xpll.xring.q)"]
+
+    # Alignment: the same deck up to the first aligned edge. No edge is
+    # decided before it, so the oscillator's start angle shifts every
+    # divider edge alike, and one run finds the angle that puts the first
+    # aligned edge at the offset.
+    stop = state["first"] + 0.5e-9
+    timing = loopdeck.LoopTiming(edges[:head], state["release"], state["load_until"], stop, run_at=state["run_at"])
+    parts, extra = swaps.compose(0, folder, parameters, 0.0, name="model_netlist.sp")
+    extra += guard_points(edges[:head])
+    align = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, saves=["v(ref)", "v(div)"] + oscillator,
+                                           parts=parts, extra=extra, max_step=max_step), folder, "model_align", stop)
+    ledger.add(align, "model alignment run", "model")
+    angle = oscillator_phase(align.time, align["v(xpll.xring.i)"], align["v(xpll.xring.q)"])
+    held = mean_turn_rate(align.time, angle, *MODEL_CHECK) * N_RATIO
+    expected = f_zero * (1 + krel_zero * (preset // scale))
+    osc_ppm = (held / expected - 1) * 1e6
+    ref_cross = measure.crossings(align.time, align["v(ref)"], half, "rise")
+    ref_delay = float(np.mean([ref_cross[ref_cross > edge][0] - edge for edge in edges[:head]]))
+    div_cross = measure.crossings(align.time, align["v(div)"], half, "rise")
+    aim = state["first"] + ref_delay + start_offset
+    nearest = div_cross[np.argmin(np.abs(div_cross - aim))]
+    rate = mean_turn_rate(align.time, angle, nearest - 1e-9, nearest)
+    if abs(nearest - aim) > 0.5 / rate:
+        raise measure.MeasurementError("model_align: no divider edge within half a period of the aim")
+    phase = float(-2 * np.pi * rate * (aim - nearest))
+    say(f"model oscillator at code {preset // scale}: {held / 1e9:.6f} GHz, {osc_ppm:+.2f} ppm from the fit "
+        f"(run model_align); reference path {ref_delay * 1e12:.1f} ps; start angle {phase:.4f} rad moves the "
+        f"divider edge by {(aim - nearest) * 1e12:.2f} ps")
+
+    # the loop on the model, every edge and pin as in the transistor run
+    timing = loopdeck.LoopTiming(edges, state["release"], state["load_until"], state["stop"], run_at=state["run_at"])
+    parts, extra = swaps.compose(0, folder, parameters, phase, name="model_netlist.sp")
+    extra += guard_points(edges)
+    saves = ["v(ref)", "v(div)", "v(vctl)", "v(up)"] + oscillator
+    loop = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, saves=saves, parts=parts, extra=extra,
+                                          max_step=max_step), folder, "model_loop", state["stop"])
+    ledger.add(loop, f"model loop run finished ({loop.wall_seconds:.0f} s wall)", "model")
+    _, paired, error = loop_timing_error(loop, half, edges[head - 1])
+    write_timing_error(Path(folder) / "model_timing_error.txt", paired, error, start_offset)
+
+    # compare, each response from the offset its start was aligned at
+    model = (paired, error, start_offset)
+    share, cycle = step_error_pct(transistor[:3], model, step_time, plan.PHASE_STEP)
+    ours, theirs = cycle_response(*model, step_time), cycle_response(*transistor[:3], step_time)
+    rows = [(k, theirs[k] * 1e12, ours[k] * 1e12, (ours[k] - theirs[k]) * 1e12) for k in sorted(ours)]
+    np.savetxt(Path(folder) / "step_response.txt", rows, fmt=["%d", "%.4f", "%.4f", "%.4f"],
+               header="cycle from the step; timing error less the detector offset (ps): transistor run loop, "
+                      "model run model_loop, model less transistor")
+    before = {}
+    for name, (times, errors, offset) in (("transistor", transistor[:3]), ("model", model)):
+        # the first cycle's divider period is partial in the transistor run, so it is left out of both
+        values = (np.asarray(errors)[np.asarray(times) < step_time][1:] - offset) * 1e12
+        before[name] = values
+        say(f"{name} timing error before the step, from the offset: {values.min():.2f} to {values.max():.2f} ps")
+    say("model less transistor per cycle from the step (ps): " + " ".join(f"{row[3]:.1f}" for row in rows))
+    own = time.process_time() - own_before
+    say(f"model CPU time: {ledger.summary(('model',))}; "
+        f"the model part's own Python {own:.0f} s")
+    return {"step_err_pct": share, "step_err_cycle": cycle, "model_start_ps": float(np.max(np.abs(before["model"]))),
+            "model_osc_ppm": osc_ppm, "model_pump_ratio": ratio, "model_krel_ppm": krel * 1e6,
+            "model_cpu_s": ledger.total + own}
 
 
 def run_command(entry, what):

@@ -9,6 +9,7 @@ The last stage (7) is the whole transistor loop of the loop bench.
 """
 
 import argparse
+import math
 import re
 from pathlib import Path
 
@@ -29,32 +30,48 @@ OSCILLATOR = ROOT / "build" / "model" / "qosc.osdi"
 def _behavioural_blocks():
     text = BEHAVIOURAL.read_text()
     blocks = {name: body for body, name in re.findall(r"(?ms)^(\.subckt (\w+) .*?^\.ends \2)\s*$", text)}
-    parameters = re.findall(r"(?m)^\.param beh_.*$", text)
+    parameters = {}
+    for line in re.findall(r"(?m)^\.param (beh_.*)$", text):
+        for word in line.split():
+            name, value = word.split("=", 1)
+            parameters[name] = value
     return blocks, parameters
 
 
-def compose(stage, folder):
-    """Netlist and includes for a stage: the first `stage` blocks of SWAP_ORDER are transistors."""
+def compose(stage, folder, parameters=None, phase=0.0, name="stage_netlist.sp"):
+    """Netlist and includes for a stage: the first `stage` blocks of SWAP_ORDER are transistors.
+
+    parameters overrides the behavioural file's beh_ values, and phase is the
+    starting angle of the behavioural oscillator in radians.
+    """
     transistors = set(SWAP_ORDER[:stage])
-    behavioural, parameters = _behavioural_blocks()
-    lines = list(parameters)
+    behavioural, defaults = _behavioural_blocks()
+    values = {**defaults, **(parameters or {})}
+    unknown = set(values) - set(defaults)
+    if unknown:
+        raise ValueError(f"no behavioural parameter {' '.join(sorted(unknown))}")
+    lines = [f".param {key}={value}" for key, value in values.items()]
     for block in SWAP_ORDER:
         if block in transistors:
             for leaf in LEAVES.get(block, [block]):
                 lines.append((ROOT / "spice" / f"{leaf}.sp").read_text())
+        elif block == "divider" and "ring" in transistors:
+            # a transistor ring runs at f_out, so its divider must count
+            lines.append(behavioural["divider_count"].replace("divider_count", "divider"))
         else:
             lines += [behavioural[part] for part in BEHAVIOURAL_PARTS.get(block, [block])]
     lines.append((ROOT / "spice" / "lpf.sp").read_text())
-    # the clock gate has no stand-in and stays transistors in every stage
-    if "clkgate" not in behavioural and (ROOT / "spice" / "clkgate.sp").exists():
-        lines.append((ROOT / "spice" / "clkgate.sp").read_text())
-    netlist = Path(folder) / "stage_netlist.sp"
+    # The whole model takes the behavioural clock gate, and every swap stage
+    # the transistor one, as the loop bench's clkout figures do.
+    lines.append(behavioural["clkgate"] if stage == 0 else (ROOT / "spice" / "clkgate.sp").read_text())
+    netlist = Path(folder) / name
+    netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text("\n".join(lines) + "\n")
     parts = [netlist] + [ROOT / "spice" / PARENTS[block] for block in ("ring", "divider") if block in transistors]
     parts.append(ROOT / "spice" / "pll.sp")
     extra = [".control", f"pre_osdi {OSCILLATOR}", ".endc"]
     if "ring" not in transistors:
-        extra.append(".ic v(xpll.xring.i)=1 v(xpll.xring.q)=0")
+        extra.append(f".ic v(xpll.xring.i)={math.cos(phase):.12f} v(xpll.xring.q)={math.sin(phase):.12f}")
     return parts, extra
 
 

@@ -2,6 +2,8 @@
 # test_loopbench.py  Settle, window and detector measurements
 # ============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -273,3 +275,216 @@ def test_aligned_start_refuses_too_few_edges():
         loopbench.aligned_start([8e-9], 40e-12, 6e-9)
     with pytest.raises(MeasurementError):
         loopbench.aligned_start([4e-9, 5e-9], 40e-12, 6e-9)
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = loopbench.plan.T_REF
+STEP_AT = 30e-9
+
+
+def response(values, offset=26e-12, before=4, skew=20e-12):
+    """Reference edges and timing errors: `before` steady cycles, then values (s) from the step on."""
+    errors = np.concatenate([np.full(before, offset), offset + np.asarray(values, dtype=float)])
+    times = STEP_AT + skew + PERIOD * (np.arange(len(errors)) - before)
+    return times, errors, offset
+
+
+SETTLING = -10e-12 + 0.72e-12 * np.arange(20)
+
+
+def test_step_error_of_equal_responses_is_zero():
+    share, _ = loopbench.step_error_pct(response(SETTLING), response(SETTLING), STEP_AT, 10e-12)
+    assert share == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_known_largest_difference_in_both_orders():
+    model = SETTLING.copy()
+    model[3] += 1.0e-12
+    model[11] -= 2.5e-12
+    model[17] += 1.5e-12
+    for first, second in ((SETTLING, model), (model, SETTLING)):
+        share, cycle = loopbench.step_error_pct(response(first), response(second), STEP_AT, 10e-12)
+        assert share == pytest.approx(25.0, rel=1e-9)
+        assert cycle == 11
+
+
+def test_step_error_takes_each_response_from_its_own_offset():
+    # a model locked 7 ps later with the same response agrees exactly
+    share, _ = loopbench.step_error_pct(response(SETTLING), response(SETTLING, offset=33e-12), STEP_AT, 10e-12)
+    assert share == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_sees_a_response_one_cycle_late():
+    late = np.concatenate([[0.0], SETTLING[:-1]])
+    share, cycle = loopbench.step_error_pct(response(SETTLING), response(late), STEP_AT, 10e-12)
+    # the step itself arrives a cycle late: 10 ps against 0 in the step cycle
+    assert share == pytest.approx(100.0, rel=1e-9)
+    assert cycle == 0
+
+
+def test_step_error_catches_a_swapped_sign():
+    share, cycle = loopbench.step_error_pct(response(SETTLING), response(-SETTLING), STEP_AT, 10e-12)
+    assert share == pytest.approx(200.0, rel=1e-9)
+    assert cycle == 0
+    # the sign of the step itself does not change the share
+    share, _ = loopbench.step_error_pct(response(SETTLING), response(-SETTLING), STEP_AT, -10e-12)
+    assert share == pytest.approx(200.0, rel=1e-9)
+
+
+def test_step_error_leaves_out_the_cycles_before_the_step():
+    times, errors, offset = response(SETTLING)
+    errors = errors.copy()
+    errors[1] += 5e-12
+    share, _ = loopbench.step_error_pct((times, errors, offset), response(SETTLING), STEP_AT, 10e-12)
+    assert share == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_refuses_unequal_or_broken_responses():
+    with pytest.raises(MeasurementError):
+        loopbench.step_error_pct(response(SETTLING), response(SETTLING[:-1]), STEP_AT, 10e-12)
+    times, errors, offset = response(SETTLING)
+    with pytest.raises(MeasurementError):
+        loopbench.step_error_pct((np.delete(times, 9), np.delete(errors, 9), offset), response(SETTLING),
+                                 STEP_AT, 10e-12)
+    broken = errors.copy()
+    broken[7] = np.nan
+    with pytest.raises(MeasurementError):
+        loopbench.step_error_pct((times, broken, offset), response(SETTLING), STEP_AT, 10e-12)
+    with pytest.raises(MeasurementError):
+        loopbench.step_error_pct((times + PERIOD / 2, errors, offset), response(SETTLING), STEP_AT, 10e-12)
+    with pytest.raises(MeasurementError):
+        loopbench.step_error_pct((times[:3], errors[:3], offset), response(SETTLING), STEP_AT, 10e-12)
+    with pytest.raises(MeasurementError):
+        loopbench.step_error_pct(response(SETTLING), response(SETTLING), STEP_AT, 0.0)
+
+
+def test_read_timing_error_of_a_bench_file():
+    times, errors, offset, step = loopbench.read_timing_error(CASES / "timing_error_tt.txt")
+    assert offset == pytest.approx(26.1e-12)
+    assert step == pytest.approx(10e-12)
+    assert len(times) == len(errors) == 6
+    assert errors[4] == pytest.approx(16.1e-12)
+
+
+def test_read_timing_error_refuses_a_garbled_or_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        loopbench.read_timing_error(CASES / "timing_error_garbled.txt")
+    # no phase step in the header
+    with pytest.raises(MeasurementError):
+        loopbench.read_timing_error(CASES / "timing_error_old.txt")
+    with pytest.raises(MeasurementError):
+        loopbench.read_timing_error(tmp_path / "timing_error.txt")
+
+
+def test_ring_law_passes_through_the_count_with_the_ring_runs_slope():
+    points = loopbench.read_ring_points(CASES / "loop_ring_points.txt")
+    f_zero, k, krel = loopbench.ring_law(points, 10, 2, 4.99849e9, 586)
+    # K_rel at band 8, gain code 2, from its chord
+    assert krel == pytest.approx((4.782918e9 - 4.099896e9) / 512 / ((4.782918e9 + 4.099896e9) / 2), rel=1e-12)
+    assert f_zero * (1 + k * 586) == pytest.approx(4.99849e9, rel=1e-12)
+    slope = f_zero * k
+    assert slope == pytest.approx(krel * 4.890878e9, rel=1e-12)
+    # one code up moves the ring by about 300 ppm of its middle frequency
+    assert 1.4e6 < slope < 1.5e6
+
+
+def test_ring_law_takes_the_band_middle_from_the_krel_codes():
+    points = {(8, 1, 256): 4.0e9, (8, 1, 768): 4.6e9, (9, 1, 256): 4.2e9, (9, 1, 768): 4.8e9}
+    f_zero, k, krel = loopbench.ring_law(points, 9, 1, 4.5e9, 512)
+    assert f_zero * k == pytest.approx(krel * 4.5e9, rel=1e-12)
+
+
+def test_ring_law_refuses_missing_points_or_a_falling_ring():
+    points = loopbench.read_ring_points(CASES / "loop_ring_points.txt")
+    with pytest.raises(MeasurementError):
+        loopbench.ring_law(points, 10, 1, 5e9, 586)
+    falling = dict(points)
+    falling[(8, 2, 768)] = 4.0e9
+    with pytest.raises(MeasurementError):
+        loopbench.ring_law(falling, 10, 2, 5e9, 586)
+
+
+def test_read_ring_points_refuses_a_garbled_or_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        loopbench.read_ring_points(CASES / "loop_ring_points_garbled.txt")
+    with pytest.raises(MeasurementError):
+        loopbench.read_ring_points(tmp_path / "ring_points.txt")
+
+
+def test_mean_turn_rate_of_a_known_oscillator():
+    time_axis = np.linspace(0, 10e-9, 20001)
+    angle = loopbench.oscillator_phase(time_axis, np.cos(2 * np.pi * 250e6 * time_axis),
+                                       np.sin(2 * np.pi * 250e6 * time_axis))
+    assert loopbench.mean_turn_rate(time_axis, angle, 1e-9, 9e-9) == pytest.approx(250e6, rel=1e-9)
+    # turning the other way gives a negative rate
+    angle = loopbench.oscillator_phase(time_axis, np.cos(2 * np.pi * 250e6 * time_axis),
+                                       -np.sin(2 * np.pi * 250e6 * time_axis))
+    assert loopbench.mean_turn_rate(time_axis, angle, 1e-9, 9e-9) == pytest.approx(-250e6, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        loopbench.mean_turn_rate(time_axis, angle, 1e-9, 11e-9)
+
+
+def test_load_start_refuses_a_missing_or_short_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        loopbench.load_start(tmp_path)
+    (tmp_path / loopbench.START_FILE).write_text('{"corner": "tt", "band": 10}')
+    with pytest.raises(MeasurementError):
+        loopbench.load_start(tmp_path)
+
+
+def test_loop_flips_between_the_errors_that_stayed_and_turned():
+    errors = np.array([25.0, 26.0, 27.0, 28.0, 29.0, 29.6, 29.0, 28.4, 27.8, 27.4, 28.0, 29.2, 29.8, 29.0]) * 1e-12
+    ups = np.array([0, 0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 1, 1], dtype=bool)
+    flips = loopbench.loop_flips(errors, ups, parked=False)
+    # stayed down up to 29.2, turned up from 29.6; stayed up down to 27.8, turned down at 27.4
+    assert flips.late == pytest.approx(29.4e-12, abs=1e-16)
+    assert flips.early == pytest.approx(27.6e-12, abs=1e-16)
+    assert flips.offset == pytest.approx(28.5e-12, abs=1e-16)
+
+
+def test_loop_flips_uses_the_parked_decision_for_the_first_cycle():
+    errors = np.array([20.0, 21.0, 30.0, 31.0, 20.0]) * 1e-12
+    ups = np.array([0, 0, 1, 1, 0], dtype=bool)
+    # parked up, so the first cycle turned down at 20 ps
+    assert loopbench.loop_flips(errors, ups, parked=True).early == pytest.approx(25.5e-12, abs=1e-16)
+    # parked down and never back down, so no up-to-down flip is seen
+    with pytest.raises(MeasurementError):
+        loopbench.loop_flips(errors[:4], ups[:4], parked=False)
+
+
+def test_loop_flips_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        loopbench.loop_flips([1e-12, 2e-12], [True], parked=False)
+    with pytest.raises(MeasurementError):
+        loopbench.loop_flips([1e-12, np.nan, 3e-12], [False, True, True], parked=False)
+
+
+def test_settled_offset_known_answer():
+    f_zero, k = 4.0e9, 250e-6
+    law = lambda code: f_zero * (1 + k * code)
+    # a cycle at code 500 with no pump, and one at 501 up a quarter of the cycle with 1.25 codes of pump
+    codes = [(500.0, 0.0), (501.0, 0.25)]
+    ran = [law(500.0) + 2e5, law(501.0 + 0.25 * 1.25) + 4e5]
+    rows = [[code, up, 20 / f - PERIOD] for (code, up), f in zip(codes, ran)]
+    assert loopbench.settled_offset(rows, f_zero, k, 1.25) == pytest.approx(3e5, rel=1e-6)
+
+
+def test_settled_offset_refuses_garbled_rows():
+    with pytest.raises(MeasurementError):
+        loopbench.settled_offset([], 4e9, 250e-6, 1.25)
+    with pytest.raises(MeasurementError):
+        loopbench.settled_offset([[500.0, 0.0]], 4e9, 250e-6, 1.25)
+
+
+def test_guard_points_cover_each_edge_window():
+    lines = loopbench.guard_points([1e-9, 5e-9], 5e-12, 8e-12, 1e-12)
+    text = " ".join(lines)
+    for edge in (1e-9, 5e-9):
+        for offset in (5e-12, 6e-12, 7e-12, 8e-12):
+            assert f"{edge + offset:.9e} 0" in text
+    assert f"{1e-9 + 9e-12:.9e}" not in text
+    assert lines[-1].startswith("rguard guard_src 0")
