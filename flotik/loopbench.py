@@ -914,7 +914,7 @@ def model_loop(corner, folder, saved, max_step=MODEL_STEP):
     # aligned edge at the offset.
     stop = state["first"] + 0.5e-9
     timing = loopdeck.LoopTiming(edges[:head], state["release"], state["load_until"], stop, run_at=state["run_at"])
-    parts, extra = swaps.compose(0, folder, parameters, 0.0, name="model_netlist.sp")
+    parts, extra = swaps.compose(0, folder, parameters, 0.0, name="model_netlist.sp", model=True)
     extra += guard_points(edges[:head])
     align = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, saves=["v(ref)", "v(div)"] + oscillator,
                                            parts=parts, extra=extra, max_step=max_step), folder, "model_align", stop)
@@ -938,7 +938,7 @@ def model_loop(corner, folder, saved, max_step=MODEL_STEP):
 
     # the loop on the model, every edge and pin as in the transistor run
     timing = loopdeck.LoopTiming(edges, state["release"], state["load_until"], state["stop"], run_at=state["run_at"])
-    parts, extra = swaps.compose(0, folder, parameters, phase, name="model_netlist.sp")
+    parts, extra = swaps.compose(0, folder, parameters, phase, name="model_netlist.sp", model=True)
     extra += guard_points(edges)
     saves = ["v(ref)", "v(div)", "v(vctl)", "v(up)"] + oscillator
     loop = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, saves=saves, parts=parts, extra=extra,

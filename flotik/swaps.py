@@ -38,12 +38,17 @@ def _behavioural_blocks():
     return blocks, parameters
 
 
-def compose(stage, folder, parameters=None, phase=0.0, name="stage_netlist.sp"):
+def compose(stage, folder, parameters=None, phase=0.0, name="stage_netlist.sp", model=False):
     """Netlist and includes for a stage: the first `stage` blocks of SWAP_ORDER are transistors.
 
-    parameters overrides the behavioural file's beh_ values, and phase is the
-    starting angle of the behavioural oscillator in radians.
+    The swap stages keep a behavioural ring at f_out with a counting divider,
+    so the loop bench's ring runs can count it. The model (stage 0 with
+    model set) turns its ring at f_out/N behind a passing divider and takes
+    the behavioural clock gate. parameters overrides the behavioural file's
+    beh_ values, and phase is the oscillator's starting angle in radians.
     """
+    if model and stage:
+        raise ValueError("the model has no transistor block")
     transistors = set(SWAP_ORDER[:stage])
     behavioural, defaults = _behavioural_blocks()
     values = {**defaults, **(parameters or {})}
@@ -51,19 +56,18 @@ def compose(stage, folder, parameters=None, phase=0.0, name="stage_netlist.sp"):
     if unknown:
         raise ValueError(f"no behavioural parameter {' '.join(sorted(unknown))}")
     lines = [f".param {key}={value}" for key, value in values.items()]
+    renamed = {} if model else {"ring": "ring_full", "divider": "divider_count"}
     for block in SWAP_ORDER:
         if block in transistors:
             for leaf in LEAVES.get(block, [block]):
                 lines.append((ROOT / "spice" / f"{leaf}.sp").read_text())
-        elif block == "divider" and "ring" in transistors:
-            # a transistor ring runs at f_out, so its divider must count
-            lines.append(behavioural["divider_count"].replace("divider_count", "divider"))
-        else:
-            lines += [behavioural[part] for part in BEHAVIOURAL_PARTS.get(block, [block])]
+            continue
+        for part in BEHAVIOURAL_PARTS.get(block, [block]):
+            source = renamed.get(part, part)
+            lines.append(behavioural[source].replace(f" {source} ", f" {part} ", 1)
+                         .replace(f".ends {source}", f".ends {part}"))
     lines.append((ROOT / "spice" / "lpf.sp").read_text())
-    # The whole model takes the behavioural clock gate, and every swap stage
-    # the transistor one, as the loop bench's clkout figures do.
-    lines.append(behavioural["clkgate"] if stage == 0 else (ROOT / "spice" / "clkgate.sp").read_text())
+    lines.append(behavioural["clkgate"] if model else (ROOT / "spice" / "clkgate.sp").read_text())
     netlist = Path(folder) / name
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text("\n".join(lines) + "\n")

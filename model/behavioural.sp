@@ -88,6 +88,15 @@ Bp p vss v = v(vdd, vss) - 0.15 + 0.15 * tanh(4 * v(i))
 Bn n vss v = v(vdd, vss) - 0.15 - 0.15 * tanh(4 * v(i))
 .ends ring
 
+* The swap stages' ring turns at f_out itself, for a counting divider.
+.subckt ring_full vdd vss en run vbn vbc b3 b2 b1 b0 g1 g0 p n
+.model beh_ring qosc f_zero=1 krel=1 volts_per_code=1 n_ratio=1
+Bctl ctl vss v = beh_fzero * (1 + beh_krel * v(vbc, vss) / beh_vcode) - 1
+Nosc ctl i q beh_ring
+Bp p vss v = v(vdd, vss) - 0.15 + 0.15 * tanh(4 * v(i))
+Bn n vss v = v(vdd, vss) - 0.15 - 0.15 * tanh(4 * v(i))
+.ends ring_full
+
 * ----------------------------------------------------------------------------
 * Buffer and divider
 * ----------------------------------------------------------------------------

@@ -10,9 +10,10 @@ Loop closure and block swap notes
 =========
 
 The loop was closed first with every block behavioural
-(``model/behavioural.sp``: a Verilog-A quadrature oscillator, an XSPICE
-flip-flop as detector, ideal pump and DAC currents, a fixed divider) and the
-integral path in d_cosim. ``python3 -m flotik.swaps --stage K`` then swaps
+(``model/behavioural.sp``: a Verilog-A quadrature oscillator at f_out, an
+XSPICE flip-flop as detector, ideal pump and DAC currents, a counting
+divider) and the integral path in d_cosim. The loop bench's own model
+(section 4) turns its oscillator at f_out/N instead. ``python3 -m flotik.swaps --stage K`` then swaps
 the first K blocks of bbpd, bias, dac, cp, ring (with vtoi), outbuf and
 divider for their transistors, and stage 7 is the loop bench itself. Each stage runs
 the same characterisation, alignment and loop as the loop bench.
@@ -850,3 +851,158 @@ the whole transistor loop runs at every corner. At the 1.5 to 2.4 times
 that a full pool costs, these stand for about 11 to 18 minutes alone,
 against the 15 of the budget. The plot of run tt.w2 is
 doc/plots/lock_tt.png.
+
+4. Model against the transistor loop
+====================================
+
+4.1 Model run
+-------------
+
+After its transistor loop run the bench fits the behavioural loop to what
+it measured at the same corner and runs it on the same start and phase
+step. The model deck is the loop deck itself, with the same bench pins,
+pin drivers, held DAC pins, reference edges and integral path in d_cosim,
+and with every analog block taken from ``model/behavioural.sp``. Its
+oscillator turns at f_out/N, where the trapezoidal rule's phase error is
+3 ppm at the 4 ps step limit, and the divider passes its edge on. The fit
+is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - law
+     - taken from
+   * - ring and vtoi
+     - f(c) = f_count + K_rel f_mid (c - c_count) + d_f, c the code on vctl
+     - K_rel at band 8 from the ring runs, f_mid of the chosen band, the
+       count at c_count, and d_f from the transistor loop's cycles before
+       the step (4.3)
+   * - DAC
+     - one unit of 200 nA / rscale a code into R_F
+     - the code on the pins
+   * - pump
+     - kp/8 units times r, steered by up and upb, off while run is low
+     - r from operating points of the transistor bias, DAC, pump, filter
+       and vtoi at the preset's code and the kept kp, as the cp bench
+       takes it (0.9999 at tt, 0.9919 at ss)
+   * - detector
+     - two flops sample div at the flip points after each reference edge,
+       and a JK flop keeps the last decision between them
+     - the flip points of the transistor loop's own decisions (4.3)
+
+The timing error is the same in both runs: the rising mid-rail crossing
+of div minus that of ref, both at the detector's pins, for every
+reference edge from the first aligned one. The model's oscillator starts
+at the angle that puts its divider edge at the transistor run's start,
+found by a short run of the same deck up to the first aligned edge. No
+decision is taken before that edge, so the angle moves every divider edge
+alike. Both responses are taken from the detector offset that the
+transistor run was aligned at, and the bench prints the timing error of
+each run before the step as the check of the common start. The figure is
+
+    step_err_pct = max over k of |e_T(k) - e_M(k)| / 10 ps x 100,
+
+over every cycle k from the step to the end of the run. The bench writes
+``model_timing_error.txt`` and ``step_response.txt`` (both responses and
+their difference a cycle) to its folder. ``python3 -m flotik.loopbench
+--corner C --model-only SAVED --folder F`` runs the model part alone
+against a transistor run saved in SAVED.
+
+4.2 Attempts at tt
+------------------
+
+Every attempt below ran against the transistor run tt.d1 (band 10, gain
+code 2, kp 10/8, preset 586.406, detector offset 26.14 ps). The worst
+cycle is counted from the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - model
+     - step_err_pct
+     - worst cycle
+     - model CPU (s)
+   * - tt.m1
+     - flip points of the detector runs, law through the count, 4 ps
+     - 68.4
+     - 29
+     - 87
+   * - tt.m2
+     - flip points of the loop's own decisions
+     - 44.9
+     - 11
+     - 82
+   * - tt.m3
+     - and the model's div edge kept 25 ps wide, so it is timed between
+       time points
+     - 40.2
+     - 11
+     - 113
+   * - tt.m4
+     - and the law moved to the cycles before the step
+     - 28.4
+     - 38
+     - 76
+   * - tt.m7
+     - as tt.m4 at a 1 ps step limit
+     - 26.7
+     - 14
+     - 312
+   * - tt.m8
+     - as tt.m4 at 4 ps with a time point every 0.5 ps where ref and div
+       cross
+     - 35.3
+     - 43
+     - 161
+   * - tt.m9
+     - as tt.m8 with a time point every 1 ps
+     - 28.9
+     - 14
+     - 125
+
+4.3 Findings
+------------
+
+The detector in the loop flips later than in the detector runs. Taken
+over a whole cycle, the transistor loop's decisions flip from down to up
+at 29.58 ps and from up to down at 27.89 ps in run tt.d1, against 27.39
+and 24.89 ps in its detector runs, and at 46.10 and 43.39 ps in run ss.d1
+against 40.55 and 38.55 ps. Near these points the latch often leaves up
+high for 1.5 to 2 ns of the cycle and then falls back, so the pump gets a
+part of its step. Running the detector runs at the loop's 4 ns period
+moved the offset by 0.5 ps, and loading up and upb with the transistor
+pump and bias moved it by under the fine sweep's 0.5 ps step, so neither
+is the cause, which was not found. The transistor loop therefore does not
+start at its own flip points, and before the step it drifts up by about
+0.3 ps a cycle. With the detector runs' flip points the model held at the
+offset and disagreed by 6.8 ps in the hold (run tt.m1).
+
+The count ends while the ring still settles after run (its halves 59 ppm
+apart at tt). The cycles before the step ran 40 ppm (tt) and 19 ppm (ss)
+above the law through the count, measured from their timing error, DAC
+code and share of the cycle spent up, and the model takes that shift.
+These cycles are not part of the figure.
+
+An XSPICE bridge sees a crossing only at the next time point. At 4 ps
+steps the model's own decisions flipped at 27.26 and 27.24 ps where 29.58
+and 27.89 ps were asked (run tt.m5), at a 1 ps step limit at 29.17 and
+27.52 ps (tt.m7), and with a time point every 1 ps from 5 to 85 ps after
+each reference edge at about 29.6 and 28.0 ps (tt.m8, 0.5 ps spacing).
+The bench keeps the 4 ps limit with those time points, which costs about
+half the CPU of the 1 ps limit.
+
+What remains is the settling slope and the phase of the hold's limit
+cycle. The model slews through the step about 0.2 ps a cycle faster and
+is 2.9 ps ahead 14 cycles after it (tt.m9). A regression of each cycle's
+frequency on its mean vctl in run tt.d1 gives 235 ppm a code, against
+300 ppm in the model run and the ring runs' chord at band 8, and the ring
+runs' DAC step shows the ring following vctl about 0.9 ns late. A
+diagnostic model run with K_rel set to 235 ppm (tt.k1, not kept, since
+that figure comes from the run the model is compared with) followed the
+slew within 1.1 ps to cycle 21 and gave 25.8%, the rest being the limit
+cycle. In the hold both loops dither over 2 to 3 ps with periods of 8 to
+11 cycles, and a small difference in the decisions moves the two cycles
+apart by up to their own swing. The ring's local gain at the lock code and
+its delay behind vctl, measured on transistors, are the next mends.
