@@ -1004,5 +1004,97 @@ that figure comes from the run the model is compared with) followed the
 slew within 1.1 ps to cycle 21 and gave 25.8%, the rest being the limit
 cycle. In the hold both loops dither over 2 to 3 ps with periods of 8 to
 11 cycles, and a small difference in the decisions moves the two cycles
-apart by up to their own swing. The ring's local gain at the lock code and
-its delay behind vctl, measured on transistors, are the next mends.
+apart by up to their own swing.
+
+The ring runs' DAC step from code 256 to 768 at band 8 also gives the
+ring's mean delay behind vctl, the area between the two scaled step
+responses: 0.65 ns at tt and 1.64 ns at ss. A first-order lag of that
+size in the behavioural vtoi (runs tt.l1 and ss.l1) left the slope of the
+settling unchanged and moved the hold's limit cycle, giving 35.3% at tt
+and 31.1% at ss, so it was not kept. Over the cycles after the step the
+transistor loop gains about 0.6 ps less in a cycle at code 587 than at
+586, and the model 1.0 to 1.2 ps, so the transistor ring follows the
+modulator's one-cycle code changes by only about half. The cause of that
+(the DAC's charge at each change of d0, or the ring's small-signal
+response) is the next thing to measure.
+
+4.4 Results
+-----------
+
+The whole bench ran once at each corner through ``signoff sim`` (tt at
+commit 5bbaa7e, whose model netlist is the same as that of 11df478, and
+ss and ff at 11df478), one corner at a time beside other simulations at
+load averages of 4.9 to 6.1 on 8 cores. Every figure is from the
+schematic (transistor run loop) or the model (model run model_loop), as
+named. The transistor figures equal those of runs tt.d1 and ss.d1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss
+     - ff
+   * - hold, last 32 cycles (ps), transistor
+     - 2.93
+     - 5.16
+     - 3.26
+   * - frequency error, last 16 cycles (ppm), transistor
+     - 27.4
+     - 1.5
+     - 0.5
+   * - reference spur (dBc), transistor
+     - -75.7
+     - -68.4
+     - -53.9
+   * - power (mW), transistor
+     - 2.01
+     - 2.30
+     - 1.85
+   * - detector offset (ps), detector runs
+     - 26.14
+     - 39.55
+     - 18.42
+   * - flip points of the loop's decisions (ps), transistor
+     - 27.89, 29.58
+     - 43.39, 46.10
+     - 18.48, 19.88
+   * - model start before the step, from the offset (ps)
+     - -1.55 to -0.55
+     - -0.92 to 0.21
+     - -0.77 to 0.92
+   * - transistor start before the step, from the offset (ps)
+     - -0.90 to -0.17
+     - -0.31 to 1.10
+     - -0.91 to 1.16
+   * - oscillator error at the held code (ppm), model
+     - -3.28
+     - -3.28
+     - -3.28
+   * - pump ratio at the kept kp
+     - 0.9999
+     - 0.9919
+     - 1.0017
+   * - step_err_pct (limit 20)
+     - 28.9
+     - 33.9
+     - 53.7
+   * - worst cycle after the step
+     - 14
+     - 43
+     - 11
+   * - CPU, model part (s)
+     - 115
+     - 122
+     - 109
+   * - CPU, bench (min)
+     - 26.1
+     - 26.8
+     - 28.0
+
+The agreement row is missed at every corner. At tt and ff the model slews
+through the step faster than the transistor loop (2.9 ps ahead at cycle
+14 at tt, 5.4 ps at cycle 11 at ff, where the transistor loop goes on
+falling for two cycles after the step), and at ss the two differ most in
+the phase of the hold's limit cycle (3.4 ps at cycle 43 after 1 to 2.4 ps
+through the settling).
