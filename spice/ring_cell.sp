@@ -55,17 +55,11 @@ Nclear_b3 vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja
 * The reference devices run in weak inversion, where 8 mV at common or the
 * DIBL of a 40 nm device as sum falls bends the current by a fifth over the
 * DAC range, so Nsel_en is wide and the reference devices are long.
-* vbn reaches the fixed part through Rvbn and Cvbn, which take the bias
-* noise off the fixed part above 3 MHz. The fixed part carries no signal
-* of the loop, and it follows vbn within 50 ns at a cold start.
-Rvbn        vbn    vbn_rc {4k*rscale}     ; 4k, its own noise under that of vbn below the pole
-Cvbn        vbn_rc vss    {12.5p*cscale}  ; 12.5 pF, 50 ns with Rvbn
-
 * The whole reference runs at eight times the current of the replica's, in
 * eight times the fins. Its shot noise reaches every leg through gate_base,
 * and at one eighth of the mirror ratio it carries one eighth of the noise
 * power. The densities, and so every level, stay those of the replica.
-Nref_fix    sum  vbn_rc common vss nmos_lvt l=160n nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  ; 80 fins, 64 uA fixed part at tt, long so sum's fall leaves it flat
+Nref_fix    sum  vbn common vss nmos_lvt l=160n nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  ; 80 fins, 64 uA fixed part at tt, long so sum's fall leaves it flat
 Nref_ctl    sum  vbc common vss nmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 64 fins, lowest gain code share, 80 nm against DIBL
 Nref_g0     ctl0 vbc common vss nmos_lvt l=80n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp}  ; 16 fins, adds a quarter of Nref_ctl
 Nsel_g0     sum  g0  ctl0   vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp}  ; 16 fins, series switch outside the tail path
@@ -128,6 +122,5 @@ Cctl1      ctl1      vss {0.15f*cscale*wire}
 Cg0b       g0b       vss {0.15f*cscale*wire}
 Cg1b       g1b       vss {0.15f*cscale*wire}
 Ccommon    common    vss {0.15f*cscale*wire}
-Cvbn_rc    vbn_rc    vss {0.15f*cscale*wire}
 
 .ends ring_cell
