@@ -55,26 +55,22 @@ Nclear_b3 vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja
 * The reference devices run in weak inversion, where 8 mV at common or the
 * DIBL of a 40 nm device as sum falls bends the current by a fifth over the
 * DAC range, so Nsel_en is wide and the reference devices are long.
-* The whole reference runs at eight times the current of the replica's, in
-* eight times the fins. Its shot noise reaches every leg through gate_base,
-* and at one eighth of the mirror ratio it carries one eighth of the noise
-* power. The densities, and so every level, stay those of the replica.
-Nref_fix    sum  vbn common vss nmos_lvt l=160n nfin=80 asej={80*ja} adej={80*ja} psej={80*jp} pdej={80*jp}  ; 80 fins, 64 uA fixed part at tt, long so sum's fall leaves it flat
-Nref_ctl    sum  vbc common vss nmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 64 fins, lowest gain code share, 80 nm against DIBL
-Nref_g0     ctl0 vbc common vss nmos_lvt l=80n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp}  ; 16 fins, adds a quarter of Nref_ctl
-Nsel_g0     sum  g0  ctl0   vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp}  ; 16 fins, series switch outside the tail path
+Nref_fix    sum  vbn common vss nmos_lvt l=160n nfin=10 asej={10*ja} adej={10*ja} psej={10*jp} pdej={10*jp}  ; 10 fins, 8 uA fixed part at tt, long so sum's fall leaves it flat
+Nref_ctl    sum  vbc common vss nmos_lvt l=80n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; 8 fins, lowest gain code share, 80 nm against DIBL
+Nref_g0     ctl0 vbc common vss nmos_lvt l=80n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, adds a quarter of Nref_ctl
+Nsel_g0     sum  g0  ctl0   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; 2 fins, series switch outside the tail path
 Ninv_g0p    g0b  g0  vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; minimum inverter, g0 is static
 Ninv_g0n    g0b  g0  vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; minimum inverter, g0 is static
 Nrest_g0    ctl0 g0b common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; 1 fin, rests ctl0 on common while g0 is low
-Nref_g1     ctl1 vbc common vss nmos_lvt l=80n nfin=24 asej={24*ja} adej={24*ja} psej={24*jp} pdej={24*jp}  ; 24 fins, adds three eighths of Nref_ctl
-Nsel_g1     sum  g1  ctl1   vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp}  ; as Nsel_g0
+Nref_g1     ctl1 vbc common vss nmos_lvt l=80n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  ; 3 fins, adds three eighths of Nref_ctl
+Nsel_g1     sum  g1  ctl1   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; as Nsel_g0
 Ninv_g1p    g1b  g1  vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Ninv_g0p
 Ninv_g1n    g1b  g1  vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Ninv_g0n
 Nrest_g1    ctl1 g1b common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}  ; as Nrest_g0
-Nsel_en     common en vss   vss nmos_lvt l=20n nfin=1024 asej={1024*ja} adej={1024*ja} psej={1024*jp} pdej={1024*jp}  ; 1024 fins, under 2 mV drop, no source degeneration of the reference
-Nfold_diode sum  sum vdd    vdd pmos_lvt l=80n nfin=512 asej={512*ja} adej={512*ja} psej={512*jp} pdej={512*jp}  ; 512 fins, weak inversion keeps the fall of sum small
-Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=512 asej={512*ja} adej={512*ja} psej={512*jp} pdej={512*jp}  ; 1:1 copy of Nfold_diode
-Nref_diode  gate_base gate_base vss vss nmos_lvt l=40n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} ; 32 fins, one tail unit is 0.3125 references
+Nsel_en     common en vss   vss nmos_lvt l=20n nfin=128 asej={128*ja} adej={128*ja} psej={128*jp} pdej={128*jp}  ; 128 fins, under 2 mV drop, no source degeneration of the reference
+Nfold_diode sum  sum vdd    vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 64 fins, weak inversion keeps the fall of sum small
+Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; 1:1 copy of Nfold_diode
+Nref_diode  gate_base gate_base vss vss nmos_lvt l=40n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} ; 4 fins, one tail unit is 2.5 references
 Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}       ; 2 fins, clears every leg while the bias is off
 Nclear_common vss en common vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}     ; 1 fin, gives common a DC level while en is low
 

@@ -36,27 +36,24 @@ Nclear_b3  vss     b3 gate_b3   vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*j
 * ---------------------------------------------------------------------------
 * Local tail reference
 * ---------------------------------------------------------------------------
-* Only the densities must match the cell's, so that gate_base sits at the
-* cell's level. The reference stays at an eighth of the cell's current, and
-* its noise reaches the ring through vload, not through the cells' legs.
-Nref_fix   sum  vbn  common vss nmos_lvt l=160n nfin=10 asej={10*ja} adej={10*ja} psej={10*jp} pdej={10*jp}  ; an eighth of the ring_cell reference, same density
-Nref_ctl   sum  vbc  common vss nmos_lvt l=80n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; an eighth of the ring_cell reference, same density
-Nref_g0    ctl0 vbc  common vss nmos_lvt l=80n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; an eighth of the ring_cell reference, same density
-Nsel_g0    sum  g0   ctl0   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; an eighth of the ring_cell reference, same density
-Ninv_g0p   g0b  g0   vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; as in ring_cell
-Ninv_g0n   g0b  g0   vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; as in ring_cell
-Nrest_g0   ctl0 g0b  common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; as in ring_cell
-Nref_g1    ctl1 vbc  common vss nmos_lvt l=80n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  ; an eighth of the ring_cell reference, same density
-Nsel_g1    sum  g1   ctl1   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; an eighth of the ring_cell reference, same density
-Ninv_g1p   g1b  g1   vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; as in ring_cell
-Ninv_g1n   g1b  g1   vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; as in ring_cell
-Nrest_g1   ctl1 g1b  common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; as in ring_cell
-Nsel_en    common en vss    vss nmos_lvt l=20n nfin=128 asej={128*ja} adej={128*ja} psej={128*jp} pdej={128*jp}  ; an eighth of the ring_cell reference, same density
-Nfold_diode sum  sum  vdd    vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; an eighth of the ring_cell reference, same density
-Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; an eighth of the ring_cell reference, same density
-Nref_diode gate_base gate_base vss vss nmos_lvt l=40n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  ; an eighth of the ring_cell reference, same density
-Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; as in ring_cell
-Nclear_common vss en common vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; as in ring_cell
+Nref_fix   sum  vbn  common vss nmos_lvt l=160n nfin=10 asej={10*ja} adej={10*ja} psej={10*jp} pdej={10*jp}  ; same reference as ring_cell
+Nref_ctl   sum  vbc  common vss nmos_lvt l=80n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp}  ; same reference as ring_cell
+Nref_g0    ctl0 vbc  common vss nmos_lvt l=80n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}  ; same reference as ring_cell
+Nsel_g0    sum  g0   ctl0   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; same reference as ring_cell
+Ninv_g0p   g0b  g0   vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Ninv_g0n   g0b  g0   vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Nrest_g0   ctl0 g0b  common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Nref_g1    ctl1 vbc  common vss nmos_lvt l=80n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp}  ; same reference as ring_cell
+Nsel_g1    sum  g1   ctl1   vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp}   ; same reference as ring_cell
+Ninv_g1p   g1b  g1   vdd    vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Ninv_g1n   g1b  g1   vss    vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Nrest_g1   ctl1 g1b  common vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp}   ; same reference as ring_cell
+Nsel_en    common en vss    vss nmos_lvt l=20n nfin=128 asej={128*ja} adej={128*ja} psej={128*jp} pdej={128*jp}  ; same reference as ring_cell
+Nfold_diode sum  sum  vdd    vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; same reference as ring_cell
+Nfold_copy  gate_base sum vdd vdd pmos_lvt l=80n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp}  ; same reference as ring_cell
+Nref_diode gate_base gate_base vss vss nmos_lvt l=40n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp}  ; same reference as ring_cell
+Nclear_base vss en gate_base vdd pmos_slvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} ; same reference as ring_cell
+Nclear_common vss en common vdd pmos_slvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} ; same reference as ring_cell
 
 * ---------------------------------------------------------------------------
 * Swing reference
