@@ -317,3 +317,16 @@ stays flat over temperature. Case C3 stays open at ss. What is left to
 try is a band search at a quarter of full scale, or a cell whose
 frequency follows its current more closely at ss, together with a vtoi
 offset set for a bias that rises with temperature.
+
+5.3 Noise on vbn
+----------------
+
+At ss the bias gave about 8 nV/√Hz of the noise on the ring cells'
+gate_base at 10 MHz and 11 nV/√Hz at 1 MHz (Npdiode, Nnvbn, Npvbn and
+Rset the largest, control run of noise run f_ss), nearly all of it
+through vbn and the cells' fixed references. A larger Cvbn or Ccore
+would filter it but slow the start, which has about 65 ns to spare at ss.
+A filter of 4k and 12.5 pF at each cell's fixed reference (ring notes,
+section 10, run a3_ss) left 3.2 nV/√Hz at 10 MHz, but its 55 pF took
+vbn's start at ss to 818.6 ns (bias bench, row bias_start), and it was
+taken out. The bias is unchanged.

@@ -240,6 +240,32 @@ A kick of twice the charge (run v_q2 at ss) moved the output ISF's rms by
 4 ps (run v_s2 at ss) moved the output ISF's rms by 0.4% and its mean by
 10%, and the ring's jitter at 3 ps by 0.7%.
 
+2.1 Attempts and the proportional step
+--------------------------------------
+
+Three circuit changes were measured with the budget at ss and none is
+kept (ring notes, section 10). With each cell's reference at eight times
+its current the budget gave 30.4 ps at the fixed point (run a1_ss), and
+with vbn also filtered at each cell 22.8 ps (run a3_ss). The first missed
+drift_settled at ff and the second bias_start at ss. The same pair on all
+three corners (runs k3_ss, k3_tt and k3_ff, lock points from the ring
+runs) gave 22.6, 24.8 and 42.1 ps, at 2.47, 2.34 and 1.79 MHz with 5.8,
+5.5 and 7.7 dB of peaking. There vtoi's first stage gave most of the
+noise on gate_base, 8.1 of 11.6 nV/√Hz at 10 MHz at ss.
+
+The budget of run k_ss, made at the point of run f_ss with the same
+figures, was evaluated again at other target steps with no further
+simulation. The loop meets 6 to 15 MHz and 2 dB at ss from a = 541 ppm
+(kp 28/8, 6.3 MHz, 0.8 dB, 13.3 ps) to a = 850 ppm (kp 44/8, 15.0 MHz,
+0.3 dB, 9.0 ps), so the jitter row is missed at every step. The budget of
+run a3_ss meets the row only with the control path's noise also cut
+about four times in power, at a = 360 ppm (4.9 ps, 11.8 MHz, 0.7 dB). On
+the present ring both the tail references and the control path must be
+cut about 16 times in power for 4.8 ps at a = 240 ppm (8.2 MHz, 1.5 dB).
+
+The noise runs of one point cost 68 to 75 CPU seconds and the ring runs
+178 to 205, with a load of five to six on the eight cores.
+
 3. Design failure: the jitter row
 =================================
 

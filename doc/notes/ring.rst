@@ -2013,3 +2013,138 @@ as at that load. The 136 points need about 223 ns even with no margin on
 any allowance (section 9.1), so the budget cannot be met by the schedule
 while the point plan, the settling precisions, the step limit and the
 devices in the deck stand.
+
+10. Random jitter attempts
+==========================
+
+The first noise budget (noise notes, section 2) put the random jitter at
+ss near 45 ps at the loop's fixed point (row jitter, 5 ps). Each cell's
+tail reference mirrors its 10 uA about 42 times into the tail at band 11,
+and its shot noise, with that of the bias on vbn and of vtoi on vbc,
+reached the legs through gate_base at about 24 nV/√Hz at 10 MHz. The
+attempts below were measured with the noise budget at ss, at the lock
+point of run f_ss (band 11, gain code 3, code 582, K_rel 309 ppm),
+through the budget's own measure and report functions. The figures are
+estimates from the schematic, and the jitter at 3 ps is with the loop
+held at σ_t = 3 ps. No attempt is kept, and the row stays pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - run
+     - random jitter (ps)
+     - σ_t (ps), bandwidth (MHz), peaking (dB)
+     - at 3 ps: ring, tail references, control (ps)
+     - row that failed
+   * - none
+     - f_ss
+     - 45.29
+     - 45.34, 1.68, 8.07
+     - 3.38, 6.99, 7.64
+     -
+   * - 1
+     - a1_ss
+     - 30.45
+     - 30.49, 2.09, 6.73
+     - 3.47, 2.47, 7.64
+     - drift_settled at ff
+   * - 2
+     - a2_ss
+     - none, the ISF run failed
+     -
+     -
+     - none run
+   * - 3, with 1
+     - a3_ss
+     - 22.82
+     - 22.87, 2.46, 5.84
+     - 3.47, 2.63, 6.06
+     - bias_start at ss
+
+Attempt 1 ran each cell's whole reference at eight times the current in
+eight times the fins (Nref_fix 80, Nref_ctl 64, Nref_g0 16, Nref_g1 24,
+Nsel_g0 and Nsel_g1 16, Nsel_en 1024, the fold pair 512 and Nref_diode 32
+fins), so the tail legs copied 0.3125 of a reference a unit with the
+densities and levels unchanged. The replica kept its reference, because
+only its densities must match. The cell's own reference noise fell by
+9 dB, as its current rose, and the power rose by about 0.4 mW at tt
+(hand figure). The osc bench at ss met every osc row, though the spread's
+margin fell to 1.7 points, and the wake, vtoi sweep and bias benches met
+theirs (figures below), but the drift bench at ff left one point
+unsettled: band 2 at code 64 after the far step from band 13 in the hot held run, where
+the bench found no settled window in its 2.63 ns
+(build/signoff/flotik.sim.drift, 361.8 spare codes). That step had 0.03 ns to spare
+before (section 9.3), and the present ring still meets it (375.9 spare
+codes, no point unsettled). vbc settled within 0.05 mV there, so the
+slower part is the period or vload. By hand estimate the eightfold gate
+area on vbc also lowers the proportional path's pole at low codes, where
+Ndiode carries little current. The change was taken out.
+
+Attempt 2 ran vtoi's first stage at four bias units, with Ccomp four
+times larger and Rzero a quarter. The ISF run failed, because the control
+path oscillated (vtoi notes, section 6.9). The vtoi was restored.
+
+Attempt 3 added to attempt 1 a filter of 4k and 12.5 pF between vbn and
+each cell's fixed reference, a pole at 3.2 MHz. The fixed part carries no
+signal of the loop, so the proportional path vctl, vbc, gate_base was
+untouched, and the bias noise on gate_base fell from 7.9 to 3.2 nV/√Hz at
+10 MHz. The resistors added 6.0 nV/√Hz of each cell's own noise at 1 MHz,
+below the pole. The four capacitors, though, take about 19 pC from vbn at
+power-up, which the 40 uA vbn branch delivers only in some 0.5 us, and the
+bias bench at ss gave 818.6 ns for the vbn copy (row bias_start, 200 ns).
+With about 1 pF in all, which vbn charges in time, the same pole needs
+some 200k a cell, whose noise far exceeds that of vbn. The filter was
+taken out. On attempt 3 the osc bench at ss met every osc row (27.55%
+spread, pushing 947 ppm/mV), and the wake bench gave 0.068 and 0.070 ns
+at ss and ff with no edge error.
+
+The benches on attempt 1 gave the figures below (signoff sim, schematic),
+against the present ring in section 9.3, the README's sign-off run and,
+for the drift bench, a run of the present ring made beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and figure
+     - corner
+     - attempt 1
+     - before
+   * - osc fmin_ghz, fmax_ghz
+     - ss
+     - 1.9942, 5.8525
+     - 1.9892, 5.8404
+   * - osc overlap_pct, band_step_pct
+     - ss
+     - 53.02, 3.400
+     - 53.45, 3.320
+   * - osc krel_spread_pct, unsettled_points
+     - ss
+     - 28.26, 0
+     - 27.60, 0
+   * - osc pushing_ppm_mv
+     - ss
+     - 837.2
+     - 784.9
+   * - wake start_ns, edge_error
+     - ss, ff
+     - 0.0682, 0 and 0.0700, 0
+     - 0.064, 0 and 0.056, 0
+   * - vtoi_sweep err_codes, slope_err_pct
+     - ss
+     - 0.943, 4.35
+     - 0.944, 4.35
+   * - bias start_ns
+     - ss
+     - 137.5
+     - 135.7
+   * - drift spare_codes, unsettled_points
+     - ff
+     - 361.8, 1
+     - 375.9, 0
+
+The osc bench was not run at ff on attempt 1. Evaluated again with no
+simulation, the budget of run a3_ss meets the jitter row only with the
+control path's noise also cut about four times in power and a target a
+near 360 ppm (4.9 ps at 11.8 MHz and 0.7 dB). The noise notes (section
+2.1) give what the present ring needs.

@@ -725,3 +725,17 @@ supply at code 1023 (uA), now   272.7   319.7   237.2
 Both rows stay met at every corner, err_codes at ss by 0.06 codes. The
 vbc load of the deck still models the first reference sizing, so its
 ictl figures do not describe the present ring.
+
+6.9 A larger first stage against noise
+--------------------------------------
+
+The first stage's input noise moves the controlled current of every cell.
+At ss it gives as much of the shared noise on the cells' gate_base as the
+bias, 8.1 nV/√Hz at 10 MHz (noise run f_ss). Run a2_ss of the noise budget ran the first stage at four
+bias units (every device of the folded cascode four times wider), with
+Ccomp at 240 fF and Rzero at 3.4k. The ring's ISF transient then showed a
+slow oscillation of the control path: gate_base swung from 0.320 to
+0.398 V with a period near 10 ns. Rzero below the second stage's 1/gm most
+likely put the compensation zero in the right half plane. The change was
+not kept. A larger first stage needs its own stability runs (section 6.4)
+at every corner before it can be tried again.
