@@ -626,7 +626,7 @@ near 512, and likely near the other multiples of 128, is still exposed
 (open). spice/dac.sp now has the change (doc/notes/pump.rst note 10).
 
 2.22 Loss of hold at ss after the start of the DAC
--------------------------------------------------
+--------------------------------------------------
 
 With every junction in the netlists (doc/junctions.rst) and the DAC as it
 was, the bench at tt (run tt.j1, band 9, gain code 1) drifted 1.3 ps a

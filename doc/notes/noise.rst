@@ -25,7 +25,7 @@ it and reaches the DAC D = 1 cycles later, so G(z) = a + β z^-D / (1 - z^-1)
 and H(z) = P K_PD G / (z - 1 + P K_PD G). P(z) is the phase that a
 relative frequency step held for one cycle adds, T with no control pole
 and the sampled response of R_F C_F otherwise. The bandwidth is the -3 dB
-point of |H| and the peaking its largest value below f_ref / 2. σ_t and the
+point of the magnitude of H and the peaking its largest value below f_ref / 2. σ_t and the
 bandwidth are iterated to a fixed point, within 0.1% of σ_t and at most
 60 iterations, and a loop that does not settle raises.
 
@@ -282,8 +282,9 @@ gain falls, and the fixed point settles near 45 ps with 1.7 MHz of
 bandwidth and 8 dB of peaking, which also misses the bandwidth and
 peaking rows. A filter on gate_base would sit inside the control path,
 whose pole must stay well above the loop bandwidth, so the tail
-references and the bias must be made quieter. No fix has been simulated
-yet, and the row stays pending.
+references and the bias must be made quieter. Three attempts were
+simulated and none was kept (ring notes, section 10), so the row stays
+pending.
 
 The budget of run f_ss was evaluated again with those two sources scaled
 down, no simulation being run. Cut 32 times in power they leave 5.2 ps at

@@ -933,7 +933,7 @@ now 25 fF. The ss crossing then has 7.3% of margin on fmin, band 15 at code
 (runs c25_tt, c25_ss, c25_ff, c25_xss).
 
 6.20 Wake from standby
----------------------
+----------------------
 
 A wake from standby with held codes started the ring 0.87 ns after run at
 tt (first rising edge) with first periods of 257, 232 and 209 ps against
@@ -1247,7 +1247,7 @@ build/signoff/flotik.sim.drift, schematic, 5.0 CPU minutes with the
 machine loaded at 12).
 
 6.23 Rres at 150 ohm
--------------------
+--------------------
 
 With 300 ohm the osc bench at ss kept every point settled but gave a
 tuning-gain spread of 58.3% (row osc_linearity, limit 30%; clean-clone
