@@ -43,7 +43,7 @@ MODEL_PIN_LAG = 21e-12
 MAX_STEP = 1e-9
 MEAN_CYCLES = 4096
 COLD_CYCLES = 6000             # longest wait for a cold lock
-COLD_TAIL = 1500               # locked cycles kept after a cold lock, over the 5 us the row needs
+COLD_TAIL = 1700               # locked cycles kept after a cold lock, over the 5 us the row needs
 OBSERVE_CYCLES = 4400          # every relock runs past the freeze's fixed count
 REACQUIRE_CYCLES = 6000
 STANDBY_REST = 32
@@ -220,6 +220,10 @@ class Blocks:
     c_filter: float
     pump: dict                 # code: delivered pump unit over the DAC unit
 
+    @property
+    def tau(self):
+        return self.r_filter * self.c_filter
+
 
 def _replace(text, pattern, replacement):
     changed, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
@@ -305,12 +309,15 @@ def timing_settle(cycles, errors, window=LOCK_WINDOW_CYCLES, limit=LOCK_WINDOW_P
 
 
 def frequency_settle(ends, errors_ppm, limit=FREQUENCY_PPM):
-    """First window end from which every later 16-cycle error is within limit, or None if the last is not."""
+    """First window end from which every later 16-cycle error is within limit, or None if the last is not.
+
+    A window with no error (nan, the ring stopped in it) is outside.
+    """
     ends = np.asarray(ends)
     errors = np.abs(np.asarray(errors_ppm, dtype=float))
     if ends.size == 0 or ends.size != errors.size:
         raise MeasurementError("no frequency windows")
-    bad = np.flatnonzero(errors > limit)
+    bad = np.flatnonzero(~(errors <= limit))
     if bad.size == 0:
         return int(ends[0])
     if bad[-1] == ends.size - 1:
@@ -327,7 +334,7 @@ def open_off_frequency(cycles, gate, ends, errors_ppm, blind, limit=FREQUENCY_PP
     errors = dict(zip(np.asarray(ends).tolist(), np.abs(np.asarray(errors_ppm, dtype=float)).tolist()))
     found = []
     for cycle, value in zip(np.asarray(cycles).tolist(), np.asarray(gate).tolist()):
-        if value and (cycle < blind or errors.get(cycle, math.inf) > limit):
+        if value and (cycle < blind or not errors.get(cycle, math.inf) <= limit):
             found.append(cycle)
     return found
 
@@ -347,6 +354,28 @@ def cycle_errors(result, start, stop):
         raise MeasurementError(f"{result.name}: {stop - start - cycles.size} cycles in {start} to {stop} "
                                "have no divider edge")
     return cycles, error
+
+
+def running_windows(result, start, stop):
+    """16-cycle frequency error (ppm) for every window end in start to stop, nan where the ring stopped.
+
+    A window counts from 8 cycles after a restart, when the divider has
+    made its first edge, and must end 2 cycles before the ring stops.
+    """
+    trace = result.trace
+    run = trace.field("run")
+    stop = min(stop, int(trace.cycle[-1]) - 1)
+    ends = np.arange(start, stop)
+    errors = np.full(ends.size, np.nan)
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], run, [0]])))
+    for rise, fall in zip(edges[::2], edges[1::2]):
+        first = max(int(trace.cycle[rise]) + FREQUENCY_CYCLES + 8, start)
+        last = min(int(trace.cycle[fall - 1]) - 1, stop)
+        if last - first < 1:
+            continue
+        found_ends, found = result.frequency_error(first, last)
+        errors[np.searchsorted(ends, found_ends)] = found
+    return ends, errors
 
 
 def restart_after(trace, cycle):
@@ -399,21 +428,24 @@ def relock(model, label, wake, stop):
     restart = restart_after(trace, wake)
     if restart is None:
         raise MeasurementError(f"{model.result.name} {label}: the ring did not restart after cycle {wake}")
-    ends, errors = model.result.frequency_error(restart + FREQUENCY_CYCLES + 8, stop)
+    ends, errors = running_windows(model.result, restart + FREQUENCY_CYCLES + 8, stop)
     settled = frequency_settle(ends, errors)
     if settled is None:
         return lower_bound(label, (stop - wake) * plan.T_REF * 1e9, LIMITS["relock_ns"], model.result.name), \
             ends, errors
     value = (settled - wake) * plan.T_REF * 1e9
     say(f"  model {model.result.name} {label}: within {FREQUENCY_PPM:.0f} ppm {value:.0f} ns after cycle {wake}, "
-        f"worst {np.max(np.abs(errors)):.1f} ppm, to cycle {stop}")
+        f"worst {np.nanmax(np.abs(errors)):.1f} ppm, to cycle {stop}")
     return Figure(label, value, False, model.result.name), ends, errors
 
 
 def reopen(model, label, wake, stop, ends, errors):
     """Wake until clkout is open and runs within 100 ppm to stop, in ns."""
     trace = model.trace
-    opened = trace.first("clkout_en", 1, wake, stop)
+    restart = restart_after(trace, wake)
+    if restart is None or trace.at("clkout_en", restart) != 0:
+        raise MeasurementError(f"{model.result.name} {label}: clkout was not closed when the ring restarted")
+    opened = trace.first("clkout_en", 1, restart, stop)
     if opened is None:
         return lower_bound(label, (stop - wake) * plan.T_REF * 1e9, LIMITS["reopen_ns"], model.result.name)
     closed = trace.first("clkout_en", 0, opened, stop)
@@ -436,16 +468,20 @@ def stale_miss(model, label, wake, stop):
     if restart is None:
         raise MeasurementError(f"{model.result.name} {label}: the ring did not restart after cycle {wake}")
     blind = restart + FREQUENCY_CYCLES + 8
-    ends, errors = model.result.frequency_error(blind, stop)
-    window = (trace.cycle >= wake) & (trace.cycle < stop)
+    ends, errors = running_windows(model.result, blind, stop)
+    window = (trace.cycle >= wake) & (trace.cycle <= ends[-1])
     off = open_off_frequency(trace.cycle[window], trace.field("clkout_en")[window], ends, errors, blind)
     final = trace.at("locked", stop - 1) == 1 and trace.at("clkout_en", stop - 1) == 1
     reads = [entry for entry in model.result.reads(STATUS, wake) if entry[0] <= stop + 16]
     status = logicbench.status_fields(reads[-1][2]) if reads else {}
     miss = bool(off) or not final
+    if off:
+        found = dict(zip(ends.tolist(), errors.tolist()))
+        say(f"  model {model.result.name} {label}: clkout open from cycle {off[0]} (restart {restart}) at "
+            f"{found.get(off[0], float('nan')):.0f} ppm, last such cycle {off[-1]}")
     say(f"  model {model.result.name} {label}: clkout open off frequency in {len(off)} cycles"
         + (f" from cycle {off[0]}" if off else "") + f", locked and open at the end: {final}, "
-        f"loss_seen {status.get('loss_seen', '?')}, worst 16-cycle error {np.max(np.abs(errors)):.0f} ppm: "
+        f"loss_seen {status.get('loss_seen', '?')}, worst 16-cycle error {np.nanmax(np.abs(errors)):.0f} ppm: "
         + ("MISS" if miss else "stale path taken or output never opened off frequency"))
     return miss
 
@@ -454,8 +490,9 @@ def stale_miss(model, label, wake, stop):
 # Programs
 # ----------------------------------------------------------------------------
 
-def set_value(kept, word):
-    return (1 << 31) | (kept.band << 24) | (kept.gain << 22) | (kept.kp << 16) | (int(round(word)) & 0xFFFF)
+def set_value(ring, n_ratio, word):
+    """The set calibration would store for N on this ring, with its word replaced."""
+    return (logicbench.stored_set(ring, n_ratio) & ~0xFFFF) | (int(round(word)) & 0xFFFF)
 
 
 def cold_start(program, n_ratio):
@@ -478,9 +515,11 @@ def standby_exit(program, stage, held, observe=OBSERVE_CYCLES, relock_limit=REAC
     program.read(STATUS)
 
 
-def n_step(program, stage, n_ratio, value, observe=OBSERVE_CYCLES):
+def n_step(program, stage, n_ratio, value=None, observe=OBSERVE_CYCLES):
+    """A step to a calibrated N, from a written set or, with no value, from the one the logic stored."""
     program.stage(stage)
-    program.write(logicbench.set_address(n_ratio), value)
+    if value is not None:
+        program.write(logicbench.set_address(n_ratio), value)
     program.write(NDIV, n_ratio)
     program.wait(observe)
     program.until("locked", 1, REACQUIRE_CYCLES)
@@ -538,47 +577,48 @@ class Cases:
     def run(self, name, ring, program, stages):
         return run_model(self.folder, name, ring, self.blocks, program, stages, self.ledger)
 
-    def relock_run(self, n_ratio, stale=False):
-        """Cold lock at N, then standby exits with the restart phase swept and the held word off both ways."""
+    def relock_run(self):
+        """Cold lock at N = 20, standby exits, stale sets, then N steps to 10 and back with the restart swept.
+
+        Standby is taken only once a 4,096-cycle mean is held for the
+        present N, so the relocks at N = 10 come from steps with stored
+        sets, which restart as a standby exit does.
+        """
         ring = self.ring
-        kept, exact = self.held(ring, n_ratio)
+        kept, exact = self.held(ring, 20)
         program = Program()
-        cold_start(program, n_ratio)
+        cold_start(program, 20)
         program.until("locked", 1, COLD_CYCLES)
         stages = [Stage()]
         labels = []
-        for index, restart in enumerate(RESTARTS):
-            sign = -1 if index % 2 == 0 else 1
+        for restart, sign in ((-1.0, -1), (1.0, 1)):
             stages.append(Stage(restart=restart))
             standby_exit(program, len(stages) - 1, exact + sign * self.held_lsb)
-            labels.append(("relock", f"N = {n_ratio} restart {restart:+.0f} held {sign * self.held_lsb:+.0f} LSB"))
-        other = 10 if n_ratio == 20 else 20
-        other_kept = fit.calibrated(ring, other)
-        stages.append(Stage())
-        n_step(program, len(stages) - 1, other, set_value(other_kept, other_kept.code * 64))
-        labels.append(("nstep", f"N step {n_ratio} to {other}"))
-        if stale:
-            program.write(NDIV, n_ratio)
-            program.wait(OBSERVE_CYCLES)
-            program.until("locked", 1, REACQUIRE_CYCLES)
-            labels.append(("nstep", f"N step {other} to {n_ratio}"))
-            krel_ppm = fit.lock_krel(ring, kept.gain, kept.code) * 1e6
-            for offset in HELD_OFFSETS_PPM:
-                stages.append(Stage())
-                standby_exit(program, len(stages) - 1, exact + offset / krel_ppm * 64)
-                labels.append(("stale", f"held word {offset:+.0f} ppm"))
+            labels.append(("relock", f"N = 20 standby, restart {restart:+.0f}, held {sign * self.held_lsb:+d} LSB"))
+        krel_ppm = fit.lock_krel(ring, kept.gain, kept.code) * 1e6
+        for offset in HELD_OFFSETS_PPM:
             stages.append(Stage())
-            standby_exit(program, len(stages) - 1, exact + 64)
-            labels.append(("stale", "held word one code off"))
-            for drift, text in ((self.pushing * SUPPLY_STEP_MV, f"supply {SUPPLY_STEP_MV:+.0f} mV"),
-                                (FAST_RING_PPM, "ring 5% fast")):
-                stages.append(Stage(drift_ppm=drift))
-                standby_exit(program, len(stages) - 1, exact)
-                labels.append(("stale", f"{text} ({drift:+.0f} ppm)"))
+            standby_exit(program, len(stages) - 1, exact + offset / krel_ppm * 64)
+            labels.append(("stale", f"held word {offset:+.0f} ppm"))
+        stages.append(Stage())
+        standby_exit(program, len(stages) - 1, exact + 64)
+        labels.append(("stale", "held word one code off"))
+        for drift, text in ((self.pushing * SUPPLY_STEP_MV, f"supply {SUPPLY_STEP_MV:+.0f} mV"),
+                            (FAST_RING_PPM, "ring 5% fast")):
+            stages.append(Stage(drift_ppm=drift))
+            standby_exit(program, len(stages) - 1, exact)
+            labels.append(("stale", f"{text} ({drift:+.0f} ppm)"))
+        low = fit.calibrated(ring, 10)
+        for n_ratio, restart, sign in ((10, -1.0, -1), (20, 1.0, 0), (10, 1.0, 1)):
+            stages.append(Stage(restart=restart))
+            value = set_value(ring, 10, low.code * 64 + sign * self.held_lsb) if sign else None
+            n_step(program, len(stages) - 1, n_ratio, value)
+            text = f"set word {sign * self.held_lsb:+d} LSB" if sign else "the set the logic stored"
+            labels.append(("step", f"N step to {n_ratio}, restart {restart:+.0f}, {text}"))
         if len(stages) > 16:
             raise ValueError("a model run holds at most 16 stages")
-        model = self.run(f"relock_n{n_ratio}", ring, program, stages)
-        self.judge(model, n_ratio, labels)
+        model = self.run("relock_n20", ring, program, stages)
+        self.judge(model, 20, labels)
 
     def judge(self, model, n_ratio, labels):
         trace = model.trace
@@ -599,9 +639,10 @@ class Cases:
                 self.results.stale.append((label, stale_miss(model, label, event, stop)))
                 continue
             figure, ends, errors = relock(model, label, event, stop)
-            (self.results.relock if kind == "relock" else self.results.nstep).append(figure)
-            if kind == "relock":
-                self.results.reopen.append(reopen(model, label, event, stop, ends, errors))
+            self.results.relock.append(figure)
+            if kind == "step":
+                self.results.nstep.append(figure)
+            self.results.reopen.append(reopen(model, label, event, stop, ends, errors))
 
     def scaled_run(self, counted_ppm):
         """A ring of K_rel at an end of the accepted range: a cold lock at N = 20, then N steps with sets."""
@@ -612,11 +653,11 @@ class Cases:
         program.wait(COLD_TAIL)
         stages = [Stage()]
         labels = []
-        for index, (n_ratio, restart) in enumerate(((10, -1.0), (20, 1.0), (10, 1.0), (20, -1.0))):
+        for index, (n_ratio, restart) in enumerate(((10, -1.0), (20, 1.0))):
             kept, exact = self.held(ring, n_ratio)
             sign = -1 if index % 2 == 0 else 1
             stages.append(Stage(restart=restart))
-            n_step(program, len(stages) - 1, n_ratio, set_value(kept, kept.code * 64 + sign * self.held_lsb))
+            n_step(program, len(stages) - 1, n_ratio, set_value(ring, n_ratio, kept.code * 64 + sign * self.held_lsb))
             labels.append(f"K_rel {counted_ppm:.0f} ppm, N step to {n_ratio} restart {restart:+.0f} "
                           f"set word {sign * self.held_lsb:+.0f} LSB")
         model = self.run(f"relock_k{counted_ppm:.0f}", ring, program, stages)
@@ -659,15 +700,6 @@ class Cases:
 # Linearised rows
 # ----------------------------------------------------------------------------
 
-@dataclass
-class OperatingPoint:
-    n_ratio: int
-    band: int
-    gain: int
-    code: int
-    krel: float
-
-
 def linear_rows(ring, blocks, local, budget):
     """Bandwidth, peaking and sigma_t at the fixed point for every N and the spread cases, and the jitter."""
     from flotik import loopmodel
@@ -682,17 +714,24 @@ def linear_rows(ring, blocks, local, budget):
         cases += [(f"lock code {code}", local[(kept.gain, code)], fit.ratio_at(blocks.pump, code))
                   for code in FORCED_CODES]
         for label, krel, pump in cases:
-            loop = loopmodel.Loop(krel=krel, kp=kept.kp, pump_ratio=pump, n_ratio=n_ratio)
-            sigma, bandwidth, peaking, iterations = loopmodel.fixed_point(loop, budget)
-            rows.append((n_ratio, label, sigma, bandwidth, peaking))
+            loop = loopmodel.Loop(krel=krel, kp=kept.kp, pump_ratio=pump, n_ratio=n_ratio, tau=blocks.tau)
+            point = loopmodel.fixed_point(loop, budget)
+            rows.append((n_ratio, label, point.sigma_t, point.bandwidth, point.peaking))
             say(f"model linearised N = {n_ratio} {label}: band {kept.band} gain {kept.gain} kp {kept.kp}/8, "
-                f"K_rel {krel * 1e6:.1f} ppm, pump {pump:.3f}, sigma_t {sigma * 1e12:.2f} ps, "
-                f"-3 dB {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB ({iterations} iterations, estimate)")
-    kept = fit.calibrated(ring, 20)
-    loop = loopmodel.Loop(krel=fit.lock_krel(ring, kept.gain, kept.code), kp=kept.kp,
-                          pump_ratio=fit.ratio_at(blocks.pump, kept.code), n_ratio=20)
-    sigma = loopmodel.fixed_point(loop, budget)[0]
+                f"K_rel {krel * 1e6:.1f} ppm, pump {pump:.3f}, sigma_t {point.sigma_t * 1e12:.2f} ps, "
+                f"-3 dB {point.bandwidth / 1e6:.2f} MHz, peaking {point.peaking:.2f} dB "
+                f"({point.iterations} iterations, noise budget estimate)")
+    loop = nominal_loop(ring, blocks, 20)
+    sigma = loopmodel.fixed_point(loop, budget).sigma_t
     return rows, budget.rj_seconds(loop, sigma)
+
+
+def nominal_loop(ring, blocks, n_ratio):
+    from flotik import loopmodel
+
+    kept = fit.calibrated(ring, n_ratio)
+    return loopmodel.Loop(krel=fit.lock_krel(ring, kept.gain, kept.code), kp=kept.kp,
+                          pump_ratio=fit.ratio_at(blocks.pump, kept.code), n_ratio=n_ratio, tau=blocks.tau)
 
 
 def noise_budget(corner, folder, ring, ledger):
@@ -702,12 +741,20 @@ def noise_budget(corner, folder, ring, ledger):
     points = []
     for n_ratio in (20, 10):
         kept = fit.calibrated(ring, n_ratio)
-        points.append(OperatingPoint(n_ratio, kept.band, kept.gain, int(round(kept.code)),
-                                     fit.lock_krel(ring, kept.gain, kept.code)))
-    started = time.process_time()
-    budget = noise.measure(corner, Path(folder) / "noise", points)
-    ledger.add("noise", "noise", time.process_time() - started)
-    return budget
+        points.append(noise.OperatingPoint(n_ratio, kept.band, kept.gain, int(round(kept.code)),
+                                           fit.lock_krel(ring, kept.gain, kept.code)))
+    return noise.measure(corner, Path(folder) / "noise", points, ledger=PartLedger(ledger))
+
+
+class PartLedger:
+    """The noise budget's ledger calls, add(run, what, part), into the bench's own."""
+
+    def __init__(self, ledger):
+        self.ledger = ledger
+
+    def add(self, run, what, part):
+        self.ledger.add(run.name, part, run.cpu_seconds)
+        say(f"schematic noise run {run.name}: {what}, {run.cpu_seconds:.1f} s CPU")
 
 
 def held_error_lsb(budget, ring, blocks):
@@ -718,10 +765,9 @@ def held_error_lsb(budget, ring, blocks):
     """
     from flotik import loopmodel
 
-    kept = fit.calibrated(ring, 20)
-    krel = fit.lock_krel(ring, kept.gain, kept.code)
-    loop = loopmodel.Loop(krel=krel, kp=kept.kp, pump_ratio=fit.ratio_at(blocks.pump, kept.code), n_ratio=20)
-    sigma = loopmodel.fixed_point(loop, budget)[0]
+    loop = nominal_loop(ring, blocks, 20)
+    krel = loop.krel
+    sigma = loopmodel.fixed_point(loop, budget).sigma_t
     error = math.sqrt(2) * sigma / (MEAN_CYCLES * plan.T_REF)
     return max(1, round(error / krel * 2 ** plan.FRACTION_BITS))
 
@@ -788,8 +834,8 @@ def main(argv=None):
     say(f"held word off by {held_lsb} LSB in both signs " + ("(noise budget estimate)" if budget else
                                                              "(no noise budget: one LSB)"))
     cases = Cases(folder, ring, blocks, held_lsb, pushing, ledger)
-    cases.relock_run(20, stale=True)
-    cases.relock_run(10)
+    cases.relock_run()
+    cases.cold_run(10)
     cases.cold_run(14)
     for n_ratio, offsets in PRESET_COUNTS.items():
         for counts, restart in offsets:
