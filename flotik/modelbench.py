@@ -46,6 +46,7 @@ COLD_CYCLES = 6000             # longest wait for a cold lock
 COLD_TAIL = 1700               # locked cycles kept after a cold lock, over the 5 us the row needs
 OBSERVE_CYCLES = 4400          # every relock runs past the freeze's fixed count
 REACQUIRE_CYCLES = 6000
+STALE_CYCLES = 9000            # a stale set runs the freeze out, then band search and calibration
 STANDBY_REST = 32
 SEQUENCE = 0x18
 
@@ -440,24 +441,25 @@ def relock(model, label, wake, stop):
 
 
 def reopen(model, label, wake, stop, ends, errors):
-    """Wake until clkout is open and runs within 100 ppm to stop, in ns."""
+    """Wake until clkout is open for good and runs within 100 ppm to stop, in ns."""
     trace = model.trace
     restart = restart_after(trace, wake)
     if restart is None or trace.at("clkout_en", restart) != 0:
         raise MeasurementError(f"{model.result.name} {label}: clkout was not closed when the ring restarted")
-    opened = trace.first("clkout_en", 1, restart, stop)
-    if opened is None:
+    window = (trace.cycle >= restart) & (trace.cycle < stop)
+    gate = trace.field("clkout_en")[window]
+    if gate.size == 0 or gate[-1] != 1:
         return lower_bound(label, (stop - wake) * plan.T_REF * 1e9, LIMITS["reopen_ns"], model.result.name)
-    closed = trace.first("clkout_en", 0, opened, stop)
-    if closed is not None:
-        raise MeasurementError(f"{model.result.name} {label}: clkout opened at cycle {opened} and closed at "
-                               f"{closed} with the held set unchanged")
+    closed = np.flatnonzero(gate == 0)
+    opened = int(trace.cycle[window][closed[-1] + 1])
     settled = frequency_settle(ends, errors)
     if settled is None:
         return lower_bound(label, (stop - wake) * plan.T_REF * 1e9, LIMITS["reopen_ns"], model.result.name)
+    first = trace.first("clkout_en", 1, restart, stop)
     value = (max(opened, settled) - wake) * plan.T_REF * 1e9
-    say(f"  model {model.result.name} {label}: clkout open {(opened - wake) * plan.T_REF * 1e9:.0f} ns after the "
-        f"wake, running within {FREQUENCY_PPM:.0f} ppm from {value:.0f} ns")
+    say(f"  model {model.result.name} {label}: clkout first open {(first - wake) * plan.T_REF * 1e9:.0f} ns and "
+        f"for good {(opened - wake) * plan.T_REF * 1e9:.0f} ns after the wake, running within "
+        f"{FREQUENCY_PPM:.0f} ppm from {value:.0f} ns")
     return Figure(label, value, False, model.result.name)
 
 
@@ -578,11 +580,12 @@ class Cases:
         return run_model(self.folder, name, ring, self.blocks, program, stages, self.ledger)
 
     def relock_run(self):
-        """Cold lock at N = 20, standby exits, stale sets, then N steps to 10 and back with the restart swept.
+        """Cold lock at N = 20, standby exits, N steps to 10 and back, then steps onto stale sets.
 
         Standby is taken only once a 4,096-cycle mean is held for the
-        present N, so the relocks at N = 10 come from steps with stored
-        sets, which restart as a standby exit does.
+        present N, and a stale set clears the mean, so the relocks at N = 10
+        and the stale sets come from steps with stored sets, which restart
+        as a standby exit does.
         """
         ring = self.ring
         kept, exact = self.held(ring, 20)
@@ -591,30 +594,33 @@ class Cases:
         program.until("locked", 1, COLD_CYCLES)
         stages = [Stage()]
         labels = []
-        for restart, sign in ((-1.0, -1), (1.0, 1)):
+        for restart, sign in ((1.0, 1), (-1.0, -1)):
             stages.append(Stage(restart=restart))
             standby_exit(program, len(stages) - 1, exact + sign * self.held_lsb)
             labels.append(("relock", f"N = 20 standby, restart {restart:+.0f}, held {sign * self.held_lsb:+d} LSB"))
-        krel_ppm = fit.lock_krel(ring, kept.gain, kept.code) * 1e6
-        for offset in HELD_OFFSETS_PPM:
-            stages.append(Stage())
-            standby_exit(program, len(stages) - 1, exact + offset / krel_ppm * 64)
-            labels.append(("stale", f"held word {offset:+.0f} ppm"))
-        stages.append(Stage())
-        standby_exit(program, len(stages) - 1, exact + 64)
-        labels.append(("stale", "held word one code off"))
-        for drift, text in ((self.pushing * SUPPLY_STEP_MV, f"supply {SUPPLY_STEP_MV:+.0f} mV"),
-                            (FAST_RING_PPM, "ring 5% fast")):
-            stages.append(Stage(drift_ppm=drift))
-            standby_exit(program, len(stages) - 1, exact)
-            labels.append(("stale", f"{text} ({drift:+.0f} ppm)"))
-        low = fit.calibrated(ring, 10)
         for n_ratio, restart, sign in ((10, -1.0, -1), (20, 1.0, 0), (10, 1.0, 1)):
             stages.append(Stage(restart=restart))
-            value = set_value(ring, 10, low.code * 64 + sign * self.held_lsb) if sign else None
-            n_step(program, len(stages) - 1, n_ratio, value)
+            word = fit.calibrated(ring, n_ratio).code * 64 + sign * self.held_lsb
+            n_step(program, len(stages) - 1, n_ratio, set_value(ring, n_ratio, word) if sign else None)
             text = f"set word {sign * self.held_lsb:+d} LSB" if sign else "the set the logic stored"
             labels.append(("step", f"N step to {n_ratio}, restart {restart:+.0f}, {text}"))
+        stale = [(offset, 0.0, f"set word {offset:+.0f} ppm") for offset in HELD_OFFSETS_PPM]
+        stale.append((None, 0.0, "set word one code off"))
+        stale.append((0.0, self.pushing * SUPPLY_STEP_MV,
+                      f"supply {SUPPLY_STEP_MV:+.0f} mV ({self.pushing * SUPPLY_STEP_MV:+.0f} ppm)"))
+        stale.append((0.0, FAST_RING_PPM, "ring 5% fast"))
+        for index, (offset, drift, text) in enumerate(stale):
+            n_ratio = 20 if index % 2 == 0 else 10
+            found = fit.calibrated(ring, n_ratio)
+            shift = 64 if offset is None else offset / (fit.lock_krel(ring, found.gain, found.code) * 1e6) * 64
+            stages.append(Stage(drift_ppm=drift))
+            program.stage(len(stages) - 1)
+            program.write(logicbench.set_address(n_ratio), set_value(ring, n_ratio, found.code * 64 + shift))
+            program.write(NDIV, n_ratio)
+            program.until("locked", 1, STALE_CYCLES)
+            program.wait(64)
+            program.read(STATUS)
+            labels.append(("stale", f"N step to {n_ratio}, {text}"))
         if len(stages) > 16:
             raise ValueError("a model run holds at most 16 stages")
         model = self.run("relock_n20", ring, program, stages)
@@ -704,7 +710,7 @@ def linear_rows(ring, blocks, local, budget):
     """Bandwidth, peaking and sigma_t at the fixed point for every N and the spread cases, and the jitter."""
     from flotik import loopmodel
 
-    rows = []
+    rows, errors = [], []
     for n_ratio in RATIOS:
         kept = fit.calibrated(ring, n_ratio)
         ratio = fit.ratio_at(blocks.pump, kept.code)
@@ -715,7 +721,12 @@ def linear_rows(ring, blocks, local, budget):
                   for code in FORCED_CODES]
         for label, krel, pump in cases:
             loop = loopmodel.Loop(krel=krel, kp=kept.kp, pump_ratio=pump, n_ratio=n_ratio, tau=blocks.tau)
-            point = loopmodel.fixed_point(loop, budget)
+            try:
+                point = loopmodel.fixed_point(loop, budget)
+            except loopmodel.LoopError as error:
+                errors.append(f"N = {n_ratio} {label}: {error}")
+                say(f"model linearised N = {n_ratio} {label}: no fixed point ({error})")
+                continue
             rows.append((n_ratio, label, point.sigma_t, point.bandwidth, point.peaking))
             say(f"model linearised N = {n_ratio} {label}: band {kept.band} gain {kept.gain} kp {kept.kp}/8, "
                 f"K_rel {krel * 1e6:.1f} ppm, pump {pump:.3f}, sigma_t {point.sigma_t * 1e12:.2f} ps, "
@@ -723,7 +734,7 @@ def linear_rows(ring, blocks, local, budget):
                 f"({point.iterations} iterations, noise budget estimate)")
     loop = nominal_loop(ring, blocks, 20)
     sigma = loopmodel.fixed_point(loop, budget).sigma_t
-    return rows, budget.rj_seconds(loop, sigma)
+    return rows, budget.rj_seconds(loop, sigma), errors
 
 
 def nominal_loop(ring, blocks, n_ratio):
@@ -831,6 +842,11 @@ def main(argv=None):
     except ImportError as error:
         failed = f"the loop equations or the noise budget are missing ({error})"
         held_lsb = 1
+    except (MeasurementError, ngspice.SimulationError, RuntimeError) as error:
+        failed = f"the noise budget failed: {error}"
+        budget, held_lsb = None, 1
+    if failed:
+        say(f"no linearised rows and no jitter: {failed}")
     say(f"held word off by {held_lsb} LSB in both signs " + ("(noise budget estimate)" if budget else
                                                              "(no noise budget: one LSB)"))
     cases = Cases(folder, ring, blocks, held_lsb, pushing, ledger)
@@ -854,8 +870,12 @@ def main(argv=None):
         say(f"scaled ring {figure.case}: {figure.value:.2f} us (model run {figure.run})")
     figures["stale_misses"] = sum(miss for _, miss in results.stale)
 
+    rows = []
     if budget is not None:
-        rows, rj = linear_rows(ring, blocks, ring_fit.local, budget)
+        rows, rj, errors = linear_rows(ring, blocks, ring_fit.local, budget)
+        if errors:
+            failed = "; ".join(errors)
+    if rows:
         figures["bw_min_mhz"] = min(row[3] for row in rows) / 1e6
         figures["bw_max_mhz"] = max(row[3] for row in rows) / 1e6
         figures["peaking_db"] = max(row[4] for row in rows)

@@ -36,11 +36,12 @@ def synthetic_run(cycles, running, errors, gate=None, locked=None, writes=(), re
     return modelbench.ModelRun(result, None, [])
 
 
-def phase_of(frequency_ppm, start):
+def phase_of(frequency_ppm, start, cycles=10000):
     """Divider timing error of a ring off by frequency_ppm(cycle) from start, integrated cycle by cycle."""
+    total = np.concatenate([[0.0], np.cumsum([frequency_ppm(k) for k in range(start, start + cycles)])])
+
     def errors(c):
-        steps = np.arange(start, c)
-        return -float(np.sum([frequency_ppm(k) for k in steps])) * 1e-6 * T
+        return -total[max(c - start, 0)] * 1e-6 * T
     return errors
 
 
@@ -174,11 +175,17 @@ def test_reopen_waits_for_the_gate_and_the_frequency():
     assert found.value == pytest.approx(figure.value)
 
 
-def test_reopen_refuses_a_gate_that_closes_again():
-    model = standby_run(300.0, 400, gate=lambda c: (c >= 700) & (c < 900))
+def test_reopen_takes_the_last_opening_of_a_gate_that_closes_again():
+    model = standby_run(300.0, 400, gate=lambda c: ((c >= 700) & (c < 900)) | (c >= 1300))
     _, ends, errors = modelbench.relock(model, "synthetic", 300, 2400)
-    with pytest.raises(MeasurementError, match="closed"):
-        modelbench.reopen(model, "synthetic", 300, 2400, ends, errors)
+    assert modelbench.reopen(model, "synthetic", 300, 2400, ends, errors).value == pytest.approx(1000 * T * 1e9)
+
+
+def test_reopen_with_the_gate_closed_at_the_end_is_a_lower_bound():
+    model = standby_run(300.0, 400, gate=lambda c: (c >= 700) & (c < 2000))
+    _, ends, errors = modelbench.relock(model, "synthetic", 300, 2400)
+    figure = modelbench.reopen(model, "synthetic", 300, 2400, ends, errors)
+    assert figure.bound and figure.value == pytest.approx(2100 * T * 1e9)
 
 
 def test_stale_run_misses_when_the_gate_opens_off_frequency():
