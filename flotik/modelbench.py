@@ -65,6 +65,7 @@ FAST_RING_PPM = 50000.0
 # linearised rows
 PUMP_SPREAD = 0.10
 FORCED_CODES = (128, 896)
+NOISE_RATIOS = (20,)
 
 LIMITS = {"cold_lock_us": 20.0, "relock_ns": 1000.0, "reopen_ns": 1000.0, "nstep_ns": 1000.0}
 
@@ -746,11 +747,16 @@ def nominal_loop(ring, blocks, n_ratio):
 
 
 def noise_budget(corner, folder, ring, ledger):
-    """The noise budget's transistor runs at the calibrated points of N = 20 and N = 10."""
+    """The noise budget's transistor runs at the calibrated point of N = 20.
+
+    The budget gives every other N the same free-running timing noise (its
+    rule of equal ISF and device noise), which the jitter row at 5.0 GHz
+    does not need and which saves a second ISF run.
+    """
     from flotik import noise
 
     points = []
-    for n_ratio in (20, 10):
+    for n_ratio in NOISE_RATIOS:
         kept = fit.calibrated(ring, n_ratio)
         points.append(noise.OperatingPoint(n_ratio, kept.band, kept.gain, int(round(kept.code)),
                                            fit.lock_krel(ring, kept.gain, kept.code)))
