@@ -358,6 +358,28 @@ def cycle_errors(result, start, stop):
     return cycles, error
 
 
+def window_errors(div_edges, ends, cycles=FREQUENCY_CYCLES):
+    """Frequency error (ppm) of the divider over the `cycles` reference cycles ending at each cycle in ends.
+
+    A window's frequency is its divider periods over the time they span.
+    A window whose edges stop more than 1.5 periods short of either end
+    (the ring stopped, or ran far slower) gives nan.
+    """
+    div_edges = np.asarray(div_edges, dtype=float)
+    errors = np.full(len(ends), np.nan)
+    for index, end in enumerate(ends):
+        first, last = logicbench.edge_time(end - cycles), logicbench.edge_time(end)
+        inside = div_edges[np.searchsorted(div_edges, first):np.searchsorted(div_edges, last, "right")]
+        if inside.size < 2:
+            continue
+        period = (inside[-1] - inside[0]) / (inside.size - 1)
+        slack = 1.5 * max(period, plan.T_REF)
+        if inside[0] - first > slack or last - inside[-1] > slack:
+            continue
+        errors[index] = (plan.T_REF / period - 1) * 1e6
+    return errors
+
+
 def running_windows(result, start, stop):
     """16-cycle frequency error (ppm) for every window end in start to stop, nan where the ring stopped.
 
@@ -375,8 +397,8 @@ def running_windows(result, start, stop):
         last = min(int(trace.cycle[fall - 1]) - 1, stop)
         if last - first < 1:
             continue
-        found_ends, found = result.frequency_error(first, last)
-        errors[np.searchsorted(ends, found_ends)] = found
+        inside = (ends >= first) & (ends < last)
+        errors[inside] = window_errors(result.div_edges, ends[inside])
     return ends, errors
 
 
@@ -472,7 +494,8 @@ def stale_miss(model, label, wake, stop):
         raise MeasurementError(f"{model.result.name} {label}: the ring did not restart after cycle {wake}")
     blind = restart + FREQUENCY_CYCLES + 8
     ends, errors = running_windows(model.result, blind, stop)
-    window = (trace.cycle >= wake) & (trace.cycle <= ends[-1])
+    stopped = trace.first("run", 0, wake)
+    window = (trace.cycle >= stopped) & (trace.cycle <= ends[-1])
     off = open_off_frequency(trace.cycle[window], trace.field("clkout_en")[window], ends, errors, blind)
     final = trace.at("locked", stop - 1) == 1 and trace.at("clkout_en", stop - 1) == 1
     reads = [entry for entry in model.result.reads(STATUS, wake) if entry[0] <= stop + 16]
@@ -618,6 +641,7 @@ class Cases:
             program.stage(len(stages) - 1)
             program.write(logicbench.set_address(n_ratio), set_value(ring, n_ratio, found.code * 64 + shift))
             program.write(NDIV, n_ratio)
+            program.until("locked", 0, 64)
             program.until("locked", 1, STALE_CYCLES)
             program.wait(64)
             program.read(STATUS)

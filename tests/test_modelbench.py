@@ -233,3 +233,14 @@ def test_worst_picks_the_largest_in_either_order():
     assert modelbench.worst([second, first], "x").case == "b"
     with pytest.raises(MeasurementError):
         modelbench.worst([], "x")
+
+
+def test_window_errors_give_the_frequency_of_each_window_and_nan_over_a_stop():
+    # divider 200 ppm fast for cycles up to 100, stopped from 150 to 160
+    edges = np.array([logicbench.edge_time(c) - (c - 1) * 200e-6 * T for c in range(1, 150)]
+                     + [logicbench.edge_time(c) for c in range(161, 300)])
+    errors = modelbench.window_errors(edges, [40, 120, 155, 200])
+    assert errors[0] == pytest.approx(200.0 / (1 - 200e-6), rel=1e-6)
+    assert errors[1] == pytest.approx(200.0 / (1 - 200e-6), rel=1e-6)
+    assert np.isnan(errors[2])
+    assert abs(errors[3]) < 1e-6
