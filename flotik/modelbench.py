@@ -899,6 +899,8 @@ def main(argv=None):
     for figure in results.extra:
         say(f"scaled ring {figure.case}: {figure.value:.2f} us (model run {figure.run})")
     figures["stale_misses"] = sum(miss for _, miss in results.stale)
+    say(f"stale_misses: {figures['stale_misses']} of {len(results.stale)} stale-set steps in model run relock_n20"
+        + "".join(f"; missed: {label}" for label, miss in results.stale if miss))
 
     rows = []
     if budget is not None:
@@ -910,6 +912,10 @@ def main(argv=None):
         figures["bw_max_mhz"] = max(row[3] for row in rows) / 1e6
         figures["peaking_db"] = max(row[4] for row in rows)
         figures["sigma_t_ps"] = max(row[2] for row in rows) * 1e12
+        for name, index, pick in (("bw_min_mhz", 3, min), ("bw_max_mhz", 3, max), ("peaking_db", 4, max),
+                                  ("sigma_t_ps", 2, max)):
+            row = pick(rows, key=lambda item: item[index])
+            say(f"{name}: N = {row[0]} {row[1]} (model, linearised at the noise budget's fixed point)")
         figures["rj_ps"] = rj * 1e12
         say("rj_ps is an estimate of the noise budget at N = 20 (5.0 GHz), not a simulated jitter")
 
