@@ -44,7 +44,7 @@ MAX_STEP = 1e-9
 MEAN_CYCLES = 4096
 COLD_CYCLES = 6000             # longest wait for a cold lock
 COLD_TAIL = 1700               # locked cycles kept after a cold lock, over the 5 us the row needs
-OBSERVE_CYCLES = 4400          # every relock runs past the freeze's fixed count
+OBSERVE_MARGIN = 400           # every relock runs this far past the freeze's fixed count
 REACQUIRE_CYCLES = 6000
 STALE_CYCLES = 9000            # a stale set runs the freeze out, then band search and calibration
 STANDBY_REST = 32
@@ -527,7 +527,17 @@ def cold_start(program, n_ratio):
     program.read(SEQUENCE)
 
 
-def standby_exit(program, stage, held, observe=OBSERVE_CYCLES, relock_limit=REACQUIRE_CYCLES):
+def freeze_count(ring, limit=None):
+    """The freeze's fixed count on this ring, at the relock step its counted K_rel gives."""
+    kept = fit.calibrated(ring, 20)
+    relock = logicbench.relock_kp(logicbench.measured_krel(ring, kept.gain) * 1e6)
+    limit = logicbench.FREEZE_LIMIT if limit is None else limit
+    if hasattr(logicbench, "freeze_cycles"):
+        return logicbench.freeze_cycles(relock, limit)
+    return limit
+
+
+def standby_exit(program, stage, held, observe, relock_limit=REACQUIRE_CYCLES):
     """Standby, a stage change and a HELD write while stopped, the wake and the observation."""
     program.write(CTRL, logicbench.START | logicbench.STANDBY)
     program.poll(STATUS, logicbench.STANDBY_BIT, 1, MEAN_CYCLES + 256)
@@ -541,7 +551,7 @@ def standby_exit(program, stage, held, observe=OBSERVE_CYCLES, relock_limit=REAC
     program.read(STATUS)
 
 
-def n_step(program, stage, n_ratio, value=None, observe=OBSERVE_CYCLES):
+def n_step(program, stage, n_ratio, observe, value=None):
     """A step to a calibrated N, from a written set or, with no value, from the one the logic stored."""
     program.stage(stage)
     if value is not None:
@@ -560,16 +570,16 @@ def wakes(trace):
     return writes_of(trace, CTRL, logicbench.START)[1:]
 
 
-def check_freeze(model):
-    """Every observation must outlast the freeze's fixed count, read from SEQUENCE."""
+def check_freeze(model, ring, observe):
+    """Every observation must outlast the freeze's fixed count, from SEQUENCE as the run read it."""
     reads = model.result.reads(SEQUENCE)
     if not reads:
         raise MeasurementError(f"{model.result.name}: SEQUENCE was not read")
-    limit = (reads[0][2] >> 8) & 0xFFF
-    if limit + 200 > OBSERVE_CYCLES:
-        raise MeasurementError(f"{model.result.name}: freeze_limit {limit} leaves the {OBSERVE_CYCLES}-cycle "
-                               "observations short of the fixed count")
-    return limit
+    count = freeze_count(ring, (reads[0][2] >> 8) & 0xFFF)
+    if count + 200 > observe:
+        raise MeasurementError(f"{model.result.name}: a fixed count of {count} cycles leaves the {observe}-cycle "
+                               "observations short of it")
+    return count
 
 
 # ----------------------------------------------------------------------------
@@ -613,6 +623,7 @@ class Cases:
         """
         ring = self.ring
         kept, exact = self.held(ring, 20)
+        observe = freeze_count(ring) + OBSERVE_MARGIN
         program = Program()
         cold_start(program, 20)
         program.until("locked", 1, COLD_CYCLES)
@@ -620,12 +631,12 @@ class Cases:
         labels = []
         for restart, sign in ((1.0, 1), (-1.0, -1)):
             stages.append(Stage(restart=restart))
-            standby_exit(program, len(stages) - 1, exact + sign * self.held_lsb)
+            standby_exit(program, len(stages) - 1, exact + sign * self.held_lsb, observe)
             labels.append(("relock", f"N = 20 standby, restart {restart:+.0f}, held {sign * self.held_lsb:+d} LSB"))
         for n_ratio, restart, sign in ((10, -1.0, -1), (20, 1.0, 0), (10, 1.0, 1)):
             stages.append(Stage(restart=restart))
             word = fit.calibrated(ring, n_ratio).code * 64 + sign * self.held_lsb
-            n_step(program, len(stages) - 1, n_ratio, set_value(ring, n_ratio, word) if sign else None)
+            n_step(program, len(stages) - 1, n_ratio, observe, set_value(ring, n_ratio, word) if sign else None)
             text = f"set word {sign * self.held_lsb:+d} LSB" if sign else "the set the logic stored"
             labels.append(("step", f"N step to {n_ratio}, restart {restart:+.0f}, {text}"))
         stale = [(offset, 0.0, f"set word {offset:+.0f} ppm") for offset in HELD_OFFSETS_PPM]
@@ -649,11 +660,11 @@ class Cases:
         if len(stages) > 16:
             raise ValueError("a model run holds at most 16 stages")
         model = self.run("relock_n20", ring, program, stages)
+        check_freeze(model, ring, observe)
         self.judge(model, 20, labels)
 
     def judge(self, model, n_ratio, labels):
         trace = model.trace
-        check_freeze(model)
         start = writes_of(trace, CTRL, logicbench.START)[0]
         events = wakes(trace) + writes_of(trace, NDIV)[1:]
         events = sorted(events)
@@ -678,6 +689,7 @@ class Cases:
     def scaled_run(self, counted_ppm):
         """A ring of K_rel at an end of the accepted range: a cold lock at N = 20, then N steps with sets."""
         ring = fit.scaled_ring(self.ring, counted_ppm)
+        observe = freeze_count(ring) + OBSERVE_MARGIN
         program = Program()
         cold_start(program, 20)
         program.until("locked", 1, COLD_CYCLES)
@@ -688,12 +700,13 @@ class Cases:
             kept, exact = self.held(ring, n_ratio)
             sign = -1 if index % 2 == 0 else 1
             stages.append(Stage(restart=restart))
-            n_step(program, len(stages) - 1, n_ratio, set_value(ring, n_ratio, kept.code * 64 + sign * self.held_lsb))
+            n_step(program, len(stages) - 1, n_ratio, observe,
+                   set_value(ring, n_ratio, kept.code * 64 + sign * self.held_lsb))
             labels.append(f"K_rel {counted_ppm:.0f} ppm, N step to {n_ratio} restart {restart:+.0f} "
                           f"set word {sign * self.held_lsb:+.0f} LSB")
         model = self.run(f"relock_k{counted_ppm:.0f}", ring, program, stages)
         trace = model.trace
-        check_freeze(model)
+        check_freeze(model, ring, observe)
         steps = writes_of(trace, NDIV)[1:]
         self.results.extra.append(cold_lock(model, f"cold lock N = 20, K_rel {counted_ppm:.0f} ppm",
                                             writes_of(trace, CTRL, logicbench.START)[0], steps[0]))
