@@ -94,6 +94,7 @@ module ctrl_seq (
     localparam logic [15:0] PARK_CYCLES  = 16'd8;
     localparam logic [3:0]  WAKE_BLANK   = 4'd8;
     localparam logic [15:0] RELOCK_GRACE = 16'd512;
+    localparam logic [5:0]  RETURN_LIMIT = 6'd63;
     localparam logic [11:0] CHECK_WINDOW = 12'd128;
     localparam logic [3:0]  CAUSE_LOCK   = 4'd4;
 
@@ -157,6 +158,9 @@ module ctrl_seq (
     logic [23:0] early_sum;
     logic [15:0] early_mean;
     logic [16:0] early_at_zero;
+    logic [15:0] freeze_count;
+    logic        crossed;
+    logic [5:0]  return_timer;
     logic [1:0]  start_gear;
     logic        leave;
     next_t       leave_to;
@@ -188,6 +192,12 @@ module ctrl_seq (
     assign store_word    = word_at_zero[16] ? 16'hffff : word_at_zero[15:0];
     assign early_mean    = 16'((early_sum + {8'd0, word} + 24'd128) >> 8);
     assign early_at_zero = {1'b0, early_mean} + {9'd0, kp_cal, 2'd0};
+
+    // The freeze covers about the same restart phase at every relock step,
+    // so freeze_limit holds at 2/8 and is scaled by 3 / (k_P + 1).
+    assign freeze_count = (kp_relock == 3'd1) ? {4'd0, freeze_limit} + {5'd0, freeze_limit[11:1]} :
+                          (kp_relock == 3'd2) ? {4'd0, freeze_limit} :
+                                                {4'd0, freeze_limit} - {6'd0, freeze_limit[11:2]};
 
     // highest gear whose k_P still fits in six bits
     assign start_gear = ((top_gear != 2'd0) && (kp_cal <= 6'd15)) ? 2'd2 :
@@ -263,6 +273,8 @@ module ctrl_seq (
             gear_timer     <= '0;
             gear           <= '0;
             blank          <= '0;
+            crossed        <= 1'b0;
+            return_timer   <= '0;
             from_set       <= 1'b0;
             apply_n        <= 1'b0;
             force_search   <= 1'b0;
@@ -431,8 +443,9 @@ module ctrl_seq (
                             timer <= RING_CYCLES;
                             state <= RING;
                         end else if (from_set) begin
-                            timer <= {4'd0, freeze_limit};
+                            timer <= freeze_count;
                             blank <= WAKE_BLANK;
+                            crossed <= 1'b0;
                             state <= RELOCK;
                         end else begin
                             gear       <= start_gear;
@@ -445,28 +458,40 @@ module ctrl_seq (
                     end
                 end
 
-                // Integral frozen at the relock step until the first sign
-                // change, then the single gear at the calibrated k_P. A check
-                // count that disagrees or a freeze that runs out means that
-                // the held set is stale.
+                // Integral frozen at the relock step until the decision
+                // changes sign and changes back within 64 cycles, which shows
+                // that the relock step holds the phase at the crossing. Then
+                // the single gear at the calibrated k_P. A check count that
+                // disagrees, a crossing that is not held (a held word off by
+                // more than the step, or a cycle slip) and a freeze that runs
+                // out all mean that the held set is stale.
                 RELOCK: begin
                     if (blank != '0) blank <= blank - 4'd1;
+                    if (return_timer != '0) return_timer <= return_timer - 6'd1;
                     if (leave) begin
                         after_close <= leave_to;
                         timer       <= CLOSE_CYCLES;
                         state       <= CLOSE;
-                    end else if (stale || (timer == '0)) begin
+                    end else if (stale) begin
                         loss_event  <= 1'b1;
                         after_close <= TO_SEARCH;
                         timer       <= CLOSE_CYCLES;
                         state       <= CLOSE;
-                    end else if (sign_change && (blank == '0)) begin
+                    end else if (crossed && sign_change) begin
                         gear       <= 2'd0;
                         gear_timer <= '0;
                         timer      <= RELOCK_GRACE;
                         relocking  <= 1'b1;
                         fresh      <= 1'b1;
                         state      <= ACQUIRE;
+                    end else if ((timer == '0) || (crossed && (return_timer == '0))) begin
+                        loss_event  <= 1'b1;
+                        after_close <= TO_SEARCH;
+                        timer       <= CLOSE_CYCLES;
+                        state       <= CLOSE;
+                    end else if (sign_change && (blank == '0)) begin
+                        crossed      <= 1'b1;
+                        return_timer <= RETURN_LIMIT;
                     end
                 end
 
@@ -557,8 +582,9 @@ module ctrl_seq (
                             state    <= PARK;
                         end else begin
                             reopen_allowed <= 1'b1;
-                            timer          <= {4'd0, freeze_limit};
+                            timer          <= freeze_count;
                             blank          <= WAKE_BLANK;
+                            crossed        <= 1'b0;
                             state          <= RELOCK;
                         end
                     end
