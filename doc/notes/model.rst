@@ -152,23 +152,23 @@ are estimates from the noise budget's fixed point.
 ==================  =======  ==============  ==============  ==============
 figure              limit    tt              ss              ff
 ==================  =======  ==============  ==============  ==============
-cold_lock_us        20       13.89           SS_COLD         12.77
-                             (cold_n20_cm2)  (SS_COLD_RUN)   (cold_n10_cp2)
-relock_ns           1000     33076           SS_RELOCK       36128
-                             (relock_k450)                   (relock_k450)
-reopen_ns           1000     25312           SS_REOPEN       33308
-stale_misses        0        5 of 7          SS_STALE of 7   4 of 7
-nstep_ns            1000     24696           SS_NSTEP        32680
-bw_min_mhz          6        1.11            SS_BWMIN        0.99
-bw_max_mhz          15       1.61            SS_BWMAX        1.40
-peaking_db          2        10.19           SS_PEAK         11.85
-sigma_t_ps                   78.0            SS_SIGMA        112.3
-rj_ps               5 (ss)   59.1            SS_RJ           86.4
+cold_lock_us        20       13.89           20.95           12.77
+                             (cold_n20_cm2)  (cold_n10_cp2)  (cold_n10_cp2)
+relock_ns           1000     33076           32628           36128
+                             (relock_k450)   (relock_k450)   (relock_k450)
+reopen_ns           1000     25312           25304           33308
+stale_misses        0        5 of 7          5 of 7          4 of 7
+nstep_ns            1000     24696           24536           32680
+bw_min_mhz          6        1.11            1.09            0.99
+bw_max_mhz          15       1.61            1.81            1.40
+peaking_db          2        10.19           9.81            11.85
+sigma_t_ps                   78.0            67.1            112.3
+rj_ps               5 (ss)   59.1            43.5            86.4
 ==================  =======  ==============  ==============  ==============
 
 The relocks that met 1 us were those with the restart one period early:
 108 ns after a standby exit and 164 ns after a step at every corner, with
-the 16-cycle error within 42 to 58 ppm, and clkout reopened 560 ns after
+the 16-cycle error within 42 to 84 ppm (84 on the K_rel 450 ring at tt), and clkout reopened 560 ns after
 a standby exit and 616 ns after a step. Every relock with the restart one
 period late ran out the freeze and searched the band again (section 5.5).
 The cold locks without a preset offset took 8.0 to 8.1 us at every N and
@@ -181,14 +181,14 @@ cores (load 4 to 6), so each figure is above the bench's time alone.
 =================  =======  =======  =======
 part               tt       ss       ff
 =================  =======  =======  =======
-ring table         241      SS_RING  269
-pump               8        SS_PUMP  8
-detector           23       SS_DET   22
-wake               83       SS_WAKE  114
-noise budget       65       SS_NOISE 85
-model runs         433      SS_MODEL 518
-whole bench        865      SS_CPU   1027
-model loop (us)    453      SS_US    507
+ring table         241      272      269
+pump               8        4        8
+detector           23       20       22
+wake               83       81       114
+noise budget       65       66       85
+model runs         433      393      518
+whole bench        865      847      1027
+model loop (us)    453      458      507
 =================  =======  =======  =======
 
 5. Failures and fixes
@@ -203,8 +203,9 @@ shows of the design, and stand as misses.
 
 The wake runs hold the codes that the fitted ring gives for exactly N times
 the reference, and at tt the rings ran 3,897 ppm slow at N = 20 (band 13,
-code 197) and 10,854 ppm fast at N = 10 (band 1, code 403), and at ss 899
-ppm slow and 3,249 ppm fast (runs wake_n20 and wake_n10 of tt5 and ss1).
+code 197) and 10,854 ppm fast at N = 10 (band 1, code 403), at ss 899 ppm
+slow and 3,249 ppm fast, and at ff 4,191 ppm slow and 11,501 ppm fast (runs
+wake_n20 and wake_n10 of section 4).
 The fit scales every band from band 8 by its ratio at code 0, but the
 relative tuning gain is not the same in every band: in the osc bench's
 sweep the low bands gain about 17% more from code 256 to 768 than band 15.
@@ -268,9 +269,10 @@ clkout closed.
 
 With N = 10 and the preset two counts high, the gears take the frequency
 in about 500 cycles, but the phase left at their end is pulled in by the
-single gear at about 0.7 ps a cycle, so the timing error settled 12.8 us
-after reset release at ff, and 20.95 us at ss in run ss1 on the logic
-before its last relock changes.
+single gear at about 0.7 ps a cycle, so the timing error settled only
+20.95 us after reset release at ss (run ss3, cold_n10_cp2), 10.75 us at
+tt and 12.77 us at ff. The cold lock row is missed at ss until the phase
+left after the gears is pulled in faster.
 
 5.8 Bandwidth from the noise budget
 -----------------------------------
@@ -285,7 +287,7 @@ budget's estimates from the schematic, taken as they came.
 5.9 CPU
 -------
 
-A corner took 865 to 1,027 CPU seconds beside other work (section 4): the
+A corner took 847 to 1,027 CPU seconds beside other work (section 4): the
 ring table about 250, the wake runs 83 to 114, the noise budget 65 to 85
 and the model runs 430 to 520 for 450 to 510 us of loop, at 0.9 to 1.0
 CPU seconds per simulated microsecond. That is above the 15 minutes a
