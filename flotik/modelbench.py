@@ -17,7 +17,7 @@ from flotik import corner as corners
 from flotik import cpbench, dacbench, fit, logicbench, loopbench, loopdeck, measure, ngspice, oscbench, plan
 from flotik import rawfile, wakebench
 from flotik.corner import ROOT
-from flotik.logicbench import CTRL, HELD, NDIV, STATUS, CALIBRATION, CODES, Program, Stage
+from flotik.logicbench import CTRL, HELD, NDIV, STATUS, Program, Stage
 from flotik.measure import MeasurementError
 
 CELLS = corners.LEAF_CELLS
