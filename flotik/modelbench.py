@@ -487,7 +487,12 @@ def reopen(model, label, wake, stop, ends, errors):
 
 
 def stale_miss(model, label, wake, stop):
-    """True when clkout was open off frequency after the wake, or the loop was not locked and open at stop."""
+    """True when the run did not take the stale path, or was not locked and open at stop.
+
+    A set that is off by less than the check count's resolution passes the
+    check and opens clkout. The stale path must then close it again, so a
+    run misses when clkout stayed open through its last cycle off frequency.
+    """
     trace = model.trace
     restart = restart_after(trace, wake)
     if restart is None:
@@ -500,14 +505,17 @@ def stale_miss(model, label, wake, stop):
     final = trace.at("locked", stop - 1) == 1 and trace.at("clkout_en", stop - 1) == 1
     reads = [entry for entry in model.result.reads(STATUS, wake) if entry[0] <= stop + 16]
     status = logicbench.status_fields(reads[-1][2]) if reads else {}
-    miss = bool(off) or not final
+    gate = trace.field("clkout_en")
+    closed_after = bool(off) and bool(np.any(gate[(trace.cycle > off[-1]) & (trace.cycle < stop)] == 0))
+    miss = (bool(off) and not closed_after) or not final
     if off:
         found = dict(zip(ends.tolist(), errors.tolist()))
         say(f"  model {model.result.name} {label}: clkout open from cycle {off[0]} (restart {restart}) at "
             f"{found.get(off[0], float('nan')):.0f} ppm, last such cycle {off[-1]}")
     say(f"  model {model.result.name} {label}: clkout open off frequency in {len(off)} cycles"
         + (f" from cycle {off[0]}" if off else "") + f", locked and open at the end: {final}, "
-        f"loss_seen {status.get('loss_seen', '?')}, worst 16-cycle error {np.nanmax(np.abs(errors)):.0f} ppm: "
+        f"loss_seen {status.get('loss_seen', '?')}, worst 16-cycle error {np.nanmax(np.abs(errors)):.0f} ppm"
+        + (f", closed again after it: {closed_after}" if off else "") + ": "
         + ("MISS" if miss else "stale path taken or output never opened off frequency"))
     return miss
 

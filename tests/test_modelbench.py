@@ -198,6 +198,16 @@ def test_stale_run_misses_when_the_gate_opens_off_frequency():
     assert not modelbench.stale_miss(open_late, "synthetic", 300, 2400)
 
 
+def test_stale_run_passes_when_the_stale_path_closes_an_early_opening():
+    # open off frequency from 400, closed by the stale path from 900, reopened locked at 1500
+    model = standby_run(500.0, 1400, gate=lambda c: ((c >= 400) & (c < 900)) | (c >= 1500))
+    model.result.trace.status |= np.where(model.trace.cycle >= 1500, LOCKED, 0)
+    assert not modelbench.stale_miss(model, "synthetic", 300, 2400)
+    reopened_early = standby_run(500.0, 1400, gate=lambda c: ((c >= 400) & (c < 900)) | (c >= 1000))
+    reopened_early.result.trace.status |= np.where(reopened_early.trace.cycle >= 1500, LOCKED, 0)
+    assert modelbench.stale_miss(reopened_early, "synthetic", 300, 2400)
+
+
 def test_stale_run_misses_when_it_never_relocks():
     never = standby_run(500.0, 1400)
     assert modelbench.stale_miss(never, "synthetic", 300, 2400)
