@@ -34,8 +34,13 @@ run, and the part is listed in ``signoff/pending``.
        row is the -3 dB point of the jitter transfer. a = 180 ppm with
        K_I = 2 gives 9.6 MHz and 1.3 dB.
      - The loop bench sets k_P from the measured K_rel for a = 180 ppm.
-       Rows bw_low, bw_high and peaking and a loop-equation pytest case
-       belong to the model bench, which has not run yet.
+       The model bench iterates σ_t and the -3 dB bandwidth to a fixed
+       point at every N and corner (rows bw_low, bw_high, peaking), and
+       ``tests/test_loopmodel.py`` checks the loop equations and the
+       iteration against cases solved by hand with the unipolar step. At
+       the noise budget's estimate the fixed point runs to σ_t of 67 to
+       112 ps, so bw_low and peaking are missed (pending, noise notes
+       section 3).
    * - R2
      - NMOS tail gates driven straight from vctl did not tune below a
        threshold, so the two-code calibration measured half the live slope
@@ -44,8 +49,10 @@ run, and the part is listed in ``signoff/pending``.
      - vtoi forces vctl across R_V, matched to R_F, and mirrors that current
        into the controlled legs, so control is linear from code 0. k_P is
        set in eighths from the measured K_rel.
-     - vtoi is built and used by every loop run. Row osc_linearity and the
-       model's cp and lock-code variations have not run yet.
+     - vtoi is built and used by every loop run. Row osc_linearity is met
+       at every corner. The model bench runs the bandwidth rows with the
+       pump ratio at plus and minus 10% and the lock code forced to 128
+       and 896.
    * - R3
      - An acquisition gear with the integral step equal to the proportional
        step limit-cycled, and a preset one count off took 15 to 80 us to
@@ -54,8 +61,11 @@ run, and the part is listed in ``signoff/pending``.
      - Gears keep a >= 8 beta and a - 2 D beta >= 0.7 a. A last count at the
        chosen gain code fixes the preset, and the ring and dividers restart
        on a reference edge.
-     - integ_path holds the gear input. The model's cold lock (row
-       cold_lock) and the logic bench case have not run yet.
+     - The model bench's cold lock at N = 10, 14 and 20, with the preset
+       one and two counts off and the start phase swept at N = 10 and 20
+       (row cold_lock): 13.9 us at tt and 12.8 us at ff, and 20.95 us at
+       ss with the preset two counts high at N = 10 (pending, model notes
+       5.7). Logic bench case 1 checks the gears and the aligned restart.
    * - R4
      - On exit from standby the ring restarted at an arbitrary phase, the
        freeze ended early and the 16-cycle mean stayed above 100 ppm for 5
@@ -65,8 +75,12 @@ run, and the part is listed in ``signoff/pending``.
        first sign change with k_P at 3/8, k_P changes compensated in the
        integral word, loss of lock masked meanwhile.
      - integ_path compensates k_P changes (its testbench checks both
-       directions). The ring cell has a defined state while en is low. Row
-       relock and the wake bench have not run yet.
+       directions). The wake bench meets wake_start and wake_edges at every
+       corner. The model bench's relocks at N = 10 and 20 with the restart
+       swept over two output periods run past the freeze's fixed count: a
+       restart one output period late on top of the measured start of 0.37
+       to 0.47 ns runs the freeze out, so row relock is missed (pending,
+       model notes 5.5).
    * - R5
      - Loss of lock judged from runs of one decision sign could not see a
        frequency error above 0.8%, so a change of N while locked kept lock
@@ -133,7 +147,8 @@ simulated, gave the cases below. Each is entered with what was done about it.
        default), and a freeze that runs out continues in the single gear.
        Logic bench case 4 (held word 60 and 500 ppm off, both signs) holds
        every restart to that rule and regains lock in 1.3 to 19.0 us. The
-       model's relock rows have not run.
+       model bench steps onto sets 60 and 500 ppm off in both directions
+       (row stale).
    * - C3
      - Calibrated at -40 C in a low band, the ring drifts as the die warms to
        125 C and the supply moves, and no range is reserved for it, so the
@@ -163,9 +178,9 @@ simulated, gave the cases below. Each is entered with what was done about it.
        from the noise budget with both signs.
      - Built in integ_path: standby holds the mean of the last whole block
        of 4,096 locked cycles. Logic bench case 3 checks that the held word
-       equals that mean and the DAC mean over the same cycles. The relock
-       run with the noise budget's error is part of the model bench, which
-       has not run.
+       equals that mean and the DAC mean over the same cycles. The model
+       bench's relocks write the held word off by the noise budget's rms
+       error in both signs (row relock).
    * - C5
      - The core clock output is not gated during band search, calibration
        and ring restart, so cores set for 3 GHz can receive the first trial
@@ -461,28 +476,38 @@ model bench, which is not built yet.
      - Relock on a ring at the top of the accepted K_rel range reached
        100 ppm only after 5.9 us, with the relock step fixed at 3/8.
      - serious
-     - The relock step is to be set from the measured K_rel.
-     - Not built. The model's relock rows have not run.
+     - The relock step is the largest k_P of 1 to 7 eighths with
+       (k_P + 1) K_rel / 16 under 60 ppm, computed in gain_cal and kept in
+       the stored set.
+     - Logic bench case 9 (high-gain ring) relocks in 0.108 us at N = 20
+       and 10. The model bench runs K_rel at 200 and 450 ppm a code (row
+       relock, pending for the late restarts of R4).
    * - M7
      - Calibration failed on a reachable low-gain ring, because band
        search ran only at the first gain code.
      - serious
-     - Band search is to run again whenever the gain code changes.
-     - Not built. Logic bench case and the model's cold lock have not
-       run.
+     - Every gain step is followed by a 128-cycle count on the
+       neighbouring band, which moves the band while the target lies
+       outside it.
+     - Logic bench case 10 (low-gain ring, N = 10) calibrates through the
+       second pass and locks in 15.4 us. The model's cold lock at every
+       corner (row cold_lock).
    * - M8
      - A step to an N locked for under 4,096 cycles started from the
        calibration preset.
      - moderate
-     - The stored set is to take the integral word as soon as lock is
-       declared.
-     - Not built. Model row nstep has not run.
+     - The first lock after a calibration stores the mean word of its
+       first 256 locked cycles, and each 4,096-cycle mean refines it.
+     - Logic bench case 11 relocks within 1 us after a short lock. The
+       model bench prints nstep (stretch row).
    * - M9
      - clkout stayed closed 6.1 to 12.5 us after every standby exit.
      - serious
-     - clkout is to reopen once the held set is restored and a short
-       count agrees.
-     - Not built. The model's reopen row has not run.
+     - A 128-cycle check count starts with the ring after a standby exit
+       or a step to a calibrated N, and clkout reopens when it agrees
+       within one count.
+     - Logic bench case 12 reopens 0.56 us after a wake. Row reopen of the
+       model bench (pending with relock, model notes 5.5).
    * - M10
      - The band-leg fault ran only at a release, so CI never planted it.
      - moderate
@@ -502,19 +527,27 @@ model bench, which is not built yet.
      - A reopen on a held set made stale by a supply move would run
        clkout off frequency.
      - serious
-     - A freeze ended by the count is to close clkout and acquire again.
-     - Not built. The model's stale-set runs have not run.
+     - A freeze that ends without a crossing that the relock step holds,
+       or a check count that disagrees, marks the set stale: clkout closes,
+       loss_seen is set and band search runs again (logic datasheet,
+       section 8).
+     - Logic bench case 13 and the model bench's stale-set steps (row
+       stale).
    * - P2
      - The relock step outlasts a 1,500-cycle relock run.
      - serious
-     - A fixed count of about 4,000 cycles, then k_P back to its
-       calibrated value.
-     - Not built. The model's relock runs past the count have not run.
+     - A fixed count of 4,000 cycles at a relock step of 2/8, scaled to
+       6,000 at 1/8 and 3,000 at 3/8 so that it covers the same restart
+       error, then k_P back to its calibrated value. A flat 4,000 took a
+       good set for stale on the high-gain ring (logic notes).
+     - Every relock run of the model bench lasts past the fixed count at
+       the ring's own relock step.
    * - P3
      - A second band search would take cold lock past 20 us.
      - serious
-     - Shorter counts in both passes, worst cold lock within 16 us.
-     - Not built. The model's cold lock has not run.
+     - 128-cycle counts in both band passes.
+     - The logic bench's worst cold lock is 15.4 us (low-gain ring). The
+       model's cold lock (row cold_lock).
    * - P4
      - The two-run method at ss and ff loses the check of M2.
      - serious
@@ -524,7 +557,9 @@ model bench, which is not built yet.
      - The model's cases need 270 to 415 us of model loop a corner.
      - moderate
      - Long cases at N = 10 and 20 only, cold lock alone at N = 14.
-     - Not built. The model bench's CPU has not been measured.
+     - The model bench prints its CPU: 847 to 1,027 CPU seconds a corner
+       for 450 to 510 us of model loop at a load of four to six, above the
+       15 minutes a corner in a full pool (pending cpu_budget).
 
 6. Review of the DAC unit proposal
 ==================================

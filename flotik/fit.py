@@ -144,8 +144,9 @@ def pump_ratio(errors_pct):
     ratios = {}
     for code, error in sorted(errors_pct.items()):
         ratio = 1 + error / 100
-        if not 0.5 < ratio < 1.5:
-            raise MeasurementError(f"pump ratio {ratio:.3f} at code {code}")
+        # any positive ratio is a pump the model can run, a faulty one too
+        if not ratio > 0:
+            raise MeasurementError(f"pump ratio {ratio:.3f} at code {code}: the pump delivers no up current")
         ratios[code] = ratio
     return ratios
 

@@ -870,7 +870,7 @@ def main(argv=None):
             f"128 and {ring_fit.local[(gain, 896)] * 1e6:.1f} at 896, code 0 {ring_fit.residual[gain] * 100:+.2f}% "
             "from the line")
     ledger_detector = loopbench.Ledger()
-    offset = loopbench.detector_offset(corner, folder, ledger_detector)
+    offset = loopbench.detector_offset(corner, folder, ledger_detector).offset
     ledger.add("detector", "detector", ledger_detector.part("detector"))
     draft = fit.model_ring(f"fit_{corner.name}", ring_fit, 0.3e-9, offset)
     kept = fit.calibrated(draft, 20)

@@ -158,7 +158,13 @@ def test_pump_ratio_fails_on_nothing_or_nonsense():
     with pytest.raises(MeasurementError):
         fit.pump_ratio({})
     with pytest.raises(MeasurementError):
-        fit.pump_ratio({128: 200.0})
+        fit.pump_ratio({128: -100.0})
+    with pytest.raises(MeasurementError):
+        fit.pump_ratio({128: -150.0})
+
+
+def test_pump_ratio_keeps_a_pump_far_from_its_design():
+    assert fit.pump_ratio({128: 66.3, 896: -40.0}) == {128: pytest.approx(1.663), 896: pytest.approx(0.6)}
 
 
 def test_start_delay_takes_the_running_periods_off_the_second_edge():
