@@ -167,33 +167,13 @@ def pump_points(corner, folder, kp, ledger):
 # Wake
 # ----------------------------------------------------------------------------
 
-def wake_deck(corner, ratio, codes):
-    edges, release, run, stop = wakebench.schedule(ratio)
-    ports = loopdeck.pll_ports(loopdeck.pll_file())
-    lines = [loopdeck._head(corner, f"model bench wake N {ratio} band {codes.band} gain {codes.gain} "
-                                    f"code {codes.dac}", None)]
-    lines += loopdeck._control("en", high=True)
-    lines += loopdeck._control("rstb", rise=release)
-    lines += loopdeck._control("run", rise=run)
-    lines += loopdeck._control("clkout_en")
-    lines += loopdeck._clock("ref", edges, plan.T_REF)
-    lines += loopdeck._static_codes("b", codes.band, 4)
-    lines += loopdeck._static_codes("g", codes.gain, 2)
-    lines += loopdeck._static_codes("kp", 0, 6)
-    lines += loopdeck._static_codes("m", codes.modulus, 4)
-    lines += loopdeck._static_codes("d", codes.dac, 10)
-    lines += loopdeck._pll_instance(ports)
-    lines += ["", *loopdeck._options(stop, loopdeck.MAX_STEP), ".save " + " ".join(wakebench.SAVES), ".end"]
-    return "\n".join(lines) + "\n", stop
-
-
 def wake_runs(corner, folder, ring, ledger):
     """Start delay for the model from a transistor wake at each N, with the fitted codes held."""
     delays = {}
     for ratio in WAKE_RATIOS:
         kept = fit.calibrated(ring, ratio)
         codes = loopdeck.Codes(kept.band, kept.gain, 0, ratio // 2, int(round(kept.code)))
-        text, stop = wake_deck(corner, ratio, codes)
+        text, stop = wakebench.deck(corner, ratio, codes=codes)
         run = ngspice.run(text, folder, f"wake_n{ratio}", stop)
         ledger.add(run.name, "wake", run.cpu_seconds)
         found = wakebench.judge(run.time, {name: run[name] for name in wakebench.SAVES}, corner.vdd, ratio)

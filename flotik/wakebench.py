@@ -76,8 +76,9 @@ def schedule(ratio):
 SAVES = ("v(ref)", "v(run)", "v(rstb)", "v(div)", "v(xpll.ringp)", "v(xpll.ringn)", "v(xpll.divclk)")
 
 
-def deck(corner, ratio, parts=None):
-    codes = held_codes(corner, ratio)
+def deck(corner, ratio, parts=None, codes=None):
+    """The wake deck at N = ratio, with the held codes of the corner unless codes are given."""
+    codes = codes or held_codes(corner, ratio)
     edges, release, run, stop = schedule(ratio)
     ports = loopdeck.pll_ports(loopdeck.pll_file(parts))
     head = f"wake bench N {ratio} band {codes.band} gain {codes.gain} code {codes.dac}"
