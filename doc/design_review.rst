@@ -557,9 +557,10 @@ model bench, which is not built yet.
      - The model's cases need 270 to 415 us of model loop a corner.
      - moderate
      - Long cases at N = 10 and 20 only, cold lock alone at N = 14.
-     - The model bench prints its CPU: 847 to 1,027 CPU seconds a corner
-       for 450 to 510 us of model loop at a load of four to six, above the
-       15 minutes a corner in a full pool (pending cpu_budget).
+     - The model bench prints its CPU: 15.5 to 18.6 CPU minutes a corner
+       for 450 to 510 us of model loop in the clean-clone sign-off run of
+       commit 808cc7a, above the 15 minutes a corner in a full pool
+       (pending cpu_budget).
 
 6. Review of the DAC unit proposal
 ==================================

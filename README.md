@@ -10,8 +10,10 @@ step. The ring's control is multiplicative: each cell sums a fixed and a
 controlled current in its own tail reference and mirrors the sum into every
 band leg, so the control moves every band by the same fraction. A control
 logic block (pll_ctrl) runs cold start, band search, gain calibration, lock
-detection and standby with held codes, and opens the clock output through a
-glitch-free gate only once the loop is locked. In standby the bias, DAC,
+detection and standby with held codes. It opens the clock output through a
+glitch-free gate once the loop is locked after a cold start, and after a
+standby exit or a step to a calibrated N as soon as a 128-cycle count
+agrees with the target. In standby the bias, DAC,
 vtoi and the ring's replica and tail references stay on, so the ring leaves
 its defined state within 0.07 ns of run.
 
@@ -31,13 +33,16 @@ its defined state within 0.07 ns of run.
 
 ## 1. Results
 
-Every figure below comes from the schematic (no layout exists) or from the
-logic against the behavioural model, and names the run that made it. The
-tables are from the clean-clone sign-off run of commit a103b9e
-(`HOME= CI=true bash .ci/run` on 8 cores, 28 minutes), which ended
-SIGNOFF OPEN. Random jitter and phase noise have not been estimated
-yet, and no figure here is one. The rows are those of the specification
-and of the project's own configuration (`signoff/flotik.toml`).
+Every figure below comes from the schematic (no layout exists), from the
+loop model, or from the logic against the behavioural model, and names the
+run that made it. The tables are from the clean-clone sign-off run of
+commit 808cc7a (`HOME= CI=true bash .ci/run` on 8 cores, 48
+minutes), which ended SIGNOFF OPEN. Random jitter, phase noise,
+σ_t, bandwidth and peaking are estimates from the noise budget (device
+noise from .noise and the ring's impulse sensitivity from charge kicks,
+`flotik/noise.py`), and are labelled so. No noiseless run's jitter is
+given as random jitter. The rows are those of the specification and of the
+project's own configuration (`signoff/flotik.toml`).
 
 The closed transistor loop at N = 20 is run by the loop bench
 (`flotik/loopbench.py`). It measures the ring with one run a gain code,
@@ -46,7 +51,11 @@ the integral preset, and measures the detector's decision offset. It then
 starts the loop locked at that offset, with the DAC's pins held at the
 preset code from the operating point, and runs 50 reference cycles on
 transistors with a 10 ps reference phase step at cycle 4. The whole
-transistor loop runs at every corner.
+transistor loop runs at every corner. The bench then fits the behavioural
+loop (`model/behavioural.sp`) to what it measured and runs it on the same
+preset, pins, integral path and reference edges, and compares the two
+timing-error responses cycle by cycle (row agreement, loop notes
+section 4).
 
 The figures are from that run's loop bench at each corner.
 
@@ -56,6 +65,7 @@ The figures are from that run's loop bench at each corner.
 | lock_tt_freq, lock_freq: 16-cycle frequency error (ppm) | 100 | 27.4 | 1.5 | 0.5 |
 | spur (dBc) | -35 | -75.7 | -68.4 | -53.9 |
 | power (mW), row at tt | 14 | 2.01 | 2.30 | 1.85 |
+| agreement: model against transistors after the phase step (%) | 20 | 28.9 | 33.9 | 53.7 |
 | detector offset (ps), no row |  | 26.1 | 39.6 | 18.4 |
 
 The settling at tt in `doc/plots/lock_tt.png` is from run `tt.w2`
@@ -119,50 +129,88 @@ the ring's own top.
 | gate_pulse (%) | min 45 | 49.00 | 49.23 | 49.03 |
 | gate_edges (edges) | 0 | 0 | 0 | 0 |
 
+The model bench (`flotik/modelbench.py`) measures the blocks at the
+corner with its own short transistor runs (a ring table of every band at
+code 0 and K_rel at every gain code, the pump ratio and DAC step, the
+detector's decision offset, and wakes at N = 20 and 10), fits the model
+(`flotik/fit.py`), and runs the loop model: the Verilog-A ring and divider
+at f_out/N, behavioural detector, pump, DAC and filter, and pll_ctrl through
+Verilator. Cold lock runs at N = 10, 14 and 20 and with the preset one and
+two counts off, relocks at N = 10 and 20 with the restart swept over two
+output periods and K_rel at the fit and at 200 and 450 ppm a code, and
+steps onto stale sets. The bandwidth rows come from the loop equations
+(`flotik/loopmodel.py`) at the fixed point of σ_t and bandwidth with the
+noise budget, at every N and with the pump at plus and minus 10% and the
+lock code at 128 and 896. The phase noise by source at ss is drawn in
+`doc/plots/phase_noise_ss.png` (run build/noise/f_ss, an estimate).
+
+The figures are from that run's model bench.
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| cold_lock: worst N, presets off, band search and calibration (us) | 20 | 13.89 | 20.95 | 12.77 |
+| relock: worst N, restart swept, K_rel ends (ns) | 1000 | 33076 | 32628 | 36128 |
+| reopen: standby exit to clkout open within 100 ppm (ns), own row | 1000 | 25312 | 25304 | 33308 |
+| stale: stale-set steps not closed by the stale path (runs), own row | 0 | 2 | 3 | 1 |
+| nstep: step between calibrated N (ns), stretch | 1000 | 24696 | 24536 | 32680 |
+| bw_low: lowest -3 dB bandwidth over N (MHz), estimate | min 6 | 1.11 | 1.09 | 0.99 |
+| bw_high: highest -3 dB bandwidth over N (MHz), estimate | 15 | 1.61 | 1.81 | 1.40 |
+| peaking (dB), estimate | 2 | 10.19 | 9.81 | 11.85 |
+| sigma_t at the detector, fixed point (ps), estimate, no row |  | 78.0 | 67.1 | 112.3 |
+| jitter: random jitter at 5.0 GHz (ps rms), estimate, row at ss | 5 | 59.1 | 43.5 | 86.4 |
+
+The noise budget puts most of the jitter in each ring cell's tail
+reference and in the shared bias and vtoi, whose noise reaches every tail
+through a mirror of some 42 times. The loop was sized for 3 ps at the
+detector, so at the estimated noise its fixed point runs to tens of
+picoseconds and a bandwidth near 1 MHz (noise notes section 3, ring notes
+section 10). Relock, reopening and cold lock at ss are missed for the
+reasons given in the model notes, section 5, and in `signoff/pending`.
+
 The logic bench (`flotik/logicbench.py`) closes a behavioural loop in
-ngspice around the whole pll_ctrl through d_cosim and runs eight
-self-checking cases on four ring tables. The Icarus reset test of pll_ctrl
-leaves no output bit unknown.
+ngspice around the whole pll_ctrl through d_cosim and runs thirteen
+self-checking cases on nine ring tables, among them a high-gain ring's
+relock, a low-gain ring that needs the second band pass, an N step after a
+short lock, the reopening time and stale sets after a supply change. The
+Icarus reset test of pll_ctrl leaves no output bit unknown.
 
 The figures are from that run's logic bench and reset test.
 
 | row | limit | value |
 |---|---|---|
 | logic_bench: failed checks | 0 | 0 |
-| logic_cases: cases run to the end | min 8 | 8 |
+| logic_cases: cases run to the end | min 8 | 13 |
 | logic_reset: output bits unknown after reset | 0 | 0 |
 
 The CPU time of each bench in that run, as each bench printed it, with
 eight benches sharing the 8 cores, is given below against its run limit.
-The bias and vtoi sweep decks print no CPU time; runs of the bias deck
-alone took 198 to 216 CPU seconds a corner at loads of 4 to 14.
+The bias and vtoi sweep decks print no CPU time.
 
 | bench | tt | ss | ff | run limit (min) |
 |---|---|---|---|---|
-| loop | 22.5 | 22.0 | 23.1 | 60 |
-| osc | 14.4 | 14.8 | 14.9 | 40 |
-| wake | 1.7 | 1.3 | 1.2 | 10 |
-| band_order | 1.4 | 1.4 | 2.5 | 10 |
-| drift | 3.2 | 4.2 | 3.3 | 10 |
-| div | 1.1 | 0.8 | 1.9 | 10 |
-| dac | 0.8 | 1.0 | 0.9 | 10 |
-| cp | 0.5 | 0.4 | 1.0 | 10 |
-| gate | 1.5 | 1.5 | 2.0 | 10 |
-| logic | 6.5 (no corners) |  |  | 25 |
+| loop | 29.7 | 32.7 | 33.3 | 60 |
+| model | 15.5 | 16.5 | 18.6 | 40 |
+| osc | 18.8 | 19.3 | 20.1 | 40 |
+| wake | 1.7 | 1.5 | 1.6 | 10 |
+| band_order | 2.1 | 1.9 | 2.1 | 10 |
+| drift | 3.8 | 4.2 | 4.0 | 10 |
+| div | 1.7 | 1.1 | 2.8 | 10 |
+| dac | 1.0 | 1.1 | 1.7 | 10 |
+| cp | 0.5 | 0.4 | 1.6 | 10 |
+| gate | 2.5 | 2.5 | 2.5 | 10 |
+| logic | 15.9 (no corners) |  |  | 25 |
 
-The benches that print their CPU time took 152 CPU minutes together
-in that run. The bias and vtoi sweep decks and the planted faults' reruns
-add about 20, so a whole sign-off run takes about 172 CPU minutes
-with the pool full, against about 240. No bench was timed alone on an idle
+The benches that print their CPU time took 263 CPU minutes together
+in that run, and the bias and vtoi sweep decks and the planted faults'
+reruns add to that, against about 240 for a whole sign-off run with the
+pool full (pending cpu_budget). No bench was timed alone on an idle
 machine. A full pool costs 1.5 to 2.4 times a bench's own CPU, so each
 bench's nominal CPU is at most its worst figure here divided by 1.5, which
-gives (minutes, against half the run limit): loop 15.4 of 30, osc 9.9 of 20, wake 1.1 of 5, band_order 1.7 of 5, drift 2.8 of 5, div 1.3 of 5, dac 0.7 of 5, cp 0.7 of 5, gate 1.3 of 5, logic 4.3 of 12.5.
-The osc bench (budget 10 a corner) and the block benches with the bias
-deck (together about 11 to 13 a corner, budget 10) are still over their
-shares of the budget in the Flotik architecture, section 4.6 (pending
-cpu_budget). Both planted faults were caught: the band-leg swap took
-band_order to -8.2 to -25.6% over the corners, and the inverted
-accumulator sign gave 10 failed checks in the logic bench.
+gives (minutes, against half the run limit): loop 22.2 of 30, model 12.4 of 20, osc 13.4 of 20, wake 1.1 of 5, band_order 1.4 of 5, drift 2.8 of 5, div 1.9 of 5, dac 1.1 of 5, cp 1.1 of 5, gate 1.7 of 5, logic 10.6 of 12.5.
+The planted faults of the band legs and the accumulator's sign were both
+caught. The doubled pump source (`tests/faults/cp_doubled.patch`) is not
+entered, because at the estimated noise no model row that is met moves
+past its limit (pending fault_cp_doubled).
 
 ## 2. Commands
 
@@ -191,11 +239,12 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which holds every row not met yet and every cell,
 bench and fault not built yet, each with its reason.
 
-What is open now, in short: the model and every row it judges (agreement,
-cold lock, relock, bandwidth, peaking), the noise budget and the jitter row,
+What is open now, in short: the agreement of model and transistors, cold
+lock at ss, relock, reopening and stale sets, the bandwidth, peaking and
+jitter rows at the estimated noise, the doubled-pump fault,
 the buffer bench, the flow and its two rows, the DAC's DNL under mismatch,
 the DAC gate net's kick at ss, the pump's charge loss near the top of vctl,
-two planted faults, the wire-load report, the crossings, vtoi's offset
+the flow's planted fault, the wire-load report, the crossings, vtoi's offset
 under mismatch and the CPU budget. The design review table is
 `doc/design_review.rst`, the logic's registers and sequences are in
 `doc/logic.rst`, and the failures met in design are in `doc/notes/`.
@@ -215,7 +264,7 @@ packages it calls. The plots use matplotlib, the optional `plot` extra.
 | benches/ | ngspice decks of the blocks |
 | rtl/, tb/ | SystemVerilog logic, its co-simulation builds, testbenches and the reset test |
 | model/ | Verilog-A oscillators and behavioural blocks |
-| flotik/ | Python package: measurements, decks, and the loop, osc, wake, band-order, drift, div, dac, cp, bias step, gate and logic benches |
+| flotik/ | Python package: measurements, decks, the loop equations, the noise budget, the model's fit, and the loop, model, osc, wake, band-order, drift, div, dac, cp, bias step, gate and logic benches |
 | signoff/ | flotik.toml, the locked limits copy, pending |
 | tests/ | pytest cases, cases/ written here, fixtures/ from elsewhere, faults/ planted patches |
 | doc/ | design review table, logic datasheet section, design notes, plots |
