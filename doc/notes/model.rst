@@ -255,6 +255,11 @@ relock_n20, relock_k200 and relock_k450 of every corner). The relock row
 stays missed until the logic or the ring's restart changes: the restart's
 phase error must be pulled in within the fixed count.
 
+A copy of the logic with the fixed count doubled at every relock step
+(8,000 cycles at 2/8) was run at tt (run freeze2_tt), but the model
+bench's own program, whose waits are sized to the present count, timed
+out in the relock run, so it gave no figure.
+
 5.6 Stale sets reopen off frequency
 -----------------------------------
 
@@ -284,6 +289,14 @@ single gear at about 0.7 ps a cycle, so the timing error settled only
 20.95 us after reset release at ss (run ss3, cold_n10_cp2), 10.75 us at
 tt and 12.77 us at ff. The cold lock row is missed at ss until the phase
 left after the gears is pulled in faster.
+
+One attempt was run on a copy of the logic whose twofold gear lasts 1,023
+reference cycles (GEAR.x2_cycles) instead of 256, so the phase left after
+the fourfold gear is pulled in at twice the single gear's step. The model
+bench at ss (run x2long_ss) gave a worst cold lock of 18.01 us on the same
+case, every other cold lock 8.0 to 8.5 us, and its relock, stale and
+bandwidth figures unchanged. It was not landed, because neither the logic
+bench nor a whole sign-off run has been made on it.
 
 5.8 Bandwidth from the noise budget
 -----------------------------------
