@@ -454,8 +454,11 @@ in STATUS.
    * - 7
      - ACQUIRE
      - 1 1 1
-     - The loop runs in gears. The fourfold and twofold gears last
-       x4_cycles and x2_cycles each, then k_P and K_I return to single.
+     - The loop runs in gears. The fourfold gear lasts x4_cycles. The
+       twofold gear lasts x2_cycles and then until the lock rule holds,
+       at most 1,023 cycles more, so phase left by the fourfold gear
+       is pulled in at twice the single gear's rate. Then k_P and K_I
+       return to single.
        After RELOCK the loop runs in the single gear and clkout_en stays
        high if the check count reopened it.
      - The lock rule holds in the single gear (to LOCK, after RELOCK only
@@ -526,7 +529,10 @@ total                                          2,379      9.52
 
 Each further gain trial adds its neighbouring band count (154 cycles) and
 590 cycles, 2.98 us in all, and a band step after a target outside the band
-adds 590 cycles. The other sequences are listed below.
+adds 590 cycles. The twofold gear's extension adds nothing when the
+lock rule holds at the end of its count, and at most 1,023 cycles
+(4.09 us) when the phase is still being pulled in. The other sequences are
+listed below.
 
 ====================================  ==============================================
 sequence                              cycles

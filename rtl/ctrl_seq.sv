@@ -97,6 +97,7 @@ module ctrl_seq (
     localparam logic [5:0]  RETURN_LIMIT = 6'd63;
     localparam logic [11:0] CHECK_WINDOW = 12'd128;
     localparam logic [3:0]  CAUSE_LOCK   = 4'd4;
+    localparam logic [9:0]  GEAR_EXTEND  = 10'd1023;
 
     typedef enum logic [3:0] {
         OFF     = 4'd0,
@@ -136,6 +137,7 @@ module ctrl_seq (
     next_t       after_close;
     logic [15:0] timer;
     logic [9:0]  gear_timer;
+    logic [9:0]  gear_extend;
     logic [3:0]  blank;
     logic        from_set;
     logic        apply_n;
@@ -271,6 +273,7 @@ module ctrl_seq (
             after_close    <= TO_OFF;
             timer          <= '0;
             gear_timer     <= '0;
+            gear_extend    <= '0;
             gear           <= '0;
             blank          <= '0;
             crossed        <= 1'b0;
@@ -448,12 +451,13 @@ module ctrl_seq (
                             crossed <= 1'b0;
                             state <= RELOCK;
                         end else begin
-                            gear       <= start_gear;
-                            gear_timer <= (start_gear == 2'd2) ? gear_x4_cycles :
-                                          (start_gear == 2'd1) ? gear_x2_cycles : '0;
-                            timer      <= {acquire_limit, 8'd0};
-                            fresh      <= 1'b1;
-                            state      <= ACQUIRE;
+                            gear        <= start_gear;
+                            gear_timer  <= (start_gear == 2'd2) ? gear_x4_cycles :
+                                           (start_gear == 2'd1) ? gear_x2_cycles : '0;
+                            gear_extend <= GEAR_EXTEND;
+                            timer       <= {acquire_limit, 8'd0};
+                            fresh       <= 1'b1;
+                            state       <= ACQUIRE;
                         end
                     end
                 end
@@ -495,15 +499,24 @@ module ctrl_seq (
                     end
                 end
 
-                // Geared acquisition. After a relock the lock rule must hold
-                // within RELOCK_GRACE cycles, because a cycle slip also
-                // changes the decision's sign.
+                // Geared acquisition. The twofold gear runs past its count
+                // until the lock rule holds, at most GEAR_EXTEND cycles more,
+                // so phase left by the fourfold gear is pulled in at twice
+                // the single gear's rate. Handing over at the first sign
+                // change instead left the single gear ringing. After a relock the lock rule
+                // must hold within RELOCK_GRACE cycles, because a cycle slip
+                // also changes the decision's sign.
                 ACQUIRE: begin
                     if (gear_timer != '0) begin
                         gear_timer <= gear_timer - 10'd1;
+                    end else if (gear == 2'd2) begin
+                        gear        <= 2'd1;
+                        gear_timer  <= gear_x2_cycles;
+                        gear_extend <= GEAR_EXTEND;
+                    end else if ((gear == 2'd1) && !lock_rule && (gear_extend != '0)) begin
+                        gear_extend <= gear_extend - 10'd1;
                     end else if (gear != 2'd0) begin
-                        gear       <= gear - 2'd1;
-                        gear_timer <= (gear == 2'd2) ? gear_x2_cycles : '0;
+                        gear <= 2'd0;
                     end
 
                     if (leave) begin

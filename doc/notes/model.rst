@@ -284,19 +284,33 @@ clkout closed.
 --------------------------------------------
 
 With N = 10 and the preset two counts high, the gears take the frequency
-in about 500 cycles, but the phase left at their end is pulled in by the
-single gear at about 0.7 ps a cycle, so the timing error settled only
-20.95 us after reset release at ss (run ss3, cold_n10_cp2), 10.75 us at
-tt and 12.77 us at ff. The cold lock row is missed at ss until the phase
-left after the gears is pulled in faster.
+in about 500 cycles, but the loop leaves the twofold gear before it dithers
+and the single gear then pulls the rest in at about 0.7 ps a cycle, so the
+timing error settled only 20.95 us after reset release at ss (run ss3,
+cold_n10_cp2), 10.75 us at tt and 12.77 us at ff. Three changes to the
+twofold gear were run at ss on the same case.
 
-One attempt was run on a copy of the logic whose twofold gear lasts 1,023
-reference cycles (GEAR.x2_cycles) instead of 256, so the phase left after
-the fourfold gear is pulled in at twice the single gear's step. The model
-bench at ss (run x2long_ss) gave a worst cold lock of 18.01 us on the same
-case, every other cold lock 8.0 to 8.5 us, and its relock, stale and
-bandwidth figures unchanged. It was not landed, because neither the logic
-bench nor a whole sign-off run has been made on it.
+=========================================  ===========  ================  ====================================
+twofold gear                               cold lock    run               outcome
+=========================================  ===========  ================  ====================================
+1,023 cycles instead of 256                18.01 us     x2long_ss         met, but every lock flag comes
+                                                                          3.1 us later, so the logic bench's
+                                                                          low-gain case would pass 16 us
+256 cycles, then on to the first sign      28.64 us     g1_ss             handed over at the phase crossing,
+change, at most 1,023 more                                                where the frequency error is
+                                                                          largest, and the single gear rang
+                                                                          for 4,500 cycles with the integral
+                                                                          swinging 20 codes
+256 cycles, then on until the lock rule    17.01 us     g2_ss             kept
+holds, at most 1,023 more
+=========================================  ===========  ================  ====================================
+
+In the kept form the gear runs its 256 cycles and hands over at once
+whenever the loop already dithers, so every other cold lock of run g2_ss
+stayed at 8.0 to 8.5 us and the logic bench's worst cold lock at 15.42 us
+(logic run g2, 13 cases, no failures). In cold_n10_cp2 the lock rule did
+not hold within the extension, and the single gear took over at its end,
+1,537 cycles after the gears began.
 
 5.8 Bandwidth from the noise budget
 -----------------------------------
