@@ -280,6 +280,18 @@ set 60 ppm off also reopened, at 105 ppm for 521 cycles. The 5% fast ring
 is caught by the check, and the set 60 ppm low runs out the freeze with
 clkout closed.
 
+No repair has been tried. A count cannot tell these sets from a good one
+within the reopen row's 1 us. 128 reference cycles of divider edges resolve
+1/128, and even the ring's own edges over the same time (2,560 at N = 20)
+would resolve only 390 ppm. A set off by more than the relock step but by
+less than the count's resolution shows only as a missing held crossing,
+which cannot come sooner than the restart's phase error over the step
+allows (0.3 ns at 0.16 ps a cycle is about 1,900 cycles, 7.5 us). Reopening
+within 1 us and keeping clkout closed on every such set are therefore in
+conflict in the present architecture, and the stale row needs a finer
+measurement at the restart, such as a phase reading finer than one output
+period.
+
 5.7 Cold lock with the preset two counts off
 --------------------------------------------
 
