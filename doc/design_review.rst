@@ -63,9 +63,10 @@ run, and the part is listed in ``signoff/pending``.
        on a reference edge.
      - The model bench's cold lock at N = 10, 14 and 20, with the preset
        one and two counts off and the start phase swept at N = 10 and 20
-       (row cold_lock): 13.9 us at tt and 12.8 us at ff, and 20.95 us at
-       ss with the preset two counts high at N = 10 (pending, model notes
-       5.7). Logic bench case 1 checks the gears and the aligned restart.
+       (row cold_lock): 10.8, 17.0 and 10.8 us at tt, ss and ff (hand
+       runs g2_tt, g2_ss and g2_ff), with the twofold gear running on
+       until the lock rule holds (model notes 5.7). Logic bench case 1
+       checks the gears and the aligned restart.
    * - R4
      - On exit from standby the ring restarted at an arbitrary phase, the
        freeze ended early and the 16-cycle mean stayed above 100 ppm for 5

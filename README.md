@@ -164,7 +164,7 @@ reference and in the shared bias and vtoi, whose noise reaches every tail
 through a mirror of some 42 times. The loop was sized for 3 ps at the
 detector, so at the estimated noise its fixed point runs to tens of
 picoseconds and a bandwidth near 1 MHz (noise notes section 3, ring notes
-section 10). Relock, reopening and cold lock at ss are missed for the
+section 10). Relock and reopening are missed for the
 reasons given in the model notes, section 5, and in `signoff/pending`.
 
 The logic bench (`flotik/logicbench.py`) closes a behavioural loop in
@@ -239,8 +239,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which holds every row not met yet and every cell,
 bench and fault not built yet, each with its reason.
 
-What is open now, in short: the agreement of model and transistors, cold
-lock at ss, relock, reopening and stale sets, the bandwidth, peaking and
+What is open now, in short: the agreement of model and transistors,
+relock, reopening and stale sets, the bandwidth, peaking and
 jitter rows at the estimated noise, the doubled-pump fault,
 the buffer bench, the flow and its two rows, the DAC's DNL under mismatch,
 the DAC gate net's kick at ss, the pump's charge loss near the top of vctl,
