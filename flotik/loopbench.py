@@ -583,7 +583,7 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
     timing = loopdeck.LoopTiming(reference_edges(FIRST_REF, int(stop / plan.T_REF) + 1), release, stop, stop,
                                  freeze=True, run_at=RUN_AT)
     dac_pins = loopdeck._code_names("d", 10)
-    saves = ["v(xpll.ringp)", "v(xpll.ringn)", "v(vctl)", "v(ref)", "v(div)"] + [f"v({pin})" for pin in dac_pins]
+    saves = list(loopdeck.RING_SAVES) + ["v(ref)", "v(div)"] + [f"v({pin})" for pin in dac_pins]
     deck = loopdeck.loop_deck(corner, loopdeck.Codes(band, gain, 0, N_RATIO // 2), word, timing,
                               saves=saves, parts=parts, extra=extra, max_step=max_step)
     align = ngspice.run(deck, folder, "count", stop)
@@ -643,7 +643,7 @@ def close_loop(corner, folder, parts=None, extra=(), cycles=LOOP_CYCLES, label="
                [(point.band, point.gain, point.code, point.frequency) for point in ring.points.values()],
                fmt=["%d", "%d", "%d", "%.6e"], header="band, gain code, DAC code, frequency (Hz) from the ring runs")
     dac_pins = loopdeck._code_names("d", 10)
-    saves = ["v(ref)", "v(div)", "v(clkout)", "v(vctl)", "v(up)", "i(vdda)"] + [f"v({pin})" for pin in dac_pins]
+    saves = ["v(ref)", "v(div)", "v(clkout)", "v(up)", "i(vdda)"] + [f"v({pin})" for pin in dac_pins]
     loop = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, saves=saves, parts=parts, extra=extra,
                                           max_step=max_step),
                        folder, "loop", stop)
@@ -940,7 +940,7 @@ def model_loop(corner, folder, saved, max_step=MODEL_STEP):
     timing = loopdeck.LoopTiming(edges, state["release"], state["load_until"], state["stop"], run_at=state["run_at"])
     parts, extra = swaps.compose(0, folder, parameters, phase, name="model_netlist.sp", model=True)
     extra += guard_points(edges)
-    saves = ["v(ref)", "v(div)", "v(vctl)", "v(up)"] + oscillator
+    saves = ["v(ref)", "v(div)"]
     loop = ngspice.run(loopdeck.loop_deck(corner, codes, preset, timing, saves=saves, parts=parts, extra=extra,
                                           max_step=max_step), folder, "model_loop", state["stop"])
     ledger.add(loop, f"model loop run finished ({loop.wall_seconds:.0f} s wall)", "model")

@@ -20,6 +20,8 @@ COSIM_LIBRARY = ROOT / "build" / "cosim" / "integ_path_cosim.so"
 MAX_STEP = 4e-12
 
 RUN_AT = 0.2e-9                # run source edge of the ring runs, ring leaves standby
+# the ring pair is all that a ring run's frequency is read from
+RING_SAVES = ("v(xpll.ringp)", "v(xpll.ringn)")
 CLKOUT_EN_AFTER = 0.2e-9       # clkout gate source edge after run
 
 # Clock skew across the logic's ten DAC flops, d9 first, in s. The flops'
@@ -276,7 +278,7 @@ def ring_deck(corner, codes, stop, parts=None, extra=(), max_step=MAX_STEP, step
     lines += _static_codes("kp", 0, 6)
     lines += _static_codes("m", codes.modulus, 4)
     lines += _pll_instance(ports)
-    lines += ["", *_options(stop, max_step), ".save v(clkout) v(xpll.ringp) v(xpll.ringn) v(vctl) i(vdda)", ".end"]
+    lines += ["", *_options(stop, max_step), ".save " + " ".join(RING_SAVES), ".end"]
     return "\n".join(lines) + "\n"
 
 

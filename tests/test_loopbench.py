@@ -184,6 +184,22 @@ class FakeRun:
         return np.asarray(self.traces[key])
 
 
+def test_ring_edges_read_the_ring_pair():
+    # ringp - ringn crosses zero rising at 0.1, 0.3, 0.5 and 0.7 ns
+    time = np.linspace(0, 0.8e-9, 8001)
+    swing = np.sin(2 * np.pi * 5e9 * (time - 0.1e-9))
+    run = FakeRun(time, {"v(xpll.ringp)": 0.35 + swing / 4, "v(xpll.ringn)": 0.35 - swing / 4})
+    assert loopbench.ring_edges(run) == pytest.approx([0.1e-9, 0.3e-9, 0.5e-9, 0.7e-9], abs=1e-15)
+    swapped = FakeRun(time, {"v(xpll.ringp)": 0.35 - swing / 4, "v(xpll.ringn)": 0.35 + swing / 4})
+    assert loopbench.ring_edges(swapped) == pytest.approx([0.2e-9, 0.4e-9, 0.6e-9], abs=1e-15)
+
+
+def test_ring_edges_refuse_a_run_without_the_ring_pair():
+    run = FakeRun([0.0, 1e-9], {"v(clkout)": [0.0, 0.7]})
+    with pytest.raises(KeyError):
+        loopbench.ring_edges(run)
+
+
 def test_pin_changes_finds_only_the_moving_pin():
     time = np.linspace(0, 4e-9, 401)
     run = FakeRun(time, {"v(d9)": np.full(401, 0.7), "v(d0)": np.where(time > 2e-9, 0.7, 0.0)})

@@ -204,3 +204,10 @@ def test_start_of_a_ring_run_holds_the_divider_in_reset():
     assert "vrstb_src rstb_src 0 0" in lines and "rrstb_src rstb_src rstb 100" in lines
     run = next(line for line in lines if line.startswith("vrun_src"))
     assert f"{loopdeck.RUN_AT:.9e} 0" in run
+
+
+def test_ring_deck_saves_only_the_ring_pair():
+    deck = loopdeck.ring_deck(corner.from_limits("tt", Path("build") / "test_deck"), loopdeck.Codes(8, 1, 0, 10, 256),
+                              5e-9)
+    saved = [line for line in deck.splitlines() if line.startswith(".save")]
+    assert saved == [".save v(xpll.ringp) v(xpll.ringn)"]
