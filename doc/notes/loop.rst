@@ -1098,3 +1098,198 @@ through the step faster than the transistor loop (2.9 ps ahead at cycle
 falling for two cycles after the step), and at ss the two differ most in
 the phase of the hold's limit cycle (3.4 ps at cycle 43 after 1 to 2.4 ps
 through the settling).
+
+5. CPU time of the bench
+========================
+
+5.1 Where the time goes
+-----------------------
+
+The time of each part of run tt.before (``build/signoff/tt.before``,
+schematic, commit ef96357) is listed below. It ran alone beside a load
+average of 2.6 to 4 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - runs
+     - time points
+     - CPU (s)
+   * - ring runs
+     - 3
+     - 6,264
+     - 146
+   * - detector runs
+     - 2
+     - 30,869
+     - 23
+   * - count
+     - 1
+     - 3,373
+     - 80
+   * - transistor loop
+     - 1
+     - 52,343
+     - 1,226
+   * - model (pump points, alignment, loop)
+     - 3
+     - 72,726
+     - 132
+   * - bench
+     - 10
+     -
+     - 1,606
+
+The transistor loop is 76% of the bench, and 98.6% of its time points sit
+at the 4 ps step limit. Every other part together is 24%, so no change
+outside the loop run can take a quarter off. A copy of the count deck
+with ``.options acct`` (run ``build/acct_count``) took 3.2 Newton
+iterations a time point and spent 92% of its time loading the devices.
+The deck holds 699 FinFETs, 621 in the IP and 78 in the bench's pin
+drivers and clock root. The model loop run keeps only those 78, and it
+costs 1.8 ms a time point against 23.4 ms for the transistor loop.
+
+5.2 Cycles read by each figure
+------------------------------
+
+The loop run's 50 cycles are counted from the first aligned reference
+edge, with the 10 ps step at cycle 4. Every cycle is read by at least one
+figure, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - cycles read
+   * - hold_ps (rows lock, lock_tt)
+     - 18 to 49
+   * - freq_ppm (rows lock_freq, lock_tt_freq)
+     - 33 to 49
+   * - spur_dbc, power_mw
+     - 17 to 49
+   * - step_err_pct (row agreement)
+     - 4 to 49, worst at 18 in run tt.before
+   * - model's shift of the ring law, start check
+     - 0 to 3
+   * - flip points of the loop's decisions
+     - 0 to 49
+
+The first cycles of a shorter run are the same as those of the 50-cycle
+run, so the figures that a shorter run would give were taken from run
+tt.before's own loop record cut at an earlier stop. The hold window then
+reaches back into the settling after the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cycles
+     - hold (ps)
+     - frequency error (ppm)
+     - spur (dBc)
+   * - 50, as run
+     - 2.93
+     - 27.4
+     - -75.7
+   * - 49
+     - 4.07
+     - 42.2
+     - -84.6
+   * - 48
+     - 4.84
+     - 40.2
+     - -83.1
+   * - 46
+     - 6.71
+     - 0.4
+     - -71.5
+   * - 42
+     - 8.98
+     - 5.4
+     - -79.3
+   * - 38
+     - 11.40
+     - 28.5
+     - -64.6
+
+One cycle fewer moves the hold by 1.1 ps and the frequency error by
+15 ppm, so the cycle count was kept. The ring runs' windows were not
+shortened either. In run tt.before the ring's frequency at band 8 rose by
+370 ppm over the last 0.5 ns of its 3.5 ns settle and by 190 ppm over the
+next, so an earlier window would move K_rel and the preset.
+
+5.3 Vectors saved
+-----------------
+
+Each run now saves only the vectors the bench reads: the ring pair in the
+ring runs, the ring pair, ref, div and the DAC pins in the count, ref,
+div, clkout, up, the supply current and the DAC pins in the loop, and ref
+and div in the model loop. vctl, the unread clkout and supply current of
+the ring runs and the model's oscillator and up are no longer written.
+The loop's raw file fell from 7.12 to 6.70 MB.
+
+The bench ran at tt before and after the change, each alone through
+``signoff sim``, and at ss after it (runs tt.after and ss.after in
+``build/signoff``, commit 735ca11). The ss figures before the change are
+those of the last sign-off run, commit 808cc7a, whose loop bench,
+netlists and model equal ef96357's. Every figure is from the schematic
+(transistor run loop) or the model (model run model_loop).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt.before
+     - tt.after
+     - ss.after
+   * - hold, last 32 cycles (ps)
+     - 2.9337
+     - 2.9337
+     - 5.1598
+   * - frequency error, last 16 cycles (ppm)
+     - 27.4377
+     - 27.4377
+     - 1.4512
+   * - reference spur (dBc)
+     - -75.6759
+     - -75.6759
+     - -68.3925
+   * - power (mW)
+     - 2.0126
+     - 2.0126
+     - 2.3026
+   * - step_err_pct
+     - 28.8795
+     - 28.8795
+     - 33.9197
+   * - time points, transistor loop run
+     - 52,343
+     - 52,343
+     - 52,350
+   * - CPU, transistor loop run (s)
+     - 1,226
+     - 1,208
+     - 1,060
+   * - CPU, bench (s)
+     - 1,606
+     - 1,534
+     - 1,441
+   * - load average on 8 cores
+     - 2.6 to 4
+     - 1.0 to 3.0
+     - 1.0 to 2.7
+
+Every figure of tt.after equals that of tt.before to the printed digit,
+as do the time points, so the change moved no result. The 4.5% less CPU
+of tt.after follows the lighter load and not the change, which writes
+about 1% less raw data and leaves the solver's work as it was. The ss figures equal those of the last sign-off run
+(5.16 ps, 1.5 ppm, -68.4 dBc, 2.30 mW and 33.9%), where the bench took
+32.7 CPU minutes with eight benches sharing the cores, against 24.0 here
+on a light load.
+
+The bench's CPU time is therefore not cut by a quarter at any corner. A
+cut of that size would need the loop run's time point to cost less.
+Fewer Newton iterations a point (3.2 in the count, against 2 at the
+least) or fewer devices evaluated per point would do it, and both lie in
+the netlists and the bench's pin drivers rather than in the bench's
+windows.
