@@ -94,13 +94,6 @@ UP_FROM = 128
 # vbc, and its current falls with the code, so the lower codes settle
 # more slowly (0.7 ns time constant at code 896, 2 ns at code 128, ss).
 DAC_SETTLE = ((640, 2.8e-9), (384, 4.5e-9), (256, 6.3e-9), (0, 9.5e-9))  # (lowest code, allowance)
-# The osc bench's own DAC and supply allowances, each at least 15% above
-# the longest settle of its step over the tt, ss and ff sign-off runs of
-# commit ef96357 (2.41, 2.89, 3.86 and 5.83 ns for the four DAC rows, all
-# at ss, and 0.61 ns for the supply). The drift and model benches step to
-# other codes and temperatures, so they keep DAC_SETTLE.
-OSC_DAC_SETTLE = ((640, 2.8e-9), (384, 3.4e-9), (256, 4.5e-9), (0, 6.8e-9))
-OSC_SUPPLY_SETTLE = 0.75e-9
 # Fitted below the slowest of the tt, ss and ff tables of the ring with
 # 25 fF loads at every gain code, band and code. Band 0 at code 0 runs 5.6%
 # above it at ff, and every other point by 5% or more.
@@ -288,31 +281,31 @@ def step_kind(previous, visit):
     raise ValueError(f"two visits in a row at gain {visit.gain} band {visit.band} code {visit.code}")
 
 
-def allowance(kind, code, period=0.0, dac_settle=DAC_SETTLE, supply_settle=SUPPLY_SETTLE):
+def allowance(kind, code, period=0.0):
     """Settling allowance of a point reached by a step of this kind, at the point's slow period."""
     if kind == "dac":
-        return next(settle for lowest, settle in dac_settle if code >= lowest)
+        return next(settle for lowest, settle in DAC_SETTLE if code >= lowest)
     if kind in ("near", "near down", "far", "gain", "gain down"):
         periods, floor = {"near": NEAR_PERIODS, "near down": DOWN_PERIODS, "far": FAR_PERIODS,
                           "gain": GAIN_PERIODS, "gain down": RELEASE_PERIODS}[kind]
         return max(periods * period, floor)
-    return {"first": FIRST_SETTLE, "wake": WAKE_SETTLE, "up": UP_SETTLE, "supply": supply_settle}[kind]
+    return {"first": FIRST_SETTLE, "wake": WAKE_SETTLE, "up": UP_SETTLE, "supply": SUPPLY_SETTLE}[kind]
 
 
-def segment_length(kind, visit, **settles):
+def segment_length(kind, visit):
     """Allowance, an eighth of a period to the first window, the point's cycles and an eighth to spare."""
     period = slow_period(visit.band, visit.code, visit.gain)
-    return allowance(kind, visit.code, period, **settles) + (visit.precision.cycles + 2 / PHASES) * period
+    return allowance(kind, visit.code, period) + (visit.precision.cycles + 2 / PHASES) * period
 
 
-def schedule(visits, **settles):
-    """Contiguous segments for the visits in order, with dac_settle or supply_settle in place of the shared ones."""
+def schedule(visits):
+    """Contiguous segments for the visits in order."""
     segments = []
     start = RUN_RISE
     previous = None
     for visit in visits:
         kind = step_kind(previous, visit)
-        length = segment_length(kind, visit, **settles)
+        length = segment_length(kind, visit)
         segments.append(Segment(visit.band, visit.code, start, start + length, kind, visit.precision,
                                 visit.gain, visit.supply))
         start += length
@@ -793,9 +786,9 @@ class Outcome:
         raise MeasurementError(f"no point at gain {gain} band {band} code {code} supply +{supply * 1e3:g} mV")
 
 
-def run_plan(corner, visits, folder, name, max_step=MAX_STEP, title="osc bench", **settles):
+def run_plan(corner, visits, folder, name, max_step=MAX_STEP, title="osc bench"):
     """One transient over the visits in order, every segment measured."""
-    segments = schedule(visits, **settles)
+    segments = schedule(visits)
     stop = segments[-1].stop
     run = simulate(deck(corner, segments, stop, max_step, title=title), folder, name, stop)
     differentials = [run[f"v({positive})"] - run[f"v({negative})"] for positive, negative in STAGES]
@@ -859,12 +852,11 @@ def main(argv=None, full_gains=(0,), name="osc"):
     args = _arguments(argv, __doc__.split("\n")[0])
     corner = bench_corner(args)
     visits = point_order(full_gains)
-    settles = {"dac_settle": OSC_DAC_SETTLE, "supply_settle": OSC_SUPPLY_SETTLE}
-    segments = schedule(visits, **settles)
+    segments = schedule(visits)
     say(f"{name} at {corner.name}: {corner.process} {corner.vdd} V {corner.temp} C, {len(visits)} points, "
         f"every band's ends at gain codes {list(full_gains)}, {segments[-1].stop * 1e9:.1f} ns")
 
-    outcome = run_plan(corner, visits, corner.folder, name, **settles)
+    outcome = run_plan(corner, visits, corner.folder, name)
     report(outcome)
     say(f"cpu_min = {outcome.cpu_seconds / 60:.3f}")
     if outcome.failures:

@@ -143,43 +143,6 @@ def test_dac_allowance_grows_towards_the_low_codes():
         oscbench.allowance("sideways", 512)
 
 
-# Longest settle after each DAC step over the tt, ss and ff runs of commit ef96357
-OSC_DAC_SETTLES = {896: 2.41e-9, 768: 2.38e-9, 640: 2.34e-9, 512: 2.28e-9, 384: 2.89e-9, 256: 3.86e-9,
-                   128: 5.83e-9}
-
-
-def test_osc_dac_allowances_hold_a_margin_over_the_longest_settle_and_never_exceed_the_shared_ones():
-    for code, settle in OSC_DAC_SETTLES.items():
-        own = oscbench.allowance("dac", code, dac_settle=oscbench.OSC_DAC_SETTLE)
-        assert 1.15 * settle <= own <= oscbench.allowance("dac", code)
-    assert oscbench.allowance("dac", 128, dac_settle=oscbench.OSC_DAC_SETTLE) == pytest.approx(6.8e-9)
-    assert oscbench.allowance("dac", 384, dac_settle=oscbench.OSC_DAC_SETTLE) == pytest.approx(3.4e-9)
-    assert oscbench.allowance("supply", 512, supply_settle=oscbench.OSC_SUPPLY_SETTLE) == pytest.approx(0.75e-9)
-    assert oscbench.OSC_SUPPLY_SETTLE >= 1.15 * 0.61e-9
-
-
-def test_osc_allowances_shorten_only_the_dac_and_supply_segments():
-    visits = oscbench.point_order()
-    shared = oscbench.schedule(visits)
-    own = oscbench.schedule(visits, dac_settle=oscbench.OSC_DAC_SETTLE, supply_settle=oscbench.OSC_SUPPLY_SETTLE)
-    cut = {"dac": 0.0, "supply": 0.0}
-    for before, after in zip(shared, own):
-        assert before.kind == after.kind
-        lost = (before.stop - before.start) - (after.stop - after.start)
-        if before.kind in cut:
-            cut[before.kind] += lost
-        else:
-            assert lost == pytest.approx(0.0, abs=1e-15)
-    assert cut["dac"] == pytest.approx(2 * 1.1e-9 + 1.8e-9 + 2.7e-9)
-    assert cut["supply"] == pytest.approx(0.75e-9)
-    assert shared[-1].stop - own[-1].stop == pytest.approx(7.45e-9)
-
-
-def test_an_unknown_settle_override_fails():
-    with pytest.raises(TypeError):
-        oscbench.schedule(oscbench.point_order(), far_settle=1e-9)
-
-
 def test_schedule_is_contiguous_and_sized_by_kind_precision_and_gain():
     visit = oscbench.Visit
     visits = [visit(0, 0, TOP_CODE), visit(0, 1, TOP_CODE, oscbench.EDGE_POINT), visit(3, 1, TOP_CODE),
