@@ -2014,6 +2014,113 @@ any allowance (section 9.1), so the budget cannot be met by the schedule
 while the point plan, the settling precisions, the step limit and the
 devices in the deck stand.
 
+9.5 Shorter DAC and supply allowances
+-------------------------------------
+
+The osc bench was run at tt, ss and ff on commit ef96357 with the load of
+other benches on the machine (build/runs/base_tt, base_ss and base_ff,
+schematic, 278.7 ns, 70803 time points). Every point settled, and the
+figures matched those of section 9.3. The longest settle of each step
+kind over the three runs is given below against its allowance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - longest settle over tt, ss and ff (ns)
+     - longest settle over its allowance
+   * - gain code, a leg switched on
+     - 1.24
+     - 0.99 (band 7, code 0, ss)
+   * - any other band step
+     - 1.67
+     - 0.92 (band 0, code 768, ss)
+   * - step up out of code 0
+     - 6.34
+     - 0.91 (ss)
+   * - band code down by one
+     - 1.04
+     - 0.87 (band 0, code 1023, ss)
+   * - 128 codes down, to 896, 768, 640
+     - 2.41, 2.38, 2.34
+     - 0.86 (code 896, ss)
+   * - gain code, legs switched off only
+     - 0.96
+     - 0.86 (band 0, code 1023, ss)
+   * - 128 codes down, to 512, 384, 256, 128
+     - 2.28, 2.89, 3.86, 5.83
+     - 0.51, 0.64, 0.61, 0.61 (ss)
+   * - supply raised by 5 mV
+     - 0.61
+     - 0.41
+   * - first point, from standby
+     - 2.17
+     - 0.43 (ff)
+
+Only the lower DAC steps, the supply step and the first point hold more
+than 15% over their longest settle. The first allowance also covers the
+tail of the wake, which the drift bench needs (section 9.2), so it was
+kept. The osc bench was then given its own allowances of 3.4, 4.5 and
+6.8 ns for the steps down to codes 512 and 384, 256 and 128, and 0.75 ns
+for the supply step, 15% above the settles above, which cut the run to
+271.3 ns and 68940 time points. Runs build/runs/trim_tt and trim_ss
+(schematic) left no point unsettled, but the figures moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, before
+     - tt, shorter
+     - ss, before
+     - ss, shorter
+   * - fmin_ghz, fmax_ghz
+     - 1.9447, 6.3273
+     - 1.9447, 6.3273
+     - 1.9892, 5.8404
+     - 1.9892, 5.8404
+   * - overlap_pct, band_step_pct
+     - 55.979, 3.5233
+     - 55.979, 3.5233
+     - 53.45, 3.3198
+     - 53.45, 3.3198
+   * - krel_spread_pct
+     - 7.635
+     - 7.949
+     - 27.599
+     - 32.828
+   * - pushing_ppm_mv
+     - 428.9
+     - 496.2
+     - 784.9
+     - 693.8
+   * - unsettled_points
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU (min)
+     - 17.87
+     - 15.05
+     - 18.09
+     - 14.58
+
+At ss six points after the shorter DAC steps ran 0.04% to 0.13% faster
+(band 15 at codes 512, 384 and 128, band 0 at code 256), within the
+sweep precision, and the spread rose past the 30% of row osc_linearity.
+The upper pushing point moved by 0.05%, which moved the pushing by 91
+ppm/mV. The settling test passes while a slow tail still carries a
+tenth of its period tolerance (note 6.13), and a spread of 2 to 4% steps
+magnifies that, so an allowance cannot be cut to a margin over the
+measured settle alone. The change was taken out, and ff was not run
+with it. The CPU difference above comes mostly from the machine's load
+(about 4 during the runs before and about 2 during the shorter runs),
+since the time points fell by only 2.6%.
+
+No allowance of the present schedule can therefore be shortened without
+moving a figure, and the osc bench stays at about 18 CPU minutes a corner
+at that load. The drift bench was not rerun.
+
 10. Random jitter attempts
 ==========================
 
