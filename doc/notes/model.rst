@@ -255,6 +255,24 @@ relock_n20, relock_k200 and relock_k450 of every corner). The relock row
 stays missed until the logic or the ring's restart changes: the restart's
 phase error must be pulled in within the fixed count.
 
+A third attempt was run on a copy of the ring cell. In standby the tail
+legs sit in triode with the tail node at vss, and when the tail switch
+closes the charge they give up lifts gate_base and the band lines about
+25 mV for some 0.4 ns, which holds the outputs low and stretches the first
+periods. A 40 nm PMOS on each gate line, switched by a late run edge,
+returns that charge. The wake bench then put the first divider period 0.01
+to 0.11 ns over N running periods (0.10 to 0.29 ns before) with start and
+edge rows held, and the model bench at ss (run ss1 of the copy) fitted a
+start delay of 0.242 ns at N = 20 and 0.300 ns at N = 10. The N = 20 wakes
+and the steps restarted one period early then relocked in 108 to 164 ns,
+but the step to N = 10 restarted one period late, 0.70 ns behind, still
+ran out the count, so relock stayed at 35.2 us and reopening at 25.3 us.
+The copy also moved the running ring 0.06 to 0.33% and the tuning
+linearity at tt from 7.6 to 9.0%. It is not landed, because the loop, osc
+and model benches at every corner and a whole sign-off run were not made
+on it. A one-period late restart at N = 10 needs the logic to take it up,
+since the count covers a 0.3 ns start alone.
+
 A copy of the logic with the fixed count doubled at every relock step
 (8,000 cycles at 2/8) was run at tt (run freeze2_tt), but the model
 bench's own program, whose waits are sized to the present count, timed
