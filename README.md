@@ -144,11 +144,14 @@ noise budget, at every N and with the pump at plus and minus 10% and the
 lock code at 128 and 896. The phase noise by source at ss is drawn in
 `doc/plots/phase_noise_ss.png` (run build/noise/f_ss, an estimate).
 
-The figures are from that run's model bench.
+The figures are from that run's model bench, except cold lock, which is
+from the clean-clone sign-off run of commit 29f1018 (SIGNOFF OPEN, 31 of
+42 spec items, both planted faults caught), after the twofold gear was
+extended; that run gave the same relock, reopening and stale figures.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| cold_lock: worst N, presets off, band search and calibration (us) | 20 | 13.89 | 20.95 | 12.77 |
+| cold_lock: worst N, presets off, band search and calibration (us) | 20 | 10.79 | 17.01 | 10.84 |
 | relock: worst N, restart swept, K_rel ends (ns) | 1000 | 33076 | 32628 | 36128 |
 | reopen: standby exit to clkout open within 100 ppm (ns), own row | 1000 | 25312 | 25304 | 33308 |
 | stale: stale-set steps not closed by the stale path (runs), own row | 0 | 2 | 3 | 1 |
