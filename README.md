@@ -185,31 +185,32 @@ The figures are from that run's logic bench and reset test.
 | logic_cases: cases run to the end | min 8 | 13 |
 | logic_reset: output bits unknown after reset | 0 | 0 |
 
-The CPU time of each bench in that run, as each bench printed it, with
-eight benches sharing the 8 cores, is given below against its run limit.
-The bias and vtoi sweep decks print no CPU time.
+The CPU time of each bench in the clean-clone sign-off run of commit
+29f1018, as each bench printed it, with eight benches sharing the 8 cores,
+is given below against its run limit. The bias and vtoi sweep decks print
+no CPU time.
 
 | bench | tt | ss | ff | run limit (min) |
 |---|---|---|---|---|
-| loop | 29.7 | 32.7 | 33.3 | 60 |
-| model | 15.5 | 16.5 | 18.6 | 40 |
-| osc | 18.8 | 19.3 | 20.1 | 40 |
-| wake | 1.7 | 1.5 | 1.6 | 10 |
-| band_order | 2.1 | 1.9 | 2.1 | 10 |
-| drift | 3.8 | 4.2 | 4.0 | 10 |
-| div | 1.7 | 1.1 | 2.8 | 10 |
-| dac | 1.0 | 1.1 | 1.7 | 10 |
-| cp | 0.5 | 0.4 | 1.6 | 10 |
-| gate | 2.5 | 2.5 | 2.5 | 10 |
-| logic | 15.9 (no corners) |  |  | 25 |
+| loop | 26.7 | 26.8 | 29.5 | 60 |
+| model | 16.0 | 15.3 | 17.4 | 40 |
+| osc | 18.7 | 18.0 | 18.8 | 40 |
+| wake | 1.4 | 1.3 | 1.2 | 10 |
+| band_order | 1.8 | 2.0 | 2.2 | 10 |
+| drift | 3.3 | 4.2 | 3.4 | 10 |
+| div | 1.1 | 0.8 | 2.3 | 10 |
+| dac | 0.9 | 0.8 | 1.3 | 10 |
+| cp | 0.6 | 0.5 | 1.2 | 10 |
+| gate | 2.0 | 1.9 | 1.9 | 10 |
+| logic | 13.5 (no corners) |  |  | 25 |
 
-The benches that print their CPU time took 263 CPU minutes together
-in that run, and the bias and vtoi sweep decks and the planted faults'
-reruns add to that, against about 240 for a whole sign-off run with the
-pool full (pending cpu_budget). No bench was timed alone on an idle
-machine. A full pool costs 1.5 to 2.4 times a bench's own CPU, so each
+The benches that print their CPU time took 237 CPU minutes together in
+that run, and the bias and vtoi sweep decks and the planted faults'
+reruns add some 20 to 30 more, against about 240 for a whole sign-off run
+with the pool full (pending cpu_budget). No bench was timed alone on an
+idle machine. A full pool costs 1.5 to 2.4 times a bench's own CPU, so each
 bench's nominal CPU is at most its worst figure here divided by 1.5, which
-gives (minutes, against half the run limit): loop 22.2 of 30, model 12.4 of 20, osc 13.4 of 20, wake 1.1 of 5, band_order 1.4 of 5, drift 2.8 of 5, div 1.9 of 5, dac 1.1 of 5, cp 1.1 of 5, gate 1.7 of 5, logic 10.6 of 12.5.
+gives (minutes, against half the run limit): loop 19.7 of 30, model 11.6 of 20, osc 12.6 of 20, wake 0.9 of 5, band_order 1.4 of 5, drift 2.8 of 5, div 1.5 of 5, dac 0.9 of 5, cp 0.8 of 5, gate 1.3 of 5, logic 9.0 of 12.5.
 The planted faults of the band legs and the accumulator's sign were both
 caught. The doubled pump source (`tests/faults/cp_doubled.patch`) is not
 entered, because at the estimated noise no model row that is met moves
