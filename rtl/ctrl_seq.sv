@@ -503,9 +503,9 @@ module ctrl_seq (
                 // until the lock rule holds, at most GEAR_EXTEND cycles more,
                 // so phase left by the fourfold gear is pulled in at twice
                 // the single gear's rate. Handing over at the first sign
-                // change instead left the single gear ringing. After a relock the lock rule
-                // must hold within RELOCK_GRACE cycles, because a cycle slip
-                // also changes the decision's sign.
+                // change instead left the single gear ringing. After a
+                // relock the lock rule must hold within RELOCK_GRACE cycles,
+                // because a cycle slip also changes the decision's sign.
                 ACQUIRE: begin
                     if (gear_timer != '0) begin
                         gear_timer <= gear_timer - 10'd1;
