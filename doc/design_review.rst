@@ -157,18 +157,9 @@ simulated, gave the cases below. Each is entered with what was done about it.
      - serious
      - The ring's drift with band and gain codes held must be budgeted, by
        span or bias compensation.
-     - The bias current now holds within 2% over temperature (note 6.18
-       of the ring notes), which meets the case at ff. At ss the cell
-       itself runs 17% slower at 125 C and 0.665 V than at -40 C at the
-       same current, against some 13% of DAC range above a mid-range
-       calibration code, so the case still fails there (run c25_drift_ss).
-       Two shares of PTAT current in the bias core did not meet it at ss
-       and moved vtoi_track past its limit, so neither was kept (bias notes
-       section 5.2). With the ring of notes 6.20 to 6.23 the drift bench
-       meets row drift at tt, ss and ff (189, 88.9 and 372 spare codes in
-       the clean-clone sign-off run of commit 2bfd12c). Row drift_settled
-       is met at ff once a step up out of a code under 128 takes the wake
-       allowance (drift bench at ff, ring notes 6.22).
+     - Row drift holds at tt, ss and ff for N = 10 and 20, its bench's
+       only N. The case fails at ss for N = 12 to 18, and cooling after a
+       calibration fails as well (logic datasheet, section 7).
    * - C4
      - Standby freezes the latest integral word, which carries the ring's
        noise (about 63 ppm rms), so about one entry in four holds a word more

@@ -651,6 +651,14 @@ end starts a new band search. locked always means phase lock by the rule
 above, and clkout_en is high in LOCK and, after a reopening, from the check
 count to the lock.
 
+A calibrated set follows temperature and supply only while the integral
+code stays within 16 to 1007. At ss, sets calibrated at -40 C for N = 12
+to 18 leave that range before the die reaches 125 C, and a set calibrated
+warm leaves it as the die cools: one calibrated at 125 C and 0.665 V at
+every N at ss, and one calibrated at 25 C and 0.70 V for N = 14 to 20 at
+tt. Leaving it raises loss of lock and a new band search with clkout
+closed.
+
 8. Standby and changes of N
 ===========================
 

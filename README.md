@@ -117,7 +117,7 @@ the ring's own top.
 |---|---|---|---|---|
 | band_order: smallest band step at code 1023, gain code 3 (%) | min 1 | 3.31 | 3.02 | 3.57 |
 | band_order_settled (points) | 0 | 0 | 0 | 0 |
-| drift: spare DAC codes at 125 C, 0.665 V | min 64 | 190 | 86 | 376 |
+| drift: spare DAC codes, calibrated at -40 C and 0.70 V, held at 125 C and 0.665 V, N = 10 and 20 | min 64 | 190 | 86 | 376 |
 | drift_settled (points) | 0 | 0 | 0 | 0 |
 | div_fmax (GHz, lower bound) | min 6.0 | 7.50 | 6.75 | 8.25 |
 | div_top (%, lower bound) | min 0 | 6.5 | 5.5 | 8.9 |
@@ -128,6 +128,14 @@ the ring's own top.
 | vtoi_slope (%) | 10 | 0.20 | 4.35 | 0.02 |
 | gate_pulse (%) | min 45 | 49.00 | 49.23 | 49.03 |
 | gate_edges (edges) | 0 | 0 | 0 | 0 |
+
+A calibrated set follows temperature and supply only while the integral
+code stays within 16 to 1007. At ss, sets calibrated at -40 C for N = 12
+to 18 leave that range before the die reaches 125 C, and a set calibrated
+warm leaves it as the die cools: one calibrated at 125 C and 0.665 V at
+every N at ss, and one calibrated at 25 C and 0.70 V for N = 14 to 20 at
+tt. Leaving it raises loss of lock and a new band search with clkout
+closed.
 
 The model bench (`flotik/modelbench.py`) measures the blocks at the
 corner with its own short transistor runs (a ring table of every band at
