@@ -656,8 +656,7 @@ code stays within 16 to 1007. At ss, sets calibrated at -40 C for N = 12
 to 18 leave that range before the die reaches 125 C, and a set calibrated
 warm leaves it as the die cools: one calibrated at 125 C and 0.665 V at
 every N at ss, and one calibrated at 25 C and 0.70 V for N = 14 to 20 at
-tt. Leaving it raises loss of lock and a new band search with clkout
-closed.
+tt. Leaving it is a loss of lock by the second rule above.
 
 8. Standby and changes of N
 ===========================
