@@ -193,32 +193,37 @@ The figures are from that run's logic bench and reset test.
 | logic_cases: cases run to the end | min 8 | 13 |
 | logic_reset: output bits unknown after reset | 0 | 0 |
 
-The CPU time of each bench in the clean-clone sign-off run of commit
-29f1018, as each bench printed it, with eight benches sharing the 8 cores,
-is given below against its run limit. The bias and vtoi sweep decks print
-no CPU time.
+The CPU time of each bench in the clean-clone CI run of commit f95fe7f
+(`HOME= CI=true bash .ci/run` on 8 cores, 38 minutes, SIGNOFF OPEN with
+31 of 42 spec items), as each bench printed it, with eight benches sharing
+the 8 cores, is given below against its run limit. The bias and vtoi sweep
+decks print no CPU time.
 
 | bench | tt | ss | ff | run limit (min) |
 |---|---|---|---|---|
-| loop | 26.7 | 26.8 | 29.5 | 60 |
-| model | 16.0 | 15.3 | 17.4 | 40 |
-| osc | 18.7 | 18.0 | 18.8 | 40 |
-| wake | 1.4 | 1.3 | 1.2 | 10 |
-| band_order | 1.8 | 2.0 | 2.2 | 10 |
-| drift | 3.3 | 4.2 | 3.4 | 10 |
-| div | 1.1 | 0.8 | 2.3 | 10 |
-| dac | 0.9 | 0.8 | 1.3 | 10 |
-| cp | 0.6 | 0.5 | 1.2 | 10 |
-| gate | 2.0 | 1.9 | 1.9 | 10 |
-| logic | 13.5 (no corners) |  |  | 25 |
+| loop | 25.4 | 26.2 | 27.5 | 60 |
+| model | 14.3 | 14.6 | 16.4 | 40 |
+| osc | 17.4 | 17.1 | 16.3 | 40 |
+| wake | 1.2 | 1.1 | 1.2 | 10 |
+| band_order | 1.5 | 1.5 | 1.7 | 10 |
+| drift | 2.9 | 3.4 | 3.1 | 10 |
+| div | 1.6 | 0.8 | 2.1 | 10 |
+| dac | 0.8 | 0.8 | 1.0 | 10 |
+| cp | 0.5 | 0.4 | 1.2 | 10 |
+| gate | 1.7 | 1.8 | 1.9 | 10 |
+| logic | 11.5 (no corners) |  |  | 25 |
 
-The benches that print their CPU time took 237 CPU minutes together in
-that run, and the bias and vtoi sweep decks and the planted faults'
-reruns add some 20 to 30 more, against about 240 for a whole sign-off run
-with the pool full (pending cpu_budget). No bench was timed alone on an
-idle machine. A full pool costs 1.5 to 2.4 times a bench's own CPU, so each
-bench's nominal CPU is at most its worst figure here divided by 1.5, which
-gives (minutes, against half the run limit): loop 19.7 of 30, model 11.6 of 20, osc 12.6 of 20, wake 0.9 of 5, band_order 1.4 of 5, drift 2.8 of 5, div 1.5 of 5, dac 0.9 of 5, cp 0.8 of 5, gate 1.3 of 5, logic 9.0 of 12.5.
+The benches that print their CPU time took 219.0 CPU minutes together in
+that run. The whole `.ci/run`, with the installs, the tests, the bias and
+vtoi sweep decks and the planted faults' reruns, took 246.4 CPU minutes
+(user 244.5 and system 1.9, by `time`), against about 240 for a whole
+sign-off run with the pool full (pending cpu_budget). No bench was timed
+alone on an idle machine. A full pool costs 1.5 to 2.4 times a bench's own
+CPU, so each bench's nominal CPU is at most its worst figure here divided
+by 1.5, which gives (minutes, against half the run limit): loop 18.3 of
+30, model 11.0 of 20, osc 11.6 of 20, wake 0.8 of 5, band_order 1.1 of 5,
+drift 2.3 of 5, div 1.4 of 5, dac 0.7 of 5, cp 0.8 of 5, gate 1.2 of 5,
+logic 7.7 of 12.5.
 The planted faults of the band legs and the accumulator's sign were both
 caught. The doubled pump source (`tests/faults/cp_doubled.patch`) is not
 entered, because at the estimated noise no model row that is met moves
